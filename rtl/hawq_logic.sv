@@ -1,0 +1,353 @@
+// -----------------------------------------------------------------------------
+// hawq_logic.sv: Hawq logic top, replica loop and lock monitors
+// -----------------------------------------------------------------------------
+
+module hawq_logic #(
+  parameter int unsigned KpShiftTrack = 11,
+  parameter int unsigned KiShiftTrack = 2,
+  parameter int unsigned KpShiftAcq   = 22,
+  parameter int unsigned KiShiftAcq   = 16,
+  parameter int unsigned GearCycles   = 64,
+  parameter int unsigned GearToggles  = 2,
+  parameter int unsigned RunLimit     = 256,
+  parameter int unsigned LockCycles   = 512,
+  parameter int unsigned DivRstCycles = 8
+) (
+  // Clocks and reset
+  input  logic       ckl,
+  input  logic       ref_clk,
+  input  logic       ckword,
+  input  logic       rst_n,
+
+  // Detectors
+  input  logic       dec_rep,
+  input  logic       dec_main,
+
+  // Configuration
+  input  logic       en,
+  input  logic       inj_en_cfg,
+  input  logic [4:0] phase,
+  input  logic       preset,
+  input  logic [3:0] preset_band_rep,
+  input  logic [9:0] preset_code_rep,
+  input  logic [3:0] preset_band_main,
+  input  logic [9:0] preset_code_main,
+  input  logic [6:0] preset_det,
+
+  // To the analog blocks
+  output logic       ring_en,
+  output logic       div_rst,
+  output logic [3:0] band_rep,
+  output logic [9:0] code_rep,
+  output logic [3:0] band_main,
+  output logic [9:0] code_main,
+  output logic [6:0] det,
+  output logic       det_sel,
+  output logic [1:0] quad,
+  output logic       inj_en,
+
+  // Status
+  output logic       lock,
+  output logic       lor,
+  output logic       lost_lock,
+  output logic       track
+);
+
+  localparam int unsigned BandWidth   = 4;
+  localparam int unsigned CodeWidth   = 10;
+  localparam int unsigned DetWidth    = 7;
+  localparam int unsigned PhaseWidth  = 5;
+  localparam int unsigned DivWidth    = $clog2(DivRstCycles + 1);
+  localparam int unsigned SyncWidth   = 5;
+
+  localparam logic [BandWidth-1:0] BandReset = BandWidth'(8);
+  localparam logic [CodeWidth-1:0] CodeReset = CodeWidth'(512);
+  localparam logic [DivWidth-1:0]  DivEnd    = DivWidth'(DivRstCycles);
+
+  logic rst_core_n;
+  logic rst_ckl_n;
+  logic rst_ref_n;
+  logic rst_word_n;
+
+  // Resets
+  // en low holds every domain in reset, since ckl stops with the rings.
+  assign rst_core_n = rst_n & en;
+
+  hawq_rst_sync u_rst_ckl (
+    .clk        (ckl),
+    .rst_n      (rst_core_n),
+    .rst_sync_n (rst_ckl_n)
+  );
+
+  hawq_rst_sync u_rst_ref (
+    .clk        (ref_clk),
+    .rst_n      (rst_core_n),
+    .rst_sync_n (rst_ref_n)
+  );
+
+  hawq_rst_sync u_rst_word (
+    .clk        (ckword),
+    .rst_n      (rst_core_n),
+    .rst_sync_n (rst_word_n)
+  );
+
+  // Reference domain
+  logic                ref_toggle_q;
+  logic                ref_mark;
+  logic [DivWidth-1:0] div_count_q;
+  logic                div_rst_q;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      ref_toggle_q <= 1'b0;
+    end else begin
+      ref_toggle_q <= ~ref_toggle_q;
+    end
+  end
+
+  // The dividers are released a few reference cycles after reset, so that
+  // both rings oscillate before their dividers are clocked. ckl cannot time
+  // this, because it comes from one of those dividers.
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      div_count_q <= '0;
+      div_rst_q   <= 1'b1;
+    end else if (div_count_q != DivEnd) begin
+      div_count_q <= div_count_q + 1'b1;
+    end else begin
+      div_rst_q   <= 1'b0;
+    end
+  end
+
+  hawq_window u_ref_window (
+    .clk   (ref_clk),
+    .rst_n (rst_ref_n),
+    .mark  (ref_mark)
+  );
+
+  // Main ring divider domain
+  logic word_mark;
+
+  hawq_window u_word_window (
+    .clk   (ckword),
+    .rst_n (rst_word_n),
+    .mark  (word_mark)
+  );
+
+  // Crossings into ckl
+  logic dec_rep_s;
+  logic dec_main_s;
+  logic ref_toggle_s;
+  logic ref_mark_s;
+  logic word_mark_s;
+  logic ref_toggle_prev_q;
+  logic edge_seen;
+
+  hawq_sync #(
+    .Width (SyncWidth)
+  ) u_sync (
+    .clk   (ckl),
+    .rst_n (rst_ckl_n),
+    .d     ({dec_rep, dec_main, ref_toggle_q, ref_mark, word_mark}),
+    .q     ({dec_rep_s, dec_main_s, ref_toggle_s, ref_mark_s, word_mark_s})
+  );
+
+  // A reference edge was seen in the last ckl cycle
+  always_ff @(posedge ckl or negedge rst_ckl_n) begin
+    if (!rst_ckl_n) begin
+      ref_toggle_prev_q <= 1'b0;
+    end else begin
+      ref_toggle_prev_q <= ref_toggle_s;
+    end
+  end
+
+  assign edge_seen = ref_toggle_s ^ ref_toggle_prev_q;
+
+  // Sequencer
+  logic loop_track;
+  logic slipping;
+  logic count_fault;
+  logic count_checked;
+  logic slip;
+  logic load;
+  logic acquire;
+  logic run;
+  logic main_hold;
+  logic main_wait;
+  logic running;
+  logic seq_restart;
+  logic seq_lock;
+  logic seq_lor;
+  logic seq_lost_lock;
+  logic seq_track;
+
+  hawq_seq #(
+    .LockCycles (LockCycles)
+  ) u_seq (
+    .clk           (ckl),
+    .rst_n         (rst_ckl_n),
+    .preset        (preset),
+    .loop_track    (loop_track),
+    .slipping      (slipping),
+    .edge_seen     (edge_seen),
+    .count_fault   (count_fault),
+    .count_checked (count_checked),
+    .slip          (slip),
+    .load          (load),
+    .acquire       (acquire),
+    .run           (run),
+    .main_hold     (main_hold),
+    .main_wait     (main_wait),
+    .running       (running),
+    .restart       (seq_restart),
+    .lock          (seq_lock),
+    .lor           (seq_lor),
+    .lost_lock     (seq_lost_lock),
+    .track         (seq_track)
+  );
+
+  // Applied configuration
+  logic [BandWidth-1:0]  band_rep_q;
+  logic [BandWidth-1:0]  band_main_q;
+  logic [DetWidth-1:0]   det_q;
+  logic [PhaseWidth-1:0] phase_d, phase_q;
+  logic                  inj_en_d, inj_en_q;
+  logic                  phase_step_d, phase_step_q;
+
+  always_comb begin
+    phase_d      = phase_q;
+    inj_en_d     = inj_en_q;
+    phase_step_d = 1'b0;
+    if (load) begin
+      phase_d  = phase;
+      inj_en_d = inj_en_cfg;
+    end else if (running) begin
+      phase_d      = phase;
+      inj_en_d     = inj_en_cfg;
+      phase_step_d = (phase != phase_q);
+    end
+  end
+
+  always_ff @(posedge ckl or negedge rst_ckl_n) begin
+    if (!rst_ckl_n) begin
+      band_rep_q   <= BandReset;
+      band_main_q  <= BandReset;
+      det_q        <= '0;
+      phase_q      <= '0;
+      inj_en_q     <= 1'b0;
+      phase_step_q <= 1'b0;
+    end else begin
+      if (load) begin
+        band_rep_q  <= preset_band_rep;
+        band_main_q <= preset_band_main;
+        det_q       <= preset_det;
+      end
+      phase_q      <= phase_d;
+      inj_en_q     <= inj_en_d;
+      phase_step_q <= phase_step_d;
+    end
+  end
+
+  // Replica loop and base code
+  logic [CodeWidth-1:0] loop_code_rep;
+  logic [CodeWidth-1:0] loop_code_main;
+
+  hawq_bbloop #(
+    .KpShiftTrack (KpShiftTrack),
+    .KiShiftTrack (KiShiftTrack),
+    .KpShiftAcq   (KpShiftAcq),
+    .KiShiftAcq   (KiShiftAcq),
+    .GearCycles   (GearCycles),
+    .GearToggles  (GearToggles),
+    .RunLimit     (RunLimit)
+  ) u_loop (
+    .clk            (ckl),
+    .rst_n          (rst_ckl_n),
+    .load           (load),
+    .acquire        (acquire),
+    .run            (run),
+    .main_hold      (main_hold),
+    .main_wait      (main_wait),
+    .code_rep_init  (preset_code_rep),
+    .code_main_init (preset_code_main),
+    .dec            (dec_rep_s),
+    .code_rep       (loop_code_rep),
+    .code_main      (loop_code_main),
+    .track          (loop_track),
+    .slipping       (slipping)
+  );
+
+  // Lock monitors
+  hawq_monitor u_monitor (
+    .clk           (ckl),
+    .rst_n         (rst_ckl_n),
+    .restart       (seq_restart || phase_step_q),
+    .slip_en       (seq_track && inj_en_q),
+    .slip_restart  (phase_step_q),
+    .expected      (~phase_q[PhaseWidth-1]),
+    .ref_mark      (ref_mark_s),
+    .word_mark     (word_mark_s),
+    .dec_main      (dec_main_s),
+    .count_fault   (count_fault),
+    .count_checked (count_checked),
+    .slip          (slip)
+  );
+
+  // Outputs, changed on the falling edge of ckl
+  logic [BandWidth-1:0] band_rep_out_q;
+  logic [CodeWidth-1:0] code_rep_out_q;
+  logic [BandWidth-1:0] band_main_out_q;
+  logic [CodeWidth-1:0] code_main_out_q;
+  logic [DetWidth-1:0]  det_out_q;
+  logic [1:0]           quad_out_q;
+  logic                 inj_en_out_q;
+  logic                 lock_out_q;
+  logic                 lor_out_q;
+  logic                 lost_lock_out_q;
+  logic                 track_out_q;
+
+  always_ff @(negedge ckl or negedge rst_ckl_n) begin
+    if (!rst_ckl_n) begin
+      band_rep_out_q  <= BandReset;
+      code_rep_out_q  <= CodeReset;
+      band_main_out_q <= BandReset;
+      code_main_out_q <= CodeReset;
+      det_out_q       <= '0;
+      quad_out_q      <= '0;
+      inj_en_out_q    <= 1'b0;
+      lock_out_q      <= 1'b0;
+      lor_out_q       <= 1'b0;
+      lost_lock_out_q <= 1'b0;
+      track_out_q     <= 1'b0;
+    end else begin
+      band_rep_out_q  <= band_rep_q;
+      code_rep_out_q  <= loop_code_rep;
+      band_main_out_q <= band_main_q;
+      code_main_out_q <= loop_code_main;
+      det_out_q       <= det_q;
+      quad_out_q      <= phase_q[PhaseWidth-1:PhaseWidth-2];
+      inj_en_out_q    <= inj_en_q;
+      lock_out_q      <= seq_lock;
+      lor_out_q       <= seq_lor;
+      lost_lock_out_q <= seq_lost_lock;
+      track_out_q     <= seq_track;
+    end
+  end
+
+  // ring_en cannot wait for a ckl edge, because ckl only runs while it is high
+  assign ring_en   = en;
+  assign div_rst   = div_rst_q;
+  assign band_rep  = band_rep_out_q;
+  assign code_rep  = code_rep_out_q;
+  assign band_main = band_main_out_q;
+  assign code_main = code_main_out_q;
+  assign det       = det_out_q;
+  assign det_sel   = quad_out_q[0];
+  assign quad      = quad_out_q;
+  assign inj_en    = inj_en_out_q;
+  assign lock      = lock_out_q;
+  assign lor       = lor_out_q;
+  assign lost_lock = lost_lock_out_q;
+  assign track     = track_out_q;
+
+endmodule

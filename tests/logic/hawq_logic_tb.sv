@@ -1,0 +1,946 @@
+// -----------------------------------------------------------------------------
+// hawq_logic_tb.sv: self-checking bench of hawq_logic with ring models
+// -----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module hawq_logic_tb;
+
+  // ---------------------------------------------------------------------------
+  // Bench constants
+  // ---------------------------------------------------------------------------
+
+  localparam real TwoPi       = 6.283185307179586;
+  localparam real RefPeriod   = 2000.0;           // ps, 500 MHz
+  localparam real RingFreq    = 8.0 / RefPeriod;  // per ps, 4 GHz
+  localparam real DacGain     = 2.5e-4;           // share of frequency per LSB, 1 MHz at 4 GHz
+  localparam real InjStrength = 0.5;              // rad, largest phase correction of one pulse
+  localparam real DetSkew     = 6.0;              // ps, bbpd A sampling point after the edge
+  localparam real DetDelay    = 15.0;             // ps, clock to decision of either bbpd
+
+  localparam int unsigned LockCycles = 512;
+  localparam int unsigned GearCycles = 64;
+  localparam int unsigned AcqCycles  = 14 * GearCycles;   // shortest acquisition
+  localparam int unsigned AcqLimit   = 3 * AcqCycles;
+
+  // ---------------------------------------------------------------------------
+  // Device under test
+  // ---------------------------------------------------------------------------
+
+  logic       ckl;
+  logic       ref_clk;
+  logic       ckword;
+  logic       rst_n;
+  logic       dec_rep;
+  logic       dec_main;
+  logic       en;
+  logic       inj_en_cfg;
+  logic [4:0] phase;
+  logic       preset;
+  logic [3:0] preset_band_rep;
+  logic [9:0] preset_code_rep;
+  logic [3:0] preset_band_main;
+  logic [9:0] preset_code_main;
+  logic [6:0] preset_det;
+  logic       ring_en;
+  logic       div_rst;
+  logic [3:0] band_rep;
+  logic [9:0] code_rep;
+  logic [3:0] band_main;
+  logic [9:0] code_main;
+  logic [6:0] det;
+  logic       det_sel;
+  logic [1:0] quad;
+  logic       inj_en;
+  logic       lock;
+  logic       lor;
+  logic       lost_lock;
+  logic       track;
+
+  hawq_logic #(
+    .GearCycles (GearCycles),
+    .LockCycles (LockCycles)
+  ) u_dut (
+    .ckl              (ckl),
+    .ref_clk          (ref_clk),
+    .ckword           (ckword),
+    .rst_n            (rst_n),
+    .dec_rep          (dec_rep),
+    .dec_main         (dec_main),
+    .en               (en),
+    .inj_en_cfg       (inj_en_cfg),
+    .phase            (phase),
+    .preset           (preset),
+    .preset_band_rep  (preset_band_rep),
+    .preset_code_rep  (preset_code_rep),
+    .preset_band_main (preset_band_main),
+    .preset_code_main (preset_code_main),
+    .preset_det       (preset_det),
+    .ring_en          (ring_en),
+    .div_rst          (div_rst),
+    .band_rep         (band_rep),
+    .code_rep         (code_rep),
+    .band_main        (band_main),
+    .code_main        (code_main),
+    .det              (det),
+    .det_sel          (det_sel),
+    .quad             (quad),
+    .inj_en           (inj_en),
+    .lock             (lock),
+    .lor              (lor),
+    .lost_lock        (lost_lock),
+    .track            (track)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Results
+  // ---------------------------------------------------------------------------
+
+  int  failures = 0;
+  int  checks   = 0;
+  int  lor_cycles_worst = 0;
+  real bandwidth_mhz = 0.0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (ok) begin
+      $display("  ok    %s", what);
+    end else begin
+      failures++;
+      $display("  FAIL  %s", what);
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Unknown outputs
+  // ---------------------------------------------------------------------------
+
+  localparam int NumOutputs = 14;
+
+  bit  watch_unknown = 1'b0;
+  bit  [NumOutputs-1:0] unknown_seen = '0;
+  logic [NumOutputs-1:0] unknown_now;
+
+  always_comb begin
+    unknown_now = {$isunknown(ring_en), $isunknown(div_rst), $isunknown(band_rep),
+                   $isunknown(code_rep), $isunknown(band_main), $isunknown(code_main),
+                   $isunknown(det), $isunknown(det_sel), $isunknown(quad),
+                   $isunknown(inj_en), $isunknown(lock), $isunknown(lor),
+                   $isunknown(lost_lock), $isunknown(track)};
+  end
+
+  always @(unknown_now or watch_unknown) begin
+    if (watch_unknown) begin
+      unknown_seen = unknown_seen | unknown_now;
+    end
+  end
+
+  always #100 begin
+    if (watch_unknown) begin
+      unknown_seen = unknown_seen | unknown_now;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Reference and bbpd A
+  // ---------------------------------------------------------------------------
+
+  real ref_offset = 0.0;     // relative frequency error of the reference
+  real ref_shift  = 0.0;     // ps, phase of the reference
+  real pm_amp     = 0.0;     // ps, sinusoidal phase modulation
+  real pm_freq    = 0.0;     // per ps
+  real det_sigma  = 1.0;     // ps, rms jitter seen by bbpd A
+  int  ref_skip   = 0;       // edges still to drop
+  real t_tick     = 0.0;
+  real t_edge     = 0.0;
+  real grid_last  = 0.0;
+  real first_skip_time = 0.0;
+  bit  skipping   = 1'b0;
+  int  seed       = 17;
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 1000) / 1000.0;
+  endfunction
+
+  initial begin
+    real noise;
+    ref_clk = 1'b0;
+    dec_rep = 1'b0;
+    t_tick  = 1000.0;
+    forever begin
+      t_tick = t_tick + RefPeriod / (1.0 + ref_offset);
+      t_edge = t_tick + ref_shift + pm_amp * $sin(TwoPi * pm_freq * t_tick);
+      #(t_edge - $realtime);
+      grid_last = t_tick + ref_shift + DetSkew;
+      if (ref_skip > 0) begin
+        if (!skipping) first_skip_time = t_edge;
+        skipping = 1'b1;
+        ref_skip--;
+        main_tick(1'b0);
+      end else begin
+        skipping = 1'b0;
+        ref_clk = 1'b1;
+        main_tick(1'b1);
+        noise = det_sigma * gauss();
+        if (noise > 5.0) noise = 5.0;
+        if (noise < -5.0) noise = -5.0;
+        #(DetSkew + noise);
+        dec_rep <= #(DetDelay) ckl;
+        #(RefPeriod / 2.0 - DetSkew - noise);
+        ref_clk = 1'b0;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Replica ring and its divider
+  // ---------------------------------------------------------------------------
+
+  real rep_needed = 512.0;   // replica code that gives exactly 8 times the reference
+  real rep_start  = 600.0;   // ps from divider release to the first ckl edge
+  real t_ckl      = 0.0;
+  real rep_error  = 0.0;     // ps, last ckl rising edge against bbpd A's sampling point
+  int  ckl_rises  = 0;
+
+  // Phase error and modulation statistics
+  bit  stats_on = 1'b0;
+  real err_sum, err_sq, err_max;
+  int  err_count;
+  real corr_rep_sin, corr_rep_cos, corr_pm_sin, corr_pm_cos;
+
+  function automatic real ckl_half(input logic [9:0] code);
+    return 4.0 / (RingFreq * (1.0 + DacGain * ($itor(code) - rep_needed)));
+  endfunction
+
+  task automatic on_ckl_rise();
+    real now, grid, phase_abs, pm_now;
+    now = $realtime;
+    ckl_rises++;
+    grid = grid_last;
+    if (now - grid > RefPeriod / 2.0) grid = grid + RefPeriod;
+    phase_abs = now - grid;
+    pm_now = pm_amp * $sin(TwoPi * pm_freq * now);
+    rep_error = phase_abs - pm_now;
+    if (stats_on) begin
+      err_sum += rep_error;
+      err_sq  += rep_error * rep_error;
+      if (rep_error > err_max) err_max = rep_error;
+      if (-rep_error > err_max) err_max = -rep_error;
+      err_count++;
+      corr_rep_sin += phase_abs * $sin(TwoPi * pm_freq * now);
+      corr_rep_cos += phase_abs * $cos(TwoPi * pm_freq * now);
+      corr_pm_sin  += pm_now * $sin(TwoPi * pm_freq * now);
+      corr_pm_cos  += pm_now * $cos(TwoPi * pm_freq * now);
+    end
+  endtask
+
+  initial begin
+    ckl = 1'b0;
+    forever begin
+      wait (ring_en === 1'b1 && div_rst === 1'b0);
+      t_ckl = $realtime + rep_start;
+      while (ring_en === 1'b1 && div_rst === 1'b0) begin
+        t_ckl = t_ckl + ckl_half(code_rep);
+        #(t_ckl - $realtime);
+        ckl = ~ckl;
+        if (ckl) on_ckl_rise();
+      end
+      ckl = 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Main ring, injection, bbpd B and the main divider
+  // ---------------------------------------------------------------------------
+
+  real main_needed = 512.0;  // main code that gives exactly 8 times the reference
+  real main_phase  = 0.0;    // ring cycles
+  real main_time   = 0.0;
+  real main_next   = 4.0;    // ring phase of the next divider toggle
+  real word_offset = 0.0;    // divider fault, relative ckword frequency error
+  int  word_jump   = 0;      // ckword cycles to delay at the next tick
+  int  force_dec   = 0;      // bbpd B decisions still to invert
+  logic word_value = 1'b0;
+  bit  main_started = 1'b0;
+
+  initial begin
+    ckword   = 1'b0;
+    dec_main = 1'b0;
+  end
+
+  task automatic main_tick(input bit pulse);
+    real now, freq, theta, sample, step, t_cross;
+    bit  decision;
+    now = $realtime;
+    if (div_rst !== 1'b0 || ring_en !== 1'b1) begin
+      main_started = 1'b0;
+      word_value   = 1'b0;
+      ckword      <= 1'b0;
+      return;
+    end
+    if (!main_started) begin
+      main_started = 1'b1;
+      main_phase   = 0.37;
+      main_time    = now;
+      main_next    = 4.0;
+    end
+
+    freq = RingFreq * (1.0 + DacGain * ($itor(code_main) - main_needed));
+    main_phase = main_phase + freq * (now - main_time);
+    main_time  = now;
+    main_next  = main_next + 8.0 * word_jump;
+    word_jump  = 0;
+
+    if (pulse && inj_en === 1'b1) begin
+      sample   = det_sel ? $sin(TwoPi * main_phase) : $cos(TwoPi * main_phase);
+      decision = (sample > 0.0);
+      if (force_dec > 0) begin
+        force_dec--;
+        decision = ~decision;
+      end
+      dec_main <= #(DetDelay) decision;
+      theta = main_phase - quad / 4.0;
+      main_phase = main_phase - InjStrength / TwoPi * $sin(TwoPi * theta);
+    end
+
+    step = 4.0 / (1.0 + word_offset);
+    forever begin
+      t_cross = main_time + (main_next - main_phase) / freq;
+      if (t_cross >= now + RefPeriod) break;
+      if (t_cross < now) t_cross = now;
+      word_value = ~word_value;
+      ckword <= #(t_cross - now) word_value;
+      main_next = main_next + step;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Helpers
+  // ---------------------------------------------------------------------------
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ckl);
+  endtask
+
+  task automatic stats_clear();
+    err_sum = 0.0;
+    err_sq = 0.0;
+    err_max = 0.0;
+    err_count = 0;
+    corr_rep_sin = 0.0;
+    corr_rep_cos = 0.0;
+    corr_pm_sin = 0.0;
+    corr_pm_cos = 0.0;
+  endtask
+
+  function automatic real err_mean();
+    return (err_count > 0) ? err_sum / err_count : 0.0;
+  endfunction
+
+  function automatic real err_rms();
+    return (err_count > 0) ? $sqrt(err_sq / err_count) : 0.0;
+  endfunction
+
+  // Code statistics over a number of ckl cycles
+  real code_rep_mean;
+  int  rep_changes, main_changes;
+  int  code_rep_min, code_rep_max;
+
+  task automatic code_stats(input int count);
+    logic [9:0] rep_prev, main_prev;
+    real sum;
+    sum = 0.0;
+    rep_changes = 0;
+    main_changes = 0;
+    code_rep_min = 1023;
+    code_rep_max = 0;
+    @(posedge ckl);
+    rep_prev = code_rep;
+    main_prev = code_main;
+    repeat (count) begin
+      @(posedge ckl);
+      sum += code_rep;
+      if (code_rep != rep_prev) rep_changes++;
+      if (code_main != main_prev) main_changes++;
+      if (code_rep < code_rep_min) code_rep_min = code_rep;
+      if (code_rep > code_rep_max) code_rep_max = code_rep;
+      rep_prev = code_rep;
+      main_prev = code_main;
+    end
+    code_rep_mean = sum / count;
+  endtask
+
+  // Waits for a signal level, in ckl cycles, and returns the cycles taken
+  task automatic wait_lock(input logic level, input int limit, output int taken);
+    taken = 0;
+    while (lock !== level && taken < limit) begin
+      @(posedge ckl);
+      taken++;
+    end
+  endtask
+
+  task automatic wait_track(input int limit, output int taken);
+    taken = 0;
+    while (track !== 1'b1 && taken < limit) begin
+      @(posedge ckl);
+      taken++;
+    end
+  endtask
+
+  task automatic apply_reset();
+    watch_unknown = 1'b0;
+    rst_n = 1'b0;
+    #1;
+    watch_unknown = 1'b1;
+    #20000;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic start_preset(input real rep_error_lsb, input real main_error_lsb);
+    preset           = 1'b1;
+    preset_band_rep  = 4'd5;
+    preset_code_rep  = 10'd500;
+    preset_band_main = 4'd6;
+    preset_code_main = 10'd520;
+    preset_det       = 7'h45;
+    phase            = 5'd13;
+    inj_en_cfg       = 1'b1;
+    rep_needed       = 500.0 + rep_error_lsb;
+    main_needed      = 520.0 + main_error_lsb;
+    apply_reset();
+  endtask
+
+  // Sends the bench to lock from a preset and reports whether it locked
+  task automatic lock_from_preset(output bit locked);
+    int taken;
+    start_preset(6.4, 4.0);
+    wait (div_rst === 1'b0);
+    wait_track(AcqLimit, taken);
+    wait_lock(1'b1, LockCycles + 400, taken);
+    locked = (lock === 1'b1);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  task automatic case_reset();
+    int taken, rises;
+    $display("case reset");
+    en = 1'b1;
+    preset = 1'b0;
+    inj_en_cfg = 1'b0;
+    phase = 5'd0;
+    preset_band_rep = 4'd3;
+    preset_code_rep = 10'd100;
+    preset_band_main = 4'd3;
+    preset_code_main = 10'd100;
+    preset_det = 7'd0;
+    rst_n = 1'b0;
+    #1;
+    watch_unknown = 1'b1;
+    #20000;
+    check(unknown_now == '0, "every output known during reset");
+    check(ring_en === 1'b1 && div_rst === 1'b1, "ring_en high and div_rst held during reset");
+    check(band_rep == 4'd8 && code_rep == 10'd512, "replica at band 8, code 512 in reset");
+    rst_n = 1'b1;
+    taken = 0;
+    while (div_rst !== 1'b0 && taken < 40) begin
+      @(posedge ref_clk);
+      taken++;
+    end
+    check(div_rst === 1'b0 && taken >= 4 && taken <= 16,
+          $sformatf("div_rst released %0d reference cycles after reset", taken));
+    rises = ckl_rises;
+    #20000;
+    check(ckl_rises - rises >= 8, "ckl runs after the dividers are released");
+  endtask
+
+  task automatic case_no_preset();
+    bit idle;
+    $display("case no_preset");
+    idle = 1'b1;
+    repeat (3000) begin
+      @(posedge ckl);
+      if (lock !== 1'b0 || track !== 1'b0 || lor !== 1'b0 || inj_en !== 1'b0) idle = 1'b0;
+      if (code_rep != 10'd512 || band_rep != 4'd8 || code_main != 10'd512) idle = 1'b0;
+    end
+    check(idle, "without preset the logic waits at band 8, code 512 with lock low");
+  endtask
+
+  task automatic case_acquire();
+    int  taken;
+    int  main_start;
+    real rep_shift_lsb;
+    $display("case acquire");
+    rep_start = 1300.0;
+    start_preset(6.4, 4.0);
+    wait (div_rst === 1'b0);
+    cycles(8);
+    check(band_rep == 4'd5 && band_main == 4'd6 && det == 7'h45,
+          "preset bands and detune loaded");
+    check(quad == 2'b01 && det_sel == 1'b1 && inj_en == 1'b1,
+          "quad from phase[4:3], det_sel on the injected half, injection on");
+    wait_track(AcqLimit, taken);
+    check(track === 1'b1 && taken >= AcqCycles - 16,
+          $sformatf("tracking gain after %0d ckl cycles of acquisition", taken));
+    cycles(1000);
+    stats_clear();
+    stats_on = 1'b1;
+    code_stats(4000);
+    stats_on = 1'b0;
+    $display("  replica phase error mean %0.3f ps, rms %0.3f ps, worst %0.3f ps",
+             err_mean(), err_rms(), err_max);
+    $display("  code_rep mean %0.3f (needed %0.3f), %0d changes; code_main %0d, %0d changes",
+             code_rep_mean, rep_needed, rep_changes, code_main, main_changes);
+    check(err_mean() < 2.0 && err_mean() > -2.0 && err_rms() < 2.0,
+          "replica phase locked within 2 ps");
+    check(code_rep_mean > rep_needed - 0.3 && code_rep_mean < rep_needed + 0.3,
+          "replica code settles on the needed code");
+    check(rep_changes > 400, "replica code dithered by the proportional path and modulator");
+    check(main_changes <= 4, "main code free of the dither and modulator toggling");
+    rep_shift_lsb = code_rep_mean - 500.0;
+    check((code_main - 520.0) > rep_shift_lsb - 1.0 && (code_main - 520.0) < rep_shift_lsb + 1.0,
+          $sformatf("main code moved by the replica's integral change (%0d against %0.2f)",
+                    code_main - 520, rep_shift_lsb));
+    wait_lock(1'b1, LockCycles + 400, taken);
+    check(lock === 1'b1 && lor === 1'b0 && lost_lock === 1'b0, "lock asserted after tracking");
+    rep_start = 600.0;
+  endtask
+
+  // Acquisition from phases across the ckl period and from frequency errors,
+  // with and without detector noise
+  task automatic case_acquire_sweep();
+    real errors[8];
+    int  taken, lock_time, worst;
+    bit  all_locked;
+    $display("case acquire_sweep");
+    errors = '{20.0, -20.0, 5.0, -5.0, 12.0, -12.0, 0.0, 40.0};
+    worst = 0;
+    all_locked = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      rep_start = 300.0 + 250.0 * i;
+      det_sigma = (i % 2 == 0) ? 1.0 : 0.0;
+      start_preset(errors[i], 4.0);
+      wait (div_rst === 1'b0);
+      lock_time = 0;
+      wait_lock(1'b1, AcqLimit + LockCycles + 400, lock_time);
+      stats_clear();
+      stats_on = 1'b1;
+      cycles(500);
+      stats_on = 1'b0;
+      $display("  start %0.0f ps, error %0.1f LSB, noise %0.1f ps: lock after %0d cycles,",
+               rep_start, errors[i], det_sigma, lock_time);
+      $display("    phase error rms %0.3f ps", err_rms());
+      if (lock !== 1'b1 || err_rms() > 2.0 || err_mean() > 2.0 || err_mean() < -2.0) begin
+        all_locked = 1'b0;
+      end
+      if (lock_time > worst) worst = lock_time;
+    end
+    rep_start = 600.0;
+    det_sigma = 1.0;
+    $display("  slowest lock %0d ckl cycles", worst);
+    check(all_locked, "replica locks from every start phase and error, with and without noise");
+  endtask
+
+  task automatic case_drift();
+    int  main_start, crossings;
+    logic [9:0] main_prev;
+    real rep_start_mean, ramp;
+    $display("case drift");
+    code_stats(2000);
+    rep_start_mean = code_rep_mean;
+    main_start = code_main;
+    stats_clear();
+    stats_on = 1'b1;
+    // Both rings drift by 1.5 LSB over 40000 cycles, half the integral's slew
+    ramp = 1.5 / 40000.0;
+    crossings = 0;
+    main_prev = code_main;
+    repeat (40000) begin
+      @(posedge ckl);
+      rep_needed += ramp;
+      main_needed += ramp;
+      if (code_main != main_prev) crossings++;
+      main_prev = code_main;
+    end
+    stats_on = 1'b0;
+    $display("  main code changed %0d times while the integral crossed one or two LSB", crossings);
+    check(crossings >= 1 && crossings <= 20,
+          "main code steps with the integral, not with the proportional dither");
+    $display("  phase error during the ramp mean %0.3f ps, rms %0.3f ps, worst %0.3f ps",
+             err_mean(), err_rms(), err_max);
+    check(err_max < 6.0, "replica stays locked through a drift of 1.5 LSB");
+    cycles(3000);
+    code_stats(4000);
+    $display("  code_rep mean moved %0.3f, code_main moved %0d",
+             code_rep_mean - rep_start_mean, code_main - main_start);
+    check((code_main - main_start) >= (code_rep_mean - rep_start_mean) - 1.0 &&
+          (code_main - main_start) <= (code_rep_mean - rep_start_mean) + 1.0 &&
+          code_main != main_start,
+          "main code follows the integral drift");
+    check(lock === 1'b1 && lost_lock === 1'b0 && lor === 1'b0, "lock held through the drift");
+  endtask
+
+  task automatic case_bandwidth();
+    real freqs[5];
+    real gains[5];
+    real h_re, h_im, p_re, p_im, denom;
+    $display("case bandwidth");
+    freqs = '{0.25, 0.5, 1.0, 2.0, 4.0};
+    for (int i = 0; i < 5; i++) begin
+      pm_freq = freqs[i] * 1.0e-6;
+      pm_amp  = 0.5;
+      cycles(600);
+      stats_clear();
+      stats_on = 1'b1;
+      // 4000 cycles hold a whole number of periods at every frequency here
+      cycles(4000);
+      stats_on = 1'b0;
+      // Replica phase over reference phase at the modulation frequency
+      p_re = corr_pm_sin;
+      p_im = corr_pm_cos;
+      h_re = corr_rep_sin;
+      h_im = corr_rep_cos;
+      denom = p_re * p_re + p_im * p_im;
+      gains[i] = $sqrt((h_re * h_re + h_im * h_im) / denom);
+      $display("  %0.2f MHz: replica phase over reference phase %0.3f (%0.2f dB)",
+               freqs[i], gains[i], 20.0 * $log10(gains[i]));
+    end
+    pm_amp = 0.0;
+    pm_freq = 0.0;
+    bandwidth_mhz = 0.0;
+    for (int i = 0; i < 4; i++) begin
+      if (bandwidth_mhz == 0.0 && gains[i] >= 0.7071 && gains[i + 1] < 0.7071) begin
+        bandwidth_mhz = freqs[i] * $pow(freqs[i + 1] / freqs[i],
+                        (gains[i] - 0.7071) / (gains[i] - gains[i + 1]));
+      end
+    end
+    $display("  tracking bandwidth %0.2f MHz with %0.1f ps rms at bbpd A", bandwidth_mhz,
+             det_sigma);
+    check(bandwidth_mhz > 0.5 && bandwidth_mhz < 2.0, "tracking bandwidth near 1 MHz");
+    cycles(1000);
+    check(lock === 1'b1 && lost_lock === 1'b0, "lock held through the modulation");
+  endtask
+
+  // One missing edge, or a stop of many edges, then the recovery
+  task automatic case_missing(input int edges, input real jump, input string name);
+    int  taken, lor_cycles, held_rep, held_main, rises;
+    bit  rep_held, main_held;
+    real t_fall;
+    $display("case %s", name);
+    check(lock === 1'b1, "locked before the reference fails");
+    held_main = code_main;
+    @(posedge ckl);
+    ref_skip = edges;
+    wait (skipping);
+    // The reference comes back with a phase jump after a stop
+    ref_shift = ref_shift + jump;
+    // Reference cycles from the first missing edge to lock falling
+    taken = 0;
+    while (lock !== 1'b0 && taken < 200) begin
+      @(negedge lock or posedge ckl);
+      taken++;
+    end
+    t_fall = $realtime;
+    lor_cycles = $rtoi($ceil((t_fall - first_skip_time) / RefPeriod));
+    if (lor_cycles > lor_cycles_worst) lor_cycles_worst = lor_cycles;
+    $display("  lock fell %0d reference cycles after the missing edge", lor_cycles);
+    check(lock === 1'b0 && lor === 1'b1 && lor_cycles <= 4,
+          "lor set and lock cleared within 4 reference cycles");
+    check(lost_lock === 1'b0, "lost_lock not set by a missing reference");
+    cycles(3);
+    held_rep = code_rep;
+    rep_held = 1'b1;
+    main_held = 1'b1;
+    rises = ckl_rises;
+    // Codes are held while the reference is away and for 64 good edges after it returns
+    while (ref_skip > 0) begin
+      @(posedge ckl);
+      if (code_rep != held_rep) rep_held = 1'b0;
+      if (code_main != held_main) main_held = 1'b0;
+      if (track !== 1'b0) rep_held = 1'b0;
+    end
+    if (edges > 1) begin
+      check(ckl_rises - rises >= edges - 20, "ckl keeps running without the reference");
+    end
+    repeat (55) begin
+      @(posedge ckl);
+      if (code_rep != held_rep) rep_held = 1'b0;
+      if (code_main != held_main) main_held = 1'b0;
+    end
+    check(rep_held, "integral frozen and replica code held while lor is high");
+    taken = 0;
+    while (lor !== 1'b0 && taken < 64 + AcqLimit + LockCycles + 600) begin
+      @(posedge ckl);
+      taken++;
+      if (code_main != held_main) main_held = 1'b0;
+    end
+    check(main_held, "main code held until the replica has been reacquired");
+    $display("  lor cleared %0d ckl cycles after the reference returned", taken);
+    check(lor === 1'b0 && lock === 1'b1, "lor cleared and lock asserted again after recovery");
+    stats_clear();
+    stats_on = 1'b1;
+    cycles(1000);
+    stats_on = 1'b0;
+    $display("  phase error after recovery mean %0.3f ps, rms %0.3f ps", err_mean(), err_rms());
+    check(err_mean() < 2.0 && err_mean() > -2.0 && err_rms() < 2.0,
+          "replica locked again after recovery");
+  endtask
+
+  task automatic case_count();
+    int  taken;
+    bit  kept;
+    $display("case count");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the count checks");
+
+    // ckword 1.2% fast gives window counts one apart, which is not a loss of lock
+    word_offset = 0.012;
+    kept = 1'b1;
+    repeat (1000) begin
+      @(posedge ckl);
+      if (lock !== 1'b1) kept = 1'b0;
+    end
+    word_offset = 0.0;
+    check(kept && lost_lock === 1'b0, "count difference of 1 keeps lock");
+
+    // A phase step restarts the comparison, so a ckword jump at the step is ignored
+    cycles(300);
+    phase = 5'd21;
+    word_jump = 3;
+    kept = 1'b1;
+    repeat (600) begin
+      @(posedge ckl);
+      if (lock !== 1'b1) kept = 1'b0;
+    end
+    check(quad == 2'b10 && det_sel == 1'b0, "quad and det_sel follow a phase step");
+    check(kept && lost_lock === 1'b0, "phase step with a ckword jump keeps lock");
+
+    // ckword 3.2% fast gives windows of 62 ckl cycles, a difference of 2
+    word_offset = 0.032;
+    wait_lock(1'b0, 300, taken);
+    $display("  lock fell %0d ckl cycles after the ckword error began", taken);
+    check(lock === 1'b0 && lost_lock === 1'b1 && lor === 1'b0,
+          "count difference of 2 clears lock and sets lost_lock");
+    word_offset = 0.0;
+    wait_lock(1'b1, LockCycles + 400, taken);
+    check(lock === 1'b1 && lost_lock === 1'b1, "lock returns, lost_lock stays set");
+  endtask
+
+  task automatic case_slip();
+    int  taken;
+    bit  kept;
+    $display("case slip");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the slip checks");
+
+    // One unexpected decision, then two more than 64 cycles apart
+    force_dec = 1;
+    kept = 1'b1;
+    repeat (100) begin
+      @(posedge ckl);
+      if (lock !== 1'b1) kept = 1'b0;
+    end
+    force_dec = 1;
+    repeat (200) begin
+      @(posedge ckl);
+      if (lock !== 1'b1) kept = 1'b0;
+    end
+    check(kept && lost_lock === 1'b0, "unexpected decisions more than 64 cycles apart keep lock");
+
+    // Two unexpected decisions 30 cycles apart
+    force_dec = 1;
+    cycles(30);
+    force_dec = 1;
+    wait_lock(1'b0, 100, taken);
+    check(lock === 1'b0 && lost_lock === 1'b1,
+          "two unexpected decisions within 64 cycles clear lock");
+    wait_lock(1'b1, LockCycles + 400, taken);
+    check(lock === 1'b1 && lost_lock === 1'b1, "lock returns after the slip, lost_lock stays set");
+  endtask
+
+  // A replica frequency step beyond what tracking can follow makes the replica
+  // slip, which must be caught before it reaches the missing-edge check
+  task automatic case_replica_step();
+    int  taken;
+    bit  no_lor;
+    $display("case replica_step");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the replica step");
+    rep_needed = rep_needed + 3.0;
+    main_needed = main_needed + 3.0;
+    no_lor = 1'b1;
+    taken = 0;
+    while (lock !== 1'b0 && taken < 1000) begin
+      @(posedge ckl);
+      taken++;
+    end
+    $display("  lock fell %0d ckl cycles after the step", taken);
+    check(lock === 1'b0 && lost_lock === 1'b1, "a slipping replica clears lock and sets lost_lock");
+    taken = 0;
+    while (lock !== 1'b1 && taken < AcqLimit + LockCycles + 400) begin
+      @(posedge ckl);
+      taken++;
+      if (lor !== 1'b0) no_lor = 1'b0;
+    end
+    check(lock === 1'b1 && no_lor, "replica reacquired and locked without a false lor");
+    stats_clear();
+    stats_on = 1'b1;
+    cycles(1000);
+    stats_on = 1'b0;
+    check(err_rms() < 2.0, "replica phase locked after the step");
+  endtask
+
+  task automatic case_unlocked();
+    int  taken;
+    bit  never;
+    $display("case unlocked");
+    // Main ring 80 LSB from its needed code, twice its lock range
+    start_preset(3.0, -80.0);
+    wait (div_rst === 1'b0);
+    wait_track(AcqLimit, taken);
+    never = 1'b1;
+    repeat (LockCycles + 3000) begin
+      @(posedge ckl);
+      if (lock !== 1'b0) never = 1'b0;
+    end
+    check(never, "lock stays low with the main ring outside its lock range");
+  endtask
+
+  task automatic case_saturate();
+    bit  bounded, rep_end, main_end;
+    int  taken;
+    $display("case saturate");
+    preset           = 1'b1;
+    preset_code_rep  = 10'd1020;
+    preset_code_main = 10'd1021;
+    rep_needed       = 1030.0;
+    main_needed      = 1030.0;
+    apply_reset();
+    wait (div_rst === 1'b0);
+    cycles(10);
+    // The replica cannot lock here, so its code swings with every beat while
+    // the main ring's code waits at its preset
+    bounded = 1'b1;
+    rep_end = 1'b0;
+    main_end = 1'b1;
+    repeat (4000) begin
+      @(posedge ckl);
+      if (code_rep < 10'd900) bounded = 1'b0;
+      if (code_rep == 10'd1023) rep_end = 1'b1;
+      if (code_main != 10'd1021) main_end = 1'b0;
+    end
+    check(bounded && rep_end && main_end,
+          "replica code saturates at 1023 without wrapping, main code waits");
+
+    preset_code_rep  = 10'd3;
+    preset_code_main = 10'd2;
+    rep_needed       = -6.0;
+    main_needed      = -6.0;
+    apply_reset();
+    wait (div_rst === 1'b0);
+    cycles(10);
+    bounded = 1'b1;
+    rep_end = 1'b0;
+    main_end = 1'b1;
+    repeat (4000) begin
+      @(posedge ckl);
+      if (code_rep > 10'd120) bounded = 1'b0;
+      if (code_rep == 10'd0) rep_end = 1'b1;
+      if (code_main != 10'd2) main_end = 1'b0;
+    end
+    check(bounded && rep_end && main_end,
+          "replica code saturates at 0 without wrapping, main code waits");
+
+    // The main ring's code follows the tracked integral into its rails
+    preset_code_rep  = 10'd1000;
+    preset_code_main = 10'd1021;
+    rep_needed       = 1006.0;
+    main_needed      = 1027.0;
+    apply_reset();
+    wait (div_rst === 1'b0);
+    wait_track(AcqLimit, taken);
+    cycles(200);
+    check(track === 1'b1 && code_main == 10'd1023,
+          $sformatf("main code saturates at 1023 without wrapping (%0d)", code_main));
+
+    preset_code_rep  = 10'd10;
+    preset_code_main = 10'd3;
+    rep_needed       = 4.0;
+    main_needed      = -3.0;
+    apply_reset();
+    wait (div_rst === 1'b0);
+    wait_track(AcqLimit, taken);
+    cycles(200);
+    check(track === 1'b1 && code_main == 10'd0,
+          $sformatf("main code saturates at 0 without wrapping (%0d)", code_main));
+  endtask
+
+  task automatic case_enable();
+    int rises;
+    $display("case enable");
+    en = 1'b0;
+    #10;
+    check(ring_en === 1'b0 && div_rst === 1'b1, "en low stops the rings and holds the dividers");
+    #20000;
+    rises = ckl_rises;
+    #20000;
+    check(ckl_rises == rises, "ckl stopped while en is low");
+    en = 1'b1;
+    preset = 1'b0;
+    #60000;
+    check(ckl_rises > rises + 8 && code_rep == 10'd512 && lock === 1'b0 && track === 1'b0,
+          "en high restarts the rings and the logic from its reset state");
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    bit locked;
+    int unknown_outputs;
+    if ($test$plusargs("seed")) void'($value$plusargs("seed=%d", seed));
+
+    case_reset();
+    case_no_preset();
+    case_acquire();
+    case_drift();
+    case_acquire_sweep();
+    lock_from_preset(locked);
+    check(locked, "locked from preset");
+    case_bandwidth();
+    case_missing(1, 0.0, "missing_edge");
+    case_missing(3000, 700.0, "reference_stop");
+    case_count();
+
+    lock_from_preset(locked);
+    check(locked, "locked again from preset");
+    case_slip();
+
+    lock_from_preset(locked);
+    check(locked, "locked again from preset");
+    case_replica_step();
+    case_unlocked();
+    case_saturate();
+    case_enable();
+
+    unknown_outputs = $countones(unknown_seen);
+    if (unknown_outputs != 0) begin
+      $display("  FAIL  outputs seen unknown after reset: %b", unknown_seen);
+    end
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("lor_cycles = %0d", lor_cycles_worst);
+    $display("bandwidth_mhz = %0.3f", bandwidth_mhz);
+    $finish;
+  end
+
+  // Every case together must not run away
+  initial begin
+    #(1.0e9);
+    $display("FAIL  bench timed out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
