@@ -3,7 +3,6 @@
 # loop.py: closed loop of the whole IP on transistors
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import pathlib
 import resource
 import subprocess
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hawq import measure, ringrun, spice, waves  # noqa: E402
+from hawq import bench, measure, ringrun, spice, waves  # noqa: E402
 
 CELLS = ("refbuf", "pulsegen", "ring", "div8", "bbpd", "bias", "outbuf")
 
@@ -31,22 +30,35 @@ DRIVE_OHMS = 1000          # output resistance of a logic output
 # Schedule of the run, in ns
 RAMP_NS = 1.0
 RESET_NS = 4.0
-STEP_NS = 30.0             # reference delayed by 45 degrees of the output
+STEP_NS = 24.0             # reference delayed by 45 degrees of the output
 HOLD_CYCLES = 20
+LEAD_CYCLES = 4            # phase read before the step
 PHASE_STEP = 32e-12        # 45 degrees at 4 GHz, rounded up to the 1 ps grid
 QUADRANT_NS = 40.0
+QUADRANT_CYCLES = 8        # read at the end of each quadrant's slot
 MAX_STEP = 2e-12         # 5 ps steps lost convergence at the reference edges
 
-# Polarity check of the replica's loop, after the lock: the reference is
-# delayed (replica early), then advanced (replica late)
-# The step response is held 60 ns, which shows a lock of up to 20 ns with its
-# 20 cycles of hold. A slower lock, though within the 100 ns limit, fails the
-# bench rather than pass unseen; the run is kept short for CPU time.
-CHECK_NS = STEP_NS + 60.0
-CHECK_SHIFT = 600e-12      # well beyond the acquisition gears' limit cycle
-CHECK_CYCLES = 16
+# Polarity check of the replica's loop, during the main ring's lock. While it
+# acquires, the replica swings early and late against the reference by up to
+# a whole ckl half period (at ss), and the reference is delayed and then
+# advanced back besides, to push it further each way. Every decision of bbpd
+# A and every span of the code is judged against the replica's actual phase
+# error (polarity_errors), since no fixed step can be sure to land it early
+# or late from an unknown point of its limit cycle. Each step is two output
+# periods, which leaves the phase at which the pulses hit the main ring
+# unchanged, so the main ring holds its lock through the check and its phase
+# is read against the reference less these steps. The run ends 13 cycles
+# after the second step, which holds a lock of up to 30 ns with its 20 cycles
+# of hold (23 ns was measured at tt). A slower lock, though within the 100 ns
+# limit, fails the bench rather than pass unseen; the run is kept short for
+# CPU time.
+CHECK_NS = STEP_NS + 20.0
+CHECK_SHIFT = 2 / F_OUT     # two output periods, a quarter of a reference period
+CHECK_CYCLES = 12
 WATCH_CYCLES = 4
-CHECK_MARGIN = 50e-12      # least phase error that the stimulus must make
+RESPONSE_CYCLES = 8        # reference cycles after the second step
+LATENCY_CYCLES = 6         # bbpd A's decision at an edge shows in the code before the 6th edge on
+CHECK_MARGIN = 50e-12      # least phase error of the replica that is judged
 
 
 def reference_pwl(stop, shifts, start=1.0e-9):
@@ -116,19 +128,6 @@ def compile_logic(folder):
     return target
 
 
-def wrap(line, width=100):
-    """Split a long SPICE line into continuation lines."""
-    lines, current = [], ""
-    for word in line.split(" "):
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
-
-
 SAVED = ["refp", "refn", "ck0", "ck90", "ck180", "ck270", "ckl", "dec_rep", "track",
          *bus("code_rep", 10), *bus("code_main", 10)]
 
@@ -181,10 +180,16 @@ Aout     [{digital_out}] [{" ".join(f"{name}_drive" for name in outputs)}] logic
 {drivers}
 
 * The run starts from power-up with every node at zero, because the operating
-* point of the whole IP did not converge. A small imbalance on each ring
-* stands in for the noise that starts it.
-.ic v(xhawq.ip)=0.1 v(xhawq.in)=0 v(xhawq.rip)=0.1 v(xhawq.rin)=0
-.option method=trap
+* point of the whole IP did not converge. A charge kick into each ring once
+* the supply is up stands in for the noise that starts it.
+Ikick_main 0 xhawq.ip  PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT} 10p 10p 20p 1)
+Ikick_rep  0 xhawq.rip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT} 10p 10p 20p 1)
+* At ff the time step collapsed within a few nanoseconds. The default charge
+* tolerance of 10 fC is far above the charge of a femtofarad node, so the
+* truncation error went unchecked there. It is set to 0.1 fC, the trapezoidal
+* rule is damped slightly (xmu below 0.5), and a time point may take 100
+* Newton iterations.
+.option method=trap xmu=0.45 chgtol=1e-16 itl4=100
 .control
 save {vectors}
 tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
@@ -196,7 +201,7 @@ print tran_end
 """
     body, control = deck.split(".control", 1)
     path = folder / "loop.cir"
-    path.write_text("\n".join(wrap(line) for line in body.splitlines()) + "\n.control" + control)
+    path.write_text("\n".join(spice.wrap(line) for line in body.splitlines()) + "\n.control" + control)
     return path
 
 
@@ -217,40 +222,78 @@ def replica_errors(time, data, ref_edges, vdd):
     return nearest - ref_edges
 
 
-def polarity_errors(time, data, ref_edges, vdd, steps):
-    """Replica responses of the wrong sign after each reference step.
+def polarity_errors(time, data, ref_edges, vdd, start):
+    """Replica responses of the wrong sign, and the spans of each sign judged.
 
-    After the reference is delayed, the replica's divided clock is early, so
-    bbpd A must decide 1 and the replica's code must fall, and the reverse
-    after it is advanced. The stimulus must have made the clock early or late
-    by CHECK_MARGIN at least, or the check cannot decide and fails. Decisions
+    From the reference edge at ``start`` on, wherever the replica's divided
+    clock is early or late by CHECK_MARGIN at least (and that far from half a
+    ckl period, where early and late meet), bbpd A must decide 1 when it is
+    early and 0 when it is late; each other decision is an error. Decisions
     are read a quarter reference period after each edge and codes a quarter
-    period before it. The code is compared over WATCH_CYCLES before the step
-    and WATCH_CYCLES after the logic's latency.
+    period before it.
+
+    The code is judged over spans of WATCH_CYCLES edges inside a stretch of
+    WATCH_CYCLES + 2 edges that are all early or all late by the margin: the
+    code LATENCY_CYCLES edges after the span's end, less the code
+    LATENCY_CYCLES edges after its start, must have fallen for an early span
+    (the replica slows down) and risen for a late one. A span that moved the
+    other way or not at all is an error. The run must hold at least one span
+    of each sign, or the check cannot decide and fails.
+
+    Returns the errors and the number of early and late spans judged.
     """
     decisions = sample(time, data["dec_rep"], ref_edges + 0.25 / F_REF) > vdd / 2
     codes = sample(time, decode(data, "code_rep", 10, vdd), ref_edges - 0.25 / F_REF)
     offsets = replica_errors(time, data, ref_edges, vdd)
-    errors = 0
-    for at, delay in steps:
-        first = int(np.searchsorted(ref_edges, at))
-        if first < WATCH_CYCLES or first + 2 * WATCH_CYCLES > len(ref_edges):
-            raise RuntimeError(f"the run holds too few reference cycles around the step at {at:.3g} s")
-        early = delay > 0
-        made = offsets[first:first + WATCH_CYCLES] * (1 if early else -1)
-        if np.any(made > -CHECK_MARGIN):
-            raise RuntimeError(f"the step at {at:.3g} s left the replica within {CHECK_MARGIN:.3g} s "
-                               "of the reference, so its response cannot be judged")
-        errors += int(np.count_nonzero(decisions[first:first + WATCH_CYCLES] != early))
-        moved = (codes[first + WATCH_CYCLES:first + 2 * WATCH_CYCLES].mean()
-                 - codes[first - WATCH_CYCLES:first].mean())
-        if (moved >= 0) if early else (moved <= 0):
-            errors += 1
-    return errors
+    half = 0.5 / F_REF
+    usable = (np.abs(offsets) > CHECK_MARGIN) & (np.abs(offsets) < half - CHECK_MARGIN)
+    early = offsets < 0
+    first = int(np.searchsorted(ref_edges, start))
+    if first < 1:
+        raise RuntimeError(f"no reference edge before {start:.3g} s")
+    kept = slice(first, len(ref_edges))
+    errors = int(np.count_nonzero(usable[kept] & (decisions[kept] != early[kept])))
+
+    spans = {True: 0, False: 0}
+    k = first + 1
+    while k + WATCH_CYCLES + LATENCY_CYCLES < len(ref_edges):
+        stretch = slice(k - 1, k + WATCH_CYCLES + 1)
+        if np.all(usable[stretch]) and np.all(early[stretch] == early[k]):
+            moved = codes[k + WATCH_CYCLES + LATENCY_CYCLES] - codes[k + LATENCY_CYCLES]
+            if (moved >= 0) if early[k] else (moved <= 0):
+                errors += 1
+            spans[bool(early[k])] += 1
+            k += WATCH_CYCLES + 2
+        else:
+            k += 1
+    if not (spans[True] and spans[False]):
+        raise RuntimeError(f"the replica was early over {spans[True]} and late over {spans[False]} "
+                           "spans, so its response to both signs cannot be judged")
+    return errors, spans[True], spans[False]
 
 
-def analyse_lock(time, data, vdd, step_at):
+def unshifted(ref_edges, checks):
+    """Reference edges less the steps of the polarity check applied to them.
+
+    A step (time, delay) applies to every edge at or after its time. No edge
+    may lie within half the step's size of its time, where a step applied or
+    not could not be told apart; a misread further away shows as a slip of
+    the main ring's phase.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    applied = np.zeros_like(ref)
+    for at, delay in checks:
+        if np.any(np.abs(ref - at) < abs(delay) / 2):
+            raise ValueError(f"a reference edge lies within {abs(delay) / 2:.3g} s of the step at {at:.4g} s")
+        applied += np.where(ref >= at, delay, 0.0)
+    return ref - applied
+
+
+def analyse_lock(time, data, vdd, step_at, checks=()):
+    # The rings start and pull in after power-up with slips of their own, so
+    # the phase is read from some cycles before the step.
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
+    ref_edges = unshifted(ref_edges[ref_edges >= step_at - LEAD_CYCLES / F_REF], checks)
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
     starts, phases = measure.mean_phases(ref_edges, out_edges, 8)
     lock = measure.lock_time(starts, phases, 2e-12, HOLD_CYCLES, step_at)
@@ -268,30 +311,25 @@ def logic_power(ckl_period):
 
 def run_loop(folder, header, netlist, top, codes, vdd, behavioural):
     """Lock from preset codes and a 45 degree step, then the replica's polarity."""
-    # The reference is advanced in two steps, one a cycle, so that no half
-    # period shrinks below 400 ps.
     late = CHECK_NS * 1e-9 + CHECK_CYCLES / F_REF
-    checks = [(CHECK_NS * 1e-9, CHECK_SHIFT), (late + 1 / F_REF, -CHECK_SHIFT)]
-    shifts = [(STEP_NS * 1e-9, PHASE_STEP), (CHECK_NS * 1e-9, CHECK_SHIFT),
-              (late, -CHECK_SHIFT), (late + 1 / F_REF, -CHECK_SHIFT)]
-    stop = late + (CHECK_CYCLES + 1) / F_REF
+    checks = [(CHECK_NS * 1e-9, CHECK_SHIFT), (late, -CHECK_SHIFT)]
+    shifts = [(STEP_NS * 1e-9, PHASE_STEP), *checks]
+    stop = late + (RESPONSE_CYCLES + WATCH_CYCLES + 1) / F_REF
     deck = loop_deck(folder, header, netlist, top, codes, stop, shifts, [], behavioural)
     spice.run(deck, folder / "loop.log", stop)
     time, data = waves.read_wrdata(folder / "loop.txt", [*SAVED, "idd"])
 
-    # Lock after the 45 degree step, on the cycles before the checks
-    before = time < CHECK_NS * 1e-9
-    part = {name: values[before] for name, values in data.items()}
-    ref_edges, starts, phases, lock = analyse_lock(time[before], part, vdd, STEP_NS * 1e-9)
+    # Lock after the 45 degree step, held through the checks
+    ref_edges, starts, phases, lock = analyse_lock(time, data, vdd, STEP_NS * 1e-9, checks)
     np.savetxt(folder / "lock.csv", np.column_stack([starts, phases]), delimiter=",",
                header="period_start_s,mean_phase_s", comments="")
 
-    # Replica polarity, early then late
+    # Replica polarity, from the step on
     all_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
-    errors = polarity_errors(time, data, all_edges, vdd, checks)
+    errors = polarity_errors(time, data, all_edges, vdd, STEP_NS * 1e-9)
 
-    # Power over the held cycles
-    window = (CHECK_NS * 1e-9 - HOLD_CYCLES / F_REF, CHECK_NS * 1e-9)
+    # Power over the last held cycles
+    window = (stop - (HOLD_CYCLES + 1) / F_REF, stop - 1 / F_REF)
     analog = measure.supply_power(time, data["idd"], np.full_like(time, vdd), *window)
     ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
     ckl = ckl[(ckl >= window[0]) & (ckl < window[1])]
@@ -300,24 +338,34 @@ def run_loop(folder, header, netlist, top, codes, vdd, behavioural):
 
 def run_quadrants(folder, header, netlist, top, codes, vdd, behavioural):
     """Lock in each quadrant in turn; the mean phase of each against the reference."""
-    start, count = STEP_NS, 5
-    stop = (start + count * QUADRANT_NS) * 1e-9
-    plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(start)}"]
+    stop = (STEP_NS + 4 * QUADRANT_NS) * 1e-9
+    plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(STEP_NS)}"]
     deck = loop_deck(folder, header, netlist, top, codes, stop, [], plusargs, behavioural)
     spice.run(deck, folder / "loop.log", stop)
     time, data = waves.read_wrdata(folder / "loop.txt", [*SAVED, "idd"])
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
-    phases = []
-    for quadrant in range(count + 1):
-        # A quadrant change jumps a quarter period, so each quadrant's last
-        # cycles are measured on their own.
-        end = (start + quadrant * QUADRANT_NS) * 1e-9
-        begin = end - 12 / F_REF
-        times, values = measure.mean_phases(ref_edges[(ref_edges >= begin) & (ref_edges < end)],
-                                            out_edges[(out_edges >= begin) & (out_edges < end)], 8)
-        phases.append(float(np.mean(values[-10:])))
-    return phases
+    return quadrant_phases(ref_edges, out_edges, STEP_NS * 1e-9, QUADRANT_NS * 1e-9)
+
+
+def quadrant_phases(ref_edges, out_edges, start, slot, cycles=QUADRANT_CYCLES):
+    """Mean phase of quadrants 0 to 3 over the last cycles of their slots.
+
+    The quadrant steps by one at start and then every slot, from 0 to 1, 2, 3
+    and back to 0, so quadrant 0 is read in the last slot, after the rings
+    have settled from power-up.
+    """
+    phases = {}
+    for index in range(4):
+        quadrant = (index + 1) % 4
+        end = start + (index + 1) * slot
+        keep = (ref_edges >= end - (cycles + 1) / F_REF) & (ref_edges < end)
+        if np.count_nonzero(keep) < cycles:
+            raise RuntimeError(f"the run holds too few reference cycles in the slot of quadrant {quadrant}")
+        inside = (out_edges >= ref_edges[keep][0]) & (out_edges < end)
+        _, values = measure.mean_phases(ref_edges[keep], out_edges[inside], 8)
+        phases[quadrant] = float(np.mean(values[-cycles:]))
+    return [phases[quadrant] for quadrant in range(4)]
 
 
 def main():
@@ -327,10 +375,11 @@ def main():
     parser.add_argument("--codes", help="preset band,code in place of the search")
     options = parser.parse_args()
 
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env = bench.environment(CELLS)
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    header = env["SIGNOFF_HEADER"]
+    netlist = env["SIGNOFF_NETLIST"]
+    vdd = float(env["SIGNOFF_VDD"])
     behavioural = [name for name in options.behav.split(",") if name]
     behavioural = list(CELLS) if behavioural == ["all"] else behavioural
 
@@ -348,25 +397,28 @@ def main():
     if options.quadrants:
         phases = run_quadrants(folder, header, netlist, top, codes, vdd, behavioural)
         for index, phase in enumerate(phases):
-            print(f"quadrant_{index % 4}_{index // 4}_phase_ps = {phase * 1e12:.2f}")
-        steps = measure.quarter_steps(phases[:4], 1 / F_OUT)
+            print(f"quadrant_{index}_phase_ps = {phase * 1e12:.2f}")
+        steps = measure.quarter_steps(phases, 1 / F_OUT)
         for index, step in enumerate(steps):
             print(f"quadrant_step_{index}_quarters = {step:.3f}")
     else:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         lock, errors, analog, ckl_period = run_loop(folder, header, netlist, top, codes, vdd, behavioural)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"loop_run_cpu_minutes = {spent / 60:.2f}")
         print(f"step_ns = {STEP_NS:.1f}")
         print(f"lock_ns = {lock.time * 1e9:.2f}")
-        print(f"replica_polarity_errors = {errors}")
+        print(f"replica_polarity_errors = {errors[0]}")
+        print(f"replica_early_spans = {errors[1]}")
+        print(f"replica_late_spans = {errors[2]}")
         logic = logic_power(ckl_period)
         print(f"analog_power_mw = {analog * 1e3:.3f}")
         print(f"logic_power_mw = {logic * 1e3:.3f}")
         print(f"power_mw = {(analog + logic) * 1e3:.3f}")
-        if errors:
-            raise SystemExit(f"the replica's loop moved the wrong way {errors} times after a reference step")
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+        if errors[0]:
+            raise SystemExit(f"the replica's loop moved the wrong way {errors[0]} times")
 
 
 if __name__ == "__main__":
-    main()
+    bench.run(main)

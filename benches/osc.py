@@ -3,13 +3,17 @@
 # osc.py: ring oscillator bench for range, supply and start-up
 # ---------------------------------------------------------------------------
 import math
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from hawq import bench  # noqa: E402
+from hawq.bench import BenchError  # noqa: E402
 
 CELLS = ("ring", "div8", "outbuf", "bias")
 BANDS = 16
@@ -30,7 +34,8 @@ IMBALANCE = "0.1f"
 # Schedule, in ps so that every breakpoint falls on the 1 ps grid. Breakpoints
 # off that grid made ngspice collapse its time step at a pulse edge.
 RAMP_PS = 1000
-START_PS = 7500            # start-up window, ramp included
+START_PS = 7500            # start-up window in the top band, ramp included
+START_LOW_PS = 20000       # in the bottom band, which grew slowly at ss
 SETTLE_PS = 300            # after a code step
 BAND_SETTLE_PS = 1500      # after a band step, see table_run
 SUPPLY_SETTLE_PS = 1000    # more after a supply step, for the bias cell
@@ -48,21 +53,8 @@ START_SHARE = 0.9          # share of the final swing that counts as started
 LEAST_SWING = 0.1          # V, differential peak to peak
 
 
-class BenchError(Exception):
-    pass
-
-
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    env = {name: os.environ[name] for name in names}
-    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text().lower()
-    for cell in CELLS:
-        if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist, re.M):
-            raise BenchError(f"netlist {env['SIGNOFF_NETLIST']} has no subcircuit {cell}")
-    return env
+    return bench.environment(CELLS)
 
 
 # ---------------------------------------------------------------------------
@@ -87,7 +79,8 @@ class Schedule:
 
     def bit_source(self, net, field, bit):
         def level(state):
-            return "{vdd}" if (signed(state[field]) >> bit) & 1 else "0"
+            value = signed(state[field]) if field == "detune" else state[field]
+            return "{vdd}" if (value >> bit) & 1 else "0"
         return self._pwl(f"V{net}", net, level, ramp=True)
 
     def supply_source(self):
@@ -107,6 +100,8 @@ class Schedule:
 
 def signed(detune):
     """Detune as the ring's det6..0: sign in bit 6 (1 is slower), magnitude below."""
+    if not -64 < detune < 64:
+        raise BenchError(f"detune {detune} is beyond the 6 magnitude bits")
     return (64 | -detune) if detune < 0 else detune
 
 
@@ -210,8 +205,13 @@ def simulate(env, name, path, stop_ps):
     if re.search(r"timestep too small|simulation\(s\) aborted", text, re.I):
         raise BenchError(f"ngspice aborted {name}, see {log}")
     values = {}
-    for match in re.finditer(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M):
-        values[match.group(1).lower()] = float(match.group(2))
+    # A number must end at a space or the line's end, so that a garbled value is
+    # never read as the number it starts with.
+    for match in re.finditer(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", done.stdout, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name} printed {match.group(1)} as {match.group(2)}, see {log}") from None
     end = values.get("tran_end")
     if end is None or end < stop_ps * 1e-12 * (1 - 1e-6):
         raise BenchError(f"{name} stopped at {end} s before {stop_ps * 1e-12} s, see {log}")
@@ -289,8 +289,8 @@ def table_run(env, folder):
 def supply_run(env, folder, band, code):
     """Start-up in the bottom band, then supply steps and detune at about 4 GHz."""
     schedule = Schedule(0, 0)
-    schedule.hold("start_low", START_PS)
-    meas = startup_meas("start_low", START_PS)
+    schedule.hold("start_low", START_LOW_PS)
+    meas = startup_meas("start_low", START_LOW_PS)
     length = window_length(band, 0)
     windows = [
         ("nominal", {"band": band, "code": code}),
@@ -353,6 +353,9 @@ def figures(table, supply, vdd):
         out[f"band_{band}_mid_ghz"] = middle[band] / 1e9
         out[f"band_{band}_hi_ghz"] = high[band] / 1e9
     out["dac_span_pct"] = 100 * min(spans / middle)
+    steps = middle[1:] / middle[:-1] - 1
+    out["band_step_min_pct"] = 100 * min(steps)
+    out["band_step_max_pct"] = 100 * max(steps)
     nominal = supply["nominal"]
     out["supply_ghz_per_v"] = (supply["high"] - supply["low"]) / (2 * SUPPLY_STEP * vdd) / 1e9
     for label, target in TARGETS.items():
@@ -388,4 +391,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    bench.run(main)

@@ -35,6 +35,7 @@ def main(run_folder, target):
     axis.set_title(f"Closed loop on transistors, corner {folder.name}", fontsize=10)
     axis.grid(alpha=0.3)
     figure.tight_layout()
+    pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
 
 

@@ -1,14 +1,13 @@
-=============================
+==============================
 Hawq design review of the plan
-=============================
+==============================
 
-The plan was reviewed before design by reviewers who had no part in it and
-were given only the specification, the plan and the locked limits. They worked
-concrete cases through it and reported only faults they could show. A second
-reading of the plan added cases R2-1 to R2-6. The table below holds every
-fault, its failing case, its severity, the fix, and the test or run that
-covers it. Where the covering part is not built yet, the stage that adds it is
-named, and the case stands in ``signoff/pending``.
+The plan was read against the specification before design, and faults DR-1
+to DR-8 were found with a concrete failing case each. A second reading added
+cases R2-1 to R2-6. The table holds every fault with its failing case, its
+severity, the fix and the test or run that covers it. Where the covering part
+is not built yet, the stage that adds it is named and the case stands in
+``signoff/pending``.
 
 .. list-table:: Faults of the plan
    :header-rows: 1
@@ -29,8 +28,10 @@ named, and the case stands in ``signoff/pending``.
        0.35 and 0.75 rad, and each code's detune comes from the inverse of
        m(d) scaled by the measured lock range.
      - The loop bench measures the mean phase of the 8 edges (``hawq.measure``,
-       tested in ``tests/test_measure.py``). The model unit test of the
-       per-pulse phase map and the deskew bench come with the model stage.
+       tested in ``tests/test_measure.py``). ``make inject`` measures A from
+       the slip onsets on transistors: 0.41 rad at tt. The model unit test of
+       the per-pulse phase map and the deskew bench come with the model
+       stage.
    * - DR-2
      - A detune scale set open loop from the counted DAC gain and a fitted
        injection constant is off by up to 25% at ss and ff, which pushes the
@@ -38,9 +39,12 @@ named, and the case stands in ``signoff/pending``.
      - high
      - The lock range is measured in codes from the onset of slips at both
        detune ends, and the detune table is scaled by it.
-     - Slip search and trims come with the calibration stage. The model sweep
-       of the injection constant and the deskew bench at ss and ff come with
-       it.
+     - ``make inject`` reads the correction curve at tt on transistors; it is
+       not a sine (the phase at the pulse moves +33 and −63 degrees at half
+       the lock range either way), which is why the table must come from
+       measured onsets. Slip search and trims come with the calibration
+       stage. The model sweep of the injection constant and the deskew bench
+       at ss and ff come with it.
    * - DR-3
      - bbpd B clocked by the pulse's leading edge decides 12 to 20 ps before
        the pulse centroid, so every trimmed centre is detuned and the spur
@@ -94,7 +98,10 @@ named, and the case stands in ``signoff/pending``.
        only the flips, walks hold each code at least 6 reference cycles at a
        5 ps step, and the loop bench falls back to the two-run form above 30
        minutes.
-     - CI prints the CPU time of every bench and corner.
+     - CI prints the CPU time of every bench and corner. The closed-loop
+       bench takes more than 30 CPU minutes a corner (table in the README),
+       and the two-run form is not built yet: it stands in
+       ``signoff/pending`` as ``loop_two_run``.
    * - DR-8
      - The replica's top band at ff gives a ``ckl`` faster than the planned
        1.0 ns timing period, and the lock-time items did not add up.
@@ -137,9 +144,12 @@ named, and the case stands in ``signoff/pending``.
      - high
      - The loop bench also steps the reference early and then late against
        the replica and fails unless the bbpd A decisions and the replica's
-       code move in the correcting direction each time.
-     - The polarity run of the ``loop`` bench (figure
-       ``replica_polarity_errors``).
+       code move in the correcting direction each time. Each step is two
+       output periods, a quarter of a reference period to the replica, so
+       the main ring holds its lock through the check.
+     - The polarity check of the ``loop`` bench at every corner (figure
+       ``replica_polarity_errors``), held to zero by the project's row
+       ``replica_polarity`` in ``signoff/hawq.toml``.
    * - R2-5
      - Rings calibrated in adjacent bands differ by up to 8.5% in capacitance,
        so one replica code step moves them by different shares, and a 2%

@@ -9,6 +9,10 @@ from hawq import measure, spice, waves
 
 SETTLED_SHARE = 0.4        # the first part of a segment is left to settle
 START = 4e-9               # power-up; the ring may start in an overtone first
+RAMP = 1e-9                # supply and enable ramp from zero
+KICK_AT = 1.5e-9           # after the ramp, before the first measured segment
+KICK_AMPS = 100e-6         # 3 fC, some 50 mV on a ring node
+LEAST_SWING = 0.1          # V, differential peak to peak of a running ring
 
 
 def bit_sources(name, width, values, segment, vdd_name="vdd"):
@@ -29,11 +33,12 @@ def tuning_deck(folder, header, netlist, steps, segment, vdd_scale=None):
     bands = [band for band, _, _ in steps]
     codes = [code for _, code, _ in steps]
     detunes = [det for _, _, det in steps]
-    supply = "{vdd}"
-    if vdd_scale:
-        points = " ".join(f"{i * segment + 1e-12:.6e} {{vdd*{s}}} {(i + 1) * segment:.6e} {{vdd*{s}}}"
-                          for i, s in enumerate(vdd_scale))
-        supply = f"PWL(0 {{vdd*{vdd_scale[0]}}} {points})"
+    # The supply ramps up from zero and the run starts from zero with uic,
+    # because the operating point of the ring and its loads failed at ff.
+    scales = vdd_scale or [1] * len(steps)
+    points = " ".join(f"{max(i * segment + 1e-12, RAMP):.6e} {{vdd*{s}}} {(i + 1) * segment:.6e} {{vdd*{s}}}"
+                      for i, s in enumerate(scales))
+    supply = f"PWL(0 0 {points})"
     stop = len(steps) * segment
     lines = [
         "ring tuning, stepped band, code and detune",
@@ -42,7 +47,7 @@ def tuning_deck(folder, header, netlist, steps, segment, vdd_scale=None):
         "",
         "* supply, enable and control buses",
         f"Vdd vdd 0 {supply}",
-        "Ven en 0 {vdd}",
+        f"Ven en 0 PWL(0 0 {RAMP:.6e} {{vdd}})",
         *bit_sources("band", 4, bands, segment),
         *bit_sources("code", 10, codes, segment),
         *bit_sources("det", 7, detunes, segment),
@@ -62,10 +67,13 @@ def tuning_deck(folder, header, netlist, steps, segment, vdd_scale=None):
         "Xdiv ip in ckl cklb 0 vdd 0 div8",
         "Xbbpd tapp tapn 0 dec decb vdd 0 bbpd",
         "",
+        "* A charge kick once the supply is up stands in for the noise that starts",
+        "* the ring. An initial imbalance was lost in the supply ramp at ss.",
+        f"Ikick 0 ip PULSE(0 {KICK_AMPS} {KICK_AT:.6e} 10p 10p 20p 1)",
         ".option method=trap",
         ".control",
         "save v(ip) v(in) i(vdd)",
-        f"tran 1p {stop:.6e} 0 2p",
+        f"tran 1p {stop:.6e} 0 2p uic",
         f"wrdata {folder / 'tuning.txt'} v(ip) v(in) i(vdd)",
         "let tran_end = time[length(time)-1]",
         "print tran_end",
@@ -91,16 +99,26 @@ def tune(folder, header, netlist, steps, segment=3e-9, vdd_scale=None):
     deck, stop = tuning_deck(folder, header, netlist, steps, segment, vdd_scale)
     spice.run(deck, folder / "tuning.log", stop)
     time, data = waves.read_wrdata(folder / "tuning.txt", ["ip", "in", "idd"])
-    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    return segments(time, data, steps, segment, lead)
+
+
+def segments(time, data, steps, segment, lead):
+    """Frequency and supply current over the settled part of each segment."""
+    differential = data["ip"] - data["in"]
+    edges = measure.crossings(time, differential, 0.0, "rise")
     frequencies, currents = [], []
     for index in range(lead, len(steps)):
         start = (index + SETTLED_SHARE) * segment
         end = (index + 1) * segment
-        window = edges[(edges >= start) & (edges < end)]
-        if len(window) < 3:
-            raise RuntimeError(f"ring step {steps[index]} gave {len(window)} edges: it does not oscillate")
-        frequencies.append(measure.frequency(window))
         keep = (time >= start) & (time < end)
+        # A ring held at its metastable point still crosses zero on noise,
+        # so the swing is checked before the edges are counted.
+        swing = np.ptp(differential[keep]) if np.any(keep) else 0.0
+        window = edges[(edges >= start) & (edges < end)]
+        if swing < LEAST_SWING or len(window) < 3:
+            raise RuntimeError(f"ring step {steps[index]} gave {len(window)} edges and "
+                               f"{swing * 1e3:.1f} mV of swing: it does not oscillate")
+        frequencies.append(measure.frequency(window))
         currents.append(float(np.mean(data["idd"][keep])))
     return np.array(frequencies), np.array(currents)
 
@@ -116,23 +134,36 @@ def code_for(frequencies, codes, target):
     return int(round(min(roots, key=lambda root: abs(root - middle))))
 
 
-def codes_for(folder, header, netlist, target, bands=range(16), tries=3, tolerance=1e-3):
+def band_for(folder, header, netlist, target, count=16):
+    """The band whose middle code comes nearest the target, from a few bands.
+
+    Five bands spread over the bank give a table through which the band is
+    interpolated; that band and its neighbours are then measured.
+    """
+    spread = sorted({0, count // 4, count // 2, 3 * count // 4, count - 1})
+    coarse, _ = tune(folder, header, netlist, [(band, 512, 0) for band in spread], segment=2e-9)
+    order = np.argsort(coarse)
+    guess = int(round(np.interp(np.log(target), np.log(coarse[order]), np.array(spread)[order])))
+    near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < count]
+    fine, _ = tune(folder, header, netlist, [(band, 512, 0) for band in near], segment=2e-9)
+    faster = 1 if coarse[-1] > coarse[0] else -1
+    return near[int(np.argmin(np.abs(fine - target)))], fine[int(np.argmin(np.abs(fine - target)))], faster
+
+
+def codes_for(folder, header, netlist, target, count=16, tries=3, tolerance=1e-3):
     """The band and base code that put the ring nearest the target frequency.
 
-    The first band tried is the one whose middle code comes nearest the
-    target. The code is read from a quadratic through three codes of that
+    The code is read from a quadratic through codes 0, 512 and 1023 of the
     band, then confirmed and corrected by a secant step until the ring is
     within the tolerance. Where it falls outside the DAC, the next band
     towards the target is tried.
     """
-    bands = list(bands)
-    middle, _ = tune(folder, header, netlist, [(band, 512, 0) for band in bands], segment=2e-9)
-    faster = 1 if middle[-1] > middle[0] else -1
-    index = int(np.argmin(np.abs(middle - target)))
+    band, middle, faster = band_for(folder, header, netlist, target, count)
     for _ in range(tries):
-        band = bands[index]
-        codes = [0, 512, 1023]
-        measured, _ = tune(folder, header, netlist, [(band, code, 0) for code in codes], segment=3e-9)
+        codes = [0, 1023]
+        ends, _ = tune(folder, header, netlist, [(band, code, 0) for code in codes], segment=3e-9)
+        codes.append(512)
+        measured = np.append(ends, middle)
         code = code_for(measured, codes, target)
         if code is not None and 0 <= code <= 1023:
             for _ in range(2):
@@ -147,7 +178,8 @@ def codes_for(folder, header, netlist, target, bands=range(16), tries=3, toleran
                 code = int(np.clip(round(code + (target - found[0]) / slope), 0, 1023))
             return band, code
         # Move to the neighbouring band on the side of the target.
-        index += faster if target > measured.max() else -faster
-        if not 0 <= index < len(bands):
+        band += faster if target > measured.max() else -faster
+        if not 0 <= band < count:
             break
+        middle = tune(folder, header, netlist, [(band, 512, 0)], segment=3e-9)[0][0]
     raise RuntimeError(f"{target / 1e9:.3f} GHz lies outside the codes of the bands tried")

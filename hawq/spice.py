@@ -17,3 +17,16 @@ def run(deck, log, stop_time):
         raise RuntimeError(f"ngspice exited with {done.returncode}, see {log}")
     waves.check_finished(text, stop_time)
     return text
+
+
+def wrap(line, width=100):
+    """Split a long SPICE line into continuation lines."""
+    lines, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)

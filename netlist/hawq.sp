@@ -40,6 +40,15 @@ Xrbuf_0     rip rck0 vdd vss outbuf
 Xrbuf_90    rqp rck90 vdd vss outbuf
 Xrbuf_180   rin rck180 vdd vss outbuf
 Xrbuf_270   rqn rck270 vdd vss outbuf
+
+* dummy loads of the replica's buffers
+* An open buffer output rang to tens of volts in the trapezoidal solver at ff,
+* so each ends in a quarter of a lane load.
+Crck0       rck0 vss {10f*cscale}
+Crck90      rck90 vss {10f*cscale}
+Crck180     rck180 vss {10f*cscale}
+Crck270     rck270 vss {10f*cscale}
+
 Xdiv_rep    rip rin ckl cklb vss vdd vss div8
 Xbbpd_dummy rtapp rtapn vss rdec rdecb vdd vss bbpd
 Xbbpd_rep   ckl cklb ref dec_rep dec_repb vdd vss bbpd

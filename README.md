@@ -33,7 +33,206 @@ netlist `netlist/hawq.sp` connects them.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor schematic simulated in ngspice 45
+at the corner named, unless it says otherwise. The corners are tt (0.70 V,
+25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C), with ideal resistors and
+capacitors spread by 20% along with the process. The logic's power comes from
+OpenSTA on its Yosys netlist with the kit's typical Liberty. No figure comes
+from the model yet, and no block is drawn.
+
+| Row of the specification | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| `range_low`, lowest frequency (GHz) | at most 3.2 | 1.90 | 2.19 | 2.24 | osc |
+| `range_high`, highest frequency (GHz) | at least 4.8 | 6.28 | 7.39 | 6.87 | osc |
+| `band_overlap` (%) | at least 15 | 74.0 | 75.6 | 77.1 | osc |
+| `lock_typical`, `lock_corners` (ns) | at most 100 | 25.0 | 5.0 | 27.0 | loop |
+| `power` (mW) | at most 12 at tt | 2.39 | | | loop |
+| `replica_polarity`, the project's own row | 0 | 0 | 0 | 0 | loop |
+| `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
+| `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
+
+Every other row of the specification is not built yet and stands in
+`signoff/pending` with its reason, as do the parts not built (the model, the
+calibration sequence, the deskew, supply, spur and quadrature benches, the
+logic's OpenROAD flow, layout and the datasheet).
+
+### Closed loop
+
+The whole IP, every analog block as transistors and the logic in `d_cosim`
+under Icarus, starts from power-up with preset codes for 4.0 GHz at a 500 MHz
+reference fed through 50 ohm with 30 ps edges, and four 40 fF lane loads. At
+24 ns the reference is delayed by 32 ps (45 degrees of the output), and
+`lock_ns` is the time from then until the mean phase of the 8 output edges of
+every later reference period stays within 2 ps of its final value, with at
+least 20 cycles of hold. Run: `signoff sim signoff/hawq.toml loop --corner C`
+(bench `loop`, schematic; `make run` at tt, which also draws the plot below).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band and base code (from the ring's tuning at the corner) | 11, 486 | 8, 500 | 9, 450 |
+| `lock_ns`, from the 45 degree step to settled within 2 ps (ns; limit 100) | 25.0 | 5.0 | 27.0 |
+| `replica_polarity_errors` (early and late spans judged) | 0 (2, 2) | 0 (1, 2) | 0 (2, 2) |
+| Supply power of the analog blocks, last 20 cycles (mW) | 1.937 | 2.004 | 2.016 |
+| Logic power, OpenSTA with the typical Liberty at the run's `ckl` (mW) | 0.452 | 0.452 | 0.450 |
+| `power_mw` (mW; limit 12 at tt) | 2.39 | 2.46 | 2.47 |
+| CPU time of the bench, ring tuning included (minutes) | 33.6 | 27.0 | 43.2 |
+
+The main ring settles most slowly at tt and ff, where its phase is still
+pulling in from power-up when the step comes, and the injection strength at
+tt is A = 0.41 rad (see Injection). The bench
+takes more than the 30 CPU minutes a corner that the plan allows at tt and ff,
+and the specification's two-run form that would replace it there is not
+built; this stands in `signoff/pending` as `loop_two_run`.
+
+The replica's loop is still acquiring during this run: its code swings with
+the high-gain acquisition filter and its divided clock wanders up to a whole
+half period early and late. The bench judges every bbpd A decision after the
+step against the replica's actual phase error, and the code over every span
+of 4 cycles that stays early or late by 50 ps or more, 6 cycles later, the
+logic's latency (`replica_polarity_errors`, which the project's row
+`replica_polarity` holds to zero; at least one early and one late span must
+be seen, or the bench fails). To push the replica further each way, the
+reference is also delayed by 500 ps at 44 ns and advanced back at 68 ns. That
+is two output periods, so the pulses keep hitting the main ring at the same
+phase, and the main ring's phase is read against the reference less those
+steps: it stays locked through them.
+
+![Closed-loop lock transient at tt](doc/plots/lock_tt.png)
+
+### Quadrants
+
+Injection steered into each half of the ring in each polarity moves the output
+by a quarter period. The run steps the phase code by one quadrant every 40 ns
+from 24 ns and reads the mean phase of the 8 edges of `ck0` against the reference over
+the last 8 cycles of each slot. Run: `make quadrants` at tt
+(`benches/loop.py --quadrants`, schematic, preset band 11 and code 486).
+
+| Quadrant (injected half and polarity) | Mean phase of `ck0` against the reference (ps, modulo 250) | Step to the next quadrant (quarter periods) |
+|---|---|---|
+| 0 (I, positive) | 98.87 | -0.987 |
+| 1 (Q, positive) | 37.16 | -1.010 |
+| 2 (I, negative) | 224.03 | -0.994 |
+| 3 (Q, negative) | 161.89 | -1.008 |
+
+Each quadrant step moves the output a quarter period earlier, within 1.3% of
+a quarter (0.8 ps). The run locked in every quadrant without help from the
+logic, which only steps the phase code. CPU time of the run: 64.3 minutes
+for 184 ns.
+
+### Ring oscillator
+
+The ring with its loads in the IP (four output buffers with lane loads, the
+divider and the detector pins), at codes 0, 512 and 1023 of every band. Run:
+`signoff sim signoff/hawq.toml osc --corner C` (bench `osc`, schematic). The
+spread is against tt at code 512 of band 11, the band nearest 4 GHz at tt, and
+the worst over all bands (`benches/osc_spread.py`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Range, lowest band code 0 to highest band code 1023 (GHz) | 1.90 to 6.28 | 2.19 to 7.39 | 2.24 to 6.87 |
+| Least overlap of adjacent bands (% of a band's span) | 74.0 | 75.6 | 77.1 |
+| Band step at code 512, smallest to largest (%) | 3.9 to 8.3 | 4.2 to 7.7 | 3.6 to 7.4 |
+| Base DAC span, least over the bands (% of code 512) | 33.7 | 31.8 | 34.2 |
+| Detune DAC span, -63 to +63 (% at 4 GHz) | 3.00 | 2.59 | 3.43 |
+| Supply sensitivity at 4 GHz (GHz/V) | 1.28 | 1.51 | 1.32 |
+| Spread against tt at band 11, and the worst band (%) | | +20.1; +20.1 in band 11 | +13.0; +18.4 in band 0 |
+| Code headroom at 3.2, 4.0 and 4.8 GHz (codes) | 490, 505, 390 | 503, 502, 501 | 495, 468, 494 |
+| Start-up from power-up, band 0 code 0 (ns) | 3.89 | 7.89 | 2.88 |
+| Start-up from power-up, band 15 code 1023 (ns) | 2.58 | 3.71 | 2.03 |
+| Ring supply power at 4 GHz (mW) | 0.66 | 0.71 | 0.67 |
+
+![Ring tuning at tt, ss and ff](doc/plots/tuning.png)
+
+The plot is drawn by `benches/plot_tuning.py` from the band tables of the
+same three osc runs (`make tuning` draws it again from the runs of the last
+`make test`).
+
+The bands meet the range and overlap rows with wide margin at every corner.
+The ring runs faster at ss than at tt. Its supply current there is 14% above
+tt (0.71 mW at 0.665 V against 0.66 mW at 0.70 V), because a constant-gm bias
+raises the current as the mobility falls at 125 C. The supply sensitivity is above the 1 GHz/V that the
+supply-jitter budget assumed, at every corner; it stands in `signoff/pending`
+until the supply bench is built.
+
+### Reference path
+
+The reference buffer and the pulse generator with their loads in the IP, fed
+through 50 ohm with 30 ps edges: at 400 and 600 MHz with common modes of
+0.30 and 0.45 V, at 500 MHz in each quadrant and with injection off, and with
+the supply 10 mV up and down. Run: `signoff sim signoff/hawq.toml refpulse --corner C`
+(bench `refpulse`, schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Pulse width, least to most over the cases (ps) | 30.9 to 31.3 | 32.4 to 32.7 | 30.8 to 31.3 |
+| Reference crossing to the pulse's rising edge, 500 MHz (ps) | 46.9 | 64.3 | 35.3 |
+| `pck` rising edge against the pulse centre, worst (ps) | -0.75 | +1.00 | -0.78 |
+| Spread of the pulse delay over the four outputs (ps) | 0.0004 | 0.0000 | 0.0001 |
+| Duty cycle of `ref`, worst (%) | 50.02 | 50.05 | 50.03 |
+| Pulses per reference edge | 1 | 1 | 1 |
+| Idle or disabled injection output, highest (mV) | 1.5 | 1.1 | 2.1 |
+| Pulse centre against the supply, reference path (ps/mV) | -0.094 | -0.119 | -0.061 |
+| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 2.9 | 12.7 and 2.9 | 16.6 and 3.5 |
+
+`pck` clocks bbpd B within 1 ps of the pulse centre at every corner (DR-3).
+
+### Injection
+
+The main ring alone, with its loads in the IP (four buffers with lane loads,
+the divider and bbpd B), is injected in quadrant 0 by the pulse generator
+from the reference buffer. A reference 2.5% above and then 2.5% below an
+eighth of its free-running frequency makes it slip through every phase in a
+few cycles. Each pulse's phase correction is read against the phase at which
+it hit, a five-harmonic Fourier series is fitted to the corrections of both
+runs, and the lock edges are the detunes that its largest and smallest
+correction just cancel. The injection strength is A = 2π · 8 · (lock range
+either way), the largest phase correction of one pulse. Run: `make inject`
+(`benches/inject.py` at tt, schematic, band 11 and code 486 from the ring's
+tuning run).
+
+| Figure | tt |
+|---|---|
+| Free-running frequency at band 11, code 486 (GHz) | 4.0063 |
+| Slip onsets, reference below and above (MHz) | 496.23 and 504.43 |
+| Lock range either way (% of frequency) | 0.819 |
+| Injection strength A (rad) | 0.412 |
+| Centre of the lock range against an eighth of the free-running frequency (%) | -0.091 |
+| Rms residual of the fitted correction curve (% of its half span) | 1.32 |
+| Phase at the pulse across the lock range (degrees of the output) | 201.7 |
+| Phase at the pulse at half the lock range, above and below the centre (degrees) | +33.2 and -63.4 |
+
+![Correction of one pulse against the phase it hits, tt](doc/plots/inject_tt.png)
+
+The plot is drawn by `benches/plot_inject.py` from the curve that the same
+run writes (`build/inject/inject_curve.csv`).
+
+A = 0.41 rad lies inside the 0.35 to 0.75 rad that the deskew plan holds it
+to (DR-1). The curve is not symmetric: the phase at the pulse moves twice as
+far for half the lock range below the centre as above it, so the detune
+table must come from the measured slip onsets rather than from a sine
+(DR-2). The same deck stops at ff with "Timestep too small" before the pulses
+start (`doc/notes/inject_ff_time_step.rst`); the run is therefore a make
+target at tt, which is where the figures are asked for, and not a bench of
+the sign-off run. CPU time: 13.4 minutes.
+
+### CPU time
+
+CI prints the CPU time of each bench and corner after `signoff run`. The
+figures below are from the runs named above.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `osc` | 11.2 | 11.6 | 11.7 |
+| `refpulse` | 5.5 | 4.4 | 4.4 |
+| `loop` | 33.6 | 27.0 | 43.2 |
+| `logic` (RTL, once) | 0.45 | | |
+| `make quadrants` (not in CI) | 64.3 | | |
+| `make inject` (not in CI) | 13.4 | | |
+
+The sign-off run adds up to about 153 CPU minutes, below the 180 that the
+plan allows so that CI ends within its 120 minutes on two cores. The figures
+were measured with five to eight simulations sharing the machine's eight
+cores.
 
 ## Tools and commands
 
@@ -46,7 +245,13 @@ signed off; SIGNOFF OPEN means that every miss stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run` | Sets up the Python environment, runs the closed loop at tt (`signoff sim signoff/hawq.toml loop --corner tt`) and writes `doc/plots/lock_tt.png` |
-| `make test` | Sets up the Python environment and runs what CI runs: pytest, `signoff run signoff/hawq.toml`, then prints `signoff/pending` and the CPU time of each bench and corner |
+| `make test` | Sets up the Python environment and runs what CI runs: pytest, `signoff run signoff/hawq.toml`, then prints `signoff/pending`, the CPU time of each bench and corner, and the ring's spread against tt |
+
+Longer runs at tt that CI does not make, each from the models and netlist of
+`make run` (which they start first if needed): `make quadrants` (lock in
+each quadrant in turn) and `make inject` (injection strength and lock range,
+and `doc/plots/inject_tt.png`). `make tuning` draws `doc/plots/tuning.png`
+from the osc runs of the last `make test`.
 
 Both commands create `.venv` with NumPy, SciPy, cocotb, pytest and Matplotlib
 from PyPI. CI calls `.ci/run`, which checks the tools and runs `make test`.
@@ -58,8 +263,8 @@ from PyPI. CI calls `.ci/run`, which checks the tools and runs `make test`.
 | `cells/` | Leaf cells: `refbuf`, `pulsegen`, `ring`, `div8`, `bbpd`, `bias`, `outbuf` |
 | `netlist/hawq.sp` | Top netlist of the analog part |
 | `rtl/` | Logic in SystemVerilog, top module `hawq_logic` |
-| `benches/` | Sign-off benches (`osc.py`, `loop.py`), the cosimulation wrapper and the logic power script |
-| `hawq/` | Measurement code used by the benches |
+| `benches/` | Sign-off benches (`osc.py`, `refpulse.py`, `loop.py`), the injection run (`inject.py`), the cosimulation wrapper, the logic power script, the CPU-time and spread reports and the plot scripts |
+| `hawq/` | Measurement code and the ngspice runner used by the benches |
 | `behav/` | Behavioural stand-ins of the cells, used to close the first loop |
 | `tests/` | pytest tests of the measurement code, and the logic's self-checking testbench |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
