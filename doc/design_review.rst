@@ -99,8 +99,8 @@ is not built yet, the stage that adds it is named and the case stands in
        5 ps step, and the loop bench falls back to the two-run form above 30
        minutes.
      - CI prints the CPU time of every bench and corner. The closed-loop
-       bench takes more than 30 CPU minutes a corner (table in the README),
-       and the two-run form is not built yet: it stands in
+       bench takes more than 30 CPU minutes at ff (34.1 in CI; table in the
+       README), and the two-run form is not built yet: it stands in
        ``signoff/pending`` as ``loop_two_run``.
    * - DR-8
      - The replica's top band at ff gives a ``ckl`` faster than the planned
@@ -142,11 +142,13 @@ is not built yet, the stage that adds it is named and the case stands in
        because from preset codes the main ring locks by injection while the
        replica's code hardly moves.
      - high
-     - The loop bench also steps the reference early and then late against
-       the replica and fails unless the bbpd A decisions and the replica's
-       code move in the correcting direction each time. Each step is two
-       output periods, a quarter of a reference period to the replica, so
-       the main ring holds its lock through the check.
+     - The loop bench judges every bbpd A decision after the 45 degree step,
+       and the replica's code over every span that stays early or late,
+       against the replica's actual phase error, and fails unless both move
+       the correcting way and at least one early and one late span is seen.
+       The reference is also stepped late and then early by two output
+       periods, a quarter of a reference period to the replica, so the main
+       ring holds its lock through the check (``doc/notes/loop_polarity_check.rst``).
      - The polarity check of the ``loop`` bench at every corner (figure
        ``replica_polarity_errors``), held to zero by the project's row
        ``replica_polarity`` in ``signoff/hawq.toml``.

@@ -64,8 +64,10 @@ reference fed through 50 ohm with 30 ps edges, and four 40 fF lane loads. At
 24 ns the reference is delayed by 32 ps (45 degrees of the output), and
 `lock_ns` is the time from then until the mean phase of the 8 output edges of
 every later reference period stays within 2 ps of its final value, with at
-least 20 cycles of hold. Run: `signoff sim signoff/hawq.toml loop --corner C`
-(bench `loop`, schematic; `make run` at tt, which also draws the plot below).
+least 20 cycles of hold. Runs: `signoff sim signoff/hawq.toml loop --corner C`
+(bench `loop`, schematic; `make run` at tt, which also draws the plot below),
+and the sign-off run of `make test` on a clean clone of commit 8b3bec7, which
+printed the same figures; the CPU times are from the latter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -75,14 +77,16 @@ least 20 cycles of hold. Run: `signoff sim signoff/hawq.toml loop --corner C`
 | Supply power of the analog blocks, last 20 cycles (mW) | 1.937 | 2.004 | 2.016 |
 | Logic power, OpenSTA with the typical Liberty at the run's `ckl` (mW) | 0.452 | 0.452 | 0.450 |
 | `power_mw` (mW; limit 12 at tt) | 2.39 | 2.46 | 2.47 |
-| CPU time of the bench, ring tuning included (minutes) | 33.6 | 27.0 | 43.2 |
+| CPU time of the bench in CI, ring tuning included (minutes) | 26.4 | 20.8 | 34.1 |
 
 The main ring settles most slowly at tt and ff, where its phase is still
 pulling in from power-up when the step comes, and the injection strength at
 tt is A = 0.41 rad (see Injection). The bench
-takes more than the 30 CPU minutes a corner that the plan allows at tt and ff,
-and the specification's two-run form that would replace it there is not
-built; this stands in `signoff/pending` as `loop_two_run`.
+takes more than the 30 CPU minutes a corner that the plan allows at ff, and
+the specification's two-run form that would replace it there is not built;
+this stands in `signoff/pending` as `loop_two_run`. With eight simulations
+sharing the machine the same runs took 33.6, 27.0 and 43.2 CPU minutes, so
+tt is within 30 minutes only on a machine that is not loaded.
 
 The replica's loop is still acquiring during this run: its code swings with
 the high-gain acquisition filter and its divided clock wanders up to a whole
@@ -160,7 +164,8 @@ The reference buffer and the pulse generator with their loads in the IP, fed
 through 50 ohm with 30 ps edges: at 400 and 600 MHz with common modes of
 0.30 and 0.45 V, at 500 MHz in each quadrant and with injection off, and with
 the supply 10 mV up and down. Run: `signoff sim signoff/hawq.toml refpulse --corner C`
-(bench `refpulse`, schematic).
+(bench `refpulse`, schematic). `signoff run` leaves this bench out, since no
+row of the specification reads its figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -218,21 +223,25 @@ the sign-off run. CPU time: 13.4 minutes.
 ### CPU time
 
 CI prints the CPU time of each bench and corner after `signoff run`. The
-figures below are from the runs named above.
+figures below are from the sign-off run of `make test` on a clean clone of
+commit 8b3bec7, with three simulations at a time on eight cores (34.7 minutes
+from start to end, pytest included), and from the separate runs named above.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 11.2 | 11.6 | 11.7 |
-| `refpulse` | 5.5 | 4.4 | 4.4 |
-| `loop` | 33.6 | 27.0 | 43.2 |
-| `logic` (RTL, once) | 0.45 | | |
+| `osc` | 9.0 | 8.3 | 9.0 |
+| `loop` | 26.4 | 20.8 | 34.1 |
+| `logic` (RTL, once) | 0.34 | | |
+| `refpulse` (not in the sign-off run) | 5.5 | 4.4 | 4.4 |
 | `make quadrants` (not in CI) | 64.3 | | |
 | `make inject` (not in CI) | 13.4 | | |
 
-The sign-off run adds up to about 153 CPU minutes, below the 180 that the
-plan allows so that CI ends within its 120 minutes on two cores. The figures
-were measured with five to eight simulations sharing the machine's eight
-cores.
+The sign-off run adds up to 107.9 CPU minutes, below the 180 that the plan
+allows so that CI ends within its 120 minutes on two cores. `signoff run`
+leaves the `refpulse` bench out, since no row of the specification reads its
+figures; it is run by `signoff sim signoff/hawq.toml refpulse --corner C`. The
+CPU time of a run grows with the load on the machine: the separate runs had
+five to eight simulations sharing it.
 
 ## Tools and commands
 
