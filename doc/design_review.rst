@@ -99,8 +99,8 @@ is not built yet, the stage that adds it is named and the case stands in
        5 ps step, and the loop bench falls back to the two-run form above 30
        minutes.
      - CI prints the CPU time of every bench and corner. The closed-loop
-       bench takes more than 30 CPU minutes at ff (34.1 in CI; table in the
-       README), and the two-run form is not built yet: it stands in
+       bench takes more than 30 CPU minutes at ff (34.1 and 38.8 in two CI
+       runs) and about 30 at tt (26.4 and 30.6; table in the README), and the two-run form is not built yet: it stands in
        ``signoff/pending`` as ``loop_two_run``.
    * - DR-8
      - The replica's top band at ff gives a ``ckl`` faster than the planned

@@ -83,10 +83,11 @@ The main ring settles most slowly at tt and ff, where its phase is still
 pulling in from power-up when the step comes, and the injection strength at
 tt is A = 0.41 rad (see Injection). The bench
 takes more than the 30 CPU minutes a corner that the plan allows at ff, and
-the specification's two-run form that would replace it there is not built;
-this stands in `signoff/pending` as `loop_two_run`. With eight simulations
-sharing the machine the same runs took 33.6, 27.0 and 43.2 CPU minutes, so
-tt is within 30 minutes only on a machine that is not loaded.
+about 30 at tt: a second `make test` on a clean clone of the next commit took
+30.6, 24.8 and 38.8 minutes, and with eight simulations sharing the machine
+the same runs took 33.6, 27.0 and 43.2. The specification's two-run form that
+would replace it is not built; this stands in `signoff/pending` as
+`loop_two_run`.
 
 The replica's loop is still acquiring during this run: its code swings with
 the high-gain acquisition filter and its divided clock wanders up to a whole
@@ -237,7 +238,11 @@ from start to end, pytest included), and from the separate runs named above.
 | `make inject` (not in CI) | 13.4 | | |
 
 The sign-off run adds up to 107.9 CPU minutes, below the 180 that the plan
-allows so that CI ends within its 120 minutes on two cores. `signoff run`
+allows so that CI ends within its 120 minutes on two cores. A second run on a
+clean clone of commit cfb017d, with the same benches and figures, took 123.1
+CPU minutes (loop 30.6, 24.8 and 38.8; osc 9.6, 9.3 and 9.7) and 39.4 minutes
+from start to end: the CPU time of a bench varies by some 15% from run to
+run. `signoff run`
 leaves the `refpulse` bench out, since no row of the specification reads its
 figures; it is run by `signoff sim signoff/hawq.toml refpulse --corner C`. The
 CPU time of a run grows with the load on the machine: the separate runs had
