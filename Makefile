@@ -9,7 +9,7 @@ CONFIG   := signoff/hawq.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: run quadrants inject tuning test pytest signoff osc pending cputime spread clean
+.PHONY: run quadrants inject tuning phase-noise test pytest signoff osc pending cputime spread clean
 
 # Python environment
 $(VENV)/ready:
@@ -50,6 +50,10 @@ inject: $(VENV)/ready
 # Tuning curves of every corner, from the osc runs of the last `make test`
 tuning: $(VENV)/ready
 	python3 benches/plot_tuning.py build/signoff/hawq doc/plots/tuning.png
+
+# Phase noise by source at tt, from the model run of the last `make test`
+phase-noise: $(VENV)/ready
+	python3 benches/plot_phase_noise.py build/signoff/hawq/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
 
 osc: $(VENV)/ready
 	signoff sim $(CONFIG) osc --corner tt

@@ -88,7 +88,7 @@ def spacings(edges):
     """
     if len(edges) != 4:
         raise ValueError(f"{len(edges)} outputs, expected 4")
-    phases = [edge_times(times, name) for times, name in zip(edges, PHASES)]
+    phases = [measure.checked_edges(times, f"edges of {name}", minimum=3) for times, name in zip(edges, PHASES)]
     period = (phases[0][-1] - phases[0][0]) / (len(phases[0]) - 1)
     for times, name in zip(phases, PHASES):
         own = (times[-1] - times[0]) / (len(times) - 1)
@@ -144,17 +144,6 @@ def settled(gaps, period, label):
     if abs(drift) > SETTLE_TOLERANCE * period:
         raise ValueError(f"{label} is not settled: it drifts by {drift:.3g} s within the window")
     return float(np.mean(gaps[len(gaps) - half:]))
-
-
-def edge_times(times, name):
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or len(times) < 3:
-        raise ValueError(f"{name} has {times.size} edges, at least 3 needed")
-    if not np.all(np.isfinite(times)):
-        raise ValueError(f"edges of {name} hold NaN or infinity")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError(f"edges of {name} do not strictly increase")
-    return times
 
 
 def spacing_error(edges):

@@ -4,7 +4,9 @@ Hawq design review of the plan
 
 The plan was read against the specification before design, and faults DR-1
 to DR-8 were found with a concrete failing case each. A second reading added
-cases R2-1 to R2-6. The table holds every fault with its failing case, its
+cases R2-1 to R2-6. The first closed loop on transistors was then read in the
+same way (DR-9 to DR-15), and so was the plan revised after it (DR-16 to
+DR-20); their rows are in the second table. The table holds every fault with its failing case, its
 severity, the fix and the test or run that covers it. Where the covering part
 is not built yet, the stage that adds it is named and the case stands in
 ``signoff/pending``.
@@ -114,9 +116,9 @@ is not built yet, the stage that adds it is named and the case stands in
        range is 1% either way, so the base-code search can end with the ring
        slipping at zero detune and the slip search then finds no onset.
      - high
-     - The last three base-code steps count over 512-cycle windows (0.2%),
-       overlapped with the replica loop's settling so that the lock-time
-       budget stays below 8 us.
+     - The last two base-code steps count over 256-edge windows (0.4%,
+       inside the smallest lock range), overlapped with the replica loop's
+       settling so that the lock-time budget stays below 8 us.
      - Not built yet: comes with the band and base-code search of the
        calibration stage, and the lock_time and ref_range rows of the model.
    * - R2-2
@@ -157,8 +159,9 @@ is not built yet, the stage that adds it is named and the case stands in
        so one replica code step moves them by different shares, and a 2%
        drift leaves the main ring 17% of its lock range off.
      - medium
-     - The main ring takes the replica's band and searches only its base
-       code.
+     - Each ring searches its own band (DR-16), both DAC gains are counted
+       512 LSB apart, and their ratio scales the replica's code changes that
+       the main ring follows.
      - Not built yet: comes with the band search, with a model case that
        calibrates mismatched rings and then ramps temperature and supply
        while walking the phase code.
@@ -171,3 +174,156 @@ is not built yet, the stage that adds it is named and the case stands in
        ``lor`` clears and ``lock`` is asserted again.
      - The recovery cases of the logic testbench in ``tests/logic``, after
        one missing edge and after a long stop.
+
+
+.. list-table:: Faults of the first closed loop and of the revised plan
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-9
+     - The bias current follows T/R, so at the four crossings the bands reach
+       4.68 to 13.2 GHz or 1.06 to 3.84 GHz and 4.0 GHz is out of reach at
+       all four. At the top setting ``ckl`` reaches 1.63 GHz, beyond the
+       logic's 0.7 ns.
+     - high
+     - A current range of about x0.6 to x1.4 in at most four settings, chosen
+       before the band, or a flatter bias; bands cover 3.1 to 5.0 GHz at
+       every corner and crossing; the logic is timed for the fastest ``ckl``
+       the search can choose.
+     - Not landed. A flatter bias with four ranges and a ``crossings`` bench
+       were built but stop at slow and cold, where the ring enters a fast
+       state at range 3 and code 1023 (``ring_current_range`` and
+       ``bench_crossings`` in ``signoff/pending``).
+   * - DR-10
+     - The ring's supply sensitivity is 1.28 to 1.51 GHz/V, because the
+       tails' drain follows the supply and the PMOS DAC sources add 0.36
+       GHz/V. A phase-domain run gives 18 to 24 ps peak to peak against the
+       20 ps row.
+     - high
+     - A replica-biased tail reference held at the tails' drain voltage,
+       cascoded PMOS sources, at most 0.5 GHz/V at every corner.
+     - The ``osc`` bench prints the sensitivity at every corner. A replica-
+       biased tail reached -0.32 GHz/V at tt and +0.40 at ss but +1.14 at ff
+       in development runs and is not landed (``ring_supply_sensitivity`` in
+       ``signoff/pending``). The supply bench comes with the deskew stage.
+   * - DR-11
+     - Single-device binary DAC bits move by 34 to 39% under 15 mV, the
+       negative detune half passes a mirror, and each base-DAC carry at a
+       multiple of 64 jumps by about 29 LSB sigma.
+     - high
+     - Every DAC from one repeated unit with thermometer upper bits,
+       degenerated or repeated; each detune sign sourced directly; detune LSB
+       at most 1/64 of the smallest lock range; tracking within 10% of the
+       lock range over 2% of drift.
+     - Not landed. Resistor-degenerated unit DACs and the ``dac-seeds``
+       target were built, but under the 20 seeds the rings' reference current
+       spans 8 to 1134 uA, so no tracking or step figure exists yet
+       (``ring_dac_units``, ``dac_seeds_target``).
+   * - DR-12
+     - 15 mV on one pair device or latch load moves a spacing by about 2 ps,
+       and twelve such devices give about 7 ps sigma against the 8 ps row.
+     - medium
+     - Pairs, latch loads and tails matched as well as 8 repeated instances
+       would.
+     - The ``quad`` bench runs the main ring with its loads under 20 named
+       seeds (``tests/cases/mismatch_seeds.txt``) at every corner. On the
+       landed ring it gives no ``error_ps`` while seeds fall outside the
+       bands (10.45 ps at tt over 14 seeds in development runs). Matched
+       stages are not landed (``ring_stage_matching``).
+   * - DR-13
+     - The divider loads I only, the selected tap adds a pin to one half, the
+       replica's buffers drive 10 fF, the reference-path bench used an ideal
+       20 uA source, and the loop bench started the rings by current kicks.
+     - medium
+     - Matched dummy loads, the bias cell in every bench, rings started from
+       power-up or initial conditions.
+     - The pulse generator no longer depends on a bias current, and the
+       ``refpulse`` bench includes the bias cell: 26.8 to 38.75 ps over the
+       corners and crossings. The equal loads of the top netlist are not
+       landed (``top_equal_loads``), and the loop bench still starts the
+       rings by current kicks (``loop_two_run``).
+   * - DR-14
+     - From preset codes the main ring locks by injection at a fixed code, so
+       ``lock_ns`` does not involve the logic's loop, the lock rule accepts a
+       drifting phase, the polarity check times the unbuffered reference, and
+       the logic's power uses a default activity.
+     - high
+     - The run starts in tracking gains with the main ring following, lock
+       needs less than 1 ps of drift over the hold, the polarity check times
+       the detector's inputs, and the logic's power uses the run's activity
+       at the corner's library.
+     - A two-run loop bench with these rules was built but did not settle at
+       tt within its run and is not landed (``loop_two_run``). The planted
+       fault ``tests/faults/bbpd_a_outputs_swapped.patch`` swaps bbpd A's
+       outputs, and the loop bench's polarity row must catch it.
+   * - DR-15
+     - Acquisition and the hold exit test one reference edge in one ``ckl``
+       cycle, which aliases beyond 1.6%, so the flags misfire from 4% off, a
+       stopped ``ckword`` goes unnoticed, the main code loses drift across a
+       reacquisition and chatters, and ``lock`` asserts with injection off.
+     - high
+     - Every frequency judgment on window counts, timeouts on both window
+       marks, ``lor`` reset high, the main code following the integral with
+       hysteresis, ``lock`` qualified by injection.
+     - Built and passing its own bench (113 checks, 0 failures; 33 of them
+       fail on the landed logic), but not landed with the loop bench that
+       drives it (``logic_tracking_flags``).
+   * - DR-16
+     - With the main ring in the replica's band, its base DAC has 7.5% of
+       room either way, while the rings differ by 5 to 13% sigma, so 20 to
+       34% of parts set ``cal_fail``.
+     - high
+     - Each ring searches its own range, band and base code, and the
+       replica's code changes are scaled by the counted DAC gain ratio.
+     - Comes with the calibration sequence (``logic_band_search``,
+       ``logic_dac_gain``).
+   * - DR-17
+     - A single injection device moves its charge by 3.3% or more under 15
+       mV, so one quadrant's lock range differs by 4.7% sigma and a step near
+       a crossing reaches 1.53 of nominal.
+     - high
+     - Injection devices and drivers matched as 16 instances would, and a
+       second slip search in quadrant 1.
+     - The pulse generator's shared pulse and per-quadrant pass gates move a
+       quadrant's pulse area by about 0.1% under 15 mV
+       (``doc/notes/pulsegen_quadrant_matching.rst``). The ring's injection
+       devices are not matched yet (``ring_stage_matching``), and the slip
+       search comes with calibration.
+   * - DR-18
+     - With the calibration tap the 8 codes put the sampled edge on both
+       sides of the flip point, so a legal step from code 3 to 4 drops lock.
+     - high
+     - Outside calibration bbpd B taps the injected half, and the slip window
+       restarts on each phase step.
+     - Built with the logic of DR-15 and covered by its walk and jump cases,
+       not landed (``logic_tracking_flags``). The deskew bench's slip count
+       comes with the deskew stage.
+   * - DR-19
+     - 40 MHz of injection bandwidth needs k = 0.50, but the measured curve
+       gives k = 0.19 below the lock centre, so the ring's share grows to
+       about 4.1 ps and the total to about 4.5 ps.
+     - high
+     - A raised to about 0.55 rad at tt, the budget taken at the worst code,
+       and the model reporting jitter at every code.
+     - The ``model`` bench prints ``rj_ps`` at the worst of nine detunes from
+       -0.35 to +0.65 of the lock range, split by source. It misses 4 ps
+       (``hawq:spec:random_jitter`` in ``signoff/pending``), mostly from the
+       bias cell's noise in the tails, and A is still 0.41 rad
+       (``ring_injection_strength``).
+   * - DR-20
+     - A one-ring deck costs 0.1 to 0.17 CPU minutes per simulated ns, so a
+       16-cycle walk takes 135 to 230 CPU minutes a corner and the whole CI
+       790 to 1,155.
+     - high
+     - Short holds read from the exponential approach, four parallel
+       processes, degeneration rather than repetition, the two-run loop, no
+       bench over 45 CPU minutes a corner, the whole CI below 400 CPU
+       minutes.
+     - CI prints the CPU time of every bench and corner. A 5 ps step with
+       Gear integration moved the ring's frequency by 0.78% against 1 ps on
+       the injection deck, so the decks stay at 2 ps (``loop_time_step``).

@@ -156,98 +156,100 @@ integrated from 10 kHz to 250 MHz, at the worst of nine detunes from −0.35 to
      - tt
      - ss
      - ff
-   * - Band and base code nearest 4 GHz, range 1
-     - 12, 591
-     - 10, 478
-     - 11, 441
+   * - Band and base code nearest 4 GHz
+     - 11, 485
+     - 8, 524
+     - 9, 448
    * - DAC gain (MHz/LSB)
-     - 1.289
-     - 1.359
-     - 1.419
+     - 1.361
+     - 1.375
+     - 1.413
    * - Supply sensitivity at 4 GHz (GHz/V)
-     - 1.226
-     - 1.212
-     - 1.313
+     - 1.214
+     - 1.068
+     - 1.291
    * - Injection strength A (rad)
-     - 0.443
-     - 0.662
-     - 0.443
+     - 0.408
+     - 0.780
+     - 0.347
    * - Lock range either way (%)
-     - 0.882
-     - 1.317
-     - 0.881
+     - 0.811
+     - 1.553
+     - 0.691
    * - Ring noise, white (s^2 Hz)
-     - 3.39e-16
-     - 6.57e-16
-     - 4.16e-16
+     - 3.56e-16
+     - 4.39e-16
+     - 2.83e-16
    * - Ring noise, flicker (s^2 Hz^2)
-     - 1.26e-11
-     - 2.54e-11
-     - 1.2e-11
+     - 1.44e-11
+     - 1.28e-12
+     - 4.93e-12
    * - Pulse timing error (fs rms)
      - 331
-     - 346
-     - 261
+     - 347
+     - 258
    * - Worst detune (share of the lock range)
      - -0.10
      - -0.35
-     - +0.03
+     - -0.23
    * - rj_ps, random jitter (ps rms)
-     - 6.54
-     - 8.68
-     - 7.29
+     - 7.40
+     - 5.69
+     - 6.90
    * - Ring devices, white (ps)
-     - 6.40
-     - 8.60
-     - 7.14
+     - 7.12
+     - 5.61
+     - 6.51
    * - of which bias cell, tail and DACs, stages (ps)
-     - 5.79, 2.08, 1.77
-     - 7.33, 2.65, 3.64
-     - 6.49, 2.34, 1.84
+     - 6.52, 2.17, 1.86
+     - 4.87, 1.62, 2.27
+     - 5.97, 1.99, 1.65
    * - Ring devices, flicker (ps)
-     - 0.70
-     - 0.93
-     - 0.69
+     - 0.88
+     - 0.13
+     - 0.54
    * - Pulse path (ps)
-     - 0.10
-     - 0.11
-     - 0.08
+     - 0.09
+     - 0.15
+     - 0.07
    * - Replica code steps, worst case (ps)
-     - 1.11
-     - 0.70
-     - 1.30
+     - 1.80
+     - 0.92
+     - 2.23
    * - rj at detune -0.35 (ps), slope k
-     - 5.68, 0.23
-     - 8.68, 0.19
-     - 6.04, 0.25
+     - 6.12, 0.21
+     - 5.69, 0.30
+     - 6.28, 0.17
    * - rj at detune -0.10 (ps), slope k
-     - 6.54, 0.17
-     - 5.39, 0.54
-     - 6.95, 0.19
+     - 7.40, 0.14
+     - 4.28, 0.59
+     - 6.74, 0.14
    * - rj at detune +0.15 (ps), slope k
-     - 5.21, 0.28
-     - 4.77, 0.78
-     - 6.38, 0.22
+     - 5.25, 0.29
+     - 3.79, 0.87
+     - 5.08, 0.25
    * - rj at detune +0.40 (ps), slope k
-     - 4.31, 0.42
-     - 4.65, 0.86
-     - 4.99, 0.38
+     - 4.45, 0.42
+     - 3.70, 0.97
+     - 4.38, 0.34
    * - rj at detune +0.65 (ps), slope k
-     - 4.18, 0.46
-     - 4.77, 0.78
-     - 4.71, 0.44
+     - 4.37, 0.44
+     - 3.77, 0.89
+     - 4.30, 0.35
    * - CPU time, characterisation and model (minutes)
-     - 9.34 and 1.04
-     - 8.45 and 0.90
-     - 12.51 and 1.09
+     - 6.93 and 0.78
+     - 6.76 and 0.76
+     - 7.92 and 0.96
 
-The runs are ``signoff sim signoff/hawq.toml model --corner C --out
-build/model_C`` on the schematic, with the ring at range 1. At ff the
-injection deck ran with Gear's rule (``doc/notes/model_ff_injection_step.rst``).
-The CPU time of the characterisation is that of the simulators and varies by
-some 20% with the load on the machine: the same tt run took 7.77 and 9.34
-minutes. At ff it includes the failed trapezoidal run. The jitter is over the
-specification's 4 ps at every corner (``doc/notes/model_random_jitter.rst``).
+The figures come from the model bench in the sign-off run of ``make test``
+on a clean clone of the commit that added this table (schematic, bench
+``model`` at each corner, ring without a current range). The injection deck
+kept the trapezoidal rule at every corner in that run (``inject_gear = 0``);
+the rerun with Gear's rule stays for a lost time step
+(``doc/notes/model_ff_injection_step.rst``). The CPU time of the
+characterisation is that of the simulators and varies by some 20% with the
+load on the machine. The jitter is over the specification's 4 ps at every
+corner (``doc/notes/model_random_jitter.rst``).
 
 The phase noise of the output at the worst detune at tt is plotted by source
 below. It is drawn by ``benches/plot_phase_noise.py`` from the

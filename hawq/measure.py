@@ -56,7 +56,7 @@ def crossings(t, v, level=0.0, edge="rise"):
 
 def frequency(edges):
     """Mean frequency in hertz from the times of successive rising edges."""
-    edges = _edges(edges, "edges", minimum=2)
+    edges = checked_edges(edges, "edges", minimum=2)
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -87,8 +87,8 @@ def mean_phases(ref_edges, out_edges, ratio=8, drift=None):
     returned as phase; give ``drift`` (in output periods) to also raise
     once a period's phase moves that far from the first period's.
     """
-    ref = _edges(ref_edges, "reference edges", minimum=2)
-    out = _edges(out_edges, "output edges", minimum=0)
+    ref = checked_edges(ref_edges, "reference edges", minimum=2)
+    out = checked_edges(out_edges, "output edges", minimum=0)
     if isinstance(ratio, bool) or not isinstance(ratio, (int, np.integer)) or ratio < 1:
         raise ValueError(f"ratio {ratio} is not a positive integer")
     if drift is not None and not drift > 0:
@@ -267,7 +267,7 @@ def _samples(t, v, t_name, v_name, minimum):
     return t, v
 
 
-def _edges(edges, name, minimum):
+def checked_edges(edges, name, minimum):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional")
