@@ -242,11 +242,13 @@ is not built yet, the stage that adds it is named and the case stands in
      - medium
      - Matched dummy loads, the bias cell in every bench, rings started from
        power-up or initial conditions.
-     - The pulse generator no longer depends on a bias current, and the
-       ``refpulse`` bench includes the bias cell: 26.8 to 38.75 ps over the
-       corners and crossings. The equal loads of the top netlist are not
-       landed (``top_equal_loads``), and the loop bench still starts the
-       rings by current kicks (``loop_two_run``).
+     - Not landed. A pulse generator whose width comes from an RC into gate
+       load held 26.8 to 38.75 ps over the corners and crossings with the
+       bias cell in its bench, but the loop bench at ff then locked too late
+       to hold 20 cycles in its run (``pulsegen_crossings``). The equal loads
+       of the top netlist are not landed either (``top_equal_loads``), and
+       the loop bench still starts the rings by current kicks
+       (``loop_two_run``).
    * - DR-14
      - From preset codes the main ring locks by injection at a fixed code, so
        ``lock_ns`` does not involve the logic's loop, the lock rule accepts a
@@ -258,9 +260,12 @@ is not built yet, the stage that adds it is named and the case stands in
        the detector's inputs, and the logic's power uses the run's activity
        at the corner's library.
      - A two-run loop bench with these rules was built but did not settle at
-       tt within its run and is not landed (``loop_two_run``). The planted
-       fault ``tests/faults/bbpd_a_outputs_swapped.patch`` swaps bbpd A's
-       outputs, and the loop bench's polarity row must catch it.
+       tt within its run and is not landed (``loop_two_run``). With bbpd
+       A's outputs swapped in a patched copy, the present loop bench gave
+       ``replica_polarity_errors`` of 37 at tt and 34 at ss with an
+       unchanged ``lock_ns`` (runs with the pulse generator of
+       ``pulsegen_crossings``), so its polarity row catches that slip; it is
+       not yet a ``[[fault]]`` of the sign-off run (``fault_circuit``).
    * - DR-15
      - Acquisition and the hold exit test one reference edge in one ``ckl``
        cycle, which aliases beyond 1.6%, so the flags misfire from 4% off, a
@@ -289,11 +294,11 @@ is not built yet, the stage that adds it is named and the case stands in
      - high
      - Injection devices and drivers matched as 16 instances would, and a
        second slip search in quadrant 1.
-     - The pulse generator's shared pulse and per-quadrant pass gates move a
-       quadrant's pulse area by about 0.1% under 15 mV
-       (``doc/notes/pulsegen_quadrant_matching.rst``). The ring's injection
-       devices are not matched yet (``ring_stage_matching``), and the slip
-       search comes with calibration.
+     - Not landed. A pulse generator with one shared pulse and a pass gate
+       for each quadrant moved a quadrant's pulse area by about 0.1% under
+       15 mV (``pulsegen_crossings``), and degenerated injection sources
+       were built with the ring's matching (``ring_stage_matching``). The
+       slip search comes with calibration.
    * - DR-18
      - With the calibration tap the 8 codes put the sampled edge on both
        sides of the flip point, so a legal step from code 3 to 4 drops lock.

@@ -104,59 +104,6 @@ IP (four output buffers with 40 fF lane loads, the divider and a detector).
      - Run
      - Method
    * - Band and base code nearest 4 GHz
-     - Bands 8, 12 and 15 at code 512, and band 12 at code 768, then the
-       chosen band at its guessed code and 128 codes either side
-     - 1/f quadratic in the band, then a quadratic in the code
-   * - DAC gain and curvature
-     - As above
-     - Quadratic through the three codes
-   * - Supply sensitivity
-     - The guessed code at the supply ±5%
-     - Difference of the two frequencies
-   * - Correction curve
-     - The pulse generator fed by the reference buffer injects quadrant 0
-       every 3 7/16 ring periods, 20 pulses
-     - Four-harmonic Fourier fit of each pulse's correction against the phase
-       it hit, in UI
-   * - ISF and bias points
-     - 12 kicks after a free-running window at the chosen code
-     - Timing shift of each kick against the free-running line
-   * - Device noise
-     - ``.noise`` at 16 bias points, with per-device totals from 10 to
-       100 MHz at every fourth point
-     - White level, 1/f coefficient and the shape of the spectrum, and the
-       shares of the bias cell, the ring's tail and DACs and the stages
-   * - Pulse timing error
-     - ``.noise`` of the reference buffer at its switching point
-     - Rms voltage over the slew of the same node
-
-The injection deck loses its time step at ff with the trapezoidal rule and is
-then run again with Gear's rule at the same step (the bench prints
-``inject_gear``). The injection runs every 3 7/16 periods rather than every 8
-to save CPU time.
-At tt this gave A = 0.428 rad against 0.426 rad for the same pulses every 8
-periods, and the two curves differed by 1.5 degrees rms against a half span
-of 24.4 degrees (ring before the current ranges were added). The slope of the
-curve on its weak side is poorly fixed by some twenty pulses: on 22 pulses at
-tt the fits of 3, 4 and 5 harmonics gave a least slope of 0.12, 0.16 and 0.14
-near d = −0.1.
-
-6. Results
-==========
-
-The figures of the next table come from the model bench at each corner.
-Random jitter is a model estimate from the ISF and ``.noise``, at 4 GHz,
-integrated from 10 kHz to 250 MHz, at the worst of nine detunes from −0.35 to
-+0.65 of the lock range.
-
-.. list-table:: Model bench figures by corner
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Band and base code nearest 4 GHz
      - 11, 485
      - 8, 524
      - 9, 448
@@ -169,13 +116,13 @@ integrated from 10 kHz to 250 MHz, at the worst of nine detunes from −0.35 to
      - 1.068
      - 1.291
    * - Injection strength A (rad)
-     - 0.408
-     - 0.780
-     - 0.347
+     - 0.426
+     - 0.646
+     - 0.416
    * - Lock range either way (%)
-     - 0.811
-     - 1.553
-     - 0.691
+     - 0.847
+     - 1.286
+     - 0.828
    * - Ring noise, white (s^2 Hz)
      - 3.56e-16
      - 4.39e-16
@@ -186,70 +133,70 @@ integrated from 10 kHz to 250 MHz, at the worst of nine detunes from −0.35 to
      - 4.93e-12
    * - Pulse timing error (fs rms)
      - 331
-     - 347
-     - 258
+     - 346
+     - 261
    * - Worst detune (share of the lock range)
      - -0.10
      - -0.35
-     - -0.23
+     - +0.03
    * - rj_ps, random jitter (ps rms)
-     - 7.40
-     - 5.69
-     - 6.90
+     - 6.68
+     - 6.37
+     - 6.43
    * - Ring devices, white (ps)
-     - 7.12
-     - 5.61
-     - 6.51
+     - 6.48
+     - 6.26
+     - 6.14
    * - of which bias cell, tail and DACs, stages (ps)
-     - 6.52, 2.17, 1.86
-     - 4.87, 1.62, 2.27
-     - 5.97, 1.99, 1.65
+     - 5.93, 1.97, 1.69
+     - 5.43, 1.81, 2.53
+     - 5.64, 1.88, 1.55
    * - Ring devices, flicker (ps)
-     - 0.88
-     - 0.13
-     - 0.54
+     - 0.73
+     - 0.17
+     - 0.48
    * - Pulse path (ps)
-     - 0.09
-     - 0.15
-     - 0.07
+     - 0.10
+     - 0.13
+     - 0.08
    * - Replica code steps, worst case (ps)
-     - 1.80
-     - 0.92
-     - 2.23
+     - 1.48
+     - 1.14
+     - 1.84
    * - rj at detune -0.35 (ps), slope k
-     - 6.12, 0.21
-     - 5.69, 0.30
-     - 6.28, 0.17
+     - 5.84, 0.23
+     - 6.37, 0.24
+     - 5.15, 0.24
    * - rj at detune -0.10 (ps), slope k
-     - 7.40, 0.14
+     - 6.68, 0.18
      - 4.28, 0.59
-     - 6.74, 0.14
+     - 6.14, 0.17
    * - rj at detune +0.15 (ps), slope k
-     - 5.25, 0.29
-     - 3.79, 0.87
-     - 5.08, 0.25
+     - 5.20, 0.29
+     - 3.86, 0.81
+     - 5.35, 0.22
    * - rj at detune +0.40 (ps), slope k
-     - 4.45, 0.42
-     - 3.70, 0.97
-     - 4.38, 0.34
+     - 4.39, 0.43
+     - 3.79, 0.87
+     - 4.18, 0.38
    * - rj at detune +0.65 (ps), slope k
-     - 4.37, 0.44
-     - 3.77, 0.89
-     - 4.30, 0.35
+     - 4.29, 0.46
+     - 3.89, 0.79
+     - 3.98, 0.42
    * - CPU time, characterisation and model (minutes)
-     - 6.93 and 0.78
-     - 6.76 and 0.76
-     - 7.92 and 0.96
+     - 7.40 and 0.65
+     - 6.07 and 0.92
+     - 9.16 and 0.79
 
-The figures come from the model bench in the sign-off run of ``make test``
-on a clean clone of the commit that added this table (schematic, bench
-``model`` at each corner, ring without a current range). The injection deck
-kept the trapezoidal rule at every corner in that run (``inject_gear = 0``);
-the rerun with Gear's rule stays for a lost time step
-(``doc/notes/model_ff_injection_step.rst``). The CPU time of the
-characterisation is that of the simulators and varies by some 20% with the
-load on the machine. The jitter is over the specification's 4 ps at every
-corner (``doc/notes/model_random_jitter.rst``).
+The figures come from ``signoff sim signoff/hawq.toml model --corner C`` on
+the schematic of the committed cells (ring without a current range). At ff
+the injection deck lost its time step with the trapezoidal rule and ran again
+with Gear's rule (``inject_gear = 1``,
+``doc/notes/model_ff_injection_step.rst``), which is why the characterisation
+took longer there. The CPU time of the characterisation is that of the
+simulators and varies by some 20% with the load on the machine. The jitter
+is over the specification's 4 ps at every corner
+(``doc/notes/model_random_jitter.rst``).
 
 The phase noise of the output at the worst detune at tt is plotted by source
 below. It is drawn by ``benches/plot_phase_noise.py`` from the

@@ -4,12 +4,12 @@ Random jitter over the limit at tt
 Failure
 -------
 
-The model bench estimates 7.40 ps rms of random jitter at tt, 10 kHz to
-250 MHz at 4 GHz, against the specification's 4 ps (bench ``model`` in the
-sign-off run of ``make test``, model estimate from the ISF and ``.noise``).
-Of the ring's white share of 7.12 ps, 6.52 ps come from the bias cell. The
-figures below are from an earlier development run of the same bench on a
-ring variant with a current range, which gave 6.54 ps. The worst of the nine detunes is d = −0.1 of the lock range,
+The model bench estimates 6.68 ps rms of random jitter at tt, 10 kHz to
+250 MHz at 4 GHz, against the specification's 4 ps (``signoff sim
+signoff/hawq.toml model --corner tt``, model estimate from the ISF and
+``.noise``). Of the ring's white share of 6.48 ps, 5.93 ps come from the bias
+cell. The figures below are from an earlier run of the same bench on a ring
+variant with a current range, which gave 6.54 ps. The worst of the nine detunes is d = −0.1 of the lock range,
 where the fitted correction curve is flattest and one pulse removes only
 k = 0.17 of a phase error. At d = +0.4 to +0.65, where k is 0.42 to 0.46, the
 estimate is 4.18 to 4.31 ps.

@@ -25,8 +25,8 @@ netlist `netlist/hawq.sp` connects them.
                                |                                   [div8 main] --> ckword --+
                                +--> [bbpd A] <-- ckl -- [div8 rep] <-- [ring (replica)]     |
                                |         | dec_rep         |                                |
-  [bias] --> nbias (rings)     |         v                 v  ckl (logic clock)             |
-                               +--ref--> [ logic: window counters, bang-bang loop, base-code  <--+
+  [bias] --> nbias (rings,     |         v                 v  ckl (logic clock)             |
+              pulsegen)        +--ref--> [ logic: window counters, bang-bang loop, base-code  <--+
                                             path, lock and loss-of-reference detection ]
                                             | band, code and detune of each ring, quad, inj_en, det_sel
 ```
@@ -51,7 +51,7 @@ jitter is a model estimate from the impulse sensitivity function and
 | `replica_polarity`, the project's own row | 0 | 0 | 0 | 0 | loop |
 | `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
 | `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
-| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 7.40 (missed) | 5.69 | 6.90 | model |
+| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 6.68 (missed) | 6.37 | 6.43 | model |
 | `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | no figure | no figure | no figure | quad |
 
 The random jitter misses its row, and the quadrature bench gives no figure
@@ -167,67 +167,26 @@ until the supply bench is built.
 
 ### Reference path
 
-The reference buffer, the pulse generator and the bias cell with their loads
-in the IP, fed through 50 ohm with 30 ps edges: at 400 and 600 MHz with common
-modes of 0.30 and 0.45 V, at 500 MHz in each quadrant and with injection off,
-and with the supply 10 mV up and down. Run: `signoff sim signoff/hawq.toml
-refpulse --corner C` (bench `refpulse`, schematic). `signoff run` leaves this
-bench out, since no row of the specification reads its figures.
-
-The pulse width is the delay of an ideal resistor into gate capacitance
-followed by a short inverter chain, so it leans on no bias current
-(`doc/notes/pulsegen_width_crossings.rst`). One pulse is made and each
-quadrant passes it through its own pass gate, which moves a quadrant's pulse
-area by about 0.1% under a 15 mV threshold offset
-(`doc/notes/pulsegen_quadrant_matching.rst`). The figures of each corner are
-listed in the next table.
+The reference buffer and the pulse generator with their loads in the IP, fed
+through 50 ohm with 30 ps edges: at 400 and 600 MHz with common modes of
+0.30 and 0.45 V, at 500 MHz in each quadrant and with injection off, and with
+the supply 10 mV up and down. Run: `signoff sim signoff/hawq.toml refpulse --corner C`
+(bench `refpulse`, schematic). `signoff run` leaves this bench out, since no
+row of the specification reads its figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pulse width, least to most over the cases (ps) | 31.30 to 31.58 | 38.25 to 38.75 | 26.80 to 26.91 |
-| Reference crossing to the pulse's rising edge, 500 MHz (ps) | 49.5 | 68.3 | 37.0 |
-| `pck` rising edge against the pulse centre, worst (ps) | +0.47 | +0.46 | +0.53 |
-| Spread of the pulse delay over the four outputs (ps) | 0.0005 | 0.0002 | 0.0002 |
+| Pulse width, least to most over the cases (ps) | 30.9 to 31.3 | 32.4 to 32.7 | 30.8 to 31.3 |
+| Reference crossing to the pulse's rising edge, 500 MHz (ps) | 46.9 | 64.3 | 35.3 |
+| `pck` rising edge against the pulse centre, worst (ps) | -0.75 | +1.00 | -0.78 |
+| Spread of the pulse delay over the four outputs (ps) | 0.0004 | 0.0000 | 0.0001 |
 | Duty cycle of `ref`, worst (%) | 50.02 | 50.05 | 50.03 |
 | Pulses per reference edge | 1 | 1 | 1 |
-| Idle or disabled injection output, highest (mV) | 2.5 | 2.0 | 3.1 |
-| Pulse centre against the supply, reference path (ps/mV) | -0.119 | -0.150 | -0.079 |
-| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 3.8 | 12.7 and 3.7 | 16.6 and 4.5 |
-| CPU time (minutes) | 9.0 | 9.6 | 9.1 |
+| Idle or disabled injection output, highest (mV) | 1.5 | 1.1 | 2.1 |
+| Pulse centre against the supply, reference path (ps/mV) | -0.094 | -0.119 | -0.061 |
+| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 2.9 | 12.7 and 2.9 | 16.6 and 3.5 |
 
-At the four crossings that the specification's ranges allow, the same bench
-runs its frequency and common-mode sweep with the temperature, supply and
-passive scale of the crossing set in its own header. Run: `python3
-benches/refpulse.py --crossing NAME` in the environment of the ss or ff
-corner (schematic). The figures are given in the next table.
-
-| Crossing | Pulse width (ps) | `pck` against the pulse centre (ps) | Duty cycle of `ref` (%) | CPU (minutes) |
-|---|---|---|---|---|
-| ss, -40 C, 0.665 V (`slow_cold`) | 35.71 | +0.37 | 50.14 | 2.40 |
-| ff, 125 C, 0.665 V (`fast_hot`) | 29.09 | +0.39 | 50.07 | 2.79 |
-| ss, 0.665 V, 125 C, passives at 0.8 (`slow_passive`) | 29.50 | +0.45 | 50.04 | 2.78 |
-| ff, 0.735 V, -40 C, passives at 1.2 (`fast_passive`) | 36.18 | +0.77 | 50.03 | 2.84 |
-
-The divider, the detectors and the output buffer ran once at the same four
-crossings. Run: `python3 benches/blocks_crossing.py NAME` in the environment
-of the ss or ff corner (schematic). The divider is driven by a ring-like sine
-of 0.34 V peak to peak through 1 kohm at 5.0 and 3.1 GHz. The detector gets
-5 mV at 0.25 V common mode through 20 kohm with 2 fF, flipped in sign between
-clock edges. The buffer gets the same sine as the divider, into a 40 fF lane
-load. The figures of each crossing are given in the next table.
-
-| Crossing | `div8` ratio, 5.0 and 3.1 GHz | `bbpd` clock to `dec`, falling and rising (ps) | `outbuf` duty cycle, 5.0 and 3.1 GHz (%) | `outbuf` high level (V) | CPU (minutes) |
-|---|---|---|---|---|---|
-| `slow_cold` | 8.00 and 8.00 | 123.7 and 101.4 | 51.03 and 50.84 | 0.671 | 0.34 |
-| `fast_hot` | 8.00 and 8.00 | 63.2 and 47.6 | 50.60 and 50.58 | 0.670 | 0.39 |
-| `slow_passive` | 8.00 and 8.00 | 90.6 and 67.5 | 49.68 and 49.90 | 0.667 | 0.37 |
-| `fast_passive` | 8.00 and 8.00 | 79.7 and 66.4 | 51.34 and 51.22 | 0.743 | 0.41 |
-
-No block stopped working or missed its figure at a crossing. The detector's
-worst decision time is 123.7 ps, and `pck` clocks bbpd B within 1 ps of the
-pulse centre at every corner and crossing (DR-3). The ring and the bias cell
-were not run at the crossings in this form; their first cut misses the
-frequency plan at all four (DR-9, `signoff/pending`).
+`pck` clocks bbpd B within 1 ps of the pulse centre at every corner (DR-3).
 
 ### Injection
 
@@ -268,13 +227,11 @@ start (`doc/notes/inject_ff_time_step.rst`); the run is therefore a make
 target at tt, which is where the figures are asked for, and not a bench of
 the sign-off run. CPU time: 13.4 minutes.
 
-The figures above were taken with the previous pulse generator, whose width
-followed the bias current. The model bench's injection run, on the present
-pulse generator with pulses every 3 7/16 ring periods, gives A = 0.408, 0.781
-and 0.347 rad and lock ranges of 0.81, 1.55 and 0.69% either way at tt, ss
-and ff (sign-off run, schematic). A therefore leaves the 0.35 to 0.75 rad
-window at ss and just at ff, and stays below the 0.55 rad that the jitter
-budget assumes at tt (`signoff/pending`).
+The model bench's own injection run, with pulses every 3 7/16 ring periods,
+gives A = 0.426, 0.646 and 0.416 rad and lock ranges of 0.85, 1.29 and 0.83%
+either way at tt, ss and ff (bench `model`, schematic). A stays inside 0.35
+to 0.75 rad at every corner but below the 0.55 rad that the jitter budget
+assumes at tt (`signoff/pending`).
 
 ### Quadrature
 
@@ -288,7 +245,8 @@ its spacing is measured. The error is the largest deviation of the four
 spacings ck0 to ck90 to ck180 to ck270 to ck0 from a quarter period, read at
 the end of each spacing's approach and given at 250 ps. Run: `signoff sim
 signoff/hawq.toml quad --corner C` (bench `quad`, schematic); the figures
-below are from the sign-off run of `make test`.
+below are from `make test` on a clean clone, with the ring, buffers, divider
+and bias cell as committed.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -324,22 +282,21 @@ kicks in one transient, and `.noise` at 16 bias points of the cycle. Random
 jitter is a model estimate at 4 GHz, 10 kHz to 250 MHz, reference noise
 excluded, at the worst of nine detunes from -0.35 to +0.65 of the lock range.
 Run: `signoff sim signoff/hawq.toml model --corner C` (bench `model`, fitted
-to schematic runs); the figures below are from the sign-off run of
-`make test`.
+to schematic runs of the committed cells).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `rj_ps`, model estimate (ps rms; limit 4 at tt) | 7.40 | 5.69 | 6.90 |
-| Worst detune (share of the lock range) | -0.10 | -0.35 | -0.22 |
-| Ring devices, white (ps) | 7.12 | 5.61 | 6.51 |
-| of which the bias cell (ps) | 6.52 | 4.87 | 5.98 |
-| Replica code steps, worst case (ps) | 1.80 | 0.92 | 2.23 |
-| Injection strength A (rad) | 0.408 | 0.781 | 0.347 |
-| CPU time, characterisation (minutes) | 6.93 | 6.76 | 7.92 |
+| `rj_ps`, model estimate (ps rms; limit 4 at tt) | 6.68 | 6.37 | 6.43 |
+| Worst detune (share of the lock range) | -0.10 | -0.35 | +0.03 |
+| Ring devices, white (ps) | 6.48 | 6.26 | 6.14 |
+| of which the bias cell (ps) | 5.93 | 5.43 | 5.64 |
+| Replica code steps, worst case (ps) | 1.48 | 1.14 | 1.84 |
+| Injection strength A (rad) | 0.426 | 0.646 | 0.416 |
+| CPU time, characterisation (minutes) | 7.40 | 6.07 | 9.16 |
 
 The jitter misses the row at tt. Most of it is the bias cell's noise,
 mirrored into the stage tails, and the weak side of the correction curve
-(k = 0.17 near d = -0.1) passes it below about 15 MHz
+(k = 0.18 near d = -0.1) passes it below about 15 MHz
 (`doc/notes/model_random_jitter.rst`). Filtering `nbias` at each ring, a
 larger A and hysteresis on the main ring's base code are the changes that
 the model shows to bring it near 2.5 ps. The full split by source and corner
@@ -348,8 +305,10 @@ is in `doc/model.rst`.
 ![Output phase noise by source at the worst detune, model estimate, tt](doc/plots/phase_noise_tt.png)
 
 The plot is drawn by `benches/plot_phase_noise.py` from the
-`phase_noise.csv` of the tt model run (`make phase-noise` draws it again from
-the runs of the last `make test`).
+`phase_noise.csv` of the same tt model run (`make phase-noise` draws it again
+from the runs of the last `make test`). At ff the characterisation takes
+longer, because its injection deck loses its time step with the trapezoidal
+rule and is run again with Gear's rule.
 
 ### CPU time
 
@@ -363,11 +322,14 @@ from start to end, pytest included), and from the separate runs named above.
 | `osc` | 9.0 | 8.3 | 9.0 |
 | `loop` | 26.4 | 20.8 | 34.1 |
 | `logic` (RTL, once) | 0.34 | | |
+| `quad` (sign-off run of `make test`, eight benches sharing the machine) | 16.9 | 9.2 | 0.7 (stopped) |
+| `model` (`signoff sim`, three at a time) | 8.1 | 7.0 | 10.0 |
 | `refpulse` (not in the sign-off run) | 5.5 | 4.4 | 4.4 |
 | `make quadrants` (not in CI) | 64.3 | | |
 | `make inject` (not in CI) | 13.4 | | |
 
-The sign-off run adds up to 107.9 CPU minutes, below the 180 that the plan
+The `quad` and `model` benches add about 52 CPU minutes to the sign-off
+run. Before them it added up to 107.9 CPU minutes, below the 180 that the plan
 allows so that CI ends within its 120 minutes on two cores. A second run on a
 clean clone of commit cfb017d, with the same benches and figures, took 123.1
 CPU minutes (loop 30.6, 24.8 and 38.8; osc 9.6, 9.3 and 9.7) and 39.4 minutes
@@ -396,9 +358,7 @@ Longer runs at tt that CI does not make, each from the models and netlist of
 each quadrant in turn) and `make inject` (injection strength and lock range,
 and `doc/plots/inject_tt.png`). `make tuning` draws `doc/plots/tuning.png`
 from the osc runs of the last `make test`, and `make phase-noise` draws
-`doc/plots/phase_noise_tt.png` from its tt model run. The crossing runs of the
-reference path and of the divider, detectors and buffer are
-`benches/refpulse.py --crossing NAME` and `benches/blocks_crossing.py NAME`.
+`doc/plots/phase_noise_tt.png` from its tt model run.
 
 Both commands create `.venv` with NumPy, SciPy, cocotb, pytest and Matplotlib
 from PyPI. CI calls `.ci/run`, which checks the tools and runs `make test`.
@@ -410,7 +370,7 @@ from PyPI. CI calls `.ci/run`, which checks the tools and runs `make test`.
 | `cells/` | Leaf cells: `refbuf`, `pulsegen`, `ring`, `div8`, `bbpd`, `bias`, `outbuf` |
 | `netlist/hawq.sp` | Top netlist of the analog part |
 | `rtl/` | Logic in SystemVerilog, top module `hawq_logic` |
-| `benches/` | Sign-off benches (`osc.py`, `refpulse.py`, `loop.py`, `quad.py`, `model.py`), the injection and crossing runs, the cosimulation wrapper, the logic power script, the CPU-time and spread reports and the plot scripts |
+| `benches/` | Sign-off benches (`osc.py`, `refpulse.py`, `loop.py`, `quad.py`, `model.py`), the injection run, the cosimulation wrapper, the logic power script, the CPU-time and spread reports and the plot scripts |
 | `hawq/` | The phase-domain model (`model.py`), the mismatch seeds (`mismatch.py`), measurement code and the ngspice runner used by the benches |
 | `behav/` | Behavioural stand-ins of the cells, used to close the first loop |
 | `tests/` | pytest tests of the measurement code, and the logic's self-checking testbench |
