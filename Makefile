@@ -9,7 +9,7 @@ CONFIG   := signoff/hawq.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: run quadrants inject tuning test pytest signoff osc pending cputime spread clean
+.PHONY: run quadrants inject tuning dac-seeds test pytest signoff osc pending cputime spread clean
 
 # Python environment
 $(VENV)/ready:
@@ -53,6 +53,20 @@ tuning: $(VENV)/ready
 
 osc: $(VENV)/ready
 	signoff sim $(CONFIG) osc --corner tt
+
+# DAC tables of both rings under the mismatch seeds, at tt
+# The corner's header and start-up file come from the osc bench at tt; the
+# netlist is built afresh from the cells, so that it is never older than them.
+OSC_TT := build/signoff/hawq.sim.osc/spec/osc/tt
+dac-seeds: $(VENV)/ready
+	test -f $(OSC_TT)/header.spice || signoff sim $(CONFIG) osc --corner tt
+	mkdir -p build/dac_seeds
+	cat cells/ring.sp cells/bias.sp cells/div8.sp cells/outbuf.sp > build/dac_seeds/cells.spice
+	SIGNOFF_DIR=$(CURDIR)/build/dac_seeds SIGNOFF_CORNER=tt SIGNOFF_VDD=0.70 \
+	SIGNOFF_HEADER=$(CURDIR)/$(OSC_TT)/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/dac_seeds/cells.spice \
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/hawq.sim.osc/spice \
+	python3 benches/dac_seeds.py $(DAC_SEEDS_FLAGS) > build/dac_seeds/dac_seeds.log 2>&1; \
+	status=$$?; cat build/dac_seeds/dac_seeds.log; exit $$status
 
 # What CI runs
 # The pending list, CPU times and the ring's spread against tt are printed
