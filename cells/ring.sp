@@ -240,7 +240,7 @@ Ndac_load     dac_gate  dac_mir   vdd      vdd  pmos_lvt   l=40n  nfin=4
 Cdac_gate     dac_gate  vdd       {100f*cscale}                            ; dominant pole, near 0.8 GHz crossover
 
 * base DAC, bits 6 to 9 from 64 LSB units
-* Bit k switches 2^(k-6) units, so no carry above bit 5 turns a unit off.
+* Bit k switches 2^(k-6) copies of one unit.
 Rcode9_0  dac_top  code9_0  {15k*rscale}  ; 64 LSB
 Rcode9_1  dac_top  code9_1  {15k*rscale}
 Rcode9_2  dac_top  code9_2  {15k*rscale}
@@ -347,25 +347,25 @@ Cw_in           in           vss  {cwire*cscale}
 Cw_qp           qp           vss  {cwire*cscale}
 Cw_qn           qn           vss  {cwire*cscale}
 Cw_tapp         tapp         vss  {cwire*cscale}
-Cw_dummyp  dummyp  vss  {cwire*cscale}
-Cw_dummyn  dummyn  vss  {cwire*cscale}
+Cw_dummyp       dummyp       vss  {cwire*cscale}
+Cw_dummyn       dummyn       vss  {cwire*cscale}
 Cw_tapn         tapn         vss  {cwire*cscale}
-Cw_inj_ip_0  inj_ip_0  vss  {cwire*cscale}
-Cw_inj_ip_1  inj_ip_1  vss  {cwire*cscale}
-Cw_inj_ip_2  inj_ip_2  vss  {cwire*cscale}
-Cw_inj_ip_3  inj_ip_3  vss  {cwire*cscale}
-Cw_inj_in_0  inj_in_0  vss  {cwire*cscale}
-Cw_inj_in_1  inj_in_1  vss  {cwire*cscale}
-Cw_inj_in_2  inj_in_2  vss  {cwire*cscale}
-Cw_inj_in_3  inj_in_3  vss  {cwire*cscale}
-Cw_inj_qp_0  inj_qp_0  vss  {cwire*cscale}
-Cw_inj_qp_1  inj_qp_1  vss  {cwire*cscale}
-Cw_inj_qp_2  inj_qp_2  vss  {cwire*cscale}
-Cw_inj_qp_3  inj_qp_3  vss  {cwire*cscale}
-Cw_inj_qn_0  inj_qn_0  vss  {cwire*cscale}
-Cw_inj_qn_1  inj_qn_1  vss  {cwire*cscale}
-Cw_inj_qn_2  inj_qn_2  vss  {cwire*cscale}
-Cw_inj_qn_3  inj_qn_3  vss  {cwire*cscale}
+Cw_inj_ip_0     inj_ip_0     vss  {cwire*cscale}
+Cw_inj_ip_1     inj_ip_1     vss  {cwire*cscale}
+Cw_inj_ip_2     inj_ip_2     vss  {cwire*cscale}
+Cw_inj_ip_3     inj_ip_3     vss  {cwire*cscale}
+Cw_inj_in_0     inj_in_0     vss  {cwire*cscale}
+Cw_inj_in_1     inj_in_1     vss  {cwire*cscale}
+Cw_inj_in_2     inj_in_2     vss  {cwire*cscale}
+Cw_inj_in_3     inj_in_3     vss  {cwire*cscale}
+Cw_inj_qp_0     inj_qp_0     vss  {cwire*cscale}
+Cw_inj_qp_1     inj_qp_1     vss  {cwire*cscale}
+Cw_inj_qp_2     inj_qp_2     vss  {cwire*cscale}
+Cw_inj_qp_3     inj_qp_3     vss  {cwire*cscale}
+Cw_inj_qn_0     inj_qn_0     vss  {cwire*cscale}
+Cw_inj_qn_1     inj_qn_1     vss  {cwire*cscale}
+Cw_inj_qn_2     inj_qn_2     vss  {cwire*cscale}
+Cw_inj_qn_3     inj_qn_3     vss  {cwire*cscale}
 Cw_inj_ip_s     inj_ip_s     vss  {cwire*cscale}
 Cw_inj_in_s     inj_in_s     vss  {cwire*cscale}
 Cw_inj_qp_s     inj_qp_s     vss  {cwire*cscale}
