@@ -134,6 +134,11 @@ def uniquify(text, instances, sigma, seed):
 # ---------------------------------------------------------------------------
 
 REFERENCE = "ntailref"      # the tail reference diode, whose current the tails copy
+RAMP = 1e-9                # supply ramp of a stepped run
+HOLD = 3e-9                # each value of a stepped run, the first one from power-up
+EDGE = 2e-11
+STEP = 5e-12               # longer steps lost convergence at the code edges under some seeds
+SETTLED = 0.5              # last share of a hold that is averaged
 
 
 def without_stages(text):
@@ -207,6 +212,30 @@ def sweep_bits(kind):
         for bit in range(8):
             lines.append(f"Bdet{bit} det{bit} 0 V={{vdd}}*(floor((abs(v(sweep))+0.5)/{2 ** bit})"
                          f"-2*floor((abs(v(sweep))+0.5)/{2 ** (bit + 1)}))")
+    return lines
+
+
+def stepped_bits(kind, held):
+    """PWL sources that hold the code or detune pins at each value in turn.
+
+    Sources driven by the sweep through floor() stepped in zero time and
+    stopped the transient, so the pins get 20 ps edges of their own.
+    """
+    if kind == "code":
+        pins = [(f"code{bit}", lambda value, bit=bit: (value >> bit) & 1) for bit in range(10)]
+    else:
+        pins = [("det8", lambda value: int(value < 0))]
+        pins += [(f"det{bit}", lambda value, bit=bit: (abs(value) >> bit) & 1) for bit in range(8)]
+    lines = []
+    for net, level in pins:
+        points, previous = ["0 0"], level(held[0])
+        points.append(f"{RAMP:.4e} {{vdd*{previous}}}")
+        for index, value in enumerate(held[1:], 1):
+            now = level(value)
+            if now != previous:
+                points += [f"{HOLD * index:.4e} {{vdd*{previous}}}", f"{HOLD * index + EDGE:.4e} {{vdd*{now}}}"]
+                previous = now
+        lines.append(f"V{net} {net} 0 PWL({' '.join(points)})")
     return lines
 
 
@@ -374,7 +403,20 @@ def table_deck(path, header, netlist, kind, cells=None, band=BAND, rangeset=RANG
     else:
         raise ValueError(f"sweep {kind} is neither code nor detune")
     lines = [f"DAC tables of both rings, {kind} sweep", f".include {header}", f".include {stageless.name}", ""]
-    lines += ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vsweep sweep 0 0", *sweep_bits(kind), ""]
+    if values is None:
+        lines += ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhigh high 0 {vdd}", "Vsweep sweep 0 0"]
+    else:
+        # Supplies ramp from zero and each value is held in turn, because an
+        # operating point under some seeds failed even with source stepping.
+        held = [values[0], *values]    # the first hold covers the start-up
+        steps = [f"{HOLD * index + EDGE:.4e} {value} {HOLD * (index + 1):.4e} {value}" for index, value in
+                 enumerate(held)]
+        # The loop deck's solver options, against the time-step collapse at
+        # femtofarad nodes (doc/notes/loop_ff_time_step.rst).
+        lines += [".option method=trap xmu=0.45 chgtol=1e-16 itl4=100"]
+        lines += [f"Vdd vdd 0 PWL(0 0 {RAMP:.4e} {{vdd}})", f"Ven en 0 PWL(0 0 {RAMP:.4e} {{vdd}})",
+                  f"Vhigh high 0 PWL(0 0 {RAMP:.4e} {{vdd}})", f"Vsweep sweep 0 PWL(0 {values[0]} {' '.join(steps)})"]
+    lines += [*(sweep_bits(kind) if values is None else stepped_bits(kind, [values[0], *values])), ""]
     lines += [f"xbias nbias pbias en vdd 0 {cells['xbias']}"]
     currents = []
     for instance, prefix in RINGS.items():
@@ -391,13 +433,11 @@ def table_deck(path, header, netlist, kind, cells=None, band=BAND, rangeset=RANG
                   "print sweep_end"]
         stop = span[1]
     else:
-        lines.append("set appendwrite")
-        for value in values:
-            lines += [f"alter vsweep dc = {value}", "op"]
-            lines += [f"let {name} = {current}" for name, current in zip(names, currents)]
-            lines += ["let value = v(sweep)", f"wrdata {data.name} value {' '.join(names)}"]
-        lines += ["let sweep_end = v(sweep)", "print sweep_end"]
-        stop = values[-1]
+        stop = HOLD * (len(values) + 1)
+        lines += [f"save v(sweep) {' '.join(currents)}", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic"]
+        lines += [f"let {name} = {current}" for name, current in zip(names, currents)]
+        lines += [f"wrdata {data.name} v(sweep) {' '.join(names)}", "let sweep_end = time[length(time)-1]",
+                  "print sweep_end"]
     lines += [".endc", ".end"]
     if data.exists():
         data.unlink()
@@ -433,6 +473,30 @@ def read_table(data, values):
     return {prefix: currents[:, index] for index, prefix in enumerate(RINGS.values())}
 
 
+def read_stepped(data, values):
+    """Both rings' reference currents averaged over the settled end of each hold."""
+    try:
+        rows = np.loadtxt(data, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{data} is not a table of numbers: {error}") from None
+    if rows.shape[1] != 2 + 2 * len(RINGS) or len(rows) < 10:
+        raise BenchError(f"{data} has {rows.shape[1]} columns or {len(rows)} rows")
+    time, sweep = rows[:, 0], rows[:, 1]
+    out = {prefix: [] for prefix in RINGS.values()}
+    for index, value in enumerate(values, 1):
+        keep = (time >= HOLD * (index + 1 - SETTLED)) & (time <= HOLD * (index + 1) - EDGE)
+        if np.count_nonzero(keep) < 3:
+            raise BenchError(f"{data}: hold {index} holds too few points")
+        if np.any(np.abs(sweep[keep] - value) > 1e-6):
+            raise BenchError(f"{data}: hold {index} is not at {value}")
+        for column, prefix in enumerate(RINGS.values()):
+            current = float(np.mean(rows[keep, 3 + 2 * column]))
+            if not (math.isfinite(current) and current > 0):
+                raise BenchError(f"{data}: reference current {current} at {value} is not positive")
+            out[prefix].append(current)
+    return {prefix: np.array(currents) for prefix, currents in out.items()}
+
+
 def run_deck(path, stop_value):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -440,7 +504,8 @@ def run_deck(path, stop_value):
     if done.returncode != 0 or re.search(r"simulation\(s\) aborted|timestep too small|singular matrix", text, re.I):
         raise BenchError(f"ngspice failed on {path.name}, see {path.with_suffix('.log')}")
     end = re.search(r"^sweep_end\s*=\s*(\S+)", done.stdout, re.M)
-    if not end or abs(float(end.group(1)) - stop_value) > 1e-6:
+    scale = max(abs(stop_value), 1e-12)
+    if not end or abs(float(end.group(1)) - stop_value) > 1e-6 * scale:
         raise BenchError(f"{path.name} did not reach the end of its sweep, see {path.with_suffix('.log')}")
 
 
@@ -476,7 +541,7 @@ def seed_tables(folder, header, netlist, name, seed, nominal):
         path = folder / f"{kind}.cir"
         data, stop = table_deck(path, header, copy, kind, copies, values=values)
         run_deck(path, stop)
-        measured = read_table(data, values)
+        measured = read_stepped(data, values)
         full = np.arange(CODES) if kind == "code" else np.arange(-DETUNES, DETUNES + 1)
         offset = full[0]
         out[kind] = {}
@@ -496,6 +561,7 @@ def seed_tables(folder, header, netlist, name, seed, nominal):
 # ---------------------------------------------------------------------------
 
 ALPHA_CODES = (0, 512, 1023)
+CODE_SETTLE_PS = 2000      # more than the osc bench holds a code, for the DAC supply
 
 
 def exponent(frequencies, currents):
@@ -518,9 +584,9 @@ def measured_exponent(env, folder, currents):
     meas, spans = [], []
     for code in ALPHA_CODES:
         start = schedule.time
-        length = osc.window_length(BAND, code)
+        length = osc.window_length(BAND, code) + CODE_SETTLE_PS
         schedule.hold(f"c{code}", length, code=code)
-        spans.append((f"c{code}", start + osc.SETTLE_PS, start + length))
+        spans.append((f"c{code}", start + osc.SETTLE_PS + CODE_SETTLE_PS, start + length))
         meas += osc.frequency_meas(*spans[-1])
     path = folder / "exponent.cir"
     osc.deck(env, f"frequency at base codes of band {BAND}", schedule, meas, schedule.time, path)

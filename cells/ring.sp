@@ -232,12 +232,12 @@ Ndac_pass     dac_top   dac_gate  vdd      vdd  pmos_slvt  l=20n  nfin=48   ; 0.
 * pole at dac_top well above the loop's crossover at every code, so that a
 * code step settles within a nanosecond.
 Rdac_stand    dac_top   vt        {2.5k*rscale}
-Ndac_tail     dac_ota   nbias     vss      vss  nmos_lvt   l=40n  nfin=2    ; 10 uA, slews the gate at 0.1 V/ns
+Ndac_tail     dac_ota   nbias     vss      vss  nmos_lvt   l=40n  nfin=4    ; 20 uA, slews the gate at 0.2 V/ns
 Ndac_in_top   dac_mir   dac_top   dac_ota  vss  nmos_slvt  l=40n  nfin=4
 Ndac_in_ref   dac_gate  dac_ref   dac_ota  vss  nmos_slvt  l=40n  nfin=4
 Ndac_mir      dac_mir   dac_mir   vdd      vdd  pmos_lvt   l=40n  nfin=4
 Ndac_load     dac_gate  dac_mir   vdd      vdd  pmos_lvt   l=40n  nfin=4
-Cdac_gate     dac_gate  vdd       {100f*cscale}                            ; dominant pole, near 0.8 GHz crossover
+Cdac_gate     dac_gate  vdd       {100f*cscale}                            ; dominant pole, near 1.6 GHz crossover
 
 * base DAC, bits 6 to 9 from 64 LSB units
 * Bit k switches 2^(k-6) copies of one unit.
@@ -288,17 +288,17 @@ Ncode1  code1_d  code1  vt  vss  nmos_slvt  l=20n  nfin=1
 Ncode0  code0_d  code0  vt  vss  nmos_slvt  l=20n  nfin=1
 
 * detune DAC, faster sign from dac_top
-* 1 LSB is 0.4 base LSB. The sign switch is shared by the magnitude bits.
+* 1 LSB is 0.32 base LSB. The sign switch is shared by the magnitude bits.
 Ndet_up  det_up  det8  dac_top  vdd  pmos_slvt  l=20n  nfin=24  ; 0.3 kohm, 1% of 6 uA at 0.65 of the lock range
-Rdet_up7_0  det_up  det_up7_0  {37.5k*rscale}  ; 64 LSB
-Rdet_up7_1  det_up  det_up7_1  {37.5k*rscale}
-Rdet_up6_0  det_up  det_up6_0  {37.5k*rscale}
-Rdet_up5  det_up  det_up5_d  {75k*rscale}
-Rdet_up4  det_up  det_up4_d  {150k*rscale}
-Rdet_up3  det_up  det_up3_d  {300k*rscale}
-Rdet_up2  det_up  det_up2_d  {600k*rscale}
-Rdet_up1  det_up  det_up1_d  {1.2meg*rscale}
-Rdet_up0  det_up  det_up0_d  {2.4meg*rscale}
+Rdet_up7_0  det_up  det_up7_0  {46.875k*rscale}  ; 64 LSB
+Rdet_up7_1  det_up  det_up7_1  {46.875k*rscale}
+Rdet_up6_0  det_up  det_up6_0  {46.875k*rscale}
+Rdet_up5  det_up  det_up5_d  {93.75k*rscale}
+Rdet_up4  det_up  det_up4_d  {187.5k*rscale}
+Rdet_up3  det_up  det_up3_d  {375k*rscale}
+Rdet_up2  det_up  det_up2_d  {750k*rscale}
+Rdet_up1  det_up  det_up1_d  {1.5meg*rscale}
+Rdet_up0  det_up  det_up0_d  {3meg*rscale}
 Ndet_up7_0  det_up7_0  det7  vt  vss  nmos_slvt  l=20n  nfin=6
 Ndet_up7_1  det_up7_1  det7  vt  vss  nmos_slvt  l=20n  nfin=6
 Ndet_up6_0  det_up6_0  det6  vt  vss  nmos_slvt  l=20n  nfin=6
@@ -311,18 +311,18 @@ Ndet_up0  det_up0_d  det0  vt  vss  nmos_slvt  l=20n  nfin=1
 
 * detune DAC, slower sign straight from vt
 * Resistors to vss draw the current out of vt, with no mirror between. Its
-* LSB follows vt and is 0.3 base LSB, below the faster sign's, so that it
+* LSB follows vt and is 0.25 base LSB, below the faster sign's, so that it
 * stays under 1/64 of the lock range at the corner where vt is highest.
 Ndet_down  vt  det8  det_down  vss  nmos_slvt  l=20n  nfin=16  ; 0.3 kohm
-Rdet_down7_0  det_down  det_down7_0  {56k*rscale}  ; 64 LSB
-Rdet_down7_1  det_down  det_down7_1  {56k*rscale}
-Rdet_down6_0  det_down  det_down6_0  {56k*rscale}
-Rdet_down5  det_down  det_down5_d  {112k*rscale}
-Rdet_down4  det_down  det_down4_d  {224k*rscale}
-Rdet_down3  det_down  det_down3_d  {448k*rscale}
-Rdet_down2  det_down  det_down2_d  {896k*rscale}
-Rdet_down1  det_down  det_down1_d  {1.79meg*rscale}
-Rdet_down0  det_down  det_down0_d  {3.58meg*rscale}
+Rdet_down7_0  det_down  det_down7_0  {70k*rscale}  ; 64 LSB
+Rdet_down7_1  det_down  det_down7_1  {70k*rscale}
+Rdet_down6_0  det_down  det_down6_0  {70k*rscale}
+Rdet_down5  det_down  det_down5_d  {140k*rscale}
+Rdet_down4  det_down  det_down4_d  {280k*rscale}
+Rdet_down3  det_down  det_down3_d  {560k*rscale}
+Rdet_down2  det_down  det_down2_d  {1.12meg*rscale}
+Rdet_down1  det_down  det_down1_d  {2.2375meg*rscale}
+Rdet_down0  det_down  det_down0_d  {4.475meg*rscale}
 Ndet_down7_0  det_down7_0  det7  vss  vss  nmos_slvt  l=20n  nfin=6  ; full gate drive, 1% of the unit
 Ndet_down7_1  det_down7_1  det7  vss  vss  nmos_slvt  l=20n  nfin=6
 Ndet_down6_0  det_down6_0  det6  vss  vss  nmos_slvt  l=20n  nfin=6

@@ -25,8 +25,17 @@ Fix
 
 The stages draw no DC current from vt, so the tables are taken on the
 reference current ``ntailref`` with the stages left out. Under a seed each
-bit is taken alone by an operating point, 11 base and 17 detune points, and
-the table is their sum plus the smooth bend of the full nominal sweep. Four
-more points of each table check the sum, and the run prints the largest
-difference (``superposition_residual_lsb``). A seed now takes about a
-minute.
+bit is taken alone, 11 base and 17 detune values, and the table is their sum
+plus the smooth bend of the full nominal sweep. Four more values of each
+table check the sum, and the run prints the largest difference
+(``superposition_residual_lsb``).
+
+Operating points at these values still failed under seed ``cedar``, where
+gmin and source stepping both gave up. The values are therefore held in
+turn in one transient from power-up, 3 ns each, and the reference current
+is averaged over the second half of each hold. With 20 ps time steps that
+transient stopped with "Timestep too small" at a code edge, ngspice naming
+``xbias.enb``. A search over the offsets of the bias cell found that the
+offset of one device, the enable inverter's PMOS, was enough to stop it,
+though the same inverter alone ran cleanly. With 5 ps steps every seed
+runs to the end.
