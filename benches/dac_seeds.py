@@ -135,7 +135,8 @@ def uniquify(text, instances, sigma, seed):
 
 REFERENCE = "ntailref"      # the tail reference diode, whose current the tails copy
 RAMP = 1e-9                # supply ramp of a stepped run
-HOLD = 3e-9                # each value of a stepped run, the first one from power-up
+LEAD = 10e-9               # first value of a stepped run, from power-up
+HOLD = 2e-9                # each value of a stepped run
 EDGE = 2e-11
 STEP = 5e-12               # longer steps lost convergence at the code edges under some seeds
 SETTLED = 0.5              # last share of a hold that is averaged
@@ -215,6 +216,11 @@ def sweep_bits(kind):
     return lines
 
 
+def start(index):
+    """Start of hold index of a stepped run; hold 0 is the lead from power-up."""
+    return 0.0 if index == 0 else LEAD + HOLD * (index - 1)
+
+
 def stepped_bits(kind, held):
     """PWL sources that hold the code or detune pins at each value in turn.
 
@@ -233,7 +239,7 @@ def stepped_bits(kind, held):
         for index, value in enumerate(held[1:], 1):
             now = level(value)
             if now != previous:
-                points += [f"{HOLD * index:.4e} {{vdd*{previous}}}", f"{HOLD * index + EDGE:.4e} {{vdd*{now}}}"]
+                points += [f"{start(index):.4e} {{vdd*{previous}}}", f"{start(index) + EDGE:.4e} {{vdd*{now}}}"]
                 previous = now
         lines.append(f"V{net} {net} 0 PWL({' '.join(points)})")
     return lines
@@ -408,8 +414,10 @@ def table_deck(path, header, netlist, kind, cells=None, band=BAND, rangeset=RANG
     else:
         # Supplies ramp from zero and each value is held in turn, because an
         # operating point under some seeds failed even with source stepping.
-        held = [values[0], *values]    # the first hold covers the start-up
-        steps = [f"{HOLD * index + EDGE:.4e} {value} {HOLD * (index + 1):.4e} {value}" for index, value in
+        # The reference current was still 1 uA off 3 ns after power-up, so
+        # the first value is held through a longer lead that is not measured.
+        held = [values[0], *values]
+        steps = [f"{start(index) + EDGE:.4e} {value} {start(index + 1):.4e} {value}" for index, value in
                  enumerate(held)]
         # The loop deck's solver options, against the time-step collapse at
         # femtofarad nodes (doc/notes/loop_ff_time_step.rst).
@@ -433,7 +441,7 @@ def table_deck(path, header, netlist, kind, cells=None, band=BAND, rangeset=RANG
                   "print sweep_end"]
         stop = span[1]
     else:
-        stop = HOLD * (len(values) + 1)
+        stop = start(len(values) + 1)
         lines += [f"save v(sweep) {' '.join(currents)}", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic"]
         lines += [f"let {name} = {current}" for name, current in zip(names, currents)]
         lines += [f"wrdata {data.name} v(sweep) {' '.join(names)}", "let sweep_end = time[length(time)-1]",
@@ -484,7 +492,7 @@ def read_stepped(data, values):
     time, sweep = rows[:, 0], rows[:, 1]
     out = {prefix: [] for prefix in RINGS.values()}
     for index, value in enumerate(values, 1):
-        keep = (time >= HOLD * (index + 1 - SETTLED)) & (time <= HOLD * (index + 1) - EDGE)
+        keep = (time >= start(index + 1) - SETTLED * HOLD) & (time <= start(index + 1) - EDGE)
         if np.count_nonzero(keep) < 3:
             raise BenchError(f"{data}: hold {index} holds too few points")
         if np.any(np.abs(sweep[keep] - value) > 1e-6):

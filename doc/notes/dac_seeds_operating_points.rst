@@ -32,10 +32,12 @@ table check the sum, and the run prints the largest difference
 
 Operating points at these values still failed under seed ``cedar``, where
 gmin and source stepping both gave up. The values are therefore held in
-turn in one transient from power-up, 3 ns each, and the reference current
-is averaged over the second half of each hold. With 20 ps time steps that
+turn in one transient from power-up, 2 ns each after a 10 ns lead, and the
+reference current is averaged over the second half of each hold. A lead of
+3 ns left the first value about 1 uA, some 20 detune LSB, away from its
+settled current, which put the same error into every bit's difference. With 20 ps time steps that
 transient stopped with "Timestep too small" at a code edge, ngspice naming
 ``xbias.enb``. A search over the offsets of the bias cell found that the
 offset of one device, the enable inverter's PMOS, was enough to stop it,
 though the same inverter alone ran cleanly. With 5 ps steps every seed
-runs to the end.
+that has run so far reached the end.
