@@ -94,6 +94,18 @@ module hawq_cosim #(
     if ($value$plusargs("inj_en=%d", value))    inj_en_cfg    = (value != 0);
   end
 
+  // Switching activity for the power estimate
+  initial begin
+    int start_ns;
+    // ngspice evaluates the text after '=' in its model line as an
+    // expression, so the file name is fixed rather than passed.
+    if ($value$plusargs("vcd_start_ns=%d", start_ns)) begin
+      $dumpfile("logic.vcd");
+      #(start_ns * 1000);
+      $dumpvars(0, u_logic);
+    end
+  end
+
   // Phase schedule: the phase code steps by a quadrant every quadrant_ns,
   // from quadrant_start_ns on
   initial begin
