@@ -28,20 +28,24 @@ module hawq_logic #(
   input  logic       inj_en_cfg,
   input  logic [4:0] phase,
   input  logic       preset,
+  input  logic [1:0] preset_range_rep,
   input  logic [3:0] preset_band_rep,
   input  logic [9:0] preset_code_rep,
+  input  logic [1:0] preset_range_main,
   input  logic [3:0] preset_band_main,
   input  logic [9:0] preset_code_main,
-  input  logic [6:0] preset_det,
+  input  logic [8:0] preset_det,
 
   // To the analog blocks
   output logic       ring_en,
   output logic       div_rst,
+  output logic [1:0] range_rep,
   output logic [3:0] band_rep,
   output logic [9:0] code_rep,
+  output logic [1:0] range_main,
   output logic [3:0] band_main,
   output logic [9:0] code_main,
-  output logic [6:0] det,
+  output logic [8:0] det,
   output logic       det_sel,
   output logic [1:0] quad,
   output logic       inj_en,
@@ -55,11 +59,13 @@ module hawq_logic #(
 
   localparam int unsigned BandWidth   = 4;
   localparam int unsigned CodeWidth   = 10;
-  localparam int unsigned DetWidth    = 7;
+  localparam int unsigned RangeWidth  = 2;
+  localparam int unsigned DetWidth    = 9;
   localparam int unsigned PhaseWidth  = 5;
   localparam int unsigned DivWidth    = $clog2(DivRstCycles + 1);
   localparam int unsigned SyncWidth   = 5;
 
+  localparam logic [RangeWidth-1:0] RangeReset = RangeWidth'(1);
   localparam logic [BandWidth-1:0] BandReset = BandWidth'(8);
   localparam logic [CodeWidth-1:0] CodeReset = CodeWidth'(512);
   localparam logic [DivWidth-1:0]  DivEnd    = DivWidth'(DivRstCycles);
@@ -207,7 +213,9 @@ module hawq_logic #(
   );
 
   // Applied configuration
+  logic [RangeWidth-1:0] range_rep_q;
   logic [BandWidth-1:0]  band_rep_q;
+  logic [RangeWidth-1:0] range_main_q;
   logic [BandWidth-1:0]  band_main_q;
   logic [DetWidth-1:0]   det_q;
   logic [PhaseWidth-1:0] phase_d, phase_q;
@@ -230,7 +238,9 @@ module hawq_logic #(
 
   always_ff @(posedge ckl or negedge rst_ckl_n) begin
     if (!rst_ckl_n) begin
+      range_rep_q  <= RangeReset;
       band_rep_q   <= BandReset;
+      range_main_q <= RangeReset;
       band_main_q  <= BandReset;
       det_q        <= '0;
       phase_q      <= '0;
@@ -238,8 +248,10 @@ module hawq_logic #(
       phase_step_q <= 1'b0;
     end else begin
       if (load) begin
-        band_rep_q  <= preset_band_rep;
-        band_main_q <= preset_band_main;
+        range_rep_q  <= preset_range_rep;
+        band_rep_q   <= preset_band_rep;
+        range_main_q <= preset_range_main;
+        band_main_q  <= preset_band_main;
         det_q       <= preset_det;
       end
       phase_q      <= phase_d;
@@ -294,6 +306,8 @@ module hawq_logic #(
   );
 
   // Outputs, changed on the falling edge of ckl
+  logic [RangeWidth-1:0] range_rep_out_q;
+  logic [RangeWidth-1:0] range_main_out_q;
   logic [BandWidth-1:0] band_rep_out_q;
   logic [CodeWidth-1:0] code_rep_out_q;
   logic [BandWidth-1:0] band_main_out_q;
@@ -308,6 +322,8 @@ module hawq_logic #(
 
   always_ff @(negedge ckl or negedge rst_ckl_n) begin
     if (!rst_ckl_n) begin
+      range_rep_out_q  <= RangeReset;
+      range_main_out_q <= RangeReset;
       band_rep_out_q  <= BandReset;
       code_rep_out_q  <= CodeReset;
       band_main_out_q <= BandReset;
@@ -320,6 +336,8 @@ module hawq_logic #(
       lost_lock_out_q <= 1'b0;
       track_out_q     <= 1'b0;
     end else begin
+      range_rep_out_q  <= range_rep_q;
+      range_main_out_q <= range_main_q;
       band_rep_out_q  <= band_rep_q;
       code_rep_out_q  <= loop_code_rep;
       band_main_out_q <= band_main_q;
@@ -337,6 +355,8 @@ module hawq_logic #(
   // ring_en cannot wait for a ckl edge, because ckl only runs while it is high
   assign ring_en   = en;
   assign div_rst   = div_rst_q;
+  assign range_rep  = range_rep_out_q;
+  assign range_main = range_main_out_q;
   assign band_rep  = band_rep_out_q;
   assign code_rep  = code_rep_out_q;
   assign band_main = band_main_out_q;

@@ -41,14 +41,18 @@ module hawq_logic_tb;
   logic [9:0] preset_code_rep;
   logic [3:0] preset_band_main;
   logic [9:0] preset_code_main;
-  logic [6:0] preset_det;
+  logic [1:0] preset_range_rep;
+  logic [1:0] preset_range_main;
+  logic [8:0] preset_det;
   logic       ring_en;
   logic       div_rst;
   logic [3:0] band_rep;
   logic [9:0] code_rep;
   logic [3:0] band_main;
   logic [9:0] code_main;
-  logic [6:0] det;
+  logic [1:0] range_rep;
+  logic [1:0] range_main;
+  logic [8:0] det;
   logic       det_sel;
   logic [1:0] quad;
   logic       inj_en;
@@ -71,15 +75,19 @@ module hawq_logic_tb;
     .inj_en_cfg       (inj_en_cfg),
     .phase            (phase),
     .preset           (preset),
+    .preset_range_rep (preset_range_rep),
     .preset_band_rep  (preset_band_rep),
     .preset_code_rep  (preset_code_rep),
+    .preset_range_main(preset_range_main),
     .preset_band_main (preset_band_main),
     .preset_code_main (preset_code_main),
     .preset_det       (preset_det),
     .ring_en          (ring_en),
     .div_rst          (div_rst),
+    .range_rep        (range_rep),
     .band_rep         (band_rep),
     .code_rep         (code_rep),
+    .range_main       (range_main),
     .band_main        (band_main),
     .code_main        (code_main),
     .det              (det),
@@ -115,14 +123,15 @@ module hawq_logic_tb;
   // Unknown outputs
   // ---------------------------------------------------------------------------
 
-  localparam int NumOutputs = 14;
+  localparam int NumOutputs = 16;
 
   bit  watch_unknown = 1'b0;
   bit  [NumOutputs-1:0] unknown_seen = '0;
   logic [NumOutputs-1:0] unknown_now;
 
   always_comb begin
-    unknown_now = {$isunknown(ring_en), $isunknown(div_rst), $isunknown(band_rep),
+    unknown_now = {$isunknown(ring_en), $isunknown(div_rst), $isunknown(range_rep),
+                   $isunknown(range_main), $isunknown(band_rep),
                    $isunknown(code_rep), $isunknown(band_main), $isunknown(code_main),
                    $isunknown(det), $isunknown(det_sel), $isunknown(quad),
                    $isunknown(inj_en), $isunknown(lock), $isunknown(lor),
@@ -398,11 +407,13 @@ module hawq_logic_tb;
 
   task automatic start_preset(input real rep_error_lsb, input real main_error_lsb);
     preset           = 1'b1;
+    preset_range_rep  = 2'd2;
+    preset_range_main = 2'd3;
     preset_band_rep  = 4'd5;
     preset_code_rep  = 10'd500;
     preset_band_main = 4'd6;
     preset_code_main = 10'd520;
-    preset_det       = 7'h45;
+    preset_det       = 9'h145;
     phase            = 5'd13;
     inj_en_cfg       = 1'b1;
     rep_needed       = 500.0 + rep_error_lsb;
@@ -431,18 +442,21 @@ module hawq_logic_tb;
     preset = 1'b0;
     inj_en_cfg = 1'b0;
     phase = 5'd0;
+    preset_range_rep = 2'd3;
+    preset_range_main = 2'd0;
     preset_band_rep = 4'd3;
     preset_code_rep = 10'd100;
     preset_band_main = 4'd3;
     preset_code_main = 10'd100;
-    preset_det = 7'd0;
+    preset_det = 9'd0;
     rst_n = 1'b0;
     #1;
     watch_unknown = 1'b1;
     #20000;
     check(unknown_now == '0, "every output known during reset");
     check(ring_en === 1'b1 && div_rst === 1'b1, "ring_en high and div_rst held during reset");
-    check(band_rep == 4'd8 && code_rep == 10'd512, "replica at band 8, code 512 in reset");
+    check(range_rep == 2'd1 && range_main == 2'd1 && band_rep == 4'd8 && code_rep == 10'd512,
+          "replica at range 1, band 8, code 512 in reset");
     rst_n = 1'b1;
     taken = 0;
     while (div_rst !== 1'b0 && taken < 40) begin
@@ -477,8 +491,8 @@ module hawq_logic_tb;
     start_preset(6.4, 4.0);
     wait (div_rst === 1'b0);
     cycles(8);
-    check(band_rep == 4'd5 && band_main == 4'd6 && det == 7'h45,
-          "preset bands and detune loaded");
+    check(range_rep == 2'd2 && range_main == 2'd3 && band_rep == 4'd5 && band_main == 4'd6 &&
+          det == 9'h145, "preset ranges, bands and detune loaded");
     check(quad == 2'b01 && det_sel == 1'b1 && inj_en == 1'b1,
           "quad from phase[4:3], det_sel on the injected half, injection on");
     wait_track(AcqLimit, taken);
