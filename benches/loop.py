@@ -83,6 +83,10 @@ GAIN_SPAN = 64
 FULL_STEP_NS = 24.0
 FULL_CYCLES  = 35
 
+# Lock in each quadrant in turn, outside CI
+QUADRANT_NS     = 40.0
+QUADRANT_CYCLES = 8        # read at the end of each quadrant's slot
+
 
 # ---------------------------------------------------------------------------
 # Reference waveforms
@@ -432,7 +436,8 @@ def ring_conditions(vdd):
     return [f".ic v(xhawq.ip)={level:.3f} v(xhawq.in)=0 v(xhawq.rip)={level:.3f} v(xhawq.rin)=0"]
 
 
-def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd):
+def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd,
+                    plusargs=()):
     code_rep, code_main = codes
     inputs, outputs = wrapper_ports()
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
@@ -440,7 +445,7 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
     plus, minus = reference_pwl(stop, shifts)
     args = ["+preset=1", f"+band_rep={band}", f"+code_rep={code_rep}", f"+band_main={band}",
             f"+code_main={code_main}", "+det=0", "+phase=0", "+inj_en=1",
-            f"+vcd_start_ns={int(vcd_start * 1e9)}"]
+            f"+vcd_start_ns={int(vcd_start * 1e9)}", *plusargs]
     drive_of = dict(drivers)
     bridge_nodes = [f"{name}_bridge" if name in drive_of else f"{name}_open" for name in outputs]
     vectors = " ".join(f"v({name})" for name in TRANSISTOR_SAVED) + " i(vdd)"
@@ -651,6 +656,39 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
             "response": response, "window": window}
 
 
+def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step):
+    """Lock in each quadrant in turn; the mean phase of each against the reference."""
+    stop = (STEP_NS + 4 * QUADRANT_NS) * 1e-9
+    plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(STEP_NS)}"]
+    deck = transistor_deck(folder, header, netlist, band, (code, code), stop, [], pin_caps, stop - 1e-9,
+                           max_step, vdd, plusargs)
+    spice.run(deck, folder / "loop.log", stop)
+    time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
+    ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
+    out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
+    return quadrant_phases(ref_edges, out_edges, STEP_NS * 1e-9, QUADRANT_NS * 1e-9)
+
+
+def quadrant_phases(ref_edges, out_edges, start, slot, cycles=QUADRANT_CYCLES):
+    """Mean phase of quadrants 0 to 3 over the last cycles of their slots.
+
+    The quadrant steps by one at start and then every slot, from 0 to 1, 2, 3
+    and back to 0, so quadrant 0 is read in the last slot, after the rings
+    have settled from power-up.
+    """
+    phases = {}
+    for index in range(4):
+        quadrant = (index + 1) % 4
+        end = start + (index + 1) * slot
+        keep = (ref_edges >= end - (cycles + 1) / F_REF) & (ref_edges < end)
+        if np.count_nonzero(keep) < cycles:
+            raise RuntimeError(f"the run holds too few reference cycles in the slot of quadrant {quadrant}")
+        inside = (out_edges >= ref_edges[keep][0]) & (out_edges < end)
+        _, values = measure.mean_phases(ref_edges[keep], out_edges[inside], 8)
+        phases[quadrant] = float(np.mean(values[-cycles:]))
+    return [phases[quadrant] for quadrant in range(4)]
+
+
 def logic_power(corner, folder, ckl_period):
     vcd = folder / "logic.vcd"
     text = logic_script(corner, folder / "logic_synth", str(vcd), "hawq_cosim/u_logic", f"{ckl_period * 1e9:.4f}")
@@ -688,6 +726,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--full", action="store_true",
                         help="the whole loop on transistors from the characterised codes, no settling run")
+    parser.add_argument("--quadrants", action="store_true", help="lock in each quadrant in turn")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in s")
     options = parser.parse_args()
 
@@ -713,6 +752,14 @@ def main():
     print(f"ring_ghz = {tuning['fcode'] / 1e9:.5f}")
     print(f"ring_gain_mhz_per_lsb = {tuning['gain'] / 1e6:.4f}")
     print(f"characterisation_cpu_minutes = {clock.lap():.2f}")
+
+    if options.quadrants:
+        phases = run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, options.max_step)
+        for index, phase in enumerate(phases):
+            print(f"quadrant_{index}_phase_ps = {phase * 1e12:.2f}")
+        for index, step in enumerate(measure.quarter_steps(phases, 1 / F_OUT)):
+            print(f"quadrant_step_{index}_quarters = {step:.3f}")
+        return
 
     if options.full:
         codes = (code, code)

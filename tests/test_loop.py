@@ -290,3 +290,30 @@ def test_wrapper_ports_are_read_in_order():
     inputs, outputs = loop.wrapper_ports()
     assert inputs[:2] == ["ckl", "ref_clk"]
     assert "ring_en" in outputs and "code_main0" in outputs
+
+
+# ---------------------------------------------------------------------------
+# Quadrant phases
+# ---------------------------------------------------------------------------
+
+def quadrant_edges(offsets, start=30e-9, slot=40e-9, slots=4):
+    """Output edges whose phase against the reference is offsets[q] in quadrant q."""
+    ref_edges = 1e-9 + PERIOD * np.arange(int((start + slots * slot) / PERIOD))
+    out_edges = []
+    for edge in ref_edges:
+        index = int((edge - start) // slot) + 1 if edge >= start else 0
+        out_edges += list(edge + offsets[index % 4] + np.arange(8) * OUTPUT)
+    return ref_edges, np.array(out_edges)
+
+
+def test_each_quadrant_is_read_in_its_own_slot():
+    offsets = [100e-12, 37.5e-12, 225e-12, 162.5e-12]
+    ref_edges, out_edges = quadrant_edges(offsets)
+    phases = loop.quadrant_phases(ref_edges, out_edges, 30e-9, 40e-9)
+    assert phases == pytest.approx(offsets, abs=1e-13)
+
+
+def test_a_quadrant_run_that_ends_early_fails():
+    ref_edges, out_edges = quadrant_edges([100e-12, 37.5e-12, 225e-12, 162.5e-12], slots=3)
+    with pytest.raises(RuntimeError):
+        loop.quadrant_phases(ref_edges, out_edges, 30e-9, 40e-9)
