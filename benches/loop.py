@@ -190,11 +190,23 @@ CLOCK_INPUTS = ("ckl", "ref_clk", "ckword")
 
 
 def compile_logic(folder):
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    sources.append(str(ROOT / "benches" / "hawq_cosim.sv"))
+    """The cosimulated logic, built from a copy of its sources kept in the folder.
+
+    The decks read the wrapper's ports from the same copy, so that the
+    bridges always match the compiled port order.
+    """
+    copy = folder / "logic_sources"
+    copy.mkdir(exist_ok=True)
+    for path in [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "benches" / "hawq_cosim.sv"]:
+        (copy / path.name).write_text(path.read_text())
+    sources = sorted(str(path) for path in copy.glob("*.sv"))
     target = folder / "hawq_cosim"
     subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources], check=True)
     return target
+
+
+def folder_ports(folder):
+    return wrapper_ports(folder / "logic_sources" / "hawq_cosim.sv")
 
 
 def logic_block(folder, args, inputs, outputs, output_nodes, pin_caps):
@@ -290,7 +302,7 @@ SETTLE_SAVED = ["ref", "ckl", "code_rep", "code_main", "band_rep", "track"]
 
 
 def settle_deck(folder, header, band, code, tuning, vdd, stop):
-    inputs, outputs = wrapper_ports()
+    inputs, outputs = folder_ports(folder)
     edges = edge_times(stop, [])
     args = ["+preset=1", f"+band_rep={band}", f"+code_rep={code}", f"+band_main={band}",
             f"+code_main={code}", "+det=0", "+phase=0", "+inj_en=1"]
@@ -439,7 +451,7 @@ def ring_conditions(vdd):
 def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd,
                     plusargs=()):
     code_rep, code_main = codes
-    inputs, outputs = wrapper_ports()
+    inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
     plus, minus = reference_pwl(stop, shifts)
@@ -740,7 +752,7 @@ def main():
 
     # Logic build and its pin loads at the corner
     compile_logic(folder)
-    inputs, _ = wrapper_ports()
+    inputs, _ = folder_ports(folder)
     pin_caps = pin_loads(logic_script(corner, folder / "logic_synth"), inputs)
     for name in inputs:
         print(f"logic_pin_{name}_ff = {pin_caps[name]:.3f}")
