@@ -386,8 +386,12 @@ def run_settle(folder, header, band, code, tuning, vdd):
     bands = np.unique(np.round(sample(time, data["band_rep"], ref_edges[ref_edges > start + 50 / F_REF])))
     if list(bands) != [band]:
         raise RuntimeError(f"the replica left its preset band {band} during the settling run ({bands})")
+    tracking = time[(data["track"] > vdd / 2) & (time > start)]
+    if not len(tracking):
+        raise RuntimeError("the replica's loop never reached its tracking gains in the settling run")
     result = {
         "settle_us": settled.time * 1e6,
+        "track_us": (tracking[0] - start) * 1e6,
         "offset_ps": settled.final * 1e12,
         "code_rep": end_codes(time, data["code_rep"], ref_edges),
         "code_main": end_codes(time, data["code_main"], ref_edges),
@@ -780,6 +784,7 @@ def main():
         settle = run_settle(folder, header, band, code, tuning, vdd)
         print(f"replica_settle_us = {settle['settle_us']:.3f}")
         print(f"replica_settled_offset_ps = {settle['offset_ps']:.2f}")
+        print(f"replica_track_us = {settle['track_us']:.3f}")
         print(f"settle_code_rep_start = {settle['code_rep_start']}")
         print(f"settle_code_rep_end = {settle['code_rep']}")
         print(f"settle_code_main_start = {settle['code_main_start']}")
