@@ -80,6 +80,7 @@ module hawq_cosim #(
   logic [9:0] code_main_cfg;
   logic [8:0] det_cfg;
   logic [4:0] phase_cfg;
+  logic [7:0] gain_ratio_cfg;
   logic       inj_en_cfg;
 
   initial begin
@@ -93,6 +94,7 @@ module hawq_cosim #(
     code_main_cfg  = 10'd512;
     det_cfg        = 9'd0;
     phase_cfg      = 5'd0;
+    gain_ratio_cfg = 8'd64;          // main over replica DAC gain, 64 for equal rings
     inj_en_cfg     = 1'b0;
     if ($value$plusargs("preset=%d", value))       preset         = (value != 0);
     if ($value$plusargs("range_rep=%d", value))    range_rep_cfg  = value[1:0];
@@ -103,6 +105,7 @@ module hawq_cosim #(
     if ($value$plusargs("code_main=%d", value))    code_main_cfg  = value[9:0];
     if ($value$plusargs("det=%d", value))          det_cfg        = value[8:0];
     if ($value$plusargs("phase=%d", value))        phase_cfg      = value[4:0];
+    if ($value$plusargs("gain_ratio=%d", value))   gain_ratio_cfg = value[7:0];
     if ($value$plusargs("inj_en=%d", value))       inj_en_cfg     = (value != 0);
   end
 
@@ -149,6 +152,8 @@ module hawq_cosim #(
     .en                (1'b1),
     .inj_en_cfg        (inj_en_cfg),
     .phase             (phase_cfg),
+    .gain_ratio        (gain_ratio_cfg),
+    .lost_lock_clear   (1'b0),
     .preset            (preset),
     .preset_range_rep  (range_rep_cfg),
     .preset_band_rep   (band_rep_cfg),

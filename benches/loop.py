@@ -40,11 +40,12 @@ GATE_DRIVEN  = ("en", "rst_rep")
 # Schedule of the transistor run
 # ---------------------------------------------------------------------------
 RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
-RESET_NS     = 4.0
-STEP_NS      = 20.0        # reference delayed by 45 degrees of the output
+RESET_NS     = 0.5
+STEP_NS      = 16.0        # reference delayed by 45 degrees of the output
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
 LEAD_CYCLES  = 4           # phase read before the step
-RUN_CYCLES   = 26          # reference cycles after the step
+RUN_CYCLES   = 25          # reference cycles after the step
+COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
 LOCK_BAND    = 2e-12
@@ -73,7 +74,7 @@ SETTLE_STEP     = 10e-12
 SETTLE_BAND     = 10e-12   # replica's offset at bbpd A once settled
 SETTLE_HOLD     = 200      # cycles held in the band
 SETTLE_AVERAGE  = 64       # cycles over which the end codes are read
-REPLICA_PHASE   = 2.0      # rad of ckl at power-up, a fixed start
+REPLICA_OFFSET  = -32e-12  # ckl against the reference at the start, 45 degrees of the output early
 WORD_DELAY      = 150e-12  # main divider's output after the reference
 
 # Ring characterisation about the preset code
@@ -304,8 +305,9 @@ SETTLE_SAVED = ["ref", "ckl", "code_rep", "code_main", "band_rep", "track"]
 def settle_deck(folder, header, band, code, tuning, vdd, stop):
     inputs, outputs = folder_ports(folder)
     edges = edge_times(stop, [])
-    args = ["+preset=1", f"+band_rep={band}", f"+code_rep={code}", f"+band_main={band}",
-            f"+code_main={code}", "+det=0", "+phase=0", "+inj_en=1"]
+    args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code}",
+            f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code}", "+det=0", "+phase=0",
+            "+inj_en=1"]
     decoders = []
     for name, width in (("code_rep", 10), ("code_main", 10), ("band_rep", 4)):
         terms = " + ".join(f"{1 << bit}*u(v({name}{bit})-{vdd / 2})" for bit in range(width))
@@ -326,7 +328,8 @@ def settle_deck(folder, header, band, code, tuning, vdd, stop):
         "Vdecm    dec_main 0 {vdd}",
         "",
         "* replica ring with its divider, and bbpd A",
-        f"Xrep     {' '.join(bus('code_rep', 10))} ckl cklb vdd 0 ringdiv_behav {params} phase={REPLICA_PHASE}",
+        f"Xrep     {' '.join(bus('code_rep', 10))} ckl cklb vdd 0 ringdiv_behav {params} "
+        f"phase={replica_phase(tuning['fcode'], edges[0]):.6f}",
         "Xbbpd    ckl ref dec_rep vdd 0 bbpd_behav_flop",
         "",
         *logic_block(folder, args, inputs, outputs, outputs, None),
@@ -348,6 +351,16 @@ def settle_deck(folder, header, band, code, tuning, vdd, stop):
     path = folder / "settle.cir"
     path.write_text("\n".join(spice.wrap(line) if not line.startswith(".") else line for line in lines) + "\n")
     return path
+
+
+def replica_phase(frequency, first_edge, offset=REPLICA_OFFSET):
+    """Initial angle of the divided oscillator that puts ckl's rising edge
+    ``offset`` from the reference's first rising edge.
+
+    The stand-in's ckl rises where its angle passes 3 pi / 2.
+    """
+    omega = 2 * np.pi * frequency / 8
+    return float((1.5 * np.pi - omega * (first_edge + offset)) % (2 * np.pi))
 
 
 def nearest_offsets(clock_edges, ref_edges):
@@ -386,9 +399,12 @@ def run_settle(folder, header, band, code, tuning, vdd):
     bands = np.unique(np.round(sample(time, data["band_rep"], ref_edges[ref_edges > start + 50 / F_REF])))
     if list(bands) != [band]:
         raise RuntimeError(f"the replica left its preset band {band} during the settling run ({bands})")
-    tracking = time[(data["track"] > vdd / 2) & (time > start)]
-    if not len(tracking):
-        raise RuntimeError("the replica's loop never reached its tracking gains in the settling run")
+    # from the last rise of track on
+    below = time[(data["track"] <= vdd / 2)]
+    tracking = time[(time > max(start, below[-1] if len(below) else 0.0))]
+    if not len(tracking) or tracking[0] > ref_edges[-SETTLE_HOLD]:
+        raise RuntimeError(f"the replica's loop did not hold its tracking gains over the last {SETTLE_HOLD} "
+                           "cycles of the settling run")
     result = {
         "settle_us": settled.time * 1e6,
         "track_us": (tracking[0] - start) * 1e6,
@@ -459,8 +475,9 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
     plus, minus = reference_pwl(stop, shifts)
-    args = ["+preset=1", f"+band_rep={band}", f"+code_rep={code_rep}", f"+band_main={band}",
-            f"+code_main={code_main}", "+det=0", "+phase=0", "+inj_en=1",
+    args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code_rep}",
+            f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code_main}", "+det=0",
+            "+phase=0", "+inj_en=1",
             f"+vcd_start_ns={int(vcd_start * 1e9)}", *plusargs]
     drive_of = dict(drivers)
     bridge_nodes = [f"{name}_bridge" if name in drive_of else f"{name}_open" for name in outputs]
@@ -654,7 +671,7 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
     # Count of the main divider against the buffered reference
     buffered, offsets = detector_offsets(time, data, vdd)
     word_edges = measure.crossings(time, data["ckword"], vdd / 2, "rise")
-    counted = buffered[buffered >= step_at]
+    counted = buffered[buffered >= step_at + COUNT_CYCLES / F_REF]
     miscounts = count_errors(counted, word_edges)
 
     # bbpd A's decisions from the step on
