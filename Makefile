@@ -45,9 +45,11 @@ loop-full: $(VENV)/ready
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/loop_full_$(CORNER) \
 	  > build/loop_full_$(CORNER).log 2>&1; status=$$?; cat build/loop_full_$(CORNER).log; exit $$status
 
-# The loop bench at tt with a 1 ps maximum step, against its 5 ps
+# The transistor run at tt with a 1 ps maximum step, from the codes of a
+# `make run` (PRESET=band,code_rep,code_main), against its 5 ps
 loop-fine: $(VENV)/ready
-	$(call from_run_tt,loop_fine,python3 benches/loop.py --max-step 1e-12)
+	test -n "$(PRESET)"
+	$(call from_run_tt,loop_fine,python3 benches/loop.py --max-step 1e-12 --preset $(PRESET))
 
 # Lock in each quadrant in turn
 quadrants: $(VENV)/ready

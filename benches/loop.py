@@ -761,6 +761,8 @@ def main():
                         help="the whole loop on transistors from the characterised codes, no settling run")
     parser.add_argument("--quadrants", action="store_true", help="lock in each quadrant in turn")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in s")
+    parser.add_argument("--preset", help="band,code_rep,code_main of an earlier run, in place of the "
+                        "characterisation and the settling run")
     options = parser.parse_args()
 
     env = bench.environment(CELLS)
@@ -777,6 +779,14 @@ def main():
     pin_caps = pin_loads(logic_script(corner, folder / "logic_synth"), inputs)
     for name in inputs:
         print(f"logic_pin_{name}_ff = {pin_caps[name]:.3f}")
+
+    if options.preset:
+        band, code_rep, code_main = (int(value) for value in options.preset.split(","))
+        result = run_transistors(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd, STEP_NS,
+                                 RUN_CYCLES, options.max_step)
+        report(result, STEP_NS, clock, folder)
+        verdict(result)
+        return
 
     # Ring at the corner
     band, code, tuning = characterise(folder, header, netlist)
@@ -812,6 +822,16 @@ def main():
 
     result = run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles,
                              options.max_step)
+    report(result, step_ns, clock, folder)
+    logic, annotated = logic_power(corner, folder, result["ckl_period"])
+    print(f"analog_power_mw = {result['analog'] * 1e3:.3f}")
+    print(f"logic_power_mw = {logic * 1e3:.4f}")
+    print(f"logic_annotated_pct = {annotated:.1f}")
+    print(f"power_mw = {(result['analog'] + logic) * 1e3:.3f}")
+    verdict(result)
+
+
+def report(result, step_ns, clock, folder):
     print(f"transistor_run_cpu_minutes = {clock.lap():.2f}")
     print(f"step_ns = {step_ns:.1f}")
     print(f"lock_ns = {result['lock'].time * 1e9:.2f}")
@@ -824,25 +844,21 @@ def main():
     print(f"replica_early_judged = {early}")
     print(f"replica_late_judged = {late}")
     print_response(result["response"])
-    np.savetxt(folder / "step_response.csv", np.array(result["response"]), delimiter=",",
-               header="time_from_step_s,phase_less_final_s", comments="")
+    np.savetxt(folder / "step_response.csv", np.array(result["response"]),
+               delimiter=",", header="time_from_step_s,phase_less_final_s", comments="")
     # The model's response to the same step, read against step_response.csv,
     # gives step_error_pct for model_agreement once the model is built.
 
-    logic, annotated = logic_power(corner, folder, result["ckl_period"])
-    print(f"analog_power_mw = {result['analog'] * 1e3:.3f}")
-    print(f"logic_power_mw = {logic * 1e3:.4f}")
-    print(f"logic_annotated_pct = {annotated:.1f}")
-    print(f"power_mw = {(result['analog'] + logic) * 1e3:.3f}")
 
+def verdict(result):
     failures = []
     if result["miscounts"]:
         failures.append(f"the main divider miscounted in {result['miscounts']} reference periods")
     if not result["correction"] > PHASE_STEP / 2:
         failures.append(f"the correction after the step was {result['correction'] * 1e12:.1f} ps, "
                         f"not towards the {PHASE_STEP * 1e12:.0f} ps step")
-    if errors:
-        failures.append(f"bbpd A decided the wrong way {errors} times")
+    if result["polarity"][0]:
+        failures.append(f"bbpd A decided the wrong way {result['polarity'][0]} times")
     if failures:
         raise SystemExit("; ".join(failures))
 
