@@ -78,7 +78,10 @@ REPLICA_OFFSET  = -32e-12  # ckl against the reference at the start, 45 degrees 
 WORD_DELAY      = 150e-12  # main divider's output after the reference
 
 # Ring characterisation about the preset code
-GAIN_SPAN = 64
+# The search leaves out the end bands, where the ring may not start at
+# every corner.
+SEARCH_BANDS = (5, 8, 11, 14)
+GAIN_SPAN    = 64
 
 # Full transistor loop from preset codes, outside CI
 FULL_STEP_NS = 24.0
@@ -273,12 +276,46 @@ def figure(text, name):
 # Ring characterisation at the corner
 # ---------------------------------------------------------------------------
 
-def characterise(folder, header, netlist):
-    """Preset band and code of the ring for 4 GHz, and its tuning about that code."""
-    band, code = ringrun.codes_for(folder, header, netlist, F_OUT)
+def characterise(folder, header, netlist, target=F_OUT):
+    """Preset band and code of the ring for the target, and its tuning about that code.
+
+    The band is interpolated from the middle code of a few bands, and the
+    code from a quadratic through three codes of that band. A fit through
+    the code and its neighbours GAIN_SPAN away then gives the gain and moves
+    the code onto the target.
+    """
+    coarse, _ = ringrun.tune(folder, header, netlist, [(band, 512, 0) for band in SEARCH_BANDS], segment=2e-9)
+    order = np.argsort(coarse)
+    band = int(round(np.interp(np.log(target), np.log(coarse[order]), np.array(SEARCH_BANDS)[order])))
+    faster = 1 if coarse[-1] > coarse[0] else -1
+    for _ in range(3):
+        codes = [0, 512, 1023]
+        measured, _ = ringrun.tune(folder, header, netlist, [(band, value, 0) for value in codes], segment=3e-9)
+        code = ringrun.code_for(measured, codes, target)
+        if code is not None and 0 <= code <= 1023:
+            break
+        band += faster if target > measured.max() else -faster
+        if not 0 <= band < 16:
+            break
+    else:
+        code = None
+    if code is None or not 0 <= code <= 1023:
+        raise RuntimeError(f"{target / 1e9:.3f} GHz lies outside the codes of the bands tried")
+
     codes = [max(0, code - GAIN_SPAN), code, min(1023, code + GAIN_SPAN)]
     frequencies, _ = ringrun.tune(folder, header, netlist, [(band, value, 0) for value in codes], segment=3e-9)
-    return band, code, fit_tuning(codes, frequencies)
+    tuning = fit_tuning(codes, frequencies)
+    code = int(np.clip(code + round(nearest_root(tuning, target)), 0, 1023))
+    return band, code, tuning
+
+
+def nearest_root(tuning, target):
+    """Code offset from the fit's centre at which the quadratic meets the target."""
+    roots = np.roots([tuning["curve"], tuning["gain"], tuning["fcode"] - target])
+    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and abs(root.real) <= GAIN_SPAN]
+    if not roots:
+        raise RuntimeError(f"the fit about code {tuning['ccode']} does not reach {target / 1e9:.4f} GHz")
+    return min(roots, key=abs)
 
 
 def fit_tuning(codes, frequencies):

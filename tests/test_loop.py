@@ -227,6 +227,13 @@ def test_tuning_fit_of_a_known_quadratic():
     assert fit["ccode"] == 486
 
 
+def test_nearest_root_moves_the_code_onto_the_target():
+    fit = loop.fit_tuning([422, 486, 550], [4e9 + 1.3e6 * (c - 490) for c in (422, 486, 550)])
+    assert loop.nearest_root(fit, 4e9) == pytest.approx(4.0, abs=1e-6)
+    with pytest.raises(RuntimeError):
+        loop.nearest_root(fit, 4.3e9)
+
+
 def test_tuning_that_falls_with_code_fails():
     with pytest.raises(ValueError):
         loop.fit_tuning([422, 486, 550], [4.1e9, 4.0e9, 3.9e9])
