@@ -693,6 +693,10 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
                            max_step, vdd)
     spice.run(deck, folder / "loop.log", stop)
+    return analyse_transistors(folder, vdd, step_at, checks, window)
+
+
+def analyse_transistors(folder, vdd, step_at, checks, window):
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
 
     # Main ring's phase against the reference less the check's delays
