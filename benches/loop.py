@@ -41,10 +41,10 @@ GATE_DRIVEN  = ("en", "rst_rep")
 # ---------------------------------------------------------------------------
 RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
 RESET_NS     = 0.5
-STEP_NS      = 16.0        # reference delayed by 45 degrees of the output
+STEP_NS      = 24.0        # reference delayed by 45 degrees of the output
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
-LEAD_CYCLES  = 4           # phase read before the step
-RUN_CYCLES   = 25          # reference cycles after the step
+LEAD_CYCLES  = 2           # phase read before the step
+RUN_CYCLES   = 23          # reference cycles after the step
 COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
@@ -53,14 +53,16 @@ DRIFT_LIMIT  = 1e-12       # over the held cycles
 MAX_STEP     = 5e-12
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
-# Polarity check of the replica's loop. The reference is delayed by 1 ns, a
-# further 0.5 ns and a further 1 ns at these cycles after the step. Each
-# delay is a whole number of output periods, so the pulses keep hitting the
-# main ring at the same phase, while the replica's offset at bbpd A is moved
-# through four values half a ckl period and a quarter apart. Whatever the
-# replica's phase, at least one early and one late offset lies clear of the
-# margins.
-CHECK_CYCLES = (6, 10, 14)
+# Polarity check of the replica's loop, before the step while the main ring
+# pulls in from power-up. The reference is delayed by 1 ns, a further 0.5 ns
+# and a further 1 ns after these rising edges. Each delay is a whole number
+# of output periods, so the pulses return to the main ring's phase, and the
+# replica's offset at bbpd A is moved through four values a quarter and a
+# half of a ckl period apart. Whatever the replica's phase, at least one
+# early and one late offset lies clear of the margins. The main ring drifts
+# by its free-running error over each gap in the pulses (some 8 ps at ss),
+# so the checks come before the step and not in the held cycles.
+CHECK_EDGES  = (2, 4, 6)
 CHECK_DELAYS = (1000e-12, 500e-12, 1000e-12)
 CHECK_MARGIN = 10e-12      # least offset of the replica that is judged
 MIN_JUDGED   = 2           # decisions of each sign the check needs
@@ -138,18 +140,17 @@ def reference_pwl(stop, shifts, start=1.0e-9):
     return plus, minus
 
 
-def check_shifts(step_at, start=1.0e-9):
+def check_shifts(start=1.0e-9):
     """(time, delay) of the polarity check's delays.
 
-    Each falls half a period after a rising edge of the reference as already
-    delayed by the phase step and the delays before it, so that no rising
-    edge lies near it.
+    Each falls half a period after its rising edge of the reference, as
+    already delayed by the delays before it, so that no rising edge lies near
+    it.
     """
     period = 1 / F_REF
-    first = int(np.ceil((step_at - start) / period - 1e-9))
-    shifts, total = [], PHASE_STEP
-    for cycles, delay in zip(CHECK_CYCLES, CHECK_DELAYS):
-        shifts.append((start + (first + cycles + 0.5) * period + total, delay))
+    shifts, total = [], 0.0
+    for edge, delay in zip(CHECK_EDGES, CHECK_DELAYS):
+        shifts.append((start + (edge + 0.5) * period + total, delay))
         total += delay
     return shifts
 
@@ -686,8 +687,10 @@ def count_errors(ref_edges, word_edges):
 
 def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step):
     step_at = step_ns * 1e-9
-    checks = check_shifts(step_at)
-    shifts = [(step_at, PHASE_STEP), *checks]
+    checks = check_shifts()
+    if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
+        raise ValueError("the polarity check runs into the cycles read for the step")
+    shifts = [*checks, (step_at, PHASE_STEP)]
     stop = step_at + (cycles + 0.5) / F_REF
     window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
@@ -715,9 +718,9 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
     counted = buffered[buffered >= step_at + COUNT_CYCLES / F_REF]
     miscounts = count_errors(counted, word_edges)
 
-    # bbpd A's decisions from the step on
+    # bbpd A's decisions from the logic's reset on
     decisions = sample(time, data["dec_rep"], buffered + DECISION_AT / F_REF) > vdd / 2
-    keep = (buffered >= step_at) & (buffered + DECISION_AT / F_REF < time[-1])
+    keep = (buffered >= RESET_NS * 1e-9 + 1 / F_REF) & (buffered + DECISION_AT / F_REF < time[-1])
     polarity = decision_errors(offsets[keep], decisions[keep])
 
     # Power over the last held cycles

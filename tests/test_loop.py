@@ -43,14 +43,16 @@ def test_check_delays_keep_the_main_ring_phase():
 
 
 def test_check_delays_keep_every_edge_clear():
-    step_at = 20e-9
-    checks = loop.check_shifts(step_at)
-    edges = loop.edge_times(step_at + 30 * PERIOD, [(step_at, loop.PHASE_STEP), *checks])
+    step_at = loop.STEP_NS * 1e-9
+    checks = loop.check_shifts()
+    edges = loop.edge_times(step_at + 30 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
     rising = np.array(edges[0::2])
     restored = loop.unshifted(rising, checks)
     expected = 1e-9 + np.arange(len(rising)) * PERIOD
-    expected += np.where(expected >= step_at, loop.PHASE_STEP, 0.0)
+    expected += np.where(rising >= step_at, loop.PHASE_STEP, 0.0)
     assert np.allclose(restored, expected, rtol=0, atol=1e-13)
+    # the last delay is in place two cycles before the step
+    assert checks[-1][0] + sum(loop.CHECK_DELAYS) <= step_at - loop.LEAD_CYCLES * PERIOD
 
 
 @pytest.mark.parametrize("offset", np.linspace(-1000e-12, 1000e-12, 81))
