@@ -18,8 +18,8 @@ Cause
 The tuning deck of ``hawq/ringrun.py`` is one ring with its own bias cell
 and its own loads. In the top netlist both rings, the reference buffer and
 the pulse generator share one bias cell, and each ring carries the loads
-that the top netlist gives it. The fit therefore describes a ring that is
-not the one in the IP.
+that the top netlist gives it. Which of these differences moves the
+frequency was not separated by a run.
 
 Fix
 ---
