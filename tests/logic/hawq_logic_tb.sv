@@ -1216,8 +1216,8 @@ module hawq_logic_tb;
     all_kept = 1'b1;
     for (int i = 0; i < 7; i++) begin
       walk_to(targets[i], kept, taken);
-      $display("  jump to %0d walked in %0d cycles, lock %s", targets[i], taken,
-               kept ? "held" : "dropped");
+      if (kept) $display("  jump to %0d walked in %0d cycles, lock held", targets[i], taken);
+      else $display("  jump to %0d walked in %0d cycles, lock dropped", targets[i], taken);
       if (!kept) all_kept = 1'b0;
     end
     check(all_kept, "jumps across quadrant changes and the wrap keep lock");
