@@ -174,8 +174,13 @@ since the preset, multiplied by ``gain_ratio``. It follows the integral
 through every acquisition and never the proportional path or the modulator.
 The code moves only when the target is at least 0.75 LSB away, and then
 rounds to the target less a quarter LSB, so that an integral at rest near a
-threshold cannot make it chatter. The code saturates at 0 and 1023. The
-change goes through three pipeline stages, and a load flushes them.
+threshold cannot make it chatter. The code saturates at 0 and 1023.
+
+The integral's change is taken every 8 cycles in sixteenths of an LSB and
+multiplied by the ratio one bit a cycle, so that no adder in the path is wider
+than the change itself. The scaled change is kept in quarters of an LSB, and
+the main code lags the integral by 13 to 20 cycles, which is short against
+the 1 MHz tracking bandwidth.
 
 5. Flags
 ========

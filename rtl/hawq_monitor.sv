@@ -50,7 +50,8 @@ module hawq_monitor #(
   localparam logic [BlankWidth-1:0]  BlankStart = BlankWidth'(SlipBlank);
 
   logic [LengthWidth-1:0] ref_length, word_length;
-  logic [LengthWidth-1:0] ref_limit, word_limit;
+  logic [LengthWidth-1:0] ref_limit_d, ref_limit_q;
+  logic [LengthWidth-1:0] word_limit_d, word_limit_q;
   logic                   ref_valid, word_valid;
   logic                   word_update;
   logic [WideWidth-1:0]   ref_limit_wide, word_limit_wide;
@@ -70,7 +71,8 @@ module hawq_monitor #(
   // Mark timeouts
   // A reference window may run two cycles past the last one while the codes
   // are steady. During acquisition the code steps move ckl by up to a
-  // quarter of a window, so the limit is widened by as much.
+  // quarter of a window, so the limit is widened by as much. The limits are
+  // registered, a cycle behind the lengths they come from.
   always_comb begin
     ref_limit_wide = WideWidth'(ref_length) + WideWidth'(2);
     if (!tracking) begin
@@ -85,8 +87,8 @@ module hawq_monitor #(
     end
   end
 
-  assign ref_limit  = ref_limit_wide[LengthWidth-1:0];
-  assign word_limit = word_limit_wide[LengthWidth-1:0];
+  assign ref_limit_d  = ref_limit_wide[LengthWidth-1:0];
+  assign word_limit_d = word_limit_wide[LengthWidth-1:0];
 
   // Window meters
   hawq_window_meter #(
@@ -95,7 +97,7 @@ module hawq_monitor #(
     .clk     (clk),
     .rst_n   (rst_n),
     .mark    (ref_mark),
-    .limit   (ref_limit),
+    .limit   (ref_limit_q),
     .length  (ref_length),
     .valid   (ref_valid),
     .update  (ref_update),
@@ -109,7 +111,7 @@ module hawq_monitor #(
     .clk     (clk),
     .rst_n   (rst_n),
     .mark    (word_mark),
-    .limit   (word_limit),
+    .limit   (word_limit_q),
     .length  (word_length),
     .valid   (word_valid),
     .update  (word_update),
@@ -159,6 +161,8 @@ module hawq_monitor #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      ref_limit_q   <= LengthMax;
+      word_limit_q  <= LengthMax;
       compare_q     <= 1'b0;
       count_fault_q <= 1'b0;
       freq_ok_q     <= 1'b0;
@@ -167,6 +171,8 @@ module hawq_monitor #(
       timer_q       <= '0;
       slip_q        <= 1'b0;
     end else begin
+      ref_limit_q   <= ref_limit_d;
+      word_limit_q  <= word_limit_d;
       compare_q     <= compare_d;
       count_fault_q <= count_fault_d;
       freq_ok_q     <= freq_ok_d;
