@@ -16,9 +16,10 @@ Cause
 -----
 
 A 17 by 8 bit product and any sum wider than about 17 bits take more than
-0.7 ns on slow cells. ABC then sized the rest of the logic to the slower
-path, so the proportional adder and the integrator's masks lost their slack
-too.
+0.7 ns on slow cells. In the same synthesis the proportional adder and the
+integrator's masks lost their slack too, and they regained it once the
+follower was changed, so ABC appears to map the whole logic against its
+slowest path.
 
 Fix
 ---
