@@ -187,19 +187,35 @@ def offsets(text, name, sigma=SIGMA):
     netlist, so the same netlist and seed name always give the same file.
     """
     lines = [line.split() for line in flatten(text)]
-    devices = [index for index, words in enumerate(lines) if words[0][0].lower() in "nm"]
-    if not devices:
-        raise MismatchError("netlist holds no transistor")
+    devices = [words[0] for words in lines if words[0][0].lower() in "nm"]
     draws = np.random.default_rng(seed_number(name)).normal(0.0, sigma, len(devices))
+    head = f"* threshold offsets of seed {name}, sigma {sigma * 1e3:g} mV on every transistor"
+    return _write(lines, dict(zip(devices, draws)), head)
+
+
+def assign(text, chosen, title):
+    """Flat netlist with the given offsets in volts, keyed by flat device name, and 0 elsewhere."""
+    lines = [line.split() for line in flatten(text)]
+    devices = {words[0] for words in lines if words[0][0].lower() in "nm"}
+    unknown = set(chosen) - devices
+    if unknown:
+        raise MismatchError(f"no transistor {sorted(unknown)[0]} in the netlist")
+    values = {device: chosen.get(device, 0.0) for device in devices}
+    return _write(lines, values, f"* threshold offsets: {title}")
+
+
+def _write(lines, values, head):
+    if not values:
+        raise MismatchError("netlist holds no transistor")
     table = {}
-    for index, draw in zip(devices, draws):
-        words = lines[index]
+    for words in lines:
+        if words[0] not in values:
+            continue
         transistor(words)
-        value = f"{draw:.6e}"
+        value = f"{values[words[0]]:.6e}"
         words.append(f"delvtrand={value}")
         table[words[0]] = float(value)
-    head = [f"* threshold offsets of seed {name}, sigma {sigma * 1e3:g} mV on every transistor"]
-    return "\n".join(head + [" ".join(words) for words in lines]) + "\n", table
+    return "\n".join([head] + [" ".join(words) for words in lines]) + "\n", table
 
 
 def main(arguments):

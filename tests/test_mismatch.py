@@ -117,3 +117,16 @@ def test_garbled_transistor_fails():
 def test_unreadable_netlist_fails(netlist):
     with pytest.raises(mismatch.MismatchError):
         mismatch.offsets(netlist, "agate")
+
+
+def test_assigned_offsets_land_on_their_devices():
+    text, table = mismatch.assign(PAIR, {"N.xsecond.nin_n": 0.015}, "one device")
+    assert table["N.xsecond.nin_n"] == 0.015
+    assert sum(1 for value in table.values() if value) == 1
+    assert "N.xsecond.nin_n a d xsecond.tail 0 nmos_slvt l=20n nfin=8 delvtrand=1.500000e-02" in text
+    assert text.count("delvtrand=0.000000e+00") == 6
+
+
+def test_assigned_offset_on_no_device_fails():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.assign(PAIR, {"N.xthird.nin_n": 0.015}, "no device")

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# quad.py: quadrature spacing of the main ring under mismatch
+# ---------------------------------------------------------------------------
+import concurrent.futures
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from hawq import bench, measure, mismatch, spice, waves  # noqa: E402
+from hawq.bench import BenchError  # noqa: E402
+
+CELLS = ("ring", "outbuf", "div8", "bias")
+TARGET = 4.0e9
+RANGE = 1                  # nearest nominal current of the ring's four ranges
+BANDS = 16
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+PARALLEL = 2               # ngspice processes at once, one thread each
+
+# Loads of the ring in the IP
+LANE_LOAD = "40f"
+DETECTOR_PIN = "0.5f"
+LOGIC_PIN = "1f"
+
+# Schedule in ps
+RESET_PS = 300             # divider reset released after the operating point
+START_PS = 3250            # start-up, not measured, see below
+MEASURE_PS = 1250          # five periods at 4 GHz
+SEGMENT_PS = 1500          # a tuning step
+SETTLE_PS = 600            # of each tuning step, after a band or code change
+STEP_PS = 5                # maximum time step
+
+# A spacing error decays by about 0.6 a period after start-up at tt, so 13
+# periods leave 0.1 ps of a 30 ps start. At a 5 ps step the edges scatter
+# by 0.15 ps, and the mean of five periods came within 0.05 ps of a 2 ps run.
+
+# The ring is symmetric, so at zero mismatch it would rest on its metastable
+# point. The operating point is solved with I at a peak and Q crossing, and
+# the ring starts from there when the transient releases them.
+IMBALANCE = {"ip": "{vdd*0.9}", "in": "{vdd*0.4}", "qp": "{vdd*0.66}", "qn": "{vdd*0.66}"}
+
+# Spacing measurement
+PERIOD_TOLERANCE = 0.01    # of the period, between the four outputs
+SPREAD_TOLERANCE = 0.02    # of the period, cycle to cycle within a spacing
+SETTLE_TOLERANCE = 0.002   # of the period, between the two halves of the window
+ORDER_TOLERANCE = 0.02     # of the period, four spacings against whole periods
+
+
+# ---------------------------------------------------------------------------
+# Spacing
+# ---------------------------------------------------------------------------
+
+def spacings(edges):
+    """Mean spacings ck0 to ck90, ck90 to ck180, ck180 to ck270, ck270 to ck0, and the period.
+
+    ``edges`` holds the rising edges of the four outputs in that order. Each
+    spacing is the time from an edge to the next edge of the following
+    output, averaged over the edges, so it lies between 0 and one period.
+    Raises ValueError when an output has fewer than three edges, the
+    outputs run at different periods, a spacing jumps from cycle to cycle or
+    drifts between the two halves of the edges, or the four spacings do not
+    add up to whole periods.
+    """
+    if len(edges) != 4:
+        raise ValueError(f"{len(edges)} outputs, expected 4")
+    phases = [edge_times(times, name) for times, name in zip(edges, PHASES)]
+    period = (phases[0][-1] - phases[0][0]) / (len(phases[0]) - 1)
+    for times, name in zip(phases, PHASES):
+        own = (times[-1] - times[0]) / (len(times) - 1)
+        if abs(own / period - 1) > PERIOD_TOLERANCE:
+            raise ValueError(f"{name} runs at {own:.6g} s against {period:.6g} s of ck0")
+        if np.max(np.abs(np.diff(times) - own)) > SPREAD_TOLERANCE * own:
+            raise ValueError(f"the period of {name} is not settled")
+
+    means = []
+    for index, name in enumerate(PHASES):
+        first, then = phases[index], phases[(index + 1) % 4]
+        following = np.searchsorted(then, first, side="right")
+        keep = following < len(then)
+        if np.count_nonzero(keep) < 2:
+            raise ValueError(f"{PHASES[(index + 1) % 4]} has too few edges after {name}")
+        gaps = then[following[keep]] - first[keep]
+        if np.ptp(gaps) > SPREAD_TOLERANCE * period:
+            raise ValueError(f"spacing {name} to {PHASES[(index + 1) % 4]} moves by "
+                             f"{np.ptp(gaps):.3g} s within the window")
+        half = len(gaps) // 2
+        drift = np.mean(gaps[len(gaps) - half:]) - np.mean(gaps[:half])
+        if abs(drift) > SETTLE_TOLERANCE * period:
+            raise ValueError(f"spacing {name} to {PHASES[(index + 1) % 4]} is not settled: "
+                             f"it drifts by {drift:.3g} s within the window")
+        means.append(float(np.mean(gaps)))
+
+    turns = sum(means) / period
+    if abs(turns - round(turns)) > ORDER_TOLERANCE:
+        raise ValueError(f"the four spacings add up to {turns:.4f} periods")
+    return np.array(means), period
+
+
+def edge_times(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) < 3:
+        raise ValueError(f"{name} has {times.size} edges, at least 3 needed")
+    if not np.all(np.isfinite(times)):
+        raise ValueError(f"edges of {name} hold NaN or infinity")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"edges of {name} do not strictly increase")
+    return times
+
+
+def spacing_error(edges):
+    """Largest deviation of a spacing from a quarter period, in seconds, and the spacings."""
+    means, period = spacings(edges)
+    deviations = means - period / 4
+    return float(np.max(np.abs(deviations))), means, period
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def ports_of(netlist, cell):
+    """Port names of a subcircuit in a netlist's text."""
+    subcircuits, _ = mismatch.parse(netlist)
+    if cell not in subcircuits:
+        raise BenchError(f"netlist has no subcircuit {cell}")
+    return subcircuits[cell][0]
+
+
+def circuit(ring_ports):
+    """The main ring with the loads it has in the IP, as top-level lines."""
+    tied = {"inj_ip", "inj_in", "inj_qp", "inj_qn"}
+    nodes = ["vss" if port in tied else port for port in ring_ports]
+    lines = [
+        "Xbias nbias pbias en vdd vss bias",
+        spice.wrap(f"Xring {' '.join(nodes)} ring"),
+        "Xbuf_0 ip ck0 vdd vss outbuf",
+        "Xbuf_90 qp ck90 vdd vss outbuf",
+        "Xbuf_180 in ck180 vdd vss outbuf",
+        "Xbuf_270 qn ck270 vdd vss outbuf",
+        "Xdiv ip in ckl cklb div_rst vdd vss div8",
+        "Xdivq qp qn divq divqb vdd vdd vss div8",
+    ]
+    lines += [f"Clane_{name[2:]} {name} vss {LANE_LOAD}" for name in PHASES]
+    lines += [
+        f"Cckl ckl vss {LOGIC_PIN}",
+        f"Cckl_detector ckl vss {DETECTOR_PIN}",
+        f"Ccklb cklb vss {DETECTOR_PIN}",
+        f"Ctap_p tapp vss {DETECTOR_PIN}",
+        f"Ctap_n tapn vss {DETECTOR_PIN}",
+    ]
+    return lines
+
+
+def controls(ring_ports, segments):
+    """Sources for the ring's control pins, one (band, code) per segment.
+
+    The first segment is the start-up and lasts START_PS, every later one
+    SEGMENT_PS.
+    """
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}",
+             f"Vdiv_rst div_rst 0 PWL(0 {{vdd}} {RESET_PS}p {{vdd}} {RESET_PS + 10}p 0)"]
+    fields = {"band": [band for band, _ in segments], "code": [code for _, code in segments]}
+    for port in ring_ports:
+        match = re.fullmatch(r"(band|code|range|det)(\d+)", port)
+        if port == "det_sel" or (match and match.group(1) == "det"):
+            lines.append(f"V{port} {port} 0 0")
+        elif match and match.group(1) == "range":
+            lines.append(f"V{port} {port} 0 {'{vdd}' if (RANGE >> int(match.group(2))) & 1 else 0}")
+        elif match:
+            bit = int(match.group(2))
+            levels = ["{vdd}" if (value >> bit) & 1 else "0" for value in fields[match.group(1)]]
+            points = [f"0 {levels[0]}"]
+            for index in range(1, len(levels)):
+                if levels[index] != levels[index - 1]:
+                    start = START_PS + (index - 1) * SEGMENT_PS
+                    points += [f"{start}p {levels[index - 1]}", f"{start + 10}p {levels[index]}"]
+            source = f"V{port} {port} 0 PWL({' '.join(points)})" if len(points) > 1 else f"V{port} {port} 0 {levels[0]}"
+            lines.append(spice.wrap(source))
+    return lines
+
+
+def deck(env, folder, name, flat, control_lines, stop_ps, saved):
+    """A transient of the flattened ring, writing the saved vectors."""
+    data = folder / f"{name}.txt"
+    (folder / f"{name}.sp").write_text(flat)
+    lines = [
+        f"* quad bench, {name}, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {name}.sp",
+        ".option method=trap",
+        "",
+        *control_lines,
+        "",
+        ".ic " + " ".join(f"v({node})={value}" for node, value in IMBALANCE.items()),
+        ".control",
+        "set wr_singlescale",
+        f"save {' '.join(f'v({node})' for node in saved)}",
+        f"tran {STEP_PS}p {stop_ps}p 0 {STEP_PS}p",
+        f"wrdata {data.name} {' '.join(f'v({node})' for node in saved)}",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    path = folder / f"{name}.cir"
+    path.write_text("\n".join(lines) + "\n")
+    return path, data
+
+
+def simulate(path, data, stop_ps, saved):
+    spice.run(path, path.with_suffix(".log"), stop_ps * 1e-12)
+    return waves.read_wrdata(data, saved)
+
+
+# ---------------------------------------------------------------------------
+# Tuning at zero mismatch
+# ---------------------------------------------------------------------------
+
+def segment_frequencies(time, values, count):
+    """Frequency of the differential ring output over the settled part of each segment."""
+    differential = values["ip"] - values["in"]
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    frequencies = []
+    for index in range(count):
+        start = (START_PS + index * SEGMENT_PS + SETTLE_PS) * 1e-12
+        end = (START_PS + (index + 1) * SEGMENT_PS) * 1e-12
+        window = edges[(edges >= start) & (edges < end)]
+        if len(window) < 3:
+            raise BenchError(f"tuning segment {index} holds {len(window)} edges: the ring does not run")
+        frequencies.append(measure.frequency(window))
+    return np.array(frequencies)
+
+
+def tuning_run(env, folder, name, flat, ring_ports, segments):
+    """Frequencies of (band, code) segments after a start-up at the first."""
+    stop = START_PS + len(segments) * SEGMENT_PS
+    lines = controls(ring_ports, [segments[0]] + list(segments))
+    path, data = deck(env, folder, name, flat, lines, stop, ["ip", "in"])
+    time, values = simulate(path, data, stop, ["ip", "in"])
+    return segment_frequencies(time, values, len(segments))
+
+
+def tune(env, folder, flat, ring_ports):
+    """Band and code nearest the target, and the frequency measured there."""
+    spread = [0, 4, 8, 12, BANDS - 1]
+    coarse = tuning_run(env, folder, "tune_bands", flat, ring_ports, [(band, 512) for band in spread])
+    if np.any(np.diff(coarse) <= 0):
+        raise BenchError("the ring's frequency does not rise with the band")
+    guess = int(round(np.interp(math.log(TARGET), np.log(coarse), spread)))
+    for _ in range(3):
+        guess = min(max(guess, 0), BANDS - 1)
+        codes = [0, 512, 1023]
+        found = tuning_run(env, folder, f"tune_band{guess}", flat, ring_ports, [(guess, code) for code in codes])
+        if found[0] <= TARGET <= found[-1]:
+            fit = np.polynomial.Polynomial.fit(codes, found, 2)
+            roots = [root.real for root in (fit - TARGET).roots() if abs(root.imag) < 1e-9 and -1 <= root.real <= 1024]
+            code = int(np.clip(round(min(roots, key=lambda root: abs(root - 512))), 0, 1023))
+            return guess, code
+        guess += 1 if TARGET > found[-1] else -1
+    raise BenchError(f"{TARGET / 1e9:g} GHz lies outside the bands tried")
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def free_run(env, folder, name, flat, ring_ports, band, code):
+    """Spacing error, spacings and period of a free-running ring."""
+    stop = START_PS + MEASURE_PS
+    path, data = deck(env, folder, name, flat, controls(ring_ports, [(band, code)]), stop, list(PHASES))
+    time, values = simulate(path, data, stop, list(PHASES))
+    level = float(env["SIGNOFF_VDD"]) / 2
+    edges = []
+    for phase in PHASES:
+        rising = measure.crossings(time, values[phase], level, "rise")
+        edges.append(rising[rising >= START_PS * 1e-12])
+    try:
+        return spacing_error(edges)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def figures(results, names):
+    """Figures of the zero-mismatch run and the seeds, in ps and GHz."""
+    error, means, period = results["nominal"]
+    out = {"frequency_ghz": 1e-9 / period, "nominal_error_ps": error * 1e12}
+    for label, value in zip(("0_90", "90_180", "180_270", "270_0"), means):
+        out[f"nominal_spacing_{label}_ps"] = value * 1e12
+    errors = [results[name][0] for name in names]
+    worst = measure.worst_index(errors)
+    for name, value in zip(names, errors):
+        out[f"seed_{name}_error_ps"] = value * 1e12
+    out["seed_worst"] = worst
+    out["error_mean_ps"] = float(np.mean(errors)) * 1e12
+    out["error_ps"] = errors[worst] * 1e12
+    return out
+
+
+def main():
+    try:
+        env = bench.environment(CELLS)
+        folder = pathlib.Path(env["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+        ring_ports = ports_of(netlist, "ring")
+        top = netlist + "\n" + "\n".join(circuit(ring_ports)) + "\n"
+        nominal = "\n".join(mismatch.flatten(top)) + "\n"
+        band, code = tune(env, folder, nominal, ring_ports)
+
+        names = mismatch.seed_names()
+        jobs = {"nominal": ("nominal", nominal)}
+        for name in names:
+            jobs[name] = (f"seed_{name}", mismatch.offsets(top, name)[0])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            futures = {name: pool.submit(free_run, env, folder, run, flat, ring_ports, band, code)
+                       for name, (run, flat) in jobs.items()}
+            results = {name: future.result() for name, future in futures.items()}
+    except (BenchError, mismatch.MismatchError, waves.IncompleteRun, RuntimeError, OSError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+
+    out = {"band": band, "code": code, **figures(results, names)}
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main)

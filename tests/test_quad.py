@@ -1,0 +1,192 @@
+# ---------------------------------------------------------------------------
+# test_quad.py: quadrature spacing measurement and deck of the quad bench
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import quad  # noqa: E402
+
+from hawq import measure, mismatch  # noqa: E402
+
+PS = 1e-12
+PERIOD = 250 * PS
+
+
+def outputs(offsets_ps, period=PERIOD, cycles=12):
+    """Rising edges of four outputs at the given offsets within a period."""
+    return [np.arange(cycles) * period + offset * PS + 1e-9 for offset in offsets_ps]
+
+
+# ---------------------------------------------------------------------------
+# Known spacings
+# ---------------------------------------------------------------------------
+
+def test_ideal_quadrature_has_no_error():
+    error, means, period = quad.spacing_error(outputs([0, 62.5, 125, 187.5]))
+    assert error == pytest.approx(0, abs=1e-16)
+    assert period == pytest.approx(PERIOD)
+    assert means == pytest.approx([62.5 * PS] * 4)
+
+
+def test_known_phases_give_known_error():
+    error, means, _ = quad.spacing_error(outputs([0, 60, 125, 190]))
+    assert means == pytest.approx(np.array([60, 65, 65, 60]) * PS)
+    assert error == pytest.approx(2.5 * PS)
+
+
+def test_error_follows_the_period():
+    error, _, period = quad.spacing_error(outputs([0, 120, 250, 370], period=500 * PS))
+    assert period == pytest.approx(500 * PS)
+    assert error == pytest.approx(5 * PS)
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ([0, 65.5, 128, 185.5], 5.0),     # +3, +0, -5, +2
+    ([0, 57.5, 120, 185.5], 5.0),     # -5, 0, +3, +2
+    ([0, 61.5, 124, 191.5], 5.0),     # -1, 0, +5, -4
+    ([0, 62, 124.5, 184], 3.5),       # -0.5, 0, -3, +3.5
+])
+def test_worst_spacing_in_either_order(offsets, worst):
+    error, _, _ = quad.spacing_error(outputs(offsets))
+    assert error == pytest.approx(worst * PS)
+
+
+def test_swapped_outputs_read_half_a_period():
+    error, means, _ = quad.spacing_error(outputs([0, 187.5, 125, 62.5]))
+    assert means == pytest.approx([187.5 * PS] * 4)
+    assert error == pytest.approx(125 * PS)
+
+
+def test_inverted_output_is_caught():
+    error, _, _ = quad.spacing_error(outputs([0, 62.5 + 125, 125, 187.5]))
+    assert error == pytest.approx(125 * PS)
+
+
+def test_output_at_half_the_frequency_fails():
+    edges = outputs([0, 62.5, 125, 187.5])
+    edges[2] = edges[2][::2]
+    with pytest.raises(ValueError, match="runs at"):
+        quad.spacing_error(edges)
+
+
+def test_moving_spacing_fails():
+    edges = outputs([0, 62.5, 125, 187.5])
+    edges[1] = edges[1] + np.linspace(0, 20 * PS, len(edges[1]))
+    with pytest.raises(ValueError):
+        quad.spacing_error(edges)
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    outputs([0, 62.5, 125]),
+    [np.array([1e-9, 1.25e-9]), *outputs([62.5, 125, 187.5])],
+    [np.array([1e-9, np.nan, 1.5e-9, 1.75e-9]), *outputs([62.5, 125, 187.5])],
+    [np.array([1e-9, 1.5e-9, 1.25e-9, 1.75e-9]), *outputs([62.5, 125, 187.5])],
+    [np.array(["a", "b", "c"]), *outputs([62.5, 125, 187.5])],
+])
+def test_missing_or_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        quad.spacing_error(edges)
+
+
+def test_spacing_of_sampled_waveforms():
+    step = 1 * PS
+    time = np.arange(0, 4e-9, step)
+    offsets = np.array([0, 63.1, 125, 186.4]) * PS
+    edges = []
+    for offset in offsets:
+        wave = 0.35 + 0.35 * np.tanh(4 * np.sin(2 * np.pi * (time - offset) / PERIOD))
+        rising = measure.crossings(time, wave, 0.35, "rise")
+        edges.append(rising[rising > 0.5e-9])
+    error, means, _ = quad.spacing_error(edges)
+    assert means == pytest.approx(np.array([63.1, 61.9, 61.4, 63.6]) * PS, abs=0.01 * PS)
+    assert error == pytest.approx(1.1 * PS, abs=0.01 * PS)
+
+
+# ---------------------------------------------------------------------------
+# Figures over the seeds
+# ---------------------------------------------------------------------------
+
+def result(error_ps):
+    return (error_ps * PS, np.array([62.5, 62.5, 62.5, 62.5]) * PS, PERIOD)
+
+
+@pytest.mark.parametrize("errors, worst", [([1.0, 6.5, 2.0], 1), ([6.5, 1.0, 2.0], 0), ([2.0, 1.0, 6.5], 2)])
+def test_worst_seed_in_any_order(errors, worst):
+    names = ["agate", "basalt", "cobalt"]
+    results = {"nominal": result(0.3), **{name: result(value) for name, value in zip(names, errors)}}
+    out = quad.figures(results, names)
+    assert out["error_ps"] == pytest.approx(6.5)
+    assert out["seed_worst"] == worst
+    assert out["nominal_error_ps"] == pytest.approx(0.3)
+    assert out["frequency_ghz"] == pytest.approx(4.0)
+
+
+def test_missing_seed_fails():
+    with pytest.raises(KeyError):
+        quad.figures({"nominal": result(0.3), "agate": result(1.0)}, ["agate", "basalt"])
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+RING_PORTS = ("inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn range1 range0 band3 band2 band1 band0 "
+              "code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 det8 det7 det6 det5 det4 "
+              "det3 det2 det1 det0 det_sel en nbias pbias vdd vss").split()
+
+
+def test_ring_injection_is_tied_low():
+    ring = next(line for line in " ".join(quad.circuit(RING_PORTS)).split("Xbuf")[0:1])
+    nodes = ring.split("Xring")[1].replace("\n+", " ").split()
+    assert nodes[:4] == ["vss"] * 4
+    assert nodes[4:8] == ["ip", "in", "qp", "qn"]
+    assert nodes[-1] == "ring"
+
+
+def test_controls_set_band_and_code_bits():
+    lines = quad.controls(RING_PORTS, [(5, 700)])
+    sources = {line.split()[0]: " ".join(line.split()[3:]) for line in lines}
+    assert [sources[f"Vband{bit}"] for bit in range(4)] == ["{vdd}", "0", "{vdd}", "0"]
+    code = sum(1 << bit for bit in range(10) if sources[f"Vcode{bit}"] == "{vdd}")
+    assert code == 700
+    assert all(sources[f"Vdet{bit}"] == "0" for bit in range(9))
+    assert sources["Vrange0"] == "{vdd}" and sources["Vrange1"] == "0"
+
+
+def test_controls_step_at_segment_boundaries():
+    lines = quad.controls(RING_PORTS, [(0, 0), (0, 0), (1, 0)])
+    band0 = next(line for line in lines if line.startswith("Vband0"))
+    start = quad.START_PS + quad.SEGMENT_PS
+    assert f"{start}p 0 {start + 10}p {{vdd}}" in band0
+
+
+def test_sources_drive_only_pins():
+    pins = set(RING_PORTS) | {"vdd", "vss", "div_rst"}
+    for line in quad.controls(RING_PORTS, [(3, 100)]):
+        assert line.split()[1] in pins
+
+
+def test_seeded_deck_offsets_every_transistor():
+    cells = (Path(__file__).resolve().parents[1] / "tests" / "cases" / "mismatch_pair.sp").read_text()
+    text, table = mismatch.offsets(cells, "agate")
+    assert text.count("delvtrand=") == len(table) == 7
+
+
+def test_settling_spacing_fails():
+    edges = outputs([0, 62.5, 125, 187.5])
+    edges[1] = edges[1] + 3.0 * PS * 0.6 ** np.arange(len(edges[1]))
+    with pytest.raises(ValueError, match="not settled"):
+        quad.spacing_error(edges)
+
+
+def test_settled_scatter_passes():
+    edges = outputs([0, 62.5, 125, 187.5])
+    edges[1] = edges[1] + 0.15 * PS * (-1.0) ** np.arange(len(edges[1]))
+    error, _, _ = quad.spacing_error(edges)
+    assert error < 0.2 * PS
