@@ -31,7 +31,9 @@ LOGIC_PIN = "1f"
 RESET_PS = 300             # divider reset released after the operating point
 START_PS = 3250            # start-up, not measured, see below
 MEASURE_PS = 1250          # five periods at 4 GHz
-SEGMENT_PS = 1500          # a tuning step
+FREQUENCY_START_PS = 1500  # frequency run of a seed, start-up
+FREQUENCY_PS = 1000        # and measurement
+SEGMENT_PS = 2000          # a tuning step, two periods of band 0 at ss after settling
 SETTLE_PS = 600            # of each tuning step, after a band or code change
 STEP_PS = 5                # maximum time step
 
@@ -192,7 +194,10 @@ def deck(env, folder, name, flat, control_lines, stop_ps, saved):
         f"* quad bench, {name}, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {name}.sp",
-        ".option method=trap",
+        # The time step collapsed at the bias cell's enable inverter under
+        # some seeds, with or without a tighter charge tolerance. A 1 Gohm
+        # shunt on every node, under a nanoampere, let every run finish.
+        ".option method=trap rshunt=1e9",
         "",
         *control_lines,
         "",
@@ -230,7 +235,7 @@ def segment_frequencies(time, values, count):
         start = (START_PS + index * SEGMENT_PS + SETTLE_PS) * 1e-12
         end = (START_PS + (index + 1) * SEGMENT_PS) * 1e-12
         window = edges[(edges >= start) & (edges < end)]
-        if len(window) < 3:
+        if len(window) < 2:
             raise BenchError(f"tuning segment {index} holds {len(window)} edges: the ring does not run")
         frequencies.append(measure.frequency(window))
     return np.array(frequencies)
@@ -245,8 +250,51 @@ def tuning_run(env, folder, name, flat, ring_ports, segments):
     return segment_frequencies(time, values, len(segments))
 
 
+class Tuning:
+    """Frequencies of the ring at zero mismatch, with the band and code for a target.
+
+    The bands are measured at code 512 and one band at codes 0, 512 and
+    1023. Another band's code curve is taken as the measured band's, scaled
+    by the ratio of the two bands at code 512.
+    """
+
+    def __init__(self, bands, band_frequencies, band, codes, code_frequencies):
+        self.bands = np.asarray(bands, dtype=float)
+        self.logs = np.log(np.asarray(band_frequencies, dtype=float))
+        self.band = band
+        self.fit = np.polynomial.Polynomial.fit(codes, code_frequencies, 2)
+
+    def scale(self, band):
+        return math.exp(np.interp(band, self.bands, self.logs) - np.interp(self.band, self.bands, self.logs))
+
+    def frequency(self, band, code):
+        return self.scale(band) * self.fit(code)
+
+    def code(self, band, target):
+        """Code of a band that meets the target, or None.
+
+        Every code is evaluated, because the roots of a nearly linear fit
+        came out hundreds of megahertz wrong.
+        """
+        codes = np.arange(1024)
+        values = self.frequency(band, codes)
+        step = np.max(np.abs(np.diff(values)))
+        miss = np.abs(values - target)
+        if miss.min() > step:
+            return None
+        return int(codes[np.argmin(miss)])
+
+    def setting(self, target):
+        """The measured band if it meets the target, else the nearest band that does."""
+        for band in sorted(range(BANDS), key=lambda band: abs(band - self.band)):
+            code = self.code(band, target)
+            if code is not None:
+                return band, code
+        raise BenchError(f"{target / 1e9:.4g} GHz lies outside every band")
+
+
 def tune(env, folder, flat, ring_ports):
-    """Band and code nearest the target, and the frequency measured there."""
+    """Tuning of the ring at zero mismatch around the target."""
     spread = [0, 4, 8, 12, BANDS - 1]
     coarse = tuning_run(env, folder, "tune_bands", flat, ring_ports, [(band, 512) for band in spread])
     if np.any(np.diff(coarse) <= 0):
@@ -257,10 +305,7 @@ def tune(env, folder, flat, ring_ports):
         codes = [0, 512, 1023]
         found = tuning_run(env, folder, f"tune_band{guess}", flat, ring_ports, [(guess, code) for code in codes])
         if found[0] <= TARGET <= found[-1]:
-            fit = np.polynomial.Polynomial.fit(codes, found, 2)
-            roots = [root.real for root in (fit - TARGET).roots() if abs(root.imag) < 1e-9 and -1 <= root.real <= 1024]
-            code = int(np.clip(round(min(roots, key=lambda root: abs(root - 512))), 0, 1023))
-            return guess, code
+            return Tuning(spread, coarse, guess, codes, found)
         guess += 1 if TARGET > found[-1] else -1
     raise BenchError(f"{TARGET / 1e9:g} GHz lies outside the bands tried")
 
@@ -269,35 +314,117 @@ def tune(env, folder, flat, ring_ports):
 # Runs
 # ---------------------------------------------------------------------------
 
+def rising_edges(env, time, values, phase, start_ps):
+    rising = measure.crossings(time, values[phase], float(env["SIGNOFF_VDD"]) / 2, "rise")
+    return rising[rising >= start_ps * 1e-12]
+
+
 def free_run(env, folder, name, flat, ring_ports, band, code):
     """Spacing error, spacings and period of a free-running ring."""
     stop = START_PS + MEASURE_PS
     path, data = deck(env, folder, name, flat, controls(ring_ports, [(band, code)]), stop, list(PHASES))
     time, values = simulate(path, data, stop, list(PHASES))
-    level = float(env["SIGNOFF_VDD"]) / 2
-    edges = []
-    for phase in PHASES:
-        rising = measure.crossings(time, values[phase], level, "rise")
-        edges.append(rising[rising >= START_PS * 1e-12])
+    edges = [rising_edges(env, time, values, phase, START_PS) for phase in PHASES]
     try:
         return spacing_error(edges)
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
 
 
+def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
+    """Free run of a seed after moving its band and code to the target.
+
+    The offsets move the frequency at the zero-mismatch setting by up to a
+    quarter, as calibration would then find, so a short run measures it and
+    the setting is moved by the tuning's curve before the spacing is run.
+    """
+    stop = FREQUENCY_START_PS + FREQUENCY_PS
+    path, data = deck(env, folder, f"{name}_frequency", flat, controls(ring_ports, [(band, code)]), stop, ["ck0"])
+    time, values = simulate(path, data, stop, ["ck0"])
+    edges = rising_edges(env, time, values, "ck0", FREQUENCY_START_PS)
+    if len(edges) < 3:
+        raise BenchError(f"{name}: {len(edges)} edges of ck0 in the frequency run")
+    ratio = measure.frequency(edges) / tuning.frequency(band, code)
+    band, code = tuning.setting(TARGET / ratio)
+    return (*free_run(env, folder, name, flat, ring_ports, band, code), band, code)
+
+
 def figures(results, names):
-    """Figures of the zero-mismatch run and the seeds, in ps and GHz."""
-    error, means, period = results["nominal"]
+    """Figures of the zero-mismatch run and the seeds, in ps and GHz.
+
+    ``results`` maps "nominal" and each seed name to the spacing error,
+    spacings and period of its run, followed for a seed by its band and code.
+    """
+    error, means, period = results["nominal"][:3]
     out = {"frequency_ghz": 1e-9 / period, "nominal_error_ps": error * 1e12}
     for label, value in zip(("0_90", "90_180", "180_270", "270_0"), means):
         out[f"nominal_spacing_{label}_ps"] = value * 1e12
     errors = [results[name][0] for name in names]
+    frequencies = [1e-9 / results[name][2] for name in names]
     worst = measure.worst_index(errors)
     for name, value in zip(names, errors):
         out[f"seed_{name}_error_ps"] = value * 1e12
+    out["seed_frequency_min_ghz"] = min(frequencies)
+    out["seed_frequency_max_ghz"] = max(frequencies)
     out["seed_worst"] = worst
     out["error_mean_ps"] = float(np.mean(errors)) * 1e12
     out["error_ps"] = errors[worst] * 1e12
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Sensitivity to single offsets
+# ---------------------------------------------------------------------------
+
+# Devices of the I stage, one output buffer and the divider's input, each
+# group offset together by one sigma
+GROUPS = {
+    "pair_p":       r"N\.xring\.xstage_i\.npair_p$",
+    "pair_n":       r"N\.xring\.xstage_i\.npair_n$",
+    "diode_p":      r"N\.xring\.xstage_i\.ndiode_p$",
+    "diode_n":      r"N\.xring\.xstage_i\.ndiode_n$",
+    "cross_p":      r"N\.xring\.xstage_i\.ncross_p$",
+    "cross_n":      r"N\.xring\.xstage_i\.ncross_n$",
+    "tail":         r"N\.xring\.xstage_i\.ntail_\d+$",
+    "buffer_amp_p": r"N\.xbuf_0\.namp_p$",
+    "buffer_amp_n": r"N\.xbuf_0\.namp_n$",
+    "buffer_sq_p":  r"N\.xbuf_0\.nsq_p$",
+    "buffer_sq_n":  r"N\.xbuf_0\.nsq_n$",
+    "buffer_pre_p": r"N\.xbuf_0\.npre_p$",
+    "buffer_pre_n": r"N\.xbuf_0\.npre_n$",
+    "buffer_drv_p": r"N\.xbuf_0\.ndrv_p$",
+    "buffer_drv_n": r"N\.xbuf_0\.ndrv_n$",
+    "divider_in":   r"N\.xdiv\.n(amp|sq)_p[pn]$",
+}
+
+
+def sensitivity(env, folder, top, ring_ports, band, code):
+    """Spacing change per device for one sigma on each group, in ps.
+
+    A group of n devices offset together moves a spacing n times as far as
+    one of them, so its share of the spacing's sigma is the change over the
+    square root of n.
+    """
+    flat = [line.split()[0] for line in mismatch.flatten(top)]
+    runs = {"nominal": mismatch.assign(top, {}, "none")[0]}
+    counts = {}
+    for label, pattern in GROUPS.items():
+        devices = [name for name in flat if re.match(pattern, name)]
+        if not devices:
+            raise BenchError(f"no device matches group {label}")
+        counts[label] = len(devices)
+        runs[label] = mismatch.assign(top, {name: mismatch.SIGMA for name in devices}, label)[0]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {label: pool.submit(free_run, env, folder, f"sens_{label}", flat_text, ring_ports, band, code)
+                   for label, flat_text in runs.items()}
+        results = {label: future.result() for label, future in futures.items()}
+    base = results["nominal"][1]
+    out = {}
+    for label, count in counts.items():
+        change = (results[label][1] - base) / math.sqrt(count)
+        out[f"sigma_{label}_ps"] = float(np.max(np.abs(change))) * 1e12
+        for name, value in zip(("0_90", "90_180", "180_270", "270_0"), change):
+            out[f"sigma_{label}_{name}_ps"] = value * 1e12
     return out
 
 
@@ -310,16 +437,30 @@ def main():
         ring_ports = ports_of(netlist, "ring")
         top = netlist + "\n" + "\n".join(circuit(ring_ports)) + "\n"
         nominal = "\n".join(mismatch.flatten(top)) + "\n"
-        band, code = tune(env, folder, nominal, ring_ports)
+        if "--sensitivity" in sys.argv:
+            band, code = (int(value) for value in sys.argv[sys.argv.index("--sensitivity") + 1:][:2])
+            out = sensitivity(env, folder, top, ring_ports, band, code)
+            for name, value in out.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+        tuning = tune(env, folder, nominal, ring_ports)
+        band, code = tuning.band, tuning.code(tuning.band, TARGET)
+        if code is None:
+            raise BenchError(f"no code of band {band} meets {TARGET / 1e9:g} GHz")
 
         names = mismatch.seed_names()
-        jobs = {"nominal": ("nominal", nominal)}
-        for name in names:
-            jobs[name] = (f"seed_{name}", mismatch.offsets(top, name)[0])
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futures = {name: pool.submit(free_run, env, folder, run, flat, ring_ports, band, code)
-                       for name, (run, flat) in jobs.items()}
-            results = {name: future.result() for name, future in futures.items()}
+            futures = {"nominal": pool.submit(free_run, env, folder, "nominal", nominal, ring_ports, band, code)}
+            for name in names:
+                flat = mismatch.offsets(top, name)[0]
+                futures[name] = pool.submit(seed_run, env, folder, f"seed_{name}", flat, ring_ports,
+                                            tuning, band, code)
+            try:
+                results = {name: future.result() for name, future in futures.items()}
+            except Exception:
+                for future in futures.values():
+                    future.cancel()
+                raise
     except (BenchError, mismatch.MismatchError, waves.IncompleteRun, RuntimeError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

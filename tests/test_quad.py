@@ -190,3 +190,40 @@ def test_settled_scatter_passes():
     edges[1] = edges[1] + 0.15 * PS * (-1.0) ** np.arange(len(edges[1]))
     error, _, _ = quad.spacing_error(edges)
     assert error < 0.2 * PS
+
+
+# ---------------------------------------------------------------------------
+# Tuning
+# ---------------------------------------------------------------------------
+
+BANDS = [0, 4, 8, 12, 15]
+AT_512 = [2.3e9, 2.9e9, 3.5e9, 4.3e9, 5.2e9]
+
+
+def tuning(band=10):
+    middle = np.exp(np.interp(band, BANDS, np.log(AT_512)))
+    codes = [0, 512, 1023]
+    return quad.Tuning(BANDS, AT_512, band, codes, [middle * (0.85 + 0.15 * code / 512 - 0.0 * code) for code in codes])
+
+
+def test_code_of_the_measured_band():
+    ring = tuning()
+    middle = np.exp(np.interp(10, BANDS, np.log(AT_512)))
+    assert ring.setting(middle) == (10, 512)
+    assert ring.setting(middle * 0.85) == (10, 0)
+    assert ring.frequency(10, 700) == pytest.approx(middle * (0.85 + 0.15 * 700 / 512), rel=1e-9)
+
+
+def test_target_beyond_the_band_moves_band():
+    ring = tuning()
+    band, code = ring.setting(5.0e9)
+    assert band > 10
+    assert ring.frequency(band, code) == pytest.approx(5.0e9, rel=2e-3)
+    band, code = ring.setting(2.6e9)
+    assert band < 10
+    assert ring.frequency(band, code) == pytest.approx(2.6e9, rel=2e-3)
+
+
+def test_target_beyond_every_band_fails():
+    with pytest.raises(quad.BenchError):
+        tuning().setting(20e9)
