@@ -33,6 +33,7 @@ START_PS = 3250            # start-up, not measured, see below
 MEASURE_PS = 1250          # five periods at 4 GHz
 FREQUENCY_START_PS = 1500  # frequency run of a seed, start-up
 FREQUENCY_PS = 1000        # and measurement
+FREQUENCY_TOLERANCE = 0.02 # of a seed's spacing run from the target
 SEGMENT_PS = 2000          # a tuning step, two periods of band 0 at ss after settling
 SETTLE_PS = 600            # of each tuning step, after a band or code change
 STEP_PS = 5                # maximum time step
@@ -285,12 +286,15 @@ class Tuning:
         return int(codes[np.argmin(miss)])
 
     def setting(self, target):
-        """The measured band if it meets the target, else the nearest band that does."""
+        """The measured band if it meets the target, else the nearest band that does.
+
+        A target beyond every band gives the end of the tuning range nearest it.
+        """
         for band in sorted(range(BANDS), key=lambda band: abs(band - self.band)):
             code = self.code(band, target)
             if code is not None:
                 return band, code
-        raise BenchError(f"{target / 1e9:.4g} GHz lies outside every band")
+        return (BANDS - 1, 1023) if target > self.frequency(BANDS - 1, 1023) else (0, 0)
 
 
 def tune(env, folder, flat, ring_ports):
@@ -332,11 +336,13 @@ def free_run(env, folder, name, flat, ring_ports, band, code):
 
 
 def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
-    """Free run of a seed after moving its band and code to the target.
+    """Free run of a seed after moving its band and code towards the target.
 
-    The offsets move the frequency at the zero-mismatch setting by up to a
-    quarter, as calibration would then find, so a short run measures it and
-    the setting is moved by the tuning's curve before the spacing is run.
+    The offsets move the frequency at the zero-mismatch setting, as
+    calibration would then find, so a short run measures it and the setting
+    is moved along the tuning curve. A spacing run that still misses the
+    target by more than FREQUENCY_TOLERANCE is moved once more and repeated.
+    Returns the spacing error, spacings, period, band and code.
     """
     stop = FREQUENCY_START_PS + FREQUENCY_PS
     path, data = deck(env, folder, f"{name}_frequency", flat, controls(ring_ports, [(band, code)]), stop, ["ck0"])
@@ -344,30 +350,47 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
     edges = rising_edges(env, time, values, "ck0", FREQUENCY_START_PS)
     if len(edges) < 3:
         raise BenchError(f"{name}: {len(edges)} edges of ck0 in the frequency run")
-    ratio = measure.frequency(edges) / tuning.frequency(band, code)
-    band, code = tuning.setting(TARGET / ratio)
-    return (*free_run(env, folder, name, flat, ring_ports, band, code), band, code)
+    frequency = measure.frequency(edges)
+    for attempt in range(2):
+        ratio = frequency / tuning.frequency(band, code)
+        moved = tuning.setting(TARGET / ratio)
+        if attempt and moved == (band, code):
+            break
+        band, code = moved
+        result = free_run(env, folder, name if attempt == 0 else f"{name}_again", flat, ring_ports, band, code)
+        frequency = 1 / result[2]
+        if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
+            break
+    return (*result, band, code)
 
 
 def figures(results, names):
     """Figures of the zero-mismatch run and the seeds, in ps and GHz.
 
     ``results`` maps "nominal" and each seed name to the spacing error,
-    spacings and period of its run, followed for a seed by its band and code.
+    spacings and period of its run. A seed's error is taken as a share of
+    its own period and given at the target's period, because a seed that the
+    bands cannot bring to the target runs a few percent off it.
     """
     error, means, period = results["nominal"][:3]
     out = {"frequency_ghz": 1e-9 / period, "nominal_error_ps": error * 1e12}
     for label, value in zip(("0_90", "90_180", "180_270", "270_0"), means):
         out[f"nominal_spacing_{label}_ps"] = value * 1e12
-    errors = [results[name][0] for name in names]
-    frequencies = [1e-9 / results[name][2] for name in names]
-    worst = measure.worst_index(errors)
-    for name, value in zip(names, errors):
+    raw = [results[name][0] for name in names]
+    periods = [results[name][2] for name in names]
+    errors = [value / seed_period / TARGET for value, seed_period in zip(raw, periods)]
+    frequencies = [1 / seed_period for seed_period in periods]
+    for name, value, frequency in zip(names, errors, frequencies):
         out[f"seed_{name}_error_ps"] = value * 1e12
-    out["seed_frequency_min_ghz"] = min(frequencies)
-    out["seed_frequency_max_ghz"] = max(frequencies)
+        out[f"seed_{name}_ghz"] = frequency * 1e-9
+    off = [frequency for frequency in frequencies if abs(frequency / TARGET - 1) > FREQUENCY_TOLERANCE]
+    out["seeds_off_target"] = len(off)
+    out["seed_frequency_min_ghz"] = min(frequencies) * 1e-9
+    out["seed_frequency_max_ghz"] = max(frequencies) * 1e-9
+    worst = measure.worst_index(errors)
     out["seed_worst"] = worst
     out["error_mean_ps"] = float(np.mean(errors)) * 1e12
+    out["error_raw_ps"] = max(raw) * 1e12
     out["error_ps"] = errors[worst] * 1e12
     return out
 

@@ -112,8 +112,8 @@ def test_spacing_of_sampled_waveforms():
 # Figures over the seeds
 # ---------------------------------------------------------------------------
 
-def result(error_ps):
-    return (error_ps * PS, np.array([62.5, 62.5, 62.5, 62.5]) * PS, PERIOD)
+def result(error_ps, period=PERIOD):
+    return (error_ps * PS, np.array([62.5, 62.5, 62.5, 62.5]) * PS, period)
 
 
 @pytest.mark.parametrize("errors, worst", [([1.0, 6.5, 2.0], 1), ([6.5, 1.0, 2.0], 0), ([2.0, 1.0, 6.5], 2)])
@@ -125,6 +125,17 @@ def test_worst_seed_in_any_order(errors, worst):
     assert out["seed_worst"] == worst
     assert out["nominal_error_ps"] == pytest.approx(0.3)
     assert out["frequency_ghz"] == pytest.approx(4.0)
+
+
+def test_seed_error_is_given_at_the_target_period():
+    names = ["agate", "basalt"]
+    results = {"nominal": result(0.3), "agate": result(4.0, 200 * PS), "basalt": result(3.0, 300 * PS)}
+    out = quad.figures(results, names)
+    assert out["seed_agate_error_ps"] == pytest.approx(5.0)
+    assert out["seed_basalt_error_ps"] == pytest.approx(2.5)
+    assert out["error_ps"] == pytest.approx(5.0)
+    assert out["error_raw_ps"] == pytest.approx(4.0)
+    assert out["seeds_off_target"] == 2
 
 
 def test_missing_seed_fails():
@@ -224,6 +235,6 @@ def test_target_beyond_the_band_moves_band():
     assert ring.frequency(band, code) == pytest.approx(2.6e9, rel=2e-3)
 
 
-def test_target_beyond_every_band_fails():
-    with pytest.raises(quad.BenchError):
-        tuning().setting(20e9)
+def test_target_beyond_every_band_gives_the_nearest_end():
+    assert tuning().setting(20e9) == (15, 1023)
+    assert tuning().setting(1e9) == (0, 0)
