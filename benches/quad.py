@@ -47,6 +47,17 @@ STEP_PS = 5                # maximum time step
 # the ring starts from there when the transient releases them.
 IMBALANCE = {"ip": "{vdd*0.9}", "in": "{vdd*0.4}", "qp": "{vdd*0.66}", "qn": "{vdd*0.66}"}
 
+# Integration options, in the order tried
+# Under some seeds the time step collapsed at the bias cell's enable inverter
+# output, a static node, under each of these at one seed or another, never
+# under all. A 1 Gohm shunt on every node draws under a nanoampere.
+OPTIONS = (
+    ".option method=trap rshunt=1e9",
+    ".option method=trap rshunt=1e9 xmu=0.45",
+    ".option method=gear rshunt=1e9",
+)
+RETRIED = []               # decks rerun with other options
+
 # Spacing measurement
 PERIOD_TOLERANCE = 0.01    # of the period, between the four outputs
 SPREAD_TOLERANCE = 0.02    # of the period, cycle to cycle within a spacing
@@ -195,10 +206,7 @@ def deck(env, folder, name, flat, control_lines, stop_ps, saved):
         f"* quad bench, {name}, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {name}.sp",
-        # The time step collapsed at the bias cell's enable inverter under
-        # some seeds, with or without a tighter charge tolerance. A 1 Gohm
-        # shunt on every node, under a nanoampere, let every run finish.
-        ".option method=trap rshunt=1e9",
+        OPTIONS[0],
         "",
         *control_lines,
         "",
@@ -219,8 +227,19 @@ def deck(env, folder, name, flat, control_lines, stop_ps, saved):
 
 
 def simulate(path, data, stop_ps, saved):
-    spice.run(path, path.with_suffix(".log"), stop_ps * 1e-12)
-    return waves.read_wrdata(data, saved)
+    """Run a deck, retrying with the next integration options if its time step collapses."""
+    text = path.read_text()
+    for attempt, options in enumerate(OPTIONS):
+        path.write_text(text.replace(OPTIONS[0], options))
+        log = path.with_suffix(".log" if attempt == 0 else f".retry{attempt}.log")
+        try:
+            spice.run(path, log, stop_ps * 1e-12)
+        except (waves.IncompleteRun, RuntimeError):
+            if "timestep too small" not in log.read_text().lower() or attempt == len(OPTIONS) - 1:
+                raise
+            RETRIED.append(path.name)
+            continue
+        return waves.read_wrdata(data, saved)
 
 
 # ---------------------------------------------------------------------------
@@ -488,7 +507,7 @@ def main():
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    out = {"band": band, "code": code, **figures(results, names)}
+    out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, names)}
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     return 0
