@@ -47,14 +47,17 @@ STEP_PS = 5                # maximum time step
 # the ring starts from there when the transient releases them.
 IMBALANCE = {"ip": "{vdd*0.9}", "in": "{vdd*0.4}", "qp": "{vdd*0.66}", "qn": "{vdd*0.66}"}
 
-# Integration options, in the order tried
+# Integration options and maximum steps, in the order tried
 # Under some seeds the time step collapsed at the bias cell's enable inverter
-# output, a static node, under each of these at one seed or another, never
-# under all. A 1 Gohm shunt on every node draws under a nanoampere.
+# output, a static node a microvolt above ground, under one set of options or
+# another, never under all. A 1 Gohm shunt on every node draws under a
+# nanoampere.
 OPTIONS = (
-    ".option method=trap rshunt=1e9",
-    ".option method=trap rshunt=1e9 xmu=0.45",
-    ".option method=gear rshunt=1e9",
+    (".option method=trap rshunt=1e9", STEP_PS),
+    (".option method=trap", STEP_PS),
+    (".option method=trap rshunt=1e9", STEP_PS - 1),
+    (".option method=trap rshunt=1e9 xmu=0.45", STEP_PS),
+    (".option method=gear rshunt=1e9", STEP_PS),
 )
 RETRIED = []               # decks rerun with other options
 
@@ -206,7 +209,7 @@ def deck(env, folder, name, flat, control_lines, stop_ps, saved):
         f"* quad bench, {name}, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {name}.sp",
-        OPTIONS[0],
+        OPTIONS[0][0],
         "",
         *control_lines,
         "",
@@ -229,8 +232,9 @@ def deck(env, folder, name, flat, control_lines, stop_ps, saved):
 def simulate(path, data, stop_ps, saved):
     """Run a deck, retrying with the next integration options if its time step collapses."""
     text = path.read_text()
-    for attempt, options in enumerate(OPTIONS):
-        path.write_text(text.replace(OPTIONS[0], options))
+    for attempt, (options, step) in enumerate(OPTIONS):
+        tran = f"tran {step}p {stop_ps}p 0 {step}p"
+        path.write_text(text.replace(OPTIONS[0][0], options).replace(f"tran {STEP_PS}p {stop_ps}p 0 {STEP_PS}p", tran))
         log = path.with_suffix(".log" if attempt == 0 else f".retry{attempt}.log")
         try:
             spice.run(path, log, stop_ps * 1e-12)
