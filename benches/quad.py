@@ -34,6 +34,7 @@ MEASURE_PS = 1250          # five periods at 4 GHz
 FREQUENCY_START_PS = 1500  # frequency run of a seed, start-up
 FREQUENCY_PS = 1000        # and measurement
 FREQUENCY_TOLERANCE = 0.02 # of a seed's spacing run from the target
+RANGE_TOLERANCE = 0.10     # beyond it a seed lies outside the tuning range
 SEGMENT_PS = 2000          # a tuning step, two periods of band 0 at ss after settling
 SETTLE_PS = 600            # of each tuning step, after a band or code change
 STEP_PS = 5                # maximum time step
@@ -139,6 +140,10 @@ def spacing_error(edges):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+
+class OutOfRange(BenchError):
+    """A seed whose ring the bands and codes of its range cannot bring near the target."""
+
 
 def ports_of(netlist, cell):
     """Port names of a subcircuit in a netlist's text."""
@@ -372,7 +377,7 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
     time, values = simulate(path, data, stop, ["ck0"])
     edges = rising_edges(env, time, values, "ck0", FREQUENCY_START_PS)
     if len(edges) < 3:
-        raise BenchError(f"{name}: {len(edges)} edges of ck0 in the frequency run")
+        raise OutOfRange(f"{name}: {len(edges)} edges of ck0 in {FREQUENCY_PS} ps at band {band} code {code}")
     frequency = measure.frequency(edges)
     for attempt in range(2):
         ratio = frequency / tuning.frequency(band, code)
@@ -384,6 +389,8 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
         frequency = 1 / result[2]
         if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
             break
+    if abs(frequency / TARGET - 1) > RANGE_TOLERANCE:
+        raise OutOfRange(f"{name}: {frequency / 1e9:.3f} GHz at band {band} code {code}, the nearest to the target")
     return (*result, band, code)
 
 
@@ -501,8 +508,15 @@ def main():
                 flat = mismatch.offsets(top, name)[0]
                 futures[name] = pool.submit(seed_run, env, folder, f"seed_{name}", flat, ring_ports,
                                             tuning, band, code)
+            results, beyond = {}, {}
             try:
-                results = {name: future.result() for name, future in futures.items()}
+                for name, future in futures.items():
+                    try:
+                        results[name] = future.result()
+                    except OutOfRange as error:
+                        if name == "nominal":
+                            raise
+                        beyond[name] = str(error)
             except Exception:
                 for future in futures.values():
                     future.cancel()
@@ -511,9 +525,22 @@ def main():
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
-    out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, names)}
+    measured = [name for name in names if name in results]
+    if not measured:
+        print(f"Error: every seed lies beyond the tuning range, first {next(iter(beyond.values()))}", file=sys.stderr)
+        return 1
+    out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, measured)}
+    out["seeds_beyond_range"] = len(beyond)
+    if beyond:
+        out["error_within_range_ps"] = out.pop("error_ps")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    if beyond:
+        for message in beyond.values():
+            print(f"Error: beyond the tuning range, {message}", file=sys.stderr)
+        print(f"Error: {len(beyond)} of {len(names)} seeds lie beyond the tuning range, so error_ps "
+              "is not given", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -238,3 +238,55 @@ def test_target_beyond_the_band_moves_band():
 def test_target_beyond_every_band_gives_the_nearest_end():
     assert tuning().setting(20e9) == (15, 1023)
     assert tuning().setting(1e9) == (0, 0)
+
+
+# ---------------------------------------------------------------------------
+# Retries
+# ---------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, outcomes):
+    calls = []
+
+    def run(deck, log, stop_time):
+        calls.append(Path(deck).read_text())
+        outcome = outcomes[len(calls) - 1]
+        Path(log).write_text(outcome)
+        if outcome != "fine":
+            raise quad.waves.IncompleteRun(outcome)
+
+    monkeypatch.setattr(quad.spice, "run", run)
+    monkeypatch.setattr(quad.waves, "read_wrdata", lambda data, saved: ("time", "values"))
+    return calls
+
+
+def deck_file(tmp_path):
+    path = tmp_path / "run.cir"
+    path.write_text(f"{quad.OPTIONS[0][0]}\ntran {quad.STEP_PS}p 4500p 0 {quad.STEP_PS}p\n")
+    return path
+
+
+def test_collapsed_step_is_retried_with_other_options(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small", "fine"])
+    assert quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"]) == ("time", "values")
+    assert len(calls) == 2
+    assert quad.OPTIONS[1][0] in calls[1]
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["Error: unknown subckt", "fine"])
+    with pytest.raises(quad.waves.IncompleteRun):
+        quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"])
+    assert len(calls) == 1
+
+
+def test_every_option_failing_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["Timestep too small"] * len(quad.OPTIONS))
+    with pytest.raises(quad.waves.IncompleteRun):
+        quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"])
+
+
+def test_retry_changes_the_step(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, ["Timestep too small"] * 2 + ["fine"])
+    quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"])
+    step = quad.OPTIONS[2][1]
+    assert f"tran {step}p 4500p 0 {step}p" in calls[2]
