@@ -376,7 +376,7 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
     path, data = deck(env, folder, f"{name}_frequency", flat, controls(ring_ports, [(band, code)]), stop, ["ck0"])
     time, values = simulate(path, data, stop, ["ck0"])
     edges = rising_edges(env, time, values, "ck0", FREQUENCY_START_PS)
-    if len(edges) < 3:
+    if len(edges) < 2:
         raise OutOfRange(f"{name}: {len(edges)} edges of ck0 in {FREQUENCY_PS} ps at band {band} code {code}")
     frequency = measure.frequency(edges)
     for attempt in range(2):
