@@ -29,8 +29,8 @@ LOGIC_PIN = "1f"
 
 # Schedule in ps
 RESET_PS = 300             # divider reset released after the operating point
-START_PS = 3250            # start-up, not measured, see below
-MEASURE_PS = 1250          # five periods at 4 GHz
+START_PS = 2000            # start-up, not measured, see below
+MEASURE_PS = 2500          # ten periods at 4 GHz
 FREQUENCY_START_PS = 1500  # frequency run of a seed, start-up
 FREQUENCY_PS = 1000        # and measurement
 FREQUENCY_TOLERANCE = 0.02 # of a seed's spacing run from the target
@@ -39,9 +39,10 @@ SEGMENT_PS = 2000          # a tuning step, two periods of band 0 at ss after se
 SETTLE_PS = 600            # of each tuning step, after a band or code change
 STEP_PS = 5                # maximum time step
 
-# A spacing error decays by about 0.6 a period after start-up at tt, so 13
-# periods leave 0.1 ps of a 30 ps start. At a 5 ps step the edges scatter
-# by 0.15 ps, and the mean of five periods came within 0.05 ps of a 2 ps run.
+# A spacing error decays by about 0.6 a period after start-up at tt and 0.8
+# at ss, so each spacing is read from the end of its approach, fitted over
+# ten periods. At a 5 ps step the edges scatter by 0.15 ps, and the mean of
+# the last five periods came within 0.05 ps of a 2 ps run.
 
 # The ring is symmetric, so at zero mismatch it would rest on its metastable
 # point. The operating point is solved with I at a peak and Q crossing, and
@@ -65,7 +66,8 @@ RETRIED = []               # decks rerun with other options
 # Spacing measurement
 PERIOD_TOLERANCE = 0.01    # of the period, between the four outputs
 SPREAD_TOLERANCE = 0.02    # of the period, cycle to cycle within a spacing
-SETTLE_TOLERANCE = 0.002   # of the period, between the two halves of the window
+SETTLE_TOLERANCE = 0.002   # of the period, extrapolation of a slow approach
+RATIOS = np.linspace(0.0, 0.95, 96)
 ORDER_TOLERANCE = 0.02     # of the period, four spacings against whole periods
 
 
@@ -79,10 +81,10 @@ def spacings(edges):
     ``edges`` holds the rising edges of the four outputs in that order. Each
     spacing is the time from an edge to the next edge of the following
     output, averaged over the edges, so it lies between 0 and one period.
-    Raises ValueError when an output has fewer than three edges, the
-    outputs run at different periods, a spacing jumps from cycle to cycle or
-    drifts between the two halves of the edges, or the four spacings do not
-    add up to whole periods.
+    Each spacing is taken at the end of its approach (see settled). Raises
+    ValueError when an output has fewer than three edges, the outputs run at
+    different periods, a spacing jumps from cycle to cycle or has not
+    settled, or the four spacings do not add up to whole periods.
     """
     if len(edges) != 4:
         raise ValueError(f"{len(edges)} outputs, expected 4")
@@ -103,20 +105,41 @@ def spacings(edges):
         if np.count_nonzero(keep) < 2:
             raise ValueError(f"{PHASES[(index + 1) % 4]} has too few edges after {name}")
         gaps = then[following[keep]] - first[keep]
-        if np.ptp(gaps) > SPREAD_TOLERANCE * period:
-            raise ValueError(f"spacing {name} to {PHASES[(index + 1) % 4]} moves by "
-                             f"{np.ptp(gaps):.3g} s within the window")
-        half = len(gaps) // 2
-        drift = np.mean(gaps[len(gaps) - half:]) - np.mean(gaps[:half])
-        if abs(drift) > SETTLE_TOLERANCE * period:
-            raise ValueError(f"spacing {name} to {PHASES[(index + 1) % 4]} is not settled: "
-                             f"it drifts by {drift:.3g} s within the window")
-        means.append(float(np.mean(gaps)))
+        label = f"spacing {name} to {PHASES[(index + 1) % 4]}"
+        if np.max(np.abs(np.diff(gaps))) > SPREAD_TOLERANCE * period:
+            raise ValueError(f"{label} jumps by {np.max(np.abs(np.diff(gaps))):.3g} s from one cycle to the next")
+        means.append(settled(gaps, period, label))
 
     turns = sum(means) / period
     if abs(turns - round(turns)) > ORDER_TOLERANCE:
         raise ValueError(f"the four spacings add up to {turns:.4f} periods")
     return np.array(means), period
+
+
+def settled(gaps, period, label):
+    """Final value of a spacing that approaches it geometrically from cycle to cycle.
+
+    The ratio of the approach is searched on a grid, and the final value and
+    the amplitude are fitted by least squares at each ratio. Raises
+    ValueError when fewer than five cycles are given, or when the approach
+    is too slow to extrapolate and still more than SETTLE_TOLERANCE from
+    the last cycle.
+    """
+    if len(gaps) < 5:
+        raise ValueError(f"{label} has {len(gaps)} cycles, at least 5 needed")
+    cycles = np.arange(len(gaps))
+    best = None
+    for ratio in RATIOS:
+        basis = np.column_stack([np.ones(len(gaps)), ratio ** cycles])
+        coefficients = np.linalg.lstsq(basis, gaps, rcond=None)[0]
+        cost = float(np.sum((basis @ coefficients - gaps) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, ratio, float(coefficients[0]))
+    _, ratio, final = best
+    if ratio >= RATIOS[-1] and abs(final - gaps[-1]) > SETTLE_TOLERANCE * period:
+        raise ValueError(f"{label} is not settled: it still moves by "
+                         f"{gaps[-1] - gaps[-2]:.3g} s a cycle at the end")
+    return final
 
 
 def edge_times(times, name):

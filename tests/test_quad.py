@@ -189,10 +189,26 @@ def test_seeded_deck_offsets_every_transistor():
     assert text.count("delvtrand=") == len(table) == 7
 
 
-def test_settling_spacing_fails():
+@pytest.mark.parametrize("ratio", [0.5, 0.75, 0.85])
+def test_settling_spacing_reads_its_final_value(ratio):
+    edges = outputs([0, 60, 125, 187.5])
+    edges[1] = edges[1] - 8.0 * PS * ratio ** np.arange(len(edges[1]))
+    error, means, _ = quad.spacing_error(edges)
+    assert means[0] == pytest.approx(60 * PS, abs=0.02 * PS)
+    assert error == pytest.approx(2.5 * PS, abs=0.02 * PS)
+
+
+def test_slow_approach_fails():
     edges = outputs([0, 62.5, 125, 187.5])
-    edges[1] = edges[1] + 3.0 * PS * 0.6 ** np.arange(len(edges[1]))
+    edges[1] = edges[1] + 6.0 * PS * 0.99 ** np.arange(len(edges[1]))
     with pytest.raises(ValueError, match="not settled"):
+        quad.spacing_error(edges)
+
+
+def test_jump_fails():
+    edges = outputs([0, 62.5, 125, 187.5])
+    edges[1][6:] += 8 * PS
+    with pytest.raises(ValueError):
         quad.spacing_error(edges)
 
 
