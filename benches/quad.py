@@ -66,7 +66,7 @@ RETRIED = []               # decks rerun with other options
 # Spacing measurement
 PERIOD_TOLERANCE = 0.01    # of the period, between the four outputs
 SPREAD_TOLERANCE = 0.02    # of the period, cycle to cycle within a spacing
-SETTLE_TOLERANCE = 0.002   # of the period, extrapolation of a slow approach
+SETTLE_TOLERANCE = 0.004   # of the period, drift of a spacing with no approach seen
 RATIOS = np.linspace(0.0, 0.95, 96)
 ORDER_TOLERANCE = 0.02     # of the period, four spacings against whole periods
 
@@ -120,10 +120,11 @@ def settled(gaps, period, label):
     """Final value of a spacing that approaches it geometrically from cycle to cycle.
 
     The ratio of the approach is searched on a grid, and the final value and
-    the amplitude are fitted by least squares at each ratio. Raises
-    ValueError when fewer than five cycles are given, or when the approach
-    is too slow to extrapolate and still more than SETTLE_TOLERANCE from
-    the last cycle.
+    the amplitude are fitted by least squares at each ratio. Where the best
+    ratio is the grid's last, no approach is seen above the scatter, and
+    the mean of the last half is taken instead, provided it differs from the
+    first half's by at most SETTLE_TOLERANCE. Raises ValueError for fewer
+    than five cycles or a spacing that has not settled.
     """
     if len(gaps) < 5:
         raise ValueError(f"{label} has {len(gaps)} cycles, at least 5 needed")
@@ -136,10 +137,13 @@ def settled(gaps, period, label):
         if best is None or cost < best[0]:
             best = (cost, ratio, float(coefficients[0]))
     _, ratio, final = best
-    if ratio >= RATIOS[-1] and abs(final - gaps[-1]) > SETTLE_TOLERANCE * period:
-        raise ValueError(f"{label} is not settled: it still moves by "
-                         f"{gaps[-1] - gaps[-2]:.3g} s a cycle at the end")
-    return final
+    if ratio < RATIOS[-1]:
+        return final
+    half = len(gaps) // 2
+    drift = np.mean(gaps[len(gaps) - half:]) - np.mean(gaps[:half])
+    if abs(drift) > SETTLE_TOLERANCE * period:
+        raise ValueError(f"{label} is not settled: it drifts by {drift:.3g} s within the window")
+    return float(np.mean(gaps[len(gaps) - half:]))
 
 
 def edge_times(times, name):

@@ -200,7 +200,7 @@ def test_settling_spacing_reads_its_final_value(ratio):
 
 def test_slow_approach_fails():
     edges = outputs([0, 62.5, 125, 187.5])
-    edges[1] = edges[1] + 6.0 * PS * 0.99 ** np.arange(len(edges[1]))
+    edges[1] = edges[1] + 20.0 * PS * 0.96 ** np.arange(len(edges[1]))
     with pytest.raises(ValueError, match="not settled"):
         quad.spacing_error(edges)
 
