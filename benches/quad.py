@@ -540,7 +540,7 @@ def main():
                 for name, future in futures.items():
                     try:
                         results[name] = future.result()
-                    except OutOfRange as error:
+                    except (OutOfRange, waves.IncompleteRun, RuntimeError) as error:
                         if name == "nominal":
                             raise
                         beyond[name] = str(error)
@@ -554,18 +554,18 @@ def main():
 
     measured = [name for name in names if name in results]
     if not measured:
-        print(f"Error: every seed lies beyond the tuning range, first {next(iter(beyond.values()))}", file=sys.stderr)
+        print(f"Error: no seed was measured, first {next(iter(beyond.values()))}", file=sys.stderr)
         return 1
     out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, measured)}
-    out["seeds_beyond_range"] = len(beyond)
+    out["seeds_not_measured"] = len(beyond)
     if beyond:
         out["error_within_range_ps"] = out.pop("error_ps")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     if beyond:
-        for message in beyond.values():
-            print(f"Error: beyond the tuning range, {message}", file=sys.stderr)
-        print(f"Error: {len(beyond)} of {len(names)} seeds lie beyond the tuning range, so error_ps "
+        for name, message in beyond.items():
+            print(f"Error: seed {name} not measured: {message}", file=sys.stderr)
+        print(f"Error: {len(beyond)} of {len(names)} seeds were not measured, so error_ps "
               "is not given", file=sys.stderr)
         return 1
     return 0
