@@ -34,7 +34,7 @@ MEASURE_PS = 2500          # ten periods at 4 GHz
 FREQUENCY_START_PS = 1500  # frequency run of a seed, start-up
 FREQUENCY_PS = 1000        # and measurement
 FREQUENCY_TOLERANCE = 0.02 # of a seed's spacing run from the target
-RANGE_TOLERANCE = 0.10     # beyond it a seed lies outside the tuning range
+RANGE_TOLERANCE = 0.10     # missing it a seed lies outside the tuning range
 SEGMENT_PS = 2000          # a tuning step, two periods of band 0 at ss after settling
 SETTLE_PS = 600            # of each tuning step, after a band or code change
 STEP_PS = 5                # maximum time step
@@ -343,7 +343,7 @@ class Tuning:
     def setting(self, target):
         """The measured band if it meets the target, else the nearest band that does.
 
-        A target beyond every band gives the end of the tuning range nearest it.
+        A target missing every band gives the end of the tuning range nearest it.
         """
         for band in sorted(range(BANDS), key=lambda band: abs(band - self.band)):
             code = self.code(band, target)
@@ -535,7 +535,7 @@ def main():
                 flat = mismatch.offsets(top, name)[0]
                 futures[name] = pool.submit(seed_run, env, folder, f"seed_{name}", flat, ring_ports,
                                             tuning, band, code)
-            results, beyond = {}, {}
+            results, missing = {}, {}
             try:
                 for name, future in futures.items():
                     try:
@@ -543,7 +543,7 @@ def main():
                     except (OutOfRange, waves.IncompleteRun, RuntimeError) as error:
                         if name == "nominal":
                             raise
-                        beyond[name] = str(error)
+                        missing[name] = str(error)
             except Exception:
                 for future in futures.values():
                     future.cancel()
@@ -554,18 +554,18 @@ def main():
 
     measured = [name for name in names if name in results]
     if not measured:
-        print(f"Error: no seed was measured, first {next(iter(beyond.values()))}", file=sys.stderr)
+        print(f"Error: no seed was measured, first {next(iter(missing.values()))}", file=sys.stderr)
         return 1
     out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, measured)}
-    out["seeds_not_measured"] = len(beyond)
-    if beyond:
+    out["seeds_not_measured"] = len(missing)
+    if missing:
         out["error_within_range_ps"] = out.pop("error_ps")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
-    if beyond:
-        for name, message in beyond.items():
+    if missing:
+        for name, message in missing.items():
             print(f"Error: seed {name} not measured: {message}", file=sys.stderr)
-        print(f"Error: {len(beyond)} of {len(names)} seeds were not measured, so error_ps "
+        print(f"Error: {len(missing)} of {len(names)} seeds were not measured, so error_ps "
               "is not given", file=sys.stderr)
         return 1
     return 0
