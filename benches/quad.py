@@ -34,7 +34,7 @@ MEASURE_PS = 2500          # ten periods at 4 GHz
 FREQUENCY_START_PS = 1500  # frequency run of a seed, start-up
 FREQUENCY_PS = 1000        # and measurement
 FREQUENCY_TOLERANCE = 0.02 # of a seed's spacing run from the target
-RANGE_TOLERANCE = 0.10     # missing it a seed lies outside the tuning range
+RANGE_TOLERANCE = 0.10     # beyond it a seed lies outside the tuning range
 SEGMENT_PS = 2000          # a tuning step, two periods of band 0 at ss after settling
 SETTLE_PS = 600            # of each tuning step, after a band or code change
 STEP_PS = 5                # maximum time step
@@ -343,7 +343,7 @@ class Tuning:
     def setting(self, target):
         """The measured band if it meets the target, else the nearest band that does.
 
-        A target missing every band gives the end of the tuning range nearest it.
+        A target beyond every band gives the end of the tuning range nearest it.
         """
         for band in sorted(range(BANDS), key=lambda band: abs(band - self.band)):
             code = self.code(band, target)
