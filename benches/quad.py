@@ -452,62 +452,6 @@ def figures(results, names):
     return out
 
 
-# ---------------------------------------------------------------------------
-# Sensitivity to single offsets
-# ---------------------------------------------------------------------------
-
-# Devices of the I stage, one output buffer and the divider's input, each
-# group offset together by one sigma
-GROUPS = {
-    "pair_p":       r"N\.xring\.xstage_i\.npair_p$",
-    "pair_n":       r"N\.xring\.xstage_i\.npair_n$",
-    "diode_p":      r"N\.xring\.xstage_i\.ndiode_p$",
-    "diode_n":      r"N\.xring\.xstage_i\.ndiode_n$",
-    "cross_p":      r"N\.xring\.xstage_i\.ncross_p$",
-    "cross_n":      r"N\.xring\.xstage_i\.ncross_n$",
-    "tail":         r"N\.xring\.xstage_i\.ntail_\d+$",
-    "buffer_amp_p": r"N\.xbuf_0\.namp_p$",
-    "buffer_amp_n": r"N\.xbuf_0\.namp_n$",
-    "buffer_sq_p":  r"N\.xbuf_0\.nsq_p$",
-    "buffer_sq_n":  r"N\.xbuf_0\.nsq_n$",
-    "buffer_pre_p": r"N\.xbuf_0\.npre_p$",
-    "buffer_pre_n": r"N\.xbuf_0\.npre_n$",
-    "buffer_drv_p": r"N\.xbuf_0\.ndrv_p$",
-    "buffer_drv_n": r"N\.xbuf_0\.ndrv_n$",
-    "divider_in":   r"N\.xdiv\.n(amp|sq)_p[pn]$",
-}
-
-
-def sensitivity(env, folder, top, ring_ports, band, code):
-    """Spacing change per device for one sigma on each group, in ps.
-
-    A group of n devices offset together moves a spacing n times as far as
-    one of them, so its share of the spacing's sigma is the change over the
-    square root of n.
-    """
-    flat = [line.split()[0] for line in mismatch.flatten(top)]
-    runs = {"nominal": mismatch.assign(top, {}, "none")[0]}
-    counts = {}
-    for label, pattern in GROUPS.items():
-        devices = [name for name in flat if re.match(pattern, name)]
-        if not devices:
-            raise BenchError(f"no device matches group {label}")
-        counts[label] = len(devices)
-        runs[label] = mismatch.assign(top, {name: mismatch.SIGMA for name in devices}, label)[0]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = {label: pool.submit(free_run, env, folder, f"sens_{label}", flat_text, ring_ports, band, code)
-                   for label, flat_text in runs.items()}
-        results = {label: future.result() for label, future in futures.items()}
-    base = results["nominal"][1]
-    out = {}
-    for label, count in counts.items():
-        change = (results[label][1] - base) / math.sqrt(count)
-        out[f"sigma_{label}_ps"] = float(np.max(np.abs(change))) * 1e12
-        for name, value in zip(("0_90", "90_180", "180_270", "270_0"), change):
-            out[f"sigma_{label}_{name}_ps"] = value * 1e12
-    return out
-
-
 def main():
     try:
         env = bench.environment(CELLS)
@@ -517,12 +461,6 @@ def main():
         ring_ports = ports_of(netlist, "ring")
         top = netlist + "\n" + "\n".join(circuit(ring_ports)) + "\n"
         nominal = "\n".join(mismatch.flatten(top)) + "\n"
-        if "--sensitivity" in sys.argv:
-            band, code = (int(value) for value in sys.argv[sys.argv.index("--sensitivity") + 1:][:2])
-            out = sensitivity(env, folder, top, ring_ports, band, code)
-            for name, value in out.items():
-                print(f"{name} = {value:.6g}")
-            return 0
         tuning = tune(env, folder, nominal, ring_ports)
         band, code = tuning.band, tuning.code(tuning.band, TARGET)
         if code is None:
