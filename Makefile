@@ -47,7 +47,7 @@ CORNER ?= tt
 INJECT_RUN := build/signoff/hawq.sim.inject/spec/inject/$(CORNER)
 inject: $(VENV)/ready
 	signoff sim $(CONFIG) inject --corner $(CORNER)
-	python3 benches/plot_inject.py $(INJECT_RUN)/inject_curve.csv doc/plots/inject_$(CORNER).png
+	test "$(CORNER)" != tt || python3 benches/plot_inject.py $(INJECT_RUN)/inject_curve.csv doc/plots/inject_tt.png
 
 # Tuning curves of every corner, from the osc runs of the last `make test`
 tuning: $(VENV)/ready

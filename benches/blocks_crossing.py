@@ -113,7 +113,7 @@ meas tran bbpd_dec_low  find v(dec) at=3.4n
 meas tran bbpd_dec_high find v(dec) at=5.4n
 let bbpd_fall_ps = (dec_fall - clock_low) * 1e12
 let bbpd_rise_ps = (dec_rise - clock_high) * 1e12
-print bbpd_fall_ps bbpd_rise_ps bbpd_dec_low bbpd_dec_high
+print bbpd_fall_ps bbpd_rise_ps
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
@@ -148,7 +148,7 @@ meas tran outbuf_low_slow  min v(outslow) from=4n to=6n
 meas tran mean_slow avg v(outslow) from=4n to={4e-9 + cycles / SLOW:.6e}
 let outbuf_duty_fast_pct = 100 * mean_fast / {vdd}
 let outbuf_duty_slow_pct = 100 * mean_slow / {vdd}
-print outbuf_duty_fast_pct outbuf_duty_slow_pct outbuf_high_fast outbuf_low_fast outbuf_high_slow outbuf_low_slow
+print outbuf_duty_fast_pct outbuf_duty_slow_pct
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
