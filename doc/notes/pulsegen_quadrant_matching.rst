@@ -9,10 +9,12 @@ Each quadrant's pulse was shaped by its own three-input NAND and inverter.
 The start of the pulse went through the NAND's NMOS stack and the
 inverter's PMOS, and the end through the NAND's PMOS and the inverter's NMOS,
 so a 15 mV offset on any of these devices moved one edge and not the other.
-Each of these stages takes several picoseconds, so a quadrant's pulse width
-and injected charge differed from quadrant 0's by an amount comparable with
-the 3.3% of a single injection device. Matching as well as 16 repeated
-instances asks for about a quarter of that.
+With a 15 mV threshold shift (``delvtrand``) on one device at a time, at tt
+and 500 MHz in a development deck with the conditions of
+``benches/refpulse.py``, the area of the pulse on ``inj_ip`` moved by +1.1%
+for the inverter's PMOS, -1.2% for its NMOS and -3.1% for the NAND's
+stopping PMOS (schematic). Matching as well as 16 repeated instances asks
+for about a quarter of a single device's 3.3%, or 0.8%.
 
 Fix
 ---
