@@ -45,7 +45,14 @@ The deck uses second-order Gear integration, which damps a stiff node
 within a step, with ``chgtol=1e-16`` and ``itl4=100`` kept from the loop deck
 and ``xmu`` dropped, since it applies to the trapezoidal rule alone. The
 maximum step is 5 ps, a fiftieth of the output period. The 5 ps deck at tt
-that had stopped at 4.92 ns ran to its 24 ns end. The ring also starts from
+that had stopped at 4.92 ns ran to its 24 ns end, and both injection runs
+then ran to their ends at tt, ss and ff.
+
+The larger step saves little time. On the same 24 ns deck at tt, Gear with
+a 5 ps limit took 4.4 minutes and the trapezoidal rule with a 2 ps limit
+4.7 minutes from start to end, one after the other on the same loaded
+machine. The step is set mostly by the truncation error at the ring's
+edges, not by the limit. The ring also starts from
 an initial imbalance of its I half with the supply already up, in place of
 a current kick into ``ip``, so no source touches a node inside the IP.
 
