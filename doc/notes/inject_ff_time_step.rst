@@ -48,13 +48,12 @@ maximum step is 5 ps, a fiftieth of the output period. The 5 ps deck at tt
 that had stopped at 4.92 ns ran to its 24 ns end, and both injection runs
 then ran to their ends at tt, ss and ff.
 
-The larger step saves little time. On the same 24 ns deck at tt, Gear with
-a 5 ps limit took 4.4 minutes and the trapezoidal rule with a 2 ps limit
-4.7 minutes from start to end, one after the other on the same loaded
-machine. The step is set mostly by the truncation error at the ring's
-edges, not by the limit. The ring also starts from
-an initial imbalance of its I half with the supply already up, in place of
-a current kick into ``ip``, so no source touches a node inside the IP.
+The larger step did not cut the time of these runs. The bench took 20.5
+CPU minutes at tt, against 13.4 for the former deck with 2 ps trapezoidal
+steps, but on a ring with more devices and a busier machine, so the two are
+not a like-for-like comparison. On one 24 ns deck at tt the step stayed
+below the limit for most of each ring cycle, set by the truncation error at
+the ring's edges.
 
 The loop deck takes the same settings: ``.option method=gear maxord=2
 chgtol=1e-16 itl4=100`` and a 5 ps maximum step. The lock range and the
