@@ -38,7 +38,7 @@ INJECT_AT = 14e-9          # injection enabled, free-running window ends
 SKIPPED = 2                # reference cycles after the enable
 PULSES = 20                # pulses measured in each run
 FREE_DRIFT = 1e-3          # largest change of the free-running frequency
-MAX_STEP = 5e-12           # 1/50 of the output period
+MAX_STEP = 2e-12           # 5 ps lost convergence, or accuracy with Gear
 
 # Detune and correction curve
 # A chirp slow enough to put the first slip within 5% of the lock edge takes
@@ -162,10 +162,9 @@ Xbbpd     tapp tapn pck dec decb vdd 0 bbpd
 * supply already up, and every other node starts at zero.
 .ic v(ip)={{vdd}} v(in)=0
 
-* Second-order Gear, because trapezoidal steps of 5 ps left the stiff nodes
-* (a 50 ohm source into the buffer's gates, 0.1 ps) ringing at each
-* reference edge until the step collapsed (doc/notes/inject_ff_time_step.rst).
-.option method=gear maxord=2 chgtol=1e-16 itl4=100
+* Trapezoidal steps of at most 2 ps. Gear steps of 5 ps ran through but moved
+* the ring's frequency by 0.8% against 1 ps (doc/notes/inject_ff_time_step.rst).
+.option method=trap xmu=0.45 chgtol=1e-16 itl4=100
 .control
 set wr_singlescale
 save v(refp) v(refn) v(ip) v(in)

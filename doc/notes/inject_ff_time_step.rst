@@ -41,20 +41,25 @@ generator no longer had its starved delay nodes, which were such nodes too.
 Fix
 ---
 
-The deck uses second-order Gear integration, which damps a stiff node
-within a step, with ``chgtol=1e-16`` and ``itl4=100`` kept from the loop deck
-and ``xmu`` dropped, since it applies to the trapezoidal rule alone. The
-maximum step is 5 ps, a fiftieth of the output period. The 5 ps deck at tt
-that had stopped at 4.92 ns ran to its 24 ns end, and both injection runs
-then ran to their ends at tt, ss and ff.
+The ff failure went with the former pulse generator. Its replacement, whose
+width comes from a resistor into gate load, has no starved nodes, and the
+same 2 ps deck at ff ran 20 ns where the former one had stopped at 6.9 ns.
+The ring also starts from an initial imbalance of its I half with the supply
+already up, in place of a current kick into ``ip``, so no source touches a
+node inside the IP.
 
-The larger step did not cut the time of these runs. The bench took 20.5
-CPU minutes at tt, against 13.4 for the former deck with 2 ps trapezoidal
-steps, but on a ring with more devices and a busier machine, so the two are
-not a like-for-like comparison. On one 24 ns deck at tt the step stayed
-below the limit for most of each ring cycle, set by the truncation error at
-the ring's edges.
+Second-order Gear integration damps a stiff node within a step, and with it
+the 5 ps deck at tt that had stopped at 4.92 ns ran to its 24 ns end. Both
+injection runs then ran to their ends at tt, ss and ff. The check against
+1 ps failed, however. The run above f_out/8 at tt (band 12, code 594, ten
+pulses) gave a free-running frequency of 3.9998 GHz with 1 ps steps and
+3.9685 GHz with 5 ps Gear steps, a shift of 0.78%, as large as the lock
+range itself. Its largest correction of one pulse was 13.95 degrees with
+1 ps and 18.00 degrees with 5 ps. Gear's damping at 50 steps a period
+therefore slows the ring and overstates the injection, and a 5 ps step
+does not serve these decks.
 
-The loop deck takes the same settings: ``.option method=gear maxord=2
-chgtol=1e-16 itl4=100`` and a 5 ps maximum step. The lock range and the
-injection strength from 5 ps and 1 ps steps are compared in the README.
+The deck keeps the trapezoidal rule with ``xmu=0.45 chgtol=1e-16 itl4=100``
+and a 2 ps maximum step. The loop deck should take the same settings. The
+injection strengths recorded with 5 ps Gear steps are overstated and must
+be taken again at 2 ps and checked against 1 ps.
