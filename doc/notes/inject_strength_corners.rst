@@ -5,8 +5,8 @@ Injection strength across corners
 Failure
 -------
 
-The injection run (``make inject CORNER=C``, schematic) gave an injection
-strength of A = 0.393 rad at tt and 0.810 rad at ss, so ss lies above the
+The injection run (``make inject CORNER=C``, schematic, with 5 ps Gear
+steps) gave an injection strength of A = 0.393 rad at tt and 0.810 rad at ss, so ss lies above the
 0.35 to 0.75 rad that the deskew plan holds A to (DR-1). At ff A was 0.362 rad, just inside the window.
 
 Cause
@@ -23,7 +23,9 @@ that the window allows even when centred.
 Status
 ------
 
-Open. The pulse width already holds 26.8 to 38.7 ps over the corners and
+Open. The 5 ps Gear steps of these runs overstate the largest correction by
+about a quarter at tt (``doc/notes/inject_ff_time_step.rst``), so every
+figure above must be taken again at 2 ps before the spread is judged. The pulse width already holds 26.8 to 38.7 ps over the corners and
 crossings, and the ring's injection device is being resized to raise A to
 about 0.55 rad at tt. Centring A at 0.55 rad with the present spread would
 put ss near 1.1 rad, so the injection current must track the ring's own
