@@ -1,0 +1,650 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py: block characterisation and random jitter of the model
+# ---------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import inject  # noqa: E402
+from hawq import bench, measure, model, ringrun, spice, waves  # noqa: E402
+from hawq.bench import BenchError  # noqa: E402
+
+CELLS = ("refbuf", "pulsegen", "ring", "div8", "bbpd", "bias", "outbuf")
+F_OUT = 4.0e9
+F_REF = F_OUT / model.RATIO
+RANGE = 1                  # current range searched, when the ring has one
+LANE_LOAD = "40f"
+DETECTOR_PIN = "0.5f"
+LOGIC_PIN = "1f"
+GRID = 1e-12               # every breakpoint on it
+
+# Tuning runs
+START = 3e-9               # power-up and start-up, not measured
+SEGMENT = 1.8e-9
+SUPPLY_SEGMENT = 2.0e-9    # the bias cell settles after a supply step
+SCAN_BANDS = (7, 11, 15)
+SCAN_CODES = (512, 768)
+CODE_SPAN = 128            # codes either side of the guess
+SUPPLY_STEP = 0.05
+CODE_ROOM = (96, 927)      # a guess outside moves to the next band
+
+# Kicks for the impulse sensitivity
+KICKS = 24
+KICK_SPACING = 2 + 7 / 24  # periods; 7 and 24 share no factor, so the phases spread
+KICK_CHARGE = 0.5e-15      # some 4% of a ring node's swing charge
+KICK_HALF_WIDTH = 2e-12
+FREE_WINDOW = 2e-9         # before the first kick
+SETTLE_SHARE = 1.3         # periods after a kick before its shift is read
+KICK_STEP = 1e-12
+
+# Noise at the cycle's bias points
+BIAS_POINTS = 16
+NOISE_POINTS = "dec 2 1e5 1e10"
+WHITE_BELOW = 3.2e8
+
+# Injection run, cheaper than the injection bench: one direction, fewer pulses
+INJECT_FREE = (4e-9, 7e-9)
+INJECT_AT = 7e-9
+INJECT_DETUNE = 0.025
+INJECT_PULSES = 20
+INJECT_SKIPPED = 2
+HARMONICS = 4
+FIT_RESIDUAL = 0.15        # of the half span of the curve
+
+# Jitter
+DETUNES = np.round(np.linspace(-0.35, 0.65, 9), 3)
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def ring_ports(netlist):
+    """Port names of the ring subcircuit, continuation lines joined."""
+    text = pathlib.Path(netlist).read_text().lower().replace("\n+", " ")
+    match = re.search(r"^\s*\.subckt\s+ring\s+([^\n]*)", text, re.M)
+    if not match:
+        raise BenchError(f"netlist {netlist} has no subcircuit ring")
+    return match.group(1).split()
+
+
+def signed_detune(detune, width):
+    """Detune on the ring's det bus: sign in the top bit (1 is slower), magnitude below."""
+    largest = (1 << (width - 1)) - 1
+    if abs(detune) > largest:
+        raise BenchError(f"detune {detune} is beyond the {width - 1} magnitude bits")
+    return ((1 << (width - 1)) | -detune) if detune < 0 else detune
+
+
+def detune_width(ports):
+    return sum(1 for port in ports if re.fullmatch(r"det\d+", port))
+
+
+def ring_instance(name, ports, nets):
+    """One instance of the ring; every ring of this bench is made here.
+
+    ``nets`` maps a port to its net. Every other port goes to the net of its
+    own name, vss to ground, so the bench follows the ring's port list.
+    """
+    connections = [nets.get(port, "0" if port == "vss" else port) for port in ports]
+    return spice.wrap(f"{name} {' '.join(connections)} ring")
+
+
+def ring_with_loads(ports, nets):
+    """The ring with the loads it has in the IP."""
+    return [
+        "Xbias nbias pbias en vdd 0 bias",
+        ring_instance("Xring", ports, nets),
+        "Xbuf_0   ip ck0   vdd 0 outbuf",
+        "Xbuf_90  qp ck90  vdd 0 outbuf",
+        "Xbuf_180 in ck180 vdd 0 outbuf",
+        "Xbuf_270 qn ck270 vdd 0 outbuf",
+        f"Clane_0   ck0   0 {LANE_LOAD}",
+        f"Clane_90  ck90  0 {LANE_LOAD}",
+        f"Clane_180 ck180 0 {LANE_LOAD}",
+        f"Clane_270 ck270 0 {LANE_LOAD}",
+        "Xdiv ip in ckl cklb 0 vdd 0 div8",
+        f"Cckl ckl 0 {LOGIC_PIN}",
+        "Xbbpd tapp tapn 0 dec decb vdd 0 bbpd",
+    ]
+
+
+def bus_sources(ports, controls, segment, lead_scale=None):
+    """PWL sources holding band, code, range and det at each segment's values."""
+    width = detune_width(ports)
+    fields = {
+        "band": [c["band"] for c in controls],
+        "code": [c["code"] for c in controls],
+        "range": [c.get("range", RANGE) for c in controls],
+        "det": [signed_detune(c.get("detune", 0), width) for c in controls],
+    }
+    lines = []
+    for field, values in fields.items():
+        bits = sorted(int(port[len(field):]) for port in ports if re.fullmatch(rf"{field}\d+", port))
+        for bit in bits:
+            points = []
+            for index, value in enumerate(values):
+                level = "{vdd}" if (int(value) >> bit) & 1 else "0"
+                start = max(index * segment, GRID)
+                points += [f"{start:.6e} {level}", f"{(index + 1) * segment:.6e} {level}"]
+            first = points[0].split()[1]
+            lines.append(f"V{field}{bit} {field}{bit} 0 PWL(0 {first} {' '.join(points)})")
+    return lines
+
+
+def bus_levels(ports, control):
+    """DC sources holding band, code, range and det at one control's values."""
+    width = detune_width(ports)
+    values = {"band": control["band"], "code": control["code"], "range": control.get("range", RANGE),
+              "det": signed_detune(control.get("detune", 0), width)}
+    lines = []
+    for port in ports:
+        match = re.fullmatch(r"(band|code|range|det)(\d+)", port)
+        if match:
+            level = "{vdd}" if (values[match.group(1)] >> int(match.group(2))) & 1 else "0"
+            lines.append(f"V{port} {port} 0 {level}")
+    return lines
+
+
+def supply_source(scales, segment):
+    points = " ".join(f"{max(index * segment + GRID, ringrun.RAMP):.6e} {{vdd*{scale}}} "
+                      f"{(index + 1) * segment:.6e} {{vdd*{scale}}}" for index, scale in enumerate(scales))
+    return f"Vdd vdd 0 PWL(0 0 {points})"
+
+
+def finish(lines, saved, data, stop, step_max, step=GRID):
+    lines += [
+        ".option method=trap",
+        ".control",
+        f"save {' '.join(saved)}",
+        f"tran {step:.3e} {stop:.6e} 0 {step_max:.3e} uic",
+        f"wrdata {data} {' '.join(saved)}",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Tuning
+# ---------------------------------------------------------------------------
+
+def tuning_run(folder, name, header, netlist, ports, controls, segment=SEGMENT, scales=None):
+    """Frequency of each control segment, after a start-up at the first one."""
+    lead = int(round(START / segment))
+    controls = [controls[0]] * lead + list(controls)
+    scales = [1.0] * lead + list(scales or [1.0] * (len(controls) - lead))
+    stop = len(controls) * segment
+    data = folder / f"{name}.txt"
+    lines = [
+        f"ring tuning at stepped controls, {name}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supply, enable and control buses",
+        supply_source(scales, segment),
+        f"Ven en 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
+        "Vdet_sel det_sel 0 0",
+        *bus_sources(ports, controls, segment),
+        "",
+        "* ring with its loads",
+        *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
+        f"Ikick 0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.6e} 10p 10p 20p 1)",
+    ]
+    deck = folder / f"{name}.cir"
+    deck.write_text(finish(lines, ["v(ip)", "v(in)", "i(vdd)"], data, stop, 2e-12))
+    spice.run(deck, deck.with_suffix(".log"), stop)
+    time, values = waves.read_wrdata(data, ["ip", "in", "idd"])
+    frequencies, _ = ringrun.segments(time, values, controls, segment, lead)
+    return frequencies
+
+
+def band_table(bands, frequencies, count=16):
+    """Frequency at code 512 of every band, with 1/f quadratic in the band."""
+    fit = np.polyfit(bands, 1 / np.asarray(frequencies), min(2, len(bands) - 1))
+    return 1 / np.polyval(fit, np.arange(count))
+
+
+def code_guess(frequency_512, relative_gain, target=F_OUT):
+    """Code for the target from code 512's frequency and the relative DAC gain per LSB."""
+    return int(round(512 + math.log(target / frequency_512) / relative_gain))
+
+
+def find_tuning(folder, header, netlist, ports):
+    """Band, code and tuning of the ring near the target."""
+    controls = [{"band": band, "code": 512} for band in SCAN_BANDS]
+    middle = SCAN_BANDS[1]
+    controls.append({"band": middle, "code": SCAN_CODES[1]})
+    scan = tuning_run(folder, "scan", header, netlist, ports, controls)
+    relative = math.log(scan[3] / scan[1]) / (SCAN_CODES[1] - SCAN_CODES[0])
+    if not relative > 0:
+        raise BenchError(f"the ring slowed from code 512 to {SCAN_CODES[1]}: {scan[1]:.4g} to {scan[3]:.4g} Hz")
+    table = band_table(SCAN_BANDS, scan[:3])
+    band = int(np.argmin(np.abs(np.log(table / F_OUT))))
+    code = code_guess(table[band], relative)
+    if not CODE_ROOM[0] <= code <= CODE_ROOM[1]:
+        faster = 1 if table[-1] > table[0] else -1
+        band = int(np.clip(band + (faster if code > CODE_ROOM[1] else -faster), 0, len(table) - 1))
+        code = int(np.clip(code_guess(table[band], relative), *CODE_ROOM))
+
+    # codes around the guess, detune ends and supply steps
+    width = detune_width(ports)
+    largest = (1 << (width - 1)) - 1
+    codes = [code - CODE_SPAN, code, code + CODE_SPAN]
+    controls = [{"band": band, "code": value} for value in codes]
+    controls += [{"band": band, "code": code, "detune": largest}, {"band": band, "code": code, "detune": -largest}]
+    controls += [{"band": band, "code": code}] * 2
+    scales = [1.0] * 5 + [1 + SUPPLY_STEP, 1 - SUPPLY_STEP]
+    near = tuning_run(folder, "near", header, netlist, ports, controls, SUPPLY_SEGMENT, scales)
+    tuning = model.fit_tuning(codes, near[:3], band, RANGE)
+    tuning.detune_gain = (near[3] - near[4]) / (2 * largest)
+    tuning.supply_gain = (near[5] - near[6]) / (2 * SUPPLY_STEP * float(bench_vdd()))
+    return tuning, int(round(tuning.code_for(F_OUT)))
+
+
+def bench_vdd():
+    return float(environment()["SIGNOFF_VDD"])
+
+
+# ---------------------------------------------------------------------------
+# Impulse sensitivity
+# ---------------------------------------------------------------------------
+
+def kick_times(period, start, count=KICKS, spacing=KICK_SPACING):
+    times = start + np.arange(count) * spacing * period
+    return np.round(times / GRID) * GRID
+
+
+def kick_run(folder, header, netlist, ports, band, code, period):
+    """The ring at its code, free-running, then kicked differentially at spread phases."""
+    first = START + FREE_WINDOW
+    times = kick_times(period, first)
+    stop = times[-1] + KICK_SPACING * period
+    amps = KICK_CHARGE / KICK_HALF_WIDTH
+    points = " ".join(f"{t - KICK_HALF_WIDTH:.6e} 0 {t:.6e} {amps:.6e} {t + KICK_HALF_WIDTH:.6e} 0"
+                      for t in times)
+    data = folder / "kicks.txt"
+    controls = [{"band": band, "code": code}]
+    lines = [
+        f"ring impulse sensitivity, band {band}, code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supply, enable and controls",
+        f"Vdd vdd 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
+        f"Ven en 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
+        "Vdet_sel det_sel 0 0",
+        *bus_sources(ports, controls, stop),
+        "",
+        "* ring with its loads",
+        *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
+        f"Ikick 0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.6e} 10p 10p 20p 1)",
+        "",
+        "* differential kicks, charge into ip and out of in",
+        f"Ikick_p 0 ip PWL(0 0 {points})",
+        f"Ikick_n in 0 PWL(0 0 {points})",
+    ]
+    deck = folder / "kicks.cir"
+    saved = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
+    deck.write_text(finish(lines, saved, data, stop, KICK_STEP, step=KICK_STEP / 2))
+    spice.run(deck, deck.with_suffix(".log"), stop)
+    time, values = waves.read_wrdata(data, ["ip", "in", "qp", "qn"])
+    return time, values, times
+
+
+def free_line(crossings, start, stop):
+    """Period and the start of a rising crossing from the crossings in a window.
+
+    ``crossings`` are the zero crossings of the differential output, rising
+    and falling alternately. Each kind gets its own line of the same slope.
+    """
+    window = crossings[(crossings >= start) & (crossings < stop)]
+    if len(window) < 8:
+        raise BenchError(f"{len(window)} crossings in the free window: the ring does not run")
+    index = np.arange(len(window))
+    parity = index % 2
+    matrix = np.column_stack([index, parity, np.ones_like(index)])
+    (half, skew, origin), *_ = np.linalg.lstsq(matrix, window, rcond=None)
+    return 2 * half, origin, skew
+
+
+def kick_shifts(time, values, kicks, period_guess):
+    """Phase of each kick in the I stage's cycle and the shift it made, s.
+
+    The cumulative shift of the crossings against the free-running line is
+    read in the last part of each kick's interval, from SETTLE_SHARE periods
+    after the kick to the next kick.
+    """
+    differential = values["ip"] - values["in"]
+    rising = measure.crossings(time, differential, 0.0, "rise")
+    both = measure.crossings(time, differential, 0.0, "both")
+    first_rise = rising[rising >= kicks[0] - FREE_WINDOW][0]
+    both = both[both >= first_rise]
+    period, origin, skew = free_line(both, first_rise, kicks[0])
+    index = np.round((both - origin - skew * (np.arange(len(both)) % 2)) / (period / 2))
+    residual = both - origin - index * period / 2 - skew * (index % 2)
+    ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)
+    cumulative, phases = [0.0], []
+    for kick, end in zip(kicks, ends):
+        keep = (both >= kick + SETTLE_SHARE * period) & (both < end - 0.05 * period)
+        if np.count_nonzero(keep) < 2:
+            raise BenchError(f"too few crossings to read the kick at {kick:.4g} s")
+        phases.append(((kick - first_rise - cumulative[-1]) / period) % 1.0)
+        cumulative.append(float(np.mean(residual[keep])))
+    if abs(period / period_guess - 1) > 0.02:
+        raise BenchError(f"kicked ring ran at {1 / period / 1e9:.4f} GHz, not near the tuned frequency")
+    return np.array(phases), np.diff(cumulative), period, first_rise
+
+
+def bias_points(time, values, first_rise, period, count=BIAS_POINTS):
+    """Ring node voltages at evenly spaced phases of one cycle from a rising crossing."""
+    at = first_rise + np.arange(count) * period / count
+    return {name: np.interp(at, time, values[name]) for name in ("ip", "in", "qp", "qn")}
+
+
+# ---------------------------------------------------------------------------
+# Noise at the bias points
+# ---------------------------------------------------------------------------
+
+def noise_run(folder, header, netlist, ports, band, code, points):
+    """Differential noise current of the I stage at each bias point, A^2/Hz.
+
+    The four ring nodes are held by sources at the cycle's voltages, and the
+    I stage's noise is half the difference of the currents in the sources
+    on ip and in, read through two current-controlled sources.
+    """
+    count = len(points["ip"])
+    controls = [{"band": band, "code": code}]
+    lines = [
+        f"ring noise at {count} bias points of its cycle, band {band}, code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vdet_sel det_sel 0 0",
+        *bus_levels(ports, controls[0]),
+        "",
+        "* ring nodes held at the cycle's voltages",
+        f"Vf_ip ip 0 DC {points['ip'][0]:.6f} AC 1",
+        f"Vf_in in 0 DC {points['in'][0]:.6f}",
+        f"Vf_qp qp 0 DC {points['qp'][0]:.6f}",
+        f"Vf_qn qn 0 DC {points['qn'][0]:.6f}",
+        "Hsense_p sense_p 0 Vf_ip 0.5",
+        "Hsense_n sense sense_p Vf_in -0.5",
+        *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
+        "* KLU breaks .noise in ngspice 45, so the sparse solver is used",
+        ".option sparse",
+        ".control",
+    ]
+    for index in range(count):
+        for node in ("ip", "in", "qp", "qn"):
+            lines.append(f"alter vf_{node} dc = {points[node][index]:.6f}")
+        lines += [
+            f"noise v(sense) vf_ip {NOISE_POINTS}",
+            "setplot previous",
+            f"wrdata {folder / f'noise_{index}.txt'} onoise_spectrum",
+        ]
+    lines += ["let noise_done = 1", "print noise_done", ".endc", ".end"]
+    deck = folder / "noise.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_plain(deck)
+    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
+        raise BenchError(f"noise run did not finish, see {deck.with_suffix('.log')}")
+    white, flicker = [], []
+    for index in range(count):
+        frequency, spectrum = read_noise(folder / f"noise_{index}.txt")
+        # The spectrum falls above some hundreds of megahertz at the ring's
+        # internal nodes. The flat part below is taken as the white level,
+        # which overstates the noise that the harmonics of the cycle mix down.
+        low = frequency <= WHITE_BELOW
+        level, corner = model.fit_flicker(frequency[low], spectrum[low])
+        white.append(level)
+        flicker.append(corner)
+    return np.array(white), np.array(flicker)
+
+
+def run_plain(deck):
+    """Run ngspice on a deck that makes no transient; raise on a failure in its log."""
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see {deck.with_suffix('.log')}")
+    for pattern, what in waves._FAILURES:
+        for line in text.splitlines():
+            if pattern.search(line):
+                raise BenchError(f"ngspice {what} in {deck.with_suffix('.log')}: {line.strip()}")
+    return text
+
+
+def read_noise(path):
+    """Frequency and power spectrum from a wrdata file of onoise_spectrum.
+
+    ngspice writes the spectrum as a density per root hertz; it is squared.
+    """
+    frequency, values = waves.read_wrdata(path, ["onoise"])
+    spectrum = values["onoise"] ** 2
+    if len(frequency) < 4 or np.any(spectrum < 0) or np.any(frequency <= 0):
+        raise BenchError(f"{path}: spectrum is not a list of positive values")
+    return frequency, spectrum
+
+
+# ---------------------------------------------------------------------------
+# Injection
+# ---------------------------------------------------------------------------
+
+def inject_run(folder, header, netlist, ports, band, code, period):
+    """The ring injected in quadrant 0 by a reference off an eighth of its frequency."""
+    frequency = 1 / (model.RATIO * period) * (1 + INJECT_DETUNE)
+    stop = INJECT_AT + (INJECT_SKIPPED + INJECT_PULSES + 2) / frequency
+    plus, minus = inject.reference_pwl(inject.reference_edges(frequency, stop), stop)
+    controls = [{"band": band, "code": code}]
+    data = folder / "inject.txt"
+    lines = [
+        f"ring injected in quadrant 0, band {band}, code {code}, reference {frequency / 1e6:.4f} MHz",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies, enable, divider reset and injection enable",
+        f"Vdd vdd 0 PWL(0 0 {ringrun.RAMP:.3e} {{vdd}})",
+        f"Ven en 0 PWL(0 0 {ringrun.RAMP:.3e} {{vdd}})",
+        f"Vinj_en inj_drive 0 PWL(0 0 {INJECT_AT:.3e} 0 {INJECT_AT + 20e-12:.3e} {{vdd}})",
+        f"Rdrv_inj inj_drive inj_en {inject.DRIVE_OHMS}",
+        f"Rdrv_quad1 0 quad1 {inject.DRIVE_OHMS}",
+        f"Rdrv_quad0 0 quad0 {inject.DRIVE_OHMS}",
+        "Vdet_sel det_sel 0 0",
+        *bus_sources(ports, controls, stop),
+        "",
+        "* reference legs through 50 ohm",
+        f"Vrefp refp_s 0 PWL({plus})",
+        f"Vrefn refn_s 0 PWL({minus})",
+        f"Rrefp refp_s refp {inject.SOURCE_OHMS}",
+        f"Rrefn refn_s refn {inject.SOURCE_OHMS}",
+        "",
+        "* reference path, ring and its loads",
+        "Xrefbuf refp refn ref refb nbias vdd 0 refbuf",
+        "Xpulsegen ref quad1 quad0 inj_en inj_ip inj_in inj_qp inj_qn pck nbias vdd 0 pulsegen",
+        *[line for line in ring_with_loads(ports, {}) if not line.startswith("Xbbpd")],
+        "Xbbpd tapp tapn pck dec decb vdd 0 bbpd",
+        f"Ikick 0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.3e} 10p 10p 20p 1)",
+        "* as in the loop bench, against a time step collapse at ff",
+        ".option xmu=0.45 chgtol=1e-16 itl4=100",
+    ]
+    deck = folder / "inject.cir"
+    saved = ["v(refp)", "v(refn)", "v(ip)", "v(in)", "v(ref)"]
+    deck.write_text(finish(lines, saved, data, stop, inject.MAX_STEP))
+    spice.run(deck, deck.with_suffix(".log"), stop)
+    return data
+
+
+def correction_curve(data):
+    """Fitted correction curve in UI, the free period and the slew of ref at its crossing."""
+    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "ref"])
+    ref_edges = measure.crossings(time, values["refp"] - values["refn"], 0.0, "rise")
+    out_edges = measure.crossings(time, values["ip"] - values["in"], 0.0, "rise")
+    period = inject.free_period(out_edges, *INJECT_FREE)
+    first = int(np.searchsorted(ref_edges, INJECT_AT)) + INJECT_SKIPPED
+    if len(ref_edges) - first < INJECT_PULSES:
+        raise BenchError(f"{len(ref_edges) - first} reference edges after the enable, {INJECT_PULSES} needed")
+    phases, corrections = inject.pulse_corrections(ref_edges[first:], out_edges, period)
+    if inject.cycles_slipped(ref_edges[first:], out_edges) > -1:
+        raise BenchError(f"no slip at {INJECT_DETUNE:.1%} detune, so the lock range reaches beyond it")
+    curve, residual = model.fit_curve(phases / period, corrections / period, HARMONICS)
+    if residual > FIT_RESIDUAL * curve.half_range:
+        raise BenchError(f"the correction is no function of the phase at the pulse: rms residual "
+                         f"{residual:.4f} UI against a half range of {curve.half_range:.4f} UI")
+    return curve, period, ref_slew(time, values["ref"], ref_edges[first:])
+
+
+def ref_slew(time, ref, edges):
+    """Mean slope of ref at its rising mid-supply crossings, V/s."""
+    vdd = bench_vdd()
+    rising = measure.crossings(time, ref, vdd / 2, "rise")
+    rising = rising[(rising > edges[0]) & (rising < edges[-1])]
+    if len(rising) < 2:
+        raise BenchError("ref does not switch in the injection run")
+    slope = np.gradient(ref, time)
+    return float(np.mean(np.interp(rising, time, slope)))
+
+
+# ---------------------------------------------------------------------------
+# Pulse path noise
+# ---------------------------------------------------------------------------
+
+def pulse_noise(folder, header, netlist, slew):
+    """Timing noise of the reference buffer's edge, s rms.
+
+    The buffer's inputs are held at the common mode with the differential
+    input that puts ref at half the supply, the point of its edge, and the
+    noise at ref, integrated over its own bandwidth, is divided by the
+    slew of ref in the injection run.
+    """
+    vdd = bench_vdd()
+    lines = [
+        "reference buffer noise at its switching point",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vcm cm 0 0.375",
+        "Vdiff refp cm DC 0 AC 1",
+        "Erefn refn cm refp cm -1",
+        "Xbias nbias pbias en vdd 0 bias",
+        "Xrefbuf refp refn ref refb nbias vdd 0 refbuf",
+        "Xpulsegen ref 0 0 0 inj_ip inj_in inj_qp inj_qn pck nbias vdd 0 pulsegen",
+        ".option sparse",
+        ".control",
+        "dc vdiff -0.05 0.05 0.0005",
+        f"let crossing = vecmin(abs(v(ref) - {vdd / 2}))",
+        f"meas dc trip when v(ref)={vdd / 2} cross=1",
+        "alter vdiff dc = $&trip",
+        f"noise v(ref) vdiff dec 10 1e5 1e12",
+        "setplot previous",
+        f"wrdata {folder / 'refbuf_noise.txt'} onoise_spectrum",
+        "let noise_done = 1",
+        "print noise_done",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "refbuf_noise.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_plain(deck)
+    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
+        raise BenchError(f"reference buffer noise run did not finish, see {deck.with_suffix('.log')}")
+    frequency, spectrum = read_noise(folder / "refbuf_noise.txt")
+    voltage = model.rms(frequency, spectrum, frequency[0], frequency[-1])
+    return voltage / slew
+
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+def environment():
+    return bench.environment(CELLS)
+
+
+def characterise(folder, header, netlist):
+    """Every fitted parameter of the model at the corner of the netlist."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ports = ring_ports(netlist)
+    tuning, code = find_tuning(folder, header, netlist, ports)
+    period = 1 / tuning.at(code)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        kicked = pool.submit(kick_run, folder, header, netlist, ports, tuning.band, code, period)
+        injected = pool.submit(inject_run, folder, header, netlist, ports, tuning.band, code, period)
+        time, values, kicks = kicked.result()
+        data = injected.result()
+    phases, shifts, period, first_rise = kick_shifts(time, values, kicks, period)
+    isf = model.isf_from_kicks(phases, shifts, KICK_CHARGE, BIAS_POINTS)
+    points = bias_points(time, values, first_rise, period)
+    white, flicker = noise_run(folder, header, netlist, ports, tuning.band, code, points)
+    ring_noise = model.ring_noise(isf, white, flicker)
+    curve, inject_period, slew = correction_curve(data)
+    jitter = pulse_noise(folder, header, netlist, slew)
+    parameters = model.Parameters(tuning, curve, ring_noise, jitter, F_REF)
+    details = {"code": code, "isf": isf, "white": white, "flicker": flicker, "period": period,
+               "inject_period": inject_period, "kick_phases": phases, "kick_shifts": shifts}
+    return parameters, details
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.parse_args()
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    parameters, details = characterise(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    report(parameters, details)
+    return 0
+
+
+def report(parameters, details):
+    tuning, curve = parameters.tuning, parameters.curve
+    print(f"band = {tuning.band}")
+    print(f"code = {details['code']}")
+    print(f"dac_gain_mhz_per_lsb = {tuning.dac_gain / 1e6:.4f}")
+    print(f"detune_gain_mhz_per_lsb = {tuning.detune_gain / 1e6:.4f}")
+    print(f"supply_ghz_per_v = {tuning.supply_gain / 1e9:.4f}")
+    print(f"a_rad = {curve.strength:.4f}")
+    print(f"lock_range_pct = {curve.half_range / model.RATIO * 100:.4f}")
+    print(f"ring_white_s2hz = {parameters.ring_noise.white:.4e}")
+    print(f"ring_flicker_s2hz2 = {parameters.ring_noise.flicker:.4e}")
+    print(f"pulse_jitter_fs = {parameters.pulse_jitter * 1e15:.2f}")
+    worst = None
+    for detune in DETUNES:
+        parts, _ = model.jitter(parameters, float(detune))
+        label = f"{'m' if detune < 0 else 'p'}{abs(detune) * 100:03.0f}"
+        slope = float(curve.slope(np.array([curve.locked_phase(float(detune))]))[0])
+        print(f"slope_d{label} = {slope:.4f}")
+        for name, value in parts.items():
+            print(f"rj_{name}_ps_d{label} = {value * 1e12:.4f}")
+        if worst is None or parts["total"] > worst[1]["total"]:
+            worst = (detune, parts)
+    print(f"rj_worst_detune = {worst[0]:.3f}")
+    for name, value in worst[1].items():
+        if name != "total":
+            print(f"rj_{name}_ps = {value * 1e12:.4f}")
+    print(f"rj_ps = {worst[1]['total'] * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    bench.run(main, "model", (BenchError, RuntimeError, ValueError))

@@ -1,0 +1,539 @@
+# ---------------------------------------------------------------------------
+# model.py: phase-domain model of Hawq, stepped edge by edge
+# ---------------------------------------------------------------------------
+import dataclasses
+import math
+
+import numpy as np
+from scipy import integrate, optimize
+
+RATIO = 8                  # output cycles per reference period
+BAND_LOW = 10e3            # jitter integration band, Hz
+BAND_HIGH = 250e6
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Tuning:
+    """Free-running frequency of a ring around its base code, in Hz."""
+    band: int
+    code: float            # base code at which frequency holds
+    frequency: float
+    dac_gain: float        # Hz per base-code LSB
+    curvature: float       # Hz per LSB squared
+    detune_gain: float     # Hz per detune LSB
+    supply_gain: float     # Hz per volt
+    range: int = 1
+
+    def at(self, code, detune=0.0, supply=0.0):
+        offset = code - self.code
+        return (self.frequency + self.dac_gain * offset + self.curvature * offset ** 2
+                + self.detune_gain * detune + self.supply_gain * supply)
+
+    def code_for(self, frequency):
+        """Base code (real) at which the ring runs at the frequency, detune zero."""
+        if self.curvature == 0:
+            return self.code + (frequency - self.frequency) / self.dac_gain
+        a, b, c = self.curvature, self.dac_gain, self.frequency - frequency
+        root = math.sqrt(b * b - 4 * a * c)
+        return self.code + min(((-b + root) / (2 * a), (-b - root) / (2 * a)), key=abs)
+
+
+@dataclasses.dataclass
+class Curve:
+    """Phase correction of one pulse against the phase at which it hits.
+
+    Both are in output periods (UI). The phase is the delay of the ring's
+    edges behind the reference edge, and the correction is how far the
+    pulse moves them earlier. ``coefficients`` hold the constant, then the
+    cosine and sine of each harmonic.
+    """
+    coefficients: np.ndarray
+
+    @property
+    def harmonics(self):
+        return (len(self.coefficients) - 1) // 2
+
+    def __call__(self, phase):
+        return basis(phase, self.harmonics) @ np.asarray(self.coefficients, dtype=float)
+
+    def at(self, phase):
+        """Correction at one phase, as a float, for the per-period loop."""
+        angle = 2 * math.pi * phase
+        total = self.coefficients[0]
+        for number in range(1, self.harmonics + 1):
+            total += (self.coefficients[2 * number - 1] * math.cos(number * angle)
+                      + self.coefficients[2 * number] * math.sin(number * angle))
+        return float(total)
+
+    def slope(self, phase):
+        """Derivative of the correction against the phase, UI per UI."""
+        angle = 2 * math.pi * np.asarray(phase, dtype=float)
+        total = np.zeros_like(angle)
+        for number in range(1, self.harmonics + 1):
+            cosine, sine = self.coefficients[2 * number - 1], self.coefficients[2 * number]
+            total += 2 * math.pi * number * (-cosine * np.sin(number * angle) + sine * np.cos(number * angle))
+        return total
+
+    def extremes(self, points=3600):
+        """Phases of the smallest and the largest correction."""
+        grid = np.arange(points) / points
+        values = self(grid)
+        low, high = float(grid[np.argmin(values)]), float(grid[np.argmax(values)])
+        refine = lambda sign, start: optimize.minimize_scalar(
+            lambda u: sign * float(self(np.array([u]))[0]),
+            bounds=(start - 1 / points, start + 1 / points), method="bounded").x
+        return float(refine(1, low)), float(refine(-1, high))
+
+    @property
+    def centre(self):
+        low, high = self.extremes()
+        return float((self(np.array([low]))[0] + self(np.array([high]))[0]) / 2)
+
+    @property
+    def half_range(self):
+        """Half the lock range, as the drift per reference period in UI."""
+        low, high = self.extremes()
+        return float((self(np.array([high]))[0] - self(np.array([low]))[0]) / 2)
+
+    @property
+    def strength(self):
+        """Injection strength A, the largest correction of one pulse in radians."""
+        return 2 * math.pi * self.half_range
+
+    def locked_phase(self, detune):
+        """Phase at the pulse in lock at a detune given as a share of the lock range.
+
+        Lock is stable on the rising side of the curve, from its smallest
+        correction to its largest. Raises ValueError outside the lock range.
+        """
+        if not -1 <= detune <= 1:
+            raise ValueError(f"detune {detune} lies outside the lock range")
+        low, high = self.extremes()
+        span = (high - low) % 1.0
+        target = self.centre + detune * self.half_range
+        function = lambda u: float(self(np.array([u]))[0]) - target
+        if detune <= -1:
+            return low
+        if detune >= 1:
+            return low + span
+        return float(optimize.brentq(function, low, low + span, xtol=1e-12))
+
+
+@dataclasses.dataclass
+class RingNoise:
+    """Free-running timing noise of one ring, S(f) = white / f^2 + flicker / f^3 in s^2/Hz."""
+    white: float
+    flicker: float
+
+    def psd(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return self.white / frequency ** 2 + self.flicker / frequency ** 3
+
+
+@dataclasses.dataclass
+class Logic:
+    """Replica's bang-bang loop as the logic builds it, in tracking gains."""
+    proportional_shift: int = 11
+    integral_shift: int = 2
+    fraction_bits: int = 16
+    latency: int = 5       # reference cycles from bbpd A's decision to the code
+    hysteresis: float = 0.0
+
+
+@dataclasses.dataclass
+class Parameters:
+    tuning: Tuning
+    curve: Curve
+    ring_noise: RingNoise
+    pulse_jitter: float    # rms timing error of one pulse, s
+    f_ref: float = 500e6
+    logic: Logic = dataclasses.field(default_factory=Logic)
+
+    @property
+    def period(self):
+        return 1 / (RATIO * self.f_ref)
+
+
+def basis(phase, harmonics):
+    angle = 2 * math.pi * np.asarray(phase, dtype=float)
+    columns = [np.ones_like(angle)]
+    for number in range(1, harmonics + 1):
+        columns += [np.cos(number * angle), np.sin(number * angle)]
+    return np.column_stack(columns)
+
+
+# ---------------------------------------------------------------------------
+# Phase map
+# ---------------------------------------------------------------------------
+
+def drift(f_ring, f_ref):
+    """Delay gained by the ring's edges over one reference period, in UI.
+
+    Positive when the ring runs slower than RATIO times the reference.
+    """
+    return RATIO - f_ring / f_ref
+
+
+def pulse(curve, phase, delta):
+    """One reference period: the phase at the next pulse and the 8 edges.
+
+    ``phase`` is the phase at this period's pulse, ``delta`` the drift over
+    the period. The pulse moves the edges earlier by the correction at the
+    phase where it hits, and the ring then drifts evenly until the next
+    pulse, so edge i lies (i + 1/2) / 8 of the drift after the pulse.
+    """
+    after = phase - curve.at(phase)
+    edges = after + delta * (np.arange(RATIO) + 0.5) / RATIO
+    return after + delta, edges
+
+
+def mean_phase(curve, detune):
+    """Mean phase of the 8 edges in lock, UI, at a detune share of the lock range."""
+    delta = curve.centre + detune * curve.half_range
+    _, edges = pulse(curve, curve.locked_phase(detune), delta)
+    return float(np.mean(edges))
+
+
+def detune_share(parameters, code, detune=0.0, supply=0.0):
+    """Detune of the main ring at a base code, as a share of the lock range."""
+    delta = drift(parameters.tuning.at(code, detune, supply), parameters.f_ref)
+    return (delta - parameters.curve.centre) / parameters.curve.half_range
+
+
+def code_at_detune(parameters, share):
+    """Base code (real) that puts the main ring at a detune share of the lock range."""
+    delta = parameters.curve.centre + share * parameters.curve.half_range
+    return parameters.tuning.code_for((RATIO - delta) * parameters.f_ref)
+
+
+# ---------------------------------------------------------------------------
+# Loop, edge by edge
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Run:
+    mean: np.ndarray       # mean phase of the main ring's 8 edges per period, s
+    pulse_phase: np.ndarray
+    replica: np.ndarray    # replica's divided clock against the reference, s
+    code_replica: np.ndarray
+    code_main: np.ndarray
+
+
+def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offset=0.0, seed=1):
+    """Closed loop over reference periods from lock.
+
+    The main ring starts at the base code that puts it at ``detune`` (share
+    of the lock range) and in lock; the replica starts in phase at the real
+    code that matches the reference, shifted by ``replica_offset`` LSB. Its
+    integral code is the base of the main ring's, which follows its integer
+    part plus a fixed offset. ``steps`` holds (cycle, delay in s) pairs of
+    reference steps. ``noise`` holds per-period timing increments (s) of the
+    main ring, the replica and the pulse, as three arrays, or None.
+    """
+    curve, tuning, logic = parameters.curve, parameters.tuning, parameters.logic
+    curve = Curve(np.asarray(curve.coefficients, dtype=float))
+    period, f_ref = parameters.period, parameters.f_ref
+    main_code = code_at_detune(parameters, detune)
+    replica_code = tuning.code_for(RATIO * f_ref) + replica_offset
+    main_base = math.floor(main_code)
+    main_fraction = main_code - main_base
+    offset = main_base - math.floor(replica_code)
+    scale = 2.0 ** -logic.fraction_bits
+    proportional = scale * 2 ** logic.proportional_shift
+    integral_step = scale * 2 ** logic.integral_shift
+    if noise is None:
+        noise = (np.zeros(cycles), np.zeros(cycles), np.zeros(cycles))
+
+    # Start in lock
+    phase = curve.locked_phase(detune)
+    replica = 0.0
+    integral = replica_code
+    modulator = 0.0
+    held = math.floor(integral)
+    decisions = [0] * logic.latency
+    shifts = dict(steps)
+    result = Run(*(np.zeros(cycles) for _ in range(5)))
+    for k in range(cycles):
+        # Reference step, seen by both rings against the new edges
+        if k in shifts:
+            phase -= shifts[k] / period
+            replica -= shifts[k]
+
+        # Replica loop: bbpd A, integral and proportional paths, modulator
+        early = replica < 0
+        decisions.append(1 if early else -1)
+        applied = decisions.pop(0)
+        integral -= applied * integral_step
+        target = integral - applied * proportional
+        modulator += target - math.floor(target)
+        carry = math.floor(modulator)
+        modulator -= carry
+        code = math.floor(target) + carry
+        replica += RATIO / tuning.at(code) - 1 / f_ref + noise[1][k]
+
+        # Main ring's base code follows the integral's integer part
+        if abs(integral - (held + 0.5)) > 0.5 + logic.hysteresis:
+            held = math.floor(integral)
+        code_main = held + offset + main_fraction
+        delta = drift(tuning.at(code_main), f_ref)
+
+        # Main ring: pulse, then drift and noise to the next pulse
+        hit = phase - noise[2][k] / period
+        after = hit - curve.at(hit) + noise[2][k] / period
+        edges = after + delta * (np.arange(RATIO) + 0.5) / RATIO
+        result.mean[k] = float(np.mean(edges)) * period
+        result.pulse_phase[k] = phase * period
+        result.replica[k] = replica
+        result.code_replica[k] = code
+        result.code_main[k] = code_main
+        phase = after + delta + noise[0][k] / period
+    return result
+
+
+def step_response(parameters, step=32e-12, cycles=40, lead=4, detune=0.0, replica_fraction=0.5):
+    """Mean phase of the 8 edges per reference period, in s, around a reference step.
+
+    The reference is delayed by ``step`` at period ``lead`` of a noiseless
+    run from lock; the phases are read against the delayed reference. The
+    replica's integral starts at ``replica_fraction`` of an LSB above an
+    integer, so that a step of the main ring's code is not forced by where
+    the run starts.
+    """
+    if not (cycles > lead >= 0):
+        raise ValueError(f"{cycles} cycles cannot hold a lead of {lead}")
+    start = parameters.tuning.code_for(RATIO * parameters.f_ref)
+    offset = math.floor(start) + replica_fraction - start
+    return simulate(parameters, cycles, detune, steps=[(lead, step)], replica_offset=offset).mean
+
+
+def step_error_pct(model, measured, step, hold=10):
+    """Largest gap between two step responses, as a percentage of the step.
+
+    Both are per-period mean phases with the step at the same index. Each is
+    taken against its own final value, the mean of its last ``hold``
+    periods, since the two differ by the fixed delays of the paths around
+    the ring.
+    """
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.ndim != 1 or model.shape != measured.shape:
+        raise ValueError(f"responses of {model.shape} and {measured.shape} periods differ")
+    if len(model) <= hold or hold < 1:
+        raise ValueError(f"{len(model)} periods, more than the hold of {hold} needed")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise ValueError("a response holds NaN or infinity")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"step {step} is not a nonzero number")
+    gap = (model - model[-hold:].mean()) - (measured - measured[-hold:].mean())
+    return float(np.max(np.abs(gap)) / abs(step) * 100)
+
+
+# ---------------------------------------------------------------------------
+# Jitter
+# ---------------------------------------------------------------------------
+
+def rms(frequency, psd, low=BAND_LOW, high=BAND_HIGH):
+    """Rms of a one-sided spectrum integrated from low to high, log-spaced trapezoids."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != psd.shape or len(frequency) < 2:
+        raise ValueError("frequency and spectrum must be two lists of the same length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise ValueError("spectrum holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0) or np.any(psd < 0):
+        raise ValueError("frequency must rise and the spectrum must not be negative")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
+    keep = (frequency > low) & (frequency < high)
+    knots = np.concatenate(([low], frequency[keep], [high]))
+    log_psd = np.interp(np.log(knots), np.log(frequency), np.log(np.maximum(psd, 1e-300)))
+    return float(math.sqrt(integrate.trapezoid(np.exp(log_psd) * knots, np.log(knots))))
+
+
+def frequencies(low=BAND_LOW, high=BAND_HIGH, points=400):
+    return np.geomspace(low, high, points)
+
+
+def injection_transfer(slope, frequency, f_ref):
+    """Ring-noise and pulse-noise transfers of the injection, as power gains.
+
+    One pulse removes the share ``slope`` of a phase error, so the ring's
+    own noise is high-passed, |1 - z^-1|^2 / |1 - (1 - slope) z^-1|^2, and
+    the pulse's timing error is low-passed, slope^2 / |1 - (1 - slope) z^-1|^2.
+    """
+    if not 0 < slope < 2:
+        raise ValueError(f"injection slope {slope} gives no stable lock")
+    inverse = np.exp(-2j * math.pi * np.asarray(frequency, dtype=float) / f_ref)
+    denominator = np.abs(1 - (1 - slope) * inverse) ** 2
+    return np.abs(1 - inverse) ** 2 / denominator, slope ** 2 / denominator
+
+
+def ring_psd(parameters, frequency, detune):
+    slope = float(parameters.curve.slope(np.array([parameters.curve.locked_phase(detune)]))[0])
+    high_pass, _ = injection_transfer(slope, frequency, parameters.f_ref)
+    white = parameters.ring_noise.white / np.asarray(frequency) ** 2 * high_pass
+    flicker = parameters.ring_noise.flicker / np.asarray(frequency) ** 3 * high_pass
+    return white, flicker
+
+
+def pulse_psd(parameters, frequency, detune):
+    """Pulse timing errors, white over the reference's Nyquist band, through the injection."""
+    slope = float(parameters.curve.slope(np.array([parameters.curve.locked_phase(detune)]))[0])
+    _, low_pass = injection_transfer(slope, frequency, parameters.f_ref)
+    return 2 * parameters.pulse_jitter ** 2 / parameters.f_ref * low_pass
+
+
+def code_step_jitter(parameters, detune, cycles=2 ** 17, seed=1):
+    """Jitter of the main ring from the replica's integral code steps, s rms.
+
+    The replica runs on its own ring noise under the bang-bang loop, with
+    its code placed where the integral sits on an integer boundary, the
+    worst case for the main ring, which then steps one LSB back and forth.
+    """
+    generator = np.random.default_rng(seed)
+    replica = timing_noise(parameters.ring_noise, cycles, parameters.f_ref, generator)
+    silent = np.zeros(cycles)
+    start = parameters.tuning.code_for(RATIO * parameters.f_ref)
+    boundary = math.floor(start) + 1.0 - start
+    run = simulate(parameters, cycles, detune, noise=(silent, replica, silent),
+                   replica_offset=boundary)
+    return band_rms(run.mean[cycles // 8:], parameters.f_ref), run
+
+
+def timing_noise(noise, cycles, f_ref, generator):
+    """Per-period timing increments (s) of a free-running ring with the given spectrum.
+
+    The increments are the ring's frequency noise times the period. Their
+    one-sided spectrum, (2 pi f)^2 S(f) / f_ref^2, is given to unit white
+    noise through the FFT.
+    """
+    bins = np.fft.rfftfreq(cycles, 1 / f_ref)
+    target = np.zeros_like(bins)
+    target[1:] = 4 * math.pi ** 2 * (noise.white + noise.flicker / bins[1:]) / f_ref ** 2
+    target[0] = target[1]
+    gain = np.sqrt(target * f_ref / 2)
+    return np.fft.irfft(np.fft.rfft(generator.normal(0.0, 1.0, cycles)) * gain, cycles)
+
+
+def band_rms(signal, rate, low=BAND_LOW, high=BAND_HIGH):
+    """Rms of a sampled signal within a band, from its periodogram, linear trend removed."""
+    signal = np.asarray(signal, dtype=float)
+    if signal.ndim != 1 or len(signal) < 16 or not np.all(np.isfinite(signal)):
+        raise ValueError("signal must be sixteen finite samples or more")
+    index = np.arange(len(signal))
+    signal = signal - np.polyval(np.polyfit(index, signal, 1), index)
+    bins = np.fft.rfftfreq(len(signal), 1 / rate)
+    if bins[1] > low:
+        raise ValueError(f"{len(signal)} samples resolve {bins[1]:.3g} Hz, above the band's {low:.3g} Hz")
+    power = np.abs(np.fft.rfft(signal)) ** 2 / len(signal) ** 2
+    power[1:] *= 2
+    if len(signal) % 2 == 0:
+        power[-1] /= 2
+    keep = (bins >= low) & (bins <= high)
+    return float(math.sqrt(power[keep].sum()))
+
+
+def jitter(parameters, detune, points=400):
+    """Integrated random jitter by source at one detune, s rms, with the spectra."""
+    frequency = frequencies(points=points)
+    white, flicker = ring_psd(parameters, frequency, detune)
+    pulses = pulse_psd(parameters, frequency, detune)
+    code, _ = code_step_jitter(parameters, detune)
+    parts = {
+        "ring_white": rms(frequency, white),
+        "ring_flicker": rms(frequency, flicker),
+        "pulse": rms(frequency, pulses),
+        "code_steps": code,
+    }
+    parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return parts, {"frequency": frequency, "ring_white": white, "ring_flicker": flicker, "pulse": pulses}
+
+
+# ---------------------------------------------------------------------------
+# Fits
+# ---------------------------------------------------------------------------
+
+def fit_curve(phases, corrections, harmonics=4):
+    """Correction curve through measured pulses, both in UI; returns it and its rms residual."""
+    phases = np.asarray(phases, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if phases.shape != corrections.shape or phases.ndim != 1:
+        raise ValueError("phases and corrections must be two lists of the same length")
+    if len(phases) < 2 * harmonics + 3:
+        raise ValueError(f"{len(phases)} pulses, too few to fit {harmonics} harmonics")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(corrections))):
+        raise ValueError("phase or correction is not finite")
+    matrix = basis(phases, harmonics)
+    coefficients, *_ = np.linalg.lstsq(matrix, corrections, rcond=None)
+    residual = corrections - matrix @ coefficients
+    return Curve(coefficients), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_tuning(codes, frequencies_hz, band=0, range_=1):
+    """Quadratic tuning through measured codes, about the middle code."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    if codes.shape != frequencies_hz.shape or len(codes) < 3 or len(set(codes)) < 3:
+        raise ValueError("three codes or more, all different, are needed")
+    if not (np.all(np.isfinite(frequencies_hz)) and np.all(frequencies_hz > 0)):
+        raise ValueError("frequency is not a positive number")
+    middle = float(np.median(codes))
+    curvature, gain, frequency = np.polyfit(codes - middle, frequencies_hz, 2)
+    return Tuning(band, middle, float(frequency), float(gain), float(curvature), 0.0, 0.0, range_)
+
+
+def fit_flicker(frequency, psd):
+    """White level and flicker coefficient of a spectrum, S(f) = white + flicker / f."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or len(frequency) < 2:
+        raise ValueError("two points or more are needed")
+    if not (np.all(np.isfinite(psd)) and np.all(psd >= 0) and np.all(frequency > 0)):
+        raise ValueError("spectrum is not a list of positive numbers")
+    # relative weights, so that the flat end counts as much as the 1/f end
+    matrix = np.column_stack([np.ones_like(frequency), 1 / frequency]) / psd[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(psd), rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def ring_noise(isf, white, flicker, stages=2):
+    """Free-running timing spectrum of a ring from its ISF and its noise along a cycle.
+
+    ``isf`` holds the timing shift per unit differential charge (s/C) at
+    evenly spaced phases of one stage's cycle, ``white`` (A^2/Hz) and
+    ``flicker`` (A^2, the coefficient of 1/f) the differential noise current
+    of that stage at the same phases. The stages are alike and uncorrelated.
+    White noise diffuses the timing by the cycle's mean of isf^2 * white / 2
+    each second; flicker moves the frequency through the cycle's mean of
+    isf * sqrt(flicker), which treats the stage's flicker as one source.
+    """
+    isf, white, flicker = (np.asarray(value, dtype=float) for value in (isf, white, flicker))
+    if not (isf.shape == white.shape == flicker.shape and isf.ndim == 1 and len(isf) >= 4):
+        raise ValueError("ISF and noise must be lists of the same phases, four or more")
+    if np.any(white < 0) or np.any(flicker < 0) or not np.all(np.isfinite(isf)):
+        raise ValueError("noise must be positive and the ISF finite")
+    diffusion = stages * np.mean(isf ** 2 * white) / 2
+    frequency_noise = stages * np.mean(isf * np.sqrt(flicker)) ** 2
+    return RingNoise(diffusion / (2 * math.pi ** 2), frequency_noise / (4 * math.pi ** 2))
+
+
+def isf_from_kicks(kick_phases, shifts, charge, points):
+    """ISF at evenly spaced phases from kicks at scattered phases, s/C.
+
+    Each kick's timing shift (s, positive later) is divided by its charge,
+    and the samples are fitted by a Fourier series of up to 5 harmonics.
+    """
+    kick_phases = np.asarray(kick_phases, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if kick_phases.shape != shifts.shape or len(shifts) < 12:
+        raise ValueError("twelve kicks or more with a shift each are needed")
+    if not (np.all(np.isfinite(shifts)) and charge != 0):
+        raise ValueError("shift is not finite or the charge is zero")
+    harmonics = min(5, (len(shifts) - 2) // 4)
+    matrix = basis(kick_phases, harmonics)
+    coefficients, *_ = np.linalg.lstsq(matrix, shifts / charge, rcond=None)
+    return basis(np.arange(points) / points, harmonics) @ coefficients

@@ -1,0 +1,289 @@
+# ---------------------------------------------------------------------------
+# test_model.py: phase map, jitter integrals, step error and fits
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from hawq import model
+
+A = 0.5                    # injection strength, rad
+HALF = A / (2 * math.pi)   # half the lock range, UI per reference period
+PERIOD = 250e-12
+
+
+def sine_curve(strength=A, offset=0.0, shift=0.0):
+    """Correction c(u) = offset + strength / 2 pi * sin(2 pi (u - shift)), in UI."""
+    half = strength / (2 * math.pi)
+    return model.Curve(np.array([offset - 0.0, -half * math.sin(2 * math.pi * shift),
+                                 half * math.cos(2 * math.pi * shift)]))
+
+
+def parameters(curve=None, white=0.0, flicker=0.0, pulse=0.0):
+    tuning = model.Tuning(band=11, code=500.0, frequency=4.0e9, dac_gain=1.3e6, curvature=0.0,
+                          detune_gain=0.3e6, supply_gain=0.5e9)
+    return model.Parameters(tuning, curve or sine_curve(), model.RingNoise(white, flicker), pulse, 500e6)
+
+
+# ---------------------------------------------------------------------------
+# Phase map
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("detune", [-0.35, -0.1, 0.3, 0.65])
+def test_sine_curve_locks_at_arcsine_and_mean_phase_follows_m(detune):
+    curve = sine_curve()
+    assert curve.strength == pytest.approx(A, rel=1e-6)
+    assert curve.centre == pytest.approx(0.0, abs=1e-9)
+    phase = wrapped(curve.locked_phase(detune))
+    assert 2 * math.pi * phase == pytest.approx(math.asin(detune), abs=1e-6)
+    mean = 2 * math.pi * wrapped(model.mean_phase(curve, detune))
+    assert mean == pytest.approx(math.asin(detune) - A * detune / 2, abs=1e-6)
+
+
+def wrapped(phase):
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+def test_phase_map_converges_to_the_lock_point_from_either_side():
+    curve = sine_curve(shift=0.1, offset=0.02)
+    detune = 0.4
+    delta = curve.centre + detune * curve.half_range
+    target = curve.locked_phase(detune)
+    for start in (target - 0.15, target + 0.15):
+        phase = start
+        for _ in range(200):
+            phase, edges = model.pulse(curve, phase, delta)
+        assert phase == pytest.approx(target, abs=1e-9)
+        assert np.mean(edges) == pytest.approx(model.mean_phase(curve, detune), abs=1e-9)
+        assert np.all(np.diff(edges) > 0)
+
+
+def test_ramp_of_the_eight_edges_spans_the_drift():
+    curve = sine_curve()
+    _, edges = model.pulse(curve, curve.locked_phase(0.5), 0.5 * HALF)
+    assert edges[-1] - edges[0] == pytest.approx(0.5 * HALF * 7 / 8, rel=1e-9)
+
+
+def test_locked_phase_outside_the_lock_range_fails():
+    with pytest.raises(ValueError):
+        sine_curve().locked_phase(1.2)
+
+
+def test_slope_of_sine_at_lock_is_a_cos_asin():
+    curve = sine_curve()
+    for detune in (-0.35, 0.65):
+        slope = curve.slope(np.array([curve.locked_phase(detune)]))[0]
+        assert slope == pytest.approx(A * math.sqrt(1 - detune ** 2), rel=1e-6)
+
+
+def test_drift_sign_follows_a_slow_ring():
+    assert model.drift(3.99e9, 500e6) > 0
+    assert model.drift(4.01e9, 500e6) < 0
+    assert model.drift(4.0e9, 500e6) == pytest.approx(0.0)
+
+
+def test_detune_share_and_code_at_detune_agree():
+    setting = parameters()
+    for share in (-0.35, 0.65):
+        code = model.code_at_detune(setting, share)
+        assert model.detune_share(setting, code) == pytest.approx(share, abs=1e-9)
+    # a higher code runs faster, so the drift falls
+    assert model.code_at_detune(setting, 0.5) < model.code_at_detune(setting, -0.5)
+
+
+# ---------------------------------------------------------------------------
+# Step response and its error
+# ---------------------------------------------------------------------------
+
+def test_step_response_first_period_and_recovery():
+    setting = parameters()
+    step = 32e-12
+    response = model.step_response(setting, step, cycles=40, lead=4)
+    before = response[:4]
+    assert np.ptp(before) < 1e-16
+    # first period after the step: the pulse corrects at the shifted phase
+    curve = setting.curve
+    lock = curve.locked_phase(0.0)
+    hit = lock - step / PERIOD
+    expected = (hit - curve.at(hit) + 0.0 / 2) * PERIOD
+    assert response[4] == pytest.approx(expected, abs=1e-15)
+    assert response[4] < before[0]
+    # the error then shrinks by 1 - slope a period
+    errors = np.abs(response[5:12] - response[-1])
+    assert np.all(np.diff(errors) < 0)
+    assert response[-1] == pytest.approx(before[0], abs=0.01e-12)
+
+
+def test_step_response_needs_room_for_the_lead():
+    with pytest.raises(ValueError):
+        model.step_response(parameters(), cycles=4, lead=4)
+
+
+def test_step_error_is_the_largest_gap_as_a_share_of_the_step():
+    step = 32e-12
+    measured = np.concatenate([np.zeros(4), -step * 0.7 ** np.arange(36)]) + 100e-12
+    model_response = measured.copy() - 40e-12           # a fixed path delay costs nothing
+    assert model.step_error_pct(model_response, measured, step) == pytest.approx(0.0, abs=1e-9)
+    model_response[6] += 3.2e-12                        # one period off by 10% of the step
+    assert model.step_error_pct(model_response, measured, step) == pytest.approx(10.0, rel=1e-6)
+    assert model.step_error_pct(measured, model_response, step) == pytest.approx(10.0, rel=1e-6)
+    slower = np.concatenate([np.zeros(4), -step * 0.85 ** np.arange(96)])
+    faster = np.concatenate([np.zeros(4), -step * 0.5 ** np.arange(96)])
+    gap = np.max(np.abs(0.85 ** np.arange(96) - 0.5 ** np.arange(96))) * 100
+    assert model.step_error_pct(slower, faster, step) == pytest.approx(gap, rel=0.01)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "step"])
+def test_step_error_rejects_garbled_responses(broken):
+    response = np.linspace(0, 1e-12, 30)
+    other = response.copy()
+    step = 32e-12
+    if broken == "nan":
+        other[3] = np.nan
+    elif broken == "short":
+        other = other[:-1]
+    else:
+        step = 0.0
+    with pytest.raises(ValueError):
+        model.step_error_pct(response, other, step)
+
+
+# ---------------------------------------------------------------------------
+# Jitter
+# ---------------------------------------------------------------------------
+
+def test_rms_of_a_flat_spectrum():
+    frequency = np.geomspace(1e3, 1e9, 300)
+    level = 1e-30
+    assert model.rms(frequency, np.full_like(frequency, level)) == pytest.approx(
+        math.sqrt(level * (250e6 - 10e3)), rel=1e-3)
+
+
+def test_rms_of_an_inverse_square_spectrum():
+    frequency = np.geomspace(1e3, 1e9, 300)
+    level = 1e-17                                       # s^2 Hz
+    expected = math.sqrt(level * (1 / 10e3 - 1 / 250e6))
+    assert model.rms(frequency, level / frequency ** 2) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("broken", ["band", "negative", "nan", "order"])
+def test_rms_rejects_a_bad_spectrum(broken):
+    frequency = np.geomspace(1e3, 1e9, 50)
+    psd = np.full_like(frequency, 1e-30)
+    low = 10e3
+    if broken == "band":
+        low = 100.0
+    elif broken == "negative":
+        psd[10] = -1e-30
+    elif broken == "nan":
+        psd[10] = np.nan
+    else:
+        frequency = frequency[::-1].copy()
+    with pytest.raises(ValueError):
+        model.rms(frequency, psd, low)
+
+
+def test_band_rms_keeps_a_tone_inside_and_drops_one_outside():
+    rate = 500e6
+    time = np.arange(2 ** 16) / rate
+    inside = 2e-12 * np.sin(2 * math.pi * (rate * 1000 / 2 ** 16) * time)
+    assert model.band_rms(inside, rate) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-3)
+    outside = 2e-12 * np.sin(2 * math.pi * (rate * 1 / 2 ** 16) * time)
+    assert model.band_rms(outside + inside, rate, low=20e3) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-2)
+    with pytest.raises(ValueError):
+        model.band_rms(inside[:1000], rate)
+
+
+def test_injection_high_pass_and_low_pass():
+    frequency = np.array([1e3, 250e6])
+    high, low = model.injection_transfer(0.25, frequency, 500e6)
+    assert high[0] < 1e-6 and low[0] == pytest.approx(1.0, rel=1e-4)
+    assert high[1] == pytest.approx(4 / (2 - 0.25) ** 2, rel=1e-9)
+    assert low[1] == pytest.approx(0.25 ** 2 / (2 - 0.25) ** 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.injection_transfer(0.0, frequency, 500e6)
+
+
+def test_ring_noise_from_a_flat_isf_and_white_current():
+    isf = np.full(16, 2e3)                              # s/C
+    white = np.full(16, 1e-22)                          # A^2/Hz
+    noise = model.ring_noise(isf, white, np.zeros(16), stages=2)
+    assert noise.white == pytest.approx(2 * 2e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-12)
+    assert noise.flicker == 0
+    # a sign-alternating ISF cancels the flicker but not the white noise
+    alternating = np.tile([2e3, -2e3], 8)
+    other = model.ring_noise(alternating, white, np.full(16, 1e-16))
+    assert other.white == pytest.approx(noise.white)
+    assert other.flicker == pytest.approx(0.0, abs=1e-40)
+
+
+def test_timing_noise_has_the_white_variance():
+    noise = model.RingNoise(white=1e-18, flicker=0.0)
+    increments = model.timing_noise(noise, 2 ** 16, 500e6, np.random.default_rng(3))
+    expected = 2 * math.pi ** 2 * noise.white / 500e6
+    assert np.var(increments) == pytest.approx(expected, rel=0.03)
+
+
+def test_free_ring_jitter_in_the_time_domain_matches_the_integral():
+    noise = model.RingNoise(white=1e-18, flicker=0.0)
+    cycles = 2 ** 16
+    increments = model.timing_noise(noise, cycles, 500e6, np.random.default_rng(5))
+    # injection with slope k, linearised
+    slope = 0.3
+    phase = np.zeros(cycles)
+    for k in range(1, cycles):
+        phase[k] = (1 - slope) * phase[k - 1] + increments[k - 1]
+    frequency = model.frequencies(points=600)
+    high_pass, _ = model.injection_transfer(slope, frequency, 500e6)
+    expected = model.rms(frequency, noise.psd(frequency) * high_pass)
+    assert model.band_rms(phase, 500e6, low=20e3) == pytest.approx(expected, rel=0.1)
+
+
+# ---------------------------------------------------------------------------
+# Fits
+# ---------------------------------------------------------------------------
+
+def test_fit_curve_recovers_known_harmonics():
+    truth = np.array([0.01, 0.02, 0.06, -0.01, 0.005])
+    phases = np.random.default_rng(2).uniform(0, 1, 30)
+    curve, residual = model.fit_curve(phases, model.basis(phases, 2) @ truth, harmonics=2)
+    assert np.allclose(curve.coefficients, truth, atol=1e-12)
+    assert residual < 1e-12
+
+
+def test_fit_curve_needs_enough_pulses():
+    with pytest.raises(ValueError):
+        model.fit_curve(np.linspace(0, 1, 8), np.zeros(8), harmonics=4)
+
+
+def test_fit_tuning_recovers_gain_and_curvature():
+    codes = np.array([372, 500, 628])
+    frequency = 4.0e9 + 1.3e6 * (codes - 500) - 200.0 * (codes - 500) ** 2
+    tuning = model.fit_tuning(codes, frequency, band=11)
+    assert tuning.frequency == pytest.approx(4.0e9)
+    assert tuning.dac_gain == pytest.approx(1.3e6)
+    assert tuning.curvature == pytest.approx(-200.0)
+    assert tuning.at(tuning.code_for(4.05e9)) == pytest.approx(4.05e9, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.fit_tuning([500, 500, 628], frequency)
+
+
+def test_fit_flicker_recovers_white_and_corner():
+    frequency = np.geomspace(1e5, 3e8, 8)
+    white, flicker = model.fit_flicker(frequency, 3e-22 + 3e-22 * 2e6 / frequency)
+    assert white == pytest.approx(3e-22, rel=1e-6)
+    assert flicker / white == pytest.approx(2e6, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.fit_flicker(frequency, np.full_like(frequency, np.nan))
+
+
+def test_isf_from_kicks_recovers_a_sine():
+    phases = (np.arange(24) * 7 / 24) % 1.0
+    charge = 0.5e-15
+    isf = 3e3 * np.sin(2 * math.pi * phases) + 500.0
+    recovered = model.isf_from_kicks(phases, isf * charge, charge, 16)
+    grid = np.arange(16) / 16
+    assert np.allclose(recovered, 3e3 * np.sin(2 * math.pi * grid) + 500.0, rtol=0, atol=1e-6)
+    with pytest.raises(ValueError):
+        model.isf_from_kicks(phases[:8], isf[:8] * charge, charge, 16)
