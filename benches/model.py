@@ -30,8 +30,12 @@ GRID = 1e-12               # every breakpoint on it
 
 # Tuning runs
 START = 3e-9               # power-up and start-up, not measured
-SEGMENT = 1.8e-9
-SUPPLY_SEGMENT = 2.0e-9    # the bias cell settles after a supply step
+BAND_SPAN = 1.8e-9
+BAND_SETTLE = 0.9e-9       # an open bank switch node drifts after a band step
+CODE_SPAN_TIME = 1.2e-9
+CODE_SETTLE = 0.4e-9
+SUPPLY_SPAN = 2.0e-9
+SUPPLY_SETTLE = 1.0e-9     # the bias cell settles after a supply step
 SCAN_BANDS = (7, 11, 15)
 SCAN_CODES = (512, 768)
 CODE_SPAN = 128            # codes either side of the guess
@@ -39,25 +43,31 @@ SUPPLY_STEP = 0.05
 CODE_ROOM = (96, 927)      # a guess outside moves to the next band
 
 # Kicks for the impulse sensitivity
-KICKS = 24
-KICK_SPACING = 2 + 7 / 24  # periods; 7 and 24 share no factor, so the phases spread
-KICK_CHARGE = 0.5e-15      # some 4% of a ring node's swing charge
+KICKS = 16
+KICK_SPACING = 3 + 7 / 16  # periods; 7 and 16 share no factor, so the phases spread
+KICK_CHARGE = 0.2e-15      # shifts of a few ps, well inside the linear range
 KICK_HALF_WIDTH = 2e-12
 FREE_WINDOW = 2e-9         # before the first kick
-SETTLE_SHARE = 1.3         # periods after a kick before its shift is read
+SETTLE_SHARE = 1.5         # periods after a kick before its shift is read
 KICK_STEP = 1e-12
 
 # Noise at the cycle's bias points
 BIAS_POINTS = 16
-NOISE_POINTS = "dec 2 1e5 1e10"
+NOISE_POINTS = "dec 4 1e5 3.2e10"
 WHITE_BELOW = 3.2e8
 
-# Injection run, cheaper than the injection bench: one direction, fewer pulses
+# Injection run, cheaper than the injection bench
+# The pulses come every 3 7/16 ring periods rather than every 8, which the
+# ring's amplitude outlasts (as after the kicks), and walk through the cycle
+# in 7/16 steps; a run at 8 periods gave the same curve at tt.
 INJECT_FREE = (4e-9, 7e-9)
 INJECT_AT = 7e-9
-INJECT_DETUNE = 0.025
-INJECT_PULSES = 20
+INJECT_SPACING = 3 + 7 / 16
+INJECT_PULSES = 16
 INJECT_SKIPPED = 2
+INJECT_SETTLED = 0.4
+AMPLIFIER = "xrefbuf.amp_a" # the reference buffer's slow node
+LARGEST_GAP = 0.2          # UI of the cycle that no pulse may leave unsampled
 HARMONICS = 4
 FIT_RESIDUAL = 0.15        # of the half span of the curve
 
@@ -119,8 +129,8 @@ def ring_with_loads(ports, nets):
     ]
 
 
-def bus_sources(ports, controls, segment, lead_scale=None):
-    """PWL sources holding band, code, range and det at each segment's values."""
+def bus_sources(ports, controls, starts):
+    """PWL sources holding band, code, range and det from each start time on."""
     width = detune_width(ports)
     fields = {
         "band": [c["band"] for c in controls],
@@ -132,13 +142,13 @@ def bus_sources(ports, controls, segment, lead_scale=None):
     for field, values in fields.items():
         bits = sorted(int(port[len(field):]) for port in ports if re.fullmatch(rf"{field}\d+", port))
         for bit in bits:
-            points = []
-            for index, value in enumerate(values):
-                level = "{vdd}" if (int(value) >> bit) & 1 else "0"
-                start = max(index * segment, GRID)
-                points += [f"{start:.6e} {level}", f"{(index + 1) * segment:.6e} {level}"]
-            first = points[0].split()[1]
-            lines.append(f"V{field}{bit} {field}{bit} 0 PWL(0 {first} {' '.join(points)})")
+            levels = ["{vdd}" if (int(value) >> bit) & 1 else "0" for value in values]
+            points = [f"0 {levels[0]}"]
+            for index in range(1, len(levels)):
+                if levels[index] != levels[index - 1]:
+                    points += [f"{starts[index]:.6e} {levels[index - 1]}",
+                               f"{starts[index] + 10 * GRID:.6e} {levels[index]}"]
+            lines.append(f"V{field}{bit} {field}{bit} 0 PWL({' '.join(points)})")
     return lines
 
 
@@ -156,10 +166,14 @@ def bus_levels(ports, control):
     return lines
 
 
-def supply_source(scales, segment):
-    points = " ".join(f"{max(index * segment + GRID, ringrun.RAMP):.6e} {{vdd*{scale}}} "
-                      f"{(index + 1) * segment:.6e} {{vdd*{scale}}}" for index, scale in enumerate(scales))
-    return f"Vdd vdd 0 PWL(0 0 {points})"
+def supply_source(scales, starts):
+    """Supply ramped from zero, then scaled from each start time on."""
+    points = ["0 0", f"{ringrun.RAMP:.6e} {{vdd*{scales[0]}}}"]
+    for index in range(1, len(scales)):
+        if scales[index] != scales[index - 1]:
+            points += [f"{starts[index]:.6e} {{vdd*{scales[index - 1]}}}",
+                       f"{starts[index] + 10 * GRID:.6e} {{vdd*{scales[index]}}}"]
+    return f"Vdd vdd 0 PWL({' '.join(points)})"
 
 
 def finish(lines, saved, data, stop, step_max, step=GRID):
@@ -181,12 +195,17 @@ def finish(lines, saved, data, stop, step_max, step=GRID):
 # Tuning
 # ---------------------------------------------------------------------------
 
-def tuning_run(folder, name, header, netlist, ports, controls, segment=SEGMENT, scales=None):
-    """Frequency of each control segment, after a start-up at the first one."""
-    lead = int(round(START / segment))
-    controls = [controls[0]] * lead + list(controls)
-    scales = [1.0] * lead + list(scales or [1.0] * (len(controls) - lead))
-    stop = len(controls) * segment
+class Span:
+    """Controls and supply scale held for a time, read after a settling time."""
+
+    def __init__(self, control, length, settle, scale=1.0):
+        self.control, self.length, self.settle, self.scale = control, length, settle, scale
+
+
+def tuning_run(folder, name, header, netlist, ports, spans):
+    """Frequency over the settled part of each span; the first also starts the ring."""
+    starts = np.concatenate([[0.0], np.cumsum([span.length for span in spans])])
+    stop = float(starts[-1])
     data = folder / f"{name}.txt"
     lines = [
         f"ring tuning at stepped controls, {name}",
@@ -194,21 +213,35 @@ def tuning_run(folder, name, header, netlist, ports, controls, segment=SEGMENT, 
         f".include {netlist}",
         "",
         "* supply, enable and control buses",
-        supply_source(scales, segment),
+        supply_source([span.scale for span in spans], starts),
         f"Ven en 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
         "Vdet_sel det_sel 0 0",
-        *bus_sources(ports, controls, segment),
+        *bus_sources(ports, [span.control for span in spans], starts),
         "",
         "* ring with its loads",
         *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
         f"Ikick 0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.6e} 10p 10p 20p 1)",
     ]
     deck = folder / f"{name}.cir"
-    deck.write_text(finish(lines, ["v(ip)", "v(in)", "i(vdd)"], data, stop, 2e-12))
+    deck.write_text(finish(lines, ["v(ip)", "v(in)"], data, stop, 2e-12))
     spice.run(deck, deck.with_suffix(".log"), stop)
-    time, values = waves.read_wrdata(data, ["ip", "in", "idd"])
-    frequencies, _ = ringrun.segments(time, values, controls, segment, lead)
-    return frequencies
+    time, values = waves.read_wrdata(data, ["ip", "in"])
+    return span_frequencies(time, values["ip"] - values["in"], spans, starts)
+
+
+def span_frequencies(time, differential, spans, starts):
+    """Frequency from the rising crossings in the settled part of each span."""
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    frequencies = []
+    for span, start in zip(spans, starts):
+        window = edges[(edges >= start + span.settle) & (edges < start + span.length)]
+        keep = (time >= start + span.settle) & (time < start + span.length)
+        swing = np.ptp(differential[keep]) if np.any(keep) else 0.0
+        if swing < ringrun.LEAST_SWING or len(window) < 3:
+            raise BenchError(f"span {span.control} gave {len(window)} edges and {swing * 1e3:.1f} mV "
+                             "of swing: the ring does not oscillate")
+        frequencies.append(measure.frequency(window))
+    return np.array(frequencies)
 
 
 def band_table(bands, frequencies, count=16):
@@ -222,12 +255,15 @@ def code_guess(frequency_512, relative_gain, target=F_OUT):
     return int(round(512 + math.log(target / frequency_512) / relative_gain))
 
 
-def find_tuning(folder, header, netlist, ports):
+def find_tuning(folder, header, netlist, ports, vdd):
     """Band, code and tuning of the ring near the target."""
-    controls = [{"band": band, "code": 512} for band in SCAN_BANDS]
+    # bands at code 512, the first span starting the ring
     middle = SCAN_BANDS[1]
-    controls.append({"band": middle, "code": SCAN_CODES[1]})
-    scan = tuning_run(folder, "scan", header, netlist, ports, controls)
+    spans = [Span({"band": band, "code": 512}, BAND_SPAN, BAND_SETTLE) for band in SCAN_BANDS]
+    spans[0].length += START
+    spans[0].settle += START
+    spans.append(Span({"band": middle, "code": SCAN_CODES[1]}, CODE_SPAN_TIME, CODE_SETTLE))
+    scan = tuning_run(folder, "scan", header, netlist, ports, spans)
     relative = math.log(scan[3] / scan[1]) / (SCAN_CODES[1] - SCAN_CODES[0])
     if not relative > 0:
         raise BenchError(f"the ring slowed from code 512 to {SCAN_CODES[1]}: {scan[1]:.4g} to {scan[3]:.4g} Hz")
@@ -239,23 +275,17 @@ def find_tuning(folder, header, netlist, ports):
         band = int(np.clip(band + (faster if code > CODE_ROOM[1] else -faster), 0, len(table) - 1))
         code = int(np.clip(code_guess(table[band], relative), *CODE_ROOM))
 
-    # codes around the guess, detune ends and supply steps
-    width = detune_width(ports)
-    largest = (1 << (width - 1)) - 1
-    codes = [code - CODE_SPAN, code, code + CODE_SPAN]
-    controls = [{"band": band, "code": value} for value in codes]
-    controls += [{"band": band, "code": code, "detune": largest}, {"band": band, "code": code, "detune": -largest}]
-    controls += [{"band": band, "code": code}] * 2
-    scales = [1.0] * 5 + [1 + SUPPLY_STEP, 1 - SUPPLY_STEP]
-    near = tuning_run(folder, "near", header, netlist, ports, controls, SUPPLY_SEGMENT, scales)
+    # codes around the guess, then supply steps at the guess
+    codes = [code, code - CODE_SPAN, code + CODE_SPAN]
+    spans = [Span({"band": band, "code": value}, CODE_SPAN_TIME, CODE_SETTLE) for value in codes]
+    spans[0].length += START
+    spans[0].settle += START
+    spans += [Span({"band": band, "code": code}, SUPPLY_SPAN, SUPPLY_SETTLE, 1 + step)
+              for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+    near = tuning_run(folder, "near", header, netlist, ports, spans)
     tuning = model.fit_tuning(codes, near[:3], band, RANGE)
-    tuning.detune_gain = (near[3] - near[4]) / (2 * largest)
-    tuning.supply_gain = (near[5] - near[6]) / (2 * SUPPLY_STEP * float(bench_vdd()))
+    tuning.supply_gain = (near[3] - near[4]) / (2 * SUPPLY_STEP * vdd)
     return tuning, int(round(tuning.code_for(F_OUT)))
-
-
-def bench_vdd():
-    return float(environment()["SIGNOFF_VDD"])
 
 
 # ---------------------------------------------------------------------------
@@ -286,7 +316,7 @@ def kick_run(folder, header, netlist, ports, band, code, period):
         f"Vdd vdd 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
         f"Ven en 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
         "Vdet_sel det_sel 0 0",
-        *bus_sources(ports, controls, stop),
+        *bus_sources(ports, controls, [0.0]),
         "",
         "* ring with its loads",
         *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
@@ -332,7 +362,7 @@ def kick_shifts(time, values, kicks, period_guess):
     both = measure.crossings(time, differential, 0.0, "both")
     first_rise = rising[rising >= kicks[0] - FREE_WINDOW][0]
     both = both[both >= first_rise]
-    period, origin, skew = free_line(both, first_rise, kicks[0])
+    period, origin, skew = free_line(both, first_rise, kicks[0] - period_guess / 4)
     index = np.round((both - origin - skew * (np.arange(len(both)) % 2)) / (period / 2))
     residual = both - origin - index * period / 2 - skew * (index % 2)
     ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)
@@ -384,7 +414,11 @@ def noise_run(folder, header, netlist, ports, band, code, points):
         f"Vf_qn qn 0 DC {points['qn'][0]:.6f}",
         "Hsense_p sense_p 0 Vf_ip 0.5",
         "Hsense_n sense sense_p Vf_in -0.5",
-        *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
+        "",
+        "* The held nodes' loads draw their current from the sources, not from",
+        "* the ring, so only the ring and its bias are simulated.",
+        "Xbias nbias pbias en vdd 0 bias",
+        ring_instance("Xring", ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
         "* KLU breaks .noise in ngspice 45, so the sparse solver is used",
         ".option sparse",
         ".control",
@@ -403,17 +437,20 @@ def noise_run(folder, header, netlist, ports, band, code, points):
     text = run_plain(deck)
     if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
         raise BenchError(f"noise run did not finish, see {deck.with_suffix('.log')}")
-    white, flicker = [], []
+    white, flicker, spectra = [], [], []
     for index in range(count):
         frequency, spectrum = read_noise(folder / f"noise_{index}.txt")
-        # The spectrum falls above some hundreds of megahertz at the ring's
-        # internal nodes. The flat part below is taken as the white level,
-        # which overstates the noise that the harmonics of the cycle mix down.
         low = frequency <= WHITE_BELOW
         level, corner = model.fit_flicker(frequency[low], spectrum[low])
         white.append(level)
         flicker.append(corner)
-    return np.array(white), np.array(flicker)
+        spectra.append(spectrum)
+    white = np.array(white)
+    # The noise falls above some hundreds of megahertz at the ring's inner
+    # nodes; its shape over the cycle, against its white level, tells each
+    # harmonic of the ISF how much noise it mixes down.
+    shape = np.sum(spectra, axis=0) / white.sum()
+    return white, np.array(flicker), frequency, shape
 
 
 def run_plain(deck):
@@ -429,6 +466,12 @@ def run_plain(deck):
             if pattern.search(line):
                 raise BenchError(f"ngspice {what} in {deck.with_suffix('.log')}: {line.strip()}")
     return text
+
+
+def shape_function(frequency, shape):
+    """Noise level against its white level at any frequency, log-log interpolated."""
+    logs, levels = np.log(frequency), np.log(np.maximum(shape, 1e-30))
+    return lambda value: float(np.exp(np.interp(math.log(value), logs, levels)))
 
 
 def read_noise(path):
@@ -449,13 +492,13 @@ def read_noise(path):
 
 def inject_run(folder, header, netlist, ports, band, code, period):
     """The ring injected in quadrant 0 by a reference off an eighth of its frequency."""
-    frequency = 1 / (model.RATIO * period) * (1 + INJECT_DETUNE)
+    frequency = 1 / (INJECT_SPACING * period)
     stop = INJECT_AT + (INJECT_SKIPPED + INJECT_PULSES + 2) / frequency
     plus, minus = inject.reference_pwl(inject.reference_edges(frequency, stop), stop)
     controls = [{"band": band, "code": code}]
     data = folder / "inject.txt"
     lines = [
-        f"ring injected in quadrant 0, band {band}, code {code}, reference {frequency / 1e6:.4f} MHz",
+        f"ring injected in quadrant 0, band {band}, code {code}, pulses at {frequency / 1e6:.4f} MHz",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -467,7 +510,7 @@ def inject_run(folder, header, netlist, ports, band, code, period):
         f"Rdrv_quad1 0 quad1 {inject.DRIVE_OHMS}",
         f"Rdrv_quad0 0 quad0 {inject.DRIVE_OHMS}",
         "Vdet_sel det_sel 0 0",
-        *bus_sources(ports, controls, stop),
+        *bus_sources(ports, controls, [0.0]),
         "",
         "* reference legs through 50 ohm",
         f"Vrefp refp_s 0 PWL({plus})",
@@ -485,74 +528,73 @@ def inject_run(folder, header, netlist, ports, band, code, period):
         ".option xmu=0.45 chgtol=1e-16 itl4=100",
     ]
     deck = folder / "inject.cir"
-    saved = ["v(refp)", "v(refn)", "v(ip)", "v(in)", "v(ref)"]
+    saved = ["v(refp)", "v(refn)", "v(ip)", "v(in)", f"v({AMPLIFIER})"]
     deck.write_text(finish(lines, saved, data, stop, inject.MAX_STEP))
     spice.run(deck, deck.with_suffix(".log"), stop)
     return data
 
 
-def correction_curve(data):
+def correction_curve(data, vdd):
     """Fitted correction curve in UI, the free period and the slew of ref at its crossing."""
-    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "ref"])
+    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "amplifier"])
     ref_edges = measure.crossings(time, values["refp"] - values["refn"], 0.0, "rise")
     out_edges = measure.crossings(time, values["ip"] - values["in"], 0.0, "rise")
     period = inject.free_period(out_edges, *INJECT_FREE)
     first = int(np.searchsorted(ref_edges, INJECT_AT)) + INJECT_SKIPPED
     if len(ref_edges) - first < INJECT_PULSES:
         raise BenchError(f"{len(ref_edges) - first} reference edges after the enable, {INJECT_PULSES} needed")
-    phases, corrections = inject.pulse_corrections(ref_edges[first:], out_edges, period)
-    if inject.cycles_slipped(ref_edges[first:], out_edges) > -1:
-        raise BenchError(f"no slip at {INJECT_DETUNE:.1%} detune, so the lock range reaches beyond it")
+    phases, corrections = inject.pulse_corrections(ref_edges[first:], out_edges, period, INJECT_SETTLED)
+    ordered = np.sort(phases / period)
+    gaps = np.diff(np.append(ordered, ordered[0] + 1))
+    if gaps.max() > LARGEST_GAP:
+        raise BenchError(f"the pulses left {gaps.max():.2f} UI of the cycle unsampled")
     curve, residual = model.fit_curve(phases / period, corrections / period, HARMONICS)
     if residual > FIT_RESIDUAL * curve.half_range:
         raise BenchError(f"the correction is no function of the phase at the pulse: rms residual "
                          f"{residual:.4f} UI against a half range of {curve.half_range:.4f} UI")
-    return curve, period, ref_slew(time, values["ref"], ref_edges[first:])
+    return curve, period, edge_slew(time, values["amplifier"], ref_edges[first:])
 
 
-def ref_slew(time, ref, edges):
-    """Mean slope of ref at its rising mid-supply crossings, V/s."""
-    vdd = bench_vdd()
-    rising = measure.crossings(time, ref, vdd / 2, "rise")
-    rising = rising[(rising > edges[0]) & (rising < edges[-1])]
-    if len(rising) < 2:
-        raise BenchError("ref does not switch in the injection run")
-    slope = np.gradient(ref, time)
-    return float(np.mean(np.interp(rising, time, slope)))
+def edge_slew(time, wave, edges):
+    """Mean magnitude of the slope of a node at its mid-swing crossings, V/s."""
+    inside = (time > edges[0]) & (time < edges[-1])
+    if not np.any(inside) or np.ptp(wave[inside]) < 0.1:
+        raise BenchError("the reference buffer does not switch in the injection run")
+    middle = (wave[inside].max() + wave[inside].min()) / 2
+    crossings = measure.crossings(time, wave, middle, "both")
+    crossings = crossings[(crossings > edges[0]) & (crossings < edges[-1])]
+    if len(crossings) < 2:
+        raise BenchError("the reference buffer does not switch in the injection run")
+    slope = np.gradient(wave, time)
+    return float(np.mean(np.abs(np.interp(crossings, time, slope))))
 
 
 # ---------------------------------------------------------------------------
 # Pulse path noise
 # ---------------------------------------------------------------------------
 
-def pulse_noise(folder, header, netlist, slew):
+def pulse_noise(folder, header, netlist, slew, vdd):
     """Timing noise of the reference buffer's edge, s rms.
 
-    The buffer's inputs are held at the common mode with the differential
-    input that puts ref at half the supply, the point of its edge, and the
-    noise at ref, integrated over its own bandwidth, is divided by the
-    slew of ref in the injection run.
+    The buffer's inputs are held together at the common mode, where its
+    self-biased amplifier sits at its threshold, the point of its edge. The
+    noise at the amplifier's output, integrated over its own bandwidth, is
+    divided by that node's slew in the injection run. The restoring
+    inverters after it and the pulse generator's gates switch far faster
+    and are left out.
     """
-    vdd = bench_vdd()
     lines = [
         "reference buffer noise at its switching point",
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
-        "Vcm cm 0 0.375",
-        "Vdiff refp cm DC 0 AC 1",
-        "Erefn refn cm refp cm -1",
-        "Xbias nbias pbias en vdd 0 bias",
-        "Xrefbuf refp refn ref refb nbias vdd 0 refbuf",
-        "Xpulsegen ref 0 0 0 inj_ip inj_in inj_qp inj_qn pck nbias vdd 0 pulsegen",
+        f"Vrefp refp 0 DC {inject.REF_CM} AC 1",
+        f"Vrefn refn 0 DC {inject.REF_CM}",
+        "* nbias is unused inside the buffer",
+        "Xrefbuf refp refn ref refb 0 vdd 0 refbuf",
         ".option sparse",
         ".control",
-        "dc vdiff -0.05 0.05 0.0005",
-        f"let crossing = vecmin(abs(v(ref) - {vdd / 2}))",
-        f"meas dc trip when v(ref)={vdd / 2} cross=1",
-        "alter vdiff dc = $&trip",
-        f"noise v(ref) vdiff dec 10 1e5 1e12",
+        f"noise v({AMPLIFIER}) vrefp dec 10 1e5 1e12",
         "setplot previous",
         f"wrdata {folder / 'refbuf_noise.txt'} onoise_spectrum",
         "let noise_done = 1",
@@ -578,29 +620,37 @@ def environment():
     return bench.environment(CELLS)
 
 
-def characterise(folder, header, netlist):
-    """Every fitted parameter of the model at the corner of the netlist."""
+def characterise(folder, header, netlist, vdd, noise=True):
+    """Every fitted parameter of the model at the corner of the netlist.
+
+    Without ``noise`` the kicks and the noise runs are left out and the
+    model carries no noise, which is all that a step response needs.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ports = ring_ports(netlist)
-    tuning, code = find_tuning(folder, header, netlist, ports)
+    tuning, code = find_tuning(folder, header, netlist, ports, vdd)
     period = 1 / tuning.at(code)
+    details = {"code": code}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        kicked = pool.submit(kick_run, folder, header, netlist, ports, tuning.band, code, period)
         injected = pool.submit(inject_run, folder, header, netlist, ports, tuning.band, code, period)
-        time, values, kicks = kicked.result()
+        if noise:
+            kicked = pool.submit(kick_run, folder, header, netlist, ports, tuning.band, code, period)
+            time, values, kicks = kicked.result()
         data = injected.result()
+    curve, details["inject_period"], slew = correction_curve(data, vdd)
+    if not noise:
+        return model.Parameters(tuning, curve, model.RingNoise(0.0, 0.0), 0.0, F_REF), details
+
     phases, shifts, period, first_rise = kick_shifts(time, values, kicks, period)
     isf = model.isf_from_kicks(phases, shifts, KICK_CHARGE, BIAS_POINTS)
     points = bias_points(time, values, first_rise, period)
-    white, flicker = noise_run(folder, header, netlist, ports, tuning.band, code, points)
-    ring_noise = model.ring_noise(isf, white, flicker)
-    curve, inject_period, slew = correction_curve(data)
-    jitter = pulse_noise(folder, header, netlist, slew)
-    parameters = model.Parameters(tuning, curve, ring_noise, jitter, F_REF)
-    details = {"code": code, "isf": isf, "white": white, "flicker": flicker, "period": period,
-               "inject_period": inject_period, "kick_phases": phases, "kick_shifts": shifts}
-    return parameters, details
+    white, flicker, frequency, shape = noise_run(folder, header, netlist, ports, tuning.band, code, points)
+    ring_noise = model.ring_noise(isf, white, flicker, shape=shape_function(frequency, shape), f_out=1 / period)
+    jitter = pulse_noise(folder, header, netlist, slew, vdd)
+    details.update(isf=isf, white=white, flicker=flicker, period=period, kick_phases=phases,
+                   kick_shifts=shifts, shape_frequency=frequency, shape=shape)
+    return model.Parameters(tuning, curve, ring_noise, jitter, F_REF), details
 
 
 # ---------------------------------------------------------------------------
@@ -612,12 +662,27 @@ def main():
     parser.parse_args()
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    parameters, details = characterise(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    report(parameters, details)
+    parameters, details = characterise(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                       float(env["SIGNOFF_VDD"]))
+    report(parameters, details, folder)
     return 0
 
 
-def report(parameters, details):
+def write_phase_noise(path, spectra, f_out=F_OUT):
+    """Phase noise L(f) in dBc/Hz by source, from timing spectra in s^2/Hz."""
+    names = ["ring_white", "ring_flicker", "pulse", "code_steps"]
+    frequency = spectra["frequency"]
+    total = sum(np.nan_to_num(spectra[name]) for name in names)
+    columns = [spectra[name] for name in names] + [total]
+    with open(path, "w") as stream:
+        stream.write("frequency_hz," + ",".join(names) + ",total\n")
+        for index, value in enumerate(frequency):
+            levels = [10 * math.log10(max((2 * math.pi * f_out) ** 2 * column[index] / 2, 1e-300))
+                      if np.isfinite(column[index]) else float("nan") for column in columns]
+            stream.write(f"{value:.6e}," + ",".join(f"{level:.3f}" for level in levels) + "\n")
+
+
+def report(parameters, details, folder):
     tuning, curve = parameters.tuning, parameters.curve
     print(f"band = {tuning.band}")
     print(f"code = {details['code']}")
@@ -631,14 +696,15 @@ def report(parameters, details):
     print(f"pulse_jitter_fs = {parameters.pulse_jitter * 1e15:.2f}")
     worst = None
     for detune in DETUNES:
-        parts, _ = model.jitter(parameters, float(detune))
+        parts, spectra = model.jitter(parameters, float(detune))
         label = f"{'m' if detune < 0 else 'p'}{abs(detune) * 100:03.0f}"
         slope = float(curve.slope(np.array([curve.locked_phase(float(detune))]))[0])
         print(f"slope_d{label} = {slope:.4f}")
         for name, value in parts.items():
             print(f"rj_{name}_ps_d{label} = {value * 1e12:.4f}")
         if worst is None or parts["total"] > worst[1]["total"]:
-            worst = (detune, parts)
+            worst = (detune, parts, spectra)
+    write_phase_noise(folder / "phase_noise.csv", worst[2])
     print(f"rj_worst_detune = {worst[0]:.3f}")
     for name, value in worst[1].items():
         if name != "total":

@@ -419,22 +419,39 @@ def timing_noise(noise, cycles, f_ref, generator):
     return np.fft.irfft(np.fft.rfft(generator.normal(0.0, 1.0, cycles)) * gain, cycles)
 
 
-def band_rms(signal, rate, low=BAND_LOW, high=BAND_HIGH):
-    """Rms of a sampled signal within a band, from its periodogram, linear trend removed."""
+def periodogram(signal, rate):
+    """One-sided power spectrum of a sampled signal, linear trend removed, per Hz."""
     signal = np.asarray(signal, dtype=float)
     if signal.ndim != 1 or len(signal) < 16 or not np.all(np.isfinite(signal)):
         raise ValueError("signal must be sixteen finite samples or more")
     index = np.arange(len(signal))
     signal = signal - np.polyval(np.polyfit(index, signal, 1), index)
     bins = np.fft.rfftfreq(len(signal), 1 / rate)
-    if bins[1] > low:
-        raise ValueError(f"{len(signal)} samples resolve {bins[1]:.3g} Hz, above the band's {low:.3g} Hz")
     power = np.abs(np.fft.rfft(signal)) ** 2 / len(signal) ** 2
     power[1:] *= 2
     if len(signal) % 2 == 0:
         power[-1] /= 2
+    return bins, power / (rate / len(signal))
+
+
+def binned(bins, density, frequency):
+    """Mean of a spectrum over log-spaced bins centred on the given frequencies."""
+    edges = np.sqrt(frequency[1:] * frequency[:-1])
+    edges = np.concatenate(([frequency[0] ** 2 / edges[0]], edges, [frequency[-1] ** 2 / edges[-1]]))
+    result = np.zeros(len(frequency))
+    for index in range(len(frequency)):
+        keep = (bins >= edges[index]) & (bins < edges[index + 1])
+        result[index] = density[keep].mean() if np.any(keep) else np.nan
+    return result
+
+
+def band_rms(signal, rate, low=BAND_LOW, high=BAND_HIGH):
+    """Rms of a sampled signal within a band, from its periodogram, linear trend removed."""
+    bins, density = periodogram(signal, rate)
+    if bins[1] > low:
+        raise ValueError(f"{len(bins)} bins resolve {bins[1]:.3g} Hz, above the band's {low:.3g} Hz")
     keep = (bins >= low) & (bins <= high)
-    return float(math.sqrt(power[keep].sum()))
+    return float(math.sqrt(density[keep].sum() * bins[1]))
 
 
 def jitter(parameters, detune, points=400):
@@ -442,7 +459,8 @@ def jitter(parameters, detune, points=400):
     frequency = frequencies(points=points)
     white, flicker = ring_psd(parameters, frequency, detune)
     pulses = pulse_psd(parameters, frequency, detune)
-    code, _ = code_step_jitter(parameters, detune)
+    code, run = code_step_jitter(parameters, detune)
+    bins, density = periodogram(run.mean[len(run.mean) // 8:], parameters.f_ref)
     parts = {
         "ring_white": rms(frequency, white),
         "ring_flicker": rms(frequency, flicker),
@@ -450,7 +468,9 @@ def jitter(parameters, detune, points=400):
         "code_steps": code,
     }
     parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
-    return parts, {"frequency": frequency, "ring_white": white, "ring_flicker": flicker, "pulse": pulses}
+    spectra = {"frequency": frequency, "ring_white": white, "ring_flicker": flicker, "pulse": pulses,
+               "code_steps": binned(bins, density, frequency)}
+    return parts, spectra
 
 
 # ---------------------------------------------------------------------------
@@ -500,25 +520,37 @@ def fit_flicker(frequency, psd):
     return max(float(white), 0.0), max(float(flicker), 0.0)
 
 
-def ring_noise(isf, white, flicker, stages=2):
+def ring_noise(isf, white, flicker, stages=2, shape=None, f_out=None):
     """Free-running timing spectrum of a ring from its ISF and its noise along a cycle.
 
     ``isf`` holds the timing shift per unit differential charge (s/C) at
     evenly spaced phases of one stage's cycle, ``white`` (A^2/Hz) and
     ``flicker`` (A^2, the coefficient of 1/f) the differential noise current
     of that stage at the same phases. The stages are alike and uncorrelated.
-    White noise diffuses the timing by the cycle's mean of isf^2 * white / 2
-    each second; flicker moves the frequency through the cycle's mean of
-    isf * sqrt(flicker), which treats the stage's flicker as one source.
+
+    The noise current is taken as one stationary noise whose level follows
+    the bias along the cycle, so the ISF weighted by its root level, g, is
+    split into harmonics g_k. Harmonic k mixes the noise near k f_out down,
+    where ``shape`` (a function of frequency, 1 at low frequency) gives its
+    level; without it the noise is white at every frequency. Flicker moves
+    the frequency through the cycle's mean of isf * sqrt(flicker), which
+    treats the stage's flicker as one source.
     """
     isf, white, flicker = (np.asarray(value, dtype=float) for value in (isf, white, flicker))
     if not (isf.shape == white.shape == flicker.shape and isf.ndim == 1 and len(isf) >= 4):
         raise ValueError("ISF and noise must be lists of the same phases, four or more")
     if np.any(white < 0) or np.any(flicker < 0) or not np.all(np.isfinite(isf)):
         raise ValueError("noise must be positive and the ISF finite")
-    diffusion = stages * np.mean(isf ** 2 * white) / 2
-    frequency_noise = stages * np.mean(isf * np.sqrt(flicker)) ** 2
-    return RingNoise(diffusion / (2 * math.pi ** 2), frequency_noise / (4 * math.pi ** 2))
+    harmonics = np.fft.rfft(isf * np.sqrt(white)) / len(isf)
+    power = np.abs(harmonics) ** 2
+    power[1:] *= 2
+    if len(isf) % 2 == 0:
+        power[-1] /= 2
+    if shape is not None:
+        power[1:] *= np.array([shape(number * f_out) for number in range(1, len(power))])
+    frequency_noise = stages * power.sum()
+    flicker_noise = stages * np.mean(isf * np.sqrt(flicker)) ** 2
+    return RingNoise(frequency_noise / (4 * math.pi ** 2), flicker_noise / (4 * math.pi ** 2))
 
 
 def isf_from_kicks(kick_phases, shifts, charge, points):

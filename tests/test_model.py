@@ -287,3 +287,15 @@ def test_isf_from_kicks_recovers_a_sine():
     assert np.allclose(recovered, 3e3 * np.sin(2 * math.pi * grid) + 500.0, rtol=0, atol=1e-6)
     with pytest.raises(ValueError):
         model.isf_from_kicks(phases[:8], isf[:8] * charge, charge, 16)
+
+
+def test_ring_noise_harmonics_see_the_noise_at_their_frequency():
+    phases = np.arange(16) / 16
+    isf = 2e3 * np.cos(2 * math.pi * phases)           # first harmonic only
+    white = np.full(16, 1e-22)
+    flat = model.ring_noise(isf, white, np.zeros(16))
+    halved = model.ring_noise(isf, white, np.zeros(16), shape=lambda f: 0.5 if f > 3e9 else 1.0,
+                              f_out=4e9)
+    assert halved.white == pytest.approx(flat.white / 2, rel=1e-9)
+    offset = model.ring_noise(isf + 1e3, white, np.zeros(16), shape=lambda f: 0.0, f_out=4e9)
+    assert offset.white == pytest.approx(2 * 1e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-9)
