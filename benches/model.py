@@ -7,6 +7,7 @@ import concurrent.futures
 import math
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
@@ -30,21 +31,21 @@ GRID = 1e-12               # every breakpoint on it
 
 # Tuning runs
 START = 3e-9               # power-up and start-up, not measured
-BAND_SPAN = 1.8e-9
+BAND_SPAN = 2.0e-9
 BAND_SETTLE = 0.9e-9       # an open bank switch node drifts after a band step
 CODE_SPAN_TIME = 1.2e-9
 CODE_SETTLE = 0.4e-9
 SUPPLY_SPAN = 2.0e-9
 SUPPLY_SETTLE = 1.0e-9     # the bias cell settles after a supply step
-SCAN_BANDS = (7, 11, 15)
+SCAN_BANDS = (8, 12, 15)
 SCAN_CODES = (512, 768)
 CODE_SPAN = 128            # codes either side of the guess
 SUPPLY_STEP = 0.05
 CODE_ROOM = (96, 927)      # a guess outside moves to the next band
 
 # Kicks for the impulse sensitivity
-KICKS = 16
-KICK_SPACING = 3 + 7 / 16  # periods; 7 and 16 share no factor, so the phases spread
+KICKS = 12
+KICK_SPACING = 3 + 5 / 12  # periods; 5 and 12 share no factor, so the phases spread
 KICK_CHARGE = 0.2e-15      # shifts of a few ps, well inside the linear range
 KICK_HALF_WIDTH = 2e-12
 FREE_WINDOW = 2e-9         # before the first kick
@@ -63,9 +64,9 @@ WHITE_BELOW = 3.2e8
 INJECT_FREE = (4e-9, 7e-9)
 INJECT_AT = 7e-9
 INJECT_SPACING = 3 + 7 / 16
-INJECT_PULSES = 16
+INJECT_PULSES = 22
 INJECT_SKIPPED = 2
-INJECT_SETTLED = 0.4
+INJECT_SETTLED = 0.4       # of the pulse spacing, about a period after the pulse
 AMPLIFIER = "xrefbuf.amp_a" # the reference buffer's slow node
 LARGEST_GAP = 0.2          # UI of the cycle that no pulse may leave unsampled
 HARMONICS = 4
@@ -664,8 +665,15 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     parameters, details = characterise(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                        float(env["SIGNOFF_VDD"]))
+    print(f"characterisation_cpu_minutes = {cpu_minutes(resource.RUSAGE_CHILDREN):.2f}")
     report(parameters, details, folder)
+    print(f"model_cpu_minutes = {cpu_minutes(resource.RUSAGE_SELF):.2f}")
     return 0
+
+
+def cpu_minutes(who):
+    used = resource.getrusage(who)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def write_phase_noise(path, spectra, f_out=F_OUT):
@@ -687,7 +695,6 @@ def report(parameters, details, folder):
     print(f"band = {tuning.band}")
     print(f"code = {details['code']}")
     print(f"dac_gain_mhz_per_lsb = {tuning.dac_gain / 1e6:.4f}")
-    print(f"detune_gain_mhz_per_lsb = {tuning.detune_gain / 1e6:.4f}")
     print(f"supply_ghz_per_v = {tuning.supply_gain / 1e9:.4f}")
     print(f"a_rad = {curve.strength:.4f}")
     print(f"lock_range_pct = {curve.half_range / model.RATIO * 100:.4f}")

@@ -557,15 +557,16 @@ def isf_from_kicks(kick_phases, shifts, charge, points):
     """ISF at evenly spaced phases from kicks at scattered phases, s/C.
 
     Each kick's timing shift (s, positive later) is divided by its charge,
-    and the samples are fitted by a Fourier series of up to 5 harmonics.
+    and the samples are fitted by a Fourier series of one harmonic for
+    every four kicks, 5 at most.
     """
     kick_phases = np.asarray(kick_phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
-    if kick_phases.shape != shifts.shape or len(shifts) < 12:
-        raise ValueError("twelve kicks or more with a shift each are needed")
+    if kick_phases.shape != shifts.shape or len(shifts) < 10:
+        raise ValueError("ten kicks or more with a shift each are needed")
     if not (np.all(np.isfinite(shifts)) and charge != 0):
         raise ValueError("shift is not finite or the charge is zero")
-    harmonics = min(5, (len(shifts) - 2) // 4)
+    harmonics = min(5, len(shifts) // 4)
     matrix = basis(kick_phases, harmonics)
     coefficients, *_ = np.linalg.lstsq(matrix, shifts / charge, rcond=None)
     return basis(np.arange(points) / points, harmonics) @ coefficients

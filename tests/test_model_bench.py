@@ -93,7 +93,7 @@ def kicked_ring(period, kicks, shifts, start=1e-9):
 def test_kick_shifts_recover_known_shifts_and_phases():
     period = 250e-12
     kicks = bench_model.kick_times(period, 4e-9)
-    shifts = 1e-12 * np.sin(2 * math.pi * np.arange(len(kicks)) * 7 / 16) + 0.2e-12
+    shifts = 1e-12 * np.sin(2 * math.pi * np.arange(len(kicks)) * 5 / 12) + 0.2e-12
     time, values = kicked_ring(period, kicks, shifts)
     phases, found, measured, first = bench_model.kick_shifts(time, values, kicks, period)
     assert measured == pytest.approx(period, rel=1e-6)
@@ -152,3 +152,35 @@ def test_run_plain_fails_on_an_error_in_the_log(tmp_path):
     deck.write_text("broken deck\n.include nowhere.sp\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
     with pytest.raises(BenchError):
         bench_model.run_plain(deck)
+
+
+# ---------------------------------------------------------------------------
+# Phase noise table and plot
+# ---------------------------------------------------------------------------
+
+def test_phase_noise_table_in_dbc(tmp_path):
+    frequency = np.array([1e6, 1e7])
+    level = 1e-27                                       # s^2/Hz of timing
+    spectra = {"frequency": frequency, "ring_white": np.full(2, level), "ring_flicker": np.zeros(2),
+               "pulse": np.zeros(2), "code_steps": np.array([np.nan, 0.0])}
+    path = tmp_path / "phase_noise.csv"
+    bench_model.write_phase_noise(path, spectra, 4e9)
+    rows = path.read_text().splitlines()
+    assert rows[0] == "frequency_hz,ring_white,ring_flicker,pulse,code_steps,total"
+    expected = 10 * math.log10((2 * math.pi * 4e9) ** 2 * level / 2)
+    assert float(rows[1].split(",")[1]) == pytest.approx(expected, abs=1e-3)
+    assert float(rows[1].split(",")[-1]) == pytest.approx(expected, abs=1e-3)
+    assert rows[1].split(",")[4] == "nan"
+    import plot_phase_noise
+    assert plot_phase_noise.read(path)["total"][0] == pytest.approx(expected, abs=1e-3)
+
+
+def test_phase_noise_plot_rejects_a_garbled_table(tmp_path):
+    import plot_phase_noise
+    path = tmp_path / "phase_noise.csv"
+    path.write_text("frequency_hz,ring_white\n1e6,abc\n")
+    with pytest.raises(SystemExit):
+        plot_phase_noise.read(path)
+    path.write_text("frequency_hz,ring_white\n1e6,-80\n")
+    with pytest.raises(SystemExit):
+        plot_phase_noise.read(path)
