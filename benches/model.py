@@ -56,6 +56,14 @@ KICK_STEP = 1e-12
 BIAS_POINTS = 16
 NOISE_POINTS = "dec 4 1e5 3.2e10"
 WHITE_BELOW = 3.2e8
+SPLIT_POINTS = "dec 1 1e7 1e8"   # per-device totals over the flat part
+SPLIT_EVERY = 2                  # bias points with per-device totals, which cost CPU time
+GROUPS = {                       # first match wins
+    "bias": r"xbias\.",
+    "stages": r"xring\.xstage_",
+    "tail_and_dacs": r"xring\.",
+    "other": r".",
+}
 
 # Injection run, cheaper than the injection bench
 # The pulses come every 3 7/16 ring periods rather than every 8, which the
@@ -432,6 +440,11 @@ def noise_run(folder, header, netlist, ports, band, code, points):
             "setplot previous",
             f"wrdata {folder / f'noise_{index}.txt'} onoise_spectrum",
         ]
+        if index % SPLIT_EVERY == 0:
+            lines += [
+                f"noise v(sense) vf_ip {SPLIT_POINTS} 1",
+                f"print all > {folder / f'noise_devices_{index}.txt'}",
+            ]
     lines += ["let noise_done = 1", "print noise_done", ".endc", ".end"]
     deck = folder / "noise.cir"
     deck.write_text("\n".join(lines) + "\n")
@@ -439,6 +452,8 @@ def noise_run(folder, header, netlist, ports, band, code, points):
     if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
         raise BenchError(f"noise run did not finish, see {deck.with_suffix('.log')}")
     white, flicker, spectra = [], [], []
+    shares = {index: device_shares(folder / f"noise_devices_{index}.txt")
+              for index in range(0, count, SPLIT_EVERY)}
     for index in range(count):
         frequency, spectrum = read_noise(folder / f"noise_{index}.txt")
         low = frequency <= WHITE_BELOW
@@ -451,7 +466,7 @@ def noise_run(folder, header, netlist, ports, band, code, points):
     # nodes; its shape over the cycle, against its white level, tells each
     # harmonic of the ISF how much noise it mixes down.
     shape = np.sum(spectra, axis=0) / white.sum()
-    return white, np.array(flicker), frequency, shape
+    return white, np.array(flicker), frequency, shape, shares
 
 
 def run_plain(deck):
@@ -467,6 +482,35 @@ def run_plain(deck):
             if pattern.search(line):
                 raise BenchError(f"ngspice {what} in {deck.with_suffix('.log')}: {line.strip()}")
     return text
+
+
+def device_shares(path):
+    """Share of each group of devices in the noise at the sense output.
+
+    The file is ngspice's ``print all`` of an integrated noise plot, in which
+    each device's total is a line onoise_total_<device> = value (V rms).
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no per-device noise")
+    power = dict.fromkeys(GROUPS, 0.0)
+    found = 0
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match or re.search(r"_(1overf|corl|id|ig\w*|rd|rg|rs)$", match.group(1)):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path}: '{line.strip()}' holds no number") from None
+        device = match.group(1).lower()
+        group = next(name for name, pattern in GROUPS.items() if re.search(pattern, device))
+        power[group] += value ** 2
+        found += 1
+    total = sum(power.values())
+    if found == 0 or not total > 0:
+        raise BenchError(f"{path}: no device noise found")
+    return {name: value / total for name, value in power.items()}
 
 
 def shape_function(frequency, shape):
@@ -646,11 +690,15 @@ def characterise(folder, header, netlist, vdd, noise=True):
     phases, shifts, period, first_rise = kick_shifts(time, values, kicks, period)
     isf = model.isf_from_kicks(phases, shifts, KICK_CHARGE, BIAS_POINTS)
     points = bias_points(time, values, first_rise, period)
-    white, flicker, frequency, shape = noise_run(folder, header, netlist, ports, tuning.band, code, points)
+    white, flicker, frequency, shape, shares = noise_run(folder, header, netlist, ports, tuning.band, code,
+                                                         points)
     ring_noise = model.ring_noise(isf, white, flicker, shape=shape_function(frequency, shape), f_out=1 / period)
     jitter = pulse_noise(folder, header, netlist, slew, vdd)
+    weights = {index: isf[index] ** 2 * white[index] for index in shares}
+    split = {name: float(sum(weights[index] * shares[index][name] for index in shares) / sum(weights.values()))
+             for name in GROUPS}
     details.update(isf=isf, white=white, flicker=flicker, period=period, kick_phases=phases,
-                   kick_shifts=shifts, shape_frequency=frequency, shape=shape)
+                   kick_shifts=shifts, shape_frequency=frequency, shape=shape, ring_split=split)
     return model.Parameters(tuning, curve, ring_noise, jitter, F_REF), details
 
 
@@ -716,6 +764,9 @@ def report(parameters, details, folder):
     for name, value in worst[1].items():
         if name != "total":
             print(f"rj_{name}_ps = {value * 1e12:.4f}")
+    # the ring's white part split by the devices' shares of its noise current
+    for name, share in details["ring_split"].items():
+        print(f"rj_ring_white_{name}_ps = {worst[1]['ring_white'] * math.sqrt(share) * 1e12:.4f}")
     print(f"rj_ps = {worst[1]['total'] * 1e12:.4f}")
 
 

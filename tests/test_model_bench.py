@@ -184,3 +184,22 @@ def test_phase_noise_plot_rejects_a_garbled_table(tmp_path):
     path.write_text("frequency_hz,ring_white\n1e6,-80\n")
     with pytest.raises(SystemExit):
         plot_phase_noise.read(path)
+
+
+def test_device_shares_group_the_noise_power():
+    shares = bench_model.device_shares(CASES / "noise_devices.txt")
+    total = 3e-7 ** 2 + 2e-7 ** 2 + 1e-7 ** 2
+    assert shares["bias"] == pytest.approx(9 / 14, rel=1e-9) and 9e-14 / total == pytest.approx(9 / 14)
+    assert shares["stages"] == pytest.approx(4 / 14, rel=1e-9)
+    assert shares["tail_and_dacs"] == pytest.approx(1 / 14, rel=1e-9)
+    assert shares["other"] == 0
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total_n.xring.n1 = abc\n"])
+def test_device_shares_fail_on_garbled_output(tmp_path, text):
+    path = tmp_path / "devices.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        bench_model.device_shares(path)
+    with pytest.raises(BenchError):
+        bench_model.device_shares(tmp_path / "missing.txt")
