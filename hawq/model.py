@@ -236,6 +236,7 @@ def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offse
     """
     curve, tuning, logic = parameters.curve, parameters.tuning, parameters.logic
     curve = Curve(np.asarray(curve.coefficients, dtype=float))
+    period_ref = 1 / parameters.f_ref
     period, f_ref = parameters.period, parameters.f_ref
     main_code = code_at_detune(parameters, detune)
     replica_code = tuning.code_for(RATIO * f_ref) + replica_offset
@@ -263,8 +264,9 @@ def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offse
             phase -= shifts[k] / period
             replica -= shifts[k]
 
-        # Replica loop: bbpd A, integral and proportional paths, modulator
-        early = replica < 0
+        # Replica loop: bbpd A, integral and proportional paths, modulator.
+        # bbpd A sees the nearest reference edge, so its decision wraps.
+        early = (replica / period_ref + 0.5) % 1.0 < 0.5
         decisions.append(1 if early else -1)
         applied = decisions.pop(0)
         integral -= applied * integral_step
@@ -394,6 +396,8 @@ def code_step_jitter(parameters, detune, cycles=2 ** 17, seed=1):
     its code placed where the integral sits on an integer boundary, the
     worst case for the main ring, which then steps one LSB back and forth.
     """
+    if not parameters.ring_noise.white > 0:
+        raise ValueError("the replica has no noise, so its code steps would be a noiseless limit cycle")
     generator = np.random.default_rng(seed)
     replica = timing_noise(parameters.ring_noise, cycles, parameters.f_ref, generator)
     silent = np.zeros(cycles)

@@ -299,3 +299,24 @@ def test_ring_noise_harmonics_see_the_noise_at_their_frequency():
     assert halved.white == pytest.approx(flat.white / 2, rel=1e-9)
     offset = model.ring_noise(isf + 1e3, white, np.zeros(16), shape=lambda f: 0.0, f_out=4e9)
     assert offset.white == pytest.approx(2 * 1e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Replica loop
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_replica_loop_pulls_its_code_back_to_the_reference(offset):
+    setting = parameters()
+    matching = setting.tuning.code_for(4.0e9)
+    run = model.simulate(setting, 40000, replica_offset=offset)
+    settled = run.code_replica[-8000:].mean()
+    assert settled == pytest.approx(matching, abs=0.02)
+    assert np.max(np.abs(run.replica[-8000:])) < 100e-12
+    # the main ring follows the integral's integer part, one step at most here
+    assert np.ptp(run.code_main) <= 1.0 + 1e-9
+
+
+def test_code_step_jitter_needs_a_noisy_replica():
+    with pytest.raises(ValueError):
+        model.code_step_jitter(parameters(white=0.0), 0.0, cycles=2 ** 12)
