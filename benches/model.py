@@ -30,17 +30,18 @@ LOGIC_PIN = "1f"
 GRID = 1e-12               # every breakpoint on it
 
 # Tuning runs
-START = 3e-9               # power-up and start-up, not measured
+START = 4.5e-9             # power-up and start-up; at ss the ring runs fast until 4 ns
 BAND_SPAN = 2.0e-9
 BAND_SETTLE = 0.9e-9       # an open bank switch node drifts after a band step
-CODE_SPAN_TIME = 1.2e-9
-CODE_SETTLE = 0.4e-9
-SUPPLY_SPAN = 2.0e-9
-SUPPLY_SETTLE = 1.0e-9     # the bias cell settles after a supply step
+CODE_SPAN_TIME = 1.4e-9
+CODE_SETTLE = 0.6e-9       # the tail node settles slowly after 128 codes
+SUPPLY_SPAN = 1.6e-9
+SUPPLY_SETTLE = 0.8e-9     # the bias cell settles after a supply step
 SCAN_BANDS = (8, 12, 15)
 SCAN_CODES = (512, 768)
 CODE_SPAN = 128            # codes either side of the guess
 SUPPLY_STEP = 0.05
+SETTLED_DRIFT = 0.01       # between the halves of a span's window
 CODE_ROOM = (96, 927)      # a guess outside moves to the next band
 
 # Kicks for the impulse sensitivity
@@ -48,7 +49,7 @@ KICKS = 12
 KICK_SPACING = 3 + 5 / 12  # periods; 5 and 12 share no factor, so the phases spread
 KICK_CHARGE = 0.2e-15      # shifts of a few ps, well inside the linear range
 KICK_HALF_WIDTH = 2e-12
-FREE_WINDOW = 2e-9         # before the first kick
+FREE_WINDOW = 2.3e-9         # before the first kick
 SETTLE_SHARE = 1.5         # periods after a kick before its shift is read
 KICK_STEP = 1e-12
 
@@ -57,7 +58,7 @@ BIAS_POINTS = 16
 NOISE_POINTS = "dec 4 1e5 3.2e10"
 WHITE_BELOW = 3.2e8
 SPLIT_POINTS = "dec 1 1e7 1e8"   # per-device totals over the flat part
-SPLIT_EVERY = 2                  # bias points with per-device totals, which cost CPU time
+SPLIT_EVERY = 4                  # bias points with per-device totals, which cost CPU time
 GROUPS = {                       # first match wins
     "bias": r"xbias\.",
     "stages": r"xring\.xstage_",
@@ -69,10 +70,10 @@ GROUPS = {                       # first match wins
 # The pulses come every 3 7/16 ring periods rather than every 8, which the
 # ring's amplitude outlasts (as after the kicks), and walk through the cycle
 # in 7/16 steps; a run at 8 periods gave the same curve at tt.
-INJECT_FREE = (4e-9, 7e-9)
+INJECT_FREE = (4.5e-9, 7e-9)
 INJECT_AT = 7e-9
 INJECT_SPACING = 3 + 7 / 16
-INJECT_PULSES = 22
+INJECT_PULSES = 20
 INJECT_SKIPPED = 2
 INJECT_SETTLED = 0.4       # of the pulse spacing, about a period after the pulse
 AMPLIFIER = "xrefbuf.amp_a" # the reference buffer's slow node
@@ -249,6 +250,11 @@ def span_frequencies(time, differential, spans, starts):
         if swing < ringrun.LEAST_SWING or len(window) < 3:
             raise BenchError(f"span {span.control} gave {len(window)} edges and {swing * 1e3:.1f} mV "
                              "of swing: the ring does not oscillate")
+        half = len(window) // 2
+        early, late = measure.frequency(window[:half + 1]), measure.frequency(window[half:])
+        if abs(early / late - 1) > SETTLED_DRIFT:
+            raise BenchError(f"span {span.control} moved from {early / 1e9:.4f} to {late / 1e9:.4f} GHz "
+                             "within its window: the ring has not settled")
         frequencies.append(measure.frequency(window))
     return np.array(frequencies)
 
@@ -372,6 +378,7 @@ def kick_shifts(time, values, kicks, period_guess):
     first_rise = rising[rising >= kicks[0] - FREE_WINDOW][0]
     both = both[both >= first_rise]
     period, origin, skew = free_line(both, first_rise, kicks[0] - period_guess / 4)
+    inject.free_period(rising, first_rise, kicks[0] - period_guess / 4)
     index = np.round((both - origin - skew * (np.arange(len(both)) % 2)) / (period / 2))
     residual = both - origin - index * period / 2 - skew * (index % 2)
     ends = np.append(kicks[1:], kicks[-1] + KICK_SPACING * period)

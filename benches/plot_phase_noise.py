@@ -44,11 +44,13 @@ def main():
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=90)
     for name, label in SOURCES.items():
         values = [(f, v) for f, v in zip(columns["frequency_hz"], columns[name]) if math.isfinite(v)]
+        total = name == "total"
         axes.semilogx([f for f, _ in values], [v for _, v in values], label=label,
-                      linewidth=2 if name == "total" else 1, color="black" if name == "total" else None)
+                      linewidth=1.5 if total else 1, color="black" if total else None,
+                      linestyle="--" if total else "-")
     axes.set_xlabel("Offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Output phase noise by source, model estimate, tt")
+    axes.set_title("Output phase noise by source at the worst detune, model estimate, tt", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -53,7 +53,7 @@ at the lock point is the share of a phase error that one pulse removes.
 =============================
 
 bbpd A decides each reference period whether the replica's divided clock is
-early. After the logic's latency of 5 periods the decision moves the integral
+early against the nearest reference edge. After the logic's latency of 5 periods the decision moves the integral
 by 2^-14 LSB and adds a proportional step of 2^-5 LSB, both against the
 decision, as the logic's tracking gains do. A first-order delta-sigma
 modulator turns the sum into the replica's 10-bit code. The replica's offset
