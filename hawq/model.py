@@ -10,6 +10,7 @@ from scipy import integrate, optimize
 RATIO = 8                  # output cycles per reference period
 BAND_LOW = 10e3            # jitter integration band, Hz
 BAND_HIGH = 250e6
+BOUNDARY = 1e-6            # fraction of an LSB that puts a code on an integer boundary
 
 
 # ---------------------------------------------------------------------------
@@ -223,7 +224,7 @@ class Run:
     code_main: np.ndarray
 
 
-def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offset=0.0, seed=1):
+def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offset=0.0):
     """Closed loop over reference periods from lock.
 
     The main ring starts at the base code that puts it at ``detune`` (share
@@ -240,6 +241,7 @@ def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offse
     period, f_ref = parameters.period, parameters.f_ref
     main_code = code_at_detune(parameters, detune)
     replica_code = tuning.code_for(RATIO * f_ref) + replica_offset
+    # The fraction of the main ring's code stands for its detune DAC.
     main_base = math.floor(main_code)
     main_fraction = main_code - main_base
     offset = main_base - math.floor(replica_code)
@@ -307,9 +309,20 @@ def step_response(parameters, step=32e-12, cycles=40, lead=4, detune=0.0, replic
     """
     if not (cycles > lead >= 0):
         raise ValueError(f"{cycles} cycles cannot hold a lead of {lead}")
+    placed = with_matching_fraction(parameters, replica_fraction)
+    return simulate(placed, cycles, detune, steps=[(lead, step)]).mean
+
+
+def with_matching_fraction(parameters, fraction):
+    """The parameters with the tuning shifted so that the code matching the reference has this fraction.
+
+    The shift is below one LSB, so only where the integral sits between two
+    codes changes, not the frequencies.
+    """
     start = parameters.tuning.code_for(RATIO * parameters.f_ref)
-    offset = math.floor(start) + replica_fraction - start
-    return simulate(parameters, cycles, detune, steps=[(lead, step)], replica_offset=offset).mean
+    shift = math.floor(start) + fraction - start
+    tuning = dataclasses.replace(parameters.tuning, code=parameters.tuning.code + shift)
+    return dataclasses.replace(parameters, tuning=tuning)
 
 
 def step_error_pct(model, measured, step, hold=10):
@@ -393,18 +406,16 @@ def code_step_jitter(parameters, detune, cycles=2 ** 17, seed=1):
     """Jitter of the main ring from the replica's integral code steps, s rms.
 
     The replica runs on its own ring noise under the bang-bang loop, with
-    its code placed where the integral sits on an integer boundary, the
-    worst case for the main ring, which then steps one LSB back and forth.
+    the code that matches the reference on an integer boundary, the worst
+    case for the main ring, which then steps one LSB back and forth.
     """
     if not parameters.ring_noise.white > 0:
         raise ValueError("the replica has no noise, so its code steps would be a noiseless limit cycle")
     generator = np.random.default_rng(seed)
     replica = timing_noise(parameters.ring_noise, cycles, parameters.f_ref, generator)
     silent = np.zeros(cycles)
-    start = parameters.tuning.code_for(RATIO * parameters.f_ref)
-    boundary = math.floor(start) + 1.0 - start
-    run = simulate(parameters, cycles, detune, noise=(silent, replica, silent),
-                   replica_offset=boundary)
+    placed = with_matching_fraction(parameters, BOUNDARY)
+    run = simulate(placed, cycles, detune, noise=(silent, replica, silent))
     return band_rms(run.mean[cycles // 8:], parameters.f_ref), run
 
 

@@ -320,3 +320,19 @@ def test_replica_loop_pulls_its_code_back_to_the_reference(offset):
 def test_code_step_jitter_needs_a_noisy_replica():
     with pytest.raises(ValueError):
         model.code_step_jitter(parameters(white=0.0), 0.0, cycles=2 ** 12)
+
+
+def test_matching_fraction_moves_the_code_not_the_frequency():
+    setting = parameters()
+    placed = model.with_matching_fraction(setting, 0.25)
+    matching = placed.tuning.code_for(4.0e9)
+    assert matching % 1.0 == pytest.approx(0.25, abs=1e-9)
+    assert placed.tuning.at(matching) == pytest.approx(4.0e9, rel=1e-12)
+
+
+def test_code_steps_on_a_boundary_come_from_a_locked_replica():
+    setting = parameters(white=1e-18)
+    jitter, run = model.code_step_jitter(setting, 0.0)
+    assert np.max(np.abs(run.replica)) < 100e-12
+    assert len(np.unique(run.code_main)) >= 2
+    assert jitter > 0
