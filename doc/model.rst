@@ -53,9 +53,10 @@ at the lock point is the share of a phase error that one pulse removes.
 =============================
 
 bbpd A decides each reference period whether the replica's divided clock is
-early against the nearest reference edge. After the logic's latency of 5 periods the decision moves the integral
-by 2^-14 LSB and adds a proportional step of 2^-5 LSB, both against the
-decision, as the logic's tracking gains do. A first-order delta-sigma
+early against the nearest reference edge. After the logic's latency of 5
+periods the decision moves the integral by 2^-14 LSB and adds a proportional
+step of 2^-5 LSB, both against the decision, as the logic's tracking gains
+do. A first-order delta-sigma
 modulator turns the sum into the replica's 10-bit code. The replica's offset
 then moves by 8 / f(code) − 1 / f_ref plus its own noise. The main ring's base
 code follows the integer part of the integral with a fixed offset, never the
@@ -85,8 +86,8 @@ error. With z = exp(j2πf/f_ref) the power gains are
 the pulse. The pulse's error is taken from the reference buffer's slow node,
 its noise integrated at its switching point over its slew in the injection
 run. The code steps of the main ring are simulated over 2^17 periods with the
-replica on its own ring noise, with the integral placed on an integer boundary,
-which is the worst case for the main ring. Each part is integrated from 10 kHz
+replica on its own ring noise, and with the code that matches the reference
+on an integer boundary, which is the worst case for the main ring. Each part is integrated from 10 kHz
 to 250 MHz, and the parts add in power. Reference noise is excluded.
 
 5. Fitted parameters
@@ -114,7 +115,7 @@ IP (four output buffers with 40 fF lane loads, the divider and a detector).
      - Difference of the two frequencies
    * - Correction curve
      - The pulse generator fed by the reference buffer injects quadrant 0
-       every 3 7/16 ring periods, 22 pulses
+       every 3 7/16 ring periods, 20 pulses
      - Four-harmonic Fourier fit of each pulse's correction against the phase
        it hit, in UI
    * - ISF and bias points
@@ -131,8 +132,9 @@ The injection runs every 3 7/16 periods rather than every 8 to save CPU time.
 At tt this gave A = 0.428 rad against 0.426 rad for the same pulses every 8
 periods, and the two curves differed by 1.5 degrees rms against a half span
 of 24.4 degrees (ring before the current ranges were added). The slope of the
-curve on its weak side is poorly fixed by 16 to 22 pulses: at tt the fits of 3
-to 5 harmonics gave 0.08 to 0.21 near d = −0.1.
+curve on its weak side is poorly fixed by some twenty pulses: on 22 pulses at
+tt the fits of 3, 4 and 5 harmonics gave a least slope of 0.12, 0.16 and 0.14
+near d = −0.1.
 
 6. Results
 ==========

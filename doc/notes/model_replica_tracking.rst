@@ -1,0 +1,52 @@
+Replica loop against the replica's own noise
+============================================
+
+Failure
+-------
+
+With the ring noise fitted at tt (a timing random walk of about 3.7 ps rms
+each reference period for a free-running ring), the model's replica loop in
+the logic's tracking gains (a proportional step of 2^-5 LSB and an integral
+step of 2^-14 LSB a period) did not hold the replica: over 2^17 periods its
+divided clock wandered up to 8.9 ns from the reference, several reference
+periods, so bbpd A's decisions slipped through every phase.
+
+Cause
+-----
+
+One LSB of the base code moves the ring by 1.29 MHz at 4 GHz, 0.65 ps a
+reference period, so the proportional step corrects 0.02 ps a period, two
+orders below the replica's own random walk. Transistor runs do not show it,
+because ngspice's devices are silent in transient.
+
+Runs
+----
+
+Offline runs of the model on the parameters of the tt model bench run,
+outside the bench, with the replica placed on an integer boundary of its
+code (the worst case for the main ring's code steps):
+
+.. list-table:: Replica wander against the proportional step
+   :header-rows: 1
+
+   * - Proportional step (LSB)
+     - Largest wander of the replica (ps)
+     - Jitter of the main ring from code steps (ps rms)
+   * - 2^-5 (the logic's tracking gain)
+     - 8881
+     - 1.11
+   * - 2^-2
+     - 282
+     - 1.15
+   * - 1
+     - 125
+     - 1.03
+
+Status
+------
+
+Open. The tracking proportional step must rise to at least 2^-2 LSB for the
+replica to hold its lock in the model, which depends on the noise estimate of
+the ring (``doc/notes/model_random_jitter.rst``). The code-step jitter stays
+near 1 ps at the boundary whatever the step, because the main ring takes a
+whole LSB each time the integral crosses it.
