@@ -581,9 +581,21 @@ def inject_run(folder, header, netlist, ports, band, code, period):
     ]
     deck = folder / "inject.cir"
     saved = ["v(refp)", "v(refn)", "v(ip)", "v(in)", f"v({AMPLIFIER})"]
-    deck.write_text(finish(lines, saved, data, stop, inject.MAX_STEP))
+    text = finish(lines, saved, data, stop, inject.MAX_STEP)
+    deck.write_text(text)
+    try:
+        spice.run(deck, deck.with_suffix(".log"), stop)
+        return data, False
+    except (waves.IncompleteRun, RuntimeError):
+        log = deck.with_suffix(".log")
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+    # At ff the trapezoidal rule lost its time step a few nanoseconds after
+    # power-up, whatever the charge tolerance; Gear's rule at the same step
+    # ran through (doc/notes/model_ff_injection_step.rst).
+    deck.write_text(text.replace(".option method=trap", ".option method=gear"))
     spice.run(deck, deck.with_suffix(".log"), stop)
-    return data
+    return data, True
 
 
 def correction_curve(data, vdd):
@@ -689,7 +701,7 @@ def characterise(folder, header, netlist, vdd, noise=True):
         if noise:
             kicked = pool.submit(kick_run, folder, header, netlist, ports, tuning.band, code, period)
             time, values, kicks = kicked.result()
-        data = injected.result()
+        data, details["inject_gear"] = injected.result()
     curve, details["inject_period"], slew = correction_curve(data, vdd)
     if not noise:
         return model.Parameters(tuning, curve, model.RingNoise(0.0, 0.0), 0.0, F_REF), details
@@ -749,6 +761,7 @@ def report(parameters, details, folder):
     tuning, curve = parameters.tuning, parameters.curve
     print(f"band = {tuning.band}")
     print(f"code = {details['code']}")
+    print(f"inject_gear = {int(details['inject_gear'])}")
     print(f"dac_gain_mhz_per_lsb = {tuning.dac_gain / 1e6:.4f}")
     print(f"supply_ghz_per_v = {tuning.supply_gain / 1e9:.4f}")
     print(f"a_rad = {curve.strength:.4f}")

@@ -203,3 +203,38 @@ def test_device_shares_fail_on_garbled_output(tmp_path, text):
         bench_model.device_shares(path)
     with pytest.raises(BenchError):
         bench_model.device_shares(tmp_path / "missing.txt")
+
+
+# ---------------------------------------------------------------------------
+# Injection run's fall-back
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("message, retried", [("doAnalyses: TRAN:  Timestep too small", True),
+                                              ("Error: unknown subckt", False)])
+def test_injection_run_falls_back_to_gear_only_on_a_lost_time_step(tmp_path, monkeypatch, message,
+                                                                     retried):
+    ports = bench_model.ring_ports(write(tmp_path, NEW_PORTS))
+    calls = []
+
+    def run(deck, log, stop):
+        calls.append(deck.read_text())
+        if len(calls) == 1:
+            log.write_text(message + "\n")
+            raise RuntimeError("ngspice exited with 1")
+        return ""
+
+    monkeypatch.setattr(bench_model.spice, "run", run)
+    if retried:
+        _, gear = bench_model.inject_run(tmp_path, "h.spice", "c.spice", ports, 12, 591, 250e-12)
+        assert gear and len(calls) == 2
+        assert ".option method=gear" in calls[1] and ".option method=trap" in calls[0]
+    else:
+        with pytest.raises(RuntimeError):
+            bench_model.inject_run(tmp_path, "h.spice", "c.spice", ports, 12, 591, 250e-12)
+        assert len(calls) == 1
+
+
+def write(folder, text):
+    path = folder / "cells.spice"
+    path.write_text(text)
+    return path
