@@ -122,13 +122,18 @@ IP (four output buffers with 40 fF lane loads, the divider and a detector).
      - 12 kicks after a free-running window at the chosen code
      - Timing shift of each kick against the free-running line
    * - Device noise
-     - ``.noise`` at 16 bias points
-     - White level, 1/f coefficient and the shape of the spectrum
+     - ``.noise`` at 16 bias points, with per-device totals from 10 to
+       100 MHz at every fourth point
+     - White level, 1/f coefficient and the shape of the spectrum, and the
+       shares of the bias cell, the ring's tail and DACs and the stages
    * - Pulse timing error
      - ``.noise`` of the reference buffer at its switching point
      - Rms voltage over the slew of the same node
 
-The injection runs every 3 7/16 periods rather than every 8 to save CPU time.
+The injection deck loses its time step at ff with the trapezoidal rule and is
+then run again with Gear's rule at the same step (the bench prints
+``inject_gear``). The injection runs every 3 7/16 periods rather than every 8
+to save CPU time.
 At tt this gave A = 0.428 rad against 0.426 rad for the same pulses every 8
 periods, and the two curves differed by 1.5 degrees rms against a half span
 of 24.4 degrees (ring before the current ranges were added). The slope of the
@@ -144,7 +149,105 @@ Random jitter is a model estimate from the ISF and ``.noise``, at 4 GHz,
 integrated from 10 kHz to 250 MHz, at the worst of nine detunes from −0.35 to
 +0.65 of the lock range.
 
-RESULTS_TABLE
+.. list-table:: Model bench figures by corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and base code nearest 4 GHz, range 1
+     - 12, 591
+     - 10, 478
+     - 11, 441
+   * - DAC gain (MHz/LSB)
+     - 1.289
+     - 1.359
+     - 1.419
+   * - Supply sensitivity at 4 GHz (GHz/V)
+     - 1.226
+     - 1.212
+     - 1.313
+   * - Injection strength A (rad)
+     - 0.443
+     - 0.662
+     - 0.443
+   * - Lock range either way (%)
+     - 0.882
+     - 1.317
+     - 0.881
+   * - Ring noise, white (s^2 Hz)
+     - 3.39e-16
+     - 6.57e-16
+     - 4.16e-16
+   * - Ring noise, flicker (s^2 Hz^2)
+     - 1.26e-11
+     - 2.54e-11
+     - 1.2e-11
+   * - Pulse timing error (fs rms)
+     - 331
+     - 346
+     - 261
+   * - Worst detune (share of the lock range)
+     - -0.10
+     - -0.35
+     - +0.03
+   * - rj_ps, random jitter (ps rms)
+     - 6.54
+     - 8.68
+     - 7.29
+   * - Ring devices, white (ps)
+     - 6.40
+     - 8.60
+     - 7.14
+   * - of which bias cell, tail and DACs, stages (ps)
+     - 5.79, 2.08, 1.77
+     - 7.33, 2.65, 3.64
+     - 6.49, 2.34, 1.84
+   * - Ring devices, flicker (ps)
+     - 0.70
+     - 0.93
+     - 0.69
+   * - Pulse path (ps)
+     - 0.10
+     - 0.11
+     - 0.08
+   * - Replica code steps, worst case (ps)
+     - 1.11
+     - 0.70
+     - 1.30
+   * - rj at detune -0.35 (ps), slope k
+     - 5.68, 0.23
+     - 8.68, 0.19
+     - 6.04, 0.25
+   * - rj at detune -0.10 (ps), slope k
+     - 6.54, 0.17
+     - 5.39, 0.54
+     - 6.95, 0.19
+   * - rj at detune +0.15 (ps), slope k
+     - 5.21, 0.28
+     - 4.77, 0.78
+     - 6.38, 0.22
+   * - rj at detune +0.40 (ps), slope k
+     - 4.31, 0.42
+     - 4.65, 0.86
+     - 4.99, 0.38
+   * - rj at detune +0.65 (ps), slope k
+     - 4.18, 0.46
+     - 4.77, 0.78
+     - 4.71, 0.44
+   * - CPU time, characterisation and model (minutes)
+     - 9.34 and 1.04
+     - 8.45 and 0.90
+     - 12.51 and 1.09
+
+The runs are ``signoff sim signoff/hawq.toml model --corner C --out
+build/model_C`` on the schematic, with the ring at range 1. At ff the
+injection deck ran with Gear's rule (``doc/notes/model_ff_injection_step.rst``).
+The CPU time of the characterisation is that of the simulators and varies by
+some 20% with the load on the machine: the same tt run took 7.77 and 9.34
+minutes. At ff it includes the failed trapezoidal run. The jitter is over the
+specification's 4 ps at every corner (``doc/notes/model_random_jitter.rst``).
 
 The phase noise of the output at the worst detune at tt is plotted by source
 below. It is drawn by ``benches/plot_phase_noise.py`` from the
