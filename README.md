@@ -329,8 +329,12 @@ from start to end, pytest included), and from the separate runs named above.
 | `make inject` (not in CI) | 13.4 | | |
 
 The `quad` and `model` benches add about 52 CPU minutes to the sign-off
-run. Before them it added up to 107.9 CPU minutes, below the 180 that the plan
-allows so that CI ends within its 120 minutes on two cores. A second run on a
+run, which before them added up to 107.9 CPU minutes. The whole run thus
+comes to about 160 to 175 CPU minutes, below the 400 that the plan allows and
+the 240 it aims at. With eight benches sharing the machine every bench runs
+slower: in the sign-off run of commit 8496942, `osc` took 15.4, 15.1 and 16.0
+CPU minutes and `loop` 49.0 at tt, over the 45 a corner that the plan allows
+(`signoff/pending`). A second run on a
 clean clone of commit cfb017d, with the same benches and figures, took 123.1
 CPU minutes (loop 30.6, 24.8 and 38.8; osc 9.6, 9.3 and 9.7) and 39.4 minutes
 from start to end: the CPU time of a bench varies by some 15% from run to
