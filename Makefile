@@ -9,7 +9,7 @@ CONFIG   := signoff/hawq.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: run quadrants inject tuning phase-noise test pytest signoff osc pending cputime spread clean
+.PHONY: run quadrants loop-full loop-fine inject tuning phase-noise test pytest signoff osc pending cputime spread clean
 
 # Python environment
 $(VENV)/ready:
@@ -37,6 +37,19 @@ define from_run_tt
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/hawq.sim.loop/spice \
 	$(2) > build/$(1)/$(1).log 2>&1; status=$$?; cat build/$(1)/$(1).log; exit $$status
 endef
+
+# Whole loop on transistors from the characterised codes, at CORNER
+CORNER ?= tt
+loop-full: $(VENV)/ready
+	mkdir -p build
+	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/loop_full_$(CORNER) \
+	  > build/loop_full_$(CORNER).log 2>&1; status=$$?; cat build/loop_full_$(CORNER).log; exit $$status
+
+# The transistor run at tt with a 1 ps maximum step, from the codes of a
+# `make run` (PRESET=band,code_rep,code_main), against its 5 ps
+loop-fine: $(VENV)/ready
+	test -n "$(PRESET)"
+	$(call from_run_tt,loop_fine,python3 benches/loop.py --max-step 1e-12 --preset $(PRESET))
 
 # Lock in each quadrant in turn
 quadrants: $(VENV)/ready

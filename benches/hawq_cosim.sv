@@ -19,6 +19,8 @@ module hawq_cosim #(
   // Outputs
   output logic ring_en,
   output logic div_rst,
+  output logic range_rep1,
+  output logic range_rep0,
   output logic band_rep3,
   output logic band_rep2,
   output logic band_rep1,
@@ -33,6 +35,8 @@ module hawq_cosim #(
   output logic code_rep2,
   output logic code_rep1,
   output logic code_rep0,
+  output logic range_main1,
+  output logic range_main0,
   output logic band_main3,
   output logic band_main2,
   output logic band_main1,
@@ -47,6 +51,8 @@ module hawq_cosim #(
   output logic code_main2,
   output logic code_main1,
   output logic code_main0,
+  output logic det8,
+  output logic det7,
   output logic det6,
   output logic det5,
   output logic det4,
@@ -66,32 +72,53 @@ module hawq_cosim #(
 
   // Configuration from plusargs
   logic       preset;
+  logic [1:0] range_rep_cfg;
   logic [3:0] band_rep_cfg;
   logic [9:0] code_rep_cfg;
+  logic [1:0] range_main_cfg;
   logic [3:0] band_main_cfg;
   logic [9:0] code_main_cfg;
-  logic [6:0] det_cfg;
+  logic [8:0] det_cfg;
   logic [4:0] phase_cfg;
+  logic [7:0] gain_ratio_cfg;
   logic       inj_en_cfg;
 
   initial begin
     int value;
-    preset        = 1'b0;
-    band_rep_cfg  = 4'd8;
-    code_rep_cfg  = 10'd512;
-    band_main_cfg = 4'd8;
-    code_main_cfg = 10'd512;
-    det_cfg       = 7'd0;
-    phase_cfg     = 5'd0;
-    inj_en_cfg    = 1'b0;
-    if ($value$plusargs("preset=%d", value))    preset        = (value != 0);
-    if ($value$plusargs("band_rep=%d", value))  band_rep_cfg  = value[3:0];
-    if ($value$plusargs("code_rep=%d", value))  code_rep_cfg  = value[9:0];
-    if ($value$plusargs("band_main=%d", value)) band_main_cfg = value[3:0];
-    if ($value$plusargs("code_main=%d", value)) code_main_cfg = value[9:0];
-    if ($value$plusargs("det=%d", value))       det_cfg       = value[6:0];
-    if ($value$plusargs("phase=%d", value))     phase_cfg     = value[4:0];
-    if ($value$plusargs("inj_en=%d", value))    inj_en_cfg    = (value != 0);
+    preset         = 1'b0;
+    range_rep_cfg  = 2'd1;
+    band_rep_cfg   = 4'd8;
+    code_rep_cfg   = 10'd512;
+    range_main_cfg = 2'd1;
+    band_main_cfg  = 4'd8;
+    code_main_cfg  = 10'd512;
+    det_cfg        = 9'd0;
+    phase_cfg      = 5'd0;
+    gain_ratio_cfg = 8'd64;          // main over replica DAC gain, 64 for equal rings
+    inj_en_cfg     = 1'b0;
+    if ($value$plusargs("preset=%d", value))       preset         = (value != 0);
+    if ($value$plusargs("range_rep=%d", value))    range_rep_cfg  = value[1:0];
+    if ($value$plusargs("band_rep=%d", value))     band_rep_cfg   = value[3:0];
+    if ($value$plusargs("code_rep=%d", value))     code_rep_cfg   = value[9:0];
+    if ($value$plusargs("range_main=%d", value))   range_main_cfg = value[1:0];
+    if ($value$plusargs("band_main=%d", value))    band_main_cfg  = value[3:0];
+    if ($value$plusargs("code_main=%d", value))    code_main_cfg  = value[9:0];
+    if ($value$plusargs("det=%d", value))          det_cfg        = value[8:0];
+    if ($value$plusargs("phase=%d", value))        phase_cfg      = value[4:0];
+    if ($value$plusargs("gain_ratio=%d", value))   gain_ratio_cfg = value[7:0];
+    if ($value$plusargs("inj_en=%d", value))       inj_en_cfg     = (value != 0);
+  end
+
+  // Switching activity for the power estimate
+  initial begin
+    int start_ns;
+    // ngspice evaluates the text after '=' in its model line as an
+    // expression, so the file name is fixed rather than passed.
+    if ($value$plusargs("vcd_start_ns=%d", start_ns)) begin
+      $dumpfile("logic.vcd");
+      #(start_ns * 1000);
+      $dumpvars(0, u_logic);
+    end
   end
 
   // Phase schedule: the phase code steps by a quadrant every quadrant_ns,
@@ -113,40 +140,46 @@ module hawq_cosim #(
   logic [1:0] quad;
 
   hawq_logic #(
-    .GearCycles (GearCycles),
-    .LockCycles (LockCycles)
+    .GearCycles        (GearCycles),
+    .LockCycles        (LockCycles)
   ) u_logic (
-    .ckl              (ckl),
-    .ref_clk          (ref_clk),
-    .ckword           (ckword),
-    .rst_n            (rst_n),
-    .dec_rep          (dec_rep),
-    .dec_main         (dec_main),
-    .en               (1'b1),
-    .inj_en_cfg       (inj_en_cfg),
-    .phase            (phase_cfg),
-    .preset           (preset),
-    .preset_band_rep  (band_rep_cfg),
-    .preset_code_rep  (code_rep_cfg),
-    .preset_band_main (band_main_cfg),
-    .preset_code_main (code_main_cfg),
-    .preset_det       (det_cfg),
-    .ring_en          (ring_en),
-    .div_rst          (div_rst),
-    .band_rep         ({band_rep3, band_rep2, band_rep1, band_rep0}),
-    .code_rep         ({code_rep9, code_rep8, code_rep7, code_rep6, code_rep5,
-                        code_rep4, code_rep3, code_rep2, code_rep1, code_rep0}),
-    .band_main        ({band_main3, band_main2, band_main1, band_main0}),
-    .code_main        ({code_main9, code_main8, code_main7, code_main6, code_main5,
-                        code_main4, code_main3, code_main2, code_main1, code_main0}),
-    .det              ({det6, det5, det4, det3, det2, det1, det0}),
-    .det_sel          (det_sel),
-    .quad             (quad),
-    .inj_en           (inj_en),
-    .lock             (lock),
-    .lor              (lor),
-    .lost_lock        (lost_lock),
-    .track            (track)
+    .ckl               (ckl),
+    .ref_clk           (ref_clk),
+    .ckword            (ckword),
+    .rst_n             (rst_n),
+    .dec_rep           (dec_rep),
+    .dec_main          (dec_main),
+    .en                (1'b1),
+    .inj_en_cfg        (inj_en_cfg),
+    .phase             (phase_cfg),
+    .gain_ratio        (gain_ratio_cfg),
+    .lost_lock_clear   (1'b0),
+    .preset            (preset),
+    .preset_range_rep  (range_rep_cfg),
+    .preset_band_rep   (band_rep_cfg),
+    .preset_code_rep   (code_rep_cfg),
+    .preset_range_main (range_main_cfg),
+    .preset_band_main  (band_main_cfg),
+    .preset_code_main  (code_main_cfg),
+    .preset_det        (det_cfg),
+    .ring_en           (ring_en),
+    .div_rst           (div_rst),
+    .range_rep         ({range_rep1, range_rep0}),
+    .band_rep          ({band_rep3, band_rep2, band_rep1, band_rep0}),
+    .code_rep          ({code_rep9, code_rep8, code_rep7, code_rep6, code_rep5,
+                         code_rep4, code_rep3, code_rep2, code_rep1, code_rep0}),
+    .range_main        ({range_main1, range_main0}),
+    .band_main         ({band_main3, band_main2, band_main1, band_main0}),
+    .code_main         ({code_main9, code_main8, code_main7, code_main6, code_main5,
+                         code_main4, code_main3, code_main2, code_main1, code_main0}),
+    .det               ({det8, det7, det6, det5, det4, det3, det2, det1, det0}),
+    .det_sel           (det_sel),
+    .quad              (quad),
+    .inj_en            (inj_en),
+    .lock              (lock),
+    .lor               (lor),
+    .lost_lock         (lost_lock),
+    .track             (track)
   );
 
   assign {quad1, quad0} = quad;

@@ -108,12 +108,13 @@ def driven(net, high):
 def inject_deck(path, header, netlist, codes, frequency, stop):
     band, code = codes
     plus, minus = reference_pwl(reference_edges(frequency, stop), stop)
-    controls = [driven(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
+    controls = [driven(f"range{bit}", (ringrun.RANGE >> bit) & 1) for bit in range(2)]
+    controls += [driven(f"band{bit}", (band >> bit) & 1) for bit in range(4)]
     controls += [driven(f"code{bit}", (code >> bit) & 1) for bit in range(10)]
-    controls += [driven(net, False) for net in ("quad1", "quad0", "det_sel", *(f"det{bit}" for bit in range(7)))]
+    controls += [driven(net, False) for net in ("quad1", "quad0", "det_sel", *(f"det{bit}" for bit in range(9)))]
     bands = " ".join(f"band{bit}" for bit in range(3, -1, -1))
     bits = " ".join(f"code{bit}" for bit in range(9, -1, -1))
-    detunes = " ".join(f"det{bit}" for bit in range(6, -1, -1))
+    detunes = " ".join(f"det{bit}" for bit in range(8, -1, -1))
     data = path.with_suffix(".txt")
     deck = f"""main ring injected in quadrant 0, band {band}, code {code}, reference {frequency / 1e6:.4f} MHz
 .include {header}
@@ -144,7 +145,8 @@ Rrefn    refn_s refn {SOURCE_OHMS}
 Xbias     nbias pbias en vdd 0 bias
 Xrefbuf   refp refn ref refb nbias vdd 0 refbuf
 Xpulsegen ref quad1 quad0 inj_en inj_ip inj_in inj_qp inj_qn pck nbias vdd 0 pulsegen
-Xring     inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn {bands} {bits} {detunes} det_sel en nbias vdd 0 ring
+Xring     inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn range1 range0 {bands} {bits} {detunes} det_sel en
++         nbias pbias vdd 0 ring
 Xbuf_0    ip ck0   vdd 0 outbuf
 Xbuf_90   qp ck90  vdd 0 outbuf
 Xbuf_180  in ck180 vdd 0 outbuf

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# loop.py: closed loop of the whole IP on transistors
+# loop.py: closed loop of the whole IP, settling and transistor runs
 # ---------------------------------------------------------------------------
 import argparse
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -17,268 +18,581 @@ from hawq import bench, measure, ringrun, spice, waves  # noqa: E402
 
 CELLS = ("refbuf", "pulsegen", "ring", "div8", "bbpd", "bias", "outbuf")
 
-# Reference and lane loads
-F_REF = 500e6
-F_OUT = 8 * F_REF
-REF_CM = 0.375
-REF_SWING = 0.10           # each leg, so 200 mV peak differential
-REF_RAMP = 50e-12          # linear ramp, 30 ps from 20% to 80%
-SOURCE_OHMS = 50
-LANE_LOAD = 40e-15
-DRIVE_OHMS = 1000          # output resistance of a logic output
+# ---------------------------------------------------------------------------
+# Reference, loads and drivers
+# ---------------------------------------------------------------------------
+F_REF        = 500e6
+F_OUT        = 8 * F_REF
+REF_CM       = 0.375
+REF_SWING    = 0.10        # each leg, so 200 mV peak differential
+REF_RAMP     = 50e-12      # linear ramp, 30 ps from 20% to 80%
+SOURCE_OHMS  = 50
+LANE_LOAD    = 40e-15
+BRIDGE_OHMS  = 1000        # output resistance of a small gate
 
-# Schedule of the run, in ns
-RAMP_NS = 1.0
-RESET_NS = 4.0
-STEP_NS = 24.0             # reference delayed by 45 degrees of the output
-HOLD_CYCLES = 20
-LEAD_CYCLES = 4            # phase read before the step
-PHASE_STEP = 32e-12        # 45 degrees at 4 GHz, rounded up to the 1 ps grid
-QUADRANT_NS = 40.0
+# Pins driven by kit inverters. Every other logic output reaches its pin
+# through the output resistance of a small gate, because its code changes
+# at most once a ckl period, half a reference period from the injection,
+# and each driver adds four devices to every time point.
+GATE_DRIVEN  = ("en", "rst_rep")
+
+# ---------------------------------------------------------------------------
+# Schedule of the transistor run
+# ---------------------------------------------------------------------------
+RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
+RESET_NS     = 0.5
+STEP_NS      = 24.0        # reference delayed by 45 degrees of the output
+PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
+LEAD_CYCLES  = 2           # phase read before the step
+RUN_CYCLES   = 23          # reference cycles after the step
+COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
+HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
+MIN_CYCLES   = 10          # least reference cycles after the step
+LOCK_BAND    = 2e-12
+DRIFT_LIMIT  = 1e-12       # over the held cycles
+MAX_STEP     = 5e-12
+RING_START   = 0.2         # V, initial imbalance of each ring's I half
+
+# Polarity check of the replica's loop, before the step while the main ring
+# pulls in from power-up. The reference is delayed by 1 ns, a further 0.5 ns
+# and a further 1 ns after these rising edges. Each delay is a whole number
+# of output periods, so the pulses return to the main ring's phase, and the
+# replica's offset at bbpd A is moved through four values a quarter and a
+# half of a ckl period apart. Whatever the replica's phase, at least one
+# early and one late offset lies clear of the margins. The main ring drifts
+# by its free-running error over each gap in the pulses (some 8 ps at ss),
+# so the checks come before the step and not in the held cycles.
+CHECK_EDGES  = (2, 4, 6)
+CHECK_DELAYS = (1000e-12, 500e-12, 1000e-12)
+CHECK_MARGIN = 10e-12      # least offset of the replica that is judged
+MIN_JUDGED   = 2           # decisions of each sign the check needs
+DECISION_AT  = 0.25        # of a reference period after the edge
+
+# ---------------------------------------------------------------------------
+# Settling run
+# ---------------------------------------------------------------------------
+SETTLE_CYCLES   = 3000
+SETTLE_STEP     = 10e-12
+SETTLE_BAND     = 10e-12   # replica's offset at bbpd A once settled
+SETTLE_HOLD     = 200      # cycles held in the band
+SETTLE_AVERAGE  = 64       # cycles over which the end codes are read
+REPLICA_OFFSET  = -32e-12  # ckl against the reference at the start, 45 degrees of the output early
+WORD_DELAY      = 150e-12  # main divider's output after the reference
+
+# Ring characterisation about the preset code
+# The search leaves out the end bands, where the ring may not start at
+# every corner.
+SEARCH_BANDS = (5, 8, 11, 14)
+GAIN_SPAN    = 64
+
+# Full transistor loop from preset codes, outside CI
+FULL_STEP_NS = 24.0
+FULL_CYCLES  = 35
+
+# Lock in each quadrant in turn, outside CI
+QUADRANT_NS     = 40.0
 QUADRANT_CYCLES = 8        # read at the end of each quadrant's slot
-MAX_STEP = 2e-12         # 5 ps steps lost convergence at the reference edges
 
-# Polarity check of the replica's loop, during the main ring's lock. While it
-# acquires, the replica swings early and late against the reference by up to
-# a whole ckl half period (at ss), and the reference is delayed and then
-# advanced back besides, to push it further each way. Every decision of bbpd
-# A and every span of the code is judged against the replica's actual phase
-# error (polarity_errors), since no fixed step can be sure to land it early
-# or late from an unknown point of its limit cycle. Each step is two output
-# periods, which leaves the phase at which the pulses hit the main ring
-# unchanged, so the main ring holds its lock through the check and its phase
-# is read against the reference less these steps. The run ends 13 cycles
-# after the second step, which holds a lock of up to 30 ns with its 20 cycles
-# of hold (23 ns was measured at tt). A slower lock, though within the 100 ns
-# limit, fails the bench rather than pass unseen; the run is kept short for
-# CPU time.
-CHECK_NS = STEP_NS + 20.0
-CHECK_SHIFT = 2 / F_OUT     # two output periods, a quarter of a reference period
-CHECK_CYCLES = 12
-WATCH_CYCLES = 4
-RESPONSE_CYCLES = 8        # reference cycles after the second step
-LATENCY_CYCLES = 6         # bbpd A's decision at an edge shows in the code before the 6th edge on
-CHECK_MARGIN = 50e-12      # least phase error of the replica that is judged
+
+# ---------------------------------------------------------------------------
+# Reference waveforms
+# ---------------------------------------------------------------------------
+
+def edge_times(stop, shifts, start=1.0e-9):
+    """Times of the reference's edges, both directions, with the delays applied.
+
+    ``shifts`` holds (time, delay) pairs. A delay applies from the first edge
+    that, with the delays before it, falls at or after its time. Edges lie on
+    the 1 ps grid.
+    """
+    half = 0.5 / F_REF
+    pending = sorted(shifts)
+    times = []
+    edge, shift = start, 0.0
+    while edge < stop:
+        while pending and edge + shift >= pending[0][0]:
+            shift += pending.pop(0)[1]
+        # Breakpoints off the 1 ps grid made ngspice collapse its time step.
+        t = round((edge + shift) * 1e12) * 1e-12
+        if times and t - times[-1] <= REF_RAMP:
+            raise ValueError(f"reference steps overlap two edges near {t:.4g} s")
+        times.append(t)
+        edge += half
+    return times
+
+
+def square_points(edges, low, high):
+    """PWL points of a square wave that rises at the first edge."""
+    points = [(0.0, low)]
+    level = low
+    for t in edges:
+        points += [(t - REF_RAMP / 2, level), (t + REF_RAMP / 2, high if level == low else low)]
+        level = high if level == low else low
+    points.append((edges[-1] + 1e-9, level))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
 def reference_pwl(stop, shifts, start=1.0e-9):
     """PWL points of the two reference legs; shifts holds (time, delay) pairs."""
-    half = 0.5 / F_REF
-    times, levels = [0.0], [-1.0]
-    edge, level = start, -1.0
-    while edge < stop:
-        shift = sum(delay for at, delay in shifts if edge >= at)
-        # Breakpoints off the 1 ps grid made ngspice collapse its time step.
-        t = round((edge + shift) * 1e12) * 1e-12
-        if t - REF_RAMP / 2 <= times[-1]:
-            raise ValueError(f"reference steps overlap two edges near {t:.4g} s")
-        times += [t - REF_RAMP / 2, t + REF_RAMP / 2]
-        levels += [level, -level]
-        level = -level
-        edge += half
-    times.append(stop + 1e-9)
-    levels.append(level)
-    plus = " ".join(f"{t:.6e} {REF_CM + REF_SWING * s:.4f}" for t, s in zip(times, levels))
-    minus = " ".join(f"{t:.6e} {REF_CM - REF_SWING * s:.4f}" for t, s in zip(times, levels))
+    edges = edge_times(stop, shifts, start)
+    plus = square_points(edges, REF_CM - REF_SWING, REF_CM + REF_SWING)
+    minus = square_points(edges, REF_CM + REF_SWING, REF_CM - REF_SWING)
     return plus, minus
 
+
+def check_shifts(start=1.0e-9):
+    """(time, delay) of the polarity check's delays.
+
+    Each falls half a period after its rising edge of the reference, as
+    already delayed by the delays before it, so that no rising edge lies near
+    it.
+    """
+    period = 1 / F_REF
+    shifts, total = [], 0.0
+    for edge, delay in zip(CHECK_EDGES, CHECK_DELAYS):
+        shifts.append((start + (edge + 0.5) * period + total, delay))
+        total += delay
+    return shifts
+
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
 
 def bus(name, width):
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]
 
 
-def logic_pins():
-    """Inputs and outputs of the cosimulation wrapper, in its port order."""
-    inputs = ["ckl", "ref", "ckword", "rst_n", "dec_rep", "dec_main"]
-    outputs = ["ring_en", "div_rst", *bus("band_rep", 4), *bus("code_rep", 10), *bus("band_main", 4),
-               *bus("code_main", 10), *bus("det", 7), "det_sel", "quad1", "quad0", "inj_en", "lock",
-               "lor", "lost_lock", "track"]
+def subckt_pins(path, name):
+    """Pins of a subcircuit, in order, from its .subckt line and continuations."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            pins = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                pins += more[1:].split()
+            return [pin for pin in pins if "=" not in pin and pin.lower() != "params:"]
+    raise ValueError(f"{path} has no subcircuit {name}")
+
+
+def wrapper_ports(path=ROOT / "benches" / "hawq_cosim.sv"):
+    """Inputs and outputs of the cosimulation wrapper, in port order."""
+    text = pathlib.Path(path).read_text()
+    ports = re.findall(r"^\s*(input|output)\s+logic\s+(\w+)\s*,?\s*$", text, re.M)
+    inputs = [name for kind, name in ports if kind == "input"]
+    outputs = [name for kind, name in ports if kind == "output"]
+    if not inputs or not outputs:
+        raise ValueError(f"{path} declares no ports the bench can read")
     return inputs, outputs
 
 
-def hawq_pins():
-    return ["refp", "refn", "ck0", "ck90", "ck180", "ck270", "ref", "ckl", "ckword", "dec_rep",
-            "dec_main", "div_rst", *bus("band_rep", 4), *bus("code_rep", 10), *bus("band_main", 4),
-            *bus("code_main", 10), *bus("det", 7), "det_sel", "quad1", "quad0", "inj_en", "en",
-            "vdd", "vss"]
-
-
-def top_netlist(folder, behavioural):
-    """The top netlist, with the listed cells swapped for their behavioural stand-ins."""
-    source = ROOT / "netlist" / "hawq.sp"
-    if not behavioural:
-        return source
-    lines = []
-    for line in source.read_text().splitlines():
-        words = line.split()
-        # An instance ends with its cell's name, on its first or a continuation line.
-        if words and line[0] in "Xx+" and words[-1] in behavioural:
-            line = line.rstrip() + "_behav"
-        lines.append(line)
-    path = folder / "hawq_top.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+# Logic inputs that carry another name on the IP
+INPUT_NODES = {"ref_clk": "ref"}
+CLOCK_INPUTS = ("ckl", "ref_clk", "ckword")
 
 
 def compile_logic(folder):
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    sources.append(str(ROOT / "benches" / "hawq_cosim.sv"))
+    """The cosimulated logic, built from a copy of its sources kept in the folder.
+
+    The decks read the wrapper's ports from the same copy, so that the
+    bridges always match the compiled port order.
+    """
+    copy = folder / "logic_sources"
+    copy.mkdir(exist_ok=True)
+    for path in [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "benches" / "hawq_cosim.sv"]:
+        (copy / path.name).write_text(path.read_text())
+    sources = sorted(str(path) for path in copy.glob("*.sv"))
     target = folder / "hawq_cosim"
     subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources], check=True)
     return target
 
 
-SAVED = ["refp", "refn", "ck0", "ck90", "ck180", "ck270", "ckl", "dec_rep", "track",
-         *bus("code_rep", 10), *bus("code_main", 10)]
+def folder_ports(folder):
+    return wrapper_ports(folder / "logic_sources" / "hawq_cosim.sv")
 
 
-def loop_deck(folder, header, netlist, top, codes, stop, shifts, plusargs, behavioural):
-    band, code = codes
-    plus, minus = reference_pwl(stop, shifts)
-    inputs, outputs = logic_pins()
-    args = ["+preset=1", f"+band_rep={band}", f"+code_rep={code}", f"+band_main={band}",
-            f"+code_main={code}", "+det=0", "+phase=0", "+inj_en=1", *plusargs]
+def logic_block(folder, args, inputs, outputs, output_nodes, pin_caps):
+    """The cosimulated logic, its bridges and the load of its input pins."""
     digital_in = " ".join(f"d_{name}" for name in inputs)
     digital_out = " ".join(f"d_{name}" for name in outputs)
-    stand_ins = ""
-    if behavioural:
-        stand_ins = f".include {ROOT / 'behav' / 'ring.sp'}\n.include {ROOT / 'behav' / 'blocks.sp'}\n"
-    vectors = " ".join(f"v({name})" for name in SAVED) + " i(vdd)"
-    # Each logic output drives its analog pin through the output resistance
-    # of a small gate; an ideal bridge edge on a gate lost convergence.
-    drivers = "\n".join(f"Rdrv_{name} {name}_drive {name} {DRIVE_OHMS}" for name in outputs)
-    deck = f"""hawq closed loop from preset codes, reference phase steps
-.include {header}
-.include {netlist}
-{stand_ins}.include {top}
+    plusargs = " ".join(f'"{arg}"' for arg in args)
+    lines = [
+        "* logic, cosimulated in Icarus",
+        ".model   logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        ".model   logic_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
+        f".model   logic d_cosim simulation=\"ivlng\" sim_args=[\"{folder / 'hawq_cosim'}\" {plusargs}] delay=1p",
+        f"Ain      [{' '.join(INPUT_NODES.get(name, name) for name in inputs)}] [{digital_in}] logic_in",
+        f"Alogic   [{digital_in}] [{digital_out}] logic",
+        f"Aout     [{digital_out}] [{' '.join(output_nodes)}] logic_out",
+    ]
+    if pin_caps:
+        lines.append("* input pins of the logic")
+        for name in inputs:
+            node = INPUT_NODES.get(name, name)
+            lines.append(f"Cpin_{name} {node} 0 {{{pin_caps[name]:.3f}f*cscale}}")
+    return lines
 
-* supplies ramped from zero, enable and reset
-Vdd      vdd   0 PWL(0 0 {RAMP_NS}n {{vdd}})
-Ven      en    0 PWL(0 0 {RAMP_NS}n {{vdd}})
-Vrst     rst_n 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})
 
-* reference, PWL(T1 V1 T2 V2 ...) legs through 50 ohm
-Vrefp    refp_s 0 PWL({plus})
-Vrefn    refn_s 0 PWL({minus})
-Rrefp    refp_s refp {SOURCE_OHMS}
-Rrefn    refn_s refn {SOURCE_OHMS}
+# ---------------------------------------------------------------------------
+# Logic pin loads and power
+# ---------------------------------------------------------------------------
 
-* the IP and its lane loads
-Xhawq    {" ".join("0" if pin == "vss" else pin for pin in hawq_pins())} hawq
-Cl0      ck0   0 {LANE_LOAD}
-Cl90     ck90  0 {LANE_LOAD}
-Cl180    ck180 0 {LANE_LOAD}
-Cl270    ck270 0 {LANE_LOAD}
+def logic_script(corner, folder, *power):
+    done = subprocess.run(["bash", str(ROOT / "benches" / "logic_power.sh"), corner, str(folder), *power],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"logic_power.sh failed: {done.stderr.strip()[-400:]}")
+    return done.stdout
 
-* logic, cosimulated in Icarus
-.model   logic_in  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model   logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
-.model   logic d_cosim simulation="ivlng" sim_args=["{folder / 'hawq_cosim'}" {" ".join(f'"{a}"' for a in args)}] delay=1p
-Ain      [{" ".join(inputs)}] [{digital_in}] logic_in
-Alogic   [{digital_in}] [{digital_out}] logic
-Aout     [{digital_out}] [{" ".join(f"{name}_drive" for name in outputs)}] logic_out
-{drivers}
 
-* The run starts from power-up with every node at zero, because the operating
-* point of the whole IP did not converge. A charge kick into each ring once
-* the supply is up stands in for the noise that starts it.
-Ikick_main 0 xhawq.ip  PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT} 10p 10p 20p 1)
-Ikick_rep  0 xhawq.rip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT} 10p 10p 20p 1)
-* At ff the time step collapsed within a few nanoseconds. The default charge
-* tolerance of 10 fC is far above the charge of a femtofarad node, so the
-* truncation error went unchecked there. It is set to 0.1 fC, the trapezoidal
-* rule is damped slightly (xmu below 0.5), and a time point may take 100
-* Newton iterations.
-.option method=trap xmu=0.45 chgtol=1e-16 itl4=100
-.control
-save {vectors}
-tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
-wrdata {folder / 'loop.txt'} {vectors}
-let tran_end = time[length(time)-1]
-print tran_end
-.endc
-.end
-"""
-    body, control = deck.split(".control", 1)
-    path = folder / "loop.cir"
-    path.write_text("\n".join(spice.wrap(line) for line in body.splitlines()) + "\n.control" + control)
+def pin_loads(text, inputs):
+    """Load of each logic input in fF; clock inputs see their tree's first buffer."""
+    loads = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "pin_cap_ff":
+            loads[words[1]] = float(words[2])
+    if "clock_root" not in loads:
+        raise RuntimeError("the logic's pin loads lack the clock tree's first buffer")
+    result = {}
+    for name in inputs:
+        key = "clock_root" if name in CLOCK_INPUTS else name
+        if key not in loads or not 0 < loads[key] < 50:
+            raise RuntimeError(f"no usable pin load for logic input {name}")
+        result[name] = loads[key]
+    return result
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"the logic's power run printed {len(found)} values of {name}")
+    return float(found[0])
+
+
+# ---------------------------------------------------------------------------
+# Ring characterisation at the corner
+# ---------------------------------------------------------------------------
+
+def characterise(folder, header, netlist, target=F_OUT):
+    """Preset band and code of the ring for the target, and its tuning about that code.
+
+    The band is interpolated from the middle code of a few bands, and the
+    code from a quadratic through three codes of that band. A fit through
+    the code and its neighbours GAIN_SPAN away then gives the gain and moves
+    the code onto the target.
+    """
+    coarse, _ = ringrun.tune(folder, header, netlist, [(band, 512, 0) for band in SEARCH_BANDS], segment=2e-9)
+    order = np.argsort(coarse)
+    band = int(round(np.interp(np.log(target), np.log(coarse[order]), np.array(SEARCH_BANDS)[order])))
+    faster = 1 if coarse[-1] > coarse[0] else -1
+    for _ in range(3):
+        codes = [0, 512, 1023]
+        measured, _ = ringrun.tune(folder, header, netlist, [(band, value, 0) for value in codes], segment=3e-9)
+        code = ringrun.code_for(measured, codes, target)
+        if code is not None and 0 <= code <= 1023:
+            break
+        band += faster if target > measured.max() else -faster
+        if not 0 <= band < 16:
+            break
+    else:
+        code = None
+    if code is None or not 0 <= code <= 1023:
+        raise RuntimeError(f"{target / 1e9:.3f} GHz lies outside the codes of the bands tried")
+
+    codes = [max(0, code - GAIN_SPAN), code, min(1023, code + GAIN_SPAN)]
+    frequencies, _ = ringrun.tune(folder, header, netlist, [(band, value, 0) for value in codes], segment=3e-9)
+    tuning = fit_tuning(codes, frequencies)
+    code = int(np.clip(code + round(nearest_root(tuning, target)), 0, 1023))
+    return band, code, tuning
+
+
+def nearest_root(tuning, target):
+    """Code offset from the fit's centre at which the quadratic meets the target."""
+    roots = np.roots([tuning["curve"], tuning["gain"], tuning["fcode"] - target])
+    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and abs(root.real) <= GAIN_SPAN]
+    if not roots:
+        raise RuntimeError(f"the fit about code {tuning['ccode']} does not reach {target / 1e9:.4f} GHz")
+    return min(roots, key=abs)
+
+
+def fit_tuning(codes, frequencies):
+    """Frequency, gain per LSB and curvature at the middle of three codes."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.shape != (3,) or frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
+        raise ValueError("the tuning fit needs three finite frequencies")
+    if not (codes[0] < codes[1] < codes[2]):
+        raise ValueError(f"codes {codes} do not rise")
+    curve, gain, centre = np.polyfit(codes - codes[1], frequencies, 2)
+    if not gain > 0:
+        raise ValueError(f"the ring's frequency does not rise with its code ({gain:.4g} Hz per LSB)")
+    return {"fcode": float(centre), "gain": float(gain), "curve": float(curve), "ccode": int(codes[1])}
+
+
+# ---------------------------------------------------------------------------
+# Settling run, behavioural rings and dividers
+# ---------------------------------------------------------------------------
+
+SETTLE_SAVED = ["ref", "ckl", "code_rep", "code_main", "band_rep", "track"]
+
+
+def settle_deck(folder, header, band, code, tuning, vdd, stop):
+    inputs, outputs = folder_ports(folder)
+    edges = edge_times(stop, [])
+    args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code}",
+            f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code}", "+det=0", "+phase=0",
+            "+inj_en=1"]
+    decoders = []
+    for name, width in (("code_rep", 10), ("code_main", 10), ("band_rep", 4)):
+        terms = " + ".join(f"{1 << bit}*u(v({name}{bit})-{vdd / 2})" for bit in range(width))
+        decoders.append(f"B{name} {name} 0 V = {terms}")
+    params = " ".join(f"{key}={value:.6g}" for key, value in tuning.items())
+    lines = [
+        "hawq settling run, behavioural rings and dividers fitted at the corner",
+        f".include {header}",
+        f".include {ROOT / 'behav' / 'settle.sp'}",
+        "",
+        "* supply and reset",
+        "Vdd      vdd   0 {vdd}",
+        f"Vrst     rst_n 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
+        "",
+        "* buffered reference, main divider locked to it, bbpd B at its expected decision",
+        f"Vref     ref    0 PWL({square_points(edges, 0, vdd)})",
+        f"Vword    ckword 0 PWL({square_points([t + WORD_DELAY for t in edges], 0, vdd)})",
+        "Vdecm    dec_main 0 {vdd}",
+        "",
+        "* replica ring with its divider, and bbpd A",
+        f"Xrep     {' '.join(bus('code_rep', 10))} ckl cklb vdd 0 ringdiv_behav {params} "
+        f"phase={replica_phase(tuning['fcode'], edges[0]):.6f}",
+        "Xbbpd    ckl ref dec_rep vdd 0 bbpd_behav_flop",
+        "",
+        *logic_block(folder, args, inputs, outputs, outputs, None),
+        "",
+        "* codes read back",
+        *decoders,
+        "",
+        ".option method=trap",
+        ".control",
+        "set wr_singlescale",
+        f"save {' '.join(f'v({name})' for name in SETTLE_SAVED)}",
+        f"tran 10p {stop * 1e9:.3f}n 0 {SETTLE_STEP} uic",
+        f"wrdata {folder / 'settle.txt'} {' '.join(f'v({name})' for name in SETTLE_SAVED)}",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "settle.cir"
+    path.write_text("\n".join(spice.wrap(line) if not line.startswith(".") else line for line in lines) + "\n")
     return path
 
 
-def decode(data, name, width, vdd):
-    bits = np.array([data[f"{name}{i}"] > vdd / 2 for i in range(width)])
-    return (bits * (1 << np.arange(width))[:, None]).sum(axis=0)
+def replica_phase(frequency, first_edge, offset=REPLICA_OFFSET):
+    """Initial angle of the divided oscillator that puts ckl's rising edge
+    ``offset`` from the reference's first rising edge.
+
+    The stand-in's ckl rises where its angle passes 3 pi / 2.
+    """
+    omega = 2 * np.pi * frequency / 8
+    return float((1.5 * np.pi - omega * (first_edge + offset)) % (2 * np.pi))
+
+
+def nearest_offsets(clock_edges, ref_edges):
+    """Time of the nearest clock edge less each reference edge."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(clock_edges) < 2:
+        raise ValueError("fewer than two clock edges")
+    index = np.clip(np.searchsorted(clock_edges, ref_edges), 1, len(clock_edges) - 1)
+    later, earlier = clock_edges[index], clock_edges[index - 1]
+    return np.where(later - ref_edges < ref_edges - earlier, later, earlier) - ref_edges
+
+
+def end_codes(time, codes, ref_edges, count=SETTLE_AVERAGE):
+    """Mean code over the last ``count`` reference cycles, rounded."""
+    if len(ref_edges) < count + 1:
+        raise ValueError(f"{len(ref_edges)} reference edges, fewer than the {count} averaged")
+    read = sample(time, codes, ref_edges[-count - 1:-1])
+    return int(round(float(np.mean(read))))
+
+
+def run_settle(folder, header, band, code, tuning, vdd):
+    stop = (SETTLE_CYCLES + 0.5) / F_REF + 1e-9
+    deck = settle_deck(folder, header, band, code, tuning, vdd, stop)
+    spice.run(deck, folder / "settle.log", stop)
+    time, data = waves.read_wrdata(folder / "settle.txt", SETTLE_SAVED)
+
+    ref_edges = measure.crossings(time, data["ref"], vdd / 2, "rise")
+    ckl_edges = measure.crossings(time, data["ckl"], vdd / 2, "rise")
+    start = RESET_NS * 1e-9
+    ref_edges = ref_edges[ref_edges > start]
+    offsets = nearest_offsets(ckl_edges, ref_edges)
+    np.savetxt(folder / "settle.csv", np.column_stack([ref_edges, offsets]), delimiter=",",
+               header="reference_edge_s,replica_offset_s", comments="")
+    settled = measure.lock_time(ref_edges, offsets, SETTLE_BAND, SETTLE_HOLD, start)
+    bands = np.unique(np.round(sample(time, data["band_rep"], ref_edges[ref_edges > start + 50 / F_REF])))
+    if list(bands) != [band]:
+        raise RuntimeError(f"the replica left its preset band {band} during the settling run ({bands})")
+    # from the last rise of track on
+    below = time[(data["track"] <= vdd / 2)]
+    tracking = time[(time > max(start, below[-1] if len(below) else 0.0))]
+    if not len(tracking) or tracking[0] > ref_edges[-SETTLE_HOLD]:
+        raise RuntimeError(f"the replica's loop did not hold its tracking gains over the last {SETTLE_HOLD} "
+                           "cycles of the settling run")
+    result = {
+        "settle_us": settled.time * 1e6,
+        "track_us": (tracking[0] - start) * 1e6,
+        "offset_ps": settled.final * 1e12,
+        "code_rep": end_codes(time, data["code_rep"], ref_edges),
+        "code_main": end_codes(time, data["code_main"], ref_edges),
+        "code_rep_start": int(round(float(sample(time, data["code_rep"], ref_edges[8:9])[0]))),
+        "code_main_start": int(round(float(sample(time, data["code_main"], ref_edges[8:9])[0]))),
+    }
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Transistor run
+# ---------------------------------------------------------------------------
+
+TRANSISTOR_SAVED = ["refp", "refn", "ref", "ck0", "ckl", "xhawq.cklb", "ckword", "dec_rep"]
+
+DRIVER = """* logic output driver, two inverters of the kit
+.subckt logic_driver in out vdd vss
+Nin_n   mid in  vss vss nmos_rvt l=20n nfin=2  ; small gate, 0.2 fF on the bridge
+Nin_p   mid in  vdd vdd pmos_rvt l=20n nfin=2
+Nout_n  out mid vss vss nmos_rvt l=20n nfin=4  ; a few fF of gates in some 10 ps
+Nout_p  out mid vdd vdd pmos_rvt l=20n nfin=4
+Cmid    mid vss {cwire*cscale}
+.ends logic_driver
+.subckt logic_inverter in out vdd vss
+Nout_n  out in  vss vss nmos_rvt l=20n nfin=4
+Nout_p  out in  vdd vdd pmos_rvt l=20n nfin=4
+.ends logic_inverter
+"""
+
+
+def hawq_wiring(pins, outputs):
+    """Node of each IP pin, and the logic outputs that reach the IP through a driver.
+
+    A logic output drives the pin of its own name, and ring_en drives en.
+    rst_rep is driven from the IP's reset by an inverter. Every other pin
+    must be one the bench knows.
+    """
+    bench_nodes = {"refp", "refn", "ck0", "ck90", "ck180", "ck270", "ref", "ckl", "ckword",
+                   "dec_rep", "dec_main", "vdd"}
+    driven = {"en": "ring_en"}
+    nodes, drivers = [], []
+    for pin in pins:
+        if pin == "vss":
+            nodes.append("0")
+        elif pin in bench_nodes or pin == "rst_rep":
+            nodes.append(pin)
+        elif driven.get(pin, pin) in outputs:
+            nodes.append(pin)
+            drivers.append((driven.get(pin, pin), pin))
+        else:
+            raise ValueError(f"IP pin {pin} is neither a logic output nor a bench node")
+    return nodes, drivers
+
+
+def ring_conditions(vdd):
+    """Initial conditions that start both rings, on the I half's outputs."""
+    level = RING_START * vdd / 0.7
+    return [f".ic v(xhawq.ip)={level:.3f} v(xhawq.in)=0 v(xhawq.rip)={level:.3f} v(xhawq.rin)=0"]
+
+
+def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd,
+                    plusargs=()):
+    code_rep, code_main = codes
+    inputs, outputs = folder_ports(folder)
+    pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
+    nodes, drivers = hawq_wiring(pins, outputs)
+    plus, minus = reference_pwl(stop, shifts)
+    args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code_rep}",
+            f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code_main}", "+det=0",
+            "+phase=0", "+inj_en=1",
+            f"+vcd_start_ns={int(vcd_start * 1e9)}", *plusargs]
+    drive_of = dict(drivers)
+    bridge_nodes = [f"{name}_bridge" if name in drive_of else f"{name}_open" for name in outputs]
+    vectors = " ".join(f"v({name})" for name in TRANSISTOR_SAVED) + " i(vdd)"
+    lines = [
+        "hawq closed loop on transistors, reference phase step",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'netlist' / 'hawq.sp'}",
+        DRIVER,
+        "* supplies ramped from zero, the logic's own apart, and the IP's reset",
+        f"Vdd      vdd       0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+        f"Vlogic   vdd_logic 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+        f"Vrst     rst_n     0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
+        "",
+        "* reference, legs through 50 ohm",
+        f"Vrefp    refp_s 0 PWL({plus})",
+        f"Vrefn    refn_s 0 PWL({minus})",
+        f"Rrefp    refp_s refp {SOURCE_OHMS}",
+        f"Rrefn    refn_s refn {SOURCE_OHMS}",
+        "",
+        "* the IP and its lane loads",
+        f"Xhawq    {' '.join(nodes)} hawq",
+        *[f"Cl_{name} {name} 0 {LANE_LOAD}" for name in ("ck0", "ck90", "ck180", "ck270")],
+        "",
+        *logic_block(folder, args, inputs, outputs, bridge_nodes, pin_caps),
+        "",
+        "* logic outputs to the IP through drivers; unused outputs end in a driver's gate",
+    ]
+    for name in outputs:
+        if name not in drive_of:
+            lines.append(f"Cgate_{name} {name}_open 0 0.2f")
+        elif drive_of[name] in GATE_DRIVEN:
+            lines.append(f"Rbridge_{name} {name}_bridge {name}_gate {BRIDGE_OHMS}")
+            lines.append(f"Xdrv_{name} {name}_gate {drive_of[name]} vdd_logic 0 logic_driver")
+        else:
+            lines.append(f"Rdrv_{name} {name}_bridge {drive_of[name]} {BRIDGE_OHMS}")
+    if "rst_rep" in pins:
+        lines += ["* replica divider's reset from the IP's reset",
+                  "Xdrv_rst_rep rst_n rst_rep vdd_logic 0 logic_inverter"]
+    lines += [
+        "",
+        "* Both rings start from an imbalance of their I half, as a power-up",
+        "* mismatch would start them.",
+        *ring_conditions(vdd),
+        "* The default charge tolerance of 10 fC is far above the charge of a",
+        "* femtofarad node, so it is set to 0.1 fC, and the trapezoidal rule is",
+        "* damped slightly (xmu below 0.5); the time step collapsed at ff without.",
+        ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100",
+        ".control",
+        "set wr_singlescale",
+        f"save {vectors}",
+        f"tran 1p {stop * 1e9:.3f}n 0 {max_step} uic",
+        f"wrdata {folder / 'loop.txt'} {vectors}",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "loop.cir"
+    body, control = "\n".join(lines).split(".control", 1)
+    body = "\n".join(line if line.startswith("*") else spice.wrap(line) for line in body.splitlines())
+    path.write_text(body + "\n.control" + control + "\n")
+    return path
 
 
 def sample(time, values, at):
     return values[np.clip(np.searchsorted(time, at), 0, len(time) - 1)]
 
 
-def replica_errors(time, data, ref_edges, vdd):
-    """Phase of the replica's divided clock against each reference edge."""
-    ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
-    index = np.clip(np.searchsorted(ckl, ref_edges), 1, len(ckl) - 1)
-    nearest = np.where(ckl[index] - ref_edges < ref_edges - ckl[index - 1], ckl[index], ckl[index - 1])
-    return nearest - ref_edges
-
-
-def polarity_errors(time, data, ref_edges, vdd, start):
-    """Replica responses of the wrong sign, and the spans of each sign judged.
-
-    From the reference edge at ``start`` on, wherever the replica's divided
-    clock is early or late by CHECK_MARGIN at least (and that far from half a
-    ckl period, where early and late meet), bbpd A must decide 1 when it is
-    early and 0 when it is late; each other decision is an error. Decisions
-    are read a quarter reference period after each edge and codes a quarter
-    period before it.
-
-    The code is judged over spans of WATCH_CYCLES edges inside a stretch of
-    WATCH_CYCLES + 2 edges that are all early or all late by the margin: the
-    code LATENCY_CYCLES edges after the span's end, less the code
-    LATENCY_CYCLES edges after its start, must have fallen for an early span
-    (the replica slows down) and risen for a late one. A span that moved the
-    other way or not at all is an error. The run must hold at least one span
-    of each sign, or the check cannot decide and fails.
-
-    Returns the errors and the number of early and late spans judged.
-    """
-    decisions = sample(time, data["dec_rep"], ref_edges + 0.25 / F_REF) > vdd / 2
-    codes = sample(time, decode(data, "code_rep", 10, vdd), ref_edges - 0.25 / F_REF)
-    offsets = replica_errors(time, data, ref_edges, vdd)
-    half = 0.5 / F_REF
-    usable = (np.abs(offsets) > CHECK_MARGIN) & (np.abs(offsets) < half - CHECK_MARGIN)
-    early = offsets < 0
-    first = int(np.searchsorted(ref_edges, start))
-    if first < 1:
-        raise RuntimeError(f"no reference edge before {start:.3g} s")
-    kept = slice(first, len(ref_edges))
-    errors = int(np.count_nonzero(usable[kept] & (decisions[kept] != early[kept])))
-
-    spans = {True: 0, False: 0}
-    k = first + 1
-    while k + WATCH_CYCLES + LATENCY_CYCLES < len(ref_edges):
-        stretch = slice(k - 1, k + WATCH_CYCLES + 1)
-        if np.all(usable[stretch]) and np.all(early[stretch] == early[k]):
-            moved = codes[k + WATCH_CYCLES + LATENCY_CYCLES] - codes[k + LATENCY_CYCLES]
-            if (moved >= 0) if early[k] else (moved <= 0):
-                errors += 1
-            spans[bool(early[k])] += 1
-            k += WATCH_CYCLES + 2
-        else:
-            k += 1
-    if not (spans[True] and spans[False]):
-        raise RuntimeError(f"the replica was early over {spans[True]} and late over {spans[False]} "
-                           "spans, so its response to both signs cannot be judged")
-    return errors, spans[True], spans[False]
-
-
 def unshifted(ref_edges, checks):
-    """Reference edges less the steps of the polarity check applied to them.
+    """Reference edges less the delays of the polarity check applied to them.
 
-    A step (time, delay) applies to every edge at or after its time. No edge
-    may lie within half the step's size of its time, where a step applied or
-    not could not be told apart; a misread further away shows as a slip of
-    the main ring's phase.
+    A delay (time, delay) applies to every edge at or after its time. No edge
+    may lie within half the delay of its time, where a delay applied or not
+    could not be told apart; a misread further away shows as a slip of the
+    main ring's phase.
     """
     ref = np.asarray(ref_edges, dtype=float)
     applied = np.zeros_like(ref)
@@ -289,60 +603,144 @@ def unshifted(ref_edges, checks):
     return ref - applied
 
 
-def analyse_lock(time, data, vdd, step_at, checks=()):
-    # The rings start and pull in after power-up with slips of their own, so
-    # the phase is read from some cycles before the step.
+def settled_lock(times, phases, step_at):
+    """Time from the step until the phase has settled, the final phase and the drift.
+
+    The mean phase must stay within LOCK_BAND of its final value (the mean of
+    the last HOLD_CYCLES + 1 cycles) from the lock cycle to the end, and drift
+    by less than DRIFT_LIMIT over the HOLD_CYCLES cycles that follow the lock
+    cycle, the drift being a least-squares line across them. The lock cycle is
+    the first that meets both. At least MIN_CYCLES cycles must follow the step.
+    """
+    times, phases = np.asarray(times, dtype=float), np.asarray(phases, dtype=float)
+    after = np.nonzero(times >= step_at)[0]
+    if len(after) < max(MIN_CYCLES, HOLD_CYCLES + 1):
+        raise ValueError(f"{len(after)} reference cycles after the step, too few")
+    entry = measure.lock_time(times, phases, LOCK_BAND, HOLD_CYCLES + 1, step_at)
+    first = int(np.searchsorted(times, step_at + entry.time))
+    for cycle in range(first, len(times) - HOLD_CYCLES):
+        held = slice(cycle, cycle + HOLD_CYCLES + 1)
+        slope = np.polyfit(times[held], phases[held], 1)[0]
+        drift = slope * (times[cycle + HOLD_CYCLES] - times[cycle])
+        if abs(drift) < DRIFT_LIMIT:
+            return measure.Lock(float(times[cycle] - step_at), entry.final), float(drift)
+    raise ValueError(f"the phase entered the {LOCK_BAND * 1e12:.0f} ps band but drifted by "
+                     f"{DRIFT_LIMIT * 1e12:.0f} ps or more over every {HOLD_CYCLES} cycles after")
+
+
+def step_correction(times, phases, step_at, final):
+    """Jump of the phase at the step and the correction that follows it.
+
+    The jump is the first cycle after the step less the mean of the two
+    before it; the correction is the final phase less that first cycle.
+    """
+    times, phases = np.asarray(times, dtype=float), np.asarray(phases, dtype=float)
+    before = phases[times < step_at]
+    after = phases[times >= step_at]
+    if len(before) < 2 or len(after) < 1:
+        raise ValueError("the phase is not read on both sides of the step")
+    return after[0] - before[-2:].mean(), final - after[0]
+
+
+def decision_errors(offsets, decisions, margin=CHECK_MARGIN, least=MIN_JUDGED):
+    """Decisions of bbpd A against the replica's offset at its own inputs.
+
+    A decision of 1 must come with ckl early (offset below -margin) and 0
+    with ckl late (above margin); offsets within the margin of zero or of
+    half a ckl period are not judged. Returns the errors and the early and
+    late decisions judged. Fewer than ``least`` judged of either sign cannot
+    decide and raise.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if offsets.shape != decisions.shape or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets and decisions do not match")
+    half = 0.5 / F_REF
+    usable = (np.abs(offsets) > margin) & (np.abs(offsets) < half - margin)
+    early = offsets < 0
+    errors = int(np.count_nonzero(usable & (decisions != early)))
+    judged_early = int(np.count_nonzero(usable & early))
+    judged_late = int(np.count_nonzero(usable & ~early))
+    if judged_early < least or judged_late < least:
+        raise RuntimeError(f"the replica was early at {judged_early} and late at {judged_late} judged "
+                           "edges, so bbpd A's polarity cannot be judged")
+    return errors, judged_early, judged_late
+
+
+def detector_offsets(time, data, vdd):
+    """Edges of the buffered reference at bbpd A and ckl's offset from each.
+
+    ckl's edge is where ckl crosses cklb rising, the input that bbpd A
+    compares, and the reference's is where the buffered ref crosses half
+    the supply, the detector's clock.
+    """
+    ref_edges = measure.crossings(time, data["ref"], vdd / 2, "rise")
+    ckl_edges = measure.crossings(time, data["ckl"] - data["xhawq.cklb"], 0.0, "rise")
+    return ref_edges, nearest_offsets(ckl_edges, ref_edges)
+
+
+def count_errors(ref_edges, word_edges):
+    """Main divider edges per reference period that are not exactly one."""
+    counts = np.histogram(word_edges, bins=ref_edges)[0]
+    return int(np.count_nonzero(counts != 1))
+
+
+def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step):
+    step_at = step_ns * 1e-9
+    checks = check_shifts()
+    if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
+        raise ValueError("the polarity check runs into the cycles read for the step")
+    shifts = [*checks, (step_at, PHASE_STEP)]
+    stop = step_at + (cycles + 0.5) / F_REF
+    window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
+    deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
+                           max_step, vdd)
+    spice.run(deck, folder / "loop.log", stop)
+    return analyse_transistors(folder, vdd, step_at, checks, window)
+
+
+def analyse_transistors(folder, vdd, step_at, checks, window):
+    time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
+
+    # Main ring's phase against the reference less the check's delays
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     ref_edges = unshifted(ref_edges[ref_edges >= step_at - LEAD_CYCLES / F_REF], checks)
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
     starts, phases = measure.mean_phases(ref_edges, out_edges, 8)
-    lock = measure.lock_time(starts, phases, 2e-12, HOLD_CYCLES, step_at)
-    return ref_edges, starts, phases, lock
-
-
-def logic_power(ckl_period):
-    done = subprocess.run(["bash", str(ROOT / "benches" / "logic_power.sh"), f"{ckl_period * 1e9:.4f}"],
-                          capture_output=True, text=True, check=True)
-    for line in done.stdout.splitlines():
-        if line.startswith("logic_power_mw = "):
-            return float(line.split("=")[1]) * 1e-3
-    raise RuntimeError("logic_power.sh printed no power")
-
-
-def run_loop(folder, header, netlist, top, codes, vdd, behavioural):
-    """Lock from preset codes and a 45 degree step, then the replica's polarity."""
-    late = CHECK_NS * 1e-9 + CHECK_CYCLES / F_REF
-    checks = [(CHECK_NS * 1e-9, CHECK_SHIFT), (late, -CHECK_SHIFT)]
-    shifts = [(STEP_NS * 1e-9, PHASE_STEP), *checks]
-    stop = late + (RESPONSE_CYCLES + WATCH_CYCLES + 1) / F_REF
-    deck = loop_deck(folder, header, netlist, top, codes, stop, shifts, [], behavioural)
-    spice.run(deck, folder / "loop.log", stop)
-    time, data = waves.read_wrdata(folder / "loop.txt", [*SAVED, "idd"])
-
-    # Lock after the 45 degree step, held through the checks
-    ref_edges, starts, phases, lock = analyse_lock(time, data, vdd, STEP_NS * 1e-9, checks)
     np.savetxt(folder / "lock.csv", np.column_stack([starts, phases]), delimiter=",",
                header="period_start_s,mean_phase_s", comments="")
+    lock, drift = settled_lock(starts, phases, step_at)
+    jump, correction = step_correction(starts, phases, step_at, lock.final)
 
-    # Replica polarity, from the step on
-    all_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
-    errors = polarity_errors(time, data, all_edges, vdd, STEP_NS * 1e-9)
+    # Count of the main divider against the buffered reference
+    buffered, offsets = detector_offsets(time, data, vdd)
+    word_edges = measure.crossings(time, data["ckword"], vdd / 2, "rise")
+    counted = buffered[buffered >= step_at + COUNT_CYCLES / F_REF]
+    miscounts = count_errors(counted, word_edges)
+
+    # bbpd A's decisions from the logic's reset on
+    decisions = sample(time, data["dec_rep"], buffered + DECISION_AT / F_REF) > vdd / 2
+    keep = (buffered >= RESET_NS * 1e-9 + 1 / F_REF) & (buffered + DECISION_AT / F_REF < time[-1])
+    polarity = decision_errors(offsets[keep], decisions[keep])
 
     # Power over the last held cycles
-    window = (stop - (HOLD_CYCLES + 1) / F_REF, stop - 1 / F_REF)
     analog = measure.supply_power(time, data["idd"], np.full_like(time, vdd), *window)
     ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
     ckl = ckl[(ckl >= window[0]) & (ckl < window[1])]
-    return lock, errors, analog, 1 / measure.frequency(ckl)
+    response = [(t - step_at, p - lock.final) for t, p in zip(starts, phases) if t >= step_at]
+    return {"lock": lock, "drift": drift, "jump": jump, "correction": correction, "miscounts": miscounts,
+            "polarity": polarity, "analog": analog, "ckl_period": 1 / measure.frequency(ckl),
+            "response": response, "window": window}
 
 
-def run_quadrants(folder, header, netlist, top, codes, vdd, behavioural):
+def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step):
     """Lock in each quadrant in turn; the mean phase of each against the reference."""
     stop = (STEP_NS + 4 * QUADRANT_NS) * 1e-9
     plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(STEP_NS)}"]
-    deck = loop_deck(folder, header, netlist, top, codes, stop, [], plusargs, behavioural)
+    deck = transistor_deck(folder, header, netlist, band, (code, code), stop, [], pin_caps, stop - 1e-9,
+                           max_step, vdd, plusargs)
     spice.run(deck, folder / "loop.log", stop)
-    time, data = waves.read_wrdata(folder / "loop.txt", [*SAVED, "idd"])
+    time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
     return quadrant_phases(ref_edges, out_edges, STEP_NS * 1e-9, QUADRANT_NS * 1e-9)
@@ -368,57 +766,146 @@ def quadrant_phases(ref_edges, out_edges, start, slot, cycles=QUADRANT_CYCLES):
     return [phases[quadrant] for quadrant in range(4)]
 
 
+def logic_power(corner, folder, ckl_period):
+    vcd = folder / "logic.vcd"
+    text = logic_script(corner, folder / "logic_synth", str(vcd), "hawq_cosim/u_logic", f"{ckl_period * 1e9:.4f}")
+    return figure(text, "logic_power_mw") * 1e-3, figure(text, "logic_annotated_pct")
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+class Clock:
+    """CPU minutes of the simulators and tools run since the last reading."""
+
+    def __init__(self):
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return used.ru_utime + used.ru_stime
+
+    def lap(self):
+        now = self.now()
+        spent, self.last = now - self.last, now
+        return spent / 60
+
+
+def print_response(response):
+    print("# step response on transistors: cycle, time from the step (ns), phase less final (ps)")
+    for index, (t, phase) in enumerate(response):
+        print(f"# step_response {index:3d} {t * 1e9:8.3f} {phase * 1e12:8.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behav", default="", help="cells to replace by behavioural stand-ins")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole loop on transistors from the characterised codes, no settling run")
     parser.add_argument("--quadrants", action="store_true", help="lock in each quadrant in turn")
-    parser.add_argument("--codes", help="preset band,code in place of the search")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in s")
+    parser.add_argument("--preset", help="band,code_rep,code_main of an earlier run, in place of the "
+                        "characterisation and the settling run")
     options = parser.parse_args()
 
     env = bench.environment(CELLS)
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header = env["SIGNOFF_HEADER"]
     netlist = env["SIGNOFF_NETLIST"]
+    corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
-    behavioural = [name for name in options.behav.split(",") if name]
-    behavioural = list(CELLS) if behavioural == ["all"] else behavioural
+    clock = Clock()
 
+    # Logic build and its pin loads at the corner
     compile_logic(folder)
-    top = top_netlist(folder, behavioural)
-    if options.codes:
-        codes = tuple(int(value) for value in options.codes.split(","))
-    elif "ring" in behavioural:
-        codes = (8, 512)
-    else:
-        codes = ringrun.codes_for(folder, header, netlist, F_OUT)
-    print(f"preset_band = {codes[0]}")
-    print(f"preset_code = {codes[1]}")
+    inputs, _ = folder_ports(folder)
+    pin_caps = pin_loads(logic_script(corner, folder / "logic_synth"), inputs)
+    for name in inputs:
+        print(f"logic_pin_{name}_ff = {pin_caps[name]:.3f}")
+
+    if options.preset:
+        band, code_rep, code_main = (int(value) for value in options.preset.split(","))
+        result = run_transistors(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd, STEP_NS,
+                                 RUN_CYCLES, options.max_step)
+        report(result, STEP_NS, clock, folder)
+        verdict(result)
+        return
+
+    # Ring at the corner
+    band, code, tuning = characterise(folder, header, netlist)
+    print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
+    print(f"ring_ghz = {tuning['fcode'] / 1e9:.5f}")
+    print(f"ring_gain_mhz_per_lsb = {tuning['gain'] / 1e6:.4f}")
+    print(f"characterisation_cpu_minutes = {clock.lap():.2f}")
 
     if options.quadrants:
-        phases = run_quadrants(folder, header, netlist, top, codes, vdd, behavioural)
+        phases = run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, options.max_step)
         for index, phase in enumerate(phases):
             print(f"quadrant_{index}_phase_ps = {phase * 1e12:.2f}")
-        steps = measure.quarter_steps(phases, 1 / F_OUT)
-        for index, step in enumerate(steps):
+        for index, step in enumerate(measure.quarter_steps(phases, 1 / F_OUT)):
             print(f"quadrant_step_{index}_quarters = {step:.3f}")
+        return
+
+    if options.full:
+        codes = (code, code)
+        step_ns, cycles = FULL_STEP_NS, FULL_CYCLES
     else:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        lock, errors, analog, ckl_period = run_loop(folder, header, netlist, top, codes, vdd, behavioural)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        print(f"loop_run_cpu_minutes = {spent / 60:.2f}")
-        print(f"step_ns = {STEP_NS:.1f}")
-        print(f"lock_ns = {lock.time * 1e9:.2f}")
-        print(f"replica_polarity_errors = {errors[0]}")
-        print(f"replica_early_spans = {errors[1]}")
-        print(f"replica_late_spans = {errors[2]}")
-        logic = logic_power(ckl_period)
-        print(f"analog_power_mw = {analog * 1e3:.3f}")
-        print(f"logic_power_mw = {logic * 1e3:.3f}")
-        print(f"power_mw = {(analog + logic) * 1e3:.3f}")
-        if errors[0]:
-            raise SystemExit(f"the replica's loop moved the wrong way {errors[0]} times")
+        settle = run_settle(folder, header, band, code, tuning, vdd)
+        print(f"replica_settle_us = {settle['settle_us']:.3f}")
+        print(f"replica_settled_offset_ps = {settle['offset_ps']:.2f}")
+        print(f"replica_track_us = {settle['track_us']:.3f}")
+        print(f"settle_code_rep_start = {settle['code_rep_start']}")
+        print(f"settle_code_rep_end = {settle['code_rep']}")
+        print(f"settle_code_main_start = {settle['code_main_start']}")
+        print(f"settle_code_main_end = {settle['code_main']}")
+        print(f"settle_run_cpu_minutes = {clock.lap():.2f}")
+        codes = (settle["code_rep"], settle["code_main"])
+        step_ns, cycles = STEP_NS, RUN_CYCLES
+
+    result = run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles,
+                             options.max_step)
+    report(result, step_ns, clock, folder)
+    logic, annotated = logic_power(corner, folder, result["ckl_period"])
+    print(f"analog_power_mw = {result['analog'] * 1e3:.3f}")
+    print(f"logic_power_mw = {logic * 1e3:.4f}")
+    print(f"logic_annotated_pct = {annotated:.1f}")
+    print(f"power_mw = {(result['analog'] + logic) * 1e3:.3f}")
+    verdict(result)
+
+
+def report(result, step_ns, clock, folder):
+    print(f"transistor_run_cpu_minutes = {clock.lap():.2f}")
+    print(f"step_ns = {step_ns:.1f}")
+    print(f"lock_ns = {result['lock'].time * 1e9:.2f}")
+    print(f"hold_drift_ps = {result['drift'] * 1e12:.3f}")
+    print(f"step_jump_ps = {result['jump'] * 1e12:.2f}")
+    print(f"step_correction_ps = {result['correction'] * 1e12:.2f}")
+    print(f"word_count_errors = {result['miscounts']}")
+    errors, early, late = result["polarity"]
+    print(f"replica_polarity_errors = {errors}")
+    print(f"replica_early_judged = {early}")
+    print(f"replica_late_judged = {late}")
+    print_response(result["response"])
+    np.savetxt(folder / "step_response.csv", np.array(result["response"]),
+               delimiter=",", header="time_from_step_s,phase_less_final_s", comments="")
+    # The model's response to the same step, read against step_response.csv,
+    # gives step_error_pct for model_agreement once the model is built.
+
+
+def verdict(result):
+    failures = []
+    if result["miscounts"]:
+        failures.append(f"the main divider miscounted in {result['miscounts']} reference periods")
+    if not result["correction"] > PHASE_STEP / 2:
+        failures.append(f"the correction after the step was {result['correction'] * 1e12:.1f} ps, "
+                        f"not towards the {PHASE_STEP * 1e12:.0f} ps step")
+    if result["polarity"][0]:
+        failures.append(f"bbpd A decided the wrong way {result['polarity'][0]} times")
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 if __name__ == "__main__":
-    bench.run(main)
+    bench.run(main, "loop", (RuntimeError, ValueError, waves.IncompleteRun))

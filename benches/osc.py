@@ -17,8 +17,9 @@ from hawq.bench import BenchError  # noqa: E402
 
 CELLS = ("ring", "div8", "outbuf", "bias")
 BANDS = 16
+RANGE = 1                  # current range of the band table, near nominal
 CODES = (0, 512, 1023)
-DETUNE = 63
+DETUNE = 255
 TARGETS = {"3p2": 3.2e9, "4p0": 4.0e9, "4p8": 4.8e9}
 
 # Loads of the ring in the IP
@@ -64,9 +65,9 @@ def environment():
 class Schedule:
     """Control levels held in windows, turned into PWL sources."""
 
-    def __init__(self, band, code, detune=0, scale=1.0):
+    def __init__(self, band, code, detune=0, scale=1.0, current=RANGE):
         self.time = 0
-        self.state = {"band": band, "code": code, "detune": detune, "scale": scale}
+        self.state = {"range": current, "band": band, "code": code, "detune": detune, "scale": scale}
         self.steps = [(0, dict(self.state))]
         self.windows = []
 
@@ -99,10 +100,10 @@ class Schedule:
 
 
 def signed(detune):
-    """Detune as the ring's det6..0: sign in bit 6 (1 is slower), magnitude below."""
-    if not -64 < detune < 64:
-        raise BenchError(f"detune {detune} is beyond the 6 magnitude bits")
-    return (64 | -detune) if detune < 0 else detune
+    """Detune as the ring's det8..0: sign in bit 8 (1 is slower), magnitude below."""
+    if not -256 < detune < 256:
+        raise BenchError(f"detune {detune} is beyond the 8 magnitude bits")
+    return (256 | -detune) if detune < 0 else detune
 
 
 def deck(env, title, schedule, windows_meas, stop_ps, path):
@@ -126,16 +127,17 @@ def deck(env, title, schedule, windows_meas, stop_ps, path):
         "Vinj_qp inj_qp 0 0",
         "Vinj_qn inj_qn 0 0",
     ]
+    lines += [schedule.bit_source(f"range{bit}", "range", bit) for bit in range(2)]
     lines += [schedule.bit_source(f"band{bit}", "band", bit) for bit in range(4)]
     lines += [schedule.bit_source(f"code{bit}", "code", bit) for bit in range(10)]
-    lines += [schedule.bit_source(f"det{bit}", "detune", bit) for bit in range(7)]
+    lines += [schedule.bit_source(f"det{bit}", "detune", bit) for bit in range(9)]
     lines += [
         "",
         "* bias, ring and its loads in the IP",
         "Xbias nbias pbias en vdd vss bias",
-        "Xring inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn band3 band2 band1 band0 code9 code8 code7",
-        "+ code6 code5 code4 code3 code2 code1 code0 det6 det5 det4 det3 det2 det1 det0 det_sel en nbias",
-        "+ vdd_ring vss ring",
+        "Xring inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn range1 range0 band3 band2 band1 band0",
+        "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 det8 det7 det6 det5 det4 det3 det2",
+        "+ det1 det0 det_sel en nbias pbias vdd_ring vss ring",
         "Xbuf_0   ip ck0   vdd vss outbuf",
         "Xbuf_90  qp ck90  vdd vss outbuf",
         "Xbuf_180 in ck180 vdd vss outbuf",

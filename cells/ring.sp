@@ -94,8 +94,9 @@ Cw_drain  drain  vss  {cwire*cscale}
 
 .ends ring_unit
 
-.subckt ring inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn band3 band2 band1 band0 code9 code8 code7
-+ code6 code5 code4 code3 code2 code1 code0 det6 det5 det4 det3 det2 det1 det0 det_sel en nbias vdd vss
+.subckt ring inj_ip inj_in inj_qp inj_qn ip in qp qn tapp tapn range1 range0 band3 band2 band1 band0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 det8 det7 det6 det5 det4 det3 det2 det1
++ det0 det_sel en nbias pbias vdd vss
 
 * stages, Q follows I and I follows inverted Q
 Xstage_i  qn  qp  ip  in  vt  band3  band2  band1  band0  vdd  vss  ring_stage
@@ -128,8 +129,16 @@ Ntap_qn_p     tapn       det_sel_b  qn   vdd  pmos_slvt  l=20n  nfin=1
 * reference from nbias
 * The cascode gate is nbias, so the mirror drain stays put when the
 * supply moves. The enable switch sits above it for the same reason.
-Nref_fix      refsum  nbias  vss     vss  nmos_lvt   l=40n  nfin=20   ; the bias diode's device, 5 uA a fin
-Nref_cascode  refcas  nbias  refsum  vss  nmos_slvt  l=20n  nfin=160  ; low density leaves 0.15 V on the mirror
+Nref_fix      refsum  nbias  vss     vss  nmos_lvt   l=40n  nfin=12   ; the bias diode's device, 5 uA a fin, x0.6
+
+* current range, 0.6, 0.85, 1.15 and 1.4 of nominal
+* The range legs are switched at their drains, so that the mirror devices
+* keep the same gate and source as the fixed leg.
+Nrange0_src   range0_d  nbias   vss     vss  nmos_lvt   l=40n  nfin=5    ; +0.25
+Nrange0_sw    refsum    range0  range0_d  vss  nmos_slvt  l=20n  nfin=8    ; a few millivolts at 25 uA
+Nrange1_src   range1_d  nbias   vss     vss  nmos_lvt   l=40n  nfin=11   ; +0.55
+Nrange1_sw    refsum    range1  range1_d  vss  nmos_slvt  l=20n  nfin=16
+Nref_cascode  refcas  nbias  refsum  vss  nmos_slvt  l=20n  nfin=224  ; low density leaves 0.15 V on the mirror at x1.4
 Nen_switch    pref    en     refcas  vss  nmos_slvt  l=20n  nfin=32   ; a switch, not a cascode
 Nen_pullup    pref    en     vdd     vdd  pmos_lvt   l=20n  nfin=2    ; holds the sources off when disabled
 Nref_diode    pref    pref   vdd     vdd  pmos_lvt   l=80n  nfin=474  ; one fin carries one base LSB
@@ -168,9 +177,9 @@ Xunit9_5  pref  code9  vt  vdd  vss  ring_unit
 Xunit9_6  pref  code9  vt  vdd  vss  ring_unit
 Xunit9_7  pref  code9  vt  vdd  vss  ring_unit
 
-* detune DAC, det6 steers the magnitude to add or to subtract
-Ndet_source0    det0_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=1   ; longer L, 0.7 base LSB a step
-Ndet_switch0    det0_d  det0    detsum  vss  nmos_slvt  l=20n   nfin=1   ; passes the bit with millivolts
+* detune DAC, det8 steers the magnitude to add or to subtract
+Ndet_source0    det0_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=1    ; longer L, 0.7 base LSB a step
+Ndet_switch0    det0_d  det0    detsum  vss  nmos_slvt  l=20n   nfin=1    ; passes the bit with millivolts
 Ndet_source1    det1_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=2
 Ndet_switch1    det1_d  det1    detsum  vss  nmos_slvt  l=20n   nfin=1
 Ndet_source2    det2_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=4
@@ -181,12 +190,16 @@ Ndet_source4    det4_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=16
 Ndet_switch4    det4_d  det4    detsum  vss  nmos_slvt  l=20n   nfin=1
 Ndet_source5    det5_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=32
 Ndet_switch5    det5_d  det5    detsum  vss  nmos_slvt  l=20n   nfin=1
-Ndet6_up        det6_b  det6    vdd     vdd  pmos_lvt   l=20n   nfin=1   ; static sign
-Ndet6_down      det6_b  det6    vss     vss  nmos_lvt   l=20n   nfin=1
-Ndet_add        detsum  det6_b  vt      vss  nmos_slvt  l=20n   nfin=2   ; faster, into the reference
-Ndet_sub        detsum  det6    detsub  vss  nmos_slvt  l=20n   nfin=2   ; slower, into the mirror
-Ndetsub_diode   detsub  detsub  vss     vss  nmos_lvt   l=80n   nfin=2   ; 4 uA a fin at full scale
-Ndetsub_mirror  vt      detsub  vss     vss  nmos_lvt   l=80n   nfin=2
+Ndet_source6    det6_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=64
+Ndet_switch6    det6_d  det6    detsum  vss  nmos_slvt  l=20n   nfin=2
+Ndet_source7    det7_d  pref    vdd     vdd  pmos_lvt   l=100n  nfin=128
+Ndet_switch7    det7_d  det7    detsum  vss  nmos_slvt  l=20n   nfin=4
+Ndet8_up        det8_b  det8    vdd     vdd  pmos_lvt   l=20n   nfin=1    ; static sign
+Ndet8_down      det8_b  det8    vss     vss  nmos_lvt   l=20n   nfin=1
+Ndet_add        detsum  det8_b  vt      vss  nmos_slvt  l=20n   nfin=8    ; faster, into the reference
+Ndet_sub        detsum  det8    detsub  vss  nmos_slvt  l=20n   nfin=8    ; slower, into the mirror
+Ndetsub_diode   detsub  detsub  vss     vss  nmos_lvt   l=80n   nfin=8    ; 4 uA a fin at full scale
+Ndetsub_mirror  vt      detsub  vss     vss  nmos_lvt   l=80n   nfin=8
 
 * tail reference
 Ntailref  vt  vt  vss  vss  nmos_slvt  l=40n  nfin=256  ; both stage tails together carry its current
@@ -213,7 +226,7 @@ Cw_refcas     refcas     vss  {cwire*cscale}
 Cw_pref       pref       vss  {cwire*cscale}
 Cw_vt         vt         vss  {cwire*cscale}
 Cw_en_b       en_b       vss  {cwire*cscale}
-Cw_det6_b     det6_b     vss  {cwire*cscale}
+Cw_det8_b     det8_b     vss  {cwire*cscale}
 Cw_detsum     detsum     vss  {cwire*cscale}
 Cw_detsub     detsub     vss  {cwire*cscale}
 Cw_code0_d    code0_d    vss  {cwire*cscale}
@@ -228,5 +241,9 @@ Cw_det2_d     det2_d     vss  {cwire*cscale}
 Cw_det3_d     det3_d     vss  {cwire*cscale}
 Cw_det4_d     det4_d     vss  {cwire*cscale}
 Cw_det5_d     det5_d     vss  {cwire*cscale}
+Cw_det6_d     det6_d     vss  {cwire*cscale}
+Cw_det7_d     det7_d     vss  {cwire*cscale}
+Cw_range0_d   range0_d   vss  {cwire*cscale}
+Cw_range1_d   range1_d   vss  {cwire*cscale}
 
 .ends ring

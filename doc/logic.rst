@@ -6,66 +6,292 @@ Hawq logic
 ============
 
 The logic is clocked by ``ckl``, the replica ring's output divided by 8, so it
-runs from power-up and keeps running without the reference. Small domains
-clocked by ``ref_clk`` and ``ckword`` hold the window counters and the
-missing-edge toggle, and every crossing into ``ckl`` goes through a two-flop
-synchroniser. Outputs to the analog blocks are registered on the falling edge
-of ``ckl``, half a reference period away from the injection pulses.
+runs from power-up and keeps running without the reference. The replica's
+divider leaves reset with the IP's reset pin, never with the logic, and the
+main ring's divider is released 8 ``ckl`` cycles after reset. Small domains
+clocked by ``ref_clk`` and ``ckword`` hold a 64-edge window counter each and
+the reference's missing-edge toggle. Every crossing into ``ckl`` goes through
+a two-flop synchroniser whose first stage samples on the falling edge. Outputs
+to the analog blocks are registered on the falling edge of ``ckl``, half a
+reference period away from the injection pulses.
 
-After reset the replica runs at band 8 and code 512. In preset mode the bands,
-base codes and detune are loaded from the preset inputs, injection is turned
-on, the quadrant follows ``phase[4:3]``, and the replica's bang-bang loop
-starts in acquisition. The loop is a proportional and integral filter on the
-bbpd A decision followed by a first-order delta-sigma modulator into the
-10-bit code. Its gains halve every 64 cycles once the decision has toggled,
-from a proportional step of 64 LSB to the tracking gains (a proportional step
-of 1/32 LSB and an integral step of 1/16384 LSB), which give a tracking
-bandwidth near 1 MHz. The main ring's code waits at its preset during the
-acquisition, then follows the integer part of the replica's integral code,
-never its proportional dither or the modulator's toggling.
+After reset the replica runs at range 1, band 8 and code 512, and ``lor`` is
+high. Without ``preset`` the logic waits there with injection off, because the
+calibration sequence is not built yet. With ``preset`` high the ranges, bands,
+base codes and detune are loaded from the preset inputs, the replica's
+integral starts at its preset code, and the replica's loop starts in its
+tracking gains with the main ring following. A transistor run can therefore
+start in lock from the end state of a behavioural run.
 
-2. Flags
+Every frequency is judged on window counts. The end of each 64-edge window of
+the reference and of ``ckword`` is synchronised into ``ckl``, where a 10-bit
+meter counts the ``ckl`` cycles of the window. The reference window reads 64
+when the replica is on frequency, and one count is 1.6% of frequency. The
+meters are never restarted. No frequency is judged on whether one reference
+edge fell in one ``ckl`` cycle, which aliases once ``ckl`` is more than about
+1.6% off.
+
+2. Ports
+========
+
+The inputs are listed in the next table. ``ckl``, ``ref_clk`` and ``ckword``
+are asynchronous to one another, and the detector decisions and
+``lost_lock_clear`` are synchronised into ``ckl``. The configuration and
+preset inputs are sampled by ``ckl`` and must be held steady.
+
+.. list-table:: Inputs
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Port
+     - Description
+   * - ``ckl``
+     - Replica ring divided by 8, the logic's clock
+   * - ``ref_clk``
+     - Reference from the reference buffer
+   * - ``ckword``
+     - Main ring divided by 8
+   * - ``rst_n``
+     - Asynchronous reset, active low, released in each domain by its own clock
+   * - ``dec_rep``
+     - bbpd A decision, high when the replica is early
+   * - ``dec_main``
+     - bbpd B decision on the half selected by ``det_sel``
+   * - ``en``
+     - Enable. Low stops both rings and holds every domain in reset
+   * - ``inj_en_cfg``
+     - Injection enable
+   * - ``phase[4:0]``
+     - Phase code, whose two upper bits are the quadrant
+   * - ``gain_ratio[7:0]``
+     - Main ring's codes per replica code, unsigned with 6 fraction bits (64 is 1.0)
+   * - ``lost_lock_clear``
+     - High clears ``lost_lock`` (write of 1)
+   * - ``preset``
+     - Start from the preset inputs in tracking gains
+   * - ``preset_range_rep[1:0]``, ``preset_band_rep[3:0]``, ``preset_code_rep[9:0]``
+     - Replica's range, band and base code, which is also its integral's start
+   * - ``preset_range_main[1:0]``, ``preset_band_main[3:0]``, ``preset_code_main[9:0]``
+     - Main ring's range, band and base code
+   * - ``preset_det[8:0]``
+     - Detune, with the sign in bit 8
+
+The outputs are listed in the next table with their values in reset. Every
+output except ``ring_en`` leaves a flop clocked on the falling edge of
+``ckl``.
+
+.. list-table:: Outputs
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Port
+     - Reset
+     - Description
+   * - ``ring_en``
+     - ``en``
+     - Enable of both rings, the bias and the dividers, taken from ``en`` directly
+   * - ``div_rst``
+     - 1
+     - Main ring's divider reset, released 8 ``ckl`` cycles after reset
+   * - ``range_rep[1:0]``, ``range_main[1:0]``
+     - 1
+     - Current range of each ring, 0 lowest
+   * - ``band_rep[3:0]``, ``band_main[3:0]``
+     - 8
+     - Capacitor band of each ring
+   * - ``code_rep[9:0]``
+     - 512
+     - Replica's base code from the delta-sigma modulator
+   * - ``code_main[9:0]``
+     - 512
+     - Main ring's base code
+   * - ``det[8:0]``
+     - 0
+     - Detune. ``det[8]`` set lowers the frequency, ``det[7:0]`` is the magnitude
+   * - ``quad[1:0]``
+     - 0
+     - Quadrant of the injection, the upper two bits of the applied phase
+   * - ``det_sel``
+     - 0
+     - Half tapped by bbpd B, the injected half (``quad[0]``)
+   * - ``inj_en``
+     - 0
+     - Injection enable
+   * - ``lock``
+     - 0
+     - Main ring locked
+   * - ``lor``
+     - 1
+     - Loss of reference
+   * - ``lost_lock``
+     - 0
+     - Sticky record of a loss of lock
+   * - ``track``
+     - 0
+     - Replica's loop in tracking gains with its window within one count
+
+3. Replica loop
+===============
+
+The replica's loop acquires frequency first and phase second. A reference
+window that reads two counts or more off the 64 edges starts a frequency
+acquisition. Each window then steps the replica's integral against its error,
+by 32 LSB a count up to 15 counts, or by 8 LSB when it reads one count off.
+The acquisition ends when two windows in a row read exactly 64. At the
+nominal DAC gain of 1 MHz per LSB at 4 GHz, 32 LSB is about half a count.
+
+The phase loop is a proportional and integral filter on the bbpd A decision,
+followed by a first-order delta-sigma modulator into the replica's 10-bit
+code. Its gears are listed in the next table. A gear steps down every 64
+cycles, but only when the decision has toggled at least twice in those cycles
+and the last reference window read within one count of 64, so a beat never
+brings the loop to its tracking gains.
+
+.. list-table:: Gains of the replica's loop, in LSB of the replica's code
+   :header-rows: 1
+
+   * - Mode
+     - Proportional step
+     - Integral step per cycle
+   * - Frequency acquisition
+     - none
+     - 32 or 8 per count, once a window
+   * - Phase acquisition, first gear
+     - 64
+     - 1
+   * - Tracking
+     - 1/32
+     - 1/16384
+
+The tracking gains give a bandwidth near 1 MHz. A run of 256 equal decisions
+in tracking means the replica slips and starts a new acquisition.
+
+4. Main ring's base code
+========================
+
+The main ring's code is its preset code plus the replica's integral change
+since the preset, multiplied by ``gain_ratio``. It follows the integral
+through every acquisition and never the proportional path or the modulator.
+The code moves only when the target is at least 0.75 LSB away, and then
+rounds to the target less a quarter LSB, so that an integral at rest near a
+threshold cannot make it chatter. The code saturates at 0 and 1023.
+
+The integral's change is taken every 8 cycles in sixteenths of an LSB and
+multiplied by the ratio one bit a cycle, so that no adder in the path is wider
+than the change itself. The scaled change is kept in quarters of an LSB, and
+the main code lags the integral by 13 to 20 cycles, which is short against
+the 1 MHz tracking bandwidth.
+
+5. Flags
 ========
 
 The flags are listed in the next table.
 
 .. list-table:: Flags
    :header-rows: 1
+   :widths: 12 44 44
 
    * - Flag
      - Set
      - Cleared
    * - ``lock``
-     - Tracking has run 512 cycles with no count difference and no slip
-     - A missing reference edge, a window-count difference of 2 or more, two
-       unexpected bbpd B decisions within 64 cycles, or a replica that slips
+     - After 512 cycles of tracking with injection on, no count difference,
+       no slip, a ``ckword`` mark in time and at least one window comparison
+     - Any of those conditions failing, a missing reference edge, or a reset
    * - ``lor``
-     - A missing reference edge once the replica tracks, within 4 reference
-       cycles; codes and the integral are then held
-     - After 64 good reference edges the replica is reacquired with the main
-       ring's code held, tracking resumes, and ``lock`` qualifies again
+     - In reset, and when no reference mark arrives within the last window
+       length plus two cycles (plus a quarter window during acquisition,
+       whose code steps move ``ckl``)
+     - When a whole reference window has been counted
    * - ``lost_lock``
-     - Sticky, when ``lock`` falls for a count difference, a slip or a
-       slipping replica
-     - Reset
+     - When ``lock`` is cleared with the reference present
+     - By ``lost_lock_clear``, or a reset
+   * - ``track``
+     - Replica in tracking gains with the last reference window within one
+       count
+     - Otherwise
 
-A slip of the main ring is seen directly: outside calibration ``det_sel``
-selects the injected half, which bbpd B samples at the pulse centre, where its
-value is constant while the ring is locked. The window-count comparison and
-the slip check restart at every phase step.
+The main ring is judged on three checks. Its ``ckword`` window must read
+within one count of the reference window, each compared whenever either ends,
+and a ``ckword`` window must end within two reference windows of the last
+one. A slip is a bbpd B decision against the quadrant's expected polarity
+(high in quadrants 0 and 1) within 64 cycles of another. Outside calibration
+``det_sel`` selects the injected half, whose sample at the pulse centre stays
+on one side over a whole quadrant. The slip window restarts on every phase
+step and blanks 8 cycles while the detector's pipeline still holds the old
+quadrant. The count windows never restart.
 
-3. Parts of the sequencer still to be built
-===========================================
+Once the replica tracks and 16 reference edges have been seen in a row, a
+reference edge missing from one ``ckl`` cycle clears ``lock`` within 4
+reference cycles. The integral is frozen and every code is held until a whole
+reference window has been counted. If no mark timed out meanwhile, the drop is
+recorded in ``lost_lock``, because the reference was present (a replica that
+slipped, or a gap of one or two edges). The replica then reacquires with the
+main ring following, and ``lock`` qualifies again. ``lor`` clears as soon as
+the window is counted, before ``lock`` returns, so that a failed reacquisition
+does not read as a missing reference.
 
-The calibration of the full sequence is not built yet. It must follow these
-rules, each from a case of the design review.
+6. Phase walk
+=============
 
-* The band search runs on the replica, and the main ring takes the replica's
-  band and searches only its base code, so that one replica code step moves
-  both rings by the same share of frequency.
-* The base-code search counts over 64-cycle windows, except its last three
-  steps, which count over 512 cycles (0.2% of frequency) so that the main ring
-  starts within its lock range. They run while the replica's loop settles.
-* The centring trim averages the flip codes of both polarities of each half
-  before it computes the quadrature error and the detector skew, so that an
-  offset of bbpd B does not read as quadrature error.
+The applied phase steps toward ``phase`` by one step every 16 ``ckl`` cycles,
+the short way round and upward when both ways are equal, so a jump of several
+steps is a walk. The quadrant and the detune change on the same edge. A jump
+is applied at once only at a preset load. The detune comes from
+``preset_det`` for every code until the detune table is built.
+
+7. Verification
+===============
+
+The testbench ``tests/logic/hawq_logic_tb.sv`` closes both loops around
+behavioural rings in Icarus Verilog, with a DAC gain of 2.5e-4 of frequency
+per LSB, a 500 MHz reference and 1 ps rms of jitter at bbpd A. It prints
+``failures``, ``unknown_outputs`` and ``lor_cycles``. The results of its
+seed-17 run (RTL) are listed in the next table.
+
+.. list-table:: Logic bench results (RTL, seed 17)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Result
+   * - Checks, failures, unknown outputs
+     - 113, 0, 0
+   * - Missing edge to ``lock`` falling
+     - 3 reference cycles
+   * - ``lor`` after the reference arrives or returns
+     - 135 and 75 ``ckl`` cycles
+   * - Lock from both rings 4% and 10% off, either way
+     - 1797 to 2162 cycles, replica within 0.4 ps at the lock edge
+   * - Lock from nine starts across a band step (8.5% either way)
+     - at most 2128 cycles
+   * - Tracking bandwidth
+     - 1.07 MHz
+   * - Main code changes with the integral at 503.00 and 503.75
+     - none in 20,000 and 10,000 cycles
+   * - Main code across a reacquisition, 12 LSB of drift
+     - 12 LSB at a ratio of 1, 9 LSB at 0.75
+   * - ``ckword`` stopped, or 3.2% fast, to ``lock`` falling
+     - 119 and 120 cycles
+   * - 16-step jump, a step every 16 cycles for 4 turns, 32 single steps,
+       7 jumps across quadrants and the wrap
+     - no lock drop
+
+8. Parts still to be built
+==========================
+
+The calibration sequence is not built yet. It must follow these rules.
+
+* The range, band and base code of both rings are searched at once with
+  injection off, each ring from its own window counter, over 64-edge windows,
+  with the last two base-code steps over 256-edge windows.
+* Both rings are counted at two codes 512 LSB apart, and their ratio becomes
+  ``gain_ratio``.
+* The detune search for the onset of slips and the centring trims average the
+  flip codes of both polarities of each half before they compute the
+  quadrature error and the detector skew.
+* The detune of each phase code comes from a table of mean phase against
+  detune, scaled by each half's lock range at each end.
+
+The register block (APB) is not built either. ``gain_ratio``,
+``lost_lock_clear`` and the preset inputs stand in for its fields.

@@ -1,16 +1,12 @@
 # -----------------------------------------------------------------------------
-# logic_power.tcl: OpenSTA power of the synthesised hawq_logic
+# logic_power.tcl: OpenSTA pin loads and power of hawq_logic
 # -----------------------------------------------------------------------------
 
 # Inputs from the environment
 set netlist   $::env(HAWQ_NETLIST)
 set libraries $::env(HAWQ_LIBERTY)
-set period_ns $::env(HAWQ_CKL_PERIOD_NS)
-
-# The ASAP7 libraries are in ps and fF
-set ckl_period [expr {$period_ns * 1000.0}]
-set ref_period 2000.0
-set word_period 2000.0
+set vcd       $::env(HAWQ_VCD)
+set scope     $::env(HAWQ_SCOPE)
 
 # Design
 foreach library $libraries {
@@ -19,15 +15,49 @@ foreach library $libraries {
 read_verilog $netlist
 link_design hawq_logic
 
-# Clocks
+# Load of each input on the pin that drives it, in fF
+foreach port [get_ports -filter "direction == input"] {
+  puts "port [get_full_name $port]"
+  report_net [get_full_name $port]
+}
+
+# The clock inputs reach their flops through the clock tree, whose first
+# buffer is the load on the pin once the block is placed.
+puts "root_buffer_ff [get_property [get_lib_pins */BUFx4_ASAP7_75t_R/A] capacitance]"
+
+if {$vcd eq ""} {
+  exit
+}
+
+# Clocks, in ps
+set ckl_period [expr {$::env(HAWQ_CKL_PERIOD_NS) * 1000.0}]
 create_clock -name ckl -period $ckl_period [get_ports ckl]
-create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
-create_clock -name ckword -period $word_period [get_ports ckword]
+create_clock -name ref_clk -period 2000.0 [get_ports ref_clk]
+create_clock -name ckword -period 2000.0 [get_ports ckword]
 set_clock_groups -asynchronous -group ckl -group ref_clk -group ckword
 
-# Activity is left at the OpenSTA defaults, 0.1 on the data inputs and each
-# register output propagated from its clock.
+# Activity of the cosimulation
+# Pins the activity file does not name take the activity that OpenSTA
+# propagates from the annotated ones.
+read_vcd -scope $scope $vcd
+set annotation [sta::redirect_string_begin; report_activity_annotation; sta::redirect_string_end]
+puts $annotation
 report_power > $::env(HAWQ_REPORT)
+
+# Share of pins annotated from the file
+set annotated 0
+set total 0
+foreach line [split $annotation "\n"] {
+  if {[regexp {^\s*(vcd|saif|propagated|unannotated|default|constant|input|clock)\w*\s+(\d+)} $line -> kind count]} {
+    if {$kind eq "vcd"} {
+      set annotated [expr {$annotated + $count}]
+    }
+    set total [expr {$total + $count}]
+  }
+}
+if {$total > 0} {
+  puts [format "annotated_pct %.1f" [expr {100.0 * $annotated / $total}]]
+}
 
 # Total power in W, as internal, switching, leakage and total
 lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total

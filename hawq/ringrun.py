@@ -13,6 +13,7 @@ RAMP = 1e-9                # supply and enable ramp from zero
 KICK_AT = 1.5e-9           # after the ramp, before the first measured segment
 KICK_AMPS = 100e-6         # 3 fC, some 50 mV on a ring node
 LEAST_SWING = 0.1          # V, differential peak to peak of a running ring
+RANGE = 1                  # current range, near nominal
 
 
 def bit_sources(name, width, values, segment, vdd_name="vdd"):
@@ -48,14 +49,16 @@ def tuning_deck(folder, header, netlist, steps, segment, vdd_scale=None):
         "* supply, enable and control buses",
         f"Vdd vdd 0 {supply}",
         f"Ven en 0 PWL(0 0 {RAMP:.6e} {{vdd}})",
+        *bit_sources("range", 2, [RANGE] * len(steps), segment),
         *bit_sources("band", 4, bands, segment),
         *bit_sources("code", 10, codes, segment),
-        *bit_sources("det", 7, detunes, segment),
+        *bit_sources("det", 9, detunes, segment),
         "",
         "* ring with the loads it has in the IP",
         "Xbias nbias pbias en vdd 0 bias",
-        "Xring 0 0 0 0 ip in qp qn tapp tapn band3 band2 band1 band0 code9 code8 code7 code6",
-        "+ code5 code4 code3 code2 code1 code0 det6 det5 det4 det3 det2 det1 det0 0 en nbias vdd 0 ring",
+        "Xring 0 0 0 0 ip in qp qn tapp tapn range1 range0 band3 band2 band1 band0 code9 code8 code7",
+        "+ code6 code5 code4 code3 code2 code1 code0 det8 det7 det6 det5 det4 det3 det2 det1 det0 0 en",
+        "+ nbias pbias vdd 0 ring",
         "Xbuf_0 ip ck0 vdd 0 outbuf",
         "Xbuf_90 qp ck90 vdd 0 outbuf",
         "Xbuf_180 in ck180 vdd 0 outbuf",

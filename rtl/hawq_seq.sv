@@ -4,8 +4,7 @@
 
 module hawq_seq #(
   parameter int unsigned LockCycles = 512,
-  parameter int unsigned ArmEdges   = 16,
-  parameter int unsigned GoodEdges  = 64
+  parameter int unsigned ArmEdges   = 16
 ) (
   // Clock and reset
   input  logic clk,
@@ -13,25 +12,31 @@ module hawq_seq #(
 
   // Configuration
   input  logic preset,
+  input  logic inj_en,
+  input  logic lost_clear,
 
-  // Loop and monitors
+  // Replica loop
   input  logic loop_track,
+  input  logic gains_track,
   input  logic slipping,
+
+  // Reference edges and windows
   input  logic edge_seen,
+  input  logic ref_update,
+  input  logic ref_seen,
+  input  logic ref_late,
+
+  // Main ring monitors
+  input  logic compare,
   input  logic count_fault,
-  input  logic count_checked,
+  input  logic word_late,
   input  logic slip,
 
   // Loop control
   output logic load,
   output logic acquire,
   output logic run,
-  output logic main_hold,
-  output logic main_wait,
   output logic running,
-
-  // Monitor control
-  output logic restart,
 
   // Status
   output logic lock,
@@ -41,10 +46,9 @@ module hawq_seq #(
 );
 
   localparam int unsigned QualWidth = $clog2(LockCycles + 1);
-  localparam int unsigned GoodWidth = $clog2(GoodEdges + 1);
+  localparam int unsigned GoodWidth = $clog2(ArmEdges + 1);
 
   localparam logic [QualWidth-1:0] QualEnd = QualWidth'(LockCycles);
-  localparam logic [GoodWidth-1:0] GoodEnd = GoodWidth'(GoodEdges);
   localparam logic [GoodWidth-1:0] ArmEnd  = GoodWidth'(ArmEdges);
 
   typedef enum logic [2:0] {
@@ -52,39 +56,47 @@ module hawq_seq #(
     StWait,
     StLoad,
     StRun,
-    StHold,
-    StReacq
+    StHold
   } state_e;
 
   state_e                 state_d, state_q;
   logic [QualWidth-1:0]   qual_d, qual_q;
   logic [GoodWidth-1:0]   good_d, good_q;
   logic                   armed_d, armed_q;
-  logic                   miss_q;
+  logic                   compared_d, compared_q;
+  logic                   hold_seen_d, hold_seen_q;
+  logic                   hold_lock_d, hold_lock_q;
+  logic                   hold_lor_d, hold_lor_q;
   logic                   lock_d, lock_q;
   logic                   lor_d, lor_q;
+  logic                   lost_set;
   logic                   lost_d, lost_q;
   logic                   track_d, track_q;
-  logic                   restart_q;
+  logic                   healthy;
   logic                   load_q;
   logic                   run_q;
-  logic                   main_hold_q;
-  logic                   main_wait_q;
   logic                   running_q;
 
-  always_comb begin
-    state_d = state_q;
-    qual_d  = '0;
-    armed_d = 1'b0;
-    lock_d  = lock_q;
-    lor_d   = lor_q;
-    lost_d  = lost_q;
-    acquire = 1'b0;
+  // Main ring judged locked
+  assign healthy = loop_track && inj_en && !word_late && !count_fault && !slip;
 
-    // Consecutive cycles that saw a reference edge
-    if (!edge_seen) begin
+  always_comb begin
+    state_d     = state_q;
+    qual_d      = qual_q;
+    armed_d     = armed_q;
+    compared_d  = compared_q;
+    hold_seen_d = hold_seen_q;
+    hold_lock_d = hold_lock_q;
+    hold_lor_d  = hold_lor_q;
+    lock_d      = lock_q;
+    lost_set    = 1'b0;
+    acquire     = 1'b0;
+
+    // Consecutive cycles that saw a reference edge, counted only while the
+    // replica tracks, since it aliases at any other frequency
+    if (!edge_seen || !loop_track) begin
       good_d = '0;
-    end else if (good_q == GoodEnd) begin
+    end else if (good_q == ArmEnd) begin
       good_d = good_q;
     end else begin
       good_d = good_q + 1'b1;
@@ -107,50 +119,51 @@ module hawq_seq #(
       end
 
       StRun: begin
-        if (armed_q && !edge_seen) begin
-          state_d = StHold;
-          lock_d  = 1'b0;
-          lor_d   = 1'b1;
-        end else if (loop_track && slipping) begin
-          // The replica has slipped out of phase lock, so it is reacquired
-          // with the main ring's code held, as after a loss of reference.
-          acquire = 1'b1;
-          state_d = StReacq;
-          if (lock_q) begin
-            lock_d = 1'b0;
-            lost_d = 1'b1;
-          end
-        end else if (loop_track) begin
-          armed_d = armed_q || (good_q >= ArmEnd);
-          qual_d  = qual_q;
-          if (count_fault || slip) begin
-            qual_d = '0;
-            if (lock_q) begin
-              lock_d = 1'b0;
-              lost_d = 1'b1;
-            end
-          end else if (qual_q != QualEnd) begin
+        armed_d = loop_track && (armed_q || good_q == ArmEnd);
+        if (ref_late || (armed_q && !edge_seen)) begin
+          // Codes and the integral are held until a whole reference window
+          // has been counted. Whether the reference was lost or the replica
+          // slipped is known only then.
+          state_d     = StHold;
+          lock_d      = 1'b0;
+          armed_d     = 1'b0;
+          qual_d      = '0;
+          compared_d  = 1'b0;
+          hold_seen_d = 1'b0;
+          hold_lock_d = lock_q;
+          hold_lor_d  = ref_late;
+        end else if (gains_track && slipping) begin
+          acquire    = 1'b1;
+          qual_d     = '0;
+          compared_d = 1'b0;
+          lock_d     = 1'b0;
+          lost_set   = lock_q;
+        end else if (healthy) begin
+          compared_d = compared_q || compare;
+          if (qual_q != QualEnd) begin
             qual_d = qual_q + 1'b1;
-          end else if (count_checked) begin
+          end else if (compared_q) begin
             lock_d = 1'b1;
-            lor_d  = 1'b0;
           end
+        end else begin
+          qual_d     = '0;
+          compared_d = 1'b0;
+          lock_d     = 1'b0;
+          lost_set   = lock_q;
         end
       end
 
       StHold: begin
-        if (good_d == GoodEnd) begin
-          acquire = 1'b1;
-          state_d = StReacq;
-        end
-      end
-
-      StReacq: begin
-        // Two missing edges in a row mean the reference has gone again
-        if (!edge_seen && miss_q) begin
-          state_d = StHold;
-        end else if (loop_track) begin
-          state_d = StRun;
+        hold_seen_d = hold_seen_q || ref_seen;
+        if (ref_late) begin
+          hold_seen_d = 1'b0;
+          hold_lor_d  = 1'b1;
+        end else if (ref_update && hold_seen_q) begin
+          // The reference never timed out, so lock was lost with the
+          // reference present
+          state_d  = StRun;
+          acquire  = 1'b1;
+          lost_set = hold_lock_q && !hold_lor_q;
         end
       end
 
@@ -158,6 +171,24 @@ module hawq_seq #(
         state_d = StIdle;
       end
     endcase
+
+    // Reference present once a whole window is counted
+    if (ref_late) begin
+      lor_d = 1'b1;
+    end else if (ref_update) begin
+      lor_d = 1'b0;
+    end else begin
+      lor_d = lor_q;
+    end
+
+    // Sticky, cleared by a write of 1
+    if (lost_set) begin
+      lost_d = 1'b1;
+    end else if (lost_clear) begin
+      lost_d = 1'b0;
+    end else begin
+      lost_d = lost_q;
+    end
 
     track_d = (state_d == StRun) && loop_track;
   end
@@ -168,32 +199,32 @@ module hawq_seq #(
       qual_q      <= '0;
       good_q      <= '0;
       armed_q     <= 1'b0;
-      miss_q      <= 1'b0;
+      compared_q  <= 1'b0;
+      hold_seen_q <= 1'b0;
+      hold_lock_q <= 1'b0;
+      hold_lor_q  <= 1'b0;
       lock_q      <= 1'b0;
-      lor_q       <= 1'b0;
+      lor_q       <= 1'b1;
       lost_q      <= 1'b0;
       track_q     <= 1'b0;
-      restart_q   <= 1'b0;
       load_q      <= 1'b0;
       run_q       <= 1'b0;
-      main_hold_q <= 1'b1;
-      main_wait_q <= 1'b0;
       running_q   <= 1'b0;
     end else begin
       state_q     <= state_d;
       qual_q      <= qual_d;
       good_q      <= good_d;
       armed_q     <= armed_d;
-      miss_q      <= !edge_seen;
+      compared_q  <= compared_d;
+      hold_seen_q <= hold_seen_d;
+      hold_lock_q <= hold_lock_d;
+      hold_lor_q  <= hold_lor_d;
       lock_q      <= lock_d;
       lor_q       <= lor_d;
       lost_q      <= lost_d;
       track_q     <= track_d;
-      restart_q   <= track_d && !track_q;
       load_q      <= (state_d == StLoad);
-      run_q       <= (state_d == StRun) || (state_d == StReacq);
-      main_hold_q <= (state_d != StRun);
-      main_wait_q <= (state_d == StRun) && !loop_track;
+      run_q       <= (state_d == StRun);
       running_q   <= (state_d != StIdle) && (state_d != StWait);
     end
   end
@@ -201,10 +232,7 @@ module hawq_seq #(
   // Loop controls leave flops, since they fan out across the loop's datapath
   assign load      = load_q;
   assign run       = run_q;
-  assign main_hold = main_hold_q;
-  assign main_wait = main_wait_q;
   assign running   = running_q;
-  assign restart   = restart_q;
   assign lock      = lock_q;
   assign lor       = lor_q;
   assign lost_lock = lost_q;

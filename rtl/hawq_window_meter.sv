@@ -3,20 +3,22 @@
 // -----------------------------------------------------------------------------
 
 module hawq_window_meter #(
-  parameter int unsigned LengthWidth = 9
+  parameter int unsigned LengthWidth = 10
 ) (
   // Clock and reset
   input  logic                   clk,
   input  logic                   rst_n,
 
-  // Control
-  input  logic                   restart,
+  // Synchronised mark and its timeout
   input  logic                   mark,
+  input  logic [LengthWidth-1:0] limit,
 
   // Measured window
   output logic [LengthWidth-1:0] length,
   output logic                   valid,
-  output logic                   update
+  output logic                   update,
+  output logic                   seen,
+  output logic                   late
 );
 
   localparam logic [LengthWidth-1:0] LengthMax = '1;
@@ -29,6 +31,8 @@ module hawq_window_meter #(
   logic                   started_d, started_q;
   logic                   valid_d, valid_q;
   logic                   update_d, update_q;
+  logic                   late_d, late_q;
+  logic                   seen_q;
 
   assign edge_seen = mark_q ^ mark_prev_q;
 
@@ -38,23 +42,19 @@ module hawq_window_meter #(
     started_d = started_q;
     valid_d   = valid_q;
     update_d  = 1'b0;
+    late_d    = late_q || (started_q && count_q >= limit);
 
+    // A window that ran past its limit is not measured, but the last good
+    // length is kept, since it sets the limit of the next window.
     if (edge_seen) begin
       count_d   = LengthWidth'(1);
       started_d = 1'b1;
-      if (started_q) begin
+      late_d    = 1'b0;
+      if (started_q && !late_q) begin
         length_d = count_q;
         valid_d  = 1'b1;
         update_d = 1'b1;
       end
-    end
-
-    // A window that was open at a restart is discarded, so only windows that
-    // start after it are measured.
-    if (restart) begin
-      started_d = 1'b0;
-      valid_d   = 1'b0;
-      update_d  = 1'b0;
     end
   end
 
@@ -67,6 +67,8 @@ module hawq_window_meter #(
       started_q   <= 1'b0;
       valid_q     <= 1'b0;
       update_q    <= 1'b0;
+      late_q      <= 1'b0;
+      seen_q      <= 1'b0;
     end else begin
       mark_q      <= mark;
       mark_prev_q <= mark_q;
@@ -75,11 +77,15 @@ module hawq_window_meter #(
       started_q   <= started_d;
       valid_q     <= valid_d;
       update_q    <= update_d;
+      late_q      <= late_d;
+      seen_q      <= edge_seen;
     end
   end
 
   assign length = length_q;
   assign valid  = valid_q;
   assign update = update_q;
+  assign seen   = seen_q;
+  assign late   = late_q;
 
 endmodule

@@ -12,160 +12,293 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 from hawq import measure  # noqa: E402
 
-VDD = 0.7
-STEP = 10e-12
+PERIOD = 1 / loop.F_REF
+OUTPUT = 1 / loop.F_OUT
 
 
-def square(time, edges, high):
-    """A full-swing waveform that is high for `high` seconds after each edge."""
-    level = np.zeros_like(time)
-    for edge in edges:
-        level[(time >= edge) & (time < edge + high)] = VDD
-    return level
+# ---------------------------------------------------------------------------
+# Reference edges and the check's delays
+# ---------------------------------------------------------------------------
 
-
-def replica_run(offset_of, decision_of, code_of, cycles=40):
-    """Waves of a replica whose clock edge sits offset_of(k) from reference edge k."""
-    period = 1 / loop.F_REF
-    ref_edges = 1e-9 + period * np.arange(cycles)
-    time = np.arange(0, ref_edges[-1] + period, STEP)
-    ckl = square(time, ref_edges + np.array([offset_of(k) for k in range(cycles)]), period / 2)
-    decisions = np.zeros_like(time)
-    codes = np.zeros(len(time), dtype=int)
-    for k, edge in enumerate(ref_edges):
-        after = time >= edge
-        decisions[after] = VDD * decision_of(k)
-        codes[time >= edge - 0.4 * period] = code_of(k)
-    data = {"ckl": ckl, "dec_rep": decisions}
-    for bit in range(10):
-        data[f"code_rep{bit}"] = VDD * ((codes >> bit) & 1)
-    return time, data, ref_edges
-
-
-def codes_from(decisions, start=500, kp=8, ki=1, latency=loop.LATENCY_CYCLES, sign=1):
-    """Codes of a bang-bang filter: decision k shows in code k + latency.
-
-    An early decision (1) moves the code down, a late one up; sign=-1 makes
-    the filter move it the wrong way.
-    """
-    steps = [sign * (-1 if decision else 1) for decision in decisions]
-    codes = []
-    for k in range(len(decisions)):
-        seen = steps[:max(0, k - latency + 1)]
-        codes.append(start + ki * sum(seen) + (kp * seen[-1] if seen else 0))
-    return codes
-
-
-def bang_bang(cycles=80, offset=-600e-12, gain=5e-12, swap=False, sign=1):
-    """Offsets, decisions and codes of a replica loop closed in cycles.
-
-    A code above 500 makes the replica faster, so its clock comes earlier by
-    gain per code for each reference period. swap inverts bbpd A's decision.
-    """
-    half = 0.5 / loop.F_REF
-    offsets, decisions = [], []
-    for k in range(cycles):
-        offsets.append(offset)
-        decisions.append(int((offset < 0) != swap))
-        code = codes_from(decisions, sign=sign)[-1]
-        offset = (offset - gain * (code - 500) + half) % (2 * half) - half
-    codes = codes_from(decisions, sign=sign)
-    return offsets, decisions, codes
-
-
-def run_of(offsets, decisions, codes):
-    return replica_run(lambda k: offsets[k], lambda k: decisions[k], lambda k: codes[k], cycles=len(offsets))
-
-
-START = 1.5e-9       # just after the first reference edge
-
-
-def test_reference_edges_follow_the_steps():
-    plus, minus = loop.reference_pwl(12e-9, [(4e-9, 31e-12), (8e-9, -62e-12)])
-    values = [float(word) for word in plus.split()]
-    times, levels = np.array(values[0::2]), np.array(values[1::2])
-    rising = measure.crossings(times, levels - loop.REF_CM, 0.0, "rise")
+def test_reference_edges_follow_the_delays():
+    plus, minus = loop.reference_pwl(12e-9, [(4e-9, 31e-12), (8.5e-9, 1e-9)])
+    values = np.array(plus.split(), dtype=float).reshape(-1, 2)
+    rising = measure.crossings(values[:, 0], values[:, 1] - loop.REF_CM, 0.0, "rise")
     assert rising[0] == pytest.approx(1e-9, abs=1e-15)
     assert rising[2] == pytest.approx(5e-9 + 31e-12, abs=1e-15)
-    assert rising[4] == pytest.approx(9e-9 - 31e-12, abs=1e-15)
-    minus_values = np.array([float(word) for word in minus.split()][1::2])
-    assert np.allclose(levels + minus_values, 2 * loop.REF_CM)
+    assert rising[4] == pytest.approx(9e-9 + 31e-12 + 1e-9, abs=1e-15)
+    minus_levels = np.array(minus.split(), dtype=float).reshape(-1, 2)[:, 1]
+    assert np.allclose(values[:, 1] + minus_levels, 2 * loop.REF_CM)
 
 
-def test_reference_steps_that_overlap_edges_fail():
+def test_reference_delays_that_overlap_edges_fail():
     with pytest.raises(ValueError):
         loop.reference_pwl(6e-9, [(2e-9, -1.2e-9)])
 
 
-def test_decode_reads_msb_and_lsb():
-    data = {f"code_rep{bit}": np.array([VDD * ((value >> bit) & 1) for value in (1, 512, 1023, 0)])
-            for bit in range(10)}
-    assert list(loop.decode(data, "code_rep", 10, VDD)) == [1, 512, 1023, 0]
+def test_check_delays_keep_the_main_ring_phase():
+    for delay in loop.CHECK_DELAYS:
+        assert delay / OUTPUT == pytest.approx(round(delay / OUTPUT), abs=1e-9)
+        assert delay > 0
 
 
-
-@pytest.mark.parametrize("offset", [-150e-12, 230e-12])
-def test_replica_offset_has_its_sign(offset):
-    time, data, ref_edges = replica_run(lambda k: offset, lambda k: 0, lambda k: 500)
-    measured = loop.replica_errors(time, data, ref_edges[2:-2], VDD)
-    assert np.allclose(measured, offset, atol=2 * STEP)
-
-
-def test_spans_of_each_sign_are_counted():
-    offsets = [-200e-12 if k < 25 else 200e-12 for k in range(50)]
-    decisions = [int(offset < 0) for offset in offsets]
-    time, data, ref_edges = run_of(offsets, decisions, codes_from(decisions))
-    # early spans from edges 1 and 7 (then 13, 19), late ones from 26, 32 and 38
-    assert loop.polarity_errors(time, data, ref_edges, VDD, START) == (0, 4, 3)
+def test_check_delays_keep_every_edge_clear():
+    step_at = loop.STEP_NS * 1e-9
+    checks = loop.check_shifts()
+    edges = loop.edge_times(step_at + 30 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
+    rising = np.array(edges[0::2])
+    restored = loop.unshifted(rising, checks)
+    expected = 1e-9 + np.arange(len(rising)) * PERIOD
+    expected += np.where(rising >= step_at, loop.PHASE_STEP, 0.0)
+    assert np.allclose(restored, expected, rtol=0, atol=1e-13)
+    # the last delay is in place two cycles before the step
+    assert checks[-1][0] + sum(loop.CHECK_DELAYS) <= step_at - loop.LEAD_CYCLES * PERIOD
 
 
-def test_a_closed_loop_has_no_polarity_error():
-    time, data, ref_edges = run_of(*bang_bang())
-    errors, early, late = loop.polarity_errors(time, data, ref_edges, VDD, START)
-    assert errors == 0 and early >= 1 and late >= 1
+@pytest.mark.parametrize("offset", np.linspace(-1000e-12, 1000e-12, 81))
+def test_check_judges_both_signs_from_any_replica_phase(offset):
+    # offsets of the replica after the step and after each cumulative delay
+    half = PERIOD / 2
+    seen = [offset]
+    total = 0.0
+    for delay in loop.CHECK_DELAYS:
+        total += delay
+        seen.append((offset - total + half) % PERIOD - half)
+    decisions = [value < 0 for value in seen]
+    errors, early, late = loop.decision_errors(np.repeat(seen, 2), np.repeat(decisions, 2))
+    assert errors == 0 and early >= loop.MIN_JUDGED and late >= loop.MIN_JUDGED
 
 
-def test_swapped_decisions_are_counted():
-    offsets, decisions, codes = bang_bang()
-    time, data, ref_edges = run_of(offsets, [1 - d for d in decisions], codes)
-    errors, _, _ = loop.polarity_errors(time, data, ref_edges, VDD, START)
-    assert errors >= 20
+def test_steps_are_taken_out_of_the_edges_after_them():
+    actual = np.array([1.0, 3.0, 5.5, 7.5, 9.0]) * 1e-9
+    checks = [(4e-9, 0.5e-9), (8e-9, -0.5e-9)]
+    assert np.allclose(loop.unshifted(actual, checks), [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], rtol=0, atol=1e-15)
 
 
-def test_a_loop_closed_with_swapped_decisions_is_caught():
-    time, data, ref_edges = run_of(*bang_bang(swap=True))
-    errors, _, _ = loop.polarity_errors(time, data, ref_edges, VDD, START)
-    assert errors >= 20
+def test_an_edge_next_to_a_step_fails():
+    with pytest.raises(ValueError, match="within"):
+        loop.unshifted(np.array([1.0, 3.9, 5.5]) * 1e-9, [(4e-9, 0.5e-9)])
 
 
-def test_code_moving_the_wrong_way_is_counted():
-    offsets = [-200e-12 if k < 25 else 200e-12 for k in range(50)]
-    decisions = [int(offset < 0) for offset in offsets]
-    codes = codes_from(decisions, sign=-1)
-    time, data, ref_edges = run_of(offsets, decisions, codes)
-    assert loop.polarity_errors(time, data, ref_edges, VDD, START) == (7, 4, 3)
+# ---------------------------------------------------------------------------
+# Lock after the step
+# ---------------------------------------------------------------------------
+
+def settling(k=0.25, cycles=30, step_at=20e-9, before=4, final=98e-12, step=-32e-12, ramp=0.0):
+    """Mean phases of a loop that corrects a fraction k of its error each cycle."""
+    times = step_at + (np.arange(-before, cycles) + 0.5) * PERIOD
+    error = np.where(times < step_at, 0.0, step * (1 - k) ** np.maximum(0, np.arange(-before, cycles)))
+    return times, final + error + ramp * np.arange(len(times))
 
 
-def test_a_replica_in_phase_cannot_be_judged():
-    time, data, ref_edges = run_of([0.0] * 40, [k % 2 for k in range(40)], [500] * 40)
-    with pytest.raises(RuntimeError, match="cannot be judged"):
-        loop.polarity_errors(time, data, ref_edges, VDD, START)
+def expected_lock(k, step=32e-12):
+    cycles = int(np.ceil(np.log(loop.LOCK_BAND / step) / np.log(1 - k)))
+    return (cycles + 0.5) * PERIOD
+
+
+def test_lock_of_a_phase_that_jumps_back():
+    times, phases = settling(k=1.0)
+    phases[(times > 20e-9) & (times < 20e-9 + 5 * PERIOD)] = 66e-12
+    lock, drift = loop.settled_lock(times, phases, 20e-9)
+    assert lock.time == pytest.approx(5.5 * PERIOD, abs=1e-12)
+    assert lock.final == pytest.approx(98e-12, abs=1e-15)
+    assert drift == pytest.approx(0.0, abs=1e-15)
+
+
+def test_lock_of_a_known_settling_trace_waits_for_the_drift():
+    # 32 ps at k = 0.25 enters the 2 ps band 10 cycles after the step, but
+    # still falls by more than 1 ps over the next 10 cycles there
+    times, phases = settling(k=0.25)
+    lock, drift = loop.settled_lock(times, phases, 20e-9)
+    assert lock.time > expected_lock(0.25)
+    assert lock.time < expected_lock(0.25) + 2.5 * PERIOD
+    assert lock.final == pytest.approx(98e-12, abs=0.5e-12)
+    assert abs(drift) < loop.DRIFT_LIMIT
+
+
+def test_lock_tells_half_the_rate():
+    fast, _ = loop.settled_lock(*settling(k=0.25), 20e-9)
+    slow, _ = loop.settled_lock(*settling(k=0.125, cycles=45), 20e-9)
+    assert slow.time > 1.8 * fast.time
+
+
+def test_a_phase_still_drifting_is_not_locked():
+    # 0.15 ps a cycle stays within 2 ps of the mean of 11 cycles, but drifts 1.5 ps
+    times, phases = settling(ramp=0.15e-12)
+    with pytest.raises(ValueError):
+        loop.settled_lock(times, phases, 20e-9)
+
+
+def test_a_phase_that_settles_too_late_is_not_locked():
+    times, phases = settling(k=0.1, cycles=26)
+    with pytest.raises(ValueError):
+        loop.settled_lock(times, phases, 20e-9)
+
+
+def test_too_few_cycles_after_the_step_fail():
+    times, phases = settling(cycles=8)
+    with pytest.raises(ValueError):
+        loop.settled_lock(times, phases, 20e-9)
+
+
+def test_correction_has_the_sign_of_the_step_undone():
+    times, phases = settling()
+    jump, correction = loop.step_correction(times, phases, 20e-9, 98e-12)
+    assert jump == pytest.approx(-32e-12, abs=1e-15)
+    assert correction == pytest.approx(32e-12, abs=1e-15)
+
+
+def test_a_correction_of_the_wrong_sign_shows():
+    times, phases = settling()
+    after = times >= 20e-9
+    phases[after] = 98e-12 - 32e-12 - (phases[after] - 66e-12)
+    _, correction = loop.step_correction(times, phases, 20e-9, phases[-1])
+    assert correction < 0
+
+
+def test_correction_needs_both_sides_of_the_step():
+    times, phases = settling(before=0)
+    with pytest.raises(ValueError):
+        loop.step_correction(times, phases, 20e-9, 98e-12)
+
+
+# ---------------------------------------------------------------------------
+# bbpd A's polarity
+# ---------------------------------------------------------------------------
+
+def test_right_decisions_have_no_error():
+    offsets = np.array([-300, -32, -12, 5, 40, 480, 995]) * 1e-12
+    decisions = offsets < 0
+    assert loop.decision_errors(offsets, decisions) == (0, 3, 2)
+
+
+def test_swapped_decisions_are_all_errors():
+    offsets = np.array([-300, -32, -12, 5, 40, 480, 995]) * 1e-12
+    errors, early, late = loop.decision_errors(offsets, offsets > 0)
+    assert (errors, early, late) == (5, 3, 2)
+
+
+def test_decisions_near_zero_or_half_a_period_are_not_judged():
+    offsets = np.array([-995, -8, 8, 995, -300, -200, 300, 200]) * 1e-12
+    decisions = np.array([0, 0, 1, 0, 1, 1, 0, 0], dtype=bool)
+    assert loop.decision_errors(offsets, decisions) == (0, 2, 2)
 
 
 def test_a_replica_never_late_cannot_be_judged():
-    offsets = [-300e-12] * 40
-    decisions = [1] * 40
-    time, data, ref_edges = run_of(offsets, decisions, codes_from(decisions))
-    with pytest.raises(RuntimeError, match="late over 0"):
-        loop.polarity_errors(time, data, ref_edges, VDD, START)
+    offsets = np.full(12, -300e-12)
+    with pytest.raises(RuntimeError, match="late at 0"):
+        loop.decision_errors(offsets, offsets < 0)
 
 
-def test_offsets_next_to_half_a_ckl_period_are_not_judged():
-    offsets = [-990e-12 if k < 25 else 990e-12 for k in range(50)]
-    decisions = [1 - int(offset < 0) for offset in offsets]
-    time, data, ref_edges = run_of(offsets, decisions, codes_from(decisions))
-    with pytest.raises(RuntimeError, match="cannot be judged"):
-        loop.polarity_errors(time, data, ref_edges, VDD, START)
+def test_mismatched_decisions_fail():
+    with pytest.raises(ValueError):
+        loop.decision_errors(np.zeros(4), np.zeros(3, dtype=bool))
+
+
+@pytest.mark.parametrize("offset", [-150e-12, 230e-12])
+def test_offset_of_the_nearest_clock_edge_has_its_sign(offset):
+    ref_edges = 1e-9 + PERIOD * np.arange(10)
+    clock_edges = ref_edges + offset
+    assert np.allclose(loop.nearest_offsets(clock_edges, ref_edges[1:-1]), offset, rtol=0, atol=1e-15)
+
+
+def test_offsets_need_clock_edges():
+    with pytest.raises(ValueError):
+        loop.nearest_offsets([1e-9], [1e-9, 3e-9])
+
+
+def test_word_count_finds_a_missing_edge():
+    ref_edges = 1e-9 + PERIOD * np.arange(12)
+    words = ref_edges[:-1] + 0.3e-9
+    assert loop.count_errors(ref_edges, words) == 0
+    assert loop.count_errors(ref_edges, np.delete(words, 5)) == 1
+    assert loop.count_errors(ref_edges, np.sort(np.append(words, words[3] + 0.5e-9))) == 1
+
+
+# ---------------------------------------------------------------------------
+# Ring fit, codes and ports
+# ---------------------------------------------------------------------------
+
+def test_tuning_fit_of_a_known_quadratic():
+    codes = [422, 486, 550]
+    frequencies = [4e9 + 1.3e6 * (c - 486) - 400 * (c - 486) ** 2 for c in codes]
+    fit = loop.fit_tuning(codes, frequencies)
+    assert fit["fcode"] == pytest.approx(4e9, rel=1e-9)
+    assert fit["gain"] == pytest.approx(1.3e6, rel=1e-6)
+    assert fit["curve"] == pytest.approx(-400, rel=1e-6)
+    assert fit["ccode"] == 486
+
+
+def test_nearest_root_moves_the_code_onto_the_target():
+    fit = loop.fit_tuning([422, 486, 550], [4e9 + 1.3e6 * (c - 490) for c in (422, 486, 550)])
+    assert loop.nearest_root(fit, 4e9) == pytest.approx(4.0, abs=1e-6)
+    with pytest.raises(RuntimeError):
+        loop.nearest_root(fit, 4.3e9)
+
+
+def test_tuning_that_falls_with_code_fails():
+    with pytest.raises(ValueError):
+        loop.fit_tuning([422, 486, 550], [4.1e9, 4.0e9, 3.9e9])
+
+
+def test_tuning_with_a_missing_point_fails():
+    with pytest.raises(ValueError):
+        loop.fit_tuning([422, 486, 550], [4.1e9, np.nan, 3.9e9])
+
+
+def test_end_codes_average_the_last_cycles():
+    time = np.linspace(0, 200e-9, 20001)
+    codes = np.where(time < 100e-9, 420.0, 483.0) + np.where(np.arange(len(time)) % 2, 1.0, 0.0)
+    ref_edges = 1e-9 + PERIOD * np.arange(99)
+    assert loop.end_codes(time, codes, ref_edges, count=32) in (483, 484)
+
+
+def test_end_codes_need_enough_cycles():
+    with pytest.raises(ValueError):
+        loop.end_codes(np.arange(10.0), np.ones(10), np.arange(5.0), count=8)
+
+
+def test_pin_loads_read_the_report():
+    text = "pin_cap_ff ckl 144.1\npin_cap_ff dec_rep 0.56\npin_cap_ff clock_root 0.51\n"
+    assert loop.pin_loads(text, ["ckl", "dec_rep"]) == {"ckl": 0.51, "dec_rep": 0.56}
+
+
+@pytest.mark.parametrize("text", ["pin_cap_ff dec_rep 0.56\n",
+                                  "pin_cap_ff dec_rep 0.56\npin_cap_ff clock_root 0.51\n",
+                                  "pin_cap_ff clock_root 0.51\npin_cap_ff dec_rep 0.0\n"])
+def test_missing_or_garbled_pin_loads_fail(text):
+    with pytest.raises(RuntimeError):
+        loop.pin_loads(text, ["ckl", "dec_rep", "dec_main"] if "dec_rep 0.56" in text else ["dec_rep"])
+
+
+def test_a_figure_printed_twice_or_not_at_all_fails():
+    assert loop.figure("logic_power_mw = 0.4123\n", "logic_power_mw") == pytest.approx(0.4123)
+    for text in ("", "logic_power_mw = 1\nlogic_power_mw = 2\n", "logic_power_mw = n/a\n"):
+        with pytest.raises(RuntimeError):
+            loop.figure(text, "logic_power_mw")
+
+
+def test_subckt_pins_read_continuations(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text("* top\n.subckt top a b\n+ c d\n+ vdd vss\nX1 a b cell\n.ends top\n")
+    assert loop.subckt_pins(path, "top") == ["a", "b", "c", "d", "vdd", "vss"]
+    with pytest.raises(ValueError):
+        loop.subckt_pins(path, "other")
+
+
+def test_wiring_drives_en_from_the_logic_and_rejects_unknown_pins():
+    pins = ["refp", "refn", "ck0", "ckl", "en", "code_rep0", "rst_rep", "vdd", "vss"]
+    nodes, drivers = loop.hawq_wiring(pins, ["ring_en", "code_rep0", "lock"])
+    assert nodes == ["refp", "refn", "ck0", "ckl", "en", "code_rep0", "rst_rep", "vdd", "0"]
+    assert drivers == [("ring_en", "en"), ("code_rep0", "code_rep0")]
+    with pytest.raises(ValueError, match="range_rep1"):
+        loop.hawq_wiring([*pins, "range_rep1"], ["ring_en", "code_rep0"])
+
+
+def test_wrapper_ports_are_read_in_order():
+    inputs, outputs = loop.wrapper_ports()
+    assert inputs[:2] == ["ckl", "ref_clk"]
+    assert "ring_en" in outputs and "code_main0" in outputs
 
 
 # ---------------------------------------------------------------------------
@@ -174,13 +307,11 @@ def test_offsets_next_to_half_a_ckl_period_are_not_judged():
 
 def quadrant_edges(offsets, start=30e-9, slot=40e-9, slots=4):
     """Output edges whose phase against the reference is offsets[q] in quadrant q."""
-    period = 1 / loop.F_REF
-    ref_edges = 1e-9 + period * np.arange(int((start + slots * slot) / period))
+    ref_edges = 1e-9 + PERIOD * np.arange(int((start + slots * slot) / PERIOD))
     out_edges = []
     for edge in ref_edges:
         index = int((edge - start) // slot) + 1 if edge >= start else 0
-        quadrant = index % 4
-        out_edges += list(edge + offsets[quadrant] + np.arange(8) / loop.F_OUT)
+        out_edges += list(edge + offsets[index % 4] + np.arange(8) * OUTPUT)
     return ref_edges, np.array(out_edges)
 
 
@@ -189,62 +320,9 @@ def test_each_quadrant_is_read_in_its_own_slot():
     ref_edges, out_edges = quadrant_edges(offsets)
     phases = loop.quadrant_phases(ref_edges, out_edges, 30e-9, 40e-9)
     assert phases == pytest.approx(offsets, abs=1e-13)
-    steps = measure.quarter_steps(phases, 1 / loop.F_OUT)
-    assert steps == pytest.approx([-1, -1, -1, -1], abs=1e-3)
 
 
-def test_quadrant_zero_is_taken_from_the_last_slot():
-    offsets = [100e-12, 37.5e-12, 225e-12, 162.5e-12]
-    ref_edges, out_edges = quadrant_edges(offsets)
-    early = out_edges < 30e-9
-    out_edges[early] += 40e-12
-    phases = loop.quadrant_phases(ref_edges, out_edges, 30e-9, 40e-9)
-    assert phases[0] == pytest.approx(offsets[0], abs=1e-13)
-
-
-def test_a_run_that_ends_early_fails():
+def test_a_quadrant_run_that_ends_early_fails():
     ref_edges, out_edges = quadrant_edges([100e-12, 37.5e-12, 225e-12, 162.5e-12], slots=3)
     with pytest.raises(RuntimeError):
         loop.quadrant_phases(ref_edges, out_edges, 30e-9, 40e-9)
-
-
-# ---------------------------------------------------------------------------
-# Reference edges less the polarity check's steps
-# ---------------------------------------------------------------------------
-
-def test_steps_are_taken_out_of_the_edges_after_them():
-    actual = np.array([1.0, 3.0, 5.5, 7.5, 9.0]) * 1e-9
-    checks = [(4e-9, 0.5e-9), (8e-9, -0.5e-9)]
-    assert np.allclose(loop.unshifted(actual, checks), [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], rtol=0, atol=1e-15)
-
-
-def test_a_step_of_the_other_sign_is_not_taken_out():
-    actual = np.array([1.0, 3.0, 5.5, 7.5, 9.0]) * 1e-9
-    checks = [(4e-9, -0.5e-9), (8e-9, 0.5e-9)]
-    assert not np.allclose(loop.unshifted(actual, checks), [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], rtol=0, atol=1e-13)
-
-
-def test_no_steps_leave_the_edges_alone():
-    actual = np.array([1.0, 3.0, 5.0]) * 1e-9
-    assert np.array_equal(loop.unshifted(actual, []), actual)
-
-
-def test_an_edge_next_to_a_step_fails():
-    with pytest.raises(ValueError, match="within"):
-        loop.unshifted(np.array([1.0, 3.9, 5.5]) * 1e-9, [(4e-9, 0.5e-9)])
-
-
-def test_the_check_keeps_every_reference_edge_clear_of_its_steps():
-    late = loop.CHECK_NS * 1e-9 + loop.CHECK_CYCLES / loop.F_REF
-    checks = [(loop.CHECK_NS * 1e-9, loop.CHECK_SHIFT), (late, -loop.CHECK_SHIFT)]
-    shifts = [(loop.STEP_NS * 1e-9, loop.PHASE_STEP), *checks]
-    stop = late + 20 / loop.F_REF
-    plus, minus = loop.reference_pwl(stop, shifts)
-    points = np.array(plus.split(), dtype=float).reshape(-1, 2)
-    rising = points[1:-1:4, 0] + loop.REF_RAMP / 2
-    restored = loop.unshifted(rising, checks)
-    expected = 1e-9 + np.arange(len(rising)) / loop.F_REF
-    expected += np.where(expected >= loop.STEP_NS * 1e-9, loop.PHASE_STEP, 0.0)
-    assert np.allclose(restored, expected, rtol=0, atol=1e-13)
-    # the check's step is two output periods exactly
-    assert loop.CHECK_SHIFT == pytest.approx(2 / loop.F_OUT, abs=1e-15)

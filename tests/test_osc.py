@@ -243,12 +243,12 @@ def test_supply_sensitivity_keeps_its_sign():
 # Deck sources
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("detune, word", [(0, 0), (1, 1), (63, 63), (-1, 65), (-63, 127)])
+@pytest.mark.parametrize("detune, word", [(0, 0), (1, 1), (255, 255), (-1, 257), (-63, 319), (-255, 511)])
 def test_detune_word(detune, word):
     assert osc.signed(detune) == word
 
 
-@pytest.mark.parametrize("detune", [64, -64, 100])
+@pytest.mark.parametrize("detune", [256, -256, 1000])
 def test_detune_beyond_the_dac_fails(detune):
     with pytest.raises(osc.BenchError):
         osc.signed(detune)
@@ -269,13 +269,24 @@ def test_band_and_code_bits_step_at_their_window():
 def test_detune_bits_carry_the_sign():
     schedule = osc.Schedule(0, 0)
     schedule.hold("start", 7500)
-    schedule.hold("faster", 1000, detune=63)
-    schedule.hold("slower", 1000, detune=-63)
+    schedule.hold("faster", 1000, detune=129)
+    schedule.hold("slower", 1000, detune=-129)
     schedule.hold("zero", 1000, detune=0)
-    sign = "Vdet6 det6 0 PWL(0 0 1000p 0 8500p 0 8510p {vdd} 9500p {vdd} 9510p 0)"
+    sign = "Vdet8 det8 0 PWL(0 0 1000p 0 8500p 0 8510p {vdd} 9500p {vdd} 9510p 0)"
+    top = "Vdet7 det7 0 PWL(0 0 1000p 0 7500p 0 7510p {vdd} 9500p {vdd} 9510p 0)"
     magnitude = "Vdet0 det0 0 PWL(0 0 1000p 0 7500p 0 7510p {vdd} 9500p {vdd} 9510p 0)"
-    assert schedule.bit_source("det6", "detune", 6) == sign
+    assert schedule.bit_source("det8", "detune", 8) == sign
+    assert schedule.bit_source("det7", "detune", 7) == top
+    assert schedule.bit_source("det6", "detune", 6) == "Vdet6 det6 0 PWL(0 0 1000p 0)"
     assert schedule.bit_source("det0", "detune", 0) == magnitude
+
+
+def test_range_bits_hold_the_table_range():
+    schedule = osc.Schedule(15, 1023, current=2)
+    schedule.hold("start", 7500)
+    schedule.hold("low", 1000, range=1)
+    assert schedule.bit_source("range1", "range", 1) == "Vrange1 range1 0 PWL(0 0 1000p {vdd} 7500p {vdd} 7510p 0)"
+    assert schedule.bit_source("range0", "range", 0) == "Vrange0 range0 0 PWL(0 0 1000p 0 7500p 0 7510p {vdd})"
 
 
 def test_supply_steps():
@@ -365,8 +376,8 @@ def sources(deck):
 def controls(found, time_ps):
     def word(net, bits):
         return sum(int(np.interp(time_ps, *found[f"{net}{bit}"]) > 0.5) << bit for bit in range(bits))
-    detune = word("det", 7)
-    detune = -(detune & 63) if detune & 64 else detune
+    detune = word("det", 9)
+    detune = -(detune & 255) if detune & 256 else detune
     return word("band", 4), word("code", 10), detune, float(np.interp(time_ps, *found["vdd"]))
 
 

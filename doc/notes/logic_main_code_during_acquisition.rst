@@ -1,6 +1,6 @@
-======================================
+=======================================
 Main ring's code during the acquisition
-======================================
+=======================================
 
 Failure
 -------
@@ -27,3 +27,11 @@ acquired since the preset in one step. After a loss of reference the main ring
 is held and resumes from its held code, as before. The logic testbench's
 acquire case checks the step, and its saturate case now checks that the main
 ring's code waits while the replica cannot lock and saturates once it tracks.
+
+Later change
+------------
+
+The wait at the preset was removed when the main code was made to follow the
+integral through every acquisition (see the note on the main ring's code
+across a reacquisition). ``lock`` is low during any acquisition, so the main
+ring's wander then does no harm, while a held code lost the drift.

@@ -36,19 +36,25 @@ module hawq_logic_tb;
   logic       en;
   logic       inj_en_cfg;
   logic [4:0] phase;
+  logic [7:0] gain_ratio;
+  logic       lost_lock_clear;
   logic       preset;
   logic [3:0] preset_band_rep;
   logic [9:0] preset_code_rep;
   logic [3:0] preset_band_main;
   logic [9:0] preset_code_main;
-  logic [6:0] preset_det;
+  logic [1:0] preset_range_rep;
+  logic [1:0] preset_range_main;
+  logic [8:0] preset_det;
   logic       ring_en;
   logic       div_rst;
   logic [3:0] band_rep;
   logic [9:0] code_rep;
   logic [3:0] band_main;
   logic [9:0] code_main;
-  logic [6:0] det;
+  logic [1:0] range_rep;
+  logic [1:0] range_main;
+  logic [8:0] det;
   logic       det_sel;
   logic [1:0] quad;
   logic       inj_en;
@@ -70,16 +76,22 @@ module hawq_logic_tb;
     .en               (en),
     .inj_en_cfg       (inj_en_cfg),
     .phase            (phase),
+    .gain_ratio       (gain_ratio),
+    .lost_lock_clear  (lost_lock_clear),
     .preset           (preset),
+    .preset_range_rep (preset_range_rep),
     .preset_band_rep  (preset_band_rep),
     .preset_code_rep  (preset_code_rep),
+    .preset_range_main(preset_range_main),
     .preset_band_main (preset_band_main),
     .preset_code_main (preset_code_main),
     .preset_det       (preset_det),
     .ring_en          (ring_en),
     .div_rst          (div_rst),
+    .range_rep        (range_rep),
     .band_rep         (band_rep),
     .code_rep         (code_rep),
+    .range_main       (range_main),
     .band_main        (band_main),
     .code_main        (code_main),
     .det              (det),
@@ -115,14 +127,15 @@ module hawq_logic_tb;
   // Unknown outputs
   // ---------------------------------------------------------------------------
 
-  localparam int NumOutputs = 14;
+  localparam int NumOutputs = 16;
 
   bit  watch_unknown = 1'b0;
   bit  [NumOutputs-1:0] unknown_seen = '0;
   logic [NumOutputs-1:0] unknown_now;
 
   always_comb begin
-    unknown_now = {$isunknown(ring_en), $isunknown(div_rst), $isunknown(band_rep),
+    unknown_now = {$isunknown(ring_en), $isunknown(div_rst), $isunknown(range_rep),
+                   $isunknown(range_main), $isunknown(band_rep),
                    $isunknown(code_rep), $isunknown(band_main), $isunknown(code_main),
                    $isunknown(det), $isunknown(det_sel), $isunknown(quad),
                    $isunknown(inj_en), $isunknown(lock), $isunknown(lor),
@@ -237,9 +250,9 @@ module hawq_logic_tb;
   initial begin
     ckl = 1'b0;
     forever begin
-      wait (ring_en === 1'b1 && div_rst === 1'b0);
+      wait (ring_en === 1'b1 && rst_n === 1'b1);
       t_ckl = $realtime + rep_start;
-      while (ring_en === 1'b1 && div_rst === 1'b0) begin
+      while (ring_en === 1'b1 && rst_n === 1'b1) begin
         t_ckl = t_ckl + ckl_half(code_rep);
         #(t_ckl - $realtime);
         ckl = ~ckl;
@@ -254,12 +267,14 @@ module hawq_logic_tb;
   // ---------------------------------------------------------------------------
 
   real main_needed = 512.0;  // main code that gives exactly 8 times the reference
+  real main_gain   = DacGain; // share of frequency per LSB of the main ring
   real main_phase  = 0.0;    // ring cycles
   real main_time   = 0.0;
   real main_next   = 4.0;    // ring phase of the next divider toggle
   real word_offset = 0.0;    // divider fault, relative ckword frequency error
   int  word_jump   = 0;      // ckword cycles to delay at the next tick
   int  force_dec   = 0;      // bbpd B decisions still to invert
+  bit  word_stop   = 1'b0;   // divider fault, ckword stopped
   logic word_value = 1'b0;
   bit  main_started = 1'b0;
 
@@ -285,7 +300,7 @@ module hawq_logic_tb;
       main_next    = 4.0;
     end
 
-    freq = RingFreq * (1.0 + DacGain * ($itor(code_main) - main_needed));
+    freq = RingFreq * (1.0 + main_gain * ($itor(code_main) - main_needed));
     main_phase = main_phase + freq * (now - main_time);
     main_time  = now;
     main_next  = main_next + 8.0 * word_jump;
@@ -308,8 +323,10 @@ module hawq_logic_tb;
       t_cross = main_time + (main_next - main_phase) / freq;
       if (t_cross >= now + RefPeriod) break;
       if (t_cross < now) t_cross = now;
-      word_value = ~word_value;
-      ckword <= #(t_cross - now) word_value;
+      if (!word_stop) begin
+        word_value = ~word_value;
+        ckword <= #(t_cross - now) word_value;
+      end
       main_next = main_next + step;
     end
   endtask
@@ -318,8 +335,17 @@ module hawq_logic_tb;
   // Helpers
   // ---------------------------------------------------------------------------
 
+  localparam int unsigned LockLimit = AcqLimit + LockCycles + 2000;
+
   task automatic cycles(input int count);
     repeat (count) @(posedge ckl);
+  endtask
+
+  // Inputs of the logic change a quarter of a reference period after a
+  // rising edge of ckl, away from the edges that sample them
+  task automatic off_edge();
+    @(posedge ckl);
+    #(RefPeriod / 4.0);
   endtask
 
   task automatic stats_clear();
@@ -339,6 +365,18 @@ module hawq_logic_tb;
 
   function automatic real err_rms();
     return (err_count > 0) ? $sqrt(err_sq / err_count) : 0.0;
+  endfunction
+
+  // Replica phase error over a number of ckl cycles
+  task automatic phase_stats(input int count);
+    stats_clear();
+    stats_on = 1'b1;
+    cycles(count);
+    stats_on = 1'b0;
+  endtask
+
+  function automatic bit phase_locked();
+    return err_count > 0 && err_rms() < 2.0 && err_mean() < 2.0 && err_mean() > -2.0;
   endfunction
 
   // Code statistics over a number of ckl cycles
@@ -379,34 +417,66 @@ module hawq_logic_tb;
     end
   endtask
 
-  task automatic wait_track(input int limit, output int taken);
+  task automatic wait_lor(input logic level, input int limit, output int taken);
     taken = 0;
-    while (track !== 1'b1 && taken < limit) begin
+    while (lor !== level && taken < limit) begin
       @(posedge ckl);
       taken++;
     end
   endtask
 
+  // Watches lock and lor over a number of cycles
+  bit kept_lock, saw_lor, saw_lost;
+
+  task automatic watch(input int count);
+    kept_lock = 1'b1;
+    saw_lor = 1'b0;
+    saw_lost = 1'b0;
+    repeat (count) begin
+      @(posedge ckl);
+      if (lock !== 1'b1) kept_lock = 1'b0;
+      if (lor !== 1'b0) saw_lor = 1'b1;
+      if (lost_lock !== 1'b0) saw_lost = 1'b1;
+    end
+  endtask
+
+  // Write of 1 to lost_lock
+  task automatic clear_lost();
+    off_edge();
+    lost_lock_clear = 1'b1;
+    off_edge();
+    lost_lock_clear = 1'b0;
+    cycles(4);
+  endtask
+
   task automatic apply_reset();
     watch_unknown = 1'b0;
     rst_n = 1'b0;
+    ref_skip = 0;
+    word_offset = 0.0;
+    word_stop = 1'b0;
+    force_dec = 0;
     #1;
     watch_unknown = 1'b1;
     #20000;
     rst_n = 1'b1;
   endtask
 
+  // Inputs change while reset holds every domain
   task automatic start_preset(input real rep_error_lsb, input real main_error_lsb);
-    preset           = 1'b1;
-    preset_band_rep  = 4'd5;
-    preset_code_rep  = 10'd500;
-    preset_band_main = 4'd6;
-    preset_code_main = 10'd520;
-    preset_det       = 7'h45;
-    phase            = 5'd13;
-    inj_en_cfg       = 1'b1;
-    rep_needed       = 500.0 + rep_error_lsb;
-    main_needed      = 520.0 + main_error_lsb;
+    rst_n             = 1'b0;
+    preset            = 1'b1;
+    preset_range_rep  = 2'd2;
+    preset_range_main = 2'd3;
+    preset_band_rep   = 4'd5;
+    preset_code_rep   = 10'd500;
+    preset_band_main  = 4'd6;
+    preset_code_main  = 10'd520;
+    preset_det        = 9'h145;
+    phase             = 5'd13;
+    inj_en_cfg        = 1'b1;
+    rep_needed        = 500.0 + rep_error_lsb;
+    main_needed       = 520.0 + main_error_lsb;
     apply_reset();
   endtask
 
@@ -415,13 +485,19 @@ module hawq_logic_tb;
     int taken;
     start_preset(6.4, 4.0);
     wait (div_rst === 1'b0);
-    wait_track(AcqLimit, taken);
-    wait_lock(1'b1, LockCycles + 400, taken);
+    wait_lock(1'b1, LockLimit, taken);
     locked = (lock === 1'b1);
   endtask
 
+  // Main code's move against the replica integral's move, scaled by the ratio
+  function automatic bit follows(input real main_moved, input real rep_moved, input real ratio,
+                                 input real tolerance);
+    return main_moved >= ratio * rep_moved - tolerance &&
+           main_moved <= ratio * rep_moved + tolerance;
+  endfunction
+
   // ---------------------------------------------------------------------------
-  // Cases
+  // Start-up
   // ---------------------------------------------------------------------------
 
   task automatic case_reset();
@@ -429,36 +505,82 @@ module hawq_logic_tb;
     $display("case reset");
     en = 1'b1;
     preset = 1'b0;
+    gain_ratio = 8'd64;
+    lost_lock_clear = 1'b0;
     inj_en_cfg = 1'b0;
     phase = 5'd0;
+    preset_range_rep = 2'd3;
+    preset_range_main = 2'd0;
     preset_band_rep = 4'd3;
     preset_code_rep = 10'd100;
     preset_band_main = 4'd3;
     preset_code_main = 10'd100;
-    preset_det = 7'd0;
+    preset_det = 9'd0;
     rst_n = 1'b0;
     #1;
     watch_unknown = 1'b1;
     #20000;
     check(unknown_now == '0, "every output known during reset");
     check(ring_en === 1'b1 && div_rst === 1'b1, "ring_en high and div_rst held during reset");
-    check(band_rep == 4'd8 && code_rep == 10'd512, "replica at band 8, code 512 in reset");
+    check(range_rep == 2'd1 && range_main == 2'd1 && band_rep == 4'd8 && code_rep == 10'd512,
+          "replica at range 1, band 8, code 512 in reset");
+    check(lor === 1'b1 && lock === 1'b0 && lost_lock === 1'b0, "lor high, lock and lost_lock low in reset");
     rst_n = 1'b1;
     taken = 0;
     while (div_rst !== 1'b0 && taken < 40) begin
-      @(posedge ref_clk);
+      @(posedge ckl);
       taken++;
     end
     check(div_rst === 1'b0 && taken >= 4 && taken <= 16,
-          $sformatf("div_rst released %0d reference cycles after reset", taken));
+          $sformatf("div_rst released %0d ckl cycles after reset", taken));
     rises = ckl_rises;
     #20000;
     check(ckl_rises - rises >= 8, "ckl runs after the dividers are released");
   endtask
 
+  // The reference is absent from reset on, then arrives
+  task automatic case_no_reference();
+    int taken, rises, words;
+    bit high;
+    $display("case no_reference");
+    rst_n = 1'b0;
+    preset = 1'b0;
+    ref_skip = 1000000;
+    #20000;
+    rst_n = 1'b1;
+    taken = 0;
+    while (div_rst !== 1'b0 && taken < 40) begin
+      @(posedge ckl);
+      taken++;
+    end
+    check(div_rst === 1'b0, $sformatf("div_rst released %0d ckl cycles after reset without a reference",
+                                      taken));
+    high = 1'b1;
+    rises = ckl_rises;
+    repeat (3000) begin
+      @(posedge ckl);
+      if (lor !== 1'b1 || lock !== 1'b0) high = 1'b0;
+    end
+    check(ckl_rises - rises >= 2990, "ckl runs without a reference");
+    check(high, "lor stays high with no reference from reset");
+    @(posedge ckl);
+    ref_skip = 0;
+    wait_lor(1'b0, 400, taken);
+    $display("  lor fell %0d ckl cycles after the reference arrived", taken);
+    check(lor === 1'b0 && taken >= 64 && taken <= 200,
+          "lor falls once a whole reference window has been counted");
+  endtask
+
   task automatic case_no_preset();
     bit idle;
+    int taken;
     $display("case no_preset");
+    rst_n = 1'b0;
+    preset = 1'b0;
+    apply_reset();
+    wait (div_rst === 1'b0);
+    wait_lor(1'b0, 400, taken);
+    check(lor === 1'b0, $sformatf("lor falls %0d ckl cycles after reset", taken));
     idle = 1'b1;
     repeat (3000) begin
       @(posedge ckl);
@@ -468,22 +590,25 @@ module hawq_logic_tb;
     check(idle, "without preset the logic waits at band 8, code 512 with lock low");
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Acquisition
+  // ---------------------------------------------------------------------------
+
   task automatic case_acquire();
     int  taken;
-    int  main_start;
     real rep_shift_lsb;
     $display("case acquire");
     rep_start = 1300.0;
     start_preset(6.4, 4.0);
     wait (div_rst === 1'b0);
     cycles(8);
-    check(band_rep == 4'd5 && band_main == 4'd6 && det == 7'h45,
-          "preset bands and detune loaded");
+    check(range_rep == 2'd2 && range_main == 2'd3 && band_rep == 4'd5 && band_main == 4'd6 &&
+          det == 9'h145, "preset ranges, bands and detune loaded");
     check(quad == 2'b01 && det_sel == 1'b1 && inj_en == 1'b1,
           "quad from phase[4:3], det_sel on the injected half, injection on");
-    wait_track(AcqLimit, taken);
-    check(track === 1'b1 && taken >= AcqCycles - 16,
-          $sformatf("tracking gain after %0d ckl cycles of acquisition", taken));
+    check(u_dut.u_loop.gains_track === 1'b1, "preset starts in tracking gains");
+    wait_lock(1'b1, LockLimit, taken);
+    $display("  lock after %0d ckl cycles", taken);
     cycles(1000);
     stats_clear();
     stats_on = 1'b1;
@@ -493,26 +618,87 @@ module hawq_logic_tb;
              err_mean(), err_rms(), err_max);
     $display("  code_rep mean %0.3f (needed %0.3f), %0d changes; code_main %0d, %0d changes",
              code_rep_mean, rep_needed, rep_changes, code_main, main_changes);
-    check(err_mean() < 2.0 && err_mean() > -2.0 && err_rms() < 2.0,
-          "replica phase locked within 2 ps");
+    check(phase_locked(), "replica phase locked within 2 ps");
     check(code_rep_mean > rep_needed - 0.3 && code_rep_mean < rep_needed + 0.3,
           "replica code settles on the needed code");
     check(rep_changes > 400, "replica code dithered by the proportional path and modulator");
     check(main_changes <= 4, "main code free of the dither and modulator toggling");
     rep_shift_lsb = code_rep_mean - 500.0;
-    check((code_main - 520.0) > rep_shift_lsb - 1.0 && (code_main - 520.0) < rep_shift_lsb + 1.0,
+    check(follows(code_main - 520.0, rep_shift_lsb, 1.0, 1.0),
           $sformatf("main code moved by the replica's integral change (%0d against %0.2f)",
                     code_main - 520, rep_shift_lsb));
-    wait_lock(1'b1, LockCycles + 400, taken);
     check(lock === 1'b1 && lor === 1'b0 && lost_lock === 1'b0, "lock asserted after tracking");
     rep_start = 600.0;
+  endtask
+
+  // Both rings start a share of frequency off their preset codes. Lock must
+  // not rise before the replica is phase locked.
+  real false_lock_error;
+
+  task automatic acquire_far(input real share, output bit locked, output int lock_time,
+                             output real main_moved, output real rep_moved);
+    real lsb;
+    lsb = share / DacGain;
+    start_preset(lsb, lsb + 4.0);
+    wait (div_rst === 1'b0);
+    wait_lock(1'b1, 3 * LockLimit, lock_time);
+    phase_stats(8);
+    false_lock_error = err_max;
+    phase_stats(500);
+    locked = lock === 1'b1 && phase_locked() && false_lock_error < 20.0;
+    code_stats(2000);
+    rep_moved = code_rep_mean - 500.0;
+    main_moved = code_main - 520.0;
+  endtask
+
+  task automatic case_acquire_far();
+    real shares[4];
+    bit  locked;
+    int  taken;
+    real main_moved, rep_moved;
+    $display("case acquire_far");
+    shares = '{0.04, -0.04, 0.10, -0.10};
+    for (int i = 0; i < 4; i++) begin
+      acquire_far(shares[i], locked, taken, main_moved, rep_moved);
+      $display("  %0.1f%% off: lock after %0d cycles, error at lock %0.1f ps, replica moved %0.1f, main %0.0f",
+               100.0 * shares[i], taken, false_lock_error, rep_moved, main_moved);
+      check(locked, $sformatf("acquires from %0.0f%% off with lock only once the replica is phase locked",
+                              100.0 * shares[i]));
+      check(follows(main_moved, rep_moved, 1.0, 1.5),
+            $sformatf("main code follows the acquisition from %0.0f%% off", 100.0 * shares[i]));
+    end
+  endtask
+
+  // Start errors across a whole band step of 8.5%
+  task automatic case_band_sweep();
+    bit  locked, all_locked, all_follow;
+    int  taken, worst;
+    real share, main_moved, rep_moved;
+    $display("case band_sweep");
+    all_locked = 1'b1;
+    all_follow = 1'b1;
+    worst = 0;
+    for (int i = 0; i <= 8; i++) begin
+      share = -0.085 + 0.02125 * i;
+      rep_start = 300.0 + 200.0 * i;
+      acquire_far(share, locked, taken, main_moved, rep_moved);
+      $display("  %0.2f%% off: lock after %0d cycles, error at lock %0.1f ps", 100.0 * share, taken,
+               false_lock_error);
+      if (!locked) all_locked = 1'b0;
+      if (!follows(main_moved, rep_moved, 1.0, 1.5)) all_follow = 1'b0;
+      if (taken > worst) worst = taken;
+    end
+    rep_start = 600.0;
+    $display("  slowest lock %0d ckl cycles", worst);
+    check(all_locked, "acquires from every start error across a band step");
+    check(all_follow, "main code follows every acquisition across a band step");
   endtask
 
   // Acquisition from phases across the ckl period and from frequency errors,
   // with and without detector noise
   task automatic case_acquire_sweep();
     real errors[8];
-    int  taken, lock_time, worst;
+    int  lock_time, worst;
     bit  all_locked;
     $display("case acquire_sweep");
     errors = '{20.0, -20.0, 5.0, -5.0, 12.0, -12.0, 0.0, 40.0};
@@ -523,18 +709,12 @@ module hawq_logic_tb;
       det_sigma = (i % 2 == 0) ? 1.0 : 0.0;
       start_preset(errors[i], 4.0);
       wait (div_rst === 1'b0);
-      lock_time = 0;
-      wait_lock(1'b1, AcqLimit + LockCycles + 400, lock_time);
-      stats_clear();
-      stats_on = 1'b1;
-      cycles(500);
-      stats_on = 1'b0;
+      wait_lock(1'b1, LockLimit, lock_time);
+      phase_stats(500);
       $display("  start %0.0f ps, error %0.1f LSB, noise %0.1f ps: lock after %0d cycles,",
                rep_start, errors[i], det_sigma, lock_time);
       $display("    phase error rms %0.3f ps", err_rms());
-      if (lock !== 1'b1 || err_rms() > 2.0 || err_mean() > 2.0 || err_mean() < -2.0) begin
-        all_locked = 1'b0;
-      end
+      if (lock !== 1'b1 || !phase_locked()) all_locked = 1'b0;
       if (lock_time > worst) worst = lock_time;
     end
     rep_start = 600.0;
@@ -543,8 +723,12 @@ module hawq_logic_tb;
     check(all_locked, "replica locks from every start phase and error, with and without noise");
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Tracking
+  // ---------------------------------------------------------------------------
+
   task automatic case_drift();
-    int  main_start, crossings;
+    int  main_start, main_moved, crossings;
     logic [9:0] main_prev;
     real rep_start_mean, ramp;
     $display("case drift");
@@ -566,20 +750,40 @@ module hawq_logic_tb;
     end
     stats_on = 1'b0;
     $display("  main code changed %0d times while the integral crossed one or two LSB", crossings);
-    check(crossings >= 1 && crossings <= 20,
+    check(crossings >= 1 && crossings <= 4,
           "main code steps with the integral, not with the proportional dither");
     $display("  phase error during the ramp mean %0.3f ps, rms %0.3f ps, worst %0.3f ps",
              err_mean(), err_rms(), err_max);
     check(err_max < 6.0, "replica stays locked through a drift of 1.5 LSB");
     cycles(3000);
     code_stats(4000);
+    main_moved = int'(code_main) - main_start;
     $display("  code_rep mean moved %0.3f, code_main moved %0d",
-             code_rep_mean - rep_start_mean, code_main - main_start);
-    check((code_main - main_start) >= (code_rep_mean - rep_start_mean) - 1.0 &&
-          (code_main - main_start) <= (code_rep_mean - rep_start_mean) + 1.0 &&
-          code_main != main_start,
-          "main code follows the integral drift");
+             code_rep_mean - rep_start_mean, main_moved);
+    check(follows(main_moved, code_rep_mean - rep_start_mean, 1.0, 1.0) &&
+          code_main != main_start, "main code follows the integral drift");
     check(lock === 1'b1 && lost_lock === 1'b0 && lor === 1'b0, "lock held through the drift");
+  endtask
+
+  // The integral settles at a whole code and at the main code's hysteresis
+  // threshold, and the main code must not chatter at either
+  task automatic case_chatter();
+    real errors[2];
+    int  taken, counts[2];
+    $display("case chatter");
+    errors = '{3.0, 3.75};
+    counts = '{20000, 10000};
+    for (int i = 0; i < 2; i++) begin
+      start_preset(errors[i], 7.0);
+      wait (div_rst === 1'b0);
+      wait_lock(1'b1, LockLimit, taken);
+      cycles(2000);
+      code_stats(counts[i]);
+      $display("  integral near %0.2f: main code changed %0d times in %0d cycles, code_rep mean %0.3f",
+               500.0 + errors[i], main_changes, counts[i], code_rep_mean);
+      check(lock === 1'b1 && main_changes <= 2,
+            $sformatf("main code still with the integral at %0.2f LSB", 500.0 + errors[i]));
+    end
   endtask
 
   task automatic case_bandwidth();
@@ -592,11 +796,8 @@ module hawq_logic_tb;
       pm_freq = freqs[i] * 1.0e-6;
       pm_amp  = 0.5;
       cycles(600);
-      stats_clear();
-      stats_on = 1'b1;
       // 4000 cycles hold a whole number of periods at every frequency here
-      cycles(4000);
-      stats_on = 1'b0;
+      phase_stats(4000);
       // Replica phase over reference phase at the modulation frequency
       p_re = corr_pm_sin;
       p_im = corr_pm_cos;
@@ -623,98 +824,217 @@ module hawq_logic_tb;
     check(lock === 1'b1 && lost_lock === 1'b0, "lock held through the modulation");
   endtask
 
-  // One missing edge, or a stop of many edges, then the recovery
-  task automatic case_missing(input int edges, input real jump, input string name);
-    int  taken, lor_cycles, held_rep, held_main, rises;
-    bit  rep_held, main_held;
-    real t_fall;
-    $display("case %s", name);
-    check(lock === 1'b1, "locked before the reference fails");
-    held_main = code_main;
-    @(posedge ckl);
-    ref_skip = edges;
-    wait (skipping);
-    // The reference comes back with a phase jump after a stop
-    ref_shift = ref_shift + jump;
-    // Reference cycles from the first missing edge to lock falling
+  // ---------------------------------------------------------------------------
+  // Reference faults
+  // ---------------------------------------------------------------------------
+
+  // Reference cycles from the first missing edge to lock falling
+  task automatic missing_to_lock(output int lor_cycles);
+    int taken;
     taken = 0;
     while (lock !== 1'b0 && taken < 200) begin
       @(negedge lock or posedge ckl);
       taken++;
     end
-    t_fall = $realtime;
-    lor_cycles = $rtoi($ceil((t_fall - first_skip_time) / RefPeriod));
+    lor_cycles = $rtoi($ceil(($realtime - first_skip_time) / RefPeriod));
     if (lor_cycles > lor_cycles_worst) lor_cycles_worst = lor_cycles;
     $display("  lock fell %0d reference cycles after the missing edge", lor_cycles);
-    check(lock === 1'b0 && lor === 1'b1 && lor_cycles <= 4,
-          "lor set and lock cleared within 4 reference cycles");
-    check(lost_lock === 1'b0, "lost_lock not set by a missing reference");
+  endtask
+
+  // One missing edge. The reference window holds one cycle more, inside its
+  // limit, so lor stays low and the loss of lock is recorded.
+  task automatic case_missing_edge();
+    int  taken, lor_cycles, held_rep, held_main;
+    bit  rep_held, main_held, no_lor;
+    $display("case missing_edge");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the reference fails");
+    held_main = code_main;
+    @(posedge ckl);
+    ref_skip = 1;
+    wait (skipping);
+    missing_to_lock(lor_cycles);
+    check(lock === 1'b0 && lor_cycles <= 8, "lock cleared within 8 reference cycles");
+    cycles(3);
+    held_rep = code_rep;
+    rep_held = 1'b1;
+    main_held = 1'b1;
+    no_lor = 1'b1;
+    repeat (60) begin
+      @(posedge ckl);
+      if (code_rep != held_rep) rep_held = 1'b0;
+      if (code_main != held_main) main_held = 1'b0;
+      if (lor !== 1'b0) no_lor = 1'b0;
+    end
+    check(rep_held && main_held, "codes held after the missing edge");
+    taken = 0;
+    while (lock !== 1'b1 && taken < LockLimit) begin
+      @(posedge ckl);
+      taken++;
+      if (lor !== 1'b0) no_lor = 1'b0;
+    end
+    check(no_lor, "lor stays low for one missing edge");
+    check(lock === 1'b1 && lost_lock === 1'b1, "lock returns, lost_lock records the drop");
+    phase_stats(1000);
+    check(phase_locked(), "replica locked again after the missing edge");
+
+    // lost_lock is cleared by a write of 1
+    off_edge();
+    lost_lock_clear = 1'b1;
+    cycles(4);
+    off_edge();
+    lost_lock_clear = 1'b0;
+    cycles(4);
+    check(lost_lock === 1'b0 && lock === 1'b1, "a write of 1 clears lost_lock");
+  endtask
+
+  // The reference stops for many edges and returns with a phase jump
+  task automatic case_reference_stop();
+    int  taken, lor_cycles, held_rep, held_main, rises;
+    bit  rep_held, main_held;
+    real t_lor;
+    $display("case reference_stop");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the reference stops");
+    held_main = code_main;
+    @(posedge ckl);
+    ref_skip = 3000;
+    wait (skipping);
+    ref_shift = ref_shift + 700.0;
+    missing_to_lock(lor_cycles);
+    check(lock === 1'b0 && lor_cycles <= 8, "lock cleared within 8 reference cycles");
+    wait_lor(1'b1, 200, taken);
+    t_lor = ($realtime - first_skip_time) / RefPeriod;
+    $display("  lor rose %0.1f reference cycles after the first missing edge", t_lor);
+    check(lor === 1'b1 && t_lor <= 64.0 + 2.0 + 6.0,
+          "lor set within a window and two cycles of the last reference mark");
     cycles(3);
     held_rep = code_rep;
     rep_held = 1'b1;
     main_held = 1'b1;
     rises = ckl_rises;
-    // Codes are held while the reference is away and for 64 good edges after it returns
     while (ref_skip > 0) begin
       @(posedge ckl);
       if (code_rep != held_rep) rep_held = 1'b0;
       if (code_main != held_main) main_held = 1'b0;
-      if (track !== 1'b0) rep_held = 1'b0;
+      if (track !== 1'b0 || lor !== 1'b1) rep_held = 1'b0;
     end
-    if (edges > 1) begin
-      check(ckl_rises - rises >= edges - 20, "ckl keeps running without the reference");
-    end
-    repeat (55) begin
+    check(ckl_rises - rises >= 2900, "ckl keeps running without the reference");
+    check(rep_held && main_held, "integral frozen and codes held while lor is high");
+    wait_lor(1'b0, 400, taken);
+    $display("  lor cleared %0d ckl cycles after the reference returned", taken);
+    check(lor === 1'b0 && taken >= 64 && taken <= 200, "lor cleared once a whole window is counted");
+    wait_lock(1'b1, LockLimit, taken);
+    check(lock === 1'b1 && lost_lock === 1'b0, "lock asserted again, lost_lock not set by the reference");
+    phase_stats(1000);
+    $display("  phase error after recovery mean %0.3f ps, rms %0.3f ps", err_mean(), err_rms());
+    check(phase_locked(), "replica locked again after recovery");
+  endtask
+
+  // Both rings drift while the reference is away, and the main code must
+  // take the replica's whole reacquired change, scaled by the gain ratio
+  task automatic case_drift_reacquire(input real drift, input real ratio);
+    int  taken, main_start, main_moved;
+    real rep_mean_start;
+    bit  locked;
+    $display("case drift_reacquire, %0.1f LSB at a gain ratio of %0.2f", drift, ratio);
+    off_edge();
+    gain_ratio = $rtoi(ratio * 64.0);
+    main_gain = DacGain / ratio;
+    lock_from_preset(locked);
+    check(locked, "locked from preset");
+    cycles(1000);
+    code_stats(2000);
+    rep_mean_start = code_rep_mean;
+    main_start = code_main;
+    @(posedge ckl);
+    ref_skip = 2000;
+    wait (skipping);
+    repeat (1000) begin
       @(posedge ckl);
-      if (code_rep != held_rep) rep_held = 1'b0;
-      if (code_main != held_main) main_held = 1'b0;
+      rep_needed += drift / 1000.0;
+      main_needed += ratio * drift / 1000.0;
     end
-    check(rep_held, "integral frozen and replica code held while lor is high");
+    wait (!skipping);
+    wait_lock(1'b1, LockLimit, taken);
+    cycles(2000);
+    code_stats(4000);
+    main_moved = int'(code_main) - main_start;
+    $display("  replica moved %0.2f, main moved %0d", code_rep_mean - rep_mean_start, main_moved);
+    check(lock === 1'b1 && lost_lock === 1'b0, "lock asserted again after the drift");
+    check(follows(main_moved, code_rep_mean - rep_mean_start, ratio, 1.0),
+          "main code took the replica's change across the reacquisition");
+    phase_stats(1000);
+    check(phase_locked(), "replica locked after the drift");
+    off_edge();
+    gain_ratio = 8'd64;
+    main_gain = DacGain;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Lock faults
+  // ---------------------------------------------------------------------------
+
+  // A frequency step of both rings beyond what tracking follows
+  task automatic case_step(input real lsb, input string name);
+    int  taken;
+    bit  no_lor;
+    $display("case %s", name);
+    clear_lost();
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the step");
+    @(posedge ckl);
+    rep_needed = rep_needed + lsb;
+    main_needed = main_needed + lsb;
+    no_lor = 1'b1;
     taken = 0;
-    while (lor !== 1'b0 && taken < 64 + AcqLimit + LockCycles + 600) begin
+    while (lock !== 1'b0 && taken < 2000) begin
       @(posedge ckl);
       taken++;
-      if (code_main != held_main) main_held = 1'b0;
+      if (lor !== 1'b0) no_lor = 1'b0;
     end
-    check(main_held, "main code held until the replica has been reacquired");
-    $display("  lor cleared %0d ckl cycles after the reference returned", taken);
-    check(lor === 1'b0 && lock === 1'b1, "lor cleared and lock asserted again after recovery");
-    stats_clear();
-    stats_on = 1'b1;
-    cycles(1000);
-    stats_on = 1'b0;
-    $display("  phase error after recovery mean %0.3f ps, rms %0.3f ps", err_mean(), err_rms());
-    check(err_mean() < 2.0 && err_mean() > -2.0 && err_rms() < 2.0,
-          "replica locked again after recovery");
+    $display("  lock fell %0d ckl cycles after the step", taken);
+    check(lock === 1'b0, "lock cleared");
+    // A replica that slipped past the missing-edge check is told from a lost
+    // reference only once a whole reference window has been counted
+    taken = 0;
+    while (lost_lock !== 1'b1 && taken < 3 * 64) begin
+      @(posedge ckl);
+      taken++;
+      if (lor !== 1'b0) no_lor = 1'b0;
+    end
+    check(lost_lock === 1'b1, $sformatf("lost_lock set %0d cycles later", taken));
+    taken = 0;
+    while (lock !== 1'b1 && taken < LockLimit) begin
+      @(posedge ckl);
+      taken++;
+      if (lor !== 1'b0) no_lor = 1'b0;
+    end
+    check(lock === 1'b1 && no_lor, "replica reacquired and locked without a false lor");
+    phase_stats(1000);
+    check(phase_locked(), "replica phase locked after the step");
   endtask
 
   task automatic case_count();
     int  taken;
-    bit  kept;
     $display("case count");
+    clear_lost();
     check(lock === 1'b1 && lost_lock === 1'b0, "locked before the count checks");
 
     // ckword 1.2% fast gives window counts one apart, which is not a loss of lock
     word_offset = 0.012;
-    kept = 1'b1;
-    repeat (1000) begin
-      @(posedge ckl);
-      if (lock !== 1'b1) kept = 1'b0;
-    end
+    watch(1000);
     word_offset = 0.0;
-    check(kept && lost_lock === 1'b0, "count difference of 1 keeps lock");
+    check(kept_lock && !saw_lost, "count difference of 1 keeps lock");
 
-    // A phase step restarts the comparison, so a ckword jump at the step is ignored
+    // Count windows do not restart on a phase step, so a ckword jump of three
+    // cycles at a step is seen
     cycles(300);
-    phase = 5'd21;
+    off_edge();
+    phase = 5'd14;
     word_jump = 3;
-    kept = 1'b1;
-    repeat (600) begin
-      @(posedge ckl);
-      if (lock !== 1'b1) kept = 1'b0;
-    end
-    check(quad == 2'b10 && det_sel == 1'b0, "quad and det_sel follow a phase step");
-    check(kept && lost_lock === 1'b0, "phase step with a ckword jump keeps lock");
+    wait_lock(1'b0, 300, taken);
+    check(quad == 2'b01 && det_sel == 1'b1, "quad and det_sel held by a step inside the quadrant");
+    check(lock === 1'b0 && lost_lock === 1'b1, "ckword jump at a phase step clears lock");
+    wait_lock(1'b1, LockLimit, taken);
+    clear_lost();
 
     // ckword 3.2% fast gives windows of 62 ckl cycles, a difference of 2
     word_offset = 0.032;
@@ -723,29 +1043,69 @@ module hawq_logic_tb;
     check(lock === 1'b0 && lost_lock === 1'b1 && lor === 1'b0,
           "count difference of 2 clears lock and sets lost_lock");
     word_offset = 0.0;
-    wait_lock(1'b1, LockCycles + 400, taken);
+    wait_lock(1'b1, LockLimit, taken);
     check(lock === 1'b1 && lost_lock === 1'b1, "lock returns, lost_lock stays set");
+  endtask
+
+  // The main divider stops
+  task automatic case_word_stop();
+    int  taken;
+    bit  no_lor;
+    $display("case word_stop");
+    check(lock === 1'b1, "locked before ckword stops");
+    clear_lost();
+    word_stop = 1'b1;
+    wait_lock(1'b0, 400, taken);
+    $display("  lock fell %0d ckl cycles after ckword stopped", taken);
+    check(lock === 1'b0 && lost_lock === 1'b1 && taken <= 2 * 64 + 70,
+          "a stopped ckword clears lock within two reference windows and sets lost_lock");
+    no_lor = 1'b1;
+    repeat (1000) begin
+      @(posedge ckl);
+      if (lock !== 1'b0) no_lor = 1'b0;
+      if (lor !== 1'b0) no_lor = 1'b0;
+    end
+    check(no_lor, "lock stays low and lor low while ckword is stopped");
+    word_stop = 1'b0;
+    wait_lock(1'b1, LockLimit, taken);
+    check(lock === 1'b1, "lock returns with ckword");
+  endtask
+
+  // Injection turned off
+  task automatic case_injection_off();
+    int  taken;
+    bit  low;
+    $display("case injection_off");
+    check(lock === 1'b1, "locked before injection is turned off");
+    clear_lost();
+    off_edge();
+    inj_en_cfg = 1'b0;
+    wait_lock(1'b0, 20, taken);
+    check(lock === 1'b0 && lost_lock === 1'b1 && inj_en === 1'b0,
+          $sformatf("injection off clears lock within %0d cycles and sets lost_lock", taken));
+    low = 1'b1;
+    repeat (2000) begin
+      @(posedge ckl);
+      if (lock !== 1'b0) low = 1'b0;
+    end
+    check(low, "lock stays low with injection off");
+    off_edge();
+    inj_en_cfg = 1'b1;
+    wait_lock(1'b1, LockLimit, taken);
+    check(lock === 1'b1, "lock returns with injection");
   endtask
 
   task automatic case_slip();
     int  taken;
-    bit  kept;
     $display("case slip");
     check(lock === 1'b1 && lost_lock === 1'b0, "locked before the slip checks");
 
     // One unexpected decision, then two more than 64 cycles apart
     force_dec = 1;
-    kept = 1'b1;
-    repeat (100) begin
-      @(posedge ckl);
-      if (lock !== 1'b1) kept = 1'b0;
-    end
+    watch(100);
     force_dec = 1;
-    repeat (200) begin
-      @(posedge ckl);
-      if (lock !== 1'b1) kept = 1'b0;
-    end
-    check(kept && lost_lock === 1'b0, "unexpected decisions more than 64 cycles apart keep lock");
+    if (kept_lock) watch(200);
+    check(kept_lock && !saw_lost, "unexpected decisions more than 64 cycles apart keep lock");
 
     // Two unexpected decisions 30 cycles apart
     force_dec = 1;
@@ -754,51 +1114,127 @@ module hawq_logic_tb;
     wait_lock(1'b0, 100, taken);
     check(lock === 1'b0 && lost_lock === 1'b1,
           "two unexpected decisions within 64 cycles clear lock");
-    wait_lock(1'b1, LockCycles + 400, taken);
+    wait_lock(1'b1, LockLimit, taken);
     check(lock === 1'b1 && lost_lock === 1'b1, "lock returns after the slip, lost_lock stays set");
   endtask
 
-  // A replica frequency step beyond what tracking can follow makes the replica
-  // slip, which must be caught before it reaches the missing-edge check
-  task automatic case_replica_step();
-    int  taken;
-    bit  no_lor;
-    $display("case replica_step");
-    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the replica step");
-    rep_needed = rep_needed + 3.0;
-    main_needed = main_needed + 3.0;
-    no_lor = 1'b1;
+  // ---------------------------------------------------------------------------
+  // Phase walks
+  // ---------------------------------------------------------------------------
+
+  // Waits until the applied phase reaches the phase code, watching lock
+  task automatic walk_to(input logic [4:0] target, output bit kept, output int taken);
+    kept = 1'b1;
     taken = 0;
-    while (lock !== 1'b0 && taken < 1000) begin
+    off_edge();
+    phase = target;
+    while (u_dut.phase_q != target && taken < 2000) begin
       @(posedge ckl);
       taken++;
+      if (lock !== 1'b1 || lost_lock !== 1'b0) kept = 1'b0;
     end
-    $display("  lock fell %0d ckl cycles after the step", taken);
-    check(lock === 1'b0 && lost_lock === 1'b1, "a slipping replica clears lock and sets lost_lock");
-    taken = 0;
-    while (lock !== 1'b1 && taken < AcqLimit + LockCycles + 400) begin
+    repeat (200) begin
       @(posedge ckl);
-      taken++;
-      if (lor !== 1'b0) no_lor = 1'b0;
+      if (lock !== 1'b1 || lost_lock !== 1'b0) kept = 1'b0;
     end
-    check(lock === 1'b1 && no_lor, "replica reacquired and locked without a false lor");
-    stats_clear();
-    stats_on = 1'b1;
-    cycles(1000);
-    stats_on = 1'b0;
-    check(err_rms() < 2.0, "replica phase locked after the step");
   endtask
 
-  task automatic case_unlocked();
+  task automatic case_jump16();
+    int  taken, first_change, second_change, cycle;
+    logic [1:0] quad_prev;
+    bit  kept;
+    $display("case jump16");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the jump");
+    off_edge();
+    phase = 5'd29;
+    kept = 1'b1;
+    first_change = 0;
+    second_change = 0;
+    quad_prev = quad;
+    for (cycle = 1; cycle <= 600; cycle++) begin
+      @(posedge ckl);
+      if (lock !== 1'b1 || lost_lock !== 1'b0) kept = 1'b0;
+      if (quad != quad_prev) begin
+        if (first_change == 0) first_change = cycle;
+        else if (second_change == 0) second_change = cycle;
+      end
+      quad_prev = quad;
+    end
+    $display("  quadrant changed after %0d and %0d cycles", first_change, second_change);
+    check(quad == 2'b11 && u_dut.phase_q == 5'd29, "phase walked from 13 to 29");
+    check(second_change - first_change >= 8 * 16 - 2 && second_change - first_change <= 8 * 16 + 2,
+          "one step every 16 cycles");
+    check(kept, "a 16-step jump keeps lock");
+  endtask
+
+  // The phase code steps as fast as the walk applies it, through the wrap,
+  // and the count check must still see a divider fault meanwhile
+  task automatic case_walk_fast();
     int  taken;
+    bit  kept;
+    $display("case walk_fast");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the walk");
+    kept = 1'b1;
+    for (int i = 0; i < 128; i++) begin
+      off_edge();
+      phase = phase + 5'd1;
+      repeat (15) begin
+        @(posedge ckl);
+        if (lock !== 1'b1 || lost_lock !== 1'b0) kept = 1'b0;
+      end
+    end
+    check(kept, "a step every 16 cycles for four turns keeps lock");
+    word_offset = 0.032;
+    taken = 0;
+    while (lock !== 1'b0 && taken < 400) begin
+      off_edge();
+      phase = phase + 5'd1;
+      repeat (15) @(posedge ckl);
+      taken += 16;
+    end
+    word_offset = 0.0;
+    $display("  lock fell %0d cycles after the ckword error began", taken);
+    check(lock === 1'b0 && lost_lock === 1'b1, "count check still compares during a fast walk");
+    wait_lock(1'b1, LockLimit, taken);
+    clear_lost();
+  endtask
+
+  task automatic case_walk_jumps();
+    int  taken;
+    bit  kept, all_kept;
+    logic [4:0] targets[7];
+    $display("case walk_jumps");
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the walks");
+    all_kept = 1'b1;
+    // A walk of 32 single steps downward through the wrap
+    for (int i = 0; i < 32; i++) begin
+      walk_to(phase - 5'd1, kept, taken);
+      if (!kept) all_kept = 1'b0;
+    end
+    check(all_kept, "a walk of 32 single steps keeps lock");
+    targets = '{5'd6, 5'd10, 5'd30, 5'd2, 5'd29, 5'd12, 5'd28};
+    all_kept = 1'b1;
+    for (int i = 0; i < 7; i++) begin
+      walk_to(targets[i], kept, taken);
+      if (kept) $display("  jump to %0d walked in %0d cycles, lock held", targets[i], taken);
+      else $display("  jump to %0d walked in %0d cycles, lock dropped", targets[i], taken);
+      if (!kept) all_kept = 1'b0;
+    end
+    check(all_kept, "jumps across quadrant changes and the wrap keep lock");
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Limits
+  // ---------------------------------------------------------------------------
+
+  task automatic case_unlocked();
     bit  never;
     $display("case unlocked");
     // Main ring 80 LSB from its needed code, twice its lock range
     start_preset(3.0, -80.0);
     wait (div_rst === 1'b0);
-    wait_track(AcqLimit, taken);
     never = 1'b1;
-    repeat (LockCycles + 3000) begin
+    repeat (LockLimit) begin
       @(posedge ckl);
       if (lock !== 1'b0) never = 1'b0;
     end
@@ -806,9 +1242,10 @@ module hawq_logic_tb;
   endtask
 
   task automatic case_saturate();
-    bit  bounded, rep_end, main_end;
+    bit  bounded, rep_end, main_bounded;
     int  taken;
     $display("case saturate");
+    rst_n            = 1'b0;
     preset           = 1'b1;
     preset_code_rep  = 10'd1020;
     preset_code_main = 10'd1021;
@@ -817,20 +1254,21 @@ module hawq_logic_tb;
     apply_reset();
     wait (div_rst === 1'b0);
     cycles(10);
-    // The replica cannot lock here, so its code swings with every beat while
-    // the main ring's code waits at its preset
+    // The replica cannot lock here, so its code swings at its rail
     bounded = 1'b1;
     rep_end = 1'b0;
-    main_end = 1'b1;
+    main_bounded = 1'b1;
     repeat (4000) begin
       @(posedge ckl);
       if (code_rep < 10'd900) bounded = 1'b0;
       if (code_rep == 10'd1023) rep_end = 1'b1;
-      if (code_main != 10'd1021) main_end = 1'b0;
+      if (code_main < 10'd900) main_bounded = 1'b0;
     end
-    check(bounded && rep_end && main_end,
-          "replica code saturates at 1023 without wrapping, main code waits");
+    check(bounded && rep_end && main_bounded && lock === 1'b0,
+          $sformatf("replica and main codes saturate at 1023 without wrapping (%0d %0d %0d)",
+                    bounded, rep_end, main_bounded));
 
+    rst_n            = 1'b0;
     preset_code_rep  = 10'd3;
     preset_code_main = 10'd2;
     rep_needed       = -6.0;
@@ -840,37 +1278,37 @@ module hawq_logic_tb;
     cycles(10);
     bounded = 1'b1;
     rep_end = 1'b0;
-    main_end = 1'b1;
+    main_bounded = 1'b1;
     repeat (4000) begin
       @(posedge ckl);
       if (code_rep > 10'd120) bounded = 1'b0;
       if (code_rep == 10'd0) rep_end = 1'b1;
-      if (code_main != 10'd2) main_end = 1'b0;
+      if (code_main > 10'd120) main_bounded = 1'b0;
     end
-    check(bounded && rep_end && main_end,
-          "replica code saturates at 0 without wrapping, main code waits");
+    check(bounded && rep_end && main_bounded && lock === 1'b0,
+          "replica and main codes saturate at 0 without wrapping");
 
     // The main ring's code follows the tracked integral into its rails
+    rst_n            = 1'b0;
     preset_code_rep  = 10'd1000;
     preset_code_main = 10'd1021;
     rep_needed       = 1006.0;
     main_needed      = 1027.0;
     apply_reset();
     wait (div_rst === 1'b0);
-    wait_track(AcqLimit, taken);
-    cycles(200);
-    check(track === 1'b1 && code_main == 10'd1023,
+    cycles(3000);
+    check(code_main == 10'd1023,
           $sformatf("main code saturates at 1023 without wrapping (%0d)", code_main));
 
+    rst_n            = 1'b0;
     preset_code_rep  = 10'd10;
     preset_code_main = 10'd3;
     rep_needed       = 4.0;
     main_needed      = -3.0;
     apply_reset();
     wait (div_rst === 1'b0);
-    wait_track(AcqLimit, taken);
-    cycles(200);
-    check(track === 1'b1 && code_main == 10'd0,
+    cycles(3000);
+    check(code_main == 10'd0,
           $sformatf("main code saturates at 0 without wrapping (%0d)", code_main));
   endtask
 
@@ -901,24 +1339,40 @@ module hawq_logic_tb;
     if ($test$plusargs("seed")) void'($value$plusargs("seed=%d", seed));
 
     case_reset();
+    case_no_reference();
     case_no_preset();
     case_acquire();
     case_drift();
+    case_acquire_far();
+    case_band_sweep();
     case_acquire_sweep();
+    case_chatter();
+
     lock_from_preset(locked);
     check(locked, "locked from preset");
     case_bandwidth();
-    case_missing(1, 0.0, "missing_edge");
-    case_missing(3000, 700.0, "reference_stop");
+    case_missing_edge();
+    case_reference_stop();
+    case_drift_reacquire(12.0, 1.0);
+    case_drift_reacquire(-12.0, 0.75);
+
+    lock_from_preset(locked);
+    check(locked, "locked again from preset");
+    case_step(20.0, "step_half_percent");
+    case_step(3.0, "replica_step");
     case_count();
+    case_word_stop();
+    case_injection_off();
 
     lock_from_preset(locked);
     check(locked, "locked again from preset");
     case_slip();
-
     lock_from_preset(locked);
     check(locked, "locked again from preset");
-    case_replica_step();
+    case_jump16();
+    case_walk_fast();
+    case_walk_jumps();
+
     case_unlocked();
     case_saturate();
     case_enable();
@@ -937,7 +1391,7 @@ module hawq_logic_tb;
 
   // Every case together must not run away
   initial begin
-    #(1.0e9);
+    #(3.0e9);
     $display("FAIL  bench timed out");
     $display("failures = %0d", failures + 1);
     $finish;
