@@ -17,7 +17,13 @@ from hawq.bench import BenchError  # noqa: E402
 
 CELLS = ("ring", "div8", "outbuf", "bias")
 BANDS = 16
-RANGE = 1                  # current range of the band table, near nominal
+RANGES = 4
+RANGE = 1                  # current range at start-up
+RANGE_BAND = 8             # the range is chosen at this band and code
+RANGE_CODE = 512
+RANGE_THRESHOLD = 3.3e9    # the lowest range that reaches it, as a two-step search ends
+TOP_DETUNE = 255
+DIVIDE = 8
 CODES = (0, 512, 1023)
 DETUNE = 255
 TARGETS = {"3p2": 3.2e9, "4p0": 4.0e9, "4p8": 4.8e9}
@@ -36,7 +42,11 @@ IMBALANCE = "0.1f"
 # off that grid made ngspice collapse its time step at a pulse edge.
 RAMP_PS = 1000
 START_PS = 7500            # start-up window in the top band, ramp included
-START_LOW_PS = 20000       # in the bottom band, which grew slowly at ss
+START_LOW_PS = 14000       # in the bottom band, which grew slowly at ss
+START_TOP_PS = 6000        # at the fastest setting, for the range choice
+TAIL_PS = 1500             # tail of that start-up window, measured
+RANGE_SETTLE_PS = 800      # after a range step, for the reference loops
+RANGE_SLOWEST_HZ = 1.6e9   # lowest tone expected at the range band
 SETTLE_PS = 300            # after a code step
 BAND_SETTLE_PS = 1500      # after a band step, see table_run
 SUPPLY_SETTLE_PS = 1000    # more after a supply step, for the bias cell
@@ -255,14 +265,52 @@ def startup_time(values, name, run):
 # Runs
 # ---------------------------------------------------------------------------
 
+def range_run(env, folder, stem, title):
+    """Start-up at the fastest setting, then the range band and code at every range.
+
+    Returns the frequency at the fastest setting (highest range, top band,
+    code 1023 and full positive detune) and that of each range.
+    """
+    schedule = Schedule(BANDS - 1, 1023, detune=TOP_DETUNE, current=RANGES - 1)
+    schedule.hold("start", START_TOP_PS)
+    meas = startup_meas("start", START_TOP_PS)
+    spans = [("top", START_TOP_PS - TAIL_PS, START_TOP_PS)]
+    for setting in range(RANGES):
+        begin = schedule.time
+        extra = (BAND_SETTLE_PS if setting == 0 else RANGE_SETTLE_PS) - SETTLE_PS
+        length = SETTLE_PS + int(math.ceil(PERIODS / RANGE_SLOWEST_HZ * 1e12)) + extra
+        schedule.hold(f"r{setting}", length, range=setting, band=RANGE_BAND, code=RANGE_CODE, detune=0)
+        spans.append((f"r{setting}", begin + SETTLE_PS + extra, begin + length))
+    for span in spans:
+        meas += frequency_meas(*span)
+    stop = schedule.time
+    path = folder / f"{stem}.cir"
+    deck(env, title, schedule, meas, stop, path)
+    values = simulate(env, stem, path, stop)
+    startup_time(values, "start", stem)
+    found = {label: window_frequency(values, label, begin, end, stem) for label, begin, end in spans}
+    return found["top"], np.array([found[f"r{setting}"] for setting in range(RANGES)])
+
+
+def range_choice(frequencies):
+    """The lowest range whose range band and code reach the threshold, else the highest."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (RANGES,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise BenchError(f"range frequencies {frequencies} are not {RANGES} positive numbers")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the ring's frequency does not rise with the range")
+    reached = np.flatnonzero(frequencies >= RANGE_THRESHOLD)
+    return int(reached[0]) if reached.size else RANGES - 1
+
+
 def window_length(band, code):
     slowest = SLOWEST_HZ * CODE_GAIN[code] * (BANK_RATIO + BANDS - 1) / (BANK_RATIO + BANDS - 1 - band)
     return SETTLE_PS + int(math.ceil(PERIODS / slowest * 1e12))
 
 
-def table_run(env, folder):
+def table_run(env, folder, setting=RANGE):
     """Start-up in the top band, then every band at codes 0, 512 and 1023."""
-    schedule = Schedule(BANDS - 1, 1023)
+    schedule = Schedule(BANDS - 1, 1023, current=setting)
     schedule.hold("start_high", START_PS)
     meas = startup_meas("start_high", START_PS)
     points = []
@@ -288,9 +336,9 @@ def table_run(env, folder):
     return table, startup_time(values, "start_high", "osc_table")
 
 
-def supply_run(env, folder, band, code):
+def supply_run(env, folder, band, code, setting=RANGE):
     """Start-up in the bottom band, then supply steps and detune at about 4 GHz."""
-    schedule = Schedule(0, 0)
+    schedule = Schedule(0, 0, current=setting)
     schedule.hold("start_low", START_LOW_PS)
     meas = startup_meas("start_low", START_LOW_PS)
     length = window_length(band, 0)
@@ -360,6 +408,7 @@ def figures(table, supply, vdd):
     out["band_step_max_pct"] = 100 * max(steps)
     nominal = supply["nominal"]
     out["supply_ghz_per_v"] = (supply["high"] - supply["low"]) / (2 * SUPPLY_STEP * vdd) / 1e9
+    out["supply_sensitivity_ghz_per_v"] = abs(out["supply_ghz_per_v"])
     for label, target in TARGETS.items():
         band = band_choice(table, target)
         code = code_for(table[band], target)
@@ -370,19 +419,39 @@ def figures(table, supply, vdd):
     return out
 
 
+def clock_figures(top, ranges, setting, table, supply):
+    """Range choice and the fastest divided clock.
+
+    The fastest setting that the search can choose is the highest range at
+    the range band during the range search, or the top band at code 1023 and
+    full positive detune at the chosen range, taken from code 1023 of the top
+    band and the detune span measured at 4 GHz.
+    """
+    out = {"range_choice": setting}
+    for index, frequency in enumerate(ranges):
+        out[f"range{index}_ghz"] = frequency / 1e9
+    chosen_top = table[-1, 2] * supply["faster"] / supply["nominal"]
+    out["ckl_fastest_ghz"] = max(chosen_top, ranges[-1]) / DIVIDE / 1e9
+    out["ckl_top_ghz"] = top / DIVIDE / 1e9
+    return out
+
+
 def main():
     try:
         env = environment()
         folder = pathlib.Path(env["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
         vdd = float(env["SIGNOFF_VDD"])
-        table, start_high = table_run(env, folder)
+        top, ranges = range_run(env, folder, "osc_range", "start-up at the fastest setting and the range choice")
+        setting = range_choice(ranges)
+        table, start_high = table_run(env, folder, setting)
         if np.any(np.diff(table[:, 1]) <= 0):
             raise BenchError("band frequencies at code 512 do not rise with the band")
         band = band_choice(table, 4.0e9)
         code = int(round(np.clip(code_for(table[band], 4.0e9), 0, 1023)))
-        supply = supply_run(env, folder, band, code)
+        supply = supply_run(env, folder, band, code, setting)
         out = figures(table, supply, vdd)
+        out.update(clock_figures(top, ranges, setting, table, supply))
         out["startup_high_ns"] = start_high * 1e9
     except (BenchError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -425,3 +425,44 @@ def test_supply_run_reads_each_window(monkeypatch, tmp_path):
     assert {name: result[name] for name in expected} == pytest.approx(expected, rel=1e-9)
     assert result["iring"] == 2.0e-3
     assert result["start_low"] == STARTUP["start_low"]
+
+
+# ---------------------------------------------------------------------------
+# Range and clock
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequencies, setting", [
+    ([2.0, 2.8, 3.7, 4.5], 2),
+    ([3.4, 5.5, 7.4, 9.0], 0),
+    ([1.5, 2.1, 2.9, 3.2], 3),
+    ([2.9, 3.3, 4.6, 5.6], 1),
+])
+def test_range_is_the_lowest_that_reaches_the_threshold(frequencies, setting):
+    assert osc.range_choice(np.array(frequencies) * GHZ) == setting
+
+
+@pytest.mark.parametrize("frequencies", [[2.0, 2.8, 2.7, 4.5], [2.0, 2.8, 3.7], [2.0, float("nan"), 3.7, 4.5]])
+def test_bad_range_frequencies_fail(frequencies):
+    with pytest.raises(osc.BenchError):
+        osc.range_choice(np.array(frequencies) * GHZ)
+
+
+def test_fastest_clock_of_the_chosen_range():
+    ranges = np.array([2.0, 3.0, 4.0, 5.0]) * GHZ
+    out = osc.clock_figures(12.8 * GHZ, ranges, 2, linear_table(), SUPPLY)
+    top = linear_table()[-1, 2] * 1.01
+    assert out["ckl_fastest_ghz"] == pytest.approx(top / 8 / GHZ)
+    assert out["ckl_top_ghz"] == pytest.approx(1.6)
+    assert out["range_choice"] == 2
+    assert out["range1_ghz"] == pytest.approx(3.0)
+
+
+def test_fastest_clock_counts_the_range_search():
+    ranges = np.array([2.0, 3.0, 4.0, 12.0]) * GHZ
+    out = osc.clock_figures(12.8 * GHZ, ranges, 0, linear_table(), SUPPLY)
+    assert out["ckl_fastest_ghz"] == pytest.approx(1.5)
+
+
+def test_supply_sensitivity_row_takes_the_magnitude():
+    falling = dict(SUPPLY, high=3.98e9, low=4.01e9)
+    assert osc.figures(linear_table(), falling, 0.7)["supply_sensitivity_ghz_per_v"] == pytest.approx(0.03 / 0.07)
