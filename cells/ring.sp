@@ -99,19 +99,19 @@ Cw_drain  drain  vss  {cwire*cscale}
 + det0 det_sel en nbias pbias vdd vss
 
 * stages, Q follows I and I follows inverted Q
-Xstage_i  qn  qp  ip  in  vtg  band3  band2  band1  band0  vdd  vss  ring_stage
-Xstage_q  ip  in  qp  qn  vtg  band3  band2  band1  band0  vdd  vss  ring_stage
+Xstage_i  qn  qp  ip  in  vt  band3  band2  band1  band0  vdd  vss  ring_stage
+Xstage_q  ip  in  qp  qn  vt  band3  band2  band1  band0  vdd  vss  ring_stage
 
 * injection, a tail copy switched onto the opposite node
 * The source device sets the charge of a pulse, so that the phase kick
 * follows the ring's own current across corners, not the switch drive.
-Ninj_source_ip  in        vtg      inj_ip_s  vss  nmos_slvt  l=40n  nfin=68  ; tail density, sets A
+Ninj_source_ip  in        vt      inj_ip_s  vss  nmos_slvt  l=40n  nfin=68  ; tail density, sets A
 Ninj_switch_ip  inj_ip_s  inj_ip  vss       vss  nmos_lvt   l=20n  nfin=12  ; never limits at ss, 0.5 fF gate
-Ninj_source_in  ip        vtg      inj_in_s  vss  nmos_slvt  l=40n  nfin=68
+Ninj_source_in  ip        vt      inj_in_s  vss  nmos_slvt  l=40n  nfin=68
 Ninj_switch_in  inj_in_s  inj_in  vss       vss  nmos_lvt   l=20n  nfin=12
-Ninj_source_qp  qn        vtg      inj_qp_s  vss  nmos_slvt  l=40n  nfin=68
+Ninj_source_qp  qn        vt      inj_qp_s  vss  nmos_slvt  l=40n  nfin=68
 Ninj_switch_qp  inj_qp_s  inj_qp  vss       vss  nmos_lvt   l=20n  nfin=12
-Ninj_source_qn  qp        vtg      inj_qn_s  vss  nmos_slvt  l=40n  nfin=68
+Ninj_source_qn  qp        vt      inj_qn_s  vss  nmos_slvt  l=40n  nfin=68
 Ninj_switch_qn  inj_qn_s  inj_qn  vss       vss  nmos_lvt   l=20n  nfin=12
 
 * tap selector
@@ -202,34 +202,21 @@ Ndetsub_diode   detsub  detsub  vss     vss  nmos_lvt   l=80n   nfin=8    ; 4 uA
 Ndetsub_mirror  vt      detsub  vss     vss  nmos_lvt   l=80n   nfin=8
 
 * tail reference
-* The DAC current enters vt, the drain of the reference device. An amplifier
-* drives the tails' gate vtg so that vt sits at the level of the stage tails,
-* taken from a follower on the outputs' common mode at the pair's density.
-* The tails then copy the reference at their own drain voltage, and the PMOS
-* sources see a drain that follows vdd as the tails do.
-Ntailref      vt       vtg      vss      vss  nmos_slvt  l=40n  nfin=256  ; both stage tails together carry its current
-Rcm_ip        ip       cm       {200k*rscale}                             ; light load on the outputs
-Rcm_in        in       cm       {200k*rscale}
-Rcm_qp        qp       cm       {200k*rscale}
-Rcm_qn        qn       cm       {200k*rscale}
-Ccm           cm       vss      {20f*cscale}                              ; filters the second harmonic
-Nfollow       vdd      cm       tailrep  vss  nmos_slvt  l=20n  nfin=12   ; pair density at one tail unit's current
-Nfollow_tail  tailrep  vtg      vss      vss  nmos_slvt  l=40n  nfin=8    ; one tail unit
-Namp_tail     atail    pbias    vdd      vdd  pmos_lvt   l=40n  nfin=1    ; 5 uA from the pbias diode
-Namp_ref      amir     vt       atail    vdd  pmos_slvt  l=20n  nfin=4    ; pmos pair, inputs near 0.2 V
-Namp_rep      vtg      tailrep  atail    vdd  pmos_slvt  l=20n  nfin=4
-Namp_mir      amir     amir     vss      vss  nmos_lvt   l=40n  nfin=2
-Namp_out      vtg      amir     vss      vss  nmos_lvt   l=40n  nfin=2
-Cvtg          vtg      vss      {400f*cscale}                             ; dominant pole, far below the pole at vt
-* At power-up vt rises to vdd, beyond the amplifier's input range, and the
-* follower lifts the tails' gate until the loop takes over. Running, vt sits
-* below vtg and the follower is off.
-Nstart        vdd      vt       vtg      vss  nmos_lvt   l=20n  nfin=8    ; charges the gates within a nanosecond
+* A copy of the input pair, its gate on the outputs' common mode, holds the
+* reference drain at the level of the stage tails. The tails then copy the
+* DAC current at their own drain voltage, which follows the supply.
+Ntailref  vtx  vt   vss  vss  nmos_slvt  l=40n  nfin=256  ; both stage tails together carry its current
+Nreppair  vt   cm   vtx  vss  nmos_slvt  l=20n  nfin=192  ; a pair device's density at its stage's whole current
+Rcm_ip    ip   cm   {200k*rscale}                          ; light load on the outputs
+Rcm_in    in   cm   {200k*rscale}
+Rcm_qp    qp   cm   {200k*rscale}
+Rcm_qn    qn   cm   {200k*rscale}
+Ccm       cm   vss  {20f*cscale}                           ; filters the second harmonic
 
 * enable
 Nen_up    en_b  en    vdd  vdd  pmos_lvt  l=20n  nfin=1  ; static enable
 Nen_down  en_b  en    vss  vss  nmos_lvt  l=20n  nfin=1
-Nen_vt    vtg   en_b  vss  vss  nmos_lvt  l=20n  nfin=2  ; empties the tails when disabled
+Nen_vt    vt    en_b  vss  vss  nmos_lvt  l=20n  nfin=2  ; empties the tails when disabled
 
 * wire load
 Cw_ip         ip         vss  {cwire*cscale}
@@ -247,11 +234,8 @@ Cw_refsum     refsum     vss  {cwire*cscale}
 Cw_refcas     refcas     vss  {cwire*cscale}
 Cw_pref       pref       vss  {cwire*cscale}
 Cw_vt         vt         vss  {cwire*cscale}
-Cw_vtg        vtg        vss  {cwire*cscale}
+Cw_vtx        vtx        vss  {cwire*cscale}
 Cw_cm         cm         vss  {cwire*cscale}
-Cw_tailrep    tailrep    vss  {cwire*cscale}
-Cw_atail      atail      vss  {cwire*cscale}
-Cw_amir       amir       vss  {cwire*cscale}
 Cw_en_b       en_b       vss  {cwire*cscale}
 Cw_det8_b     det8_b     vss  {cwire*cscale}
 Cw_detsum     detsum     vss  {cwire*cscale}
