@@ -42,10 +42,11 @@ BANK_RATIO = 13.0
 CODE_ZERO_SHARE = 0.75     # code 0 against code 512, with margin, for window lengths
 
 # Windows, in ps
-START_PS = 6000            # start-up, ramp included
+START_LOW_PS = 10000       # start-up in band 0 at code 0, ramp included
 TAIL_PS = 1500             # tail of the start-up window that is measured
 SETTLE_PS = 300
 BAND_SETTLE_PS = 1500      # after a band step, for the open bank nodes
+CODE_SETTLE_PS = 1200      # after a code step; slow and cold the ring drifted by 3 to 6% in the first nanosecond
 PERIODS = 3
 
 # Pulse generator
@@ -56,6 +57,7 @@ REF_EDGE_PS = 30
 SOURCE_OHMS = 50
 QUADRANTS = ("00", "01", "10", "11")
 OUTPUTS = {"00": "inj_ip", "01": "inj_qp", "10": "inj_in", "11": "inj_qn"}
+WAVES = ("inj_ip", "inj_in", "inj_qp", "inj_qn")
 HOLD_CYCLES = 3            # reference cycles in each quadrant, the last two measured
 PULSE_START_PS = 3000      # bias start-up and the first edges
 DRIVE_OHMS = 1000
@@ -137,39 +139,42 @@ def plan_bands(middle):
     for target in (LOW_TARGET, HIGH_TARGET):
         band = band_estimate(middle, target)
         bands |= {band, band + 1}
-    return sorted(bands, reverse=True)
+    return sorted(bands)
 
 
 def band_run(env, folder, name, setting, middle):
-    """Top of the chosen range, the pairs of bands at both targets, and its bottom."""
+    """Bottom of the chosen range, the pairs of bands at both targets, and its top.
+
+    The run climbs from band 0 at code 0, as the search does from its
+    start, because a ring started at its fastest setting can stay in a
+    faster mode when stepped down.
+    """
     top = osc.BANDS - 1
-    schedule = osc.Schedule(top, 1023, current=setting)
-    schedule.hold("start", START_PS)
-    meas = osc.startup_meas("start", START_PS)
-    spans = [(f"b{top}_c1023", START_PS - TAIL_PS, START_PS)]
+    schedule = osc.Schedule(0, 0, current=setting)
+    schedule.hold("start", START_LOW_PS)
+    meas = osc.startup_meas("start", START_LOW_PS)
+    spans = [("b0_c0", START_LOW_PS - TAIL_PS, START_LOW_PS)]
+    bands = plan_bands(middle)
+    steps = [(band, code) for band in bands for code in (0, 1023)] + [(top, 1023)]
+    for band, code in steps:
+        label = f"b{band}_c{code}"
+        if label in [span[0] for span in spans]:
+            continue
+        slowest = CODE_ZERO_SHARE * middle * (BANK_RATIO + top - osc.RANGE_BAND) / (BANK_RATIO + top - band)
+        extra = (BAND_SETTLE_PS if band != schedule.state["band"] else CODE_SETTLE_PS) - SETTLE_PS
+        begin = schedule.time
+        length = window_ps(slowest) + extra
+        schedule.hold(label, length, band=band, code=code)
+        spans.append((label, begin + SETTLE_PS + extra, begin + length))
     begin = schedule.time
     length = window_ps(middle)
     schedule.hold("fastest", length, detune=osc.TOP_DETUNE)
     spans.append(("fastest", begin + SETTLE_PS, begin + length))
-    schedule.hold("fastest_end", SETTLE_PS, detune=0)
-    bands = plan_bands(middle)
-    for band in bands + [0]:
-        codes = (0,) if band == 0 else (1023, 0)
-        for code in codes:
-            label = f"b{band}_c{code}"
-            if label in dict((span[0], span) for span in spans):
-                continue
-            slowest = CODE_ZERO_SHARE * middle * (BANK_RATIO + top - osc.RANGE_BAND) / (BANK_RATIO + top - band)
-            extra = BAND_SETTLE_PS - SETTLE_PS if band != schedule.state["band"] else 0
-            begin = schedule.time
-            length = window_ps(slowest) + extra
-            schedule.hold(label, length, band=band, code=code)
-            spans.append((label, begin + SETTLE_PS + extra, begin + length))
     for span in spans:
         meas += osc.frequency_meas(*span)
     found = measured(env, folder, f"ring_{name}_bands", f"{name}, bands at range {setting}", schedule, spans, meas)
     table = {band: (found[f"b{band}_c0"], found[f"b{band}_c1023"]) for band in bands}
-    return found[f"b0_c0"], found[f"b{top}_c1023"], table, found["fastest"]
+    return found["b0_c0"], found[f"b{top}_c1023"], table, found["fastest"]
 
 
 def plan_overlap(table):
@@ -263,11 +268,11 @@ Cpck      pck    vss {PCK_LOAD}
 * The default charge tolerance let the time step collapse at ff.
 .option method=trap xmu=0.45 chgtol=1e-16 itl4=100
 .control
-save v(inj_ip) v(inj_in) v(inj_qp) v(inj_qn)
+save {' '.join(f'v({wave})' for wave in WAVES)}
 tran 1p {stop:.0f}p 0 1p uic
 set wr_singlescale
 set wr_vecnames
-wrdata {path.with_suffix('.txt').name} v(inj_ip) v(inj_in) v(inj_qp) v(inj_qn)
+wrdata {path.with_suffix('.txt').name} {' '.join(f'v({wave})' for wave in WAVES)}
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
@@ -308,7 +313,7 @@ def pulse_run(env, folder, name, vdd):
     data.unlink(missing_ok=True)
     try:
         spice.run(path, path.with_suffix(".log"), stop * 1e-12)
-        t, outputs = waves.read_wrdata(data, list(OUTPUTS.values()))
+        t, outputs = waves.read_wrdata(data, list(WAVES))
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"pulse run {name}: {error}") from None
     holds, _ = pulse_schedule()
@@ -326,7 +331,8 @@ def crossing_figures(name, top, ranges, setting, plan, widths):
         f"{name}_fmin_ghz": lowest / 1e9,
         f"{name}_fmax_ghz": highest / 1e9,
         f"{name}_overlap_pct": plan_overlap(table),
-        f"{name}_ckl_fastest_ghz": max(fastest, ranges[-1]) / osc.DIVIDE / 1e9,
+        f"{name}_ckl_fastest_ghz": max(fastest, *(ranges[index] for index in osc.search_visits(ranges)))
+        / osc.DIVIDE / 1e9,
         f"{name}_ckl_top_ghz": top / osc.DIVIDE / 1e9,
         f"{name}_pulse_min_ps": np.min(widths) * 1e12,
         f"{name}_pulse_max_ps": np.max(widths) * 1e12,

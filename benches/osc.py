@@ -419,19 +419,25 @@ def figures(table, supply, vdd):
     return out
 
 
+def search_visits(frequencies):
+    """Ranges that a two-step search sets: range 1, then range 0 or range 2."""
+    return (1, 0) if frequencies[1] >= RANGE_THRESHOLD else (1, 2)
+
+
 def clock_figures(top, ranges, setting, table, supply):
     """Range choice and the fastest divided clock.
 
-    The fastest setting that the search can choose is the highest range at
-    the range band during the range search, or the top band at code 1023 and
-    full positive detune at the chosen range, taken from code 1023 of the top
-    band and the detune span measured at 4 GHz.
+    The fastest setting that the search can choose is the faster range it
+    visits at the range band, or the top band at code 1023 and full positive
+    detune at the chosen range, taken from code 1023 of the top band and the
+    detune span measured at 4 GHz.
     """
     out = {"range_choice": setting}
     for index, frequency in enumerate(ranges):
         out[f"range{index}_ghz"] = frequency / 1e9
     chosen_top = table[-1, 2] * supply["faster"] / supply["nominal"]
-    out["ckl_fastest_ghz"] = max(chosen_top, ranges[-1]) / DIVIDE / 1e9
+    visited = max(ranges[index] for index in search_visits(ranges))
+    out["ckl_fastest_ghz"] = max(chosen_top, visited) / DIVIDE / 1e9
     out["ckl_top_ghz"] = top / DIVIDE / 1e9
     return out
 

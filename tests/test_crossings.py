@@ -118,8 +118,8 @@ def test_estimate_keeps_a_pair_inside_the_bank():
 
 
 def test_bands_of_the_plan_at_a_known_middle():
-    assert crossings.plan_bands(3.3e9) == [15, 14, 7, 6]
-    assert crossings.plan_bands(4.3e9) == [11, 10, 1, 0]
+    assert crossings.plan_bands(3.3e9) == [6, 7, 14, 15]
+    assert crossings.plan_bands(4.3e9) == [0, 1, 10, 11]
 
 
 # ---------------------------------------------------------------------------
@@ -266,9 +266,13 @@ def test_crossing_figures_of_one_crossing():
     assert out["a_band7_lo_ghz"] == pytest.approx(3.0)
 
 
-def test_fastest_clock_counts_the_range_search():
-    out = figures("a", 2.9, 5.4, 8.8, [28, 33], top_range=9.6)
-    assert out["a_ckl_fastest_ghz"] == pytest.approx(1.2)
+def test_fastest_clock_counts_the_ranges_that_the_search_visits():
+    out = figures("a", 2.9, 5.4, 8.8, [28, 33], top_range=20.0)
+    assert out["a_ckl_fastest_ghz"] == pytest.approx(1.1)
+    table = {6: (2.8 * GHZ, 3.8 * GHZ), 7: (3.0 * GHZ, 4.0 * GHZ)}
+    out = crossings.crossing_figures("b", 20 * GHZ, np.array([2.0, 9.6, 10.0, 11.0]) * GHZ, 0,
+                                     (2.9 * GHZ, 5.4 * GHZ, table, 8.8 * GHZ), np.array([30]) * PS)
+    assert out["b_ckl_fastest_ghz"] == pytest.approx(1.2)
 
 
 def test_worst_of_nothing_fails():
@@ -281,3 +285,26 @@ def test_worst_of_a_crossing_without_a_figure_fails():
     del results["a"]["a_pulse_max_ps"]
     with pytest.raises(KeyError):
         crossings.worst(results)
+
+
+def test_pulse_run_reads_each_output_from_its_own_column(monkeypatch, tmp_path):
+    widths = {"00": 31, "01": 27, "10": 36, "11": 33}
+    t, outputs, holds = pulse_traces(widths)
+
+    def run(deck, log, stop):
+        text = Path(deck).read_text()
+        assert f"wrdata pulse_case.txt {' '.join(f'v({wave})' for wave in crossings.WAVES)}" in text
+        columns = np.column_stack([t] + [outputs[wave] for wave in crossings.WAVES])
+        header = "time " + " ".join(f"v({wave})" for wave in crossings.WAVES)
+        np.savetxt(Path(deck).with_suffix(".txt"), columns, header=header, comments="")
+        return "tran_end = 2.7e-08\n"
+
+    def read(path, names):
+        data = np.loadtxt(path, skiprows=1)
+        return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+    monkeypatch.setattr(crossings.spice, "run", run)
+    monkeypatch.setattr(crossings.waves, "read_wrdata", read)
+    env = {"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    found = crossings.pulse_run(env, tmp_path, "case", VDD) / PS
+    assert found == pytest.approx(np.repeat([31, 27, 36, 33], 2), abs=1.5)

@@ -457,10 +457,16 @@ def test_fastest_clock_of_the_chosen_range():
     assert out["range1_ghz"] == pytest.approx(3.0)
 
 
-def test_fastest_clock_counts_the_range_search():
-    ranges = np.array([2.0, 3.0, 4.0, 12.0]) * GHZ
-    out = osc.clock_figures(12.8 * GHZ, ranges, 0, linear_table(), SUPPLY)
-    assert out["ckl_fastest_ghz"] == pytest.approx(1.5)
+@pytest.mark.parametrize("ranges, fastest", [([2.0, 3.0, 12.0, 14.0], 1.5), ([2.0, 12.0, 13.0, 14.0], 1.5)])
+def test_fastest_clock_counts_the_ranges_that_the_search_visits(ranges, fastest):
+    out = osc.clock_figures(16.0 * GHZ, np.array(ranges) * GHZ, 0, linear_table(), SUPPLY)
+    assert out["ckl_fastest_ghz"] == pytest.approx(fastest)
+    assert out["ckl_top_ghz"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("ranges, visits", [([2.0, 3.2, 4.0, 5.0], (1, 2)), ([2.0, 3.3, 4.0, 5.0], (1, 0))])
+def test_search_visits(ranges, visits):
+    assert osc.search_visits(np.array(ranges) * GHZ) == visits
 
 
 def test_supply_sensitivity_row_takes_the_magnitude():
