@@ -30,3 +30,10 @@ fastest setting from power-up (``ckl_top_ghz``) apart from the fastest
 setting that the search reaches (``ckl_fastest_ghz``). The ``osc`` bench
 still tables the bands downward from the top band, so a corner whose chosen
 range reaches this state would show it there first.
+
+Climbing does not avoid it everywhere. Slow and cold at range 3, every window
+at code 1023 still sped up by 4 to 7% within its 1.5 ns (band 3 reached
+4.32 GHz and band 13 8.27 GHz, against 2.21 and 4.19 GHz at code 0), so the
+``crossings`` bench stops there with an unsettled period and prints no
+figure at ss. A range threshold of 3.0 GHz instead of 3.3 GHz would choose
+range 2 there (3.05 GHz at band 8, code 512); this was not run.
