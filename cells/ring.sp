@@ -15,22 +15,24 @@ Ncross_p  outp  outn  vdd  vdd  pmos_slvt  l=40n  nfin=30  ; twice the diode, st
 Ncross_n  outn  outp  vdd  vdd  pmos_slvt  l=40n  nfin=30
 
 * tail, 16 matched instances
-Ntail_0   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8  ; 2x L for flicker, copies average the offset
-Ntail_1   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_2   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_3   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_4   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_5   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_6   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_7   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_8   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_9   tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_10  tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_11  tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_12  tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_13  tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_14  tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
-Ntail_15  tail  vt  vss  vss  nmos_slvt  l=40n  nfin=8
+* rvt tails lift vt, so that the replica pair below the DAC keeps its drain
+* in saturation at ff, where the tails' drain sits within 0.1 V of vt.
+Ntail_0   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8  ; 2x L for flicker, copies average the offset
+Ntail_1   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_2   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_3   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_4   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_5   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_6   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_7   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_8   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_9   tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_10  tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_11  tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_12  tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_13  tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_14  tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
+Ntail_15  tail  vt  vss  vss  nmos_rvt   l=40n  nfin=8
 
 * fixed capacitance
 * The capacitors return to vdd, the reference of the loads, so that a
@@ -105,13 +107,13 @@ Xstage_q  ip  in  qp  qn  vt  band3  band2  band1  band0  vdd  vss  ring_stage
 * injection, a tail copy switched onto the opposite node
 * The source device sets the charge of a pulse, so that the phase kick
 * follows the ring's own current across corners, not the switch drive.
-Ninj_source_ip  in        vt      inj_ip_s  vss  nmos_slvt  l=40n  nfin=68  ; tail density, sets A
+Ninj_source_ip  in        vt      inj_ip_s  vss  nmos_rvt   l=40n  nfin=68  ; tail density, sets A
 Ninj_switch_ip  inj_ip_s  inj_ip  vss       vss  nmos_lvt   l=20n  nfin=12  ; never limits at ss, 0.5 fF gate
-Ninj_source_in  ip        vt      inj_in_s  vss  nmos_slvt  l=40n  nfin=68
+Ninj_source_in  ip        vt      inj_in_s  vss  nmos_rvt   l=40n  nfin=68
 Ninj_switch_in  inj_in_s  inj_in  vss       vss  nmos_lvt   l=20n  nfin=12
-Ninj_source_qp  qn        vt      inj_qp_s  vss  nmos_slvt  l=40n  nfin=68
+Ninj_source_qp  qn        vt      inj_qp_s  vss  nmos_rvt   l=40n  nfin=68
 Ninj_switch_qp  inj_qp_s  inj_qp  vss       vss  nmos_lvt   l=20n  nfin=12
-Ninj_source_qn  qp        vt      inj_qn_s  vss  nmos_slvt  l=40n  nfin=68
+Ninj_source_qn  qp        vt      inj_qn_s  vss  nmos_rvt   l=40n  nfin=68
 Ninj_switch_qn  inj_qn_s  inj_qn  vss       vss  nmos_lvt   l=20n  nfin=12
 
 * tap selector
@@ -144,7 +146,10 @@ Nen_pullup    pref    en     vdd     vdd  pmos_lvt   l=20n  nfin=2    ; holds th
 Nref_diode    pref    pref   vdd     vdd  pmos_lvt   l=80n  nfin=474  ; one fin carries one base LSB
 
 * fixed source
-Nfix  vt  pref  vdd  vdd  pmos_lvt  l=80n  nfin=1574  ; DAC full scale is 0.65 of it
+* The cascode keeps the supply off the largest share of the reference. It
+* is lvt, so that it stays saturated at ss with the supply 5% low.
+Nfix      fix_d  pref   vdd    vdd  pmos_lvt   l=80n  nfin=1574  ; DAC full scale is 0.65 of it
+Nfix_cas  vt     pbias  fix_d  vdd  pmos_lvt   l=20n  nfin=1024  ; 0.15 V across at ss
 
 * base DAC, binary bits 0 to 5
 Nsource0  code0_d  pref   vdd  vdd  pmos_lvt   l=80n  nfin=1   ; reference density, 1 LSB
@@ -205,12 +210,16 @@ Ndetsub_mirror  vt      detsub  vss     vss  nmos_lvt   l=80n   nfin=8
 * A copy of the input pair, its gate on the outputs' common mode, holds the
 * reference drain at the level of the stage tails. The tails then copy the
 * DAC current at their own drain voltage, which follows the supply.
-Ntailref  vtx  vt   vss  vss  nmos_slvt  l=40n  nfin=256  ; both stage tails together carry its current
-Nreppair  vt   cm   vtx  vss  nmos_slvt  l=20n  nfin=192  ; a pair device's density at its stage's whole current
-Rcm_ip    ip   cm   {200k*rscale}                          ; light load on the outputs
-Rcm_in    in   cm   {200k*rscale}
-Rcm_qp    qp   cm   {200k*rscale}
-Rcm_qn    qn   cm   {200k*rscale}
+* The tails' drain rises above the static pair level on every cycle. With the
+* replica at a pair device's density the reference drain sat at the bottom of
+* that swing, slow and cold at range 3 it fell into triode and the tails ran
+* away. The replica therefore runs at a quarter of that density.
+Ntailref  vtx  vt   vss  vss  nmos_rvt   l=40n  nfin=256  ; both stage tails together carry its current
+Nreppair  vt   cm   vtx  vss  nmos_slvt  l=20n  nfin=768  ; a quarter of a pair device's density, see below
+Rcm_ip    ip   cm   {50k*rscale}                           ; settles cm within a nanosecond
+Rcm_in    in   cm   {50k*rscale}
+Rcm_qp    qp   cm   {50k*rscale}
+Rcm_qn    qn   cm   {50k*rscale}
 Ccm       cm   vss  {20f*cscale}                           ; filters the second harmonic
 
 * enable
@@ -235,6 +244,7 @@ Cw_refcas     refcas     vss  {cwire*cscale}
 Cw_pref       pref       vss  {cwire*cscale}
 Cw_vt         vt         vss  {cwire*cscale}
 Cw_vtx        vtx        vss  {cwire*cscale}
+Cw_fix_d      fix_d      vss  {cwire*cscale}
 Cw_cm         cm         vss  {cwire*cscale}
 Cw_en_b       en_b       vss  {cwire*cscale}
 Cw_det8_b     det8_b     vss  {cwire*cscale}
