@@ -56,9 +56,10 @@ quadrants: $(VENV)/ready
 	$(call from_run_tt,quadrants,python3 benches/loop.py --quadrants)
 
 # Injection strength and lock range of the main ring, and its correction curve
+INJECT_RUN = build/signoff/hawq.sim.inject/spec/inject/$(CORNER)
 inject: $(VENV)/ready
-	$(call from_run_tt,inject,python3 benches/inject.py)
-	python3 benches/plot_inject.py build/inject/inject_curve.csv doc/plots/inject_tt.png
+	signoff sim $(CONFIG) inject --corner $(CORNER)
+	test "$(CORNER)" != tt || python3 benches/plot_inject.py $(INJECT_RUN)/inject_curve.csv doc/plots/inject_tt.png
 
 # Tuning curves of every corner, from the osc runs of the last `make test`
 tuning: $(VENV)/ready

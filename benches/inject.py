@@ -31,7 +31,6 @@ DRIVE_OHMS = 1000          # output resistance of a logic output
 GRID = 1e-12               # every breakpoint on it, see reference_pwl
 
 # Schedule
-RAMP = 1e-9                # supplies from zero
 RESET = 4e-9               # divider reset released
 FIRST_EDGE = 1e-9
 FREE_FROM = 6e-9           # start-up left out
@@ -39,7 +38,7 @@ INJECT_AT = 14e-9          # injection enabled, free-running window ends
 SKIPPED = 2                # reference cycles after the enable
 PULSES = 20                # pulses measured in each run
 FREE_DRIFT = 1e-3          # largest change of the free-running frequency
-MAX_STEP = 2e-12           # 5 ps steps lost convergence at the reference edges
+MAX_STEP = 2e-12           # 5 ps lost convergence, or accuracy with Gear
 
 # Detune and correction curve
 # A chirp slow enough to put the first slip within 5% of the lock edge takes
@@ -105,7 +104,7 @@ def driven(net, high):
     return f"Rdrv_{net} {'high' if high else '0'} {net} {DRIVE_OHMS}"
 
 
-def inject_deck(path, header, netlist, codes, frequency, stop):
+def inject_deck(path, header, netlist, codes, frequency, stop, max_step=MAX_STEP):
     band, code = codes
     plus, minus = reference_pwl(reference_edges(frequency, stop), stop)
     controls = [driven(f"range{bit}", (ringrun.RANGE >> bit) & 1) for bit in range(2)]
@@ -120,10 +119,10 @@ def inject_deck(path, header, netlist, codes, frequency, stop):
 .include {header}
 .include {netlist}
 
-* supplies ramped from zero, enable, divider reset and injection enable
-Vdd      vdd     0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Ven      en      0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Vrst     rst_drive 0 PWL(0 0 {RAMP:.3e} {{vdd}} {RESET:.3e} {{vdd}} {RESET + 20e-12:.3e} 0)
+* supply, enable, divider reset and injection enable
+Vdd      vdd     0 {{vdd}}
+Ven      en      0 {{vdd}}
+Vrst     rst_drive 0 PWL(0 {{vdd}} {RESET:.3e} {{vdd}} {RESET + 20e-12:.3e} 0)
 Vinj_en  inj_drive 0 PWL(0 0 {INJECT_AT:.3e} 0 {INJECT_AT + 20e-12:.3e} {{vdd}})
 Rdrv_rst rst_drive div_rst {DRIVE_OHMS}
 Rdrv_inj inj_drive inj_en  {DRIVE_OHMS}
@@ -132,7 +131,7 @@ Rdrv_inj inj_drive inj_en  {DRIVE_OHMS}
 * Each control goes through a resistor. With a voltage source on every gate
 * net, ngspice 45 lost convergence for good just after some reference edges,
 * whatever the method, step or iteration limit.
-Vhigh    high    0 PWL(0 0 {RAMP:.3e} {{vdd}})
+Vhigh    high    0 {{vdd}}
 {chr(10).join(controls)}
 
 * reference legs through 50 ohm
@@ -159,20 +158,17 @@ Xdiv      ip in ckword ckwordb div_rst vdd 0 div8
 Cword     ckword 0 {WORD_LOAD}
 Xbbpd     tapp tapn pck dec decb vdd 0 bbpd
 
-* The run starts from power-up with every node at zero. A charge kick into
-* the ring once the supply is up stands in for the noise that starts it, as
-* in the tuning and loop decks; an initial imbalance was lost in the supply
-* ramp at ss.
-Ikick    0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.3e} 10p 10p 20p 1)
-* As in the loop bench: the default charge tolerance (1e-14 C) let the
-* time step collapse at ff, just after the divider's reset was released;
-* 0.1 fC, a slightly damped trapezoidal rule and 100 Newton iterations a
-* time point cure it (doc/notes/loop_ff_time_step.rst).
+* The ring starts from an initial imbalance of its I half, taken with the
+* supply already up, and every other node starts at zero.
+.ic v(ip)={{vdd}} v(in)=0
+
+* Trapezoidal steps of at most 2 ps. Gear steps of 5 ps ran through but moved
+* the ring's frequency by 0.8% against 1 ps (doc/notes/inject_ff_time_step.rst).
 .option method=trap xmu=0.45 chgtol=1e-16 itl4=100
 .control
 set wr_singlescale
 save v(refp) v(refn) v(ip) v(in)
-tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
+tran 1p {stop * 1e9:.3f}n 0 {max_step:.3g} uic
 wrdata {data} v(refp) v(refn) v(ip) v(in)
 let tran_end = time[length(time)-1]
 print tran_end
@@ -343,19 +339,19 @@ def locked_phase(coefficients, period, correction, points=3600):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_detuned(folder, header, netlist, codes, name, direction):
+def run_detuned(folder, header, netlist, codes, name, direction, max_step=MAX_STEP):
     """One run with the reference detuned from f_out/8; returns its data file."""
     frequency = F_OUT / RATIO * (1 + direction * DETUNE)
     stop = INJECT_AT + (SKIPPED + PULSES + 2) / frequency
-    deck, data = inject_deck(folder / f"inject_{name}.cir", header, netlist, codes, frequency, stop)
+    deck, data = inject_deck(folder / f"inject_{name}.cir", header, netlist, codes, frequency, stop, max_step)
     spice.run(deck, deck.with_suffix(".log"), stop)
     return data
 
 
-def detuned_runs(folder, header, netlist, codes):
-    """The ring with its reference above and below f_out/8, side by side."""
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        futures = {name: pool.submit(run_detuned, folder, header, netlist, codes, name, direction)
+def detuned_runs(folder, header, netlist, codes, jobs=1, max_step=MAX_STEP):
+    """The ring with its reference above and below f_out/8."""
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = {name: pool.submit(run_detuned, folder, header, netlist, codes, name, direction, max_step)
                    for name, direction in (("up", 1), ("down", -1))}
         return {name: future.result() for name, future in futures.items()}
 
@@ -403,6 +399,8 @@ def environment():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", help="band,code in place of the search")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=1, help="simulations at once")
+    parser.add_argument("--step-ps", type=float, default=MAX_STEP * 1e12, help="largest time step")
     options = parser.parse_args()
     folder, header, netlist = environment()
 
@@ -414,7 +412,7 @@ def main():
     print(f"code = {codes[1]}")
 
     # Correction curve from both runs
-    data = detuned_runs(folder, header, netlist, codes)
+    data = detuned_runs(folder, header, netlist, codes, options.jobs, options.step_ps * 1e-12)
     found = {name: analyse_run(path, name) for name, path in data.items()}
     periods = [period for period, _, _ in found.values()]
     if abs(periods[0] / periods[1] - 1) > FREE_DRIFT:

@@ -249,3 +249,19 @@ def test_fit_refuses_garbled_samples():
     values[3] = float("nan")
     with pytest.raises(ValueError):
         inject.fit_curve(phases, values, PERIOD)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step, printed", [(inject.MAX_STEP, "2e-12"), (1e-12, "1e-12")])
+def test_deck_starts_from_an_imbalance_and_limits_its_step(tmp_path, step, printed):
+    path, data = inject.inject_deck(tmp_path / "run.cir", "header.spice", "cells.spice", (12, 594),
+                                    512.5e6, 20e-9, step)
+    text = path.read_text()
+    assert ".ic v(ip)={vdd} v(in)=0" in text
+    assert "method=trap xmu=0.45 chgtol=1e-16" in text
+    assert f" 0 {printed} uic" in text
+    assert "Ikick" not in text and "Vdd      vdd     0 {vdd}\n" in text
+    assert data == tmp_path / "run.txt"

@@ -1,32 +1,65 @@
-=======================================
-Injection run at ff: time-step collapse
-=======================================
+=====================================================
+Injection run: time-step collapse at ff and at 5 ps
+=====================================================
 
 Failure
 -------
 
 The pulse-injection run (``benches/inject.py``) of the main ring alone ran at
-tt and ss, but at ff both of its decks stopped with "Timestep too small",
-ngspice naming the divider's reset net ``div_rst``: the run above f_out/8 at
-7.21 ns and the run below it at 4.95 ns, 1 to 3 ns after the reset was
-released.
+tt and ss with a 2 ps maximum step, but at ff both of its decks stopped with
+"Timestep too small", ngspice naming the divider's reset net ``div_rst``, 1 to
+3 ns after the reset was released. With a 5 ps maximum step the same deck
+stopped at tt as well. The loop deck needed the same 2 ps step, because 5 ps
+lost convergence at the reference edges.
 
 What was tried
 --------------
 
 - The loop deck's solver options (``method=trap xmu=0.45 chgtol=1e-16
-  itl4=100``), which cured the same failure of the closed loop at ff: the
-  stop moved from 3.0 ns to the times above.
-- A charge kick in place of an initial imbalance to start the ring, as in the
-  tuning and loop decks: no change.
-- 2 fF on ``div_rst``, ``inj_en`` and every other control net driven through
-  1 kohm: the decks stopped at the same times to six digits, so the reset
-  net's own time constant is not the cause.
+  itl4=100``), which cured the loop's own failure at ff: the stop moved but
+  stayed.
+- 2 fF on ``div_rst`` and the other control nets: no change.
 
-Status
-------
+Cause
+-----
 
-Open. The cause is not found. The run is a make target at tt (``make
-inject``) rather than a bench of the sign-off run, because the specification
-asks for the injection strength and the lock range at tt alone; its figures
-at tt and ss stand in the README with the runs that made them.
+The deck holds very stiff nodes, each a small resistance into a few
+femtofarads of gate: the reference legs behind their 50 ohm sources (about
+0.1 ps) and every control net behind its 1 kohm driver. The trapezoidal rule
+does not damp such a node once the step is far above its time constant, so a
+breakpoint of the reference's PWL or a kick through a gate's overlap
+capacitance leaves an error that changes sign at every step. The truncation
+test then cuts the step until it collapses. The node that ngspice names is
+not the one at fault. With ``div_rst`` driven through 1 ohm, so that it can
+no longer ring, the 5 ps deck at tt stopped at the first reference edge
+(1.02 ns) and still named ``div_rst``. With 100 fF on each reference leg, so
+that the legs' time constant reached 5 ps, the same deck ran through every
+reference edge and stopped at a divider edge at 8.47 ns instead. The deck
+that had stopped at ff at 6.9 ns with 2 ps steps ran 20 ns once the pulse
+generator no longer had its starved delay nodes, which were such nodes too.
+
+Fix
+---
+
+The ff failure went with the former pulse generator. Its replacement, whose
+width comes from a resistor into gate load, has no starved nodes, and the
+same 2 ps deck at ff ran 20 ns where the former one had stopped at 6.9 ns.
+The ring also starts from an initial imbalance of its I half with the supply
+already up, in place of a current kick into ``ip``, so no source touches a
+node inside the IP.
+
+Second-order Gear integration damps a stiff node within a step, and with it
+the 5 ps deck at tt that had stopped at 4.92 ns ran to its 24 ns end. Both
+injection runs then ran to their ends at tt, ss and ff. The check against
+1 ps failed, however. The run above f_out/8 at tt (band 12, code 594, ten
+pulses) gave a free-running frequency of 3.9998 GHz with 1 ps steps and
+3.9685 GHz with 5 ps Gear steps, a shift of 0.78%, as large as the lock
+range itself. Its largest correction of one pulse was 13.95 degrees with
+1 ps and 18.00 degrees with 5 ps. Gear's damping at 50 steps a period
+therefore slows the ring and overstates the injection, and a 5 ps step
+does not serve these decks.
+
+The deck keeps the trapezoidal rule with ``xmu=0.45 chgtol=1e-16 itl4=100``
+and a 2 ps maximum step. The loop deck should take the same settings. The
+injection strengths recorded with 5 ps Gear steps are overstated and must
+be taken again at 2 ps and checked against 1 ps.
