@@ -54,6 +54,7 @@ HARMONICS = 5
 SETTLED_SHARE = 0.5        # of a reference period, past the pulse's transient
 FIT_RESIDUAL = 0.1         # of the half span of the curve
 RAW_MARGIN = 0.1           # fitted extreme against the sampled one
+LEAST_PULSE = 0.1          # V, peak below which no pulse is judged
 
 
 
@@ -167,9 +168,9 @@ Xbbpd     tapp tapn pck dec decb vdd 0 bbpd
 .option method=trap xmu=0.45 chgtol=1e-16 itl4=100
 .control
 set wr_singlescale
-save v(refp) v(refn) v(ip) v(in)
+save v(refp) v(refn) v(ip) v(in) v(inj_ip) v(pck)
 tran 1p {stop * 1e9:.3f}n 0 {max_step:.3g} uic
-wrdata {data} v(refp) v(refn) v(ip) v(in)
+wrdata {data} v(refp) v(refn) v(ip) v(in) v(inj_ip) v(pck)
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
@@ -233,6 +234,46 @@ def pulse_corrections(ref_edges, out_edges, period, settled=SETTLED_SHARE):
     corrections = lines[:-1] - lines[1:]
     phases = np.mod(lines[:-1] - ref[1:-1], period)
     return phases, corrections
+
+
+def pulse_shape(time, pulse, clock, ref_edges, start):
+    """Width, peak, delay and detector clock skew of the pulses after start.
+
+    Both edges are read at half the pulse's own peak, so a pulse that falls
+    short of the supply keeps a true width. The delay runs from the
+    reference crossing before each pulse to its rising edge, and the skew
+    from the pulse centre to the nearest rising edge of the clock at half
+    its own peak. Returns seconds, volts, seconds and seconds, as means.
+    """
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    keep = time >= start
+    if not np.any(keep):
+        raise ValueError(f"no samples after {start:.6g} s")
+    peak = float(np.max(pulse[keep]))
+    if not peak > LEAST_PULSE:
+        raise ValueError(f"pulse peak {peak:.3f} V after {start:.6g} s: no pulse")
+    rises = measure.crossings(time, pulse, peak / 2, "rise")
+    falls = measure.crossings(time, pulse, peak / 2, "fall")
+    rises = rises[rises >= start]
+    ref = np.asarray(ref_edges, dtype=float)
+    widths, delays, centres = [], [], []
+    for rise in rises:
+        later, earlier = falls[falls > rise], ref[ref <= rise]
+        if len(later) == 0 or len(earlier) == 0:
+            continue
+        widths.append(later[0] - rise)
+        delays.append(rise - earlier[-1])
+        centres.append((rise + later[0]) / 2)
+    if len(widths) < 2:
+        raise ValueError(f"{len(widths)} whole pulses after {start:.6g} s")
+    clock = np.asarray(clock, dtype=float)
+    clock_top = float(np.max(clock[keep]))
+    clock_rises = measure.crossings(time, clock, clock_top / 2, "rise")
+    if len(clock_rises) == 0:
+        raise ValueError("the detector clock never rises")
+    skews = [clock_rises[np.argmin(np.abs(clock_rises - centre))] - centre for centre in centres]
+    return float(np.mean(widths)), peak, float(np.mean(delays)), float(np.mean(skews))
 
 
 def cycles_slipped(ref_edges, out_edges, ratio=RATIO):
@@ -359,7 +400,7 @@ def detuned_runs(folder, header, netlist, codes, jobs=1, max_step=MAX_STEP):
 def analyse_run(data, name):
     direction = 1 if name == "up" else -1
     # the ring's own crossings, on which the lock acts
-    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in"])
+    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "inj_ip", "pck"])
     ref_edges = measure.crossings(time, values["refp"] - values["refn"], 0.0, "rise")
     out_edges = measure.crossings(time, values["ip"] - values["in"], 0.0, "rise")
     period = free_period(out_edges, FREE_FROM, INJECT_AT)
@@ -372,7 +413,8 @@ def analyse_run(data, name):
     if -direction * cycles_slipped(ref_edges[first:], out_edges) < 1:
         raise BenchError(f"{name} run: no slip at {DETUNE:.1%} detune, so the lock range "
                          "reaches beyond the sweep")
-    return period, phases, corrections
+    shape = pulse_shape(time, values["inj_ip"], values["pck"], ref_edges, ref_edges[first])
+    return period, phases, corrections, shape
 
 
 def write_curve(path, samples, coefficients, period):
@@ -414,11 +456,11 @@ def main():
     # Correction curve from both runs
     data = detuned_runs(folder, header, netlist, codes, options.jobs, options.step_ps * 1e-12)
     found = {name: analyse_run(path, name) for name, path in data.items()}
-    periods = [period for period, _, _ in found.values()]
+    periods = [period for period, _, _, _ in found.values()]
     if abs(periods[0] / periods[1] - 1) > FREE_DRIFT:
         raise BenchError(f"the two runs' free-running periods differ by {periods[0] / periods[1] - 1:.2%}")
     period = float(np.mean(periods))
-    samples = {name: (phases, corrections) for name, (_, phases, corrections) in found.items()}
+    samples = {name: (phases, corrections) for name, (_, phases, corrections, _) in found.items()}
     phases = np.concatenate([phases for phases, _ in samples.values()])
     corrections = np.concatenate([corrections for _, corrections in samples.values()])
     coefficients, residual = fit_curve(phases, corrections, period)
@@ -446,6 +488,14 @@ def main():
     print(f"a_rad = {strength(share):.4f}")
     print(f"curve_residual_pct = {residual / half * 100:.2f}")
     print(f"pulse_phase_span_deg = {np.mod(high - low, period) / period * 360:.2f}")
+
+    # Pulse at the ring's injection input
+    shapes = np.array([shape for _, _, _, shape in found.values()])
+    width, _, delay, skew = shapes.mean(axis=0)
+    print(f"inj_width_ps = {width * 1e12:.2f}")
+    print(f"inj_peak_v = {shapes[:, 1].min():.4f}")
+    print(f"inj_delay_ps = {delay * 1e12:.2f}")
+    print(f"pck_skew_ps = {skew * 1e12:.2f}")
 
     # Phase at the pulse at half the lock range either way
     middle = (largest + smallest) / 2

@@ -265,3 +265,53 @@ def test_deck_starts_from_an_imbalance_and_limits_its_step(tmp_path, step, print
     assert f" 0 {printed} uic" in text
     assert "Ikick" not in text and "Vdd      vdd     0 {vdd}\n" in text
     assert data == tmp_path / "run.txt"
+
+
+# ---------------------------------------------------------------------------
+# Pulse at the injection input
+# ---------------------------------------------------------------------------
+
+STEP = 0.1e-12
+
+
+def pulse_train(width, delay, peak, skew, edges=(1e-9, 3e-9, 5e-9), ramp=4e-12):
+    """Trapezoid pulses behind each edge and a clock that rises skew after their centres."""
+    time = np.arange(0, 6e-9, STEP)
+    pulse, clock = np.zeros_like(time), np.zeros_like(time)
+    for edge in edges:
+        rise = edge + delay
+        pulse = np.maximum(pulse, peak * np.clip(np.minimum((time - rise + ramp / 2) / ramp,
+                                                            (rise + width - time + ramp / 2) / ramp), 0, 1))
+        centre = rise + width / 2 + skew
+        clock = np.maximum(clock, 0.7 * np.clip(np.minimum((time - centre + ramp / 2) / ramp,
+                                                           (centre + 200e-12 - time) / ramp), 0, 1))
+    return time, pulse, clock, np.array(edges)
+
+
+@pytest.mark.parametrize("width, delay, peak, skew", [(31e-12, 47e-12, 0.70, -0.8e-12),
+                                                      (62e-12, 23e-12, 0.35, 1.5e-12)])
+def test_pulse_shape_reads_a_known_pulse(width, delay, peak, skew):
+    time, pulse, clock, edges = pulse_train(width, delay, peak, skew)
+    found = inject.pulse_shape(time, pulse, clock, edges, 0.5e-9)
+    assert found[0] == pytest.approx(width, abs=0.2e-12)
+    assert found[1] == pytest.approx(peak, abs=1e-3)
+    assert found[2] == pytest.approx(delay, abs=0.2e-12)
+    assert found[3] == pytest.approx(skew, abs=0.2e-12)
+
+
+def test_pulse_shape_tells_a_late_clock_from_an_early_one():
+    time, pulse, clock, edges = pulse_train(31e-12, 47e-12, 0.7, 3e-12)
+    late = inject.pulse_shape(time, pulse, clock, edges, 0.5e-9)[3]
+    time, pulse, clock, edges = pulse_train(31e-12, 47e-12, 0.7, -3e-12)
+    early = inject.pulse_shape(time, pulse, clock, edges, 0.5e-9)[3]
+    assert late == pytest.approx(3e-12, abs=0.2e-12) and early == pytest.approx(-3e-12, abs=0.2e-12)
+
+
+def test_pulse_shape_refuses_a_missing_pulse():
+    time, pulse, clock, edges = pulse_train(31e-12, 47e-12, 0.7, 0.0)
+    with pytest.raises(ValueError, match="no pulse"):
+        inject.pulse_shape(time, np.zeros_like(pulse), clock, edges, 0.5e-9)
+    with pytest.raises(ValueError, match="whole pulses"):
+        inject.pulse_shape(time, pulse, clock, edges, 4.5e-9)
+    with pytest.raises(ValueError, match="never rises"):
+        inject.pulse_shape(time, pulse, np.zeros_like(clock), edges, 0.5e-9)
