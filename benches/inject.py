@@ -47,8 +47,9 @@ MAX_STEP = 2e-12           # 5 ps lost convergence, or accuracy with Gear
 # where it slips through every phase in a few cycles. Each pulse's correction
 # is read against the phase at which it hit, and the lock edges are the
 # detunes that the largest and the smallest correction just cancel. The run
-# above f_out/8 lingers near the largest correction, the one below near the
-# smallest, so each run gives one edge finely.
+# above an eighth of the ring's own frequency lingers near the largest
+# correction, the one below near the smallest, so each run gives one edge
+# finely.
 DETUNE = 0.025
 HARMONICS = 5
 SETTLED_SHARE = 0.5        # of a reference period, past the pulse's transient
@@ -380,19 +381,30 @@ def locked_phase(coefficients, period, correction, points=3600):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_detuned(folder, header, netlist, codes, name, direction, max_step=MAX_STEP):
-    """One run with the reference detuned from f_out/8; returns its data file."""
-    frequency = F_OUT / RATIO * (1 + direction * DETUNE)
+def free_running(folder, header, netlist, codes, max_step=MAX_STEP):
+    """The ring's free-running frequency in the injection deck, before any pulse."""
+    deck, data = inject_deck(folder / "inject_free.cir", header, netlist, codes, F_OUT / RATIO, INJECT_AT,
+                             max_step)
+    spice.run(deck, deck.with_suffix(".log"), INJECT_AT)
+    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "inj_ip", "pck"])
+    edges = measure.crossings(time, values["ip"] - values["in"], 0.0, "rise")
+    return 1 / free_period(edges, FREE_FROM, INJECT_AT)
+
+
+def run_detuned(folder, header, netlist, codes, name, direction, centre, max_step=MAX_STEP):
+    """One run with the reference detuned from centre/8; returns its data file."""
+    frequency = centre / RATIO * (1 + direction * DETUNE)
     stop = INJECT_AT + (SKIPPED + PULSES + 2) / frequency
     deck, data = inject_deck(folder / f"inject_{name}.cir", header, netlist, codes, frequency, stop, max_step)
     spice.run(deck, deck.with_suffix(".log"), stop)
     return data
 
 
-def detuned_runs(folder, header, netlist, codes, jobs=1, max_step=MAX_STEP):
-    """The ring with its reference above and below f_out/8."""
+def detuned_runs(folder, header, netlist, codes, centre, jobs=1, max_step=MAX_STEP):
+    """The ring with its reference above and below centre/8."""
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = {name: pool.submit(run_detuned, folder, header, netlist, codes, name, direction, max_step)
+        futures = {name: pool.submit(run_detuned, folder, header, netlist, codes, name, direction, centre,
+                                     max_step)
                    for name, direction in (("up", 1), ("down", -1))}
         return {name: future.result() for name, future in futures.items()}
 
@@ -454,7 +466,13 @@ def main():
     print(f"code = {codes[1]}")
 
     # Correction curve from both runs
-    data = detuned_runs(folder, header, netlist, codes, options.jobs, options.step_ps * 1e-12)
+    # The band and code come from the ring's own tuning deck, which ran 0.7%
+    # from the injection deck at ss, so the detune is set from this deck's own
+    # free-running frequency.
+    step = options.step_ps * 1e-12
+    centre = free_running(folder, header, netlist, codes, step)
+    print(f"free_start_ghz = {centre / 1e9:.5f}")
+    data = detuned_runs(folder, header, netlist, codes, centre, options.jobs, step)
     found = {name: analyse_run(path, name) for name, path in data.items()}
     periods = [period for period, _, _, _ in found.values()]
     if abs(periods[0] / periods[1] - 1) > FREE_DRIFT:
