@@ -27,6 +27,7 @@ REF_RAMP = 50e-12
 SOURCE_OHMS = 50
 LANE_LOAD = 40e-15
 WORD_LOAD = 1e-15          # logic pin on ckword
+DECISION_LOAD = 0.62e-15   # logic pin on dec, the loop bench's figure at ff
 DRIVE_OHMS = 1000          # output resistance of a logic output
 GRID = 1e-12               # every breakpoint on it, see reference_pwl
 
@@ -159,6 +160,12 @@ Cl270     ck270 0 {LANE_LOAD}
 Xdiv      ip in ckword ckwordb div_rst vdd 0 div8
 Cword     ckword 0 {WORD_LOAD}
 Xbbpd     tapp tapn pck dec decb vdd 0 bbpd
+Cwordb    ckwordb 0 {{cwire*cscale}}
+
+* The detector's outputs carry a logic pin each. Left open, they stopped the
+* trapezoidal rule at ff as pck rose (doc/notes/inject_ff_time_step.rst).
+Cdec      dec  0 {DECISION_LOAD}
+Cdecb     decb 0 {DECISION_LOAD}
 
 * The ring starts from an initial imbalance of its I half, taken with the
 * supply already up, and every other node starts at zero.

@@ -264,6 +264,7 @@ def test_deck_starts_from_an_imbalance_and_limits_its_step(tmp_path, step, print
     assert "method=trap xmu=0.45 chgtol=1e-16" in text
     assert f" 0 {printed} uic" in text
     assert "Ikick" not in text and "Vdd      vdd     0 {vdd}\n" in text
+    assert "Cdec      dec  0 6.2e-16" in text and "Cdecb     decb 0 6.2e-16" in text
     assert data == tmp_path / "run.txt"
 
 
