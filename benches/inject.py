@@ -44,14 +44,19 @@ MAX_STEP = 2e-12           # 5 ps lost convergence, or accuracy with Gear
 # Detune and correction curve
 # A chirp slow enough to put the first slip within 5% of the lock edge takes
 # about 1000 reference cycles (Adler's map), some 3 CPU hours here. The ring
-# is run instead at a detune beyond any lock range expected, 2.5% either way,
-# where it slips through every phase in a few cycles. Each pulse's correction
+# is run instead at a detune beyond any lock range expected, 2.345% either
+# way, where it slips through every phase in a few cycles. Each pulse's correction
 # is read against the phase at which it hit, and the lock edges are the
 # detunes that the largest and the smallest correction just cancel. The run
 # above an eighth of the ring's own frequency lingers near the largest
 # correction, the one below near the smallest, so each run gives one edge
 # finely.
-DETUNE = 0.025
+# At 2.5% the ring slips exactly 0.2 of a period a pulse, so the phases at
+# the pulses repeated every 5 pulses and the run above missed the largest
+# correction at tt. At 2.345% a pulse lands 0.1876 of a period later each
+# time, and 20 pulses leave no gap over 0.064 of a period, the ring's own
+# correction aside.
+DETUNE = 0.02345
 HARMONICS = 5
 SETTLED_SHARE = 0.5        # of a reference period, past the pulse's transient
 FIT_RESIDUAL = 0.1         # of the half span of the curve

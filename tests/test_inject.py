@@ -318,9 +318,15 @@ def test_pulse_shape_refuses_a_missing_pulse():
         inject.pulse_shape(time, pulse, np.zeros_like(clock), edges, 0.5e-9)
 
 
-@pytest.mark.parametrize("name, direction, expected", [("up", 1, "517.6250"), ("down", -1, "492.3750")])
+@pytest.mark.parametrize("name, direction, expected", [("up", 1, "516.8423"), ("down", -1, "493.1578")])
 def test_detuned_run_centres_on_the_ring_not_on_the_target(monkeypatch, tmp_path, name, direction, expected):
     ran = []
     monkeypatch.setattr(inject.spice, "run", lambda deck, log, stop: ran.append(deck.read_text()))
     inject.run_detuned(tmp_path, "header.spice", "cells.spice", (12, 594), name, direction, 4.04e9)
     assert ran[0].startswith(f"main ring injected in quadrant 0, band 12, code 594, reference {expected} MHz")
+
+
+def test_the_detune_spreads_the_pulse_phases():
+    slip = (RATIO * inject.DETUNE) % 1
+    phases = np.sort(np.mod(np.arange(inject.PULSES) * slip, 1))
+    assert np.max(np.diff(np.append(phases, phases[0] + 1))) < 0.07

@@ -60,6 +60,37 @@ therefore slows the ring and overstates the injection, and a 5 ps step
 does not serve these decks.
 
 The deck keeps the trapezoidal rule with ``xmu=0.45 chgtol=1e-16 itl4=100``
-and a 2 ps maximum step. The loop deck should take the same settings. The
-injection strengths recorded with 5 ps Gear steps are overstated and must
-be taken again at 2 ps and checked against 1 ps.
+and a 2 ps maximum step. The injection strengths recorded with 5 ps Gear
+steps are overstated and were taken again at 2 ps.
+
+Second failure at ff
+--------------------
+
+The first full runs at 2 ps (``signoff sim signoff/hawq.toml inject --corner
+ff``, schematic) stopped with "Timestep too small" at 20.54 ns in the run
+above the ring and at 27.69 ns in the run below, ngspice again naming
+``div_rst``. In the run above the ring the stop fell 5 ps after ``pck``
+rose, so at the decision of bbpd B. The waveform of the other run was not
+examined. The former generator's deck stops at ff after 1.05 ns, at
+``inj_en``.
+
+Each of the variants below ran the deck above the ring to 23 ns at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - ``div_rst`` and ``inj_en`` driven by two kit inverters in place of 1 kohm
+     - stopped at 20.54 ns, naming the driver's inner node
+   * - Gear's rule, second order, 2 ps
+     - ran to 23 ns
+   * - bbpd B's outputs loaded by 0.62 fF each, ``ckwordb`` by its wire load
+     - ran to 23 ns
+
+The detector's outputs were left open in this deck. In the IP ``dec``
+drives a logic pin (0.62 fF at ff in the loop bench), and an open StrongARM
+output regenerates with nothing to hold it, much as the open outputs of the
+replica's buffers did in the loop deck (``doc/notes/loop_ff_time_step.rst``).
+The deck now loads both outputs with a logic pin and keeps the trapezoidal
+rule at 2 ps.
