@@ -112,7 +112,7 @@ def driven(net, high):
     return f"Rdrv_{net} {'high' if high else '0'} {net} {DRIVE_OHMS}"
 
 
-def inject_deck(path, header, netlist, codes, frequency, stop, max_step=MAX_STEP):
+def inject_deck(path, header, netlist, codes, frequency, stop, max_step=MAX_STEP, method="trap xmu=0.45"):
     band, code = codes
     plus, minus = reference_pwl(reference_edges(frequency, stop), stop)
     controls = [driven(f"range{bit}", (ringrun.RANGE >> bit) & 1) for bit in range(2)]
@@ -167,8 +167,7 @@ Cword     ckword 0 {WORD_LOAD}
 Xbbpd     tapp tapn pck dec decb vdd 0 bbpd
 Cwordb    ckwordb 0 {{cwire*cscale}}
 
-* The detector's outputs carry a logic pin each. Left open, they stopped the
-* trapezoidal rule at ff as pck rose (doc/notes/inject_ff_time_step.rst).
+* detector outputs, a logic pin each
 Cdec      dec  0 {DECISION_LOAD}
 Cdecb     decb 0 {DECISION_LOAD}
 
@@ -178,7 +177,7 @@ Cdecb     decb 0 {DECISION_LOAD}
 
 * Trapezoidal steps of at most 2 ps. Gear steps of 5 ps ran through but moved
 * the ring's frequency by 0.8% against 1 ps (doc/notes/inject_ff_time_step.rst).
-.option method=trap xmu=0.45 chgtol=1e-16 itl4=100
+.option method={method} chgtol=1e-16 itl4=100
 .control
 set wr_singlescale
 save v(refp) v(refn) v(ip) v(in) v(inj_ip) v(pck)
@@ -408,8 +407,18 @@ def run_detuned(folder, header, netlist, codes, name, direction, centre, max_ste
     frequency = centre / RATIO * (1 + direction * DETUNE)
     stop = INJECT_AT + (SKIPPED + PULSES + 2) / frequency
     deck, data = inject_deck(folder / f"inject_{name}.cir", header, netlist, codes, frequency, stop, max_step)
+    try:
+        spice.run(deck, deck.with_suffix(".log"), stop)
+        return data, "trap"
+    except RuntimeError:
+        if "Timestep too small" not in deck.with_suffix(".log").read_text():
+            raise
+    # At ff the trapezoidal rule loses its step at bbpd B's decisions
+    # (doc/notes/inject_ff_time_step.rst); Gear's rule at the same step runs.
+    deck, data = inject_deck(folder / f"inject_{name}_gear.cir", header, netlist, codes, frequency, stop,
+                             max_step, "gear maxord=2")
     spice.run(deck, deck.with_suffix(".log"), stop)
-    return data
+    return data, "gear"
 
 
 def detuned_runs(folder, header, netlist, codes, centre, jobs=1, max_step=MAX_STEP):
@@ -484,8 +493,9 @@ def main():
     step = options.step_ps * 1e-12
     centre = free_running(folder, header, netlist, codes, step)
     print(f"free_start_ghz = {centre / 1e9:.5f}")
-    data = detuned_runs(folder, header, netlist, codes, centre, options.jobs, step)
-    found = {name: analyse_run(path, name) for name, path in data.items()}
+    runs = detuned_runs(folder, header, netlist, codes, centre, options.jobs, step)
+    print(f"gear_runs = {sum(method == 'gear' for _, method in runs.values())}")
+    found = {name: analyse_run(path, name) for name, (path, _) in runs.items()}
     periods = [period for period, _, _, _ in found.values()]
     if abs(periods[0] / periods[1] - 1) > FREE_DRIFT:
         raise BenchError(f"the two runs' free-running periods differ by {periods[0] / periods[1] - 1:.2%}")

@@ -330,3 +330,29 @@ def test_the_detune_spreads_the_pulse_phases():
     slip = (RATIO * inject.DETUNE) % 1
     phases = np.sort(np.mod(np.arange(inject.PULSES) * slip, 1))
     assert np.max(np.diff(np.append(phases, phases[0] + 1))) < 0.07
+
+
+@pytest.mark.parametrize("message, method", [("Timestep too small; time = 2.05e-08", "gear"), (None, "trap")])
+def test_a_lost_time_step_reruns_with_gear_only(monkeypatch, tmp_path, message, method):
+    decks = []
+
+    def run(deck, log, stop):
+        decks.append(deck.read_text())
+        if message and len(decks) == 1:
+            log.write_text(message)
+            raise RuntimeError("ngspice exited with 1")
+
+    monkeypatch.setattr(inject.spice, "run", run)
+    data, used = inject.run_detuned(tmp_path, "header.spice", "cells.spice", (12, 594), "up", 1, 4.0e9)
+    assert used == method and len(decks) == (2 if message else 1)
+    assert f".option method={'gear maxord=2' if message else 'trap xmu=0.45'} chgtol=1e-16" in decks[-1]
+
+
+def test_another_simulator_failure_is_not_retried(monkeypatch, tmp_path):
+    def run(deck, log, stop):
+        log.write_text("Error: no such subcircuit")
+        raise RuntimeError("ngspice exited with 1")
+
+    monkeypatch.setattr(inject.spice, "run", run)
+    with pytest.raises(RuntimeError):
+        inject.run_detuned(tmp_path, "header.spice", "cells.spice", (12, 594), "up", 1, 4.0e9)

@@ -88,9 +88,16 @@ Each of the variants below ran the deck above the ring to 23 ns at ff.
    * - bbpd B's outputs loaded by 0.62 fF each, ``ckwordb`` by its wire load
      - ran to 23 ns
 
-The detector's outputs were left open in this deck. In the IP ``dec``
-drives a logic pin (0.62 fF at ff in the loop bench), and an open StrongARM
-output regenerates with nothing to hold it, much as the open outputs of the
-replica's buffers did in the loop deck (``doc/notes/loop_ff_time_step.rst``).
-The deck now loads both outputs with a logic pin and keeps the trapezoidal
-rule at 2 ps.
+The detector's outputs were left open in this deck, while in the IP ``dec``
+drives a logic pin (0.62 fF at ff in the loop bench). The deck now loads
+both outputs with a logic pin. That is not the cure, however. The full run
+with these loads stopped again at 20.54 ns, so the loaded variant above
+passed only because it ended at 23 ns, which changes ngspice's choice of
+steps. The cause in bbpd B was not found.
+
+Each run of the bench that loses its step with the trapezoidal rule is now
+run again with Gear's rule (second order) at the same 2 ps maximum step, as
+the model bench does, and the bench prints the number of such runs as
+``gear_runs``. Gear's damping at 5 ps moved the ring by 0.78%, and at 2 ps
+it was not checked against the trapezoidal rule or 1 ps, so figures with
+``gear_runs`` above zero carry that uncertainty.
