@@ -27,5 +27,5 @@ Fix
 
 A short run of the injection deck with injection held off (to 14 ns) gives
 the ring's free-running frequency, and both runs now set their reference
-2.5% either side of an eighth of it. The bench prints this frequency as
-``free_start_ghz``. It costs about one CPU minute at each corner.
+2.345% either side of an eighth of it. The bench prints this frequency as
+``free_start_ghz``. It took about two minutes at tt and ff.

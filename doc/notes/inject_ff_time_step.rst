@@ -91,9 +91,9 @@ Each of the variants below ran the deck above the ring to 23 ns at ff.
 The detector's outputs were left open in this deck, while in the IP ``dec``
 drives a logic pin (0.62 fF at ff in the loop bench). The deck now loads
 both outputs with a logic pin. That is not the cure, however. The full run
-with these loads stopped again at 20.54 ns, so the loaded variant above
-passed only because it ended at 23 ns, which changes ngspice's choice of
-steps. The cause in bbpd B was not found.
+with these loads stopped again at 20.54 ns. The loaded variant above most
+likely passed only because its shorter run changes the steps that ngspice
+takes. The cause in bbpd B was not found.
 
 Each run of the bench that loses its step with the trapezoidal rule is now
 run again with Gear's rule (second order) at the same 2 ps maximum step, as

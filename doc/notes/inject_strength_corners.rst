@@ -5,29 +5,74 @@ Injection strength across corners
 Failure
 -------
 
-The injection run (``make inject CORNER=C``, schematic, with 5 ps Gear
-steps) gave an injection strength of A = 0.393 rad at tt and 0.810 rad at ss, so ss lies above the
-0.35 to 0.75 rad that the deskew plan holds A to (DR-1). At ff A was 0.362 rad, just inside the window.
+With the resistor-timed pulse generator the injection strength A leaves the
+0.35 to 0.75 rad that the deskew plan holds it to (DR-1) at ss, and it stays
+below the 0.55 rad that the jitter budget assumes at tt. The figures below
+come from the injection bench at 2 ps steps (schematic). The width, peak and
+delay are those of the pulse at the ring's injection input, read at half its
+own peak. The ff run had not finished when these figures were taken, since
+both of its detuned runs lose their step with the trapezoidal rule and are
+run again with Gear's rule (``doc/notes/inject_ff_time_step.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Run
+     - ``inject_tt_codes``
+     - ``inject_ss``
+     - ``inject_ff``
+   * - Free-running frequency (GHz)
+     - 4.145
+     - 4.028
+     - no figure
+   * - Injection strength A (rad)
+     - 0.428
+     - 0.818
+     - no figure
+   * - Lock range either way (%)
+     - 0.851
+     - 1.627
+     - no figure
+   * - Pulse width at the ring (ps)
+     - 32.97
+     - 40.41
+     - no figure
+   * - A for each ps of width (rad/ps)
+     - 0.0130
+     - 0.0202
+     - no figure
 
 Cause
 -----
 
 A follows the charge of one pulse against the charge that the ring swings.
-The pulse is 31.4 ps wide at tt, 38.5 ps at ss and 26.9 ps at ff
-(``refpulse`` bench), so the width alone moves A by 1.23 at ss and 0.86 at
-ff against tt, where A moved by 2.06 and 0.92. The rest, about 1.7 at ss,
-comes from the ring's injection device against its own swing, which the
-width cannot cancel. Between ss and ff A spreads by 2.24, more than the 2.14
-that the window allows even when centred.
+The ring alone gives about 1.6 times the A for each picosecond of width at ss
+that it gives at tt, and the generator's width is 1.22 times wider at ss than
+at tt in the ``refpulse`` bench (38.5 against 31.4 ps), so the two add up.
+The starved generator was almost flat (32.5, 31.0 and 33.2 ps at tt, ss and
+ff with the bias cell, ``refpulse --quick``), which is why the model bench
+found A inside the window with it (0.426, 0.646 and 0.416 rad), but its width
+left the 25 to 40 ps window at two crossings
+(``doc/notes/pulsegen_width_crossings.rst``).
 
-Status
-------
+What would bring A inside
+-------------------------
 
-Open. The 5 ps Gear steps of these runs overstate the largest correction by
-about a quarter at tt (``doc/notes/inject_ff_time_step.rst``), so every
-figure above must be taken again at 2 ps before the spread is judged. The pulse width already holds 26.8 to 38.7 ps over the corners and
-crossings, and the ring's injection device is being resized to raise A to
-about 0.55 rad at tt. Centring A at 0.55 rad with the present spread would
-put ss near 1.1 rad, so the injection current must track the ring's own
-charge across corners (for example drawn from the ring's tail rather than
-set by its own bias) before A fits the window at every corner.
+The figures below assume that A scales with the width at each corner, which
+was not checked by a run at a second width. On that basis 0.55 rad at tt
+needs about 42.4 ps at the ring, beyond the 40 ps allowed, so the width
+alone cannot reach it on the present injection devices. A of at most 0.75 at
+ss needs at most 37.1 ps at the ring there. For 0.55 at tt with A inside the
+window at ss, the width at ss must be at most 0.87 of that at tt, while this
+generator gives 1.22 and the starved one 0.95. No pulse height was tried.
+
+The change that fits is in two parts, neither made here. The ring's
+injection source (``Ninj_source_*`` in ``cells/ring.sp``, 68 fins) grows to
+88 fins, so the present 33 ps at tt gives 0.55 rad. The pulse generator is
+then reworked so that its width at the ring is at most 28.6 ps at ss, while
+25 to 40 ps holds at every crossing. The least width at ff follows once the
+ff run gives its A.
