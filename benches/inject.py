@@ -27,11 +27,11 @@ REF_RAMP = 50e-12
 SOURCE_OHMS = 50
 LANE_LOAD = 40e-15
 WORD_LOAD = 1e-15          # logic pin on ckword
+DECISION_LOAD = 0.62e-15   # logic pin on dec, the loop bench's figure at ff
 DRIVE_OHMS = 1000          # output resistance of a logic output
 GRID = 1e-12               # every breakpoint on it, see reference_pwl
 
 # Schedule
-RAMP = 1e-9                # supplies from zero
 RESET = 4e-9               # divider reset released
 FIRST_EDGE = 1e-9
 FREE_FROM = 6e-9           # start-up left out
@@ -39,22 +39,29 @@ INJECT_AT = 14e-9          # injection enabled, free-running window ends
 SKIPPED = 2                # reference cycles after the enable
 PULSES = 20                # pulses measured in each run
 FREE_DRIFT = 1e-3          # largest change of the free-running frequency
-MAX_STEP = 2e-12           # 5 ps steps lost convergence at the reference edges
+MAX_STEP = 2e-12           # 5 ps lost convergence, or accuracy with Gear
 
 # Detune and correction curve
 # A chirp slow enough to put the first slip within 5% of the lock edge takes
 # about 1000 reference cycles (Adler's map), some 3 CPU hours here. The ring
-# is run instead at a detune beyond any lock range expected, 2.5% either way,
-# where it slips through every phase in a few cycles. Each pulse's correction
+# is run instead at a detune beyond any lock range expected, 2.345% either
+# way, where it slips through every phase in a few cycles. Each pulse's correction
 # is read against the phase at which it hit, and the lock edges are the
 # detunes that the largest and the smallest correction just cancel. The run
-# above f_out/8 lingers near the largest correction, the one below near the
-# smallest, so each run gives one edge finely.
-DETUNE = 0.025
+# above an eighth of the ring's own frequency lingers near the largest
+# correction, the one below near the smallest, so each run gives one edge
+# finely.
+# At 2.5% the ring slips exactly 0.2 of a period a pulse, so the phases at
+# the pulses repeated every 5 pulses and the run above missed the largest
+# correction at tt. At 2.345% a pulse lands 0.1876 of a period later each
+# time, and 20 pulses leave no gap over 0.064 of a period, the ring's own
+# correction aside.
+DETUNE = 0.02345
 HARMONICS = 5
 SETTLED_SHARE = 0.5        # of a reference period, past the pulse's transient
 FIT_RESIDUAL = 0.1         # of the half span of the curve
 RAW_MARGIN = 0.1           # fitted extreme against the sampled one
+LEAST_PULSE = 0.1          # V, peak below which no pulse is judged
 
 
 
@@ -105,7 +112,7 @@ def driven(net, high):
     return f"Rdrv_{net} {'high' if high else '0'} {net} {DRIVE_OHMS}"
 
 
-def inject_deck(path, header, netlist, codes, frequency, stop):
+def inject_deck(path, header, netlist, codes, frequency, stop, max_step=MAX_STEP, method="trap xmu=0.45"):
     band, code = codes
     plus, minus = reference_pwl(reference_edges(frequency, stop), stop)
     controls = [driven(f"range{bit}", (ringrun.RANGE >> bit) & 1) for bit in range(2)]
@@ -120,10 +127,10 @@ def inject_deck(path, header, netlist, codes, frequency, stop):
 .include {header}
 .include {netlist}
 
-* supplies ramped from zero, enable, divider reset and injection enable
-Vdd      vdd     0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Ven      en      0 PWL(0 0 {RAMP:.3e} {{vdd}})
-Vrst     rst_drive 0 PWL(0 0 {RAMP:.3e} {{vdd}} {RESET:.3e} {{vdd}} {RESET + 20e-12:.3e} 0)
+* supply, enable, divider reset and injection enable
+Vdd      vdd     0 {{vdd}}
+Ven      en      0 {{vdd}}
+Vrst     rst_drive 0 PWL(0 {{vdd}} {RESET:.3e} {{vdd}} {RESET + 20e-12:.3e} 0)
 Vinj_en  inj_drive 0 PWL(0 0 {INJECT_AT:.3e} 0 {INJECT_AT + 20e-12:.3e} {{vdd}})
 Rdrv_rst rst_drive div_rst {DRIVE_OHMS}
 Rdrv_inj inj_drive inj_en  {DRIVE_OHMS}
@@ -132,7 +139,7 @@ Rdrv_inj inj_drive inj_en  {DRIVE_OHMS}
 * Each control goes through a resistor. With a voltage source on every gate
 * net, ngspice 45 lost convergence for good just after some reference edges,
 * whatever the method, step or iteration limit.
-Vhigh    high    0 PWL(0 0 {RAMP:.3e} {{vdd}})
+Vhigh    high    0 {{vdd}}
 {chr(10).join(controls)}
 
 * reference legs through 50 ohm
@@ -158,22 +165,24 @@ Cl270     ck270 0 {LANE_LOAD}
 Xdiv      ip in ckword ckwordb div_rst vdd 0 div8
 Cword     ckword 0 {WORD_LOAD}
 Xbbpd     tapp tapn pck dec decb vdd 0 bbpd
+Cwordb    ckwordb 0 {{cwire*cscale}}
 
-* The run starts from power-up with every node at zero. A charge kick into
-* the ring once the supply is up stands in for the noise that starts it, as
-* in the tuning and loop decks; an initial imbalance was lost in the supply
-* ramp at ss.
-Ikick    0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.3e} 10p 10p 20p 1)
-* As in the loop bench: the default charge tolerance (1e-14 C) let the
-* time step collapse at ff, just after the divider's reset was released;
-* 0.1 fC, a slightly damped trapezoidal rule and 100 Newton iterations a
-* time point cure it (doc/notes/loop_ff_time_step.rst).
-.option method=trap xmu=0.45 chgtol=1e-16 itl4=100
+* detector outputs, a logic pin each
+Cdec      dec  0 {DECISION_LOAD}
+Cdecb     decb 0 {DECISION_LOAD}
+
+* The ring starts from an initial imbalance of its I half, taken with the
+* supply already up, and every other node starts at zero.
+.ic v(ip)={{vdd}} v(in)=0
+
+* Trapezoidal steps of at most 2 ps. Gear steps of 5 ps ran through but moved
+* the ring's frequency by 0.8% against 1 ps (doc/notes/inject_ff_time_step.rst).
+.option method={method} chgtol=1e-16 itl4=100
 .control
 set wr_singlescale
-save v(refp) v(refn) v(ip) v(in)
-tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
-wrdata {data} v(refp) v(refn) v(ip) v(in)
+save v(refp) v(refn) v(ip) v(in) v(inj_ip) v(pck)
+tran 1p {stop * 1e9:.3f}n 0 {max_step:.3g} uic
+wrdata {data} v(refp) v(refn) v(ip) v(in) v(inj_ip) v(pck)
 let tran_end = time[length(time)-1]
 print tran_end
 .endc
@@ -237,6 +246,46 @@ def pulse_corrections(ref_edges, out_edges, period, settled=SETTLED_SHARE):
     corrections = lines[:-1] - lines[1:]
     phases = np.mod(lines[:-1] - ref[1:-1], period)
     return phases, corrections
+
+
+def pulse_shape(time, pulse, clock, ref_edges, start):
+    """Width, peak, delay and detector clock skew of the pulses after start.
+
+    Both edges are read at half the pulse's own peak, so a pulse that falls
+    short of the supply keeps a true width. The delay runs from the
+    reference crossing before each pulse to its rising edge, and the skew
+    from the pulse centre to the nearest rising edge of the clock at half
+    its own peak. Returns seconds, volts, seconds and seconds, as means.
+    """
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    keep = time >= start
+    if not np.any(keep):
+        raise ValueError(f"no samples after {start:.6g} s")
+    peak = float(np.max(pulse[keep]))
+    if not peak > LEAST_PULSE:
+        raise ValueError(f"pulse peak {peak:.3f} V after {start:.6g} s: no pulse")
+    rises = measure.crossings(time, pulse, peak / 2, "rise")
+    falls = measure.crossings(time, pulse, peak / 2, "fall")
+    rises = rises[rises >= start]
+    ref = np.asarray(ref_edges, dtype=float)
+    widths, delays, centres = [], [], []
+    for rise in rises:
+        later, earlier = falls[falls > rise], ref[ref <= rise]
+        if len(later) == 0 or len(earlier) == 0:
+            continue
+        widths.append(later[0] - rise)
+        delays.append(rise - earlier[-1])
+        centres.append((rise + later[0]) / 2)
+    if len(widths) < 2:
+        raise ValueError(f"{len(widths)} whole pulses after {start:.6g} s")
+    clock = np.asarray(clock, dtype=float)
+    clock_top = float(np.max(clock[keep]))
+    clock_rises = measure.crossings(time, clock, clock_top / 2, "rise")
+    if len(clock_rises) == 0:
+        raise ValueError("the detector clock never rises")
+    skews = [clock_rises[np.argmin(np.abs(clock_rises - centre))] - centre for centre in centres]
+    return float(np.mean(widths)), peak, float(np.mean(delays)), float(np.mean(skews))
 
 
 def cycles_slipped(ref_edges, out_edges, ratio=RATIO):
@@ -343,19 +392,40 @@ def locked_phase(coefficients, period, correction, points=3600):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_detuned(folder, header, netlist, codes, name, direction):
-    """One run with the reference detuned from f_out/8; returns its data file."""
-    frequency = F_OUT / RATIO * (1 + direction * DETUNE)
+def free_running(folder, header, netlist, codes, max_step=MAX_STEP):
+    """The ring's free-running frequency in the injection deck, before any pulse."""
+    deck, data = inject_deck(folder / "inject_free.cir", header, netlist, codes, F_OUT / RATIO, INJECT_AT,
+                             max_step)
+    spice.run(deck, deck.with_suffix(".log"), INJECT_AT)
+    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "inj_ip", "pck"])
+    edges = measure.crossings(time, values["ip"] - values["in"], 0.0, "rise")
+    return 1 / free_period(edges, FREE_FROM, INJECT_AT)
+
+
+def run_detuned(folder, header, netlist, codes, name, direction, centre, max_step=MAX_STEP):
+    """One run with the reference detuned from centre/8; returns its data file."""
+    frequency = centre / RATIO * (1 + direction * DETUNE)
     stop = INJECT_AT + (SKIPPED + PULSES + 2) / frequency
-    deck, data = inject_deck(folder / f"inject_{name}.cir", header, netlist, codes, frequency, stop)
+    deck, data = inject_deck(folder / f"inject_{name}.cir", header, netlist, codes, frequency, stop, max_step)
+    try:
+        spice.run(deck, deck.with_suffix(".log"), stop)
+        return data, "trap"
+    except RuntimeError:
+        if "Timestep too small" not in deck.with_suffix(".log").read_text():
+            raise
+    # At ff the trapezoidal rule loses its step at bbpd B's decisions
+    # (doc/notes/inject_ff_time_step.rst); Gear's rule at the same step runs.
+    deck, data = inject_deck(folder / f"inject_{name}_gear.cir", header, netlist, codes, frequency, stop,
+                             max_step, "gear maxord=2")
     spice.run(deck, deck.with_suffix(".log"), stop)
-    return data
+    return data, "gear"
 
 
-def detuned_runs(folder, header, netlist, codes):
-    """The ring with its reference above and below f_out/8, side by side."""
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        futures = {name: pool.submit(run_detuned, folder, header, netlist, codes, name, direction)
+def detuned_runs(folder, header, netlist, codes, centre, jobs=1, max_step=MAX_STEP):
+    """The ring with its reference above and below centre/8."""
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = {name: pool.submit(run_detuned, folder, header, netlist, codes, name, direction, centre,
+                                     max_step)
                    for name, direction in (("up", 1), ("down", -1))}
         return {name: future.result() for name, future in futures.items()}
 
@@ -363,7 +433,7 @@ def detuned_runs(folder, header, netlist, codes):
 def analyse_run(data, name):
     direction = 1 if name == "up" else -1
     # the ring's own crossings, on which the lock acts
-    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in"])
+    time, values = waves.read_wrdata(data, ["refp", "refn", "ip", "in", "inj_ip", "pck"])
     ref_edges = measure.crossings(time, values["refp"] - values["refn"], 0.0, "rise")
     out_edges = measure.crossings(time, values["ip"] - values["in"], 0.0, "rise")
     period = free_period(out_edges, FREE_FROM, INJECT_AT)
@@ -376,7 +446,8 @@ def analyse_run(data, name):
     if -direction * cycles_slipped(ref_edges[first:], out_edges) < 1:
         raise BenchError(f"{name} run: no slip at {DETUNE:.1%} detune, so the lock range "
                          "reaches beyond the sweep")
-    return period, phases, corrections
+    shape = pulse_shape(time, values["inj_ip"], values["pck"], ref_edges, ref_edges[first])
+    return period, phases, corrections, shape
 
 
 def write_curve(path, samples, coefficients, period):
@@ -403,6 +474,8 @@ def environment():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", help="band,code in place of the search")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=1, help="simulations at once")
+    parser.add_argument("--step-ps", type=float, default=MAX_STEP * 1e12, help="largest time step")
     options = parser.parse_args()
     folder, header, netlist = environment()
 
@@ -414,13 +487,20 @@ def main():
     print(f"code = {codes[1]}")
 
     # Correction curve from both runs
-    data = detuned_runs(folder, header, netlist, codes)
-    found = {name: analyse_run(path, name) for name, path in data.items()}
-    periods = [period for period, _, _ in found.values()]
+    # The band and code come from the ring's own tuning deck, which ran 0.7%
+    # from the injection deck at ss, so the detune is set from this deck's own
+    # free-running frequency.
+    step = options.step_ps * 1e-12
+    centre = free_running(folder, header, netlist, codes, step)
+    print(f"free_start_ghz = {centre / 1e9:.5f}")
+    runs = detuned_runs(folder, header, netlist, codes, centre, options.jobs, step)
+    print(f"gear_runs = {sum(method == 'gear' for _, method in runs.values())}")
+    found = {name: analyse_run(path, name) for name, (path, _) in runs.items()}
+    periods = [period for period, _, _, _ in found.values()]
     if abs(periods[0] / periods[1] - 1) > FREE_DRIFT:
         raise BenchError(f"the two runs' free-running periods differ by {periods[0] / periods[1] - 1:.2%}")
     period = float(np.mean(periods))
-    samples = {name: (phases, corrections) for name, (_, phases, corrections) in found.items()}
+    samples = {name: (phases, corrections) for name, (_, phases, corrections, _) in found.items()}
     phases = np.concatenate([phases for phases, _ in samples.values()])
     corrections = np.concatenate([corrections for _, corrections in samples.values()])
     coefficients, residual = fit_curve(phases, corrections, period)
@@ -448,6 +528,14 @@ def main():
     print(f"a_rad = {strength(share):.4f}")
     print(f"curve_residual_pct = {residual / half * 100:.2f}")
     print(f"pulse_phase_span_deg = {np.mod(high - low, period) / period * 360:.2f}")
+
+    # Pulse at the ring's injection input
+    shapes = np.array([shape for _, _, _, shape in found.values()])
+    width, _, delay, skew = shapes.mean(axis=0)
+    print(f"inj_width_ps = {width * 1e12:.2f}")
+    print(f"inj_peak_v = {shapes[:, 1].min():.4f}")
+    print(f"inj_delay_ps = {delay * 1e12:.2f}")
+    print(f"pck_skew_ps = {skew * 1e12:.2f}")
 
     # Phase at the pulse at half the lock range either way
     middle = (largest + smallest) / 2

@@ -249,3 +249,110 @@ def test_fit_refuses_garbled_samples():
     values[3] = float("nan")
     with pytest.raises(ValueError):
         inject.fit_curve(phases, values, PERIOD)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step, printed", [(inject.MAX_STEP, "2e-12"), (1e-12, "1e-12")])
+def test_deck_starts_from_an_imbalance_and_limits_its_step(tmp_path, step, printed):
+    path, data = inject.inject_deck(tmp_path / "run.cir", "header.spice", "cells.spice", (12, 594),
+                                    512.5e6, 20e-9, step)
+    text = path.read_text()
+    assert ".ic v(ip)={vdd} v(in)=0" in text
+    assert "method=trap xmu=0.45 chgtol=1e-16" in text
+    assert f" 0 {printed} uic" in text
+    assert "Ikick" not in text and "Vdd      vdd     0 {vdd}\n" in text
+    assert "Cdec      dec  0 6.2e-16" in text and "Cdecb     decb 0 6.2e-16" in text
+    assert data == tmp_path / "run.txt"
+
+
+# ---------------------------------------------------------------------------
+# Pulse at the injection input
+# ---------------------------------------------------------------------------
+
+STEP = 0.1e-12
+
+
+def pulse_train(width, delay, peak, skew, edges=(1e-9, 3e-9, 5e-9), ramp=4e-12):
+    """Trapezoid pulses behind each edge and a clock that rises skew after their centres."""
+    time = np.arange(0, 6e-9, STEP)
+    pulse, clock = np.zeros_like(time), np.zeros_like(time)
+    for edge in edges:
+        rise = edge + delay
+        pulse = np.maximum(pulse, peak * np.clip(np.minimum((time - rise + ramp / 2) / ramp,
+                                                            (rise + width - time + ramp / 2) / ramp), 0, 1))
+        centre = rise + width / 2 + skew
+        clock = np.maximum(clock, 0.7 * np.clip(np.minimum((time - centre + ramp / 2) / ramp,
+                                                           (centre + 200e-12 - time) / ramp), 0, 1))
+    return time, pulse, clock, np.array(edges)
+
+
+@pytest.mark.parametrize("width, delay, peak, skew", [(31e-12, 47e-12, 0.70, -0.8e-12),
+                                                      (62e-12, 23e-12, 0.35, 1.5e-12)])
+def test_pulse_shape_reads_a_known_pulse(width, delay, peak, skew):
+    time, pulse, clock, edges = pulse_train(width, delay, peak, skew)
+    found = inject.pulse_shape(time, pulse, clock, edges, 0.5e-9)
+    assert found[0] == pytest.approx(width, abs=0.2e-12)
+    assert found[1] == pytest.approx(peak, abs=1e-3)
+    assert found[2] == pytest.approx(delay, abs=0.2e-12)
+    assert found[3] == pytest.approx(skew, abs=0.2e-12)
+
+
+def test_pulse_shape_tells_a_late_clock_from_an_early_one():
+    time, pulse, clock, edges = pulse_train(31e-12, 47e-12, 0.7, 3e-12)
+    late = inject.pulse_shape(time, pulse, clock, edges, 0.5e-9)[3]
+    time, pulse, clock, edges = pulse_train(31e-12, 47e-12, 0.7, -3e-12)
+    early = inject.pulse_shape(time, pulse, clock, edges, 0.5e-9)[3]
+    assert late == pytest.approx(3e-12, abs=0.2e-12) and early == pytest.approx(-3e-12, abs=0.2e-12)
+
+
+def test_pulse_shape_refuses_a_missing_pulse():
+    time, pulse, clock, edges = pulse_train(31e-12, 47e-12, 0.7, 0.0)
+    with pytest.raises(ValueError, match="no pulse"):
+        inject.pulse_shape(time, np.zeros_like(pulse), clock, edges, 0.5e-9)
+    with pytest.raises(ValueError, match="whole pulses"):
+        inject.pulse_shape(time, pulse, clock, edges, 4.5e-9)
+    with pytest.raises(ValueError, match="never rises"):
+        inject.pulse_shape(time, pulse, np.zeros_like(clock), edges, 0.5e-9)
+
+
+@pytest.mark.parametrize("name, direction, expected", [("up", 1, "516.8423"), ("down", -1, "493.1578")])
+def test_detuned_run_centres_on_the_ring_not_on_the_target(monkeypatch, tmp_path, name, direction, expected):
+    ran = []
+    monkeypatch.setattr(inject.spice, "run", lambda deck, log, stop: ran.append(deck.read_text()))
+    inject.run_detuned(tmp_path, "header.spice", "cells.spice", (12, 594), name, direction, 4.04e9)
+    assert ran[0].startswith(f"main ring injected in quadrant 0, band 12, code 594, reference {expected} MHz")
+
+
+def test_the_detune_spreads_the_pulse_phases():
+    slip = (RATIO * inject.DETUNE) % 1
+    phases = np.sort(np.mod(np.arange(inject.PULSES) * slip, 1))
+    assert np.max(np.diff(np.append(phases, phases[0] + 1))) < 0.07
+
+
+@pytest.mark.parametrize("message, method", [("Timestep too small; time = 2.05e-08", "gear"), (None, "trap")])
+def test_a_lost_time_step_reruns_with_gear_only(monkeypatch, tmp_path, message, method):
+    decks = []
+
+    def run(deck, log, stop):
+        decks.append(deck.read_text())
+        if message and len(decks) == 1:
+            log.write_text(message)
+            raise RuntimeError("ngspice exited with 1")
+
+    monkeypatch.setattr(inject.spice, "run", run)
+    data, used = inject.run_detuned(tmp_path, "header.spice", "cells.spice", (12, 594), "up", 1, 4.0e9)
+    assert used == method and len(decks) == (2 if message else 1)
+    assert f".option method={'gear maxord=2' if message else 'trap xmu=0.45'} chgtol=1e-16" in decks[-1]
+
+
+def test_another_simulator_failure_is_not_retried(monkeypatch, tmp_path):
+    def run(deck, log, stop):
+        log.write_text("Error: no such subcircuit")
+        raise RuntimeError("ngspice exited with 1")
+
+    monkeypatch.setattr(inject.spice, "run", run)
+    with pytest.raises(RuntimeError):
+        inject.run_detuned(tmp_path, "header.spice", "cells.spice", (12, 594), "up", 1, 4.0e9)
