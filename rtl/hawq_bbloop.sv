@@ -140,8 +140,9 @@ module hawq_bbloop #(
 
   // Proportional path, added ahead of the modulator. Its signed step is
   // registered ahead of the adder, and -2^k is all ones shifted left by k, so
-  // no adder is needed to negate it.
-  assign kp_delta_d = freq_mode_q ? '0 :
+  // no adder is needed to negate it. The step registered at a load would
+  // carry the gain before the load, so none is taken there.
+  assign kp_delta_d = (freq_mode_q || load) ? '0 :
                       KpKeep & (dec ? {SumWidth{1'b1}} << kp_shift_q
                                     : SumWidth'(1) << kp_shift_q);
   assign x_next     = acc_wide + kp_delta_q;

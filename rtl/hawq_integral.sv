@@ -107,8 +107,12 @@ module hawq_integral #(
       high_mask_d = HighAll;
       high_up_d   = high_up_q;
     end
+    // A load clears the step taken a cycle ahead, which was sized by the
+    // gains before the load and would move the loaded value.
     if (load) begin
-      pending_d = 1'b0;
+      pending_d   = 1'b0;
+      low_mask_d  = '0;
+      high_mask_d = '0;
     end
   end
 

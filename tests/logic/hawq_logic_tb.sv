@@ -489,6 +489,34 @@ module hawq_logic_tb;
     locked = (lock === 1'b1);
   endtask
 
+  // A preset starts in tracking gains, so over fewer cycles than a slip
+  // takes the replica's code stays within an LSB of the preset
+  task automatic case_preset_codes();
+    int  first_rep, first_main, rep_sum, outside, samples;
+    real rep_mean;
+    $display("case preset_codes");
+    start_preset(0.0, 0.0);
+    wait (div_rst === 1'b0);
+    cycles(2);
+    first_rep  = code_rep;
+    first_main = code_main;
+    check(first_rep == 500 && first_main == 520,
+          $sformatf("codes %0d and %0d just after the preset of 500 and 520", first_rep, first_main));
+    rep_sum = 0;
+    outside = 0;
+    samples = 200;
+    repeat (samples) begin
+      @(posedge ckl);
+      rep_sum += code_rep;
+      if (code_rep < 499 || code_rep > 501) outside++;
+    end
+    rep_mean = $itor(rep_sum) / samples;
+    $display("  replica code mean %0.3f over %0d cycles, %0d beyond an LSB", rep_mean, samples, outside);
+    check(outside == 0 && rep_mean > 499.75 && rep_mean < 500.25,
+          "replica code within an LSB of the preset and its mean within a quarter LSB");
+    check(code_main == 520, $sformatf("main code %0d holds the preset of 520", code_main));
+  endtask
+
   // Main code's move against the replica integral's move, scaled by the ratio
   function automatic bit follows(input real main_moved, input real rep_moved, input real ratio,
                                  input real tolerance);
@@ -1341,6 +1369,7 @@ module hawq_logic_tb;
     case_reset();
     case_no_reference();
     case_no_preset();
+    case_preset_codes();
     case_acquire();
     case_drift();
     case_acquire_far();
