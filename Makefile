@@ -42,7 +42,7 @@ endef
 CORNER ?= tt
 loop-full: $(VENV)/ready
 	mkdir -p build
-	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/loop_full_$(CORNER) \
+	signoff sim benches/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full_$(CORNER) \
 	  > build/loop_full_$(CORNER).log 2>&1; status=$$?; cat build/loop_full_$(CORNER).log; exit $$status
 
 # The transistor run at tt with a 1 ps maximum step, from the codes of a

@@ -3,6 +3,7 @@
 # loop.py: closed loop of the whole IP, settling and transistor runs
 # ---------------------------------------------------------------------------
 import argparse
+import dataclasses
 import pathlib
 import re
 import resource
@@ -11,10 +12,14 @@ import sys
 
 import numpy as np
 
+from scipy import optimize
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from hawq import bench, measure, ringrun, spice, waves  # noqa: E402
+import model as characterisation  # noqa: E402  (benches/model.py)
+from hawq import bench, measure, model, ringrun, spice, waves  # noqa: E402
 
 CELLS = ("refbuf", "pulsegen", "ring", "div8", "bbpd", "bias", "outbuf")
 
@@ -41,10 +46,10 @@ GATE_DRIVEN  = ("en", "rst_rep")
 # ---------------------------------------------------------------------------
 RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
 RESET_NS     = 0.5
-STEP_NS      = 24.0        # reference delayed by 45 degrees of the output
+STEP_NS      = 22.0        # reference delayed by 45 degrees of the output
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
 LEAD_CYCLES  = 2           # phase read before the step
-RUN_CYCLES   = 23          # reference cycles after the step
+RUN_CYCLES   = 22          # reference cycles after the step
 COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
@@ -79,11 +84,22 @@ SETTLE_AVERAGE  = 64       # cycles over which the end codes are read
 REPLICA_OFFSET  = -32e-12  # ckl against the reference at the start, 45 degrees of the output early
 WORD_DELAY      = 150e-12  # main divider's output after the reference
 
-# Ring characterisation about the preset code
-# The search leaves out the end bands, where the ring may not start at
-# every corner.
-SEARCH_BANDS = (5, 8, 11, 14)
-GAIN_SPAN    = 64
+# ---------------------------------------------------------------------------
+# Tuning in the top netlist
+# ---------------------------------------------------------------------------
+# Both rings at the characterised code, codes driven by the bench, injection
+# off. The rings start from the initial conditions below and are measured
+# over the last part of the run.
+TOP_STOP       = 7e-9
+TOP_MEASURED   = 3e-9      # last part of the run
+TOP_AVERAGED   = 8         # main ring periods over which the start levels are read
+COMMON_MODE    = 0.647     # of the supply, ring outputs before the first top run
+BANK_LEVEL     = 0.965     # of the supply, capacitor bank nodes before the first top run
+MAIN_NODES     = ("ip", "in", "qp", "qn")
+REPLICA_NODES  = ("rip", "rin", "rqp", "rqn")
+RINGS          = ("xring_main", "xring_rep")
+STAGES         = ("xstage_i", "xstage_q")
+BANK_BITS      = 4
 
 # Full transistor loop from preset codes, outside CI
 FULL_STEP_NS = 24.0
@@ -274,78 +290,19 @@ def figure(text, name):
 
 
 # ---------------------------------------------------------------------------
-# Ring characterisation at the corner
-# ---------------------------------------------------------------------------
-
-def characterise(folder, header, netlist, target=F_OUT):
-    """Preset band and code of the ring for the target, and its tuning about that code.
-
-    The band is interpolated from the middle code of a few bands, and the
-    code from a quadratic through three codes of that band. A fit through
-    the code and its neighbours GAIN_SPAN away then gives the gain and moves
-    the code onto the target.
-    """
-    coarse, _ = ringrun.tune(folder, header, netlist, [(band, 512, 0) for band in SEARCH_BANDS], segment=2e-9)
-    order = np.argsort(coarse)
-    band = int(round(np.interp(np.log(target), np.log(coarse[order]), np.array(SEARCH_BANDS)[order])))
-    faster = 1 if coarse[-1] > coarse[0] else -1
-    for _ in range(3):
-        codes = [0, 512, 1023]
-        measured, _ = ringrun.tune(folder, header, netlist, [(band, value, 0) for value in codes], segment=3e-9)
-        code = ringrun.code_for(measured, codes, target)
-        if code is not None and 0 <= code <= 1023:
-            break
-        band += faster if target > measured.max() else -faster
-        if not 0 <= band < 16:
-            break
-    else:
-        code = None
-    if code is None or not 0 <= code <= 1023:
-        raise RuntimeError(f"{target / 1e9:.3f} GHz lies outside the codes of the bands tried")
-
-    codes = [max(0, code - GAIN_SPAN), code, min(1023, code + GAIN_SPAN)]
-    frequencies, _ = ringrun.tune(folder, header, netlist, [(band, value, 0) for value in codes], segment=3e-9)
-    tuning = fit_tuning(codes, frequencies)
-    code = int(np.clip(code + round(nearest_root(tuning, target)), 0, 1023))
-    return band, code, tuning
-
-
-def nearest_root(tuning, target):
-    """Code offset from the fit's centre at which the quadratic meets the target."""
-    roots = np.roots([tuning["curve"], tuning["gain"], tuning["fcode"] - target])
-    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and abs(root.real) <= GAIN_SPAN]
-    if not roots:
-        raise RuntimeError(f"the fit about code {tuning['ccode']} does not reach {target / 1e9:.4f} GHz")
-    return min(roots, key=abs)
-
-
-def fit_tuning(codes, frequencies):
-    """Frequency, gain per LSB and curvature at the middle of three codes."""
-    codes = np.asarray(codes, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if codes.shape != (3,) or frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
-        raise ValueError("the tuning fit needs three finite frequencies")
-    if not (codes[0] < codes[1] < codes[2]):
-        raise ValueError(f"codes {codes} do not rise")
-    curve, gain, centre = np.polyfit(codes - codes[1], frequencies, 2)
-    if not gain > 0:
-        raise ValueError(f"the ring's frequency does not rise with its code ({gain:.4g} Hz per LSB)")
-    return {"fcode": float(centre), "gain": float(gain), "curve": float(curve), "ccode": int(codes[1])}
-
-
-# ---------------------------------------------------------------------------
 # Settling run, behavioural rings and dividers
 # ---------------------------------------------------------------------------
 
 SETTLE_SAVED = ["ref", "ckl", "code_rep", "code_main", "band_rep", "track"]
 
 
-def settle_deck(folder, header, band, code, tuning, vdd, stop):
+def settle_deck(folder, header, band, codes, tuning, vdd, stop):
+    code_rep, code_main = codes
     inputs, outputs = folder_ports(folder)
     edges = edge_times(stop, [])
-    args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code}",
-            f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code}", "+det=0", "+phase=0",
-            "+inj_en=1"]
+    args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code_rep}",
+            f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code_main}", "+det=0",
+            "+phase=0", "+inj_en=1"]
     decoders = []
     for name, width in (("code_rep", 10), ("code_main", 10), ("band_rep", 4)):
         terms = " + ".join(f"{1 << bit}*u(v({name}{bit})-{vdd / 2})" for bit in range(width))
@@ -420,9 +377,9 @@ def end_codes(time, codes, ref_edges, count=SETTLE_AVERAGE):
     return int(round(float(np.mean(read))))
 
 
-def run_settle(folder, header, band, code, tuning, vdd):
+def run_settle(folder, header, band, codes, tuning, vdd):
     stop = (SETTLE_CYCLES + 0.5) / F_REF + 1e-9
-    deck = settle_deck(folder, header, band, code, tuning, vdd, stop)
+    deck = settle_deck(folder, header, band, codes, tuning, vdd, stop)
     spice.run(deck, folder / "settle.log", stop)
     time, data = waves.read_wrdata(folder / "settle.txt", SETTLE_SAVED)
 
@@ -500,14 +457,184 @@ def hawq_wiring(pins, outputs):
     return nodes, drivers
 
 
-def ring_conditions(vdd):
-    """Initial conditions that start both rings, on the I half's outputs."""
-    level = RING_START * vdd / 0.7
-    return [f".ic v(xhawq.ip)={level:.3f} v(xhawq.in)=0 v(xhawq.rip)={level:.3f} v(xhawq.rin)=0"]
+def bank_nodes():
+    """Capacitor bank nodes of both rings, below the IP."""
+    return [f"{ring}.{stage}.bank{bit}_{side}" for ring in RINGS for stage in STAGES
+            for bit in range(BANK_BITS) for side in "pn"]
+
+
+def first_levels(vdd):
+    """Start levels of the first top run, ring outputs and bank nodes."""
+    levels = {node: COMMON_MODE * vdd for node in (*MAIN_NODES, *REPLICA_NODES)}
+    levels.update({node: BANK_LEVEL * vdd for node in bank_nodes()})
+    return levels
+
+
+def ring_conditions(levels, vdd):
+    """Initial conditions of both rings, each I half pushed apart to start it.
+
+    An open bank switch leaves its node on 1 Mohm, some 18 ns to settle, and
+    the ring's frequency moved by 0.2% over a run while it did. Its start
+    level and the common mode of the outputs it couples to are therefore
+    the levels read at the end of a top run.
+    """
+    half = RING_START * vdd / 0.7 / 2
+    values = dict(levels)
+    for ring, plus, minus in (("xring_main", "ip", "in"), ("xring_rep", "rip", "rin")):
+        values[plus] += half
+        values[minus] -= half
+
+        # The bank nodes of the I stage move with the outputs they couple to,
+        # so that their capacitors start at the levels read.
+        for bit in range(BANK_BITS):
+            for side, push in (("p", half), ("n", -half)):
+                node = f"{ring}.xstage_i.bank{bit}_{side}"
+                if node in values:
+                    values[node] += push
+    return [".ic " + " ".join(f"v(xhawq.{node})={value:.4f}" for node, value in values.items())]
+
+
+# ---------------------------------------------------------------------------
+# Top run, codes from the bench
+# ---------------------------------------------------------------------------
+
+def pin_level(pin, band, codes):
+    """Level (0 or 1) that the top run holds on a logic-driven pin of the IP."""
+    code_rep, code_main = codes
+    fields = {"range_rep": ringrun.RANGE, "range_main": ringrun.RANGE, "band_rep": band, "band_main": band,
+              "code_rep": code_rep, "code_main": code_main, "det": 0, "quad": 0}
+    match = re.fullmatch(r"([a-z_]+?)(\d+)", pin)
+    if match and match.group(1) in fields:
+        return (fields[match.group(1)] >> int(match.group(2))) & 1
+    held = {"en": 1, "div_rst": 0, "det_sel": 0, "inj_en": 0}
+    if pin not in held:
+        raise ValueError(f"the top run has no level for IP pin {pin}")
+    return held[pin]
+
+
+def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP):
+    inputs, outputs = folder_ports(folder)
+    pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
+    nodes, drivers = hawq_wiring(pins, outputs)
+    plus, minus = reference_pwl(stop, [])
+    saved = [*MAIN_NODES, *REPLICA_NODES, *bank_nodes()]
+    vectors = " ".join(f"v(xhawq.{node})" for node in saved)
+    lines = [
+        "hawq top run, codes held by the bench, injection off",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'netlist' / 'hawq.sp'}",
+        DRIVER,
+        "* supplies and the IP's reset, as in the loop run",
+        f"Vdd      vdd       0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+        f"Vlogic   vdd_logic 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+        f"Vrst     rst_n     0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
+        "",
+        "* reference, legs through 50 ohm",
+        f"Vrefp    refp_s 0 PWL({plus})",
+        f"Vrefn    refn_s 0 PWL({minus})",
+        f"Rrefp    refp_s refp {SOURCE_OHMS}",
+        f"Rrefn    refn_s refn {SOURCE_OHMS}",
+        "",
+        "* the IP, its lane loads and the logic's input pins",
+        f"Xhawq    {' '.join(nodes)} hawq",
+        *[f"Cl_{name} {name} 0 {LANE_LOAD}" for name in ("ck0", "ck90", "ck180", "ck270")],
+        *[f"Cpin_{name} {INPUT_NODES.get(name, name)} 0 {{{pin_caps[name]:.3f}f*cscale}}" for name in inputs],
+        "",
+        "* codes held through the logic's output resistance or its drivers",
+    ]
+    for name, pin in drivers:
+        level = "{vdd}" if pin_level(pin, band, codes) else "0"
+        lines.append(f"Vset_{pin} {pin}_set 0 PWL(0 0 {RAMP_NS}n {level})")
+        if pin in GATE_DRIVEN:
+            lines.append(f"Rbridge_{pin} {pin}_set {pin}_gate {BRIDGE_OHMS}")
+            lines.append(f"Xdrv_{pin} {pin}_gate {pin} vdd_logic 0 logic_driver")
+        else:
+            lines.append(f"Rdrv_{pin} {pin}_set {pin} {BRIDGE_OHMS}")
+    if "rst_rep" in pins:
+        lines.append("Xdrv_rst_rep rst_n rst_rep vdd_logic 0 logic_inverter")
+    lines += [
+        "",
+        *ring_conditions(levels, vdd),
+        ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100",
+        ".control",
+        "set wr_singlescale",
+        f"save {vectors}",
+        f"tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic",
+        f"wrdata {folder / 'top.txt'} {vectors}",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "top.cir"
+    body, control = "\n".join(lines).split(".control", 1)
+    body = "\n".join(line if line.startswith("*") else spice.wrap(line) for line in body.splitlines())
+    path.write_text(body + "\n.control" + control + "\n")
+    return path, saved
+
+
+def ring_frequency(time, plus, minus, start):
+    """Frequency of a ring from its rising differential crossings after start, and
+    the relative change from the first half of them to the second."""
+    edges = measure.crossings(time, plus - minus, 0.0, "rise")
+    edges = edges[edges >= start]
+    if len(edges) < 9:
+        raise ValueError(f"{len(edges)} ring edges after {start:.3g} s, too few to measure")
+    half = len(edges) // 2
+    early, late = measure.frequency(edges[:half + 1]), measure.frequency(edges[half:])
+    return measure.frequency(edges), late / early - 1
+
+
+def end_levels(time, data, nodes, edges, count=TOP_AVERAGED):
+    """Mean of each node over the last ``count`` periods between the given edges."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < count + 1:
+        raise ValueError(f"{len(edges)} edges, fewer than the {count} periods averaged")
+    start, stop = edges[-count - 1], edges[-1]
+    grid = np.linspace(start, stop, 64 * count + 1)
+    levels = {}
+    for node in nodes:
+        if node not in data:
+            raise ValueError(f"the top run saved no level of {node}")
+        values = np.interp(grid, time, data[node])
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"the level of {node} is not a number")
+        levels[node] = float(np.trapezoid(values, grid) / (stop - start))
+    return levels
+
+
+def run_top(folder, header, netlist, band, codes, pin_caps, levels, vdd):
+    """Both rings' frequencies in the top netlist, and the levels that start the loop run."""
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd)
+    spice.run(deck, folder / "top.log", TOP_STOP)
+    time, data = waves.read_wrdata(folder / "top.txt", saved)
+    start = TOP_STOP - TOP_MEASURED
+    main, main_drift = ring_frequency(time, data["ip"], data["in"], start)
+    replica, replica_drift = ring_frequency(time, data["rip"], data["rin"], start)
+    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    return {"main": main, "replica": replica, "main_drift": main_drift, "replica_drift": replica_drift,
+            "levels": end_levels(time, data, saved, edges)}
+
+
+def preset_codes(tuning, code, top, target=F_OUT):
+    """Codes that put each ring on the target in the top netlist.
+
+    The tuning deck's curve about ``code`` is moved by each ring's offset
+    measured there in the top run.
+    """
+    codes = []
+    for name in ("replica", "main"):
+        shifted = dataclasses.replace(tuning, frequency=tuning.frequency + top[name] - tuning.at(code))
+        found = shifted.code_for(target)
+        if not 0 <= found <= 1023:
+            raise RuntimeError(f"the {name} ring needs code {found:.1f} in the top netlist, beyond the DAC")
+        codes.append(int(round(found)))
+    return tuple(codes)
 
 
 def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd,
-                    plusargs=()):
+                    levels, plusargs=()):
     code_rep, code_main = codes
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
@@ -559,8 +686,8 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
     lines += [
         "",
         "* Both rings start from an imbalance of their I half, as a power-up",
-        "* mismatch would start them.",
-        *ring_conditions(vdd),
+        "* mismatch would start them, about the levels of the top run.",
+        *ring_conditions(levels, vdd),
         "* The default charge tolerance of 10 fC is far above the charge of a",
         "* femtofarad node, so it is set to 0.1 fC, and the trapezoidal rule is",
         "* damped slightly (xmu below 0.5); the time step collapsed at ff without.",
@@ -685,7 +812,7 @@ def count_errors(ref_edges, word_edges):
     return int(np.count_nonzero(counts != 1))
 
 
-def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step):
+def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step, levels):
     step_at = step_ns * 1e-9
     checks = check_shifts()
     if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
@@ -694,7 +821,7 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
     stop = step_at + (cycles + 0.5) / F_REF
     window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
-                           max_step, vdd)
+                           max_step, vdd, levels)
     spice.run(deck, folder / "loop.log", stop)
     return analyse_transistors(folder, vdd, step_at, checks, window)
 
@@ -730,15 +857,15 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
     response = [(t - step_at, p - lock.final) for t, p in zip(starts, phases) if t >= step_at]
     return {"lock": lock, "drift": drift, "jump": jump, "correction": correction, "miscounts": miscounts,
             "polarity": polarity, "analog": analog, "ckl_period": 1 / measure.frequency(ckl),
-            "response": response, "window": window}
+            "response": response, "window": window, "read": phases}
 
 
-def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step):
+def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step, levels):
     """Lock in each quadrant in turn; the mean phase of each against the reference."""
     stop = (STEP_NS + 4 * QUADRANT_NS) * 1e-9
     plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(STEP_NS)}"]
     deck = transistor_deck(folder, header, netlist, band, (code, code), stop, [], pin_caps, stop - 1e-9,
-                           max_step, vdd, plusargs)
+                           max_step, vdd, levels, plusargs)
     spice.run(deck, folder / "loop.log", stop)
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
@@ -787,6 +914,12 @@ class Clock:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         return used.ru_utime + used.ru_stime
 
+    @staticmethod
+    def own():
+        """CPU minutes of this process, the model runs and the measurements."""
+        used = resource.getrusage(resource.RUSAGE_SELF)
+        return (used.ru_utime + used.ru_stime) / 60
+
     def lap(self):
         now = self.now()
         spent, self.last = now - self.last, now
@@ -826,22 +959,36 @@ def main():
 
     if options.preset:
         band, code_rep, code_main = (int(value) for value in options.preset.split(","))
+        top = run_top(folder, header, netlist, band, (code_rep, code_main), pin_caps, first_levels(vdd), vdd)
+        print_top(top)
         result = run_transistors(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd, STEP_NS,
-                                 RUN_CYCLES, options.max_step)
+                                 RUN_CYCLES, options.max_step, top["levels"])
         report(result, STEP_NS, clock, folder)
         verdict(result)
         return
 
-    # Ring at the corner
-    band, code, tuning = characterise(folder, header, netlist)
+    # Rings at the corner, from the model's characterisation
+    parameters, details = characterisation.characterise(folder / "model", header, netlist, vdd, noise=False)
+    tuning, code = parameters.tuning, details["code"]
+    band = tuning.band
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
-    print(f"ring_ghz = {tuning['fcode'] / 1e9:.5f}")
-    print(f"ring_gain_mhz_per_lsb = {tuning['gain'] / 1e6:.4f}")
+    print(f"ring_ghz = {tuning.at(code) / 1e9:.5f}")
+    print(f"ring_gain_mhz_per_lsb = {tuning.dac_gain / 1e6:.4f}")
+    print(f"a_rad = {parameters.curve.strength:.4f}")
     print(f"characterisation_cpu_minutes = {clock.lap():.2f}")
 
+    # Both rings in the top netlist
+    top = run_top(folder, header, netlist, band, (code, code), pin_caps, first_levels(vdd), vdd)
+    print_top(top, tuning.at(code))
+    code_rep, code_main = preset_codes(tuning, code, top)
+    print(f"top_code_rep = {code_rep}")
+    print(f"top_code_main = {code_main}")
+    print(f"top_run_cpu_minutes = {clock.lap():.2f}")
+
     if options.quadrants:
-        phases = run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, options.max_step)
+        phases = run_quadrants(folder, header, netlist, band, code_main, pin_caps, vdd, options.max_step,
+                               top["levels"])
         for index, phase in enumerate(phases):
             print(f"quadrant_{index}_phase_ps = {phase * 1e12:.2f}")
         for index, step in enumerate(measure.quarter_steps(phases, 1 / F_OUT)):
@@ -849,10 +996,12 @@ def main():
         return
 
     if options.full:
-        codes = (code, code)
+        codes = (code_rep, code_main)
         step_ns, cycles = FULL_STEP_NS, FULL_CYCLES
     else:
-        settle = run_settle(folder, header, band, code, tuning, vdd)
+        stand_in = {"fcode": top["replica"], "gain": tuning.dac_gain + 2 * tuning.curvature * (code - tuning.code),
+                    "curve": tuning.curvature, "ccode": code}
+        settle = run_settle(folder, header, band, (code_rep, code_main), stand_in, vdd)
         print(f"replica_settle_us = {settle['settle_us']:.3f}")
         print(f"replica_settled_offset_ps = {settle['offset_ps']:.2f}")
         print(f"replica_track_us = {settle['track_us']:.3f}")
@@ -865,14 +1014,74 @@ def main():
         step_ns, cycles = STEP_NS, RUN_CYCLES
 
     result = run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles,
-                             options.max_step)
+                             options.max_step, top["levels"])
     report(result, step_ns, clock, folder)
     logic, annotated = logic_power(corner, folder, result["ckl_period"])
     print(f"analog_power_mw = {result['analog'] * 1e3:.3f}")
     print(f"logic_power_mw = {logic * 1e3:.4f}")
     print(f"logic_annotated_pct = {annotated:.1f}")
     print(f"power_mw = {(result['analog'] + logic) * 1e3:.3f}")
+
+    # Model on the same step from the same start
+    if not options.full:
+        main_tuning = dataclasses.replace(tuning, frequency=tuning.frequency + top["main"] - tuning.at(code))
+        main = dataclasses.replace(parameters, tuning=main_tuning)
+        detune = model.detune_share(main, codes[1])
+        predicted = model_response(main, detune, result["read"], LEAD_CYCLES)
+        print(f"model_detune_share = {detune:.4f}")
+        print_model(predicted, result["read"], LEAD_CYCLES)
+        print(f"step_error_pct = {model.step_error_pct(predicted, result['read'], PHASE_STEP):.2f}")
+    print(f"model_cpu_minutes = {Clock.own():.2f}")
     verdict(result)
+
+
+def print_top(top, tuning_deck=None):
+    print(f"top_replica_ghz = {top['replica'] / 1e9:.5f}")
+    print(f"top_main_ghz = {top['main'] / 1e9:.5f}")
+    print(f"top_replica_drift_ppm = {top['replica_drift'] * 1e6:.0f}")
+    print(f"top_main_drift_ppm = {top['main_drift'] * 1e6:.0f}")
+    if tuning_deck is not None:
+        print(f"top_replica_offset_pct = {(top['replica'] / tuning_deck - 1) * 100:.4f}")
+        print(f"top_main_offset_pct = {(top['main'] / tuning_deck - 1) * 100:.4f}")
+
+
+def print_model(predicted, measured, lead):
+    print("# model against transistors: cycle from the step, each phase less its final (ps)")
+    predicted = np.asarray(predicted) - np.mean(predicted[-HOLD_CYCLES:])
+    measured = np.asarray(measured) - np.mean(measured[-HOLD_CYCLES:])
+    for index, (left, right) in enumerate(zip(predicted, measured)):
+        print(f"# model_response {index - lead:3d} {left * 1e12:8.3f} {right * 1e12:8.3f}")
+
+
+def model_response(parameters, detune, measured, lead, step=PHASE_STEP, hold=HOLD_CYCLES):
+    """The model's mean phase per period over the transistor run's read periods.
+
+    The model starts in lock and is moved, in its first period, by the
+    reference offset that puts its first phase as far from its final value
+    as the transistor run's first phase is from its own. The step comes at
+    period ``lead`` in both.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or len(measured) <= max(lead, hold) or lead < 1:
+        raise ValueError(f"{len(measured)} read periods cannot hold a lead of {lead} and a hold of {hold}")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("the transistor run's phases hold NaN or infinity")
+    target = measured[0] - measured[-hold:].mean()
+    placed = model.with_matching_fraction(parameters, 0.5)
+
+    def response(offset):
+        return model.simulate(placed, len(measured), detune, steps=[(0, offset), (lead, step)]).mean
+
+    def gap(offset):
+        run = response(offset)
+        return run[0] - run[-hold:].mean() - target
+
+    span = 0.4 * parameters.period
+    try:
+        offset = optimize.brentq(gap, -span, span, xtol=1e-16)
+    except ValueError:
+        raise ValueError(f"no start of the model lies {target * 1e12:.1f} ps from its final phase") from None
+    return response(offset)
 
 
 def report(result, step_ns, clock, folder):
@@ -890,8 +1099,6 @@ def report(result, step_ns, clock, folder):
     print_response(result["response"])
     np.savetxt(folder / "step_response.csv", np.array(result["response"]),
                delimiter=",", header="time_from_step_s,phase_less_final_s", comments="")
-    # The model's response to the same step, read against step_response.csv,
-    # gives step_error_pct for model_agreement once the model is built.
 
 
 def verdict(result):
@@ -908,4 +1115,4 @@ def verdict(result):
 
 
 if __name__ == "__main__":
-    bench.run(main, "loop", (RuntimeError, ValueError, waves.IncompleteRun))
+    bench.run(main, "loop", (RuntimeError, ValueError, waves.IncompleteRun, bench.BenchError))

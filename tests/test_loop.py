@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop  # noqa: E402
-from hawq import measure  # noqa: E402
+from hawq import measure, model  # noqa: E402
 
 PERIOD = 1 / loop.F_REF
 OUTPUT = 1 / loop.F_OUT
@@ -216,35 +216,155 @@ def test_word_count_finds_a_missing_edge():
 
 
 # ---------------------------------------------------------------------------
-# Ring fit, codes and ports
+# Top run: frequencies, start levels and preset codes
 # ---------------------------------------------------------------------------
 
-def test_tuning_fit_of_a_known_quadratic():
-    codes = [422, 486, 550]
-    frequencies = [4e9 + 1.3e6 * (c - 486) - 400 * (c - 486) ** 2 for c in codes]
-    fit = loop.fit_tuning(codes, frequencies)
-    assert fit["fcode"] == pytest.approx(4e9, rel=1e-9)
-    assert fit["gain"] == pytest.approx(1.3e6, rel=1e-6)
-    assert fit["curve"] == pytest.approx(-400, rel=1e-6)
-    assert fit["ccode"] == 486
+def ring_wave(frequency, time, chirp=0.0):
+    phase = 2 * np.pi * frequency * (time + chirp * time ** 2 / 2)
+    return 0.45 + 0.1 * np.sin(phase), 0.45 - 0.1 * np.sin(phase)
 
 
-def test_nearest_root_moves_the_code_onto_the_target():
-    fit = loop.fit_tuning([422, 486, 550], [4e9 + 1.3e6 * (c - 490) for c in (422, 486, 550)])
-    assert loop.nearest_root(fit, 4e9) == pytest.approx(4.0, abs=1e-6)
+def test_ring_frequency_of_a_known_tone():
+    time = np.linspace(0, 7e-9, 70001)
+    plus, minus = ring_wave(4.0012e9, time)
+    frequency, drift = loop.ring_frequency(time, plus, minus, 4e-9)
+    assert frequency == pytest.approx(4.0012e9, rel=2e-6)
+    assert abs(drift) < 5e-6
+
+
+def test_ring_frequency_shows_a_rising_frequency():
+    time = np.linspace(0, 7e-9, 70001)
+    plus, minus = ring_wave(4.0e9, time, chirp=1e6)
+    _, drift = loop.ring_frequency(time, plus, minus, 4e-9)
+    assert drift > 1e-3
+    _, falling = loop.ring_frequency(time, minus[::-1], plus[::-1], 0.0)
+    assert falling != pytest.approx(drift)
+
+
+def test_ring_frequency_of_a_stopped_ring_fails():
+    time = np.linspace(0, 7e-9, 7001)
+    with pytest.raises(ValueError):
+        loop.ring_frequency(time, np.full_like(time, 0.45), np.full_like(time, 0.45), 4e-9)
+
+
+def test_end_levels_average_whole_periods():
+    time = np.linspace(0, 7e-9, 70001)
+    edges = np.arange(1, 28) * 250e-12
+    data = {"a": 0.45 + 0.2 * np.sin(2 * np.pi * 4e9 * time), "b": 0.68 - 1e6 * time}
+    levels = loop.end_levels(time, data, ["a", "b"], edges, count=8)
+    assert levels["a"] == pytest.approx(0.45, abs=1e-4)
+    assert levels["b"] == pytest.approx(0.68 - 1e6 * (edges[-1] - 4 * 250e-12), abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "few"])
+def test_end_levels_fail_without_a_level(case):
+    time = np.linspace(0, 7e-9, 7001)
+    data = {"a": np.full_like(time, 0.45)}
+    edges = np.arange(1, 28) * 250e-12
+    if case == "nan":
+        data["a"][-1000:] = np.nan
+    with pytest.raises(ValueError):
+        loop.end_levels(time, data, ["a", "b"] if case == "missing" else ["a"],
+                        edges[:5] if case == "few" else edges, count=8)
+
+
+def test_ring_conditions_push_the_i_halves_apart():
+    levels = {"ip": 0.45, "in": 0.45, "rip": 0.44, "rin": 0.44, "xring_main.xstage_i.bank3_p": 0.67}
+    line = loop.ring_conditions(levels, 0.7)[0]
+    assert line.startswith(".ic ")
+    assert "v(xhawq.ip)=0.5500" in line and "v(xhawq.in)=0.3500" in line
+    assert "v(xhawq.rip)=0.5400" in line and "v(xhawq.rin)=0.3400" in line
+    assert "v(xhawq.xring_main.xstage_i.bank3_p)=0.7700" in line
+
+
+def test_bank_nodes_cover_both_rings_stages_and_sides():
+    nodes = loop.bank_nodes()
+    assert len(nodes) == 2 * 2 * loop.BANK_BITS * 2
+    assert "xring_rep.xstage_q.bank0_n" in nodes and "xring_main.xstage_i.bank3_p" in nodes
+
+
+def test_pin_levels_of_the_top_run():
+    assert loop.pin_level("code_rep1", 12, (0b10, 0)) == 1
+    assert loop.pin_level("code_main1", 12, (0b10, 0)) == 0
+    assert [loop.pin_level(f"band_main{bit}", 12, (0, 0)) for bit in range(4)] == [0, 0, 1, 1]
+    assert loop.pin_level("inj_en", 12, (0, 0)) == 0 and loop.pin_level("en", 12, (0, 0)) == 1
+    assert loop.pin_level("det8", 12, (0, 0)) == 0
+    with pytest.raises(ValueError):
+        loop.pin_level("lane_sel", 12, (0, 0))
+
+
+def tuning():
+    return model.Tuning(band=12, code=600.0, frequency=4.0e9, dac_gain=1.25e6, curvature=-200.0,
+                        detune_gain=0.3e6, supply_gain=1.3e9)
+
+
+def test_preset_codes_move_each_ring_by_its_top_offset():
+    ring = tuning()
+    top = {"replica": ring.at(590) + 10 * 1.25e6, "main": ring.at(590) - 5 * 1.25e6}
+    code_rep, code_main = loop.preset_codes(ring, 590, top)
+    assert code_rep == pytest.approx(ring.code_for(4e9) - 10, abs=1)
+    assert code_main == pytest.approx(ring.code_for(4e9) + 5, abs=1)
+    assert code_rep < code_main
+
+
+def test_preset_codes_beyond_the_dac_fail():
+    ring = tuning()
     with pytest.raises(RuntimeError):
-        loop.nearest_root(fit, 4.3e9)
+        loop.preset_codes(ring, 590, {"replica": ring.at(590) - 0.5e9, "main": ring.at(590)})
 
 
-def test_tuning_that_falls_with_code_fails():
+# ---------------------------------------------------------------------------
+# Model against the transistor run
+# ---------------------------------------------------------------------------
+
+def sine_parameters(strength=0.5):
+    half = strength / (2 * np.pi)
+    curve = model.Curve(np.array([0.0, 0.0, half]))
+    return model.Parameters(tuning(), curve, model.RingNoise(0.0, 0.0), 0.0, 500e6)
+
+
+def model_trace(parameters, offset, cycles=24, lead=2, step=loop.PHASE_STEP):
+    placed = model.with_matching_fraction(parameters, 0.5)
+    return model.simulate(placed, cycles, 0.0, steps=[(0, offset), (lead, step)]).mean
+
+
+def test_model_response_recovers_its_own_start():
+    parameters = sine_parameters()
+    measured = model_trace(parameters, 20e-12) + 37e-12
+    predicted = loop.model_response(parameters, 0.0, measured, 2)
+    assert model.step_error_pct(predicted, measured, loop.PHASE_STEP) < 0.5
+
+
+def test_model_response_tells_a_step_of_the_wrong_sign():
+    parameters = sine_parameters()
+    measured = model_trace(parameters, 5e-12, step=-loop.PHASE_STEP)
+    predicted = loop.model_response(parameters, 0.0, measured, 2)
+    assert model.step_error_pct(predicted, measured, loop.PHASE_STEP) > 50
+
+
+def test_model_response_tells_half_the_strength():
+    measured = model_trace(sine_parameters(0.25), 0.0)
+    predicted = loop.model_response(sine_parameters(0.5), 0.0, measured, 2)
+    assert model.step_error_pct(predicted, measured, loop.PHASE_STEP) > 20
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "far"])
+def test_model_response_of_a_garbled_run_fails(case):
+    parameters = sine_parameters()
+    measured = model_trace(parameters, 0.0)
+    if case == "nan":
+        measured[3] = np.nan
+    elif case == "short":
+        measured = measured[:8]
+    else:
+        measured[0] += 200e-12
     with pytest.raises(ValueError):
-        loop.fit_tuning([422, 486, 550], [4.1e9, 4.0e9, 3.9e9])
+        loop.model_response(parameters, 0.0, measured, 2)
 
 
-def test_tuning_with_a_missing_point_fails():
-    with pytest.raises(ValueError):
-        loop.fit_tuning([422, 486, 550], [4.1e9, np.nan, 3.9e9])
-
+# ---------------------------------------------------------------------------
+# Codes and ports
+# ---------------------------------------------------------------------------
 
 def test_end_codes_average_the_last_cycles():
     time = np.linspace(0, 200e-9, 20001)
