@@ -19,9 +19,8 @@ $(VENV)/ready:
 	touch $@
 
 # Closed loop at tt and its lock transient
-# signoff sim exits non-zero while a row of the bench is not measured yet
-# (model_agreement, on the pending list), so its verdict is left to `make
-# test`; the plot fails unless the run wrote its lock transient.
+# The plot is made whatever the bench's verdict, which `make test` judges,
+# and fails unless the run wrote its lock transient.
 run: $(VENV)/ready
 	-signoff sim $(CONFIG) loop --corner tt
 	python3 benches/plot_lock.py build/signoff/hawq.sim.loop/spec/loop/tt doc/plots/lock_tt.png

@@ -32,6 +32,7 @@ REF_CM       = 0.375
 REF_SWING    = 0.10        # each leg, so 200 mV peak differential
 REF_RAMP     = 50e-12      # linear ramp, 30 ps from 20% to 80%
 SOURCE_OHMS  = 50
+PAD_LOAD     = 100e-15     # pad and package of each reference leg
 LANE_LOAD    = 40e-15
 BRIDGE_OHMS  = 1000        # output resistance of a small gate
 
@@ -55,7 +56,7 @@ HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps ba
 MIN_CYCLES   = 10          # least reference cycles after the step
 LOCK_BAND    = 2e-12
 DRIFT_LIMIT  = 1e-12       # over the held cycles
-MAX_STEP     = 5e-12
+MAX_STEP     = 2e-12
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
 # Polarity check of the replica's loop, before the step while the main ring
@@ -90,16 +91,21 @@ WORD_DELAY      = 150e-12  # main divider's output after the reference
 # Both rings at the characterised code, codes driven by the bench, injection
 # off. The rings start from the initial conditions below and are measured
 # over the last part of the run.
+FIRST_STOP     = 6e-9      # first top run, which gives the bias levels
 TOP_STOP       = 7e-9
 TOP_MEASURED   = 3e-9      # last part of the run
 TOP_AVERAGED   = 8         # main ring periods over which the start levels are read
 COMMON_MODE    = 0.647     # of the supply, ring outputs before the first top run
 BANK_LEVEL     = 0.965     # of the supply, capacitor bank nodes before the first top run
+BANK_ABOVE     = 0.05      # V over the supply, bank nodes before the second top run
 MAIN_NODES     = ("ip", "in", "qp", "qn")
 REPLICA_NODES  = ("rip", "rin", "rqp", "rqn")
 RINGS          = ("xring_main", "xring_rep")
 STAGES         = ("xstage_i", "xstage_q")
 BANK_BITS      = 4
+RING_BIAS      = ("vt", "pref", "refsum", "refcas", "xstage_i.tail", "xstage_q.tail")
+BIAS_NODES     = ("nbias", "pbias", "xbias.enb", "xbias.pg", "xbias.na", "xbias.x", "xbias.ncore",
+                  "xbias.xk", "xbias.rs", "xbias.ot", "xbias.oa", "xbias.pc", "xbias.st")
 
 # Full transistor loop from preset codes, outside CI
 FULL_STEP_NS = 24.0
@@ -463,10 +469,28 @@ def bank_nodes():
             for bit in range(BANK_BITS) for side in "pn"]
 
 
+def bias_nodes():
+    """Bias nodes of the IP and of both rings, below the IP."""
+    return [*BIAS_NODES, *(f"{ring}.{node}" for ring in RINGS for node in RING_BIAS)]
+
+
 def first_levels(vdd):
     """Start levels of the first top run, ring outputs and bank nodes."""
     levels = {node: COMMON_MODE * vdd for node in (*MAIN_NODES, *REPLICA_NODES)}
     levels.update({node: BANK_LEVEL * vdd for node in bank_nodes()})
+    return levels
+
+
+def second_levels(first, vdd):
+    """Start levels of the second top run, from the end of the first.
+
+    The first run's start-up pumps the open bank nodes down, and they
+    recover through 1 Mohm over tens of nanoseconds. From above the supply
+    they are clamped down to their level within a few cycles instead, once
+    the bias and the outputs start where they run.
+    """
+    levels = dict(first)
+    levels.update({node: vdd + BANK_ABOVE for node in bank_nodes()})
     return levels
 
 
@@ -491,7 +515,11 @@ def ring_conditions(levels, vdd):
                 node = f"{ring}.xstage_i.bank{bit}_{side}"
                 if node in values:
                     values[node] += push
-    return [".ic " + " ".join(f"v(xhawq.{node})={value:.4f}" for node, value in values.items())]
+    # The enable starts high, because a low enable for the first 100 ps
+    # pulled the bias cell's mirror off and restarted it at ss.
+    enable = {"en": vdd, "ring_en_gate": vdd, "xdrv_ring_en.mid": 0.0}
+    return [".ic " + " ".join([*(f"v(xhawq.{node})={value:.4f}" for node, value in values.items()),
+                               *(f"v({node})={value:.4f}" for node, value in enable.items())])]
 
 
 # ---------------------------------------------------------------------------
@@ -512,12 +540,23 @@ def pin_level(pin, band, codes):
     return held[pin]
 
 
-def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP):
+def supplies(ramped):
+    """Supplies ramped up from zero, or at their level from the start.
+
+    A run that starts from the levels of a top run has its supplies on from
+    the start, because a ramp under those levels restarted the bias cell at
+    ss.
+    """
+    level = f"PWL(0 0 {RAMP_NS}n {{vdd}})" if ramped else "{vdd}"
+    return [f"Vdd      vdd       0 {level}", f"Vlogic   vdd_logic 0 {level}"]
+
+
+def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP, ramped=False):
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
     plus, minus = reference_pwl(stop, [])
-    saved = [*MAIN_NODES, *REPLICA_NODES, *bank_nodes()]
+    saved = [*MAIN_NODES, *REPLICA_NODES, *bank_nodes(), *bias_nodes()]
     vectors = " ".join(f"v(xhawq.{node})" for node in saved)
     lines = [
         "hawq top run, codes held by the bench, injection off",
@@ -525,16 +564,18 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
         f".include {netlist}",
         f".include {ROOT / 'netlist' / 'hawq.sp'}",
         DRIVER,
-        "* supplies and the IP's reset, as in the loop run",
-        f"Vdd      vdd       0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-        f"Vlogic   vdd_logic 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+        "* supplies and the IP's reset",
+        *supplies(ramped),
         f"Vrst     rst_n     0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
         "",
-        "* reference, legs through 50 ohm",
+        "* reference, legs through 50 ohm onto their pads",
         f"Vrefp    refp_s 0 PWL({plus})",
         f"Vrefn    refn_s 0 PWL({minus})",
         f"Rrefp    refp_s refp {SOURCE_OHMS}",
         f"Rrefn    refn_s refn {SOURCE_OHMS}",
+        "* Without its pad each leg was a 50 fs node, on which the time step collapsed.",
+        f"Cpadp    refp   0    {PAD_LOAD}",
+        f"Cpadn    refn   0    {PAD_LOAD}",
         "",
         "* the IP, its lane loads and the logic's input pins",
         f"Xhawq    {' '.join(nodes)} hawq",
@@ -545,11 +586,12 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
     ]
     for name, pin in drivers:
         level = "{vdd}" if pin_level(pin, band, codes) else "0"
-        lines.append(f"Vset_{pin} {pin}_set 0 PWL(0 0 {RAMP_NS}n {level})")
         if pin in GATE_DRIVEN:
-            lines.append(f"Rbridge_{pin} {pin}_set {pin}_gate {BRIDGE_OHMS}")
-            lines.append(f"Xdrv_{pin} {pin}_gate {pin} vdd_logic 0 logic_driver")
+            lines.append(f"Vset_{name} {name}_set 0 {level}")
+            lines.append(f"Rbridge_{name} {name}_set {name}_gate {BRIDGE_OHMS}")
+            lines.append(f"Xdrv_{name} {name}_gate {pin} vdd_logic 0 logic_driver")
         else:
+            lines.append(f"Vset_{pin} {pin}_set 0 PWL(0 0 {RAMP_NS}n {level})")
             lines.append(f"Rdrv_{pin} {pin}_set {pin} {BRIDGE_OHMS}")
     if "rst_rep" in pins:
         lines.append("Xdrv_rst_rep rst_n rst_rep vdd_logic 0 logic_inverter")
@@ -604,9 +646,20 @@ def end_levels(time, data, nodes, edges, count=TOP_AVERAGED):
     return levels
 
 
-def run_top(folder, header, netlist, band, codes, pin_caps, levels, vdd):
-    """Both rings' frequencies in the top netlist, and the levels that start the loop run."""
-    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd)
+def run_top(folder, header, netlist, band, codes, pin_caps, vdd):
+    """Both rings' frequencies in the top netlist, and the levels that start the loop run.
+
+    A short first run gives the bias levels, and the second starts from
+    them and is measured.
+    """
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
+                           ramped=True)
+    spice.run(deck, folder / "top.log", FIRST_STOP)
+    time, data = waves.read_wrdata(folder / "top.txt", saved)
+    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    first = end_levels(time, data, saved, edges)
+
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, second_levels(first, vdd), vdd)
     spice.run(deck, folder / "top.log", TOP_STOP)
     time, data = waves.read_wrdata(folder / "top.txt", saved)
     start = TOP_STOP - TOP_MEASURED
@@ -653,16 +706,18 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
         f".include {netlist}",
         f".include {ROOT / 'netlist' / 'hawq.sp'}",
         DRIVER,
-        "* supplies ramped from zero, the logic's own apart, and the IP's reset",
-        f"Vdd      vdd       0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-        f"Vlogic   vdd_logic 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+        "* supplies, the logic's own apart, and the IP's reset",
+        *supplies(False),
         f"Vrst     rst_n     0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
         "",
-        "* reference, legs through 50 ohm",
+        "* reference, legs through 50 ohm onto their pads",
         f"Vrefp    refp_s 0 PWL({plus})",
         f"Vrefn    refn_s 0 PWL({minus})",
         f"Rrefp    refp_s refp {SOURCE_OHMS}",
         f"Rrefn    refn_s refn {SOURCE_OHMS}",
+        "* Without its pad each leg was a 50 fs node, on which the time step collapsed.",
+        f"Cpadp    refp   0    {PAD_LOAD}",
+        f"Cpadn    refn   0    {PAD_LOAD}",
         "",
         "* the IP and its lane loads",
         f"Xhawq    {' '.join(nodes)} hawq",
@@ -959,7 +1014,7 @@ def main():
 
     if options.preset:
         band, code_rep, code_main = (int(value) for value in options.preset.split(","))
-        top = run_top(folder, header, netlist, band, (code_rep, code_main), pin_caps, first_levels(vdd), vdd)
+        top = run_top(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd)
         print_top(top)
         result = run_transistors(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd, STEP_NS,
                                  RUN_CYCLES, options.max_step, top["levels"])
@@ -979,7 +1034,7 @@ def main():
     print(f"characterisation_cpu_minutes = {clock.lap():.2f}")
 
     # Both rings in the top netlist
-    top = run_top(folder, header, netlist, band, (code, code), pin_caps, first_levels(vdd), vdd)
+    top = run_top(folder, header, netlist, band, (code, code), pin_caps, vdd)
     print_top(top, tuning.at(code))
     code_rep, code_main = preset_codes(tuning, code, top)
     print(f"top_code_rep = {code_rep}")

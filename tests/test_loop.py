@@ -277,6 +277,21 @@ def test_ring_conditions_push_the_i_halves_apart():
     assert "v(xhawq.xring_main.xstage_i.bank3_p)=0.7700" in line
 
 
+def test_second_levels_start_the_banks_above_the_supply():
+    first = {"ip": 0.45, "xring_main.xstage_q.bank3_n": 0.58, "nbias": 0.37}
+    second = loop.second_levels(first, 0.7)
+    assert second["ip"] == 0.45 and second["nbias"] == 0.37
+    assert all(second[node] == pytest.approx(0.7 + loop.BANK_ABOVE) for node in loop.bank_nodes())
+    assert first["xring_main.xstage_q.bank3_n"] == 0.58
+
+
+def test_bias_nodes_hold_the_shared_cell_and_each_ring():
+    nodes = loop.bias_nodes()
+    assert "nbias" in nodes and "xbias.ncore" in nodes
+    assert "xring_main.vt" in nodes and "xring_rep.vt" in nodes
+    assert len(nodes) == len(set(nodes))
+
+
 def test_bank_nodes_cover_both_rings_stages_and_sides():
     nodes = loop.bank_nodes()
     assert len(nodes) == 2 * 2 * loop.BANK_BITS * 2
