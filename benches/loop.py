@@ -57,6 +57,8 @@ MIN_CYCLES   = 10          # least reference cycles after the step
 LOCK_BAND    = 2e-12
 DRIFT_LIMIT  = 1e-12       # over the held cycles
 MAX_STEP     = 2e-12
+TRAPEZOIDAL  = ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100"
+GEAR         = ".option method=gear chgtol=1e-16 itl4=100"
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
 # Polarity check of the replica's loop, before the step while the main ring
@@ -551,7 +553,8 @@ def supplies(ramped):
     return [f"Vdd      vdd       0 {level}", f"Vlogic   vdd_logic 0 {level}"]
 
 
-def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP, ramped=False):
+def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP, ramped=False,
+             method=TRAPEZOIDAL):
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
@@ -598,7 +601,7 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
     lines += [
         "",
         *ring_conditions(levels, vdd),
-        ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100",
+        method,
         ".control",
         "set wr_singlescale",
         f"save {vectors}",
@@ -652,14 +655,28 @@ def run_top(folder, header, netlist, band, codes, pin_caps, vdd):
     A short first run gives the bias levels, and the second starts from
     them and is measured.
     """
+    method = TRAPEZOIDAL
     deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
                            ramped=True)
-    spice.run(deck, folder / "top.log", FIRST_STOP)
+    try:
+        spice.run(deck, folder / "top.log", FIRST_STOP)
+    except (waves.IncompleteRun, RuntimeError):
+        log = folder / "top.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+        # At ff the trapezoidal rule lost its step at the first reference
+        # edge (doc/notes/loop_time_step.rst). Gear's rule then serves both
+        # top runs and the loop run, so that they share their numerics.
+        method = GEAR
+        deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
+                               ramped=True, method=method)
+        spice.run(deck, folder / "top.log", FIRST_STOP)
     time, data = waves.read_wrdata(folder / "top.txt", saved)
     edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
     first = end_levels(time, data, saved, edges)
 
-    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, second_levels(first, vdd), vdd)
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, second_levels(first, vdd), vdd,
+                           method=method)
     spice.run(deck, folder / "top.log", TOP_STOP)
     time, data = waves.read_wrdata(folder / "top.txt", saved)
     start = TOP_STOP - TOP_MEASURED
@@ -667,7 +684,7 @@ def run_top(folder, header, netlist, band, codes, pin_caps, vdd):
     replica, replica_drift = ring_frequency(time, data["rip"], data["rin"], start)
     edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
     return {"main": main, "replica": replica, "main_drift": main_drift, "replica_drift": replica_drift,
-            "levels": end_levels(time, data, saved, edges)}
+            "levels": end_levels(time, data, saved, edges), "method": method}
 
 
 def preset_codes(tuning, code, top, target=F_OUT):
@@ -687,7 +704,7 @@ def preset_codes(tuning, code, top, target=F_OUT):
 
 
 def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd,
-                    levels, plusargs=()):
+                    levels, plusargs=(), method=TRAPEZOIDAL):
     code_rep, code_main = codes
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
@@ -746,7 +763,7 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
         "* The default charge tolerance of 10 fC is far above the charge of a",
         "* femtofarad node, so it is set to 0.1 fC, and the trapezoidal rule is",
         "* damped slightly (xmu below 0.5); the time step collapsed at ff without.",
-        ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100",
+        method,
         ".control",
         "set wr_singlescale",
         f"save {vectors}",
@@ -867,7 +884,8 @@ def count_errors(ref_edges, word_edges):
     return int(np.count_nonzero(counts != 1))
 
 
-def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step, levels):
+def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step, levels,
+                    method=TRAPEZOIDAL):
     step_at = step_ns * 1e-9
     checks = check_shifts()
     if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
@@ -876,7 +894,7 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
     stop = step_at + (cycles + 0.5) / F_REF
     window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
-                           max_step, vdd, levels)
+                           max_step, vdd, levels, method=method)
     spice.run(deck, folder / "loop.log", stop)
     return analyse_transistors(folder, vdd, step_at, checks, window)
 
@@ -915,12 +933,12 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
             "response": response, "window": window, "read": phases}
 
 
-def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step, levels):
+def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step, levels, method=TRAPEZOIDAL):
     """Lock in each quadrant in turn; the mean phase of each against the reference."""
     stop = (STEP_NS + 4 * QUADRANT_NS) * 1e-9
     plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(STEP_NS)}"]
     deck = transistor_deck(folder, header, netlist, band, (code, code), stop, [], pin_caps, stop - 1e-9,
-                           max_step, vdd, levels, plusargs)
+                           max_step, vdd, levels, plusargs, method)
     spice.run(deck, folder / "loop.log", stop)
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
@@ -1017,7 +1035,7 @@ def main():
         top = run_top(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd)
         print_top(top)
         result = run_transistors(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd, STEP_NS,
-                                 RUN_CYCLES, options.max_step, top["levels"])
+                                 RUN_CYCLES, options.max_step, top["levels"], top["method"])
         report(result, STEP_NS, clock, folder)
         verdict(result)
         return
@@ -1043,7 +1061,7 @@ def main():
 
     if options.quadrants:
         phases = run_quadrants(folder, header, netlist, band, code_main, pin_caps, vdd, options.max_step,
-                               top["levels"])
+                               top["levels"], top["method"])
         for index, phase in enumerate(phases):
             print(f"quadrant_{index}_phase_ps = {phase * 1e12:.2f}")
         for index, step in enumerate(measure.quarter_steps(phases, 1 / F_OUT)):
@@ -1069,7 +1087,7 @@ def main():
         step_ns, cycles = STEP_NS, RUN_CYCLES
 
     result = run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles,
-                             options.max_step, top["levels"])
+                             options.max_step, top["levels"], top["method"])
     report(result, step_ns, clock, folder)
     logic, annotated = logic_power(corner, folder, result["ckl_period"])
     print(f"analog_power_mw = {result['analog'] * 1e3:.3f}")
@@ -1095,6 +1113,7 @@ def print_top(top, tuning_deck=None):
     print(f"top_main_ghz = {top['main'] / 1e9:.5f}")
     print(f"top_replica_drift_ppm = {top['replica_drift'] * 1e6:.0f}")
     print(f"top_main_drift_ppm = {top['main_drift'] * 1e6:.0f}")
+    print(f"integration_gear = {int(top['method'] == GEAR)}")
     if tuning_deck is not None:
         print(f"top_replica_offset_pct = {(top['replica'] / tuning_deck - 1) * 100:.4f}")
         print(f"top_main_offset_pct = {(top['main'] / tuning_deck - 1) * 100:.4f}")
