@@ -27,9 +27,16 @@ open nodes at 0.96 of the supply, the same deck stayed within 0.4 MHz from
 Fix
 ---
 
-Both the top run and the loop run start every ring output at its common
-mode and every bank node at its level, from initial conditions. The I
-halves are pushed 0.1 V apart to start the rings, and the bank nodes on
-those outputs are pushed with them so that their capacitors hold the
-levels read. The levels are those at the end of the top run, which starts
-from 0.647 (outputs) and 0.965 (bank nodes) of the supply.
+The loop run starts from the levels of a top run of both rings in the top
+netlist (``loop_replica_tuning.rst``): every ring output at its common mode,
+every bank node, and the bias nodes of the bias cell and of both rings. Its
+supplies are on from the start, because a 50 ps ramp under those levels
+restarted the bias cell at ss, and so is the enable of the bias cell, whose
+first 100 ps low did the same. The I halves are pushed 0.1 V apart to start
+the rings, and the bank nodes on those outputs are pushed with them so that
+their capacitors hold the levels read.
+
+The top run that gives the levels starts its bank nodes 50 mV above the
+supply. From there the open switches clamp them down to their level within
+a few cycles, while from below they climb through 1 Mohm. At tt both rings
+then held their frequency within 22 ppm over the last 3 ns of the run.
