@@ -12,6 +12,7 @@ variants of its deck at tt with a 5 ps maximum step, between 1.16 and
 one. A 30 fF load on each reference leg left the stop at 1.16 ns, and a
 100 fF load moved it to 4.15 ns. At ff the deck stopped at ``refp`` at
 1.06 ns with a 2 ps step as well.
+
 The same top deck with a 2 ps step ran its 30 ns at tt. With a 5 ps step
 both rings ran at 3998.58 MHz over 5 to 7 ns, and with a 2 ps step at
 3991.70 MHz, 0.17% slower, at band 12 and code 592.
