@@ -496,7 +496,7 @@ def second_levels(first, vdd):
     return levels
 
 
-def ring_conditions(levels, vdd):
+def ring_conditions(levels, vdd, supplied=True):
     """Initial conditions of both rings, each I half pushed apart to start it.
 
     An open bank switch leaves its node on 1 Mohm, some 18 ns to settle, and
@@ -520,6 +520,12 @@ def ring_conditions(levels, vdd):
     # The enable starts high, because a low enable for the first 100 ps
     # pulled the bias cell's mirror off and restarted it at ss.
     enable = {"en": vdd, "ring_en_gate": vdd, "xdrv_ring_en.mid": 0.0}
+
+    # With uic a capacitor to the supply starts from the supply's initial
+    # condition, zero unless given, so a supply on from the start needs
+    # one: without it every such capacitor kicked its node by the supply.
+    if supplied:
+        enable.update({"vdd": vdd, "vdd_logic": vdd})
     return [".ic " + " ".join([*(f"v(xhawq.{node})={value:.4f}" for node, value in values.items()),
                                *(f"v({node})={value:.4f}" for node, value in enable.items())])]
 
@@ -600,7 +606,7 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
         lines.append("Xdrv_rst_rep rst_n rst_rep vdd_logic 0 logic_inverter")
     lines += [
         "",
-        *ring_conditions(levels, vdd),
+        *ring_conditions(levels, vdd, supplied=not ramped),
         method,
         ".control",
         "set wr_singlescale",
@@ -1100,10 +1106,11 @@ def main():
         main_tuning = dataclasses.replace(tuning, frequency=tuning.frequency + top["main"] - tuning.at(code))
         main = dataclasses.replace(parameters, tuning=main_tuning)
         detune = model.detune_share(main, codes[1])
-        predicted = model_response(main, detune, result["read"], LEAD_CYCLES)
+        measured = result["read"][LEAD_CYCLES - 1:]
+        predicted = model_response(main, detune, measured, 1)
         print(f"model_detune_share = {detune:.4f}")
-        print_model(predicted, result["read"], LEAD_CYCLES)
-        print(f"step_error_pct = {model.step_error_pct(predicted, result['read'], PHASE_STEP):.2f}")
+        print_model(predicted, measured, 1)
+        print(f"step_error_pct = {model.step_error_pct(predicted, measured, PHASE_STEP):.2f}")
     print(f"model_cpu_minutes = {Clock.own():.2f}")
     verdict(result)
 
@@ -1133,7 +1140,9 @@ def model_response(parameters, detune, measured, lead, step=PHASE_STEP, hold=HOL
     The model starts in lock and is moved, in its first period, by the
     reference offset that puts its first phase as far from its final value
     as the transistor run's first phase is from its own. The step comes at
-    period ``lead`` in both.
+    period ``lead`` in both. The bench starts both at the last period before
+    the step, because the periods ahead of it still carry the main ring's
+    pull-in from power-up, which no locked start of the model follows.
     """
     measured = np.asarray(measured, dtype=float)
     if measured.ndim != 1 or len(measured) <= max(lead, hold) or lead < 1:

@@ -277,6 +277,12 @@ def test_ring_conditions_push_the_i_halves_apart():
     assert "v(xhawq.xring_main.xstage_i.bank3_p)=0.7700" in line
 
 
+def test_ring_conditions_hold_the_supplies_only_when_on():
+    levels = {"ip": 0.45, "in": 0.45, "rip": 0.44, "rin": 0.44}
+    assert "v(vdd)=0.6650" in loop.ring_conditions(levels, 0.665)[0]
+    assert "v(vdd)" not in loop.ring_conditions(levels, 0.665, supplied=False)[0]
+
+
 def test_second_levels_start_the_banks_above_the_supply():
     first = {"ip": 0.45, "xring_main.xstage_q.bank3_n": 0.58, "nbias": 0.37}
     second = loop.second_levels(first, 0.7)
