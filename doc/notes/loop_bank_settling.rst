@@ -32,7 +32,10 @@ netlist (``loop_replica_tuning.rst``): every ring output at its common mode,
 every bank node, and the bias nodes of the bias cell and of both rings. Its
 supplies are on from the start, because a 50 ps ramp under those levels
 restarted the bias cell at ss, and so is the enable of the bias cell, whose
-first 100 ps low did the same. The I halves are pushed 0.1 V apart to start
+first 100 ps low did the same. The supplies carry initial conditions at
+their level as well: with ``uic`` every capacitor to the supply started
+from a supply at zero, and at ss the first step under the supply kicked the
+bias cell's ``pg`` from 0.43 to above 0.9 V and restarted the cell. The I halves are pushed 0.1 V apart to start
 the rings, and the bank nodes on those outputs are pushed with them so that
 their capacitors hold the levels read.
 
