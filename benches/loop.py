@@ -50,7 +50,7 @@ RESET_NS     = 0.5
 STEP_NS      = 22.0        # reference delayed by 45 degrees of the output
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
 LEAD_CYCLES  = 2           # phase read before the step
-RUN_CYCLES   = 22          # reference cycles after the step
+RUN_CYCLES   = 28          # reference cycles after the step
 COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
@@ -808,6 +808,11 @@ def unshifted(ref_edges, checks):
     return ref - applied
 
 
+def unshifted_time(at, checks):
+    """A time of the run less the check's delays applied before it."""
+    return at - sum(delay for when, delay in checks if when < at)
+
+
 def settled_lock(times, phases, step_at):
     """Time from the step until the phase has settled, the final phase and the drift.
 
@@ -915,8 +920,10 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
     starts, phases = measure.mean_phases(ref_edges, out_edges, 8)
     np.savetxt(folder / "lock.csv", np.column_stack([starts, phases]), delimiter=",",
                header="period_start_s,mean_phase_s", comments="")
-    lock, drift = settled_lock(starts, phases, step_at)
-    jump, correction = step_correction(starts, phases, step_at, lock.final)
+    # The read edges are taken back by the check's delays, and so is the step.
+    step_read = unshifted_time(step_at, checks)
+    lock, drift = settled_lock(starts, phases, step_read)
+    jump, correction = step_correction(starts, phases, step_read, lock.final)
 
     # Count of the main divider against the buffered reference
     buffered, offsets = detector_offsets(time, data, vdd)
@@ -933,7 +940,7 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
     analog = measure.supply_power(time, data["idd"], np.full_like(time, vdd), *window)
     ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
     ckl = ckl[(ckl >= window[0]) & (ckl < window[1])]
-    response = [(t - step_at, p - lock.final) for t, p in zip(starts, phases) if t >= step_at]
+    response = [(t - step_read, p - lock.final) for t, p in zip(starts, phases) if t >= step_read]
     return {"lock": lock, "drift": drift, "jump": jump, "correction": correction, "miscounts": miscounts,
             "polarity": polarity, "analog": analog, "ckl_period": 1 / measure.frequency(ckl),
             "response": response, "window": window, "read": phases}

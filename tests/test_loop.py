@@ -69,6 +69,17 @@ def test_check_judges_both_signs_from_any_replica_phase(offset):
     assert errors == 0 and early >= loop.MIN_JUDGED and late >= loop.MIN_JUDGED
 
 
+def test_the_step_is_read_where_its_edge_is_read():
+    checks = loop.check_shifts()
+    step_at = loop.STEP_NS * 1e-9
+    edges = loop.edge_times(step_at + 4 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
+    read = loop.unshifted(np.asarray(edges[::2]), checks)
+    first_after = read[np.searchsorted(read, loop.unshifted_time(step_at, checks))]
+    assert first_after == pytest.approx(loop.unshifted_time(step_at, checks), abs=PERIOD)
+    assert loop.unshifted_time(step_at, checks) == pytest.approx(step_at - sum(loop.CHECK_DELAYS))
+    assert loop.unshifted_time(1e-9, checks) == 1e-9
+
+
 def test_steps_are_taken_out_of_the_edges_after_them():
     actual = np.array([1.0, 3.0, 5.5, 7.5, 9.0]) * 1e-9
     checks = [(4e-9, 0.5e-9), (8e-9, -0.5e-9)]
