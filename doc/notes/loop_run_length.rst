@@ -24,6 +24,6 @@ loads the preset some 9 ns into the run, was not over by the step at
 Fix
 ---
 
-The run holds 28 cycles after the step. This was not run again at any
-corner before the figures in the report were taken, so the tt figures of
-the loop bench are still missing.
+The run holds 28 cycles after the step, 12 ns more. The bench has not
+been run at any corner with that length yet, so it has no ``lock_ns`` at
+tt.
