@@ -19,9 +19,8 @@ $(VENV)/ready:
 	touch $@
 
 # Closed loop at tt and its lock transient
-# signoff sim exits non-zero while a row of the bench is not measured yet
-# (model_agreement, on the pending list), so its verdict is left to `make
-# test`; the plot fails unless the run wrote its lock transient.
+# The plot is made whatever the bench's verdict, which `make test` judges,
+# and fails unless the run wrote its lock transient.
 run: $(VENV)/ready
 	-signoff sim $(CONFIG) loop --corner tt
 	python3 benches/plot_lock.py build/signoff/hawq.sim.loop/spec/loop/tt doc/plots/lock_tt.png
@@ -42,7 +41,7 @@ endef
 CORNER ?= tt
 loop-full: $(VENV)/ready
 	mkdir -p build
-	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/loop_full_$(CORNER) \
+	signoff sim benches/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full_$(CORNER) \
 	  > build/loop_full_$(CORNER).log 2>&1; status=$$?; cat build/loop_full_$(CORNER).log; exit $$status
 
 # The transistor run at tt with a 1 ps maximum step, from the codes of a
