@@ -59,6 +59,12 @@ DRIFT_LIMIT  = 1e-12       # over the held cycles
 MAX_STEP     = 2e-12
 TRAPEZOIDAL  = ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100"
 GEAR         = ".option method=gear chgtol=1e-16 itl4=100"
+
+# ngspice lowers trtol from 7 to 1 for the whole circuit once it holds event
+# devices (the logic's bridges), which took 1.7 times the CPU of the top
+# runs' own trtol at tt for a ring frequency within 0.02% of it. The loop
+# run therefore keeps the top runs' value.
+TRUNCATION_TOLERANCE = 7
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
 # Polarity check of the replica's loop, before the step while the main ring
@@ -772,6 +778,7 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
         method,
         ".control",
         "set wr_singlescale",
+        f"set xtrtol={TRUNCATION_TOLERANCE}",
         f"save {vectors}",
         f"tran 1p {stop * 1e9:.3f}n 0 {max_step} uic",
         f"wrdata {folder / 'loop.txt'} {vectors}",

@@ -70,8 +70,10 @@ GROUPS = {                       # first match wins
 # The pulses come every 3 7/16 ring periods rather than every 8, which the
 # ring's amplitude outlasts (as after the kicks), and walk through the cycle
 # in 7/16 steps; a run at 8 periods gave the same curve at tt.
-INJECT_FREE = (4.5e-9, 7e-9)
-INJECT_AT = 7e-9
+# At ss the ring's bias settles until about 6 ns, and its frequency fell by
+# 0.6% over a window from 4.5 ns, so the window starts at 6 ns.
+INJECT_FREE = (6e-9, 8.5e-9)
+INJECT_AT = 8.5e-9
 INJECT_SPACING = 3 + 7 / 16
 INJECT_PULSES = 20
 INJECT_SKIPPED = 2
