@@ -913,8 +913,21 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
     window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
                            max_step, vdd, levels, method=method)
-    spice.run(deck, folder / "loop.log", stop)
-    return analyse_transistors(folder, vdd, step_at, checks, window)
+    try:
+        spice.run(deck, folder / "loop.log", stop)
+    except (waves.IncompleteRun, RuntimeError):
+        log = folder / "loop.log"
+        if method != TRAPEZOIDAL or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+        # At ff the trapezoidal rule can lose its step as pck rises, in the
+        # clock buffer and tail of the detectors (doc/notes/loop_ff_time_step.rst).
+        method = GEAR
+        deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
+                               max_step, vdd, levels, method=method)
+        spice.run(deck, folder / "loop.log", stop)
+    result = analyse_transistors(folder, vdd, step_at, checks, window)
+    result["method"] = method
+    return result
 
 
 def analyse_transistors(folder, vdd, step_at, checks, window):
@@ -1183,6 +1196,7 @@ def model_response(parameters, detune, measured, lead, step=PHASE_STEP, hold=HOL
 
 def report(result, step_ns, clock, folder):
     print(f"transistor_run_cpu_minutes = {clock.lap():.2f}")
+    print(f"loop_gear = {int(result['method'] == GEAR)}")
     print(f"step_ns = {step_ns:.1f}")
     print(f"lock_ns = {result['lock'].time * 1e9:.2f}")
     print(f"hold_drift_ps = {result['drift'] * 1e12:.3f}")
