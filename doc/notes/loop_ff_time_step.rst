@@ -19,3 +19,69 @@ divider. With ``chgtol=1e-16`` and ``itl4=100`` the same deck ran through.
 The loop deck now sets ``.option method=trap xmu=0.45 chgtol=1e-16 itl4=100``
 at every corner. The replica's buffers keep their 10 fF loads, a quarter of a
 lane load each, because an open output is not what the buffer was sized for.
+
+Detector clock at ff
+--------------------
+
+With the former ring and bias cells the first top run at ff lost its
+trapezoidal step at the first reference edge, and the bench fell back to
+Gear's rule for the whole corner. The model bench's injection run and the injection bench
+lose it at ff as well, ngspice naming ``refp``, ``inj_en`` or ``div_rst``.
+The stops below were reproduced at ff, and the last two decks were run
+again with every node saved, so that the last 14 to 16 time points could
+be read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Stop
+     - Named node
+   * - Second top run, former ring, bias and generator
+     - 5.059 ns
+     - ``refp``
+   * - The same deck with the present ring
+     - 1.060 ns
+     - ``refp``
+   * - Model bench's injection run, present cells
+     - 8.783 ns
+     - ``inj_en``
+
+In both dumped decks the named node was quiet (``refp`` held 0.475 V and
+``inj_en`` the supply), and the stop fell while ``pck`` rose, in the
+detectors that it clocks. ``pck`` first dipped to -28 to -34 mV, the
+detector's ``ck`` fell to -35 to -37 mV, its ``ckb`` rose to 0.754 to
+0.765 V against the 0.735 V supply, and its ``tail`` reversed direction at
+4 of the last 13 steps over 92 to 131 mV, with steps of 1.3 to 1.8 ps. Each
+of these nodes holds the wire load alone (0.12 fF at ff) with the gates
+and overlap of lvt devices, so its time constant is a small fraction of
+the step. The trapezoidal rule does not damp such a node, and the
+truncation test then cut the step until it collapsed. The injection
+bench's own stop came 5 ps after ``pck`` rose as well
+(``inject_ff_time_step.rst``).
+
+The following variants of the second deck ran its whole 7 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - 2 fF on the detector's ``tail`` in a copy of the cell
+     - ran to 7 ns
+   * - ``xmu=0.3`` in place of 0.45
+     - ran to 7 ns, both rings 0.68% faster (4.0479 GHz against 4.0205 GHz)
+
+A stronger damping is no cure. It moves the rings by more than their lock
+range, and the model bench's injection run with ``xmu=0.3`` stopped
+earlier, at 3.63 ns. The load on ``tail`` is a change of the cell and was
+tried only in a copy. The driver of ``pck`` is sized in its comment for
+1.5 fF but sees two detector clock pins of some 0.2 fF each and its wire.
+
+With the present cells both top runs at ff ran with the trapezoidal rule
+(``signoff sim signoff/hawq.toml loop --corner ff`` on the merged cells,
+``integration_gear = 0``). Whether a run survives every rising edge of
+``pck`` is a matter of where its steps fall, so the loop run is run again
+with Gear's rule at the same step when the trapezoidal rule loses its
+step, as the top runs already are, and the bench prints ``loop_gear``.
+The cure for the cause lies in the detector and in the load of ``pck``.
