@@ -79,9 +79,14 @@ tried only in a copy. The driver of ``pck`` is sized in its comment for
 1.5 fF but sees two detector clock pins of some 0.2 fF each and its wire.
 
 With the present cells both top runs at ff ran with the trapezoidal rule
-(``signoff sim signoff/hawq.toml loop --corner ff`` on the merged cells,
-``integration_gear = 0``). Whether a run survives every rising edge of
-``pck`` is a matter of where its steps fall, so the loop run is run again
-with Gear's rule at the same step when the trapezoidal rule loses its
-step, as the top runs already are, and the bench prints ``loop_gear``.
-The cure for the cause lies in the detector and in the load of ``pck``.
+(``signoff sim signoff/hawq.toml loop --corner ff --out build/s_loop_ff``,
+``integration_gear = 0``), in which the injection is off. The loop run
+that followed lost its step at 17.558 ns, ngspice naming
+``xhawq.xbias.enb``. That is 52 ps after the reference's rising edge at
+the IP's pins (17.505 ns), where ``pck`` rises at ff (the pulse centre
+lies 50.4 ps after the reference's crossing in the ``refpulse`` bench).
+Whether a run survives every rising edge of ``pck`` is a matter of where
+its steps fall, so the loop run is run again with Gear's rule at the same
+step when the trapezoidal rule loses its step, as the top runs already
+are, and the bench prints ``loop_gear``. The cure for the cause lies in
+the detector and in the load of ``pck``.
