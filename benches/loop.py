@@ -661,20 +661,19 @@ def end_levels(time, data, nodes, edges, count=TOP_AVERAGED):
     return levels
 
 
-def run_top(folder, header, netlist, band, codes, pin_caps, vdd):
+def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOIDAL):
     """Both rings' frequencies in the top netlist, and the levels that start the loop run.
 
     A short first run gives the bias levels, and the second starts from
     them and is measured.
     """
-    method = TRAPEZOIDAL
     deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
-                           ramped=True)
+                           ramped=True, method=method)
     try:
         spice.run(deck, folder / "top.log", FIRST_STOP)
     except (waves.IncompleteRun, RuntimeError):
         log = folder / "top.log"
-        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+        if method != TRAPEZOIDAL or not log.is_file() or "timestep too small" not in log.read_text().lower():
             raise
         # At ff the trapezoidal rule lost its step at the first reference
         # edge (doc/notes/loop_time_step.rst). Gear's rule then serves both
@@ -1085,7 +1084,13 @@ def main():
     print(f"characterisation_cpu_minutes = {clock.lap():.2f}")
 
     # Both rings in the top netlist
-    top = run_top(folder, header, netlist, band, (code, code), pin_caps, vdd)
+    # At ff the loop run lost its trapezoidal step at a rising edge of pck,
+    # as the characterisation's injection run had before it
+    # (doc/notes/loop_ff_time_step.rst). Where that run needed Gear's rule,
+    # every run of the corner therefore starts with it.
+    print(f"characterisation_gear = {int(details['inject_gear'])}")
+    top = run_top(folder, header, netlist, band, (code, code), pin_caps, vdd,
+                  GEAR if details["inject_gear"] else TRAPEZOIDAL)
     print_top(top, tuning.at(code))
     code_rep, code_main = preset_codes(tuning, code, top)
     print(f"top_code_rep = {code_rep}")

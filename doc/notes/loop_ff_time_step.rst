@@ -86,7 +86,11 @@ that followed lost its step at 17.558 ns, ngspice naming
 the IP's pins (17.505 ns), where ``pck`` rises at ff (the pulse centre
 lies 50.4 ps after the reference's crossing in the ``refpulse`` bench).
 Whether a run survives every rising edge of ``pck`` is a matter of where
-its steps fall, so the loop run is run again with Gear's rule at the same
-step when the trapezoidal rule loses its step, as the top runs already
-are, and the bench prints ``loop_gear``. The cure for the cause lies in
-the detector and in the load of ``pck``.
+its steps fall. The loop run is therefore run again with Gear's rule at
+the same step when the trapezoidal rule loses its step, and the bench
+prints ``loop_gear``. Where the characterisation's injection run, which
+has the same pulse generator and detector, already needed Gear's rule,
+the top runs and the loop run start with it, so that no trapezoidal loop
+run is spent and both share their numerics. The bench prints
+``characterisation_gear``. The cure for the cause lies in the detector and
+in the load of ``pck``.
