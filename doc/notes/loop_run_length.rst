@@ -27,3 +27,21 @@ Fix
 The run holds 28 cycles after the step, 12 ns more. The bench has not
 been run at any corner with that length yet, so it has no ``lock_ns`` at
 tt.
+
+Run on the present cells
+------------------------
+
+The tt run with 28 cycles after the step on the present ring and bias
+(``signoff sim signoff/hawq.toml loop --corner tt`` on the merged cells,
+before the truncation factor of ``loop_truncation_tolerance.rst``) again
+gave no ``lock_ns``. The main ring's phase settled from the step at
+ratios of 0.75 to 0.85 a cycle and held within 0.25 ps from 43.5 ns to
+53.5 ns (114.08 to 114.84 ps). From 55 ns it moved by 2.8 ps more to
+117.7 ps, while the ring's mean period over the reference cycle rose
+from 250.42 ps to 250.50 ps, some 0.03%. One LSB of the main ring's DAC
+is 1.44 MHz at tt, 0.036%, and with an injection strength of 0.44 rad it
+moves the locked phase by some 1.6 ps, so the move is most likely one
+step of the main code as it follows the replica's. The run does not save
+the codes, so this was not confirmed. No held span of 10 cycles after
+the band was entered drifted by less than 1 ps, and the run took 65.75
+CPU minutes.
