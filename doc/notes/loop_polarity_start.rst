@@ -23,8 +23,8 @@ the reference, after the rising edges at 6, 11 and 15.5 ns, therefore
 fell before the load, where the replica was either missing edges or
 more than a ``ckl`` half period from the reference. After the load the
 replica stayed late by 227 to 262 ps to the end of the run, and no delay
-moved it. At tt the load comes at about 13.4 ns and at ff at about
-9.5 ns.
+moved it. In the tt and ff runs ``ckl`` reached its 2 ns cycle at about
+13.2 ns and 9.5 ns.
 
 Status
 ------

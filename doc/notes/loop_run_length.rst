@@ -34,8 +34,8 @@ Run on the present cells
 The tt run with 28 cycles after the step on the present ring and bias
 (``signoff sim signoff/hawq.toml loop --corner tt`` on the merged cells,
 before the truncation factor of ``loop_truncation_tolerance.rst``) again
-gave no ``lock_ns``. The main ring's phase settled from the step at
-ratios of 0.75 to 0.85 a cycle and held within 0.25 ps from 43.5 ns to
+gave no ``lock_ns``. The main ring's error after the step fell by ratios
+of 0.55 to 0.8 a cycle, and the phase moved by 0.76 ps from 43.5 ns to
 53.5 ns (114.08 to 114.84 ps). From 55 ns it moved by 2.8 ps more to
 117.7 ps, while the ring's mean period over the reference cycle rose
 from 250.42 ps to 250.50 ps, some 0.03%. One LSB of the main ring's DAC
