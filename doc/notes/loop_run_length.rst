@@ -45,3 +45,16 @@ step of the main code as it follows the replica's. The run does not save
 the codes, so this was not confirmed. No held span of 10 cycles after
 the band was entered drifted by less than 1 ps, and the run took 65.75
 CPU minutes.
+
+The ff run of the same branch, with the trapezoidal rule and ``trtol`` 1,
+ran its whole 79 ns without losing its step, took 79.22 CPU minutes and
+gave no ``lock_ns`` either. After the step its error fell by a ratio of
+about 0.9 a cycle, and from 49.5 ns to the end the phase crept by
+0.13 to 0.17 ps a cycle (82.95 to 84.79 ps), with the ring's period
+steady at 250.27 ps. At ff the preset band is 7 and the logic's reset band
+is 8, so the switches of bank bits 0 to 2 are closed until the load and
+open after it, and their nodes start from the supply rather than from the
+levels of the top run. Their recovery through 1 Mohm
+(``loop_bank_settling.rst``) is a likely cause of the creep at ff, and at
+tt (band 12) bit 2 changes in the same way, which may also explain the
+tt move above. Neither was separated by a run of its own.
