@@ -54,7 +54,8 @@ about 0.9 a cycle, and from 49.5 ns to the end the phase crept by
 steady at 250.27 ps. At ff the preset band is 7 and the logic's reset band
 is 8, so the switches of bank bits 0 to 2 are closed until the load and
 open after it, and their nodes start from the supply rather than from the
-levels of the top run. Their recovery through 1 Mohm
-(``loop_bank_settling.rst``) is a likely cause of the creep at ff, and at
-tt (band 12) bit 2 changes in the same way, which may also explain the
-tt move above. Neither was separated by a run of its own.
+levels of the top run. Their recovery (``loop_bank_settling.rst``) is a
+possible cause of the creep at ff, although from above the supply those
+nodes came down within a few cycles in the top runs. At tt (band 12)
+bit 2 changes in the same way. Neither cause was separated by a run of
+its own.
