@@ -41,36 +41,47 @@ Cfix_p  outp  vdd  {12.3f*cscale}
 Cfix_n  outn  vdd  {12.3f*cscale}
 
 * capacitor bank, a high band bit opens its switch
-* An open switch node rides above vdd on every cycle. The switches are
-* rvt, because slvt ones conducted there and stopped the ring in the top
-* band at ss. The resistors only fix the open node for the operating point.
+* An open node is held at the output's level by a resistor across its
+* capacitor, switched in with the band bit. It then never rises above vdd,
+* so the open switch stays off, and its parasitic divider leaves only a few
+* millivolts across the resistor, so a resistor of kilohms loads the output
+* far less than 1 Mohm to the supply did. The switches stay rvt, because slvt
+* ones conducted above vdd while an opened node settles.
 Cbank3_p  outp     bank3_p  {17.92f*cscale}
 Cbank3_n  outn     bank3_n  {17.92f*cscale}
-Rbank3_p  bank3_p  vdd      {1meg*rscale}
-Rbank3_n  bank3_n  vdd      {1meg*rscale}
-Nbank3_p  bank3_p  band3    vdd              vdd  pmos_rvt  l=20n  nfin=128  ; 130 ohm at ss, well below the capacitor
-Nbank3_n  bank3_n  band3    vdd              vdd  pmos_rvt  l=20n  nfin=128
+Rbank3_p  outp     hold3_p  {10k*rscale}                                      ; about 0.3 ns with the capacitor at ss
+Nhold3_p  hold3_p  band3    bank3_p          vss  nmos_slvt  l=20n  nfin=16   ; under a quarter of the resistor at ss
+Rbank3_n  outn     hold3_n  {10k*rscale}
+Nhold3_n  hold3_n  band3    bank3_n          vss  nmos_slvt  l=20n  nfin=16
+Nbank3_p  bank3_p  band3    vdd              vdd  pmos_rvt   l=20n  nfin=128  ; 130 ohm at ss, well below the capacitor
+Nbank3_n  bank3_n  band3    vdd              vdd  pmos_rvt   l=20n  nfin=128
 
 Cbank2_p  outp     bank2_p  {8.96f*cscale}
 Cbank2_n  outn     bank2_n  {8.96f*cscale}
-Rbank2_p  bank2_p  vdd      {1meg*rscale}
-Rbank2_n  bank2_n  vdd      {1meg*rscale}
-Nbank2_p  bank2_p  band2    vdd             vdd  pmos_rvt  l=20n  nfin=64  ; fins scale with the capacitor
-Nbank2_n  bank2_n  band2    vdd             vdd  pmos_rvt  l=20n  nfin=64
+Rbank2_p  outp     hold2_p  {20k*rscale}                                      ; same time constant
+Nhold2_p  hold2_p  band2    bank2_p          vss  nmos_slvt  l=20n  nfin=8    ; fins scale with the capacitor
+Rbank2_n  outn     hold2_n  {20k*rscale}
+Nhold2_n  hold2_n  band2    bank2_n          vss  nmos_slvt  l=20n  nfin=8
+Nbank2_p  bank2_p  band2    vdd              vdd  pmos_rvt   l=20n  nfin=64   ; fins scale with the capacitor
+Nbank2_n  bank2_n  band2    vdd              vdd  pmos_rvt   l=20n  nfin=64
 
 Cbank1_p  outp     bank1_p  {4.48f*cscale}
 Cbank1_n  outn     bank1_n  {4.48f*cscale}
-Rbank1_p  bank1_p  vdd      {1meg*rscale}
-Rbank1_n  bank1_n  vdd      {1meg*rscale}
-Nbank1_p  bank1_p  band1    vdd             vdd  pmos_rvt  l=20n  nfin=32  ; fins scale with the capacitor
-Nbank1_n  bank1_n  band1    vdd             vdd  pmos_rvt  l=20n  nfin=32
+Rbank1_p  outp     hold1_p  {40k*rscale}                                      ; same time constant
+Nhold1_p  hold1_p  band1    bank1_p          vss  nmos_slvt  l=20n  nfin=4    ; fins scale with the capacitor
+Rbank1_n  outn     hold1_n  {40k*rscale}
+Nhold1_n  hold1_n  band1    bank1_n          vss  nmos_slvt  l=20n  nfin=4
+Nbank1_p  bank1_p  band1    vdd              vdd  pmos_rvt   l=20n  nfin=32   ; fins scale with the capacitor
+Nbank1_n  bank1_n  band1    vdd              vdd  pmos_rvt   l=20n  nfin=32
 
 Cbank0_p  outp     bank0_p  {2.24f*cscale}
 Cbank0_n  outn     bank0_n  {2.24f*cscale}
-Rbank0_p  bank0_p  vdd      {1meg*rscale}
-Rbank0_n  bank0_n  vdd      {1meg*rscale}
-Nbank0_p  bank0_p  band0    vdd             vdd  pmos_rvt  l=20n  nfin=16  ; fins scale with the capacitor
-Nbank0_n  bank0_n  band0    vdd             vdd  pmos_rvt  l=20n  nfin=16
+Rbank0_p  outp     hold0_p  {80k*rscale}                                      ; same time constant
+Nhold0_p  hold0_p  band0    bank0_p          vss  nmos_slvt  l=20n  nfin=2    ; fins scale with the capacitor
+Rbank0_n  outn     hold0_n  {80k*rscale}
+Nhold0_n  hold0_n  band0    bank0_n          vss  nmos_slvt  l=20n  nfin=2
+Nbank0_p  bank0_p  band0    vdd              vdd  pmos_rvt   l=20n  nfin=16   ; fins scale with the capacitor
+Nbank0_n  bank0_n  band0    vdd              vdd  pmos_rvt   l=20n  nfin=16
 
 * wire load
 Cw_tail     tail     vss  {cwire*cscale}
@@ -82,6 +93,14 @@ Cw_bank1_p  bank1_p  vss  {cwire*cscale}
 Cw_bank1_n  bank1_n  vss  {cwire*cscale}
 Cw_bank0_p  bank0_p  vss  {cwire*cscale}
 Cw_bank0_n  bank0_n  vss  {cwire*cscale}
+Cw_hold3_p  hold3_p  vss  {cwire*cscale}
+Cw_hold3_n  hold3_n  vss  {cwire*cscale}
+Cw_hold2_p  hold2_p  vss  {cwire*cscale}
+Cw_hold2_n  hold2_n  vss  {cwire*cscale}
+Cw_hold1_p  hold1_p  vss  {cwire*cscale}
+Cw_hold1_n  hold1_n  vss  {cwire*cscale}
+Cw_hold0_p  hold0_p  vss  {cwire*cscale}
+Cw_hold0_n  hold0_n  vss  {cwire*cscale}
 
 .ends ring_stage
 
