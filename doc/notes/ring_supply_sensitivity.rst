@@ -109,3 +109,51 @@ was left with 0.07 V across it at ss with the supply 5% low, so it removed
 only 0.08 GHz/V there. The lvt cascode keeps it saturated. The DAC's own
 sources are not cascoded. The final cell's figures from the ``osc`` bench
 are given in the README.
+
+Supply step at ss
+-----------------
+
+With the cascoded fixed source the ``osc`` bench still gave 0.775 GHz/V at
+ss. With the bank's open nodes held at the outputs' level
+(``ring_bank_settling.rst``) it gave 0.295 GHz/V there, with no other change
+(commit eaa5281, schematic). The open nodes had been drifting through 1 Mohm
+and clamping on the switch after every step.
+
+What is left is mostly a transient. Development runs of the ``osc`` deck at
+ss (range 1, band 8, code 512, supply stepped by 5% at 9 ns) gave the
+frequencies in the next table, read one period at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held on a fixed supply
+     - Before the step (GHz)
+     - First period after it (GHz)
+     - 1.3 ns after it (GHz)
+     - 4 ns after it (GHz)
+   * - nothing
+     - 2.9933
+     - 3.0584
+     - 3.0032
+     - 2.9916
+   * - the buffers and the divider
+     - 2.9929
+     - 3.0821
+     - 3.0059
+     - 2.9913
+   * - the bias cell
+     - 2.9933
+     - 3.0777
+     - 3.0130
+     - 3.0135
+
+The tail of about 1 ns comes from the bias cell. After the step ``nbias``
+rose by 1.4 mV and came back over 2 ns, and ``pbias`` crept by 6 mV. The
+mirror's drain voltage steps with the supply and its amplifier corrects the
+current only at the speed set by ``Cpg``. In the ring ``nbias`` sets the
+reference current in weak inversion, so 1.4 mV moves it by about 3%. The
+``osc`` bench reads its supply windows from 1.3 ns after each step, so part
+of that tail is in its figure. Settled, the same deck moved by about
+-0.04 GHz/V. Returning the common-mode filter capacitor ``Ccm`` to vdd made
+``cm`` follow the step at once, but left the frequency unchanged, so the
+capacitor still returns to vss.
