@@ -120,7 +120,7 @@ ss. With the bank's open nodes held at the outputs' level
 and clamping on the switch after every step.
 
 What is left is mostly a transient. Development runs of the ``osc`` deck at
-ss (range 1, band 8, code 512, supply stepped by 5% at 9 ns) gave the
+ss (range 1, band 8, code 512, supply stepped up by 5% at 9 ns) gave the
 frequencies in the next table, read one period at a time.
 
 .. list-table::
@@ -128,14 +128,14 @@ frequencies in the next table, read one period at a time.
 
    * - Held on a fixed supply
      - Before the step (GHz)
-     - First period after it (GHz)
-     - 1.3 ns after it (GHz)
-     - 4 ns after it (GHz)
+     - Period across it (GHz)
+     - About 1.3 ns after it (GHz)
+     - 3.5 ns after it (GHz)
    * - nothing
      - 2.9933
      - 3.0584
      - 3.0032
-     - 2.9916
+     - 2.9921
    * - the buffers and the divider
      - 2.9929
      - 3.0821
