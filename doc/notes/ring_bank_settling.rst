@@ -77,3 +77,8 @@ The hold switches add their own capacitance to an open node, so the top band
 came down. At ss the ``osc`` bench gave 2.11 to 6.92 GHz against 2.14 to
 7.40 GHz before, with 75.9% overlap, and the supply sensitivity fell from
 0.775 to 0.295 GHz/V (schematic, commit eaa5281).
+The ``crossings`` run at ss on the same commit reached 5.01 GHz slow and
+cold at range 3, band 15 and code 1023, against 5.37 GHz before and the
+5.0 GHz the frequency plan needs, so that crossing is left with 0.3% of
+margin. Fewer fins on the hold switch of bit 3 would give some of it back at
+the cost of a slower open node.
