@@ -67,17 +67,21 @@ GEAR         = ".option method=gear chgtol=1e-16 itl4=100"
 TRUNCATION_TOLERANCE = 7
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
-# Polarity check of the replica's loop, before the step while the main ring
-# pulls in from power-up. The reference is delayed by 1 ns, a further 0.5 ns
-# and a further 1 ns after these rising edges. Each delay is a whole number
-# of output periods, so the pulses return to the main ring's phase, and the
-# replica's offset at bbpd A is moved through four values a quarter and a
-# half of a ckl period apart. Whatever the replica's phase, at least one
-# early and one late offset lies clear of the margins. The main ring drifts
-# by its free-running error over each gap in the pulses (some 8 ps at ss),
-# so the checks come before the step and not in the held cycles.
-CHECK_EDGES  = (2, 4, 6)
+# Polarity check of the replica's loop, after the cycles that are read for
+# the lock and the power. The reference is delayed by 1 ns, a further 0.5 ns
+# and a further 1 ns, half a period after the rising edges 0, 2 and 4 that
+# follow those cycles. Each delay is a whole number of output periods. The
+# replica's offset at bbpd A is then moved through four values a quarter and
+# a half of a ckl period apart, so whatever its phase at least one early and
+# one late offset lies clear of the margins. The offset after each delay is
+# held for two cycles. The check needs the replica's preset codes loaded, which
+# the logic does some 4 ckl cycles after its reset is released (9.5 to
+# 15.8 ns from ff to ss), and every delay disturbs the main ring by its
+# free-running error over the gap in the pulses, so it follows the held
+# cycles (doc/notes/loop_polarity_start.rst).
+CHECK_EDGES  = (0, 2, 4)
 CHECK_DELAYS = (1000e-12, 500e-12, 1000e-12)
+CHECK_TAIL   = 2           # reference cycles after the last delay
 CHECK_MARGIN = 10e-12      # least offset of the replica that is judged
 MIN_JUDGED   = 2           # decisions of each sign the check needs
 DECISION_AT  = 0.25        # of a reference period after the edge
@@ -170,19 +174,26 @@ def reference_pwl(stop, shifts, start=1.0e-9):
     return plus, minus
 
 
-def check_shifts(start=1.0e-9):
+def check_shifts(first):
     """(time, delay) of the polarity check's delays.
 
-    Each falls half a period after its rising edge of the reference, as
-    already delayed by the delays before it, so that no rising edge lies near
-    it.
+    ``first`` is the time of the rising edge of the reference that the check
+    counts from, before any of its delays. Each delay falls half a period
+    after its rising edge, as already delayed by the delays before it, so
+    that no rising edge lies near it.
     """
     period = 1 / F_REF
     shifts, total = [], 0.0
     for edge, delay in zip(CHECK_EDGES, CHECK_DELAYS):
-        shifts.append((start + (edge + 0.5) * period + total, delay))
+        shifts.append((first + (edge + 0.5) * period + total, delay))
         total += delay
     return shifts
+
+
+def check_stop(checks):
+    """End of the run: CHECK_TAIL reference cycles after the last delay."""
+    at, delay = checks[-1]
+    return at + delay + (CHECK_TAIL + 0.5) / F_REF
 
 
 # ---------------------------------------------------------------------------
@@ -797,28 +808,6 @@ def sample(time, values, at):
     return values[np.clip(np.searchsorted(time, at), 0, len(time) - 1)]
 
 
-def unshifted(ref_edges, checks):
-    """Reference edges less the delays of the polarity check applied to them.
-
-    A delay (time, delay) applies to every edge at or after its time. No edge
-    may lie within half the delay of its time, where a delay applied or not
-    could not be told apart; a misread further away shows as a slip of the
-    main ring's phase.
-    """
-    ref = np.asarray(ref_edges, dtype=float)
-    applied = np.zeros_like(ref)
-    for at, delay in checks:
-        if np.any(np.abs(ref - at) < abs(delay) / 2):
-            raise ValueError(f"a reference edge lies within {abs(delay) / 2:.3g} s of the step at {at:.4g} s")
-        applied += np.where(ref >= at, delay, 0.0)
-    return ref - applied
-
-
-def unshifted_time(at, checks):
-    """A time of the run less the check's delays applied before it."""
-    return at - sum(delay for when, delay in checks if when < at)
-
-
 def settled_lock(times, phases, step_at):
     """Time from the step until the phase has settled, the final phase and the drift.
 
@@ -904,12 +893,13 @@ def count_errors(ref_edges, word_edges):
 def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step, levels,
                     method=TRAPEZOIDAL):
     step_at = step_ns * 1e-9
-    checks = check_shifts()
-    if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
-        raise ValueError("the polarity check runs into the cycles read for the step")
-    shifts = [*checks, (step_at, PHASE_STEP)]
-    stop = step_at + (cycles + 0.5) / F_REF
-    window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
+    # Lock and power are read up to read_end; the polarity check follows.
+    read_end = step_at + (cycles + 0.5) / F_REF
+    rising = np.asarray(edge_times(read_end + 2 / F_REF, [(step_at, PHASE_STEP)])[0::2])
+    checks = check_shifts(float(rising[rising >= read_end][0]))
+    shifts = [(step_at, PHASE_STEP), *checks]
+    stop = check_stop(checks)
+    window = (read_end - (HOLD_CYCLES + 0.5) / F_REF, read_end - 0.5 / F_REF)
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
                            max_step, vdd, levels, method=method)
     try:
@@ -924,30 +914,31 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
         deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
                                max_step, vdd, levels, method=method)
         spice.run(deck, folder / "loop.log", stop)
-    result = analyse_transistors(folder, vdd, step_at, checks, window)
+    result = analyse_transistors(folder, vdd, step_at, checks, window, read_end)
     result["method"] = method
     return result
 
 
-def analyse_transistors(folder, vdd, step_at, checks, window):
+def analyse_transistors(folder, vdd, step_at, checks, window, read_end):
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
 
-    # Main ring's phase against the reference less the check's delays
+    # Main ring's phase against the reference, in the cycles before the
+    # polarity check's first delay
+    if checks[0][0] < read_end:
+        raise ValueError("the polarity check starts inside the cycles read for the lock")
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
-    ref_edges = unshifted(ref_edges[ref_edges >= step_at - LEAD_CYCLES / F_REF], checks)
+    ref_edges = ref_edges[(ref_edges >= step_at - LEAD_CYCLES / F_REF) & (ref_edges < read_end)]
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
     starts, phases = measure.mean_phases(ref_edges, out_edges, 8)
     np.savetxt(folder / "lock.csv", np.column_stack([starts, phases]), delimiter=",",
                header="period_start_s,mean_phase_s", comments="")
-    # The read edges are taken back by the check's delays, and so is the step.
-    step_read = unshifted_time(step_at, checks)
-    lock, drift = settled_lock(starts, phases, step_read)
-    jump, correction = step_correction(starts, phases, step_read, lock.final)
+    lock, drift = settled_lock(starts, phases, step_at)
+    jump, correction = step_correction(starts, phases, step_at, lock.final)
 
-    # Count of the main divider against the buffered reference
+    # Count of the main divider against the buffered reference, up to the check
     buffered, offsets = detector_offsets(time, data, vdd)
     word_edges = measure.crossings(time, data["ckword"], vdd / 2, "rise")
-    counted = buffered[buffered >= step_at + COUNT_CYCLES / F_REF]
+    counted = buffered[(buffered >= step_at + COUNT_CYCLES / F_REF) & (buffered < read_end)]
     miscounts = count_errors(counted, word_edges)
 
     # bbpd A's decisions from the logic's reset on
@@ -959,7 +950,7 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
     analog = measure.supply_power(time, data["idd"], np.full_like(time, vdd), *window)
     ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
     ckl = ckl[(ckl >= window[0]) & (ckl < window[1])]
-    response = [(t - step_read, p - lock.final) for t, p in zip(starts, phases) if t >= step_read]
+    response = [(t - step_at, p - lock.final) for t, p in zip(starts, phases) if t >= step_at]
     return {"lock": lock, "drift": drift, "jump": jump, "correction": correction, "miscounts": miscounts,
             "polarity": polarity, "analog": analog, "ckl_period": 1 / measure.frequency(ckl),
             "response": response, "window": window, "read": phases}

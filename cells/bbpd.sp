@@ -11,6 +11,7 @@ Nck_p     ck    ckb   vdd   vdd   pmos_lvt  l=20n nfin=4
 
 * tail
 Ntail     tail  ck    vss   vss   nmos_lvt  l=20n nfin=6   ; holds the pair sources near vss at 0.25 V common mode
+Cd_tail   tail  vss   {2f*cscale}                         ; diffusion of the 14 fins on this node, which the kit's models leave out; unloaded, the trapezoidal rule rang it at ff
 
 * input pair
 Npair_p   dp    inp   tail  vss   nmos_slvt l=20n nfin=4   ; slvt for 0.25 V common mode, 4 fins within the 0.5 fF pin limit
