@@ -9,7 +9,7 @@ CONFIG   := signoff/hawq.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: run quadrants loop-full loop-fine inject tuning phase-noise test pytest signoff osc pending cputime spread clean
+.PHONY: run quadrants crossing-blocks loop-full loop-fine inject tuning phase-noise test pytest signoff osc pending cputime spread clean
 
 # Python environment
 $(VENV)/ready:
@@ -49,6 +49,19 @@ loop-full: $(VENV)/ready
 loop-fine: $(VENV)/ready
 	test -n "$(PRESET)"
 	$(call from_run_tt,loop_fine,python3 benches/loop.py --max-step 1e-12 --preset $(PRESET))
+
+# Reference path, divider, detector and buffer at the four crossings
+crossing-blocks: $(VENV)/ready
+	mkdir -p build
+	status=0; \
+	for corner in ss ff; do \
+	  for name in refpulse_crossings blocks_crossing; do \
+	    signoff sim $(CONFIG) $$name --corner $$corner --out build/$${name}_$$corner \
+	      > build/$${name}_$$corner.log 2>&1 || status=1; \
+	    cat build/$${name}_$$corner.log; \
+	  done; \
+	done; \
+	exit $$status
 
 # Lock in each quadrant in turn
 quadrants: $(VENV)/ready

@@ -198,21 +198,25 @@ def figures(text, names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="div8, bbpd and outbuf at one crossing")
-    parser.add_argument("crossing", choices=sorted(refpulse.CROSSINGS))
+    parser.add_argument("crossing", nargs="?", choices=sorted(refpulse.CROSSINGS),
+                        help="one crossing; every crossing of the corner's process when left out")
     options = parser.parse_args(argv)
     try:
-        env = bench.environment(CELLS)
-        folder = pathlib.Path(env["SIGNOFF_DIR"])
+        corner = bench.environment(CELLS)
+        folder = pathlib.Path(corner["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
-        env = refpulse.crossing_environment(env, options.crossing, folder)
+        names = [options.crossing] if options.crossing else refpulse.corner_crossings(corner["SIGNOFF_CORNER"])
         out = {}
-        for cell in CELLS:
-            path = deck(env, cell, folder)
-            try:
-                text = spice.run(path, path.with_suffix(".log"), STOP[cell])
-            except (RuntimeError, ValueError) as error:
-                raise BenchError(f"{cell}: {error}") from None
-            out.update(figures(text, FIGURES[cell]))
+        for name in names:
+            env = refpulse.crossing_environment(corner, name, folder)
+            for cell in CELLS:
+                path = deck(env, cell, folder)
+                try:
+                    text = spice.run(path, path.with_suffix(".log"), STOP[cell])
+                except (RuntimeError, ValueError) as error:
+                    raise BenchError(f"{name} {cell}: {error}") from None
+                found = figures(text, FIGURES[cell])
+                out.update(found if options.crossing else {f"{name}_{key}": value for key, value in found.items()})
     except (BenchError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

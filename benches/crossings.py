@@ -5,7 +5,6 @@
 import concurrent.futures
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -14,24 +13,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
+import refpulse  # noqa: E402
 from hawq import bench, measure, spice, waves  # noqa: E402
 from hawq.bench import BenchError  # noqa: E402
 
 CELLS = ("ring", "div8", "outbuf", "bias", "refbuf", "pulsegen")
-
-# Crossings run at each corner of the limits file
-# The supply, temperature and passive scale replace the corner's own in a
-# copy of its header, so that the kit's models stay those of the corner.
-CROSSINGS = {
-    "ss": {
-        "slow_cold":     {"vdd": 0.665, "temp": -40, "passives": 1.2},
-        "slow_passives": {"vdd": 0.665, "temp": 125, "passives": 0.8},
-    },
-    "ff": {
-        "fast_hot":      {"vdd": 0.665, "temp": 125, "passives": 0.8},
-        "fast_passives": {"vdd": 0.735, "temp": -40, "passives": 1.2},
-    },
-}
 
 # Frequency plan
 LOW_TARGET = 3.1e9
@@ -73,35 +59,15 @@ def environment():
 
 
 # ---------------------------------------------------------------------------
-# Header of a crossing
+# Headers of the crossings
 # ---------------------------------------------------------------------------
 
-def crossing_header(text, vdd, temp, passives):
-    """The corner's header with its supply, temperature and passive scale replaced."""
-    changes = [
-        (r"^\.temp\s+\S+\s*$", f".temp {temp:g}"),
-        (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}"),
-        (r"^\.param\s+rscale\s*=\s*\S+\s*$", f".param rscale={passives:g}"),
-        (r"^\.param\s+cscale\s*=\s*\S+\s*$", f".param cscale={passives:g}"),
-    ]
-    for pattern, line in changes:
-        text, count = re.subn(pattern, line, text, flags=re.M | re.I)
-        if count != 1:
-            raise BenchError(f"the corner's header has {count} lines for '{line.split()[0]} "
-                             f"{line.split()[1].split('=')[0]}', expected one")
-    return text
-
-
 def write_headers(env, folder):
-    corner = env["SIGNOFF_CORNER"]
-    if corner not in CROSSINGS:
-        raise BenchError(f"no crossings are defined at corner {corner}")
-    text = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    """Environment and supply of each crossing of the corner's process."""
     found = {}
-    for name, case in CROSSINGS[corner].items():
-        path = folder / f"header_{name}.spice"
-        path.write_text(crossing_header(text, **case))
-        found[name] = (dict(env, SIGNOFF_HEADER=str(path), SIGNOFF_VDD=str(case["vdd"])), case["vdd"])
+    for name in refpulse.corner_crossings(env["SIGNOFF_CORNER"]):
+        case = refpulse.crossing_environment(env, name, folder)
+        found[name] = (case, float(case["SIGNOFF_VDD"]))
     return found
 
 

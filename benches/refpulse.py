@@ -3,6 +3,8 @@
 # refpulse.py: reference buffer and pulse generator bench
 # ---------------------------------------------------------------------------
 import argparse
+import contextlib
+import io
 import math
 import pathlib
 import re
@@ -60,6 +62,14 @@ CROSSINGS = {
 
 def environment():
     return bench.environment(CELLS)
+
+
+def corner_crossings(corner):
+    """Crossings that start from the given corner's process."""
+    names = [name for name, (process, *_rest) in CROSSINGS.items() if process == corner]
+    if not names:
+        raise BenchError(f"corner {corner} has no crossing; crossings run at ss and ff")
+    return names
 
 
 def crossing_header(text, temp, vdd, scale):
@@ -398,8 +408,12 @@ def main(argv=None):
     parser.add_argument("--quick", action="store_true", help="nominal case only")
     parser.add_argument("--crossing", choices=sorted(CROSSINGS),
                         help="the frequency and common-mode sweep at one crossing")
+    parser.add_argument("--crossings", action="store_true",
+                        help="the sweep at every crossing of the corner's process")
     parser.add_argument("--detail", action="store_true", help="print the figures of every run")
     options = parser.parse_args(argv)
+    if options.crossings:
+        return sweep_crossings(options.detail)
     try:
         env = environment()
         folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -430,6 +444,29 @@ def main(argv=None):
             print(f"* {name}: " + " ".join(f"{key}={value:.4g}" for key, value in run.items()))
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def sweep_crossings(detail):
+    """Every crossing of the corner, each figure named after its crossing."""
+    try:
+        names = corner_crossings(environment()["SIGNOFF_CORNER"])
+    except (BenchError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    failed = []
+    for name in names:
+        lines = io.StringIO()
+        with contextlib.redirect_stdout(lines):
+            status = main(["--crossing", name] + (["--detail"] if detail else []))
+        if status:
+            failed.append(name)
+            continue
+        for line in lines.getvalue().splitlines():
+            print(line if line.startswith("*") else f"{name}_{line}")
+    if failed:
+        print(f"Error: no figures at {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

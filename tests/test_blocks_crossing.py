@@ -57,3 +57,32 @@ def test_figures_are_read_once_each():
 def test_a_missing_repeated_or_garbled_figure_fails(text):
     with pytest.raises(blocks_crossing.BenchError):
         blocks_crossing.figures(text, ("div8_ratio_fast", "div8_ratio_slow"))
+
+
+def test_without_a_crossing_every_crossing_of_the_corner_runs(env, monkeypatch, capsys):
+    env = dict(env, SIGNOFF_CORNER="ss", SIGNOFF_VDD="0.665")
+    monkeypatch.setattr(blocks_crossing.bench, "environment", lambda cells: env)
+    decks = []
+
+    def run(path, log, stop):
+        decks.append(Path(path).name)
+        return "\n".join(f"{name} = {index + 1}" for index, name in
+                         enumerate(sum(blocks_crossing.FIGURES.values(), ())))
+
+    monkeypatch.setattr(blocks_crossing.spice, "run", run)
+    assert blocks_crossing.main([]) == 0
+    assert decks == [f"{name}_{cell}.cir" for name in ("slow_cold", "slow_passive")
+                     for cell in blocks_crossing.CELLS]
+    out = capsys.readouterr().out
+    assert "slow_cold_div8_ratio_fast = 1\n" in out and "slow_passive_bbpd_fall_ps = 3\n" in out
+
+
+def test_a_failed_run_names_its_crossing_and_cell(env, monkeypatch, capsys):
+    monkeypatch.setattr(blocks_crossing.bench, "environment", lambda cells: env)
+
+    def run(path, log, stop):
+        raise RuntimeError("timestep too small")
+
+    monkeypatch.setattr(blocks_crossing.spice, "run", run)
+    assert blocks_crossing.main([]) == 1
+    assert "fast_hot div8: timestep too small" in capsys.readouterr().err

@@ -26,46 +26,31 @@ HEADER = """* ss
 
 
 # ---------------------------------------------------------------------------
-# Header
+# Headers
 # ---------------------------------------------------------------------------
 
-def test_header_takes_the_crossing_and_keeps_the_models():
-    text = crossings.crossing_header(HEADER, vdd=0.735, temp=-40, passives=0.8)
-    lines = text.splitlines()
-    assert ".temp -40" in lines
-    assert ".param vdd=0.735" in lines
-    assert ".param rscale=0.8" in lines
-    assert ".param cscale=0.8" in lines
-    assert ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm" in lines
-    assert '.include "signoff/wires_single.sp"' in lines
-    assert "1.2" not in text and "125" not in text
-
-
-@pytest.mark.parametrize("line", [".temp 125\n", ".param cscale=1.2\n", ".param vdd=0.665\n"])
-def test_header_without_a_line_fails(line):
-    with pytest.raises(crossings.BenchError):
-        crossings.crossing_header(HEADER.replace(line, ""), vdd=0.665, temp=-40, passives=1.2)
-
-
-def test_header_with_a_line_twice_fails():
-    with pytest.raises(crossings.BenchError):
-        crossings.crossing_header(HEADER + ".param rscale=1.0\n", vdd=0.665, temp=-40, passives=1.2)
-
-
-def test_every_corner_has_two_crossings_of_its_own_process():
-    assert set(crossings.CROSSINGS) == {"ss", "ff"}
-    slow, fast = crossings.CROSSINGS["ss"], crossings.CROSSINGS["ff"]
-    assert slow["slow_cold"] == {"vdd": 0.665, "temp": -40, "passives": 1.2}
-    assert slow["slow_passives"] == {"vdd": 0.665, "temp": 125, "passives": 0.8}
-    assert fast["fast_hot"] == {"vdd": 0.665, "temp": 125, "passives": 0.8}
-    assert fast["fast_passives"] == {"vdd": 0.735, "temp": -40, "passives": 1.2}
-
-
-def test_headers_at_tt_fail(tmp_path):
+def write(tmp_path, corner):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
+    return crossings.write_headers({"SIGNOFF_CORNER": corner, "SIGNOFF_HEADER": str(header),
+                                    "SIGNOFF_VDD": "0.665"}, tmp_path)
+
+
+def test_ss_runs_slow_and_cold_and_low_passives(tmp_path):
+    cases = write(tmp_path, "ss")
+    assert list(cases) == ["slow_cold", "slow_passive"]
+    cold = Path(cases["slow_cold"][0]["SIGNOFF_HEADER"]).read_text().splitlines()
+    assert ".temp -40" in cold and ".param cscale=1.2" in cold
+    assert ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm" in cold
+    passive = Path(cases["slow_passive"][0]["SIGNOFF_HEADER"]).read_text().splitlines()
+    assert ".temp 125" in passive and ".param rscale=0.8" in passive and ".param cscale=0.8" in passive
+    assert [vdd for _, vdd in cases.values()] == [0.665, 0.665]
+
+
+@pytest.mark.parametrize("corner", ["tt", "nokit"])
+def test_headers_at_a_corner_without_crossings_fail(tmp_path, corner):
     with pytest.raises(crossings.BenchError):
-        crossings.write_headers({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header)}, tmp_path)
+        write(tmp_path, corner)
 
 
 # ---------------------------------------------------------------------------

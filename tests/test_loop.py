@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_loop.py: measurements of the closed-loop bench
 # ---------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 
@@ -465,3 +466,18 @@ def test_a_quadrant_run_that_ends_early_fails():
     ref_edges, out_edges = quadrant_edges([100e-12, 37.5e-12, 225e-12, 162.5e-12], slots=3)
     with pytest.raises(RuntimeError):
         loop.quadrant_phases(ref_edges, out_edges, 30e-9, 40e-9)
+
+
+# ---------------------------------------------------------------------------
+# Planted fault
+# ---------------------------------------------------------------------------
+
+def test_the_swapped_detector_patch_applies_to_a_copy(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "hawq.sp").write_text((root / "netlist" / "hawq.sp").read_text())
+    patch = root / "tests" / "faults" / "bbpd_a_outputs_swapped.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
+    lines = (tmp_path / "netlist" / "hawq.sp").read_text().splitlines()
+    replica = [line.split() for line in lines if line.startswith("Xbbpd_rep ")]
+    assert replica == [["Xbbpd_rep", "ckl", "cklb", "ref", "dec_repb", "dec_rep", "vdd", "vss", "bbpd"]]

@@ -498,3 +498,47 @@ def test_a_terminated_bench_reports_cpu(tmp_path):
     out, _ = bench.communicate(timeout=30)
     assert bench.returncode == 128 + signal.SIGTERM
     assert out.strip().startswith("cpu_minutes = ")
+
+
+def test_each_crossing_runs_from_its_own_process():
+    assert refpulse.corner_crossings("ss") == ["slow_cold", "slow_passive"]
+    assert refpulse.corner_crossings("ff") == ["fast_hot", "fast_passive"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "nokit", ""])
+def test_a_corner_without_crossings_fails(corner):
+    with pytest.raises(refpulse.BenchError):
+        refpulse.corner_crossings(corner)
+
+
+def test_sweep_names_every_figure_after_its_crossing(monkeypatch, capsys):
+    monkeypatch.setattr(refpulse, "environment", lambda: {"SIGNOFF_CORNER": "ss"})
+    seen = []
+
+    def one_crossing(argv):
+        seen.append(argv[1])
+        print(f"pulse_width_min_ps = {30 + len(seen)}")
+        return 0
+
+    monkeypatch.setattr(refpulse, "main", one_crossing)
+    assert refpulse.sweep_crossings(False) == 0
+    assert seen == ["slow_cold", "slow_passive"]
+    assert capsys.readouterr().out.split("\n")[:2] == ["slow_cold_pulse_width_min_ps = 31",
+                                                       "slow_passive_pulse_width_min_ps = 32"]
+
+
+def test_a_failed_crossing_fails_the_sweep_after_the_others_ran(monkeypatch, capsys):
+    monkeypatch.setattr(refpulse, "environment", lambda: {"SIGNOFF_CORNER": "ff"})
+    seen = []
+
+    def one_crossing(argv):
+        seen.append(argv[1])
+        print("pulse_width_min_ps = 30")
+        return 1 if argv[1] == "fast_hot" else 0
+
+    monkeypatch.setattr(refpulse, "main", one_crossing)
+    assert refpulse.sweep_crossings(False) == 1
+    assert seen == ["fast_hot", "fast_passive"]
+    captured = capsys.readouterr()
+    assert captured.out == "fast_passive_pulse_width_min_ps = 30\n"
+    assert "no figures at fast_hot" in captured.err
