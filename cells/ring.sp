@@ -123,17 +123,19 @@ Cw_drain  drain  vss  {cwire*cscale}
 Xstage_i  qn  qp  ip  in  vt  band3  band2  band1  band0  vdd  vss  ring_stage
 Xstage_q  ip  in  qp  qn  vt  band3  band2  band1  band0  vdd  vss  ring_stage
 
-* injection, a tail copy switched onto the opposite node
-* The source device sets the charge of a pulse, so that the phase kick
-* follows the ring's own current across corners, not the switch drive.
-Ninj_source_ip  in        vt      inj_ip_s  vss  nmos_rvt   l=40n  nfin=68  ; tail density, sets A
-Ninj_switch_ip  inj_ip_s  inj_ip  vss       vss  nmos_lvt   l=20n  nfin=12  ; never limits at ss, 0.5 fF gate
-Ninj_source_in  ip        vt      inj_in_s  vss  nmos_rvt   l=40n  nfin=68
-Ninj_switch_in  inj_in_s  inj_in  vss       vss  nmos_lvt   l=20n  nfin=12
-Ninj_source_qp  qn        vt      inj_qp_s  vss  nmos_rvt   l=40n  nfin=68
-Ninj_switch_qp  inj_qp_s  inj_qp  vss       vss  nmos_lvt   l=20n  nfin=12
-Ninj_source_qn  qp        vt      inj_qn_s  vss  nmos_rvt   l=40n  nfin=68
-Ninj_switch_qn  inj_qn_s  inj_qn  vss       vss  nmos_lvt   l=20n  nfin=12
+* injection, a switched resistor onto the opposite node
+* The resistor sets the current of a pulse and degenerates the switch, so
+* the four sources match without copies. It scales with rscale, as the
+* pulse width's RC part does. A tail copy on vt in its place gave A of 0.34
+* to 0.91 rad from ff to ss, over the 0.75 that the deskew plan allows.
+Rinj_ip         in        inj_ip_s  {11k*rscale}                                   ; A of 0.32 to 0.70 rad from ff to ss
+Ninj_switch_ip  inj_ip_s  inj_ip    vss       vss  nmos_lvt   l=20n  nfin=24  ; a small share of the resistor at ss
+Rinj_in         ip        inj_in_s  {11k*rscale}
+Ninj_switch_in  inj_in_s  inj_in    vss       vss  nmos_lvt   l=20n  nfin=24
+Rinj_qp         qn        inj_qp_s  {11k*rscale}
+Ninj_switch_qp  inj_qp_s  inj_qp    vss       vss  nmos_lvt   l=20n  nfin=24
+Rinj_qn         qp        inj_qn_s  {11k*rscale}
+Ninj_switch_qn  inj_qn_s  inj_qn    vss       vss  nmos_lvt   l=20n  nfin=24
 
 * tap selector
 Ndetsel_up    det_sel_b  det_sel    vdd  vdd  pmos_lvt   l=20n  nfin=1  ; static select

@@ -26,11 +26,19 @@ replica stayed late by 227 to 262 ps to the end of the run, and no delay
 moved it. In the tt and ff runs ``ckl`` reached its 2 ns cycle at about
 13.2 ns and 9.5 ns.
 
-Status
-------
+Fix
+---
 
-Not fixed. The delays must come after the replica's load at every
-corner. Either the check follows the held cycles, with the lock and power
-read before it, or the delays and the step are placed from the load,
-which the run does not know in advance. Each costs some 6 reference
-cycles of the transistor run.
+The check now follows the cycles that are read for the lock and the
+power. The reference is delayed by 1 ns, 0.5 ns and 1 ns at the first,
+third and fifth rising edges after them, and the run ends two cycles after
+the last delay, 6.5 reference cycles (13 ns) longer than before. Each
+offset of the replica is held for two cycles, so at least two decisions of
+each sign are judged from any phase of the replica, the locked phase
+included (``tests/test_loop.py``). The main divider's count is read only
+up to the check, since a delayed reference edge leaves a longer period.
+
+On the same cells the tt run then judged 6 early and 37 late decisions
+with no error, and locked 25.04 ns after the step with 0.70 ps of drift
+over the held cycles (``signoff sim signoff/hawq.toml loop --corner tt``,
+24.3 CPU minutes for the transistor run).

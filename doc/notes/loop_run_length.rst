@@ -59,3 +59,14 @@ possible cause of the creep at ff, although from above the supply those
 nodes came down within a few cycles in the top runs. At tt (band 12)
 bit 2 changes in the same way. Neither cause was separated by a run of
 its own.
+
+With the bank's open nodes held at the outputs' level
+------------------------------------------------------
+
+After the bank change (``ring_bank_settling.rst``) the open nodes settle
+within a nanosecond of a band change, and the tt run no longer crept. The
+main ring settled from the step at ratios of 0.70 to 0.80 a cycle,
+locked 25.04 ns after it, and drifted by 0.70 ps over the held cycles.
+Both codes stayed at the settling run's end code (610) over the held
+cycles, as the run's activity file shows.
+The transistor run took 24.3 CPU minutes and the whole bench 33.0.
