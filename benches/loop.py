@@ -576,6 +576,18 @@ def supplies(ramped):
     return [f"Vdd      vdd       0 {level}", f"Vlogic   vdd_logic 0 {level}"]
 
 
+def reference_lines(plus, minus):
+    """The reference's two legs through 50 ohm onto their pads."""
+    # Without its pad each leg was a 50 fs node, on which the time step collapsed.
+    return ["* reference, legs through 50 ohm onto their pads",
+            f"Vrefp    refp_s 0 PWL({plus})",
+            f"Vrefn    refn_s 0 PWL({minus})",
+            f"Rrefp    refp_s refp {SOURCE_OHMS}",
+            f"Rrefn    refn_s refn {SOURCE_OHMS}",
+            f"Cpadp    refp   0    {PAD_LOAD}",
+            f"Cpadn    refn   0    {PAD_LOAD}"]
+
+
 def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP, ramped=False,
              method=TRAPEZOIDAL):
     inputs, outputs = folder_ports(folder)
@@ -594,14 +606,7 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
         *supplies(ramped),
         f"Vrst     rst_n     0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
         "",
-        "* reference, legs through 50 ohm onto their pads",
-        f"Vrefp    refp_s 0 PWL({plus})",
-        f"Vrefn    refn_s 0 PWL({minus})",
-        f"Rrefp    refp_s refp {SOURCE_OHMS}",
-        f"Rrefn    refn_s refn {SOURCE_OHMS}",
-        "* Without its pad each leg was a 50 fs node, on which the time step collapsed.",
-        f"Cpadp    refp   0    {PAD_LOAD}",
-        f"Cpadn    refn   0    {PAD_LOAD}",
+        *reference_lines(plus, minus),
         "",
         "* the IP, its lane loads and the logic's input pins",
         f"Xhawq    {' '.join(nodes)} hawq",
@@ -749,14 +754,7 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
         *supplies(False),
         f"Vrst     rst_n     0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
         "",
-        "* reference, legs through 50 ohm onto their pads",
-        f"Vrefp    refp_s 0 PWL({plus})",
-        f"Vrefn    refn_s 0 PWL({minus})",
-        f"Rrefp    refp_s refp {SOURCE_OHMS}",
-        f"Rrefn    refn_s refn {SOURCE_OHMS}",
-        "* Without its pad each leg was a 50 fs node, on which the time step collapsed.",
-        f"Cpadp    refp   0    {PAD_LOAD}",
-        f"Cpadn    refn   0    {PAD_LOAD}",
+        *reference_lines(plus, minus),
         "",
         "* the IP and its lane loads",
         f"Xhawq    {' '.join(nodes)} hawq",

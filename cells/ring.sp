@@ -128,7 +128,7 @@ Xstage_q  ip  in  qp  qn  vt  band3  band2  band1  band0  vdd  vss  ring_stage
 * the four sources match without copies. It scales with rscale, as the
 * pulse width's RC part does. A tail copy on vt in its place gave A of 0.34
 * to 0.91 rad from ff to ss, over the 0.75 that the deskew plan allows.
-Rinj_ip         in        inj_ip_s  {11k*rscale}                                   ; A of 0.32 to 0.70 rad from ff to ss
+Rinj_ip         in        inj_ip_s  {11k*rscale}                                   ; A of 0.31 to 0.71 rad from ff to ss
 Ninj_switch_ip  inj_ip_s  inj_ip    vss       vss  nmos_lvt   l=20n  nfin=24  ; a small share of the resistor at ss
 Rinj_in         ip        inj_in_s  {11k*rscale}
 Ninj_switch_in  inj_in_s  inj_in    vss       vss  nmos_lvt   l=20n  nfin=24

@@ -195,11 +195,12 @@ is not built yet, the stage that adds it is named and the case stands in
        before the band, or a flatter bias; bands cover 3.1 to 5.0 GHz at
        every corner and crossing; the logic is timed for the fastest ``ckl``
        the search can choose.
-     - Not landed. A flatter bias with four ranges, a tail reference whose
-       fast state at high current is mended, and a ``crossings`` bench meet
-       every crossing row at ss and ff and the range and overlap rows at tt,
-       ss and ff in commit d2337f9; they wait for the new top pins and loop
-       bench (``ring_current_range``, ``bench_crossings``).
+     - A flatter bias with four current ranges and a tail reference whose
+       fast state at high current is mended. The ``crossings`` bench runs the
+       four crossings at ss and ff as the project's rows (range, overlap and
+       pulse width), and the ``osc`` bench holds the range and overlap rows
+       at tt, ss and ff. Both print the fastest ``ckl`` that the search can
+       choose.
    * - DR-10
      - The ring's supply sensitivity is 1.28 to 1.51 GHz/V, because the
        tails' drain follows the supply and the PMOS DAC sources add 0.36
@@ -208,11 +209,9 @@ is not built yet, the stage that adds it is named and the case stands in
      - high
      - A replica-biased tail reference held at the tails' drain voltage,
        cascoded PMOS sources, at most 0.5 GHz/V at every corner.
-     - The ``osc`` bench prints the sensitivity at every corner. The ring of
-       commit d2337f9, with the bank's open nodes held at the outputs'
-       level, gives -0.030, 0.295 and 0.104 GHz/V at tt, ss and ff, and is
-       not landed (``ring_supply_sensitivity`` in ``signoff/pending``). The
-       supply bench comes with the deskew stage.
+     - The ``osc`` bench prints the sensitivity at every corner, and the
+       project's row ``ring_supply_sensitivity`` holds it to 0.5 GHz/V.
+       The supply bench comes with the deskew stage.
    * - DR-11
      - Single-device binary DAC bits move by 34 to 39% under 15 mV, the
        negative detune half passes a mirror, and each base-DAC carry at a
@@ -234,9 +233,9 @@ is not built yet, the stage that adds it is named and the case stands in
        would.
      - The ``quad`` bench runs the main ring with its loads under 20 named
        seeds (``tests/cases/mismatch_seeds.txt``) at every corner. On the
-       landed ring it gives no ``error_ps`` while seeds fall outside the
-       bands (10.45 ps at tt over 14 seeds in development runs). Matched
-       stages are not landed (``ring_stage_matching``).
+       present ring it stops at tt on a seed whose ``ck90`` period does not
+       settle in its window, so it gives no ``error_ps``. Matched stages are
+       not landed (``ring_stage_matching``).
    * - DR-13
      - The divider loads I only, the selected tap adds a pin to one half, the
        replica's buffers drive 10 fF, the reference-path bench used an ideal
@@ -244,16 +243,12 @@ is not built yet, the stage that adds it is named and the case stands in
      - medium
      - Matched dummy loads, the bias cell in every bench, rings started from
        power-up or initial conditions.
-     - The reference-path bench now uses the bias cell, and ``make
-       crossing-blocks`` runs it and the divider, detector and buffer at the
-       four crossings: the committed generator misses 25 to 40 ps at three
-       and does not start slow and cold. A pulse generator whose width comes
-       from an RC into gate load held 26.8 to 38.75 ps over the corners and
-       crossings, but the committed loop bench at ff then locked too late to
-       hold 20 cycles in its run (``pulsegen_crossings``). The equal loads
-       of the top netlist are not landed either (``top_equal_loads``), and
-       the loop bench still starts the rings by current kicks
-       (``loop_two_run``).
+     - The top netlist carries the dummy loads, 40 fF on the replica's
+       buffers, a clocked dummy detector, the replica divider's reset from
+       the IP's reset and ``pbias`` at both rings. The reference-path bench
+       uses the bias cell, and ``make crossing-blocks`` runs it and the
+       divider, detector and buffer at the four crossings. The loop bench
+       starts the rings from the levels of a top-netlist run.
    * - DR-14
      - From preset codes the main ring locks by injection at a fixed code, so
        ``lock_ns`` does not involve the logic's loop, the lock rule accepts a
@@ -264,14 +259,14 @@ is not built yet, the stage that adds it is named and the case stands in
        needs less than 1 ps of drift over the hold, the polarity check times
        the detector's inputs, and the logic's power uses the run's activity
        at the corner's library.
-     - A two-run loop bench with these rules, started from the top netlist's
-       own tuning and levels, met every loop row at ss on the earlier ring,
-       but not yet at tt and ff, and is not landed (``loop_two_run``). With bbpd
-       A's outputs swapped in a patched copy, the present loop bench gave
-       ``replica_polarity_errors`` of 37 at tt and 34 at ss with an
-       unchanged ``lock_ns`` (runs with the pulse generator of
-       ``pulsegen_crossings``), so its polarity row catches that slip; it is
-       not yet a ``[[fault]]`` of the sign-off run (``fault_circuit``).
+     - The two-run loop bench with these rules, started from the top
+       netlist's own tuning and levels, prints ``lock_ns``, the polarity
+       check after the held cycles, and the power from the run's activity.
+       With bbpd A's outputs swapped by
+       ``tests/faults/bbpd_a_outputs_swapped.patch`` on a copy, an earlier
+       form of the bench gave ``replica_polarity_errors`` of 37 at tt and
+       34 at ss with an unchanged ``lock_ns``; the patch is not yet a
+       ``[[fault]]`` of the sign-off run (``fault_circuit``).
    * - DR-15
      - Acquisition and the hold exit test one reference edge in one ``ckl``
        cycle, which aliases beyond 1.6%, so the flags misfire from 4% off, a
@@ -281,9 +276,8 @@ is not built yet, the stage that adds it is named and the case stands in
      - Every frequency judgment on window counts, timeouts on both window
        marks, ``lor`` reset high, the main code following the integral with
        hysteresis, ``lock`` qualified by injection.
-     - Built and passing its own bench (116 checks, 0 failures; 33 of the first 113
-       fail on the landed logic), but not landed with the loop bench that
-       drives it (``logic_tracking_flags``).
+     - The logic testbench in ``tests/logic`` has a case for each failing
+       case, and the bench passes all 116 of its checks.
    * - DR-16
      - With the main ring in the replica's band, its base DAC has 7.5% of
        room either way, while the rings differ by 5 to 13% sigma, so 20 to
@@ -300,10 +294,10 @@ is not built yet, the stage that adds it is named and the case stands in
      - high
      - Injection devices and drivers matched as 16 instances would, and a
        second slip search in quadrant 1.
-     - Not landed. A pulse generator with one shared pulse and a pass gate
-       for each quadrant moved a quadrant's pulse area by about 0.1% under
-       15 mV (``pulsegen_crossings``), and degenerated injection sources
-       were built with the ring's matching (``ring_stage_matching``). The
+     - The pulse generator shares one pulse and passes it through a pass
+       gate for each quadrant, which moved a quadrant's pulse area by about
+       0.1% under 15 mV. Each injection source is a switch degenerated by a
+       resistor. No seed run of the injection has been made yet, and the
        slip search comes with calibration.
    * - DR-18
      - With the calibration tap the 8 codes put the sampled edge on both
@@ -311,9 +305,8 @@ is not built yet, the stage that adds it is named and the case stands in
      - high
      - Outside calibration bbpd B taps the injected half, and the slip window
        restarts on each phase step.
-     - Built with the logic of DR-15 and covered by its walk and jump cases,
-       not landed (``logic_tracking_flags``). The deskew bench's slip count
-       comes with the deskew stage.
+     - Covered by the logic testbench's walk and jump cases. The deskew
+       bench's slip count comes with the deskew stage.
    * - DR-19
      - 40 MHz of injection bandwidth needs k = 0.50, but the measured curve
        gives k = 0.19 below the lock centre, so the ring's share grows to
@@ -324,7 +317,7 @@ is not built yet, the stage that adds it is named and the case stands in
      - The ``model`` bench prints ``rj_ps`` at the worst of nine detunes from
        -0.35 to +0.65 of the lock range, split by source. It misses 4 ps
        (``hawq:spec:random_jitter`` in ``signoff/pending``), mostly from the
-       bias cell's noise in the tails, and A is still 0.41 rad
+       bias cell's noise in the tails, and A is 0.37 rad at tt
        (``ring_injection_strength``).
    * - DR-20
      - A one-ring deck costs 0.1 to 0.17 CPU minutes per simulated ns, so a

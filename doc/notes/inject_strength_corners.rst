@@ -76,3 +76,73 @@ injection source (``Ninj_source_*`` in ``cells/ring.sp``, 68 fins) grows to
 then reworked so that its width at the ring is at most 28.6 ps at ss, while
 25 to 40 ps holds at every crossing. The least width at ff follows once the
 ff run gives its A.
+
+Second attempt: the injection device
+------------------------------------
+
+With the bank's open nodes held at the outputs' level, the model bench's
+injection run (``inject_run`` in ``benches/model.py``) gave A = 0.446,
+0.905 and 0.344 rad at tt, ss and ff on the tail-copy source. At ss the
+pulses then left 0.20 UI of the ring's cycle unsampled, so the fit failed
+and neither the model bench nor the loop bench gave figures there. The same
+run was repeated on copies of the netlist with the injection device
+changed, from a script outside the repository, with the ring tuned again
+where the change moved its frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injection device
+     - A at tt (rad)
+     - A at ss (rad)
+     - A at ff (rad)
+     - ss against ff
+   * - Tail copy of 68 fins on ``vt``, switch of 12 fins (as built)
+     - 0.446
+     - 0.905
+     - 0.344
+     - 2.63
+   * - The same, switch of 6 fins
+     - 0.313
+     - 0.623
+     - 0.240
+     - 2.60
+   * - The same, switch of 4 fins
+     - 0.245
+     - 0.480
+     - 0.189
+     - 2.54
+   * - The same, switch of 24 fins
+     - 0.603
+     - 1.293
+     - 0.468
+     - 2.76
+   * - Resistor of 12 kohm times ``rscale``, switch of 24 fins
+     - 0.340
+     - 0.646
+     - 0.292
+     - 2.21
+   * - Resistor of 24 kohm times ``rscale``, switch of 24 fins
+     - 0.188
+     - 0.348
+     - 0.165
+     - 2.11
+
+The switch limits the tail copy's current at every corner, so its size sets
+A, and A at ss grows faster than linearly with it. The spread from ff to ss
+is about 2.6 whatever the switch. A resistor in place of the tail copy
+narrows it to about 2.2, since its current falls with ``rscale`` where the
+pulse's RC part grows. It also takes 272 fins of gate off ``vt``, where
+every pulse kicked the tails of both stages, and degenerates the switch, so
+the four sources match without copies (DR-17). The window of 0.35 to
+0.75 rad needs a spread of at most 2.14. The spread falls as the resistor
+grows, but at 24 kohm A is below 0.35 at every corner, and near the
+resistance that brings ff to 0.35 it is about 2.2. The ring now carries 11 kohm, which the loop bench's
+characterisation measured at A = 0.367, 0.707 and 0.315 rad at tt, ss and
+ff (``signoff sim signoff/hawq.toml loop --corner C``). ss is inside the
+window and its injection run fits again. ff is 10% below 0.35 and tt below
+the 0.55 of the jitter budget. What is left of the spread comes from the
+ring, which takes about 1.6 times the phase for the same charge at ss as
+at tt, and from the width, which is 1.23 times that at tt at ss. A pulse
+generator that holds its width at the corners as well as at the crossings
+would bring the spread to about 1.5.

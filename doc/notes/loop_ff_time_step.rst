@@ -94,3 +94,16 @@ the top runs and the loop run start with it, so that no trapezoidal loop
 run is spent and both share their numerics. The bench prints
 ``characterisation_gear``. The cure for the cause lies in the detector and
 in the load of ``pck``.
+
+Fix
+---
+
+The kit's models carry no source or drain junction capacitance, so a node
+that only diffusions touch holds its wire load alone. bbpd's ``tail`` now
+carries 2 fF for the diffusion of the 14 fins on it. With that load the ff
+loop run and its characterisation ran with the trapezoidal rule from start
+to end (``characterisation_gear`` and ``loop_gear`` 0), and the whole bench
+took 41.5 CPU minutes at ff (``signoff sim signoff/hawq.toml loop --corner
+ff``). At the four crossings the detector still decides within 125 ps
+(``make crossing-blocks``). The Gear fallback stays in the bench for a
+step that is lost elsewhere.
