@@ -47,10 +47,10 @@ GATE_DRIVEN  = ("en", "rst_rep")
 # ---------------------------------------------------------------------------
 RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
 RESET_NS     = 0.5
-STEP_NS      = 20.0        # reference delayed by 45 degrees of the output
+STEP_NS      = 46.0        # reference delayed by 45 degrees of the output
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
 LEAD_CYCLES  = 2           # phase read before the step
-RUN_CYCLES   = 30          # reference cycles after the step
+RUN_CYCLES   = 26          # reference cycles after the step
 COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
@@ -67,22 +67,26 @@ GEAR         = ".option method=gear chgtol=1e-16 itl4=100"
 TRUNCATION_TOLERANCE = 7
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
-# Polarity check of the replica's loop, after the cycles that are read for
-# the lock and the power. The reference is delayed by 1 ns, a further 0.5 ns
-# and a further 1 ns, half a period after the rising edges 0, 2 and 4 that
-# follow those cycles. Each delay is a whole number of output periods. The
-# replica's offset at bbpd A is then moved through four values a quarter and
-# a half of a ckl period apart, so whatever its phase at least one early and
-# one late offset lies clear of the margins. The offset after each delay is
-# held for two cycles. The check needs the replica's preset codes loaded, which
-# the logic does some 4 ckl cycles after its reset is released (9.5 to
-# 15.8 ns from ff to ss), and every delay disturbs the main ring by its
-# free-running error over the gap in the pulses, so it follows the held
-# cycles (doc/notes/loop_polarity_start.rst).
-CHECK_EDGES  = (0, 2, 4)
+# Polarity check of the replica's loop, while the main ring pulls in before
+# the step. The logic loads the preset codes and starts the replica's loop
+# some 4 ckl cycles after its reset is released, 9.5 to 16.1 ns from ff to
+# ss, so the check counts from the rising edge at CHECK_START. The reference
+# is delayed by 1 ns, a further 0.5 ns and a further 1 ns after its rising
+# edges 2, 4 and 6 from there. Each delay is a whole number of output
+# periods, so the pulses return to the main ring's phase, and the replica's
+# offset at bbpd A is moved through four values a quarter and a half of a
+# ckl period apart, each held for two cycles. Whatever the replica's phase,
+# at least one early and one late offset lies clear of the margins. The main
+# ring drifts by its free-running error over each gap in the pulses, so the
+# check comes before the step and not in the held cycles, and the step comes
+# once the main ring has pulled in from the load.
+CHECK_START  = 13e-9
+CHECK_EDGES  = (2, 4, 6)
 CHECK_DELAYS = (1000e-12, 500e-12, 1000e-12)
-CHECK_TAIL   = 2           # reference cycles after the last delay
-CHECK_MARGIN = 10e-12      # least offset of the replica that is judged
+# bbpd A samples 15, 25 and 35 ps after the buffered reference crosses mid
+# supply at ff, tt and ss (a ckl edge swept across its clock), so an offset
+# within that of zero or of half a ckl period can be decided either way.
+CHECK_MARGIN = 40e-12      # least offset of the replica that is judged
 MIN_JUDGED   = 2           # decisions of each sign the check needs
 DECISION_AT  = 0.25        # of a reference period after the edge
 
@@ -120,7 +124,7 @@ BIAS_NODES     = ("nbias", "pbias", "xbias.enb", "xbias.pg", "xbias.na", "xbias.
                   "xbias.xk", "xbias.rs", "xbias.ot", "xbias.oa", "xbias.pc", "xbias.st")
 
 # Full transistor loop from preset codes, outside CI
-FULL_STEP_NS = 24.0
+FULL_STEP_NS = 48.0
 FULL_CYCLES  = 35
 
 # Lock in each quadrant in turn, outside CI
@@ -174,26 +178,19 @@ def reference_pwl(stop, shifts, start=1.0e-9):
     return plus, minus
 
 
-def check_shifts(first):
+def check_shifts(start=CHECK_START):
     """(time, delay) of the polarity check's delays.
 
-    ``first`` is the time of the rising edge of the reference that the check
-    counts from, before any of its delays. Each delay falls half a period
-    after its rising edge, as already delayed by the delays before it, so
-    that no rising edge lies near it.
+    Each falls half a period after its rising edge of the reference, as
+    already delayed by the delays before it, so that no rising edge lies near
+    it.
     """
     period = 1 / F_REF
     shifts, total = [], 0.0
     for edge, delay in zip(CHECK_EDGES, CHECK_DELAYS):
-        shifts.append((first + (edge + 0.5) * period + total, delay))
+        shifts.append((start + (edge + 0.5) * period + total, delay))
         total += delay
     return shifts
-
-
-def check_stop(checks):
-    """End of the run: CHECK_TAIL reference cycles after the last delay."""
-    at, delay = checks[-1]
-    return at + delay + (CHECK_TAIL + 0.5) / F_REF
 
 
 # ---------------------------------------------------------------------------
@@ -806,6 +803,28 @@ def sample(time, values, at):
     return values[np.clip(np.searchsorted(time, at), 0, len(time) - 1)]
 
 
+def unshifted(ref_edges, checks):
+    """Reference edges less the delays of the polarity check applied to them.
+
+    A delay (time, delay) applies to every edge at or after its time. No edge
+    may lie within half the delay of its time, where a delay applied or not
+    could not be told apart; a misread further away shows as a slip of the
+    main ring's phase.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    applied = np.zeros_like(ref)
+    for at, delay in checks:
+        if np.any(np.abs(ref - at) < abs(delay) / 2):
+            raise ValueError(f"a reference edge lies within {abs(delay) / 2:.3g} s of the step at {at:.4g} s")
+        applied += np.where(ref >= at, delay, 0.0)
+    return ref - applied
+
+
+def unshifted_time(at, checks):
+    """A time of the run less the check's delays applied before it."""
+    return at - sum(delay for when, delay in checks if when < at)
+
+
 def settled_lock(times, phases, step_at):
     """Time from the step until the phase has settled, the final phase and the drift.
 
@@ -891,13 +910,12 @@ def count_errors(ref_edges, word_edges):
 def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step, levels,
                     method=TRAPEZOIDAL):
     step_at = step_ns * 1e-9
-    # Lock and power are read up to read_end; the polarity check follows.
-    read_end = step_at + (cycles + 0.5) / F_REF
-    rising = np.asarray(edge_times(read_end + 2 / F_REF, [(step_at, PHASE_STEP)])[0::2])
-    checks = check_shifts(float(rising[rising >= read_end][0]))
-    shifts = [(step_at, PHASE_STEP), *checks]
-    stop = check_stop(checks)
-    window = (read_end - (HOLD_CYCLES + 0.5) / F_REF, read_end - 0.5 / F_REF)
+    checks = check_shifts()
+    if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
+        raise ValueError("the polarity check runs into the cycles read for the step")
+    shifts = [*checks, (step_at, PHASE_STEP)]
+    stop = step_at + (cycles + 0.5) / F_REF
+    window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
     deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
                            max_step, vdd, levels, method=method)
     try:
@@ -912,31 +930,30 @@ def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns
         deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
                                max_step, vdd, levels, method=method)
         spice.run(deck, folder / "loop.log", stop)
-    result = analyse_transistors(folder, vdd, step_at, checks, window, read_end)
+    result = analyse_transistors(folder, vdd, step_at, checks, window)
     result["method"] = method
     return result
 
 
-def analyse_transistors(folder, vdd, step_at, checks, window, read_end):
+def analyse_transistors(folder, vdd, step_at, checks, window):
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
 
-    # Main ring's phase against the reference, in the cycles before the
-    # polarity check's first delay
-    if checks[0][0] < read_end:
-        raise ValueError("the polarity check starts inside the cycles read for the lock")
+    # Main ring's phase against the reference less the check's delays
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
-    ref_edges = ref_edges[(ref_edges >= step_at - LEAD_CYCLES / F_REF) & (ref_edges < read_end)]
+    ref_edges = unshifted(ref_edges[ref_edges >= step_at - LEAD_CYCLES / F_REF], checks)
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
     starts, phases = measure.mean_phases(ref_edges, out_edges, 8)
     np.savetxt(folder / "lock.csv", np.column_stack([starts, phases]), delimiter=",",
                header="period_start_s,mean_phase_s", comments="")
-    lock, drift = settled_lock(starts, phases, step_at)
-    jump, correction = step_correction(starts, phases, step_at, lock.final)
+    # The read edges are taken back by the check's delays, and so is the step.
+    step_read = unshifted_time(step_at, checks)
+    lock, drift = settled_lock(starts, phases, step_read)
+    jump, correction = step_correction(starts, phases, step_read, lock.final)
 
-    # Count of the main divider against the buffered reference, up to the check
+    # Count of the main divider against the buffered reference
     buffered, offsets = detector_offsets(time, data, vdd)
     word_edges = measure.crossings(time, data["ckword"], vdd / 2, "rise")
-    counted = buffered[(buffered >= step_at + COUNT_CYCLES / F_REF) & (buffered < read_end)]
+    counted = buffered[buffered >= step_at + COUNT_CYCLES / F_REF]
     miscounts = count_errors(counted, word_edges)
 
     # bbpd A's decisions from the logic's reset on
@@ -948,7 +965,7 @@ def analyse_transistors(folder, vdd, step_at, checks, window, read_end):
     analog = measure.supply_power(time, data["idd"], np.full_like(time, vdd), *window)
     ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
     ckl = ckl[(ckl >= window[0]) & (ckl < window[1])]
-    response = [(t - step_at, p - lock.final) for t, p in zip(starts, phases) if t >= step_at]
+    response = [(t - step_read, p - lock.final) for t, p in zip(starts, phases) if t >= step_read]
     return {"lock": lock, "drift": drift, "jump": jump, "correction": correction, "miscounts": miscounts,
             "polarity": polarity, "analog": analog, "ckl_period": 1 / measure.frequency(ckl),
             "response": response, "window": window, "read": phases}

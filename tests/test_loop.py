@@ -43,40 +43,53 @@ def test_check_delays_keep_the_main_ring_phase():
         assert delay > 0
 
 
-def test_check_delays_fall_between_rising_edges():
-    first = 81e-9
-    checks = loop.check_shifts(first)
-    assert [at for at, _ in checks] == pytest.approx(
-        [first + 0.5 * PERIOD, first + 2.5 * PERIOD + 1e-9, first + 4.5 * PERIOD + 1.5e-9], abs=1e-15)
-    edges = loop.edge_times(loop.check_stop(checks), checks, start=1e-9)
+def test_check_delays_keep_every_edge_clear():
+    step_at = loop.STEP_NS * 1e-9
+    checks = loop.check_shifts()
+    edges = loop.edge_times(step_at + 30 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
     rising = np.array(edges[0::2])
-    for at, _ in checks:
-        assert np.min(np.abs(rising - at)) == pytest.approx(PERIOD / 2, abs=1e-13)
-    # every delay is in the edges after it
-    assert rising[-1] == pytest.approx(1e-9 + (len(rising) - 1) * PERIOD + sum(loop.CHECK_DELAYS), abs=1e-13)
-
-
-def test_the_run_ends_two_cycles_after_the_last_delay():
-    checks = loop.check_shifts(81e-9)
-    at, delay = checks[-1]
-    assert loop.check_stop(checks) == pytest.approx(at + delay + 2.5 * PERIOD, abs=1e-15)
+    restored = loop.unshifted(rising, checks)
+    expected = 1e-9 + np.arange(len(rising)) * PERIOD
+    expected += np.where(rising >= step_at, loop.PHASE_STEP, 0.0)
+    assert np.allclose(restored, expected, rtol=0, atol=1e-13)
+    # the last delay is in place two cycles before the step
+    assert checks[-1][0] + sum(loop.CHECK_DELAYS) <= step_at - loop.LEAD_CYCLES * PERIOD
 
 
 @pytest.mark.parametrize("offset", np.linspace(-1000e-12, 1000e-12, 81))
 def test_check_judges_both_signs_from_any_replica_phase(offset):
-    # The replica's offset in the held cycles, then after each cumulative
-    # delay, for the cycles that each delay lasts before the next or the end
+    # offsets of the replica after the step and after each cumulative delay
     half = PERIOD / 2
-    seen, counts = [offset], [loop.HOLD_CYCLES]
+    seen = [offset]
     total = 0.0
-    lasts = [*np.diff(loop.CHECK_EDGES), loop.CHECK_TAIL]
-    for delay, last in zip(loop.CHECK_DELAYS, lasts):
+    for delay in loop.CHECK_DELAYS:
         total += delay
         seen.append((offset - total + half) % PERIOD - half)
-        counts.append(last)
     decisions = [value < 0 for value in seen]
-    errors, early, late = loop.decision_errors(np.repeat(seen, counts), np.repeat(decisions, counts))
+    errors, early, late = loop.decision_errors(np.repeat(seen, 2), np.repeat(decisions, 2))
     assert errors == 0 and early >= loop.MIN_JUDGED and late >= loop.MIN_JUDGED
+
+
+def test_the_step_is_read_where_its_edge_is_read():
+    checks = loop.check_shifts()
+    step_at = loop.STEP_NS * 1e-9
+    edges = loop.edge_times(step_at + 4 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
+    read = loop.unshifted(np.asarray(edges[::2]), checks)
+    first_after = read[np.searchsorted(read, loop.unshifted_time(step_at, checks))]
+    assert first_after == pytest.approx(loop.unshifted_time(step_at, checks), abs=PERIOD)
+    assert loop.unshifted_time(step_at, checks) == pytest.approx(step_at - sum(loop.CHECK_DELAYS))
+    assert loop.unshifted_time(1e-9, checks) == 1e-9
+
+
+def test_steps_are_taken_out_of_the_edges_after_them():
+    actual = np.array([1.0, 3.0, 5.5, 7.5, 9.0]) * 1e-9
+    checks = [(4e-9, 0.5e-9), (8e-9, -0.5e-9)]
+    assert np.allclose(loop.unshifted(actual, checks), [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], rtol=0, atol=1e-15)
+
+
+def test_an_edge_next_to_a_step_fails():
+    with pytest.raises(ValueError, match="within"):
+        loop.unshifted(np.array([1.0, 3.9, 5.5]) * 1e-9, [(4e-9, 0.5e-9)])
 
 
 # ---------------------------------------------------------------------------
@@ -166,19 +179,19 @@ def test_correction_needs_both_sides_of_the_step():
 # ---------------------------------------------------------------------------
 
 def test_right_decisions_have_no_error():
-    offsets = np.array([-300, -32, -12, 5, 40, 480, 995]) * 1e-12
+    offsets = np.array([-300, -62, -32, 5, 45, 480, 975]) * 1e-12
     decisions = offsets < 0
-    assert loop.decision_errors(offsets, decisions) == (0, 3, 2)
+    assert loop.decision_errors(offsets, decisions) == (0, 2, 2)
 
 
 def test_swapped_decisions_are_all_errors():
-    offsets = np.array([-300, -32, -12, 5, 40, 480, 995]) * 1e-12
+    offsets = np.array([-300, -62, -32, 5, 45, 480, 975, -700]) * 1e-12
     errors, early, late = loop.decision_errors(offsets, offsets > 0)
     assert (errors, early, late) == (5, 3, 2)
 
 
 def test_decisions_near_zero_or_half_a_period_are_not_judged():
-    offsets = np.array([-995, -8, 8, 995, -300, -200, 300, 200]) * 1e-12
+    offsets = np.array([-965, -38, 38, 965, -300, -200, 300, 200]) * 1e-12
     decisions = np.array([0, 0, 1, 0, 1, 1, 0, 0], dtype=bool)
     assert loop.decision_errors(offsets, decisions) == (0, 2, 2)
 

@@ -26,19 +26,28 @@ replica stayed late by 227 to 262 ps to the end of the run, and no delay
 moved it. In the tt and ff runs ``ckl`` reached its 2 ns cycle at about
 13.2 ns and 9.5 ns.
 
-Fix
----
+Fixes
+-----
 
-The check now follows the cycles that are read for the lock and the
-power. The reference is delayed by 1 ns, 0.5 ns and 1 ns at the first,
-third and fifth rising edges after them, and the run ends two cycles after
-the last delay, 6.5 reference cycles (13 ns) longer than before. Each
-offset of the replica is held for two cycles, so at least two decisions of
-each sign are judged from any phase of the replica, the locked phase
-included (``tests/test_loop.py``). The main divider's count is read only
-up to the check, since a delayed reference edge leaves a longer period.
+The check was first moved behind the cycles read for the lock. On the same
+cells the tt run then judged 6 early and 37 late decisions with no error,
+and locked 25.04 ns after the step with 0.70 ps of drift. With the
+injection of ``inject_strength_corners.rst`` (A = 0.37 rad at tt) two more
+faults showed.
 
-On the same cells the tt run then judged 6 early and 37 late decisions
-with no error, and locked 25.04 ns after the step with 0.70 ps of drift
-over the held cycles (``signoff sim signoff/hawq.toml loop --corner tt``,
-24.3 CPU minutes for the transistor run).
+1. At tt the main ring was still pulling in when the step came. The logic
+   enables injection at its load, 13.4 ns at tt, and from an arbitrary
+   phase the ring needs some 17 cycles to settle, so the phase before the
+   step at 22 ns was about 100 ps from its final value and the step's own
+   correction could not be read. The step now comes at 46 ns, and the
+   check runs in the pull-in instead, from the rising edge at 13 ns: its
+   delays fall at 18, 23 and 27.5 ns, after the load at every corner. Each
+   delay is a whole number of output periods, so it costs the main ring
+   only its free-running drift over the gap.
+2. At ss bbpd A decided 4 times against the offset read at its pins, each
+   with ``ckl``'s falling edge 27 ps or less after the buffered reference's
+   crossing. A ``ckl`` edge swept across the detector's clock in a deck of
+   its own flipped the decision 15, 25 and 35 ps after that crossing at ff,
+   tt and ss, which is where the detector samples. The check's margin is
+   therefore 40 ps, so that an offset within the sampling delay of zero or
+   of half a ``ckl`` period is not judged.
