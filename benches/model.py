@@ -50,6 +50,7 @@ KICK_SPACING = 3 + 5 / 12  # periods; 5 and 12 share no factor, so the phases sp
 KICK_CHARGE = 0.2e-15      # shifts of a few ps, well inside the linear range
 KICK_HALF_WIDTH = 2e-12
 FREE_WINDOW = 2.3e-9         # before the first kick
+KICK_START = 6.0e-9          # free window's start; at ss the ring still moved by 0.36% from 4.5 to 6.8 ns
 SETTLE_SHARE = 1.5         # periods after a kick before its shift is read
 KICK_STEP = 1e-12
 
@@ -316,7 +317,7 @@ def kick_times(period, start, count=KICKS, spacing=KICK_SPACING):
 
 def kick_run(folder, header, netlist, ports, band, code, period):
     """The ring at its code, free-running, then kicked differentially at spread phases."""
-    first = START + FREE_WINDOW
+    first = KICK_START + FREE_WINDOW
     times = kick_times(period, first)
     stop = times[-1] + KICK_SPACING * period
     amps = KICK_CHARGE / KICK_HALF_WIDTH
