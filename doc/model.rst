@@ -101,102 +101,109 @@ IP (four output buffers with 40 fF lane loads, the divider and a detector).
    :header-rows: 1
 
    * - Parameter
-     - Run
-     - Method
+     - tt
+     - ss
+     - ff
    * - Band and base code nearest 4 GHz
-     - 11, 485
-     - 8, 524
-     - 9, 448
+     - 12, 567
+     - 12, 564
+     - 7, 524
    * - DAC gain (MHz/LSB)
-     - 1.361
-     - 1.375
-     - 1.413
+     - 1.383
+     - 1.317
+     - 1.447
    * - Supply sensitivity at 4 GHz (GHz/V)
-     - 1.214
-     - 1.068
-     - 1.291
+     - 0.776
+     - 1.555
+     - 0.188
    * - Injection strength A (rad)
-     - 0.426
-     - 0.646
-     - 0.416
+     - 0.367
+     - 0.707
+     - 0.315
    * - Lock range either way (%)
-     - 0.847
-     - 1.286
-     - 0.828
+     - 0.731
+     - 1.406
+     - 0.626
    * - Ring noise, white (s^2 Hz)
-     - 3.56e-16
-     - 4.39e-16
-     - 2.83e-16
+     - 2.05e-16
+     - 9.51e-16
+     - 1.49e-16
    * - Ring noise, flicker (s^2 Hz^2)
-     - 1.44e-11
-     - 1.28e-12
-     - 4.93e-12
+     - 4.51e-15
+     - 7.77e-11
+     - 1.28e-15
    * - Pulse timing error (fs rms)
      - 331
      - 346
-     - 261
+     - 259
    * - Worst detune (share of the lock range)
-     - -0.10
      - -0.35
-     - +0.03
+     - -0.35
+     - -0.23
    * - rj_ps, random jitter (ps rms)
-     - 6.68
-     - 6.37
-     - 6.43
+     - 5.48
+     - 6.84
+     - 7.14
    * - Ring devices, white (ps)
-     - 6.48
-     - 6.26
-     - 6.14
+     - 5.13
+     - 6.80
+     - 6.09
    * - of which bias cell, tail and DACs, stages (ps)
-     - 5.93, 1.97, 1.69
-     - 5.43, 1.81, 2.53
-     - 5.64, 1.88, 1.55
+     - 4.89, 1.16, 1.04
+     - 6.24, 1.45, 2.28
+     - 5.81, 1.41, 1.13
    * - Ring devices, flicker (ps)
-     - 0.73
-     - 0.17
-     - 0.48
+     - 0.01
+     - 0.67
+     - 0.01
    * - Pulse path (ps)
      - 0.10
-     - 0.13
-     - 0.08
+     - 0.19
+     - 0.05
    * - Replica code steps, worst case (ps)
-     - 1.48
-     - 1.14
-     - 1.84
+     - 1.91
+     - 0.33
+     - 3.74
    * - rj at detune -0.35 (ps), slope k
-     - 5.84, 0.23
-     - 6.37, 0.24
-     - 5.15, 0.24
+     - 5.48, 0.16
+     - 6.84, 0.48
+     - 6.02, 0.12
    * - rj at detune -0.10 (ps), slope k
-     - 6.68, 0.18
-     - 4.28, 0.59
-     - 6.14, 0.17
+     - 4.84, 0.20
+     - 5.83, 0.74
+     - 4.88, 0.15
    * - rj at detune +0.15 (ps), slope k
-     - 5.20, 0.29
-     - 3.86, 0.81
-     - 5.35, 0.22
+     - 3.76, 0.34
+     - 5.53, 0.90
+     - 3.39, 0.31
    * - rj at detune +0.40 (ps), slope k
-     - 4.39, 0.43
-     - 3.79, 0.87
-     - 4.18, 0.38
+     - 3.39, 0.42
+     - 5.49, 0.93
+     - 3.06, 0.38
    * - rj at detune +0.65 (ps), slope k
-     - 4.29, 0.46
-     - 3.89, 0.79
-     - 3.98, 0.42
+     - 3.40, 0.42
+     - 5.66, 0.82
+     - 3.10, 0.37
    * - CPU time, characterisation and model (minutes)
-     - 7.40 and 0.65
-     - 6.07 and 0.92
-     - 9.16 and 0.79
+     - 8.17 and 0.91
+     - 7.54 and 0.89
+     - 9.12 and 0.94
+
 
 The figures come from ``signoff sim signoff/hawq.toml model --corner C`` on
-the schematic of the committed cells (ring without a current range). At ff
-the injection deck lost its time step with the trapezoidal rule and ran again
-with Gear's rule (``inject_gear = 1``,
-``doc/notes/model_ff_injection_step.rst``), which is why the characterisation
-took longer there. The CPU time of the characterisation is that of the
-simulators and varies by some 20% with the load on the machine. The jitter
-is over the specification's 4 ps at every corner
-(``doc/notes/model_random_jitter.rst``).
+the schematic of the cells of commit 148267a (ring with current ranges, a
+held tail reference and a switched-resistor injection). Every injection run
+kept the trapezoidal rule. The CPU time of the characterisation is that of
+the simulators and varies by some 20% with the load on the machine. The
+jitter is over the specification's 4 ps at every corner, mostly from the
+bias cell's noise in the tails (``doc/notes/model_random_jitter.rst``).
+
+The supply sensitivity here comes from supply steps of 5% read 0.8 ns after
+each step, and at ss it is 1.56 GHz/V against the 0.44 GHz/V that the
+``osc`` bench reads on the settled ring. The bias cell is still settling
+after the step at ss, so the model's figure holds for a fast supply edge
+and overstates the response to a slow tone. Which of the two the supply
+bench needs is settled when it is built.
 
 The phase noise of the output at the worst detune at tt is plotted by source
 below. It is drawn by ``benches/plot_phase_noise.py`` from the
