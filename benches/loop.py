@@ -47,10 +47,10 @@ GATE_DRIVEN  = ("en", "rst_rep")
 # ---------------------------------------------------------------------------
 RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
 RESET_NS     = 0.5
-STEP_NS      = 46.0        # reference delayed by 45 degrees of the output
+STEP_NS      = 40.0        # reference delayed by 45 degrees of the output
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
 LEAD_CYCLES  = 2           # phase read before the step
-RUN_CYCLES   = 26          # reference cycles after the step
+RUN_CYCLES   = 32          # reference cycles after the step
 COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
@@ -78,8 +78,7 @@ RING_START   = 0.2         # V, initial imbalance of each ring's I half
 # ckl period apart, each held for two cycles. Whatever the replica's phase,
 # at least one early and one late offset lies clear of the margins. The main
 # ring drifts by its free-running error over each gap in the pulses, so the
-# check comes before the step and not in the held cycles, and the step comes
-# once the main ring has pulled in from the load.
+# check comes before the step and not in the held cycles.
 CHECK_START  = 13e-9
 CHECK_EDGES  = (2, 4, 6)
 CHECK_DELAYS = (1000e-12, 500e-12, 1000e-12)

@@ -261,7 +261,10 @@ is not built yet, the stage that adds it is named and the case stands in
        at the corner's library.
      - The two-run loop bench with these rules, started from the top
        netlist's own tuning and levels, prints ``lock_ns``, the polarity
-       check after the held cycles, and the power from the run's activity.
+       check on the detector's pins with a margin for its sampling delay,
+       and the power from the run's activity. The main ring still pulls in
+       from the logic's load, and can be moving when the step comes, so the
+       run does not yet start in lock (``loop_start_in_lock``).
        With bbpd A's outputs swapped by
        ``tests/faults/bbpd_a_outputs_swapped.patch`` on a copy, an earlier
        form of the bench gave ``replica_polarity_errors`` of 37 at tt and

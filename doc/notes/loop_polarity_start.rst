@@ -39,7 +39,7 @@ faults showed.
    enables injection at its load, 13.4 ns at tt, and from an arbitrary
    phase the ring needs some 17 cycles to settle, so the phase before the
    step at 22 ns was about 100 ps from its final value and the step's own
-   correction could not be read. The step now comes at 46 ns, and the
+   correction could not be read. The step was moved to 46 ns, and the
    check runs in the pull-in instead, from the rising edge at 13 ns: its
    delays fall at 18, 23 and 27.5 ns, after the load at every corner. Each
    delay is a whole number of output periods, so it costs the main ring
@@ -53,6 +53,12 @@ faults showed.
    (``prestep_motion_ps``) and no longer judged, and ``lock_ns`` includes
    the end of the pull-in. A run that starts in lock needs the reference's
    start placed from the main ring's phase at the load, which is not built.
+3. At ff (A = 0.31 rad) the main ring was also still pulling in at 46 ns,
+   and after the step its phase closed on its final value by a ratio of
+   about 0.87 a cycle, so it entered the 2 ps band 29 ns after the step and
+   the run ended one held cycle short. Since the step cannot wait for the
+   pull-in at every corner within the bench's CPU time, it comes at 40 ns
+   and the run reads 32 cycles after it.
 2. At ss bbpd A decided 4 times against the offset read at its pins, each
    with ``ckl``'s falling edge 27 ps or less after the buffered reference's
    crossing. A ``ckl`` edge swept across the detector's clock in a deck of

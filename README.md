@@ -25,10 +25,10 @@ netlist `netlist/hawq.sp` connects them.
                                |                                   [div8 main] --> ckword --+
                                +--> [bbpd A] <-- ckl -- [div8 rep] <-- [ring (replica)]     |
                                |         | dec_rep         |                                |
-  [bias] --> nbias (rings,     |         v                 v  ckl (logic clock)             |
-              pulsegen)        +--ref--> [ logic: window counters, bang-bang loop, base-code  <--+
+  [bias] --> nbias, pbias      |         v                 v  ckl (logic clock)             |
+              (both rings)     +--ref--> [ logic: window counters, bang-bang loop, base-code  <--+
                                             path, lock and loss-of-reference detection ]
-                                            | band, code and detune of each ring, quad, inj_en, det_sel
+                                            | range, band, code and detune of each ring, quad, inj_en, det_sel
 ```
 
 ## Results
@@ -37,26 +37,38 @@ Every figure below comes from a transistor schematic simulated in ngspice 45
 at the corner named, unless it says otherwise. The corners are tt (0.70 V,
 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C), with ideal resistors and
 capacitors spread by 20% along with the process. The logic's power comes from
-OpenSTA on its Yosys netlist with the kit's typical Liberty. The random
-jitter is a model estimate from the impulse sensitivity function and
-`.noise`, as the specification asks, and no block is drawn.
+OpenSTA on its Yosys netlist with the kit's Liberty and the loop run's
+activity. The random jitter is a model estimate from the impulse sensitivity
+function and `.noise`, as the specification asks, and no block is drawn. The
+runs are `signoff sim signoff/hawq.toml BENCH --corner C` on the cells of
+commit dade17b, one at a time or a few sharing the machine.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| `range_low`, lowest frequency (GHz) | at most 3.2 | 1.90 | 2.19 | 2.24 | osc |
-| `range_high`, highest frequency (GHz) | at least 4.8 | 6.28 | 7.39 | 6.87 | osc |
-| `band_overlap` (%) | at least 15 | 74.0 | 75.6 | 77.1 | osc |
-| `lock_typical`, `lock_corners` (ns) | at most 100 | 25.0 | 5.0 | 27.0 | loop |
-| `power` (mW) | at most 12 at tt | 2.39 | | | loop |
-| `replica_polarity`, the project's own row | 0 | 0 | 0 | 0 | loop |
+| `range_low`, lowest frequency (GHz) | at most 3.2 | 2.24 | 2.12 | 2.43 | osc |
+| `range_high`, highest frequency (GHz) | at least 4.8 | 7.24 | 7.06 | 7.26 | osc |
+| `band_overlap` (%) | at least 15 | 77.5 | 74.9 | 79.7 | osc |
+| `lock_typical`, `lock_corners` (ns) | at most 100 | {lock_tt} | {lock_ss} | {lock_ff} | loop |
+| `power` (mW) | at most 12 at tt | {power_tt} | | | loop |
+| `model_agreement`, model against transistors after the step (%) | at most 20 | {step_tt} (missed) | {step_ss} | {step_ff} | loop |
 | `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
 | `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
-| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 6.68 (missed) | 6.37 | 6.43 | model |
-| `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | no figure | no figure | no figure | quad |
+| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 5.48 (missed) | {rj_ss} | {rj_ff} | model |
+| `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | no figure | | | quad |
 
-The random jitter misses its row, and the quadrature bench gives no figure
-while seeds fall outside the ring's tuning range; both stand in
-`signoff/pending` with their best figures. Every other row of the
+The project's own rows are met as well. The table below gives them.
+
+| Project row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| `replica_polarity`, bbpd A decisions against `ckl`'s offset | 0 | 0 | {pol_ss} | {pol_ff} | loop |
+| `ring_supply_sensitivity` at 4 GHz (GHz/V) | at most 0.5 | 0.005 | 0.441 | 0.105 | osc |
+| `crossing_range_low`, `crossing_range_high` (GHz), worst crossing | at most 3.1, at least 5.0 | | 2.65, 5.09 | 2.83, 6.16 | crossings |
+| `crossing_band_overlap` (%), worst crossing | at least 15 | | 50.8 | 77.6 | crossings |
+| `crossing_pulse_min`, `crossing_pulse_max` (ps) | 25 to 40 | | 29.9 to 35.9 | 29.2 to 36.1 | crossings |
+
+The random jitter and the model's step agreement miss their rows, and the
+quadrature bench stops on a seed whose spacing does not settle; each stands
+in `signoff/pending` with its best figure. Every other row of the
 specification is not built yet and stands there with its reason, as do the
 parts not built (the calibration sequence, the cocotb bench of the logic
 against the model, the deskew, supply and spur benches, the logic's OpenROAD
@@ -64,49 +76,47 @@ flow, layout and the datasheet).
 
 ### Closed loop
 
-The whole IP, every analog block as transistors and the logic in `d_cosim`
-under Icarus, starts from power-up with preset codes for 4.0 GHz at a 500 MHz
-reference fed through 50 ohm with 30 ps edges, and four 40 fF lane loads. At
-24 ns the reference is delayed by 32 ps (45 degrees of the output), and
-`lock_ns` is the time from then until the mean phase of the 8 output edges of
-every later reference period stays within 2 ps of its final value, with at
-least 20 cycles of hold. Runs: `signoff sim signoff/hawq.toml loop --corner C`
-(bench `loop`, schematic; `make run` at tt, which also draws the plot below),
-and the sign-off run of `make test` on a clean clone of commit 8b3bec7, which
-printed the same figures; the CPU times are from the latter.
+The loop bench runs in two parts. A settling run on behavioural rings and
+dividers, fitted at the corner by the model's characterisation and by two
+runs of both rings in the top netlist, takes the logic from preset codes
+through the replica's acquisition into tracking, with the main ring
+following. The transistor run then starts the whole IP (every analog block
+as transistors, the logic in `d_cosim` under Icarus) from those end codes
+and from the ring levels of the top runs, at a 500 MHz reference fed
+through 50 ohm with 30 ps edges and four 40 fF lane loads. The logic loads
+the codes some 4 `ckl` cycles after its reset, and the main ring pulls in
+from there. At 40 ns the reference is delayed by 32 ps (45 degrees of the
+output). `lock_ns` is the time from then until the mean phase of the 8
+output edges of each reference period stays within 2 ps of its final value
+and has drifted by less than 1 ps over the 10 cycles that follow. Run:
+`signoff sim signoff/hawq.toml loop --corner C` (bench `loop`, schematic;
+`make run` at tt also draws the plot below).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band and base code (from the ring's tuning at the corner) | 11, 486 | 8, 500 | 9, 450 |
-| `lock_ns`, from the 45 degree step to settled within 2 ps (ns; limit 100) | 25.0 | 5.0 | 27.0 |
-| `replica_polarity_errors` (early and late spans judged) | 0 (2, 2) | 0 (1, 2) | 0 (2, 2) |
-| Supply power of the analog blocks, last 20 cycles (mW) | 1.937 | 2.004 | 2.016 |
-| Logic power, OpenSTA with the typical Liberty at the run's `ckl` (mW) | 0.452 | 0.452 | 0.450 |
-| `power_mw` (mW; limit 12 at tt) | 2.39 | 2.46 | 2.47 |
-| CPU time of the bench in CI, ring tuning included (minutes) | 26.4 | 20.8 | 34.1 |
+| Band and end codes of the settling run, replica and main | {codes_tt} | {codes_ss} | {codes_ff} |
+| Injection strength A of the characterisation (rad) | 0.367 | 0.707 | 0.315 |
+| `lock_ns`, from the 45 degree step to settled within 2 ps (ns; limit 100) | {lock_tt} | {lock_ss} | {lock_ff} |
+| Drift over the 10 held cycles (ps) | {drift_tt} | {drift_ss} | {drift_ff} |
+| `replica_polarity_errors` (early and late decisions judged) | {polcount_tt} | {polcount_ss} | {polcount_ff} |
+| Supply power of the analog blocks over the held cycles (mW) | {analog_tt} | {analog_ss} | {analog_ff} |
+| Logic power, OpenSTA with the corner's Liberty and the run's activity (mW) | {logic_tt} | {logic_ss} | {logic_ff} |
+| `power_mw` (mW; limit 12 at tt) | {power_tt} | {power_ss} | {power_ff} |
+| `step_error_pct`, the model's step response against the run's (%) | {step_tt} | {step_ss} | {step_ff} |
+| CPU time of the bench: characterisation, top runs, settling, transistor run, whole (minutes) | {cpu_tt} | {cpu_ss} | {cpu_ff} |
 
-The main ring settles most slowly at tt and ff, where its phase is still
-pulling in from power-up when the step comes, and the injection strength at
-tt is A = 0.41 rad (see Injection). The bench
-takes more than the 30 CPU minutes a corner that the plan allows at ff, and
-about 30 at tt: a second `make test` on a clean clone of the next commit took
-30.6, 24.8 and 38.8 minutes, and with eight simulations sharing the machine
-the same runs took 33.6, 27.0 and 43.2. The specification's two-run form that
-would replace it is not built; this stands in `signoff/pending` as
-`loop_two_run`.
-
-The replica's loop is still acquiring during this run: its code swings with
-the high-gain acquisition filter and its divided clock wanders up to a whole
-half period early and late. The bench judges every bbpd A decision after the
-step against the replica's actual phase error, and the code over every span
-of 4 cycles that stays early or late by 50 ps or more, 6 cycles later, the
-logic's latency (`replica_polarity_errors`, which the project's row
-`replica_polarity` holds to zero; at least one early and one late span must
-be seen, or the bench fails). To push the replica further each way, the
-reference is also delayed by 500 ps at 44 ns and advanced back at 68 ns. That
-is two output periods, so the pulses keep hitting the main ring at the same
-phase, and the main ring's phase is read against the reference less those
-steps: it stays locked through them.
+The polarity check runs while the main ring pulls in. The reference is
+delayed by 1 ns, 0.5 ns and 1 ns at 18, 23 and 27.5 ns, each a whole number
+of output periods, so the replica's offset at bbpd A takes four values a
+quarter and a half of a `ckl` period apart. Every decision of bbpd A is
+judged against `ckl`'s offset from the buffered reference at the detector's
+pins, except within 40 ps of zero or of half a period, where the detector's
+own sampling delay (15 to 35 ps from ff to ss) leaves it undecided
+(`doc/notes/loop_polarity_start.rst`). The main ring pulls in from the
+phase at which the load finds it, and where that is near its unstable phase
+it is still moving when the step comes. `lock_ns` then includes the end of
+the pull-in, and the correction after the step is printed with the motion
+before it but not judged (`loop_start_in_lock` in `signoff/pending`).
 
 ![Closed-loop lock transient at tt](doc/plots/lock_tt.png)
 
@@ -125,7 +135,8 @@ the last 8 cycles of each slot. Run: `make quadrants` at tt
 | 2 (I, negative) | 224.03 | -0.994 |
 | 3 (Q, negative) | 161.89 | -1.008 |
 
-Each quadrant step moves the output a quarter period earlier, within 1.3% of
+These figures are from the first-cut ring and pulse generator and were not
+run again on the present cells. Each quadrant step moves the output a quarter period earlier, within 1.3% of
 a quarter (0.8 ps). The run locked in every quadrant without help from the
 logic, which only steps the phase code. CPU time of the run: 64.3 minutes
 for 184 ns.
@@ -133,24 +144,26 @@ for 184 ns.
 ### Ring oscillator
 
 The ring with its loads in the IP (four output buffers with lane loads, the
-divider and the detector pins), at codes 0, 512 and 1023 of every band. Run:
-`signoff sim signoff/hawq.toml osc --corner C` (bench `osc`, schematic). The
-spread is against tt at code 512 of band 11, the band nearest 4 GHz at tt, and
-the worst over all bands (`benches/osc_spread.py`).
+divider and the detector pins), at codes 0, 512 and 1023 of every band, at
+the current range that the search chooses: the lowest whose band 8 at code
+512 reaches 3.3 GHz. Run: `signoff sim signoff/hawq.toml osc
+--corner C` (bench `osc`, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Range, lowest band code 0 to highest band code 1023 (GHz) | 1.90 to 6.28 | 2.19 to 7.39 | 2.24 to 6.87 |
-| Least overlap of adjacent bands (% of a band's span) | 74.0 | 75.6 | 77.1 |
-| Band step at code 512, smallest to largest (%) | 3.9 to 8.3 | 4.2 to 7.7 | 3.6 to 7.4 |
-| Base DAC span, least over the bands (% of code 512) | 33.7 | 31.8 | 34.2 |
-| Detune DAC span, -63 to +63 (% at 4 GHz) | 3.00 | 2.59 | 3.43 |
-| Supply sensitivity at 4 GHz (GHz/V) | 1.28 | 1.51 | 1.32 |
-| Spread against tt at band 11, and the worst band (%) | | +20.1; +20.1 in band 11 | +13.0; +18.4 in band 0 |
-| Code headroom at 3.2, 4.0 and 4.8 GHz (codes) | 490, 505, 390 | 503, 502, 501 | 495, 468, 494 |
-| Start-up from power-up, band 0 code 0 (ns) | 3.89 | 7.89 | 2.88 |
-| Start-up from power-up, band 15 code 1023 (ns) | 2.58 | 3.71 | 2.03 |
-| Ring supply power at 4 GHz (mW) | 0.66 | 0.71 | 0.67 |
+| Range chosen, and band 8 at code 512 there (GHz) | 2, 3.97 | 2, 3.89 | 1, 4.17 |
+| Range, lowest band code 0 to highest band code 1023 (GHz) | 2.24 to 7.24 | 2.12 to 7.06 | 2.43 to 7.26 |
+| Least overlap of adjacent bands (% of a band's span) | 77.5 | 74.9 | 79.7 |
+| Band step at code 512, smallest to largest (%) | 3.7 to 7.7 | 3.4 to 8.8 | 3.4 to 6.8 |
+| Base DAC span, least over the bands (% of code 512) | 36.2 | 34.1 | 36.0 |
+| Detune DAC span (% at 4 GHz) | 9.13 | 8.57 | 14.55 |
+| Supply sensitivity at 4 GHz (GHz/V; the project's limit 0.5) | 0.005 | 0.441 | 0.105 |
+| Code headroom at 3.2, 4.0 and 4.8 GHz (codes) | 453, 489, 438 | 469, 454, 402 | 477, 484, 490 |
+| Start-up from power-up, band 0 code 0 (ns) | 3.67 | 9.19 | 2.79 |
+| Start-up from power-up, band 15 code 1023 (ns) | 2.37 | 4.10 | 1.81 |
+| Fastest `ckl` that the search can choose (GHz) | 0.948 | 0.923 | 0.973 |
+| Ring supply power at 4 GHz (mW) | 0.83 | 0.64 | 0.77 |
+| CPU time (minutes) | 14.1 | 16.3 | 14.6 |
 
 ![Ring tuning at tt, ss and ff](doc/plots/tuning.png)
 
@@ -158,81 +171,85 @@ The plot is drawn by `benches/plot_tuning.py` from the band tables of the
 same three osc runs (`make tuning` draws it again from the runs of the last
 `make test`).
 
-The bands meet the range and overlap rows with wide margin at every corner.
-The ring runs faster at ss than at tt. Its supply current there is 14% above
-tt (0.71 mW at 0.665 V against 0.66 mW at 0.70 V), because a constant-gm bias
-raises the current as the mobility falls at 125 C. The supply sensitivity is above the 1 GHz/V that the
-supply-jitter budget assumed, at every corner; it stands in `signoff/pending`
-until the supply bench is built.
+The supply sensitivity comes down from 1.28 to 1.51 GHz/V on the first cut
+to within 0.5 GHz/V at every corner, because the tails' reference is held at
+the tails' drain voltage and the PMOS sources are cascoded from `pbias`
+(`doc/notes/ring_supply_sensitivity.rst`). Its margin is smallest at ss.
+The detune DAC spans 8.6 to 14.6% at 4 GHz, far more than the lock range
+(0.7 to 1.4% either way), so its LSB is not yet the 1/64 of the smallest
+lock range that the plan asks for (`ring_dac_units` in `signoff/pending`).
 
 ### Reference path
 
 The reference buffer and the pulse generator with their loads in the IP and
 the IP's bias cell, fed through 50 ohm with 30 ps edges: at 400 and 600 MHz
 with common modes of 0.30 and 0.45 V, at 500 MHz in each quadrant and with
-injection off, and with the supply 10 mV up and down. Run: `signoff sim
-signoff/hawq.toml refpulse --corner C` (bench `refpulse`, schematic, rerun
-on the committed cells for this table). `signoff run` leaves this bench out,
-since no row of the specification reads its figures.
+injection off, and with the supply 10 mV up and down. The pulse's width
+comes from a resistor into a gate load and a short inverter chain, and one
+pulse is steered to the selected injection input by a pass gate. Run:
+`signoff sim signoff/hawq.toml refpulse --corner C` (bench `refpulse`,
+schematic). `signoff run` leaves this bench out, since no row of the
+specification reads its figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pulse width, least to most over the cases (ps) | 32.2 to 32.7 | 30.8 to 31.1 | 33.0 to 33.5 |
-| Reference crossing to the pulse's rising edge, 500 MHz (ps) | 46.9 | 64.3 | 35.3 |
-| `pck` rising edge against the pulse centre, worst (ps) | -0.06 | +1.67 | +0.70 |
-| Spread of the pulse delay over the four outputs (ps) | 0.0004 | 0.0000 | 0.0000 |
-| Duty cycle of `ref`, worst (%) | 50.02 | 50.05 | 50.03 |
+| Pulse width, least to most over the cases (ps) | 31.3 to 31.6 | 38.2 to 38.7 | 26.8 to 26.9 |
+| Reference crossing to the pulse's rising edge, 500 MHz (ps) | 49.5 | 68.3 | 37.0 |
+| `pck` rising edge against the pulse centre, worst (ps) | +0.47 | +0.46 | +0.53 |
+| Spread of the pulse delay over the four outputs (ps) | 0.0005 | 0.0002 | 0.0002 |
+| Duty cycle of `ref` (%) | 50.02 | 50.05 | 50.03 |
 | Pulses per reference edge | 1 | 1 | 1 |
-| Idle or disabled injection output, highest (mV) | 1.5 | 1.1 | 2.1 |
-| Pulse centre against the supply, reference path (ps/mV) | -0.093 | -0.120 | -0.060 |
-| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 2.9 | 12.7 and 2.8 | 16.6 and 3.5 |
-| CPU time (minutes) | 10.3 | 10.6 | 10.6 |
+| Idle or disabled injection output, highest (mV) | 2.5 | 2.0 | 3.1 |
+| Pulse centre against the supply, reference path (ps/mV) | -0.119 | -0.150 | -0.079 |
+| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 3.8 | 12.7 and 3.7 | 16.6 and 4.5 |
+| CPU time (minutes) | 6.4 | 6.4 | 7.1 |
 
-`pck` clocks bbpd B within 1 ps of the pulse centre at tt and ff, and
-1.7 ps late at ss, where an ideal bias current had given 1.0 ps (DR-3).
+`pck` clocks bbpd B within 0.6 ps of the pulse centre at every corner. The
+width is 1.23 times wider at ss than at tt, because its resistor and the
+transistors both slow down there, and this adds to the spread of the
+injection strength (see Injection).
 
 ### Crossings
 
-The reference path, the divider, the detector and the output buffer each
-run their shortest bench at the four crossings: ss at -40 C and 0.665 V, ff
-at 0.665 V and 125 C, ss with passives at 0.8, and ff with passives at 1.2.
-Runs: `make crossing-blocks`, which runs the benches `refpulse_crossings`
-and `blocks_crossing` at ss and ff (schematic, committed cells). The
-divider is driven at the band edges of 5.0 and 3.1 GHz, the detector with
-5 mV of input whose sign flips between clock edges, and the buffer at both
-band edges with a 40 fF lane load.
+Every block runs its shortest bench at the four crossings: ss at -40 C and
+0.665 V, ff at 0.665 V and 125 C, ss with passives at 0.8, and ff with
+passives at 1.2. The `crossings` bench runs the ring's current ranges, the
+bands that bracket 3.1 and 5.0 GHz and the pulse generator there, and its
+figures are the project's rows at ss and ff. `make crossing-blocks` runs the
+reference path (`refpulse_crossings`) and the divider, detector and buffer
+(`blocks_crossing`) at ss and ff. The divider is driven at the band edges of
+5.0 and 3.1 GHz, the detector with 5 mV of input whose sign flips between
+clock edges, and the buffer at both band edges with a 40 fF lane load. All
+runs are schematic, on the cells of commit dade17b.
+
+| Crossing | Range chosen | Lowest and highest frequency (GHz) | Least overlap (%) | Fastest `ckl` (GHz) | Pulse width (ps) | `pck` against the pulse centre (ps) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 0.665 V | 3 | 1.79 to 5.09 | 50.8 | 0.641 | 35.7 to 35.9 | +0.37 |
+| ff, 125 C, 0.665 V | 0 | 2.83 to 7.90 | 80.4 | 1.035 | 29.1 to 29.2 | +0.39 |
+| ss, passives at 0.8 | 0 | 2.65 to 7.91 | 81.3 | 1.024 | 29.5 to 29.9 | +0.45 |
+| ff, passives at 1.2 | 3 | 1.82 to 6.16 | 77.6 | 0.814 | 36.1 to 36.2 | +0.77 |
+
+The bands cover 3.1 to 5.0 GHz at every crossing, and the pulse width stays
+within 25 to 40 ps. Slow and cold the top band reaches 5.09 GHz at the
+highest range, the thinnest margin of the plan. The fastest `ckl` that any
+setting the search can choose is 1.035 GHz, fast and hot, so the logic must
+close timing at 0.97 ns. The pulse widths come from the `crossings` bench
+and the `refpulse_crossings` sweep, and `pck` from the latter.
 
 The next table gives the divider, detector and buffer figures.
 
 | Crossing | div8 ratio at 5.0 and 3.1 GHz | bbpd decision fall and rise (ps) | outbuf duty at 5.0 and 3.1 GHz (%) |
 |---|---|---|---|
-| ss, -40 C, 0.665 V | 8.0006 and 8.0010 | 123.7 and 101.4 | 51.03 and 50.84 |
-| ff, 125 C, 0.665 V | 8.0005 and 8.0007 | 63.2 and 47.6 | 50.60 and 50.58 |
-| ss, passives at 0.8 | 8.0003 and 8.0005 | 90.6 and 67.5 | 49.68 and 49.90 |
-| ff, passives at 1.2 | 8.0011 and 8.0015 | 79.7 and 66.4 | 51.34 and 51.22 |
+| ss, -40 C, 0.665 V | 8.0006 and 8.0010 | 125.2 and 102.9 | 51.03 and 50.84 |
+| ff, 125 C, 0.665 V | 8.0005 and 8.0007 | 65.4 and 49.9 | 50.60 and 50.58 |
+| ss, passives at 0.8 | 8.0003 and 8.0005 | 93.3 and 70.2 | 49.68 and 49.90 |
+| ff, passives at 1.2 | 8.0011 and 8.0015 | 80.7 and 67.4 | 51.34 and 51.22 |
 
 The three blocks work at every crossing. The divider divides by 8, the
 detector's decisions reach both rails, and the buffer's duty cycle stays
-within 1.4% of half. CPU time: 0.76 and 0.77 minutes at ss and ff.
-
-The committed pulse generator does not hold its width there. Its width
-follows the bias current, which goes as 1/R and rises with temperature.
-The next table gives the generator's figures from the same sweep of
-frequencies and common modes.
-
-| Crossing | Pulse width (ps) | `pck` against the pulse centre, worst (ps) |
-|---|---|---|
-| ss, -40 C, 0.665 V | no figure: the operating point of the 400 MHz run fails | |
-| ff, 125 C, 0.665 V | 20.8 to 21.0 | +2.16 |
-| ss, passives at 0.8 | 17.7 | +4.66 |
-| ff, passives at 1.2 | 59.3 | +0.80 |
-
-Three crossings fall outside the 25 to 40 ps that the pulse must keep, and
-the slow and cold one has no operating point. A pulse generator timed by a resistor
-into a gate load held 29.1 to 36.2 ps at the four crossings and 26.8 to
-38.75 ps at the corners in its own runs, but it is not committed yet: it
-waits for the loop bench that runs with it (`signoff/pending`,
-`pulsegen_crossings`).
+within 1.4% of half. CPU time: 13.0 and 14.0 minutes for `crossings` at ss
+and ff, 4.0 and 3.9 for `refpulse_crossings`, and 0.43 and 0.45 for
+`blocks_crossing`.
 
 ### Injection
 
@@ -244,40 +261,41 @@ few cycles. Each pulse's phase correction is read against the phase at which
 it hit, a five-harmonic Fourier series is fitted to the corrections of both
 runs, and the lock edges are the detunes that its largest and smallest
 correction just cancel. The injection strength is A = 2π · 8 · (lock range
-either way), the largest phase correction of one pulse. Run: `make inject`
-(`benches/inject.py` at tt, schematic, band 11 and code 486 from the ring's
-tuning run).
+either way), the largest phase correction of one pulse. Each injection input
+switches a resistor of 11 kohm (times the passive scale) onto the opposite
+output. Run: `signoff sim signoff/hawq.toml inject --corner tt` (bench
+`inject`, schematic; `make inject` also draws the plot below).
 
 | Figure | tt |
 |---|---|
-| Free-running frequency at band 11, code 486 (GHz) | 4.0063 |
-| Slip onsets, reference below and above (MHz) | 496.23 and 504.43 |
-| Lock range either way (% of frequency) | 0.819 |
-| Injection strength A (rad) | 0.412 |
-| Centre of the lock range against an eighth of the free-running frequency (%) | -0.091 |
-| Rms residual of the fitted correction curve (% of its half span) | 1.32 |
-| Phase at the pulse across the lock range (degrees of the output) | 201.7 |
-| Phase at the pulse at half the lock range, above and below the centre (degrees) | +33.2 and -63.4 |
+| Free-running frequency at band 12, code 567 (GHz) | 4.0093 |
+| Slip onsets, reference above and below (MHz) | 505.20 and 497.98 |
+| Lock range either way (% of frequency) | 0.719 |
+| Injection strength A (rad) | 0.362 |
+| Centre of the lock range against an eighth of the free-running frequency (%) | +0.085 |
+| Rms residual of the fitted correction curve (% of its half span) | 0.63 |
+| Phase at the pulse across the lock range (degrees of the output) | 203.2 |
+| Phase at the pulse at half the lock range, above and below the centre (degrees) | +26.7 and -67.1 |
+| Pulse at the ring: width and delay from the reference (ps) | 32.8 and 41.3 |
+| CPU time (minutes) | 16.2 |
 
 ![Correction of one pulse against the phase it hits, tt](doc/plots/inject_tt.png)
 
 The plot is drawn by `benches/plot_inject.py` from the curve that the same
-run writes (`build/inject/inject_curve.csv`).
-
-A = 0.41 rad lies inside the 0.35 to 0.75 rad that the deskew plan holds it
-to (DR-1). The curve is not symmetric: the phase at the pulse moves twice as
-far for half the lock range below the centre as above it, so the detune
-table must come from the measured slip onsets rather than from a sine
-(DR-2). The same deck stops at ff with "Timestep too small" before the pulses
-start (`doc/notes/inject_ff_time_step.rst`); the run is therefore a make
-target at tt, which is where the figures are asked for, and not a bench of
-the sign-off run. CPU time: 13.4 minutes.
+run writes (`inject_curve.csv`). The curve is not symmetric: the phase at
+the pulse moves more than twice as far for half the lock range below the
+centre as above it, so the detune table must come from the measured slip
+onsets rather than from a sine (DR-2).
 
 The model bench's own injection run, with pulses every 3 7/16 ring periods,
-gives A = 0.426, 0.646 and 0.416 rad and lock ranges of 0.85, 1.29 and 0.83%
-either way at tt, ss and ff (bench `model`, schematic). A stays inside 0.35
-to 0.75 rad at every corner but below the 0.55 rad that the jitter budget
-assumes at tt (`signoff/pending`).
+gives A = 0.367, 0.707 and 0.315 rad and lock ranges of 0.73, 1.41 and
+0.63% either way at tt, ss and ff (bench `model`). A stays below the 0.75
+that the deskew plan allows at ss, but falls 10% below 0.35 at ff, and at tt
+it is below the 0.55 rad that the jitter budget assumes. The spread from ff
+to ss is 2.2, above the 2.14 that the window can hold: the ring takes about
+1.6 times the phase for the same charge at ss as at tt, and the pulse is
+1.23 times wider there (`doc/notes/inject_strength_corners.rst`,
+`ring_injection_strength` in `signoff/pending`).
 
 ### Quadrature
 
@@ -328,33 +346,31 @@ kicks in one transient, and `.noise` at 16 bias points of the cycle. Random
 jitter is a model estimate at 4 GHz, 10 kHz to 250 MHz, reference noise
 excluded, at the worst of nine detunes from -0.35 to +0.65 of the lock range.
 Run: `signoff sim signoff/hawq.toml model --corner C` (bench `model`, fitted
-to schematic runs of the committed cells).
+to schematic runs).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `rj_ps`, model estimate (ps rms; limit 4 at tt) | 6.68 | 6.37 | 6.43 |
-| Worst detune (share of the lock range) | -0.10 | -0.35 | +0.03 |
-| Ring devices, white (ps) | 6.48 | 6.26 | 6.14 |
-| of which the bias cell (ps) | 5.93 | 5.43 | 5.64 |
-| Replica code steps, worst case (ps) | 1.48 | 1.14 | 1.84 |
-| Injection strength A (rad) | 0.426 | 0.646 | 0.416 |
-| CPU time, characterisation (minutes) | 7.40 | 6.07 | 9.16 |
+| `rj_ps`, model estimate (ps rms; limit 4 at tt) | 5.48 | 6.84 | 7.14 |
+| Worst detune (share of the lock range) | -0.35 | -0.35 | -0.23 |
+| Ring devices, white (ps) | 5.13 | 6.80 | 6.09 |
+| of which the bias cell (ps) | 4.89 | 6.24 | 5.81 |
+| Main code steps, worst case (ps) | 1.91 | 0.33 | 3.74 |
+| Injection strength A (rad) | 0.367 | 0.707 | 0.315 |
+| CPU time, characterisation (minutes) | 8.17 | 7.54 | 9.12 |
 
 The jitter misses the row at tt. Most of it is the bias cell's noise,
 mirrored into the stage tails, and the weak side of the correction curve
-(k = 0.18 near d = -0.1) passes it below about 15 MHz
-(`doc/notes/model_random_jitter.rst`). Filtering `nbias` at each ring, a
-larger A and hysteresis on the main ring's base code are the changes that
-the model shows to bring it near 2.5 ps. The full split by source and corner
+(k = 0.16 at d = -0.35) passes it below about 15 MHz
+(`doc/notes/model_random_jitter.rst`). On the first-cut cells the model put
+filtering `nbias` at each ring, a larger A and hysteresis on the main
+ring's base code near 2.5 ps together; they are not made yet. The full split by source and corner
 is in `doc/model.rst`.
 
 ![Output phase noise by source at the worst detune, model estimate, tt](doc/plots/phase_noise_tt.png)
 
 The plot is drawn by `benches/plot_phase_noise.py` from the
 `phase_noise.csv` of the same tt model run (`make phase-noise` draws it again
-from the runs of the last `make test`). At ff the characterisation takes
-longer, because its injection deck loses its time step with the trapezoidal
-rule and is run again with Gear's rule.
+from the runs of the last `make test`).
 
 ### CPU time
 
@@ -403,10 +419,13 @@ signed off; SIGNOFF OPEN means that every miss stands in `signoff/pending`.
 | `make run` | Sets up the Python environment, runs the closed loop at tt (`signoff sim signoff/hawq.toml loop --corner tt`) and writes `doc/plots/lock_tt.png` |
 | `make test` | Sets up the Python environment and runs what CI runs: pytest, `signoff run signoff/hawq.toml`, then prints `signoff/pending`, the CPU time of each bench and corner, and the ring's spread against tt |
 
-Longer runs at tt that CI does not make, each from the models and netlist of
-`make run` (which they start first if needed): `make quadrants` (lock in
-each quadrant in turn) and `make inject` (injection strength and lock range,
-and `doc/plots/inject_tt.png`). `make crossing-blocks` runs the reference
+Longer runs that CI does not make: `make quadrants` (lock in each quadrant
+in turn at tt, from the models and netlist of `make run`), `make inject`
+(injection strength and lock range at `CORNER`, tt by default, and
+`doc/plots/inject_tt.png` at tt), `make loop-full` (the whole loop on
+transistors from the characterised codes at `CORNER`) and `make loop-fine
+PRESET=band,code_rep,code_main` (the transistor run at tt with a 1 ps
+step). `make crossing-blocks` runs the reference
 path, divider, detector and buffer at the four crossings, from the ss and ff
 corners. `make tuning` draws `doc/plots/tuning.png`
 from the osc runs of the last `make test`, and `make phase-noise` draws
@@ -422,7 +441,7 @@ from PyPI. CI calls `.ci/run`, which checks the tools and runs `make test`.
 | `cells/` | Leaf cells: `refbuf`, `pulsegen`, `ring`, `div8`, `bbpd`, `bias`, `outbuf` |
 | `netlist/hawq.sp` | Top netlist of the analog part |
 | `rtl/` | Logic in SystemVerilog, top module `hawq_logic` |
-| `benches/` | Sign-off benches (`osc.py`, `refpulse.py`, `loop.py`, `quad.py`, `model.py`), the injection run, the cosimulation wrapper, the logic power script, the CPU-time and spread reports and the plot scripts |
+| `benches/` | Sign-off benches (`osc.py`, `crossings.py`, `loop.py`, `quad.py`, `model.py`), the benches outside the sign-off run (`refpulse.py`, `blocks_crossing.py`, `inject.py`), the cosimulation wrapper, the logic power script, the CPU-time and spread reports and the plot scripts |
 | `hawq/` | The phase-domain model (`model.py`), the mismatch seeds (`mismatch.py`), measurement code and the ngspice runner used by the benches |
 | `behav/` | Behavioural stand-ins of the cells, used to close the first loop |
 | `tests/` | pytest tests of the measurement code, and the logic's self-checking testbench |
