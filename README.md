@@ -41,26 +41,26 @@ OpenSTA on its Yosys netlist with the kit's Liberty and the loop run's
 activity. The random jitter is a model estimate from the impulse sensitivity
 function and `.noise`, as the specification asks, and no block is drawn. The
 runs are `signoff sim signoff/hawq.toml BENCH --corner C` on the cells of
-commit dade17b, one at a time or a few sharing the machine.
+commit 87dc61a, a few at a time sharing the machine.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | `range_low`, lowest frequency (GHz) | at most 3.2 | 2.24 | 2.12 | 2.43 | osc |
 | `range_high`, highest frequency (GHz) | at least 4.8 | 7.24 | 7.06 | 7.26 | osc |
 | `band_overlap` (%) | at least 15 | 77.5 | 74.9 | 79.7 | osc |
-| `lock_typical`, `lock_corners` (ns) | at most 100 | {lock_tt} | {lock_ss} | {lock_ff} | loop |
-| `power` (mW) | at most 12 at tt | {power_tt} | | | loop |
-| `model_agreement`, model against transistors after the step (%) | at most 20 | {step_tt} (missed) | {step_ss} | {step_ff} | loop |
+| `lock_typical`, `lock_corners` (ns) | at most 100 | 17.5 | 15.5 | 35.5 | loop |
+| `power` (mW) | at most 12 at tt | 2.84 | | | loop |
+| `model_agreement`, model against transistors after the step (%) | at most 20 | 26.8 (missed) | 16.4 | 20.8 (missed) | loop |
 | `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
 | `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
-| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 5.48 (missed) | {rj_ss} | {rj_ff} | model |
+| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 5.48 (missed) | 6.84 | 7.14 | model |
 | `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | no figure | | | quad |
 
 The project's own rows are met as well. The table below gives them.
 
 | Project row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| `replica_polarity`, bbpd A decisions against `ckl`'s offset | 0 | 0 | {pol_ss} | {pol_ff} | loop |
+| `replica_polarity`, bbpd A decisions against `ckl`'s offset | 0 | 0 | 0 | 0 | loop |
 | `ring_supply_sensitivity` at 4 GHz (GHz/V) | at most 0.5 | 0.005 | 0.441 | 0.105 | osc |
 | `crossing_range_low`, `crossing_range_high` (GHz), worst crossing | at most 3.1, at least 5.0 | | 2.65, 5.09 | 2.83, 6.16 | crossings |
 | `crossing_band_overlap` (%), worst crossing | at least 15 | | 50.8 | 77.6 | crossings |
@@ -94,16 +94,16 @@ and has drifted by less than 1 ps over the 10 cycles that follow. Run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band and end codes of the settling run, replica and main | {codes_tt} | {codes_ss} | {codes_ff} |
+| Band and end codes of the settling run, replica and main | 12; 570 and 568 | 12; 561 and 557 | 7; 527 and 527 |
 | Injection strength A of the characterisation (rad) | 0.367 | 0.707 | 0.315 |
-| `lock_ns`, from the 45 degree step to settled within 2 ps (ns; limit 100) | {lock_tt} | {lock_ss} | {lock_ff} |
-| Drift over the 10 held cycles (ps) | {drift_tt} | {drift_ss} | {drift_ff} |
-| `replica_polarity_errors` (early and late decisions judged) | {polcount_tt} | {polcount_ss} | {polcount_ff} |
-| Supply power of the analog blocks over the held cycles (mW) | {analog_tt} | {analog_ss} | {analog_ff} |
-| Logic power, OpenSTA with the corner's Liberty and the run's activity (mW) | {logic_tt} | {logic_ss} | {logic_ff} |
-| `power_mw` (mW; limit 12 at tt) | {power_tt} | {power_ss} | {power_ff} |
-| `step_error_pct`, the model's step response against the run's (%) | {step_tt} | {step_ss} | {step_ff} |
-| CPU time of the bench: characterisation, top runs, settling, transistor run, whole (minutes) | {cpu_tt} | {cpu_ss} | {cpu_ff} |
+| `lock_ns`, from the 45 degree step to settled within 2 ps (ns; limit 100) | 17.5 | 15.5 | 35.5 |
+| Drift over the 10 held cycles (ps) | -0.73 | +0.52 | +0.96 |
+| `replica_polarity_errors` (early and late decisions judged) | 0 (42, 6) | 0 (4, 42) | 0 (4, 46) |
+| Supply power of the analog blocks over the held cycles (mW) | 2.080 | 1.814 | 2.471 |
+| Logic power, OpenSTA with the corner's Liberty and the run's activity (mW) | 0.756 | 0.288 | 0.469 |
+| `power_mw` (mW; limit 12 at tt) | 2.84 | 2.10 | 2.94 |
+| `step_error_pct`, the model's step response against the run's (%) | 26.8 | 16.4 | 20.8 |
+| CPU time of the bench: characterisation, top runs, settling, transistor run, whole (minutes) | 3.8, 2.6, 1.5, 25.8; 33.7 | 3.4, 2.1, 1.5, 20.3; 27.3 | 4.2, 3.2, 1.5, 32.6; 41.6 |
 
 The polarity check runs while the main ring pulls in. The reference is
 delayed by 1 ns, 0.5 ns and 1 ns at 18, 23 and 27.5 ns, each a whole number
@@ -119,6 +119,10 @@ the pull-in, and the correction after the step is printed with the motion
 before it but not judged (`loop_start_in_lock` in `signoff/pending`).
 
 ![Closed-loop lock transient at tt](doc/plots/lock_tt.png)
+
+In the tt run the main ring was still closing on its lock phase from above
+when the step came, 23 ps a cycle, so the plot shows the step only as the
+kink at 40 ns. The plot is drawn by `benches/plot_lock.py` from the same run.
 
 ### Quadrants
 
@@ -220,7 +224,7 @@ reference path (`refpulse_crossings`) and the divider, detector and buffer
 (`blocks_crossing`) at ss and ff. The divider is driven at the band edges of
 5.0 and 3.1 GHz, the detector with 5 mV of input whose sign flips between
 clock edges, and the buffer at both band edges with a 40 fF lane load. All
-runs are schematic, on the cells of commit dade17b.
+runs are schematic, on the cells of commit 87dc61a.
 
 | Crossing | Range chosen | Lowest and highest frequency (GHz) | Least overlap (%) | Fastest `ckl` (GHz) | Pulse width (ps) | `pck` against the pulse centre (ps) |
 |---|---|---|---|---|---|---|
