@@ -304,36 +304,35 @@ to ss is 2.2, above the 2.14 that the window can hold: the ring takes about
 ### Quadrature
 
 The main ring with its loads in the IP (four output buffers with 40 fF lane
-loads, the divider, the detector pins and the bias cell) runs free at the
-band and code nearest 4 GHz, found at zero mismatch. Each of 20 named seeds
-(`tests/cases/mismatch_seeds.txt`) adds a 15 mV sigma threshold offset
-(`delvtrand`) to every transistor of a flattened copy of the netlist
-(`hawq/mismatch.py`), and each seed's band and code are moved to 4 GHz before
-its spacing is measured. The error is the largest deviation of the four
-spacings ck0 to ck90 to ck180 to ck270 to ck0 from a quarter period, read at
-the end of each spacing's approach and given at 250 ps. Run: `signoff sim
-signoff/hawq.toml quad --corner C` (bench `quad`, schematic); the figures
-below are from `make test` on a clean clone, with the ring, buffers, divider
-and bias cell as committed.
+loads, the divider and its dummy on Q, the detector pins and the bias cell)
+runs free at the band and code nearest 4 GHz, found at zero mismatch. Each
+of 20 named seeds (`tests/cases/mismatch_seeds.txt`) adds a 15 mV sigma
+threshold offset (`delvtrand`) to every transistor of a flattened copy of
+the netlist (`hawq/mismatch.py`), and each seed's band and code are moved to
+4 GHz before its spacing is measured. The error is the largest deviation of
+the four spacings ck0 to ck90 to ck180 to ck270 to ck0 from a quarter
+period, read at the end of each spacing's approach and given at 250 ps.
+Run: the sign-off run of `make test` on a clean clone of commit 87dc61a
+(bench `quad`, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Spacing error at zero mismatch (ps) | 0.32 | 0.55 | no figure |
-| Spacings at zero mismatch (ps) | 62.28, 62.78, 62.22, 62.77 | 62.06, 62.78, 62.11, 62.78 | |
-| Worst error over the seeds measured (ps) | 7.84 (12 seeds) | 8.86 (14 seeds) | |
-| Mean error over the seeds measured (ps) | 5.37 | 5.79 | |
-| Seeds not measured | 8 | 6 | 20 |
-| CPU time (minutes) | 16.9 | 9.2 | 0.7 |
+| Spacing error at zero mismatch (ps) | no figure | 0.34 | no figure |
+| Spacings at zero mismatch (ps) | | 62.23, 62.76, 62.20, 62.76 | |
+| Worst error over the seeds measured (ps) | | 10.78 (15 seeds) | |
+| Seeds not measured | | 5 | |
+| CPU time (minutes) | 10.8 | 9.2 | 0.5 |
 
-The row is not met. A seed is not measured when its ring stops or cannot be
-brought to 4 GHz by any band and code, because the ring's current still comes
-through single devices in its reference (the bias cell, the reference mirror
-and the tail reference), which spread its frequency from below 1 GHz to above
-5 GHz. At ff the zero-mismatch tuning deck loses its time step at the bias
-cell's enable node under every integration setting the bench tries, so no
-seed runs there (`doc/notes/quad_time_step.rst`). The I to Q spacings are
-short and the Q to I spacings long at zero mismatch, because the divider and
-the selected detector tap load the I half only (DR-13).
+The row is not met. At tt the bench stops on a seed whose output period
+moves by more than 2% from cycle to cycle in its window (`seed_lazurite` in
+this run, `seed_hematite` in a run of its own). At ss four seeds cannot
+reach 4 GHz at band 15 and code 1023 and one does not run at the zero
+mismatch code, because the ring's current still comes through single
+devices in its reference (the bias cell, the reference mirror and the tail
+reference). At ff the zero-mismatch tuning deck loses its time step at the
+bias cell's enable node (`doc/notes/quad_time_step.rst`). The I to Q
+spacings at zero mismatch are still 0.55 ps shorter than the Q to I
+spacings with the dummy divider on Q.
 
 ### Model
 
@@ -380,35 +379,26 @@ from the runs of the last `make test`).
 
 CI prints the CPU time of each bench and corner after `signoff run`. The
 figures below are from the sign-off run of `make test` on a clean clone of
-commit 8b3bec7, with three simulations at a time on eight cores (34.7 minutes
-from start to end, pytest included), and from the separate runs named above.
+commit 87dc61a, which shared the machine with the three loop runs of the
+closed-loop table; the loop bench's own figures are from those runs, since
+its runs in that sign-off run could not start their logic (the clone's path
+held a capital letter, which ngspice lowered in the cosimulation's
+arguments).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 9.0 | 8.3 | 9.0 |
-| `loop` | 26.4 | 20.8 | 34.1 |
-| `logic` (RTL, once) | 0.34 | | |
-| `quad` (sign-off run of `make test`, eight benches sharing the machine) | 16.9 | 9.2 | 0.7 (stopped) |
-| `model` (`signoff sim`, three at a time) | 8.1 | 7.0 | 10.0 |
-| `refpulse` (not in the sign-off run, with the bias cell) | 10.3 | 10.6 | 10.6 |
-| `make quadrants` (not in CI) | 64.3 | | |
-| `make inject` (not in CI) | 13.4 | | |
+| `osc` | 15.1 | 15.0 | 15.5 |
+| `crossings` | | 11.4 | 11.2 |
+| `loop` | 33.7 | 27.3 | 41.6 |
+| `model` | 7.5 | 7.2 | 8.5 |
+| `quad` | 10.8 | 9.2 | 0.5 (stopped) |
+| `logic` (RTL, once) | 1.3 | | |
+| `refpulse` (not in the sign-off run) | 6.4 | 6.4 | 7.1 |
+| `inject` (not in the sign-off run) | 16.2 | | |
 
-The `quad` and `model` benches add about 52 CPU minutes to the sign-off
-run, which before them added up to 107.9 CPU minutes. The whole run thus
-comes to about 160 to 175 CPU minutes, below the 400 that the plan allows and
-the 240 it aims at. With eight benches sharing the machine every bench runs
-slower: in the sign-off run of commit 8496942, `osc` took 15.4, 15.1 and 16.0
-CPU minutes and `loop` 49.0 at tt, over the 45 a corner that the plan allows
-(`signoff/pending`). A second run on a
-clean clone of commit cfb017d, with the same benches and figures, took 123.1
-CPU minutes (loop 30.6, 24.8 and 38.8; osc 9.6, 9.3 and 9.7) and 39.4 minutes
-from start to end: the CPU time of a bench varies by some 15% from run to
-run. `signoff run`
-leaves the `refpulse` bench out, since no row of the specification reads its
-figures; it is run by `signoff sim signoff/hawq.toml refpulse --corner C`. The
-CPU time of a run grows with the load on the machine: the separate runs had
-five to eight simulations sharing it.
+The sign-off run comes to about 216 CPU minutes, below the 400 that the
+plan allows and the 240 it aims at. No bench takes more than 45 CPU minutes
+at a corner; the loop bench at ff comes closest, with 41.6.
 
 ## Tools and commands
 
