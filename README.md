@@ -396,8 +396,23 @@ arguments).
 | `refpulse` (not in the sign-off run) | 6.4 | 6.4 | 7.1 |
 | `inject` (not in the sign-off run) | 16.2 | | |
 
-The sign-off run comes to about 216 CPU minutes, below the 400 that the
-plan allows and the 240 it aims at. No bench takes more than 45 CPU minutes
+The transistor run of the loop bench simulates 105 ns of the whole IP at
+0.25, 0.19 and 0.31 CPU minutes a nanosecond at tt, ss and ff. The next
+table gives the devices of each cell, flattened, and their count in the
+IP.
+
+| Cell | Transistors | Ideal resistors | Instances in the IP |
+|---|---|---|---|
+| `ring` | 170 | 24 | 2 |
+| `pulsegen` | 80 | 2 | 1 |
+| `div8` | 52 | 2 | 4 |
+| `refbuf` | 24 | 0 | 1 |
+| `bias` | 24 | 5 | 1 |
+| `bbpd` | 21 | 0 | 3 |
+| `outbuf` | 8 | 1 | 8 |
+
+The IP holds 803 transistors. The sign-off run comes to about 216 CPU
+minutes, below the 400 that the plan allows and the 240 it aims at. No bench takes more than 45 CPU minutes
 at a corner; the loop bench at ff comes closest, with 41.6.
 
 ## Tools and commands
