@@ -312,7 +312,7 @@ the netlist (`hawq/mismatch.py`), and each seed's band and code are moved to
 4 GHz before its spacing is measured. The error is the largest deviation of
 the four spacings ck0 to ck90 to ck180 to ck270 to ck0 from a quarter
 period, read at the end of each spacing's approach and given at 250 ps.
-Run: the sign-off run of `make test` on a clean clone of commit 87dc61a
+Run: the sign-off run of `make test` on a clean clone of commit b75ee11
 (bench `quad`, schematic).
 
 | Figure | tt | ss | ff |
@@ -321,7 +321,7 @@ Run: the sign-off run of `make test` on a clean clone of commit 87dc61a
 | Spacings at zero mismatch (ps) | | 62.23, 62.76, 62.20, 62.76 | |
 | Worst error over the seeds measured (ps) | | 10.78 (15 seeds) | |
 | Seeds not measured | | 5 | |
-| CPU time (minutes) | 10.8 | 9.2 | 0.5 |
+| CPU time (minutes) | 9.8 | 7.8 | 0.4 |
 
 The row is not met. At tt the bench stops on a seed whose output period
 moves by more than 2% from cycle to cycle in its window (`seed_lazurite` in
@@ -379,22 +379,25 @@ from the runs of the last `make test`).
 
 CI prints the CPU time of each bench and corner after `signoff run`. The
 figures below are from the sign-off run of `make test` on a clean clone of
-commit 87dc61a, which shared the machine with the three loop runs of the
-closed-loop table; the loop bench's own figures are from those runs, since
-its runs in that sign-off run could not start their logic (the clone's path
-held a capital letter, which ngspice lowered in the cosimulation's
-arguments).
+commit b75ee11 with an empty HOME, which ended in SIGNOFF OPEN in 56 minutes
+from start to end, with up to eight simulations at a time on eight cores.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 15.1 | 15.0 | 15.5 |
-| `crossings` | | 11.4 | 11.2 |
-| `loop` | 33.7 | 27.3 | 41.6 |
-| `model` | 7.5 | 7.2 | 8.5 |
-| `quad` | 10.8 | 9.2 | 0.5 (stopped) |
-| `logic` (RTL, once) | 1.3 | | |
-| `refpulse` (not in the sign-off run) | 6.4 | 6.4 | 7.1 |
-| `inject` (not in the sign-off run) | 16.2 | | |
+| `osc` | 14.2 | 13.5 | 14.5 |
+| `crossings` | | 11.0 | 11.5 |
+| `loop` | 37.1 | 32.0 | 47.2 |
+| `model` | 6.8 | 6.2 | 7.6 |
+| `quad` | 9.8 | 7.8 | 0.4 (stopped) |
+| `logic` (RTL, once) | 1.1 | | |
+| `refpulse` (not in the sign-off run, run of its own) | 6.4 | 6.4 | 7.1 |
+| `inject` (not in the sign-off run, run of its own) | 16.2 | | |
+
+The sign-off run comes to 220.5 CPU minutes, below the 400 that the plan
+allows and the 240 it aims at. The loop bench at ff takes 47.2 CPU minutes,
+over the 45 a corner that the plan allows (41.6 in a run of its own with
+the same figures), and stands in `signoff/pending` as `loop_cpu_time`. Its
+loop figures in this run were those of the closed-loop table.
 
 The transistor run of the loop bench simulates 105 ns of the whole IP at
 0.25, 0.19 and 0.31 CPU minutes a nanosecond at tt, ss and ff. The next
