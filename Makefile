@@ -9,7 +9,7 @@ CONFIG   := signoff/hawq.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: run quadrants inject tuning phase-noise test pytest signoff osc pending cputime spread clean
+.PHONY: run quadrants crossing-blocks inject tuning phase-noise test pytest signoff osc pending cputime spread clean
 
 # Python environment
 $(VENV)/ready:
@@ -37,6 +37,17 @@ define from_run_tt
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/hawq.sim.loop/spice \
 	$(2) > build/$(1)/$(1).log 2>&1; status=$$?; cat build/$(1)/$(1).log; exit $$status
 endef
+
+# Reference path, divider, detector and buffer at the four crossings
+crossing-blocks: $(VENV)/ready
+	mkdir -p build
+	for corner in ss ff; do \
+	  for name in refpulse_crossings blocks_crossing; do \
+	    signoff sim $(CONFIG) $$name --corner $$corner --out build/$${name}_$$corner \
+	      > build/$${name}_$$corner.log 2>&1 || { cat build/$${name}_$$corner.log; exit 1; }; \
+	    cat build/$${name}_$$corner.log; \
+	  done; \
+	done
 
 # Lock in each quadrant in turn
 quadrants: $(VENV)/ready

@@ -3,8 +3,11 @@
 # refpulse.py: reference buffer and pulse generator bench
 # ---------------------------------------------------------------------------
 import argparse
+import contextlib
+import io
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -15,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from hawq import bench, measure, spice, waves  # noqa: E402
 from hawq.bench import BenchError  # noqa: E402
 
-CELLS = ("refbuf", "pulsegen")
+CELLS = ("refbuf", "pulsegen", "bias")
 OUTPUTS = {"00": "inj_ip", "01": "inj_qp", "10": "inj_in", "11": "inj_qn"}
 VECTORS = {
     "refp":   "v(refp)",
@@ -47,9 +50,53 @@ C_REFB = 1.0e-15
 C_INJ  = 1.0e-15
 C_PCK  = 1.5e-15
 
+# Crossings: process, temperature (C), supply (V) and passive scale; None
+# keeps the corner's own value
+CROSSINGS = {
+    "slow_cold":    ("ss", -40,  0.665, None),
+    "fast_hot":     ("ff", 125,  0.665, None),
+    "slow_passive": ("ss", None, None,  0.8),
+    "fast_passive": ("ff", None, None,  1.2),
+}
+
 
 def environment():
     return bench.environment(CELLS)
+
+
+def corner_crossings(corner):
+    """Crossings that start from the given corner's process."""
+    names = [name for name, (process, *_rest) in CROSSINGS.items() if process == corner]
+    if not names:
+        raise BenchError(f"corner {corner} has no crossing; crossings run at ss and ff")
+    return names
+
+
+def crossing_header(text, temp, vdd, scale):
+    """The corner's header with its temperature, supply and passive scale replaced."""
+    rules = [(r"^\.temp\s+\S+", temp, ".temp {}"),
+             (r"^\.param\s+vdd\s*=\s*\S+", vdd, ".param vdd={}"),
+             (r"^\.param\s+rscale\s*=\s*\S+", scale, ".param rscale={}"),
+             (r"^\.param\s+cscale\s*=\s*\S+", scale, ".param cscale={}")]
+    for pattern, value, line in rules:
+        if not re.search(pattern, text, re.M | re.I):
+            raise BenchError(f"header has no line matching {pattern}")
+        if value is not None:
+            text = re.sub(pattern, line.format(value), text, flags=re.M | re.I)
+    return text
+
+
+def crossing_environment(env, name, folder):
+    """Header and supply of one crossing, from the corner of the same process."""
+    process, temp, vdd, scale = CROSSINGS[name]
+    if env["SIGNOFF_CORNER"] != process:
+        raise BenchError(f"crossing {name} runs at corner {process}, not {env['SIGNOFF_CORNER']}")
+    header = folder / f"header_{name}.spice"
+    header.write_text(crossing_header(pathlib.Path(env["SIGNOFF_HEADER"]).read_text(), temp, vdd, scale))
+    found = dict(env, SIGNOFF_HEADER=str(header), SIGNOFF_CORNER=name)
+    if vdd is not None:
+        found["SIGNOFF_VDD"] = str(vdd)
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -135,12 +182,9 @@ Vdd_pg    vdd_pg   0 {{{pg_supply}}}
 Vdd_bias  vdd_bias 0 {{{pg_supply}}}
 Vss       vss      0 0
 
-* bias diode fed by an ideal current
-* A nodeset is needed because an ideal source into a diode can take the
-* operating point to NaN at ss and -40 C.
-Ibias     vdd_bias nbias 20u
-Ndiode    nbias nbias vss vss nmos_lvt l=40n nfin=4
-.nodeset v(nbias)=0.4
+* bias cell of the IP
+Ven       en       0 {{{pg_supply}}}
+Xbias     nbias pbias en vdd_bias vss bias
 
 * reference, PULSE(V1 V2 TD TR TF PW PER) on each leg behind 50 ohm
 Vsrc_p    src_p 0 PULSE({low} {high} {START_DELAY} {EDGE} {EDGE} {width} {period})
@@ -332,6 +376,22 @@ def corner_figures(runs):
     return out
 
 
+def crossing_figures(runs):
+    """Figures of the frequency and common-mode sweep alone."""
+    sweep = list(runs.values())
+    return {
+        "pulse_width_min_ps": min(run["width_ps"] for run in sweep),
+        "pulse_width_max_ps": max(run["width_ps"] for run in sweep),
+        "pulse_peak_min_v":   min(run["peak_v"] for run in sweep),
+        "pck_skew_worst_ps":  measure.worst([run["pck_skew_ps"] for run in sweep]),
+        "pulses_per_edge_min": min(run["pulses_per_edge"] for run in sweep),
+        "pulses_per_edge_max": max(run["pulses_per_edge"] for run in sweep),
+        "ref_duty_pct":       measure.worst([run["ref_duty_pct"] for run in sweep], lambda duty: abs(duty - 50.0)),
+        "ref_swing_min_v":    min(run["ref_high_v"] - run["ref_low_v"] for run in sweep),
+        "idle_output_max_v":  max(run["idle_max_v"] for run in sweep),
+    }
+
+
 def checked(figures):
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
@@ -346,21 +406,36 @@ def checked(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="refbuf and pulsegen bench")
     parser.add_argument("--quick", action="store_true", help="nominal case only")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS),
+                        help="the frequency and common-mode sweep at one crossing")
+    parser.add_argument("--crossings", action="store_true",
+                        help="the sweep at every crossing of the corner's process")
     parser.add_argument("--detail", action="store_true", help="print the figures of every run")
     options = parser.parse_args(argv)
+    if options.crossings:
+        return sweep_crossings(options.detail)
     try:
         env = environment()
         folder = pathlib.Path(env["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
+        if options.crossing:
+            env = crossing_environment(env, options.crossing, folder)
         vdd = float(env["SIGNOFF_VDD"])
-        todo = [case for case in cases() if case["name"] == "quad00" or not options.quick]
+        if options.crossing:
+            todo = [dict(case, name=f"{options.crossing}_{case['name']}")
+                    for case in cases() if case["name"].startswith("f")]
+        else:
+            todo = [case for case in cases() if case["name"] == "quad00" or not options.quick]
         runs = {}
         for case in todo:
             try:
                 runs[case["name"]] = run_figures(case, *simulate(env, case, folder), vdd)
             except (RuntimeError, ValueError) as error:
                 raise BenchError(f"run {case['name']}: {error}") from None
-        out = checked(nominal_figures(runs) if options.quick else corner_figures(runs))
+        if options.crossing:
+            out = checked(crossing_figures(runs))
+        else:
+            out = checked(nominal_figures(runs) if options.quick else corner_figures(runs))
     except (BenchError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -369,6 +444,29 @@ def main(argv=None):
             print(f"* {name}: " + " ".join(f"{key}={value:.4g}" for key, value in run.items()))
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def sweep_crossings(detail):
+    """Every crossing of the corner, each figure named after its crossing."""
+    try:
+        names = corner_crossings(environment()["SIGNOFF_CORNER"])
+    except (BenchError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    failed = []
+    for name in names:
+        lines = io.StringIO()
+        with contextlib.redirect_stdout(lines):
+            status = main(["--crossing", name] + (["--detail"] if detail else []))
+        if status:
+            failed.append(name)
+            continue
+        for line in lines.getvalue().splitlines():
+            print(line if line.startswith("*") else f"{name}_{line}")
+    if failed:
+        print(f"Error: no figures at {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -308,11 +308,21 @@ def test_a_missing_value_fails():
 # Environment, deck and runs
 # ---------------------------------------------------------------------------
 
-def signoff_environment(monkeypatch, tmp_path, netlist=".subckt refbuf a b\n.ends\n.SUBCKT pulsegen a b\n.ends\n"):
-    (tmp_path / "header.spice").write_text("* header\n")
+NETLIST = ".subckt refbuf a b\n.ends\n.SUBCKT pulsegen a b\n.ends\n.subckt bias a\n.ends\n"
+HEADER = """* ss
+.include /models/7nm_SS.pm
+.temp 125
+.param vdd=0.665
+.param rscale=1.2
+.param cscale=1.2
+"""
+
+
+def signoff_environment(monkeypatch, tmp_path, netlist=NETLIST, header="* header\n", corner="tt"):
+    (tmp_path / "header.spice").write_text(header)
     (tmp_path / "cells.spice").write_text(netlist)
     env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-           "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD)}
+           "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(VDD)}
     for name, value in env.items():
         monkeypatch.setenv(name, value)
     return env
@@ -337,9 +347,67 @@ def test_a_missing_or_garbled_environment_fails(monkeypatch, tmp_path, name, val
 
 
 def test_a_netlist_without_a_cell_fails(monkeypatch, tmp_path):
-    signoff_environment(monkeypatch, tmp_path, ".subckt refbuf a b\n.ends\n.subckt pulsegen_and3 a\n.ends\n")
+    signoff_environment(monkeypatch, tmp_path, ".subckt refbuf a b\n.ends\n.subckt pulsegen_and3 a\n.ends\n"
+                        ".subckt bias a\n.ends\n")
     with pytest.raises(refpulse.BenchError, match="pulsegen"):
         refpulse.environment()
+
+
+def test_a_netlist_without_the_bias_cell_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, ".subckt refbuf a b\n.ends\n.subckt pulsegen a\n.ends\n")
+    with pytest.raises(refpulse.BenchError, match="bias"):
+        refpulse.environment()
+
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+
+def test_crossing_header_replaces_temperature_and_supply_only():
+    text = refpulse.crossing_header(HEADER, -40, 0.665, None)
+    assert ".temp -40\n" in text and ".param vdd=0.665\n" in text
+    assert ".param rscale=1.2\n" in text and ".param cscale=1.2\n" in text
+    assert "7nm_SS.pm" in text
+
+
+def test_crossing_header_replaces_both_passive_scales():
+    text = refpulse.crossing_header(HEADER, None, None, 0.8)
+    assert ".param rscale=0.8\n" in text and ".param cscale=0.8\n" in text
+    assert ".temp 125\n" in text and ".param vdd=0.665\n" in text
+
+
+@pytest.mark.parametrize("missing", [".temp 125\n", ".param vdd=0.665\n", ".param cscale=1.2\n"])
+def test_a_header_without_a_crossing_line_fails(missing):
+    with pytest.raises(refpulse.BenchError):
+        refpulse.crossing_header(HEADER.replace(missing, ""), -40, 0.665, 0.8)
+
+
+def test_crossing_environment_writes_its_header_and_supply(monkeypatch, tmp_path):
+    env = signoff_environment(monkeypatch, tmp_path, header=HEADER, corner="ss")
+    found = refpulse.crossing_environment(env, "slow_cold", tmp_path)
+    assert found["SIGNOFF_VDD"] == "0.665" and found["SIGNOFF_CORNER"] == "slow_cold"
+    assert ".temp -40\n" in Path(found["SIGNOFF_HEADER"]).read_text()
+    kept = refpulse.crossing_environment(env, "slow_passive", tmp_path)
+    assert kept["SIGNOFF_VDD"] == str(VDD)
+    assert ".param rscale=0.8\n" in Path(kept["SIGNOFF_HEADER"]).read_text()
+
+
+def test_a_crossing_at_the_wrong_corner_fails(monkeypatch, tmp_path):
+    env = signoff_environment(monkeypatch, tmp_path, header=HEADER, corner="ss")
+    with pytest.raises(refpulse.BenchError, match="ff"):
+        refpulse.crossing_environment(env, "fast_hot", tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_figures_take_the_worst_of_the_sweep(order):
+    runs = [dict(width_ps=26.0, peak_v=0.60, pck_skew_ps=-1.5, pulses_per_edge=1.0, ref_duty_pct=51.0,
+                 ref_high_v=0.66, ref_low_v=0.01, idle_max_v=0.002),
+            dict(width_ps=38.0, peak_v=0.65, pck_skew_ps=0.5, pulses_per_edge=2.0, ref_duty_pct=48.0,
+                 ref_high_v=0.60, ref_low_v=0.00, idle_max_v=0.001)][::order]
+    out = refpulse.crossing_figures({str(index): run for index, run in enumerate(runs)})
+    assert out["pulse_width_min_ps"] == 26.0 and out["pulse_width_max_ps"] == 38.0
+    assert out["pck_skew_worst_ps"] == -1.5 and out["ref_duty_pct"] == 48.0
+    assert out["pulses_per_edge_max"] == 2.0 and out["ref_swing_min_v"] == pytest.approx(0.60)
 
 
 def test_deck_includes_the_corner_and_steers_the_quadrant(monkeypatch, tmp_path):
@@ -355,6 +423,8 @@ def test_deck_includes_the_corner_and_steers_the_quadrant(monkeypatch, tmp_path)
     assert "Vquad0    quad0  0 {0*(vdd-0.01)}" in text
     assert f"wrdata {tmp_path / 'step.txt'} v(refp)" in text
     assert "print tran_end" in text and ".temp" not in text and "7nm_" not in text
+    assert "Xbias     nbias pbias en vdd_bias vss bias" in text
+    assert "Ibias" not in text and ".nodeset" not in text
 
 
 def fake_spice(folder, write=True):
@@ -397,7 +467,7 @@ def test_a_failed_run_exits_with_a_message(monkeypatch, tmp_path, capsys, fault)
 def bench_environment(tmp_path):
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(".subckt refbuf a\n.ends\n.subckt pulsegen a\n.ends\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
     return env | {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7"}
 
@@ -428,3 +498,47 @@ def test_a_terminated_bench_reports_cpu(tmp_path):
     out, _ = bench.communicate(timeout=30)
     assert bench.returncode == 128 + signal.SIGTERM
     assert out.strip().startswith("cpu_minutes = ")
+
+
+def test_each_crossing_runs_from_its_own_process():
+    assert refpulse.corner_crossings("ss") == ["slow_cold", "slow_passive"]
+    assert refpulse.corner_crossings("ff") == ["fast_hot", "fast_passive"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "nokit", ""])
+def test_a_corner_without_crossings_fails(corner):
+    with pytest.raises(refpulse.BenchError):
+        refpulse.corner_crossings(corner)
+
+
+def test_sweep_names_every_figure_after_its_crossing(monkeypatch, capsys):
+    monkeypatch.setattr(refpulse, "environment", lambda: {"SIGNOFF_CORNER": "ss"})
+    seen = []
+
+    def one_crossing(argv):
+        seen.append(argv[1])
+        print(f"pulse_width_min_ps = {30 + len(seen)}")
+        return 0
+
+    monkeypatch.setattr(refpulse, "main", one_crossing)
+    assert refpulse.sweep_crossings(False) == 0
+    assert seen == ["slow_cold", "slow_passive"]
+    assert capsys.readouterr().out.split("\n")[:2] == ["slow_cold_pulse_width_min_ps = 31",
+                                                       "slow_passive_pulse_width_min_ps = 32"]
+
+
+def test_a_failed_crossing_fails_the_sweep_after_the_others_ran(monkeypatch, capsys):
+    monkeypatch.setattr(refpulse, "environment", lambda: {"SIGNOFF_CORNER": "ff"})
+    seen = []
+
+    def one_crossing(argv):
+        seen.append(argv[1])
+        print("pulse_width_min_ps = 30")
+        return 1 if argv[1] == "fast_hot" else 0
+
+    monkeypatch.setattr(refpulse, "main", one_crossing)
+    assert refpulse.sweep_crossings(False) == 1
+    assert seen == ["fast_hot", "fast_passive"]
+    captured = capsys.readouterr()
+    assert captured.out == "fast_passive_pulse_width_min_ps = 30\n"
+    assert "no figures at fast_hot" in captured.err

@@ -167,26 +167,72 @@ until the supply bench is built.
 
 ### Reference path
 
-The reference buffer and the pulse generator with their loads in the IP, fed
-through 50 ohm with 30 ps edges: at 400 and 600 MHz with common modes of
-0.30 and 0.45 V, at 500 MHz in each quadrant and with injection off, and with
-the supply 10 mV up and down. Run: `signoff sim signoff/hawq.toml refpulse --corner C`
-(bench `refpulse`, schematic). `signoff run` leaves this bench out, since no
-row of the specification reads its figures.
+The reference buffer and the pulse generator with their loads in the IP and
+the IP's bias cell, fed through 50 ohm with 30 ps edges: at 400 and 600 MHz
+with common modes of 0.30 and 0.45 V, at 500 MHz in each quadrant and with
+injection off, and with the supply 10 mV up and down. Run: `signoff sim
+signoff/hawq.toml refpulse --corner C` (bench `refpulse`, schematic, rerun
+on the committed cells for this table). `signoff run` leaves this bench out,
+since no row of the specification reads its figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Pulse width, least to most over the cases (ps) | 30.9 to 31.3 | 32.4 to 32.7 | 30.8 to 31.3 |
+| Pulse width, least to most over the cases (ps) | 32.2 to 32.7 | 30.8 to 31.1 | 33.0 to 33.5 |
 | Reference crossing to the pulse's rising edge, 500 MHz (ps) | 46.9 | 64.3 | 35.3 |
-| `pck` rising edge against the pulse centre, worst (ps) | -0.75 | +1.00 | -0.78 |
-| Spread of the pulse delay over the four outputs (ps) | 0.0004 | 0.0000 | 0.0001 |
+| `pck` rising edge against the pulse centre, worst (ps) | -0.06 | +1.67 | +0.70 |
+| Spread of the pulse delay over the four outputs (ps) | 0.0004 | 0.0000 | 0.0000 |
 | Duty cycle of `ref`, worst (%) | 50.02 | 50.05 | 50.03 |
 | Pulses per reference edge | 1 | 1 | 1 |
 | Idle or disabled injection output, highest (mV) | 1.5 | 1.1 | 2.1 |
-| Pulse centre against the supply, reference path (ps/mV) | -0.094 | -0.119 | -0.061 |
-| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 2.9 | 12.7 and 2.9 | 16.6 and 3.5 |
+| Pulse centre against the supply, reference path (ps/mV) | -0.093 | -0.120 | -0.060 |
+| Power of `refbuf` and `pulsegen` at 500 MHz (uW) | 12.8 and 2.9 | 12.7 and 2.8 | 16.6 and 3.5 |
+| CPU time (minutes) | 10.3 | 10.6 | 10.6 |
 
-`pck` clocks bbpd B within 1 ps of the pulse centre at every corner (DR-3).
+`pck` clocks bbpd B within 1 ps of the pulse centre at tt and ff, and
+1.7 ps late at ss, where an ideal bias current had given 1.0 ps (DR-3).
+
+### Crossings
+
+The reference path, the divider, the detector and the output buffer each
+run their shortest bench at the four crossings: ss at -40 C and 0.665 V, ff
+at 0.665 V and 125 C, ss with passives at 0.8, and ff with passives at 1.2.
+Runs: `make crossing-blocks`, which runs the benches `refpulse_crossings`
+and `blocks_crossing` at ss and ff (schematic, committed cells). The
+divider is driven at the band edges of 5.0 and 3.1 GHz, the detector with
+5 mV of input whose sign flips between clock edges, and the buffer at both
+band edges with a 40 fF lane load.
+
+The next table gives the divider, detector and buffer figures.
+
+| Crossing | div8 ratio at 5.0 and 3.1 GHz | bbpd decision fall and rise (ps) | outbuf duty at 5.0 and 3.1 GHz (%) |
+|---|---|---|---|
+| ss, -40 C, 0.665 V | 8.0006 and 8.0010 | 123.7 and 101.4 | 51.03 and 50.84 |
+| ff, 125 C, 0.665 V | 8.0005 and 8.0007 | 63.2 and 47.6 | 50.60 and 50.58 |
+| ss, passives at 0.8 | 8.0003 and 8.0005 | 90.6 and 67.5 | 49.68 and 49.90 |
+| ff, passives at 1.2 | 8.0011 and 8.0015 | 79.7 and 66.4 | 51.34 and 51.22 |
+
+The three blocks work at every crossing. The divider divides by 8, the
+detector's decisions reach both rails, and the buffer's duty cycle stays
+within 1.4% of half. CPU time: 0.76 and 0.77 minutes at ss and ff.
+
+The committed pulse generator does not hold its width there. Its width
+follows the bias current, which goes as 1/R and rises with temperature.
+The next table gives the generator's figures from the same sweep of
+frequencies and common modes.
+
+| Crossing | Pulse width (ps) | `pck` against the pulse centre, worst (ps) |
+|---|---|---|
+| ss, -40 C, 0.665 V | no figure: the operating point of the 400 MHz run fails | |
+| ff, 125 C, 0.665 V | 20.8 to 21.0 | +2.16 |
+| ss, passives at 0.8 | 17.7 | +4.66 |
+| ff, passives at 1.2 | 59.3 | +0.80 |
+
+Three crossings fall outside the 25 to 40 ps that the pulse must keep, and
+the slow and cold one does not start. A pulse generator timed by a resistor
+into a gate load held 29.1 to 36.2 ps at the four crossings and 26.8 to
+38.75 ps at the corners in its own runs, but it is not committed yet: it
+waits for the loop bench that runs with it (`signoff/pending`,
+`pulsegen_crossings`).
 
 ### Injection
 
@@ -324,7 +370,7 @@ from start to end, pytest included), and from the separate runs named above.
 | `logic` (RTL, once) | 0.34 | | |
 | `quad` (sign-off run of `make test`, eight benches sharing the machine) | 16.9 | 9.2 | 0.7 (stopped) |
 | `model` (`signoff sim`, three at a time) | 8.1 | 7.0 | 10.0 |
-| `refpulse` (not in the sign-off run) | 5.5 | 4.4 | 4.4 |
+| `refpulse` (not in the sign-off run, with the bias cell) | 10.3 | 10.6 | 10.6 |
 | `make quadrants` (not in CI) | 64.3 | | |
 | `make inject` (not in CI) | 13.4 | | |
 
@@ -360,7 +406,9 @@ signed off; SIGNOFF OPEN means that every miss stands in `signoff/pending`.
 Longer runs at tt that CI does not make, each from the models and netlist of
 `make run` (which they start first if needed): `make quadrants` (lock in
 each quadrant in turn) and `make inject` (injection strength and lock range,
-and `doc/plots/inject_tt.png`). `make tuning` draws `doc/plots/tuning.png`
+and `doc/plots/inject_tt.png`). `make crossing-blocks` runs the reference
+path, divider, detector and buffer at the four crossings, from the ss and ff
+corners. `make tuning` draws `doc/plots/tuning.png`
 from the osc runs of the last `make test`, and `make phase-noise` draws
 `doc/plots/phase_noise_tt.png` from its tt model run.
 
