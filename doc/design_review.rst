@@ -195,10 +195,11 @@ is not built yet, the stage that adds it is named and the case stands in
        before the band, or a flatter bias; bands cover 3.1 to 5.0 GHz at
        every corner and crossing; the logic is timed for the fastest ``ckl``
        the search can choose.
-     - Not landed. A flatter bias with four ranges and a ``crossings`` bench
-       were built but stop at slow and cold, where the ring enters a fast
-       state at range 3 and code 1023 (``ring_current_range`` and
-       ``bench_crossings`` in ``signoff/pending``).
+     - Not landed. A flatter bias with four ranges, a tail reference whose
+       fast state at high current is mended, and a ``crossings`` bench meet
+       every crossing row at ss and ff and the range and overlap rows at tt,
+       ss and ff in commit d2337f9; they wait for the new top pins and loop
+       bench (``ring_current_range``, ``bench_crossings``).
    * - DR-10
      - The ring's supply sensitivity is 1.28 to 1.51 GHz/V, because the
        tails' drain follows the supply and the PMOS DAC sources add 0.36
@@ -207,10 +208,11 @@ is not built yet, the stage that adds it is named and the case stands in
      - high
      - A replica-biased tail reference held at the tails' drain voltage,
        cascoded PMOS sources, at most 0.5 GHz/V at every corner.
-     - The ``osc`` bench prints the sensitivity at every corner. A replica-
-       biased tail reached -0.32 GHz/V at tt and +0.40 at ss but +1.14 at ff
-       in development runs and is not landed (``ring_supply_sensitivity`` in
-       ``signoff/pending``). The supply bench comes with the deskew stage.
+     - The ``osc`` bench prints the sensitivity at every corner. The ring of
+       commit d2337f9, with the bank's open nodes held at the outputs'
+       level, gives -0.030, 0.295 and 0.104 GHz/V at tt, ss and ff, and is
+       not landed (``ring_supply_sensitivity`` in ``signoff/pending``). The
+       supply bench comes with the deskew stage.
    * - DR-11
      - Single-device binary DAC bits move by 34 to 39% under 15 mV, the
        negative detune half passes a mirror, and each base-DAC carry at a
@@ -242,10 +244,13 @@ is not built yet, the stage that adds it is named and the case stands in
      - medium
      - Matched dummy loads, the bias cell in every bench, rings started from
        power-up or initial conditions.
-     - Not landed. A pulse generator whose width comes from an RC into gate
-       load held 26.8 to 38.75 ps over the corners and crossings with the
-       bias cell in its bench, but the loop bench at ff then locked too late
-       to hold 20 cycles in its run (``pulsegen_crossings``). The equal loads
+     - The reference-path bench now uses the bias cell, and ``make
+       crossing-blocks`` runs it and the divider, detector and buffer at the
+       four crossings: the committed generator misses 25 to 40 ps at three
+       and does not start slow and cold. A pulse generator whose width comes
+       from an RC into gate load held 26.8 to 38.75 ps over the corners and
+       crossings, but the committed loop bench at ff then locked too late to
+       hold 20 cycles in its run (``pulsegen_crossings``). The equal loads
        of the top netlist are not landed either (``top_equal_loads``), and
        the loop bench still starts the rings by current kicks
        (``loop_two_run``).
@@ -259,8 +264,9 @@ is not built yet, the stage that adds it is named and the case stands in
        needs less than 1 ps of drift over the hold, the polarity check times
        the detector's inputs, and the logic's power uses the run's activity
        at the corner's library.
-     - A two-run loop bench with these rules was built but did not settle at
-       tt within its run and is not landed (``loop_two_run``). With bbpd
+     - A two-run loop bench with these rules, started from the top netlist's
+       own tuning and levels, met every loop row at ss on the earlier ring,
+       but not yet at tt and ff, and is not landed (``loop_two_run``). With bbpd
        A's outputs swapped in a patched copy, the present loop bench gave
        ``replica_polarity_errors`` of 37 at tt and 34 at ss with an
        unchanged ``lock_ns`` (runs with the pulse generator of
@@ -275,7 +281,7 @@ is not built yet, the stage that adds it is named and the case stands in
      - Every frequency judgment on window counts, timeouts on both window
        marks, ``lor`` reset high, the main code following the integral with
        hysteresis, ``lock`` qualified by injection.
-     - Built and passing its own bench (113 checks, 0 failures; 33 of them
+     - Built and passing its own bench (116 checks, 0 failures; 33 of the first 113
        fail on the landed logic), but not landed with the loop bench that
        drives it (``logic_tracking_flags``).
    * - DR-16
