@@ -41,13 +41,15 @@ endef
 # Reference path, divider, detector and buffer at the four crossings
 crossing-blocks: $(VENV)/ready
 	mkdir -p build
+	status=0; \
 	for corner in ss ff; do \
 	  for name in refpulse_crossings blocks_crossing; do \
 	    signoff sim $(CONFIG) $$name --corner $$corner --out build/$${name}_$$corner \
-	      > build/$${name}_$$corner.log 2>&1 || { cat build/$${name}_$$corner.log; exit 1; }; \
+	      > build/$${name}_$$corner.log 2>&1 || status=1; \
 	    cat build/$${name}_$$corner.log; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 # Lock in each quadrant in turn
 quadrants: $(VENV)/ready
