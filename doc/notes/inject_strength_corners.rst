@@ -10,9 +10,12 @@ With the resistor-timed pulse generator the injection strength A leaves the
 below the 0.55 rad that the jitter budget assumes at tt. The figures below
 come from the injection bench at 2 ps steps (schematic). The width, peak and
 delay are those of the pulse at the ring's injection input, read at half its
-own peak. The ff run had not finished when these figures were taken, since
-both of its detuned runs lose their step with the trapezoidal rule and are
-run again with Gear's rule (``doc/notes/inject_ff_time_step.rst``).
+own peak. At ff both detuned runs lose their step with the trapezoidal rule
+and are run again with Gear's rule (``doc/notes/inject_ff_time_step.rst``).
+The run above the ring gave a width of 28.29 ps at the ring, a largest
+correction of 15.05 degrees and a free-running 3.992 GHz under Gear's rule,
+against 4.003 GHz with the trapezoidal rule. The run below had not finished
+when this note was written, so the table has no A at ff.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +65,11 @@ left the 25 to 40 ps window at two crossings
 What would bring A inside
 -------------------------
 
-The figures below assume that A scales with the width at each corner, which
-was not checked by a run at a second width. On that basis 0.55 rad at tt
+A scales with the width. At ss, with ``Rwidth`` and ``Rcentre`` cut from
+15k and 7.5k to 12.5k and 6.25k on a copy of the netlist, the width at the
+ring fell from 40.41 to 37.25 ps and A from 0.818 to 0.760 rad, where the
+ratio of widths predicts 0.754 (``inject_ss_narrow``, schematic, same band
+and code). On that basis 0.55 rad at tt
 needs about 42.4 ps at the ring, beyond the 40 ps allowed, so the width
 alone cannot reach it on the present injection devices. A of at most 0.75 at
 ss needs at most 37.1 ps at the ring there. For 0.55 at tt with A inside the
