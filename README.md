@@ -228,7 +228,7 @@ frequencies and common modes.
 | ff, passives at 1.2 | 59.3 | +0.80 |
 
 Three crossings fall outside the 25 to 40 ps that the pulse must keep, and
-the slow and cold one does not start. A pulse generator timed by a resistor
+the slow and cold one has no operating point. A pulse generator timed by a resistor
 into a gate load held 29.1 to 36.2 ps at the four crossings and 26.8 to
 38.75 ps at the corners in its own runs, but it is not committed yet: it
 waits for the loop bench that runs with it (`signoff/pending`,
