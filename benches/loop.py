@@ -948,9 +948,8 @@ def analyse_transistors(folder, vdd, step_at, checks, window):
     step_read = unshifted_time(step_at, checks)
     lock, drift = settled_lock(starts, phases, step_read)
     jump, correction = step_correction(starts, phases, step_read, lock.final)
+    # step_correction has already required two cycles before the step
     before = np.asarray(phases)[np.asarray(starts) < step_read]
-    if len(before) < 2:
-        raise ValueError("fewer than two cycles are read before the step")
     motion = before[-1] - before[-2]
 
     # Count of the main divider against the buffered reference
@@ -1230,10 +1229,11 @@ def report(result, step_ns, clock, folder):
 
 def verdict(result):
     # The main ring may still be pulling in from the logic's load when the
-    # step comes; at tt it started near its unstable phase and moved by 14 ps
-    # a cycle two cycles before the step. The correction after the step is
-    # then not the step's own, so it is printed with the motion before the
-    # step and not judged (doc/notes/loop_polarity_start.rst).
+    # step comes; at tt it started near its unstable phase and was still
+    # moving by some 20 ps a cycle just before the step. The correction
+    # after the step is then not the step's own, so it is printed with the
+    # motion before the step and not judged
+    # (doc/notes/loop_polarity_start.rst).
     failures = []
     if result["miscounts"]:
         failures.append(f"the main divider miscounted in {result['miscounts']} reference periods")
