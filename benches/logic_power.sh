@@ -53,7 +53,9 @@ mkdir -p "$folder"
 work=$(cd "$folder" && pwd)
 
 # Synthesis, once a folder, with the stock flow's adder map and ABC script
-# abc hangs when TMPDIR is a long path, so it is set to /tmp.
+# abc hangs when TMPDIR is a long path, so it is set to /tmp. The state
+# machines keep their RTL encoding and each flop is named after the register
+# bit it holds, so that a replay can load the RTL's state into the flops.
 if [[ ! -s $work/hawq_logic.v ]]; then
   abc_libs=""
   for library in "${comb_libs[@]}"; do
@@ -65,7 +67,8 @@ if [[ ! -s $work/hawq_logic.v ]]; then
   export TMPDIR=/tmp
   if ! yosys -q -l "$work/yosys.log" -p "
     read_slang $root/rtl/*.sv;
-    synth -top hawq_logic -flatten -extra-map $adder_map;
+    synth -top hawq_logic -flatten -nofsm -extra-map $adder_map;
+    rename -wire -suffix _reg t:\$_*DFF*;
     dfflibmap -liberty $seq_lib;
     $abc_command;
     hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L;
@@ -85,11 +88,33 @@ if [[ ! -s $work/hawq_logic.v ]]; then
   fi
 fi
 
-# Pin loads, and power from the run's activity
+# Gate-level replay of the run's logic ports
+# A VCD of the RTL names almost none of the netlist's pins, so the netlist
+# is simulated on the same inputs and its own VCD gives the activity.
+replay=""
+gate_vcd=""
+gate_scope=""
+if [[ -n $vcd ]]; then
+  if ! replay=$("${PYTHON:-python3}" "$root/benches/logic_replay.py" \
+                  "$vcd" "$scope" "$work/hawq_logic.v" "$work/replay" 2>&1); then
+    echo "gate-level replay failed" >&2
+    echo "$replay" | tail -n 20 >&2
+    exit 1
+  fi
+  echo "$replay" > "$work/replay.log"
+  gate_vcd=$(echo "$replay" | awk '$1 == "replay_vcd" { print $2 }')
+  gate_scope=$(echo "$replay" | awk '$1 == "replay_scope" { print $2 }')
+  if [[ ! -s $gate_vcd || -z $gate_scope ]]; then
+    echo "the replay named no activity file" >&2
+    exit 1
+  fi
+fi
+
+# Pin loads, and power from the replay's activity
 if ! output=$(HAWQ_NETLIST="$work/hawq_logic.v" \
                HAWQ_LIBERTY="$seq_lib ${comb_libs[*]}" \
-               HAWQ_VCD="$vcd" \
-               HAWQ_SCOPE="$scope" \
+               HAWQ_VCD="$gate_vcd" \
+               HAWQ_SCOPE="$gate_scope" \
                HAWQ_CKL_PERIOD_NS="$period_ns" \
                HAWQ_REPORT="$work/power.rpt" \
                sta -no_init -no_splash -exit "$root/flow/logic_power.tcl" 2>&1); then
@@ -99,6 +124,7 @@ if ! output=$(HAWQ_NETLIST="$work/hawq_logic.v" \
 fi
 echo "$output" > "$work/sta.log"
 
+echo "$replay" | awk '$2 == "=" && $1 ~ /^replay_/ { printf "logic_%s = %s\n", $1, $3 }'
 echo "$output" | awk '
   $1 == "port" { port = $2 }
   $1 == "Pin" && $2 == "capacitance:" { split($3, range, "-"); printf "pin_cap_ff %s %s\n", port, range[2] }
