@@ -515,8 +515,12 @@ def check_state(rtl, gate, state):
 # ---------------------------------------------------------------------------
 
 def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+    """CPU seconds of this process and of the simulators it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        used = resource.getrusage(who)
+        total += used.ru_utime + used.ru_stime
+    return total
 
 
 def replay(vcd, scope, netlist_path, top, folder, clock="ckl", reset="rst_n", settle_edges=4,
