@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_logic_power.py: gate-level replay and power of the logic
 # ---------------------------------------------------------------------------
+import os
 import re
 import shutil
 import subprocess
@@ -247,6 +248,13 @@ def test_the_power_script_fails_on_a_missing_activity_file(tmp_path):
     assert "activity file" in done.stderr
 
 
+def liberty_files():
+    folder = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib" / "NLDM"
+    names = ["SEQ_RVT_TT_nldm_220123.lib", "SIMPLE_RVT_TT_nldm_211120.lib.gz", "INVBUF_RVT_TT_nldm_220122.lib.gz",
+             "AO_RVT_TT_nldm_211120.lib.gz", "OA_RVT_TT_nldm_211120.lib.gz"]
+    return [str(folder / f"asap7sc7p5t_{name}") for name in names]
+
+
 def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M)}
 
@@ -272,3 +280,17 @@ def test_the_power_script_annotates_the_replayed_netlist(tmp_path):
     assert found["logic_replay_window_ns"] == pytest.approx(20, abs=0.5)
     bench = (tmp_path / "synth" / "replay" / "hawq_replay.v").read_text()
     assert bench.count("force u_logic.") == found["logic_replay_flops"] > 500
+
+    # A scope that names nothing leaves OpenSTA no file activity, which fails
+    synth = tmp_path / "synth"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "logic_power.tcl")],
+                          capture_output=True, text=True,
+                          env={**os.environ,
+                               "HAWQ_NETLIST": str(synth / "hawq_logic.v"),
+                               "HAWQ_LIBERTY": " ".join(liberty_files()),
+                               "HAWQ_VCD": str(synth / "replay" / "gate.vcd"),
+                               "HAWQ_SCOPE": "hawq_replay/u_other",
+                               "HAWQ_CKL_PERIOD_NS": "2.004",
+                               "HAWQ_REPORT": str(tmp_path / "power.rpt")})
+    assert done.returncode != 0
+    assert "annotation report" in done.stdout + done.stderr
