@@ -65,21 +65,31 @@ figures.
 Figures
 -------
 
-The figures below compare the two methods on the same activity files.
-They come from ``benches/logic_power.sh`` at tt on the gate-level netlist,
-and the replay's CPU time is that of Icarus compiling and running the
-replay.
-
-================================  ==========  ==========  ========  ==========
-Activity file                     Annotated   Power       Replay    Replay CPU
-================================  ==========  ==========  ========  ==========
-Short RTL bench, RTL names        1.0%        0.637 mW    none      none
-Short RTL bench, replayed         100.0%      0.516 mW    22 ns     1.3 s
-================================  ==========  ==========  ========  ==========
-
-The short RTL bench is ``benches/hawq_cosim_drive.sv``, which drives the
+The table below compares the two methods on the same activity files, at
+tt. The loop run is the loop bench's run at tt on the main branch's
+schematics, whose cosimulation wrote the file over 84.0 to 104.6 ns. The
+short RTL bench is ``benches/hawq_cosim_drive.sv``, which drives the
 cosimulation wrapper as a root module at the loop's rates with random
-detector bits, from 78 to 100 ns:
+detector bits. Both methods take the power from OpenSTA on the gate-level
+netlist, and the replay's CPU time is that of reading the file and of
+Icarus compiling and running the replay.
+
+==================================  =========  ========  =========  ==========
+Activity file                       Annotated  Power     Window     Replay CPU
+==================================  =========  ========  =========  ==========
+Loop run, RTL names                 1.0%       0.756 mW  20.56 ns   none
+Loop run, replayed                  100.0%     0.457 mW  20.56 ns   1.2 s
+Short RTL bench, RTL names          1.0%       0.637 mW  22.00 ns   none
+Short RTL bench, replayed           100.0%     0.516 mW  22.00 ns   1.3 s
+==================================  =========  ========  =========  ==========
+
+In the loop run's window the detector bits and every output of the logic
+hold still while the delta-sigma modulator, the follower's sum and the
+window counters switch. The replay agreed with the RTL on all outputs and
+on all 558 flops at the window's end. Loading the flops with inverted
+values gave 8 output and 76 flop disagreements on the same file.
+
+The short RTL bench was run as follows, from 78 to 100 ns.
 
 .. code-block:: sh
 
@@ -87,5 +97,7 @@ detector bits, from 78 to 100 ns:
    vvp -n drive +preset=1 +range_rep=1 +band_rep=8 +code_rep=500 +range_main=1 \
        +band_main=8 +code_main=520 +det=0 +phase=0 +inj_en=1 +vcd_start_ns=78
 
-Synthesis, the replay and OpenSTA take some 11 CPU seconds together, against
-the loop bench's 45 CPU minutes a corner.
+The replay adds about 1.2 CPU seconds to the loop bench, and synthesis,
+replay and OpenSTA together take some 10 seconds, against the bench's 45
+CPU minutes a corner. Only tt has been run with the replay. The row's
+figures at ss and ff come with the next loop runs there.
