@@ -20,8 +20,11 @@ high. Without ``preset`` the logic waits there with injection off, because the
 calibration sequence is not built yet. With ``preset`` high the ranges, bands,
 base codes and detune are loaded from the preset inputs, the replica's
 integral starts at its preset code, and the replica's loop starts in its
-tracking gains with the main ring following. A transistor run can therefore
-start in lock from the end state of a behavioural run.
+tracking gains with the main ring following. Under ``preset`` the ranges,
+bands, codes, detune, quadrant and injection enable carry the preset inputs
+from reset on, not only from the load, so a ring started under ``preset``
+runs at its preset codes from power-up. A transistor run can therefore start
+in lock from the end state of a behavioural run.
 
 Every frequency is judged on window counts. The end of each 64-edge window of
 the reference and of ``ckword`` is synchronised into ``ckl``, where a 10-bit
@@ -76,9 +79,12 @@ preset inputs are sampled by ``ckl`` and must be held steady.
    * - ``preset_det[8:0]``
      - Detune, with the sign in bit 8
 
-The outputs are listed in the next table with their values in reset. Every
-output except ``ring_en`` leaves a flop clocked on the falling edge of
-``ckl``.
+The outputs are listed in the next table with their values in reset without
+``preset``. Every output except ``ring_en`` leaves a flop clocked on the
+falling edge of ``ckl``. Under ``preset`` a multiplexer behind those flops
+puts the preset inputs on the ring controls until the load has reached the
+flops. Its select changes once, on a falling edge of ``ckl``, between equal
+values, because the preset inputs are held steady.
 
 .. list-table:: Outputs
    :header-rows: 1

@@ -403,6 +403,18 @@ module hawq_logic #(
   logic                  lor_out_q;
   logic                  lost_lock_out_q;
   logic                  track_out_q;
+  logic                  loaded_q;
+  logic                  loaded_out_q;
+  logic                  preset_hold;
+
+  // Set once the load has reached the registers behind the outputs
+  always_ff @(posedge ckl or negedge rst_ckl_n) begin
+    if (!rst_ckl_n) begin
+      loaded_q <= 1'b0;
+    end else if (load) begin
+      loaded_q <= 1'b1;
+    end
+  end
 
   always_ff @(negedge ckl or negedge rst_ckl_n) begin
     if (!rst_ckl_n) begin
@@ -420,6 +432,7 @@ module hawq_logic #(
       lor_out_q        <= 1'b1;
       lost_lock_out_q  <= 1'b0;
       track_out_q      <= 1'b0;
+      loaded_out_q     <= 1'b0;
     end else begin
       div_rst_out_q    <= div_rst_q;
       range_rep_out_q  <= range_rep_q;
@@ -435,22 +448,31 @@ module hawq_logic #(
       lor_out_q        <= seq_lor;
       lost_lock_out_q  <= seq_lost_lock;
       track_out_q      <= seq_track;
+      loaded_out_q     <= loaded_q;
     end
   end
+
+  // Preset codes from reset
+  // Under preset the ring controls carry the preset inputs from reset until
+  // the loaded registers take over on the same falling edge, so a ring
+  // started under preset runs at its preset codes from power-up. The preset
+  // inputs are held steady, so the select changes once and the values on
+  // either side of it are equal.
+  assign preset_hold = preset && !loaded_out_q;
 
   // ring_en cannot wait for a ckl edge, because ckl only runs while it is high
   assign ring_en    = en;
   assign div_rst    = div_rst_out_q;
-  assign range_rep  = range_rep_out_q;
-  assign band_rep   = band_rep_out_q;
-  assign code_rep   = code_rep_out_q;
-  assign range_main = range_main_out_q;
-  assign band_main  = band_main_out_q;
-  assign code_main  = code_main_out_q;
-  assign det        = det_out_q;
-  assign det_sel    = quad_out_q[0];
-  assign quad       = quad_out_q;
-  assign inj_en     = inj_en_out_q;
+  assign range_rep  = preset_hold ? preset_range_rep  : range_rep_out_q;
+  assign band_rep   = preset_hold ? preset_band_rep   : band_rep_out_q;
+  assign code_rep   = preset_hold ? preset_code_rep   : code_rep_out_q;
+  assign range_main = preset_hold ? preset_range_main : range_main_out_q;
+  assign band_main  = preset_hold ? preset_band_main  : band_main_out_q;
+  assign code_main  = preset_hold ? preset_code_main  : code_main_out_q;
+  assign det        = preset_hold ? preset_det        : det_out_q;
+  assign quad       = preset_hold ? phase[PhaseWidth-1:PhaseWidth-2] : quad_out_q;
+  assign det_sel    = quad[0];
+  assign inj_en     = preset_hold ? inj_en_cfg        : inj_en_out_q;
   assign lock       = lock_out_q;
   assign lor        = lor_out_q;
   assign lost_lock  = lost_lock_out_q;

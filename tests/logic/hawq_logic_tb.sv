@@ -517,6 +517,67 @@ module hawq_logic_tb;
     check(code_main == 520, $sformatf("main code %0d holds the preset of 520", code_main));
   endtask
 
+  // Ring controls against the preset inputs, the replica's code exactly or
+  // within an LSB once its loop runs
+  function automatic bit at_preset(input int code_tolerance);
+    return range_rep === preset_range_rep && band_rep === preset_band_rep &&
+           range_main === preset_range_main && band_main === preset_band_main &&
+           code_main === preset_code_main && det === preset_det &&
+           quad === phase[4:3] && det_sel === phase[3] && inj_en === inj_en_cfg &&
+           !$isunknown(code_rep) && code_rep <= preset_code_rep + code_tolerance &&
+           code_rep + code_tolerance >= preset_code_rep;
+  endfunction
+
+  // Under preset the outputs carry the preset codes from reset on, through
+  // the load and after it
+  task automatic case_preset_reset();
+    bit in_reset, before_load, after_load, known;
+    int edges;
+    $display("case preset_reset");
+    watch_unknown = 1'b0;
+    rst_n             = 1'b0;
+    preset            = 1'b1;
+    preset_range_rep  = 2'd2;
+    preset_range_main = 2'd3;
+    preset_band_rep   = 4'd5;
+    preset_code_rep   = 10'd500;
+    preset_band_main  = 4'd6;
+    preset_code_main  = 10'd520;
+    preset_det        = 9'h145;
+    phase             = 5'd13;
+    inj_en_cfg        = 1'b1;
+    rep_needed        = 500.0;
+    main_needed       = 520.0;
+    #1;
+    watch_unknown = 1'b1;
+    in_reset = at_preset(0) && unknown_now == '0;
+    #10000;
+    in_reset = in_reset && at_preset(0) && unknown_now == '0;
+    #10000;
+    in_reset = in_reset && at_preset(0) && unknown_now == '0 && div_rst === 1'b1;
+    check(in_reset, "outputs at the preset inputs and known during reset");
+    rst_n = 1'b1;
+    before_load = 1'b1;
+    after_load = 1'b1;
+    known = 1'b1;
+    edges = 0;
+    repeat (200) begin
+      @(ckl);
+      #1;
+      if (unknown_now != '0) known = 1'b0;
+      if (u_dut.loaded_out_q !== 1'b1) begin
+        if (!at_preset(0)) before_load = 1'b0;
+        edges++;
+      end else if (!at_preset(1)) begin
+        after_load = 1'b0;
+      end
+    end
+    $display("  load reached the outputs %0d ckl edges after reset", edges);
+    check(before_load && edges >= 2, "outputs at the preset inputs from reset to the load");
+    check(after_load, "outputs at the preset inputs after the load, the replica's code within an LSB");
+    check(known, "no output unknown after reset");
+  endtask
+
   // Main code's move against the replica integral's move, scaled by the ratio
   function automatic bit follows(input real main_moved, input real rep_moved, input real ratio,
                                  input real tolerance);
@@ -1370,6 +1431,7 @@ module hawq_logic_tb;
     case_no_reference();
     case_no_preset();
     case_preset_codes();
+    case_preset_reset();
     case_acquire();
     case_drift();
     case_acquire_far();
