@@ -138,8 +138,8 @@ class RingNoise:
 @dataclasses.dataclass
 class Logic:
     """Replica's bang-bang loop as the logic builds it, in tracking gains."""
-    proportional_shift: int = 11
-    integral_shift: int = 2
+    proportional_shift: int = 18
+    integral_shift: int = 9
     fraction_bits: int = 16
     latency: int = 5       # reference cycles from bbpd A's decision to the code
     hysteresis: float = 0.0

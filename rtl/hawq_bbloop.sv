@@ -4,14 +4,13 @@
 
 module hawq_bbloop #(
   // Gains are powers of two in units of 2^-16 LSB of the replica's code
-  parameter int unsigned KpShiftTrack = 11,
-  parameter int unsigned KiShiftTrack = 2,
-  parameter int unsigned KpShiftAcq   = 22,
-  parameter int unsigned KiShiftAcq   = 16,
+  parameter int unsigned KpShiftTrack = 18,
+  parameter int unsigned KiShiftTrack = 9,
+  parameter int unsigned KpShiftAcq   = 19,
+  parameter int unsigned KiShiftAcq   = 14,
   parameter int unsigned FreqShift    = 21,
   parameter int unsigned GearCycles   = 64,
   parameter int unsigned GearToggles  = 2,
-  parameter int unsigned RunLimit     = 256,
   parameter int unsigned LengthWidth  = 10
 ) (
   // Clock and reset
@@ -37,7 +36,8 @@ module hawq_bbloop #(
   output logic [25:0]                   integral,
   output logic                          gains_track,
   output logic                          track,
-  output logic                          slipping
+  output logic                          slipping,
+  output logic                          toggle
 );
 
   localparam int unsigned CodeWidth   = 10;
@@ -49,7 +49,6 @@ module hawq_bbloop #(
   localparam int unsigned BurstWidth  = 4;
   localparam int unsigned GearWidth   = $clog2(GearCycles);
   localparam int unsigned ToggleWidth = $clog2(GearToggles + 1);
-  localparam int unsigned RunWidth    = $clog2(RunLimit + 1);
 
   localparam logic [CodeWidth-1:0]   CodeMax   = '1;
   localparam logic [CodeWidth-1:0]   CodeReset = CodeWidth'(512);
@@ -63,7 +62,6 @@ module hawq_bbloop #(
   localparam logic [BurstWidth-1:0]  BurstMax  = '1;
   localparam logic [GearWidth-1:0]   GearEnd   = GearWidth'(GearCycles - 1);
   localparam logic [ToggleWidth-1:0] ToggleEnd = ToggleWidth'(GearToggles);
-  localparam logic [RunWidth-1:0]    RunEnd    = RunWidth'(RunLimit);
 
   // The proportional step never falls below its tracking value, so the bits
   // below it are constant zero and the adder is shorter.
@@ -72,7 +70,6 @@ module hawq_bbloop #(
   logic                         dec_q;
   logic                         dec_prev_q;
   logic [ToggleWidth-1:0]       toggles_d, toggles_q;
-  logic [RunWidth-1:0]          run_length_d, run_length_q;
   logic [AccWidth-1:0]          acc_q;
   logic signed [SumWidth-1:0]   x_d, x_q;
   logic [FracWidth-1:0]         dsm_d, dsm_q;
@@ -94,6 +91,7 @@ module hawq_bbloop #(
   logic [BurstWidth-1:0]        error_burst;
 
   logic                         tracking;
+  logic                         slip_d, slip_q;
   logic                         toggled;
   logic                         int_run;
   logic [ShiftWidth-1:0]        int_shift;
@@ -205,8 +203,8 @@ module hawq_bbloop #(
     end
 
     // Gear shift from acquisition to tracking gains. A gear is left only once
-    // the decision has toggled and the last window agreed within one count,
-    // so the gains never drop before the phase is caught.
+    // the decision has toggled and the last window read exactly its edge
+    // count, so the gains never drop before the phase is caught.
     if (run && !freq_mode_q && !tracking) begin
       gear_count_d = gear_count_q + 1'b1;
       if (toggled && toggles_q != ToggleEnd) begin
@@ -237,14 +235,10 @@ module hawq_bbloop #(
       burst_d     = '0;
     end
 
-    // Longest run of equal decisions, which a slipping replica makes long
-    if (!run || toggled || freq_mode_q) begin
-      run_length_d = '0;
-    end else if (run_length_q != RunEnd) begin
-      run_length_d = run_length_q + 1'b1;
-    end else begin
-      run_length_d = run_length_q;
-    end
+    // A tracking replica's window count is exact, since the reference's mark
+    // is sampled half a period from the locked phase, so any count off is a
+    // slip of a whole ckl cycle.
+    slip_d = run && tracking && freq_update && (error_size != '0);
 
     // Loop running, or frozen with the code held
     x_d = x_next;
@@ -279,7 +273,7 @@ module hawq_bbloop #(
       x_int_q          <= $signed({2'b00, CodeReset});
       carry_q          <= 1'b0;
       toggles_q        <= '0;
-      run_length_q     <= '0;
+      slip_q           <= 1'b0;
       x_q              <= $signed({2'b00, AccReset});
       dsm_q            <= '0;
       code_rep_q       <= CodeReset;
@@ -300,7 +294,7 @@ module hawq_bbloop #(
       x_int_q          <= x_int_d;
       carry_q          <= carry_d;
       toggles_q        <= toggles_d;
-      run_length_q     <= run_length_d;
+      slip_q           <= slip_d;
       x_q              <= x_d;
       dsm_q            <= dsm_d;
       code_rep_q       <= code_rep_d;
@@ -321,6 +315,7 @@ module hawq_bbloop #(
   assign integral    = acc_q;
   assign gains_track = tracking;
   assign track       = tracking && freq_ok;
-  assign slipping    = (run_length_q == RunEnd);
+  assign slipping    = slip_q;
+  assign toggle      = toggled;
 
 endmodule

@@ -3,14 +3,13 @@
 // -----------------------------------------------------------------------------
 
 module hawq_logic #(
-  parameter int unsigned KpShiftTrack = 11,
-  parameter int unsigned KiShiftTrack = 2,
-  parameter int unsigned KpShiftAcq   = 22,
-  parameter int unsigned KiShiftAcq   = 16,
+  parameter int unsigned KpShiftTrack = 18,
+  parameter int unsigned KiShiftTrack = 9,
+  parameter int unsigned KpShiftAcq   = 19,
+  parameter int unsigned KiShiftAcq   = 14,
   parameter int unsigned FreqShift    = 21,
   parameter int unsigned GearCycles   = 64,
   parameter int unsigned GearToggles  = 2,
-  parameter int unsigned RunLimit     = 256,
   parameter int unsigned LockCycles   = 512,
   parameter int unsigned WalkCycles   = 16,
   parameter int unsigned DivRstCycles = 8
@@ -197,6 +196,7 @@ module hawq_logic #(
   logic                          loop_track;
   logic                          gains_track;
   logic                          slipping;
+  logic                          toggle;
   logic signed [LengthWidth:0]   freq_error;
   logic                          freq_update;
   logic                          freq_ok;
@@ -218,7 +218,8 @@ module hawq_logic #(
   logic                          inj_en_q;
 
   hawq_seq #(
-    .LockCycles (LockCycles)
+    .LockCycles  (LockCycles),
+    .QuietCycles (GearCycles)
   ) u_seq (
     .clk         (ckl),
     .rst_n       (rst_ckl_n),
@@ -226,8 +227,8 @@ module hawq_logic #(
     .inj_en      (inj_en_q),
     .lost_clear  (lost_clear_s),
     .loop_track  (loop_track),
-    .gains_track (gains_track),
     .slipping    (slipping),
+    .toggle      (toggle),
     .edge_seen   (edge_seen),
     .ref_update  (ref_update),
     .ref_seen    (ref_seen),
@@ -326,7 +327,6 @@ module hawq_logic #(
     .FreqShift    (FreqShift),
     .GearCycles   (GearCycles),
     .GearToggles  (GearToggles),
-    .RunLimit     (RunLimit),
     .LengthWidth  (LengthWidth)
   ) u_loop (
     .clk           (ckl),
@@ -343,7 +343,8 @@ module hawq_logic #(
     .integral      (integral),
     .gains_track   (gains_track),
     .track         (loop_track),
-    .slipping      (slipping)
+    .slipping      (slipping),
+    .toggle        (toggle)
   );
 
   hawq_follow u_follow (

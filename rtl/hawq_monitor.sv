@@ -126,7 +126,7 @@ module hawq_monitor #(
     if (ref_late) begin
       freq_ok_d = 1'b0;
     end else if (ref_update) begin
-      freq_ok_d = (error <= 1) && (error >= -1);
+      freq_ok_d = (error == 0);
     end
   end
 

@@ -4,7 +4,8 @@
 
 module hawq_seq #(
   parameter int unsigned LockCycles = 512,
-  parameter int unsigned ArmEdges   = 16
+  parameter int unsigned ArmEdges   = 16,
+  parameter int unsigned QuietCycles = 64
 ) (
   // Clock and reset
   input  logic clk,
@@ -17,8 +18,8 @@ module hawq_seq #(
 
   // Replica loop
   input  logic loop_track,
-  input  logic gains_track,
   input  logic slipping,
+  input  logic toggle,
 
   // Reference edges and windows
   input  logic edge_seen,
@@ -47,9 +48,11 @@ module hawq_seq #(
 
   localparam int unsigned QualWidth = $clog2(LockCycles + 1);
   localparam int unsigned GoodWidth = $clog2(ArmEdges + 1);
+  localparam int unsigned QuietWidth = $clog2(QuietCycles + 1);
 
   localparam logic [QualWidth-1:0] QualEnd = QualWidth'(LockCycles);
   localparam logic [GoodWidth-1:0] ArmEnd  = GoodWidth'(ArmEdges);
+  localparam logic [QuietWidth-1:0] QuietEnd = QuietWidth'(QuietCycles);
 
   typedef enum logic [2:0] {
     StIdle,
@@ -63,6 +66,8 @@ module hawq_seq #(
   logic [QualWidth-1:0]   qual_d, qual_q;
   logic [GoodWidth-1:0]   good_d, good_q;
   logic                   armed_d, armed_q;
+  logic [QuietWidth-1:0]  quiet_d, quiet_q;
+  logic                   caught;
   logic                   compared_d, compared_q;
   logic                   hold_seen_d, hold_seen_q;
   logic                   hold_lock_d, hold_lock_q;
@@ -102,6 +107,23 @@ module hawq_seq #(
       good_d = good_q + 1'b1;
     end
 
+    // Cycles since the replica's decision last toggled in tracking. A
+    // replica that starts in tracking gains far from its phase slews in on
+    // one decision, and its window counts stay exact meanwhile, so lock
+    // qualifies only while the decision toggles. Once lock is asserted
+    // runs of equal decisions are legal walks under the ring's noise and
+    // never clear it.
+    if (!loop_track) begin
+      quiet_d = QuietEnd;
+    end else if (toggle) begin
+      quiet_d = '0;
+    end else if (quiet_q == QuietEnd) begin
+      quiet_d = quiet_q;
+    end else begin
+      quiet_d = quiet_q + 1'b1;
+    end
+    caught = (quiet_q != QuietEnd);
+
     case (state_q)
       StIdle: begin
         if (preset) begin
@@ -132,19 +154,22 @@ module hawq_seq #(
           hold_seen_d = 1'b0;
           hold_lock_d = lock_q;
           hold_lor_d  = ref_late;
-        end else if (gains_track && slipping) begin
+        end else if (slipping) begin
           acquire    = 1'b1;
           qual_d     = '0;
           compared_d = 1'b0;
           lock_d     = 1'b0;
           lost_set   = lock_q;
-        end else if (healthy) begin
+        end else if (healthy && (lock_q || caught)) begin
           compared_d = compared_q || compare;
           if (qual_q != QualEnd) begin
             qual_d = qual_q + 1'b1;
-          end else if (compared_q) begin
+          end else if (compared_q && armed_q) begin
             lock_d = 1'b1;
           end
+        end else if (healthy) begin
+          qual_d     = '0;
+          compared_d = 1'b0;
         end else begin
           qual_d     = '0;
           compared_d = 1'b0;
@@ -199,6 +224,7 @@ module hawq_seq #(
       qual_q      <= '0;
       good_q      <= '0;
       armed_q     <= 1'b0;
+      quiet_q     <= QuietEnd;
       compared_q  <= 1'b0;
       hold_seen_q <= 1'b0;
       hold_lock_q <= 1'b0;
@@ -215,6 +241,7 @@ module hawq_seq #(
       qual_q      <= qual_d;
       good_q      <= good_d;
       armed_q     <= armed_d;
+      quiet_q     <= quiet_d;
       compared_q  <= compared_d;
       hold_seen_q <= hold_seen_d;
       hold_lock_q <= hold_lock_d;

@@ -14,6 +14,7 @@ module hawq_logic_tb;
   localparam real RefPeriod   = 2000.0;           // ps, 500 MHz
   localparam real RingFreq    = 8.0 / RefPeriod;  // per ps, 4 GHz
   localparam real DacGain     = 2.5e-4;           // share of frequency per LSB, 1 MHz at 4 GHz
+  localparam real DetGain     = 1.5e-4;           // share of frequency per detune LSB, 1/64 of the lock range
   localparam real InjStrength = 0.5;              // rad, largest phase correction of one pulse
   localparam real DetSkew     = 6.0;              // ps, bbpd A sampling point after the edge
   localparam real DetDelay    = 15.0;             // ps, clock to decision of either bbpd
@@ -22,6 +23,12 @@ module hawq_logic_tb;
   localparam int unsigned GearCycles = 64;
   localparam int unsigned AcqCycles  = 14 * GearCycles;   // shortest acquisition
   localparam int unsigned AcqLimit   = 3 * AcqCycles;
+  localparam int unsigned WalkCycles = 40000;
+
+  // The proportional step of 2 ps a cycle and the loop's latency of about
+  // six cycles leave a limit cycle of about 8 ps rms on noiseless rings.
+  localparam real LockedRms  = 12.0;
+  localparam real LockedMean = 2.0;
 
   // ---------------------------------------------------------------------------
   // Device under test
@@ -112,6 +119,10 @@ module hawq_logic_tb;
   int  checks   = 0;
   int  lor_cycles_worst = 0;
   real bandwidth_mhz = 0.0;
+  real bandwidth_linear_mhz = 0.0;
+  real walk_rms_ps = 0.0;
+  real walk_triple_rms_ps = 0.0;
+  int  walk_drops = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -154,6 +165,13 @@ module hawq_logic_tb;
     end
   end
 
+  // Lock while the missing-edge check is not armed, counted over every case
+  int lock_unarmed = 0;
+
+  always @(negedge ckl) begin
+    if (u_dut.seq_lock === 1'b1 && u_dut.u_seq.armed_q !== 1'b1) lock_unarmed++;
+  end
+
   // ---------------------------------------------------------------------------
   // Reference and bbpd A
   // ---------------------------------------------------------------------------
@@ -164,6 +182,8 @@ module hawq_logic_tb;
   real pm_freq    = 0.0;     // per ps
   real det_sigma  = 1.0;     // ps, rms jitter seen by bbpd A
   int  ref_skip   = 0;       // edges still to drop
+  int  skip_every = 0;       // drops one edge in this many, 0 for none
+  int  ref_slots  = 0;
   real t_tick     = 0.0;
   real t_edge     = 0.0;
   real grid_last  = 0.0;
@@ -185,7 +205,10 @@ module hawq_logic_tb;
       t_edge = t_tick + ref_shift + pm_amp * $sin(TwoPi * pm_freq * t_tick);
       #(t_edge - $realtime);
       grid_last = t_tick + ref_shift + DetSkew;
-      if (ref_skip > 0) begin
+      ref_slots++;
+      if (skip_every > 0 && ref_slots % skip_every == 0) begin
+        main_tick(1'b0);
+      end else if (ref_skip > 0) begin
         if (!skipping) first_skip_time = t_edge;
         skipping = 1'b1;
         ref_skip--;
@@ -206,10 +229,31 @@ module hawq_logic_tb;
   end
 
   // ---------------------------------------------------------------------------
+  // Ring noise
+  // ---------------------------------------------------------------------------
+
+  // The replica random-walks by walk_ps rms a reference period, in two
+  // halves of its ckl period, and the main ring by main_walk_ps once a
+  // reference period.
+  localparam real HalfWalk = 0.7071067811865476;
+
+  real   walk_ps      = 0.0;   // ps rms a reference period, 0 for a noiseless replica
+  real   main_walk_ps = 0.0;   // ps rms a reference period, 0 for a noiseless main ring
+  real   fitted_walk  = 0.0;   // ps, fitted walk of the worst corner
+  real   fitted_gain  = 0.0;   // share of frequency per LSB at that corner
+  string fitted_corner = "";
+  int    ring_seed    = 7919;
+
+  function automatic real ring_gauss();
+    return $dist_normal(ring_seed, 0, 1000) / 1000.0;
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Replica ring and its divider
   // ---------------------------------------------------------------------------
 
   real rep_needed = 512.0;   // replica code that gives exactly 8 times the reference
+  real rep_gain   = DacGain; // share of frequency per LSB of the replica
   real rep_start  = 600.0;   // ps from divider release to the first ckl edge
   real t_ckl      = 0.0;
   real rep_error  = 0.0;     // ps, last ckl rising edge against bbpd A's sampling point
@@ -222,7 +266,7 @@ module hawq_logic_tb;
   real corr_rep_sin, corr_rep_cos, corr_pm_sin, corr_pm_cos;
 
   function automatic real ckl_half(input logic [9:0] code);
-    return 4.0 / (RingFreq * (1.0 + DacGain * ($itor(code) - rep_needed)));
+    return 4.0 / (RingFreq * (1.0 + rep_gain * ($itor(code) - rep_needed)));
   endfunction
 
   task automatic on_ckl_rise();
@@ -254,6 +298,7 @@ module hawq_logic_tb;
       t_ckl = $realtime + rep_start;
       while (ring_en === 1'b1 && rst_n === 1'b1) begin
         t_ckl = t_ckl + ckl_half(code_rep);
+        if (walk_ps > 0.0) t_ckl = t_ckl + walk_ps * HalfWalk * ring_gauss();
         #(t_ckl - $realtime);
         ckl = ~ckl;
         if (ckl) on_ckl_rise();
@@ -300,8 +345,10 @@ module hawq_logic_tb;
       main_next    = 4.0;
     end
 
-    freq = RingFreq * (1.0 + main_gain * ($itor(code_main) - main_needed));
+    freq = RingFreq * (1.0 + main_gain * ($itor(code_main) - main_needed) +
+                       DetGain * (det[8] ? -$itor(det[7:0]) : $itor(det[7:0])));
     main_phase = main_phase + freq * (now - main_time);
+    if (main_walk_ps > 0.0) main_phase = main_phase + main_walk_ps * RingFreq * ring_gauss();
     main_time  = now;
     main_next  = main_next + 8.0 * word_jump;
     word_jump  = 0;
@@ -376,7 +423,8 @@ module hawq_logic_tb;
   endtask
 
   function automatic bit phase_locked();
-    return err_count > 0 && err_rms() < 2.0 && err_mean() < 2.0 && err_mean() > -2.0;
+    return err_count > 0 && err_rms() < LockedRms && err_mean() < LockedMean &&
+           err_mean() > -LockedMean;
   endfunction
 
   // Code statistics over a number of ckl cycles
@@ -462,6 +510,16 @@ module hawq_logic_tb;
     rst_n = 1'b1;
   endtask
 
+  // Start delay of the replica that puts its first rising ckl edge lead_ps
+  // after bbpd A's sampling point, for a reset applied now at the preset code
+  function automatic real lead_start(input real lead_ps);
+    real release_time, start;
+    release_time = $realtime + 20001.0;
+    start = 1000.0 + ref_shift + DetSkew + lead_ps - release_time - RefPeriod / 2.0;
+    start = start - RefPeriod * $floor(start / RefPeriod);
+    return start + RefPeriod;
+  endfunction
+
   // Inputs change while reset holds every domain
   task automatic start_preset(input real rep_error_lsb, input real main_error_lsb);
     rst_n             = 1'b0;
@@ -472,7 +530,7 @@ module hawq_logic_tb;
     preset_code_rep   = 10'd500;
     preset_band_main  = 4'd6;
     preset_code_main  = 10'd520;
-    preset_det        = 9'h145;
+    preset_det        = 9'h105;
     phase             = 5'd13;
     inj_en_cfg        = 1'b1;
     rep_needed        = 500.0 + rep_error_lsb;
@@ -489,33 +547,45 @@ module hawq_logic_tb;
     locked = (lock === 1'b1);
   endtask
 
-  // A preset starts in tracking gains, so over fewer cycles than a slip
-  // takes the replica's code stays within an LSB of the preset
+  // A preset starts in tracking gains. From a replica 32 ps early, as the
+  // loop bench starts it, the replica's code stays within the proportional
+  // step and the modulator's LSB of the preset, and the main code holds.
   task automatic case_preset_codes();
-    int  first_rep, first_main, rep_sum, outside, samples;
+    int  first_rep, first_main, rep_sum, outside, samples, band, rises_start;
     real rep_mean;
     $display("case preset_codes");
+    band = kp_lsb() + 1;
+    rep_start = lead_start(-32.0);
     start_preset(0.0, 0.0);
     wait (div_rst === 1'b0);
     cycles(2);
     first_rep  = code_rep;
     first_main = code_main;
-    check(first_rep == 500 && first_main == 520,
+    rises_start = ckl_rises;
+    check(first_rep >= 500 - band && first_rep <= 500 + band && first_main == 520,
           $sformatf("codes %0d and %0d just after the preset of 500 and 520", first_rep, first_main));
     rep_sum = 0;
     outside = 0;
     samples = 200;
-    repeat (samples) begin
+    // 32 ps take about 32 cycles of proportional steps to pull in
+    repeat (64 + samples) begin
       @(posedge ckl);
-      rep_sum += code_rep;
-      if (code_rep < 499 || code_rep > 501) outside++;
+      if (ckl_rises > rises_start + 64) rep_sum += code_rep;
+      if (code_rep < 500 - band || code_rep > 500 + band) outside++;
     end
     rep_mean = $itor(rep_sum) / samples;
-    $display("  replica code mean %0.3f over %0d cycles, %0d beyond an LSB", rep_mean, samples, outside);
+    $display("  replica code mean %0.3f over %0d cycles after the pull-in, %0d beyond %0d LSB", rep_mean,
+             samples, outside, band);
     check(outside == 0 && rep_mean > 499.75 && rep_mean < 500.25,
-          "replica code within an LSB of the preset and its mean within a quarter LSB");
+          "replica code within the proportional step of the preset and its mean within a quarter LSB");
     check(code_main == 520, $sformatf("main code %0d holds the preset of 520", code_main));
+    rep_start = 600.0;
   endtask
+
+  // Proportional step of the tracking gains in whole LSB
+  function automatic int kp_lsb();
+    return 1 << (u_dut.KpShiftTrack - 16);
+  endfunction
 
   // Ring controls against the preset inputs, the replica's code exactly or
   // within an LSB once its loop runs
@@ -543,11 +613,12 @@ module hawq_logic_tb;
     preset_code_rep   = 10'd500;
     preset_band_main  = 4'd6;
     preset_code_main  = 10'd520;
-    preset_det        = 9'h145;
+    preset_det        = 9'h105;
     phase             = 5'd13;
     inj_en_cfg        = 1'b1;
     rep_needed        = 500.0;
     main_needed       = 520.0;
+    rep_start         = lead_start(-32.0);
     #1;
     watch_unknown = 1'b1;
     in_reset = at_preset(0) && unknown_now == '0;
@@ -568,14 +639,16 @@ module hawq_logic_tb;
       if (u_dut.loaded_out_q !== 1'b1) begin
         if (!at_preset(0)) before_load = 1'b0;
         edges++;
-      end else if (!at_preset(1)) begin
+      end else if (!at_preset(kp_lsb() + 1)) begin
         after_load = 1'b0;
       end
     end
     $display("  load reached the outputs %0d ckl edges after reset", edges);
     check(before_load && edges >= 2, "outputs at the preset inputs from reset to the load");
-    check(after_load, "outputs at the preset inputs after the load, the replica's code within an LSB");
+    check(after_load,
+          "outputs at the preset inputs after the load, the replica's code within the proportional step");
     check(known, "no output unknown after reset");
+    rep_start = 600.0;
   endtask
 
   // Main code's move against the replica integral's move, scaled by the ratio
@@ -692,7 +765,7 @@ module hawq_logic_tb;
     wait (div_rst === 1'b0);
     cycles(8);
     check(range_rep == 2'd2 && range_main == 2'd3 && band_rep == 4'd5 && band_main == 4'd6 &&
-          det == 9'h145, "preset ranges, bands and detune loaded");
+          det == 9'h105, "preset ranges, bands and detune loaded");
     check(quad == 2'b01 && det_sel == 1'b1 && inj_en == 1'b1,
           "quad from phase[4:3], det_sel on the injected half, injection on");
     check(u_dut.u_loop.gains_track === 1'b1, "preset starts in tracking gains");
@@ -707,7 +780,7 @@ module hawq_logic_tb;
              err_mean(), err_rms(), err_max);
     $display("  code_rep mean %0.3f (needed %0.3f), %0d changes; code_main %0d, %0d changes",
              code_rep_mean, rep_needed, rep_changes, code_main, main_changes);
-    check(phase_locked(), "replica phase locked within 2 ps");
+    check(phase_locked(), "replica phase locked within its limit cycle");
     check(code_rep_mean > rep_needed - 0.3 && code_rep_mean < rep_needed + 0.3,
           "replica code settles on the needed code");
     check(rep_changes > 400, "replica code dithered by the proportional path and modulator");
@@ -843,7 +916,7 @@ module hawq_logic_tb;
           "main code steps with the integral, not with the proportional dither");
     $display("  phase error during the ramp mean %0.3f ps, rms %0.3f ps, worst %0.3f ps",
              err_mean(), err_rms(), err_max);
-    check(err_max < 6.0, "replica stays locked through a drift of 1.5 LSB");
+    check(err_max < 3.0 * LockedRms, "replica stays locked through a drift of 1.5 LSB");
     cycles(3000);
     code_stats(4000);
     main_moved = int'(code_main) - main_start;
@@ -875,19 +948,79 @@ module hawq_logic_tb;
     end
   endtask
 
+  // Linearised loop at a walk and a DAC gain: loop gain a period, from
+  // g = 0.8 kp / sigma_e and sigma_e = sigma_w / sqrt(2 g)
+  function automatic real linear_gain(input real walk, input real gain);
+    real kp_ps;
+    kp_ps = kp_lsb() * gain * RefPeriod;
+    return 1.2732395447351628 * (kp_ps / walk) * (kp_ps / walk);
+  endfunction
+
+  function automatic real linear_bandwidth_mhz(input real walk, input real gain);
+    return linear_gain(walk, gain) * 1.0e6 / RefPeriod / TwoPi;
+  endfunction
+
+  function automatic real linear_error_ps(input real walk, input real gain);
+    return walk / $sqrt(2.0 * linear_gain(walk, gain));
+  endfunction
+
+  // Starts both rings at the fitted DAC gain of the worst corner, the
+  // replica at a multiple of its fitted walk and the main ring at the fitted
+  // walk, from a preset 32 ps early as the loop bench starts. At three
+  // times the walk the main ring's own injection no longer holds bbpd B's
+  // decision on the quadrant's side, a slip of the main ring that says
+  // nothing of the replica's loop.
+  task automatic start_walk(input real scale, output bit locked, output int taken);
+    walk_ps      = scale * fitted_walk;
+    main_walk_ps = fitted_walk;
+    rep_gain  = fitted_gain;
+    main_gain = fitted_gain;
+    rep_start = lead_start(-32.0);
+    start_preset(0.0, 0.0);
+    wait (div_rst === 1'b0);
+    wait_lock(1'b1, 3 * LockLimit, taken);
+    locked = (lock === 1'b1);
+  endtask
+
+  task automatic stop_walk();
+    walk_ps      = 0.0;
+    main_walk_ps = 0.0;
+    rep_gain  = DacGain;
+    main_gain = DacGain;
+    rep_start = 600.0;
+  endtask
+
+  // Replica phase over reference phase under the fitted walk, at multiples
+  // of the linearised bandwidth. Each point holds a whole number of
+  // modulation periods, and the modulation stays small against the
+  // replica's own error so that the decision's gain is the noise's.
+  localparam real BandwidthTolerance = 0.4;
+
   task automatic case_bandwidth();
+    real multiples[5];
     real freqs[5];
     real gains[5];
-    real h_re, h_im, p_re, p_im, denom;
+    real h_re, h_im, p_re, p_im, denom, expected;
+    int  period, count, taken;
+    bit  locked;
     $display("case bandwidth");
-    freqs = '{0.25, 0.5, 1.0, 2.0, 4.0};
+    if (fitted_walk <= 0.0) begin
+      check(1'b0, "bandwidth measured under the fitted walk");
+      return;
+    end
+    expected = linear_bandwidth_mhz(fitted_walk, fitted_gain);
+    bandwidth_linear_mhz = expected;
+    start_walk(1.0, locked, taken);
+    check(locked, $sformatf("locked under the walk of %0.3f ps after %0d cycles", walk_ps, taken));
+    multiples = '{0.25, 0.5, 1.0, 2.0, 4.0};
     for (int i = 0; i < 5; i++) begin
+      period  = $rtoi(1.0e6 / RefPeriod / (multiples[i] * expected) + 0.5);
+      freqs[i] = 1.0e6 / RefPeriod / period;
+      count   = period * ((32000 + period - 1) / period);
       pm_freq = freqs[i] * 1.0e-6;
-      pm_amp  = 0.5;
-      cycles(600);
-      // 4000 cycles hold a whole number of periods at every frequency here
-      phase_stats(4000);
-      // Replica phase over reference phase at the modulation frequency
+      pm_amp  = 20.0;
+      cycles(4 * period + 200);
+      phase_stats(count);
       p_re = corr_pm_sin;
       p_im = corr_pm_cos;
       h_re = corr_rep_sin;
@@ -906,11 +1039,75 @@ module hawq_logic_tb;
                         (gains[i] - 0.7071) / (gains[i] - gains[i + 1]));
       end
     end
-    $display("  tracking bandwidth %0.2f MHz with %0.1f ps rms at bbpd A", bandwidth_mhz,
-             det_sigma);
-    check(bandwidth_mhz > 0.5 && bandwidth_mhz < 2.0, "tracking bandwidth near 1 MHz");
+    $display("  tracking bandwidth %0.2f MHz under a walk of %0.3f ps (%s), linearised %0.2f MHz",
+             bandwidth_mhz, walk_ps, fitted_corner, expected);
+    check(bandwidth_mhz > (1.0 - BandwidthTolerance) * expected &&
+          bandwidth_mhz < (1.0 + BandwidthTolerance) * expected,
+          $sformatf("tracking bandwidth within %0.0f%% of the linearised loop", 100.0 * BandwidthTolerance));
     cycles(1000);
     check(lock === 1'b1 && lost_lock === 1'b0, "lock held through the modulation");
+    stop_walk();
+  endtask
+
+  // 40000 cycles under the walk, with no fall of lock or track
+  task automatic case_walk(input real scale, input string name, output real rms);
+    bit  locked, lock_prev, track_prev;
+    int  taken, lock_drops, track_drops;
+    real expected;
+    $display("case %s", name);
+    rms = 0.0;
+    if (fitted_walk <= 0.0) begin
+      check(1'b0, "walk of the worst corner given");
+      return;
+    end
+    expected = linear_error_ps(scale * fitted_walk, fitted_gain);
+    start_walk(scale, locked, taken);
+    check(locked, $sformatf("locked under a walk of %0.3f ps after %0d cycles", walk_ps, taken));
+    lock_drops = 0;
+    track_drops = 0;
+    lock_prev = lock;
+    track_prev = track;
+    stats_clear();
+    stats_on = 1'b1;
+    repeat (WalkCycles) begin
+      @(posedge ckl);
+      if (lock_prev === 1'b1 && lock !== 1'b1) lock_drops++;
+      if (track_prev === 1'b1 && track !== 1'b1) track_drops++;
+      lock_prev = lock;
+      track_prev = track;
+    end
+    stats_on = 1'b0;
+    rms = err_rms();
+    walk_drops += lock_drops + track_drops;
+    $display("  replica error rms %0.1f ps (linearised %0.1f ps), worst %0.1f ps over %0d cycles",
+             rms, expected, err_max, WalkCycles);
+    check(lock_drops == 0 && lost_lock === 1'b0 && lor === 1'b0,
+          $sformatf("no lock drop in %0d cycles (%0d drops)", WalkCycles, lock_drops));
+    check(track_drops == 0, $sformatf("no track drop in %0d cycles (%0d drops)", WalkCycles, track_drops));
+    stop_walk();
+  endtask
+
+  // An edge missing every 12 cycles during acquisition, and lock must stay
+  // low. Every case also counts lock while the check is not armed.
+  task automatic case_missing_acquire();
+    int  taken;
+    bit  never, unarmed;
+    $display("case missing_acquire");
+    start_preset(12.0, 4.0);
+    skip_every = 12;
+    wait (div_rst === 1'b0);
+    never = 1'b1;
+    unarmed = 1'b1;
+    repeat (2 * LockLimit) begin
+      @(posedge ckl);
+      if (lock !== 1'b0) never = 1'b0;
+      if (u_dut.u_seq.armed_q !== 1'b0) unarmed = 1'b0;
+    end
+    $display("  missing-edge check armed during the case: %0d", !unarmed);
+    check(never, "lock stays low with an edge missing every 12 cycles");
+    skip_every = 0;
+    wait_lock(1'b1, 3 * LockLimit, taken);
+    check(lock === 1'b1, $sformatf("lock asserted %0d cycles after the edges return", taken));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -1099,6 +1296,29 @@ module hawq_logic_tb;
     check(lock === 1'b1 && no_lor, "replica reacquired and locked without a false lor");
     phase_stats(1000);
     check(phase_locked(), "replica phase locked after the step");
+  endtask
+
+  // A frequency step that tracking follows without a slip
+  task automatic case_step_followed(input real lsb);
+    int  main_start;
+    real rep_mean_start;
+    $display("case step_followed");
+    clear_lost();
+    check(lock === 1'b1 && lost_lock === 1'b0, "locked before the step");
+    code_stats(1000);
+    rep_mean_start = code_rep_mean;
+    main_start = code_main;
+    @(posedge ckl);
+    rep_needed = rep_needed + lsb;
+    main_needed = main_needed + lsb;
+    watch(3000);
+    code_stats(2000);
+    $display("  replica moved %0.2f, main moved %0d for a step of %0.1f LSB",
+             code_rep_mean - rep_mean_start, int'(code_main) - main_start, lsb);
+    check(kept_lock && !saw_lost && !saw_lor, "a step of 3 LSB keeps lock");
+    check(follows(int'(code_main) - main_start, code_rep_mean - rep_mean_start, 1.0, 1.0) &&
+          follows(code_rep_mean - rep_mean_start, lsb, 1.0, 0.3),
+          "replica's integral and main code take the step");
   endtask
 
   task automatic case_count();
@@ -1426,6 +1646,15 @@ module hawq_logic_tb;
     bit locked;
     int unknown_outputs;
     if ($test$plusargs("seed")) void'($value$plusargs("seed=%d", seed));
+    if ($test$plusargs("ring_seed")) void'($value$plusargs("ring_seed=%d", ring_seed));
+    if (!$value$plusargs("walk_ps=%f", fitted_walk) || !$value$plusargs("walk_gain=%f", fitted_gain) ||
+        !$value$plusargs("walk_corner=%s", fitted_corner) || !(fitted_walk > 0.0) ||
+        !(fitted_gain > 0.0)) begin
+      fitted_walk = 0.0;
+      fitted_gain = 0.0;
+    end
+    check(fitted_walk > 0.0, $sformatf("fitted walk of the worst corner given (%s, %0.3f ps, %0.3e a LSB)",
+                                       fitted_corner, fitted_walk, fitted_gain));
 
     case_reset();
     case_no_reference();
@@ -1439,9 +1668,13 @@ module hawq_logic_tb;
     case_acquire_sweep();
     case_chatter();
 
+    case_walk(1.0, "walk_fitted", walk_rms_ps);
+    case_walk(3.0, "walk_triple", walk_triple_rms_ps);
+    case_bandwidth();
+    case_missing_acquire();
+
     lock_from_preset(locked);
     check(locked, "locked from preset");
-    case_bandwidth();
     case_missing_edge();
     case_reference_stop();
     case_drift_reacquire(12.0, 1.0);
@@ -1450,7 +1683,8 @@ module hawq_logic_tb;
     lock_from_preset(locked);
     check(locked, "locked again from preset");
     case_step(20.0, "step_half_percent");
-    case_step(3.0, "replica_step");
+    case_step_followed(3.0);
+    case_step(10.0, "replica_step");
     case_count();
     case_word_stop();
     case_injection_off();
@@ -1468,6 +1702,8 @@ module hawq_logic_tb;
     case_saturate();
     case_enable();
 
+    check(lock_unarmed == 0, $sformatf("lock never high while the missing-edge check is not armed (%0d cycles)",
+                                       lock_unarmed));
     unknown_outputs = $countones(unknown_seen);
     if (unknown_outputs != 0) begin
       $display("  FAIL  outputs seen unknown after reset: %b", unknown_seen);
@@ -1477,6 +1713,10 @@ module hawq_logic_tb;
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("lor_cycles = %0d", lor_cycles_worst);
     $display("bandwidth_mhz = %0.3f", bandwidth_mhz);
+    $display("bandwidth_linear_mhz = %0.3f", bandwidth_linear_mhz);
+    $display("walk_rms_ps = %0.2f", walk_rms_ps);
+    $display("walk_triple_rms_ps = %0.2f", walk_triple_rms_ps);
+    $display("walk_drops = %0d", walk_drops);
     $finish;
   end
 

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import math
 import pathlib
 import re
 import resource
@@ -14,7 +15,12 @@ import tempfile
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 BENCH = HERE / "hawq_logic_tb.sv"
-FIGURES = ("checks", "failures", "unknown_outputs", "lor_cycles", "bandwidth_mhz")
+sys.path.insert(0, str(HERE))
+
+import loop_gains  # noqa: E402
+
+FIGURES = ("checks", "failures", "unknown_outputs", "lor_cycles", "bandwidth_mhz", "bandwidth_linear_mhz",
+           "walk_rms_ps", "walk_triple_rms_ps", "walk_drops")
 
 
 def parse_figures(text):
@@ -26,12 +32,39 @@ def parse_figures(text):
     return figures
 
 
+def worst_walk(rows):
+    """Corner whose walk is the most LSB of correction a period, with its walk and DAC gain."""
+    def walk(row):
+        return loop_gains.sigma_walk(row["ring_white_s2hz"], row["ring_flicker_s2hz2"]) * 1e12
+
+    def lsb_walk(corner):
+        row = rows[corner]
+        return walk(row) / loop_gains.ps_per_lsb(row["dac_gain_mhz_per_lsb"] * 1e6)
+
+    corner = max(sorted(rows), key=lsb_walk)
+    row = rows[corner]
+    typed = row["sigma_walk_ps"]
+    if not math.isclose(typed, walk(row), rel_tol=2e-3):
+        raise loop_gains.WalkFileError(f"{corner}: sigma_walk_ps {typed} does not follow from its noise "
+                                       f"({walk(row):.4f})")
+    return corner, typed, row["dac_gain_mhz_per_lsb"] * 1e6 / loop_gains.F_OUT
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the hawq_logic testbench.")
     parser.add_argument("--rtl", type=pathlib.Path, default=ROOT / "rtl",
                         help="folder of the RTL to test")
     parser.add_argument("--seed", type=int, default=17, help="seed of the detector noise")
+    parser.add_argument("--walks", type=pathlib.Path, default=loop_gains.WALK_FILE,
+                        help="fitted walk of the replica at each corner")
     args = parser.parse_args()
+
+    try:
+        corner, walk_ps, walk_gain = worst_walk(loop_gains.read_walks(args.walks))
+    except (OSError, loop_gains.WalkFileError) as error:
+        print(f"no usable fitted walk: {error}")
+        return 2
+    print(f"worst corner {corner}: walk {walk_ps} ps a reference period, {walk_gain:.4e} of frequency a LSB")
 
     sources = sorted(args.rtl.glob("*.sv"))
     if not sources:
@@ -51,7 +84,8 @@ def main():
             return 2
 
         # Simulate
-        sim_run = subprocess.run(["vvp", "-n", str(image), f"+seed={args.seed}"],
+        sim_run = subprocess.run(["vvp", "-n", str(image), f"+seed={args.seed}", f"+walk_ps={walk_ps}",
+                                  f"+walk_gain={walk_gain}", f"+walk_corner={corner}"],
                                  capture_output=True, text=True, cwd=work)
         sys.stdout.write(sim_run.stdout + sim_run.stderr)
 

@@ -14,14 +14,19 @@ checks = 113
 failures = 2
 unknown_outputs = 0
 lor_cycles = 5
-bandwidth_mhz = 1.071
+bandwidth_mhz = 12.653
+bandwidth_linear_mhz = 18.697
+walk_rms_ps = 21.63
+walk_triple_rms_ps = 101.62
+walk_drops = 0
 """
 
 
 def test_every_figure_is_read():
     figures = run_logic_bench.parse_figures(REPORT)
     assert figures == {"checks": 113.0, "failures": 2.0, "unknown_outputs": 0.0,
-                       "lor_cycles": 5.0, "bandwidth_mhz": 1.071}
+                       "lor_cycles": 5.0, "bandwidth_mhz": 12.653, "bandwidth_linear_mhz": 18.697,
+                       "walk_rms_ps": 21.63, "walk_triple_rms_ps": 101.62, "walk_drops": 0.0}
 
 
 def test_a_missing_or_garbled_figure_is_not_read():
