@@ -241,6 +241,9 @@ module hawq_logic_tb;
   real   main_walk_ps = 0.0;   // ps rms a reference period, 0 for a noiseless main ring
   real   fitted_walk  = 0.0;   // ps, fitted walk of the worst corner
   real   fitted_gain  = 0.0;   // share of frequency per LSB at that corner
+  real   table_bandwidth    = 0.0;  // MHz, linearised loop with its latency at the fitted walk
+  real   table_error        = 0.0;  // ps rms, the same at the fitted walk
+  real   table_error_triple = 0.0;  // ps rms, the same at three times it
   string fitted_corner = "";
   int    ring_seed    = 7919;
 
@@ -948,22 +951,6 @@ module hawq_logic_tb;
     end
   endtask
 
-  // Linearised loop at a walk and a DAC gain: loop gain a period, from
-  // g = 0.8 kp / sigma_e and sigma_e = sigma_w / sqrt(2 g)
-  function automatic real linear_gain(input real walk, input real gain);
-    real kp_ps;
-    kp_ps = kp_lsb() * gain * RefPeriod;
-    return 1.2732395447351628 * (kp_ps / walk) * (kp_ps / walk);
-  endfunction
-
-  function automatic real linear_bandwidth_mhz(input real walk, input real gain);
-    return linear_gain(walk, gain) * 1.0e6 / RefPeriod / TwoPi;
-  endfunction
-
-  function automatic real linear_error_ps(input real walk, input real gain);
-    return walk / $sqrt(2.0 * linear_gain(walk, gain));
-  endfunction
-
   // Starts both rings at the fitted DAC gain of the worst corner, the
   // replica at a multiple of its fitted walk and the main ring at the fitted
   // walk, from a preset 32 ps early as the loop bench starts. At three
@@ -992,33 +979,35 @@ module hawq_logic_tb;
 
   // Replica phase over reference phase under the fitted walk, at multiples
   // of the linearised bandwidth. Each point holds a whole number of
-  // modulation periods, and the modulation stays small against the
-  // replica's own error so that the decision's gain is the noise's.
-  localparam real BandwidthTolerance = 0.4;
+  // modulation periods. The modulation of 5 ps stays small against the
+  // replica's own error of about 20 ps, since a larger one lowers the
+  // decision's gain (20 ps read 12.7 MHz where 5 ps read 19.2).
+  localparam real BandwidthTolerance = 0.25;
+  localparam real ErrorTolerance     = 0.3;
 
   task automatic case_bandwidth();
-    real multiples[5];
-    real freqs[5];
-    real gains[5];
+    real multiples[4];
+    real freqs[4];
+    real gains[4];
     real h_re, h_im, p_re, p_im, denom, expected;
     int  period, count, taken;
     bit  locked;
     $display("case bandwidth");
-    if (fitted_walk <= 0.0) begin
+    if (fitted_walk <= 0.0 || table_bandwidth <= 0.0) begin
       check(1'b0, "bandwidth measured under the fitted walk");
       return;
     end
-    expected = linear_bandwidth_mhz(fitted_walk, fitted_gain);
+    expected = table_bandwidth;
     bandwidth_linear_mhz = expected;
     start_walk(1.0, locked, taken);
     check(locked, $sformatf("locked under the walk of %0.3f ps after %0d cycles", walk_ps, taken));
-    multiples = '{0.25, 0.5, 1.0, 2.0, 4.0};
-    for (int i = 0; i < 5; i++) begin
+    multiples = '{0.5, 1.0, 2.0, 4.0};
+    for (int i = 0; i < 4; i++) begin
       period  = $rtoi(1.0e6 / RefPeriod / (multiples[i] * expected) + 0.5);
       freqs[i] = 1.0e6 / RefPeriod / period;
-      count   = period * ((32000 + period - 1) / period);
+      count   = period * ((64000 + period - 1) / period);
       pm_freq = freqs[i] * 1.0e-6;
-      pm_amp  = 20.0;
+      pm_amp  = 5.0;
       cycles(4 * period + 200);
       phase_stats(count);
       p_re = corr_pm_sin;
@@ -1033,7 +1022,7 @@ module hawq_logic_tb;
     pm_amp = 0.0;
     pm_freq = 0.0;
     bandwidth_mhz = 0.0;
-    for (int i = 0; i < 4; i++) begin
+    for (int i = 0; i < 3; i++) begin
       if (bandwidth_mhz == 0.0 && gains[i] >= 0.7071 && gains[i + 1] < 0.7071) begin
         bandwidth_mhz = freqs[i] * $pow(freqs[i + 1] / freqs[i],
                         (gains[i] - 0.7071) / (gains[i] - gains[i + 1]));
@@ -1050,17 +1039,15 @@ module hawq_logic_tb;
   endtask
 
   // 40000 cycles under the walk, with no fall of lock or track
-  task automatic case_walk(input real scale, input string name, output real rms);
+  task automatic case_walk(input real scale, input real expected, input string name, output real rms);
     bit  locked, lock_prev, track_prev;
     int  taken, lock_drops, track_drops;
-    real expected;
     $display("case %s", name);
     rms = 0.0;
-    if (fitted_walk <= 0.0) begin
+    if (fitted_walk <= 0.0 || expected <= 0.0) begin
       check(1'b0, "walk of the worst corner given");
       return;
     end
-    expected = linear_error_ps(scale * fitted_walk, fitted_gain);
     start_walk(scale, locked, taken);
     check(locked, $sformatf("locked under a walk of %0.3f ps after %0d cycles", walk_ps, taken));
     lock_drops = 0;
@@ -1084,6 +1071,8 @@ module hawq_logic_tb;
     check(lock_drops == 0 && lost_lock === 1'b0 && lor === 1'b0,
           $sformatf("no lock drop in %0d cycles (%0d drops)", WalkCycles, lock_drops));
     check(track_drops == 0, $sformatf("no track drop in %0d cycles (%0d drops)", WalkCycles, track_drops));
+    check(rms > (1.0 - ErrorTolerance) * expected && rms < (1.0 + ErrorTolerance) * expected,
+          $sformatf("replica error within %0.0f%% of the linearised loop", 100.0 * ErrorTolerance));
     stop_walk();
   endtask
 
@@ -1649,7 +1638,9 @@ module hawq_logic_tb;
     if ($test$plusargs("ring_seed")) void'($value$plusargs("ring_seed=%d", ring_seed));
     if (!$value$plusargs("walk_ps=%f", fitted_walk) || !$value$plusargs("walk_gain=%f", fitted_gain) ||
         !$value$plusargs("walk_corner=%s", fitted_corner) || !(fitted_walk > 0.0) ||
-        !(fitted_gain > 0.0)) begin
+        !(fitted_gain > 0.0) || !$value$plusargs("table_bandwidth=%f", table_bandwidth) ||
+        !$value$plusargs("table_error=%f", table_error) ||
+        !$value$plusargs("table_error_triple=%f", table_error_triple)) begin
       fitted_walk = 0.0;
       fitted_gain = 0.0;
     end
@@ -1668,8 +1659,8 @@ module hawq_logic_tb;
     case_acquire_sweep();
     case_chatter();
 
-    case_walk(1.0, "walk_fitted", walk_rms_ps);
-    case_walk(3.0, "walk_triple", walk_triple_rms_ps);
+    case_walk(1.0, table_error, "walk_fitted", walk_rms_ps);
+    case_walk(3.0, table_error_triple, "walk_triple", walk_triple_rms_ps);
     case_bandwidth();
     case_missing_acquire();
 

@@ -8,6 +8,9 @@ import math
 import pathlib
 import sys
 
+import numpy as np
+from scipy import optimize
+
 HERE = pathlib.Path(__file__).resolve().parent
 WALK_FILE = HERE.parents[1] / "tests" / "cases" / "replica_walk.txt"
 
@@ -19,6 +22,7 @@ COLUMNS     = ("corner", "ring_white_s2hz", "ring_flicker_s2hz2", "dac_gain_mhz_
                "sigma_walk_ps")
 CORNERS     = ("tt", "ss", "ff")
 FRACTION    = 16           # fraction bits of the replica's integral
+LATENCY     = 6            # reference periods from bbpd A's decision to the replica's code
 
 
 class WalkFileError(ValueError):
@@ -71,7 +75,7 @@ def ps_per_lsb(dac_gain_hz, f_out=F_OUT, f_ref=F_REF):
 
 
 def linearised(kp_lsb, ki_lsb, walk_ps, step_ps, f_ref=F_REF):
-    """Bang-bang loop linearised on its own phase error.
+    """Bang-bang loop linearised on its own phase error, without latency.
 
     The proportional step moves the phase kp_ps a period, and a sign
     decision on an error of rms sigma_e has the gain 0.8 / sigma_e, so the
@@ -90,6 +94,58 @@ def linearised(kp_lsb, ki_lsb, walk_ps, step_ps, f_ref=F_REF):
             "error_ps": error, "damping": damping}
 
 
+def transfers(gain, ratio, delay, omega):
+    """Error over walk and replica over reference of the loop with its latency.
+
+    The phase error grows by the walk each period and falls by the
+    correction that the decision of ``delay`` periods before sets, the
+    proportional gain plus the integral at ``ratio`` of it a period.
+    """
+    inverse = np.exp(-1j * np.asarray(omega, dtype=float))
+    control = gain * (1 + ratio / (1 - inverse))
+    denominator = 1 - inverse + inverse ** (1 + delay) * control
+    return inverse / denominator, inverse ** (1 + delay) * control / denominator
+
+
+def stable(gain, ratio, delay):
+    # (1 - x)^2 + gain x^(1 + delay) (1 + ratio - x) in x = 1/z, stable with every root outside the circle
+    coefficients = np.zeros(delay + 3)
+    coefficients[:3] += (1.0, -2.0, 1.0)
+    coefficients[1 + delay] += gain * (1 + ratio)
+    coefficients[2 + delay] -= gain
+    return bool(np.all(np.abs(np.roots(coefficients[::-1])) > 1))
+
+
+def error_ratio(gain, ratio, delay, points=8192):
+    omega = (np.arange(points) + 0.5) * math.pi / points
+    error, _ = transfers(gain, ratio, delay, omega)
+    return math.sqrt(float(np.mean(np.abs(error) ** 2)))
+
+
+def with_latency(kp_lsb, ki_lsb, walk_ps, step_ps, delay=LATENCY, f_ref=F_REF):
+    """Loop gain, rms error and bandwidth of the loop with its latency.
+
+    The decision's gain 0.8 / sigma_e and the error that the loop leaves
+    at that gain are solved together. Near the latency's stability edge
+    the error grows without bound, so a solution always lies below it.
+    """
+    kp_ps, ratio = kp_lsb * step_ps, ki_lsb / kp_lsb
+    edge = 1.0
+    while not stable(edge, ratio, delay):
+        edge *= 0.98
+        if edge < 1e-9:
+            raise ValueError("no stable gain for this latency")
+    balance = lambda gain: gain - SIGN_GAIN * kp_ps / (walk_ps * error_ratio(gain, ratio, delay))
+    gain = optimize.brentq(balance, 1e-9, edge * 0.9999)
+    omega = np.linspace(1e-6, math.pi, 20000)
+    _, closed = transfers(gain, ratio, delay, omega)
+    below = np.nonzero(np.abs(closed) < 1 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ValueError("closed loop never falls 3 dB below the Nyquist frequency")
+    return {"gain": gain, "error_ps": walk_ps * error_ratio(gain, ratio, delay),
+            "bandwidth_mhz": omega[below[0]] * f_ref / (2 * math.pi) / 1e6, "edge": edge}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Replica loop figures at the fitted noise.")
     parser.add_argument("--kp-shift", type=int, required=True, help="proportional shift, 2^-16 LSB units")
@@ -100,9 +156,9 @@ def main():
     for corner, row in read_walks().items():
         walk = args.scale * sigma_walk(row["ring_white_s2hz"], row["ring_flicker_s2hz2"]) * 1e12
         step = ps_per_lsb(row["dac_gain_mhz_per_lsb"] * 1e6)
-        figures = linearised(kp, ki, walk, step)
-        print(f"{corner}: sigma_w {walk:.3f} ps, {step:.3f} ps/LSB, bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
-              f"error {figures['error_ps']:.1f} ps rms, damping {figures['damping']:.2f}")
+        figures = with_latency(kp, ki, walk, step)
+        print(f"{corner}: sigma_w {walk:.3f} ps, {step:.3f} ps/LSB, loop gain {figures['gain']:.4f}, "
+              f"bandwidth {figures['bandwidth_mhz']:.2f} MHz, error {figures['error_ps']:.1f} ps rms")
     return 0
 
 

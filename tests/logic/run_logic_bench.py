@@ -50,6 +50,15 @@ def worst_walk(rows):
     return corner, typed, row["dac_gain_mhz_per_lsb"] * 1e6 / loop_gains.F_OUT
 
 
+def rtl_shift(rtl, name):
+    """Default of a gain shift in the logic's top, as the bench's DUT takes it."""
+    text = (rtl / "hawq_logic.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*,", text)
+    if len(found) != 1:
+        raise ValueError(f"{rtl / 'hawq_logic.sv'}: {len(found)} defaults of {name}")
+    return int(found[0])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the hawq_logic testbench.")
     parser.add_argument("--rtl", type=pathlib.Path, default=ROOT / "rtl",
@@ -71,6 +80,19 @@ def main():
         print(f"no RTL found in {args.rtl}")
         return 2
 
+    # Linearised loop with its latency at the worst corner, for the bench to compare
+    try:
+        kp = 2.0 ** (rtl_shift(args.rtl, "KpShiftTrack") - loop_gains.FRACTION)
+        ki = 2.0 ** (rtl_shift(args.rtl, "KiShiftTrack") - loop_gains.FRACTION)
+        step = loop_gains.ps_per_lsb(walk_gain * loop_gains.F_OUT)
+        fitted = loop_gains.with_latency(kp, ki, walk_ps, step)
+        triple = loop_gains.with_latency(kp, ki, 3 * walk_ps, step)
+    except (OSError, ValueError) as error:
+        print(f"no linearised loop: {error}")
+        return 2
+    print(f"linearised loop: {fitted['bandwidth_mhz']:.3f} MHz, {fitted['error_ps']:.2f} ps rms, "
+          f"{triple['error_ps']:.2f} ps rms at three times the walk")
+
     with tempfile.TemporaryDirectory(prefix="hawq_logic_", dir="/tmp") as work:
         image = pathlib.Path(work) / "hawq_logic_tb.vvp"
 
@@ -85,7 +107,10 @@ def main():
 
         # Simulate
         sim_run = subprocess.run(["vvp", "-n", str(image), f"+seed={args.seed}", f"+walk_ps={walk_ps}",
-                                  f"+walk_gain={walk_gain}", f"+walk_corner={corner}"],
+                                  f"+walk_gain={walk_gain}", f"+walk_corner={corner}",
+                                  f"+table_bandwidth={fitted['bandwidth_mhz']}",
+                                  f"+table_error={fitted['error_ps']}",
+                                  f"+table_error_triple={triple['error_ps']}"],
                                  capture_output=True, text=True, cwd=work)
         sys.stdout.write(sim_run.stdout + sim_run.stderr)
 

@@ -102,3 +102,36 @@ def test_a_typed_walk_that_does_not_follow_from_its_noise_fails(tmp_path):
 def test_the_bench_refuses_a_missing_walk_file(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["run_logic_bench.py", "--walks", str(tmp_path / "none.txt")])
     assert run_logic_bench.main() == 2
+
+
+def test_without_latency_the_loop_reads_its_closed_form():
+    # a first-order loop of gain g leaves sigma_w / sqrt(2 g - g^2)
+    figures = loop_gains.with_latency(0.5, 1e-9, 4.0, 0.5, delay=0)
+    gain = figures["gain"]
+    assert figures["error_ps"] == pytest.approx(4.0 / math.sqrt(2 * gain - gain * gain), rel=1e-3)
+    assert gain == pytest.approx(0.8 * 0.25 / figures["error_ps"], rel=0.01)
+    closed = loop_gains.linearised(0.5, 1e-9, 4.0, 0.5)
+    assert gain == pytest.approx(closed["gain"], rel=0.02)
+
+
+def test_latency_raises_the_error_and_keeps_the_gain_below_its_edge():
+    early = loop_gains.with_latency(4.0, 2 ** -7, 6.0, 0.66, delay=0)
+    late = loop_gains.with_latency(4.0, 2 ** -7, 6.0, 0.66, delay=6)
+    assert late["error_ps"] > early["error_ps"]
+    assert late["gain"] < late["edge"]
+    assert not loop_gains.stable(1.2 * late["edge"], 2 ** -7 / 4.0, 6)
+
+
+def test_three_times_the_walk_lowers_the_bandwidth():
+    fitted = loop_gains.with_latency(4.0, 2 ** -7, 6.0, 0.66)
+    triple = loop_gains.with_latency(4.0, 2 ** -7, 18.0, 0.66)
+    assert triple["bandwidth_mhz"] < fitted["bandwidth_mhz"] / 3
+    assert triple["error_ps"] > 3 * fitted["error_ps"]
+
+
+def test_gain_shifts_are_read_from_the_logic_top(tmp_path):
+    (tmp_path / "hawq_logic.sv").write_text("  parameter int unsigned KpShiftTrack = 18,\n"
+                                            "  parameter int unsigned KiShiftTrack = 9,\n")
+    assert run_logic_bench.rtl_shift(tmp_path, "KpShiftTrack") == 18
+    with pytest.raises(ValueError):
+        run_logic_bench.rtl_shift(tmp_path, "KpShiftAcq")

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_run_logic_bench.py: figures read from the logic testbench
 # ---------------------------------------------------------------------------
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,3 +47,34 @@ def test_a_figure_inside_a_message_is_not_read():
 def test_no_rtl_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["run_logic_bench.py", "--rtl", str(tmp_path)])
     assert run_logic_bench.main() == 2
+
+
+# ---------------------------------------------------------------------------
+# Planted fault
+# ---------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[2]
+FAULT = ROOT / "tests" / "faults" / "logic_follow_sign_flipped.patch"
+
+
+def test_the_bench_fails_on_the_flipped_follow_and_passes_on_a_clean_copy(tmp_path):
+    copies = {}
+    for name in ("clean", "faulty"):
+        (tmp_path / name).mkdir()
+        shutil.copytree(ROOT / "rtl", tmp_path / name / "rtl")
+        copies[name] = tmp_path / name
+    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copies["faulty"], check=True,
+                   capture_output=True)
+    assert (copies["faulty"] / "rtl" / "hawq_follow.sv").read_text() != (ROOT / "rtl" / "hawq_follow.sv").read_text()
+
+    # Both runs at once, each on its own core
+    runs = {name: subprocess.Popen([sys.executable, str(ROOT / "tests" / "logic" / "run_logic_bench.py"),
+                                    "--rtl", str(folder / "rtl")],
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for name, folder in copies.items()}
+    results = {name: (run.communicate(timeout=900)[0], run.returncode) for name, run in runs.items()}
+
+    clean, clean_code = results["clean"]
+    faulty, faulty_code = results["faulty"]
+    assert clean_code == 0 and run_logic_bench.parse_figures(clean)["failures"] == 0
+    assert faulty_code == 1 and run_logic_bench.parse_figures(faulty)["failures"] > 0
