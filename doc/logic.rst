@@ -71,7 +71,8 @@ preset inputs are sampled by ``ckl`` and must be held steady.
    * - ``lost_lock_clear``
      - High clears ``lost_lock`` (write of 1)
    * - ``preset``
-     - Start from the preset inputs in tracking gains
+     - Start from the preset inputs in tracking gains, which the ring
+       controls carry from reset on
    * - ``preset_range_rep[1:0]``, ``preset_band_rep[3:0]``, ``preset_code_rep[9:0]``
      - Replica's range, band and base code, which is also its integral's start
    * - ``preset_range_main[1:0]``, ``preset_band_main[3:0]``, ``preset_code_main[9:0]``
@@ -134,7 +135,7 @@ values, because the preset inputs are held steady.
      - Sticky record of a loss of lock
    * - ``track``
      - 0
-     - Replica's loop in tracking gains with its window within one count
+     - Replica's loop in tracking gains with its last window exact
 
 3. Replica loop
 ===============
@@ -150,8 +151,9 @@ The phase loop is a proportional and integral filter on the bbpd A decision,
 followed by a first-order delta-sigma modulator into the replica's 10-bit
 code. Its gears are listed in the next table. A gear steps down every 64
 cycles, but only when the decision has toggled at least twice in those cycles
-and the last reference window read within one count of 64, so a beat never
-brings the loop to its tracking gains.
+and the last reference window read exactly 64, so a beat never brings the
+loop to its tracking gains. Tracking (``track``) is declared only while the
+reference windows read exactly 64.
 
 .. list-table:: Gains of the replica's loop, in LSB of the replica's code
    :header-rows: 1
@@ -163,14 +165,128 @@ brings the loop to its tracking gains.
      - none
      - 32 or 8 per count, once a window
    * - Phase acquisition, first gear
-     - 64
-     - 1
+     - 8
+     - 1/4
    * - Tracking
-     - 1/32
-     - 1/16384
+     - 4
+     - 1/128
 
-The tracking gains give a bandwidth near 1 MHz. A run of 256 equal decisions
-in tracking means the replica slips and starts a new acquisition.
+The reference's window mark is sampled on the falling edge of ``ckl``, half
+a period from the locked phase, so a tracking replica's window reads exactly
+64 until its phase error reaches half a ``ckl`` period (1000 ps at 500 MHz).
+A tracking window that reads any other count is therefore a slip of a whole
+cycle, and it clears ``lock`` and starts a new acquisition. Runs of equal
+decisions are never read as a slip, because the replica's own walk makes
+long runs in lock.
+
+3.1 Gains under the replica's walk
+----------------------------------
+
+The replica runs free between decisions, so its phase walks by its own
+noise. The model bench fits the ring's timing spectrum as
+S(f) = w / f\ :sup:`2` + c / f\ :sup:`3`. Over one reference period at
+f\ :sub:`ref` = 500 MHz the walk has the variance
+
+  sigma_w\ :sup:`2` = 2 pi\ :sup:`2` w / f\ :sub:`ref` +
+  4 pi\ :sup:`2` c / f\ :sub:`ref`\ :sup:`2` ln(f\ :sub:`ref` / 2 MHz),
+
+where flicker below 1 MHz is left out, because the integral tracks it. The
+walk is that of the ring at 4 GHz, which is the replica's free-running
+frequency at a 500 MHz reference. One LSB moves the replica's phase by
+K\ :sub:`DAC` / f\ :sub:`out` / f\ :sub:`ref` a period, for a DAC gain
+K\ :sub:`DAC` in Hz per LSB. The fitted figures of the model bench runs
+``base_model_tt``, ``base_model_ss`` and ``base_model_ff`` (schematic, bias
+cell unfiltered) are typed into ``tests/cases/replica_walk.txt`` and listed
+in the next table. Flicker adds 0.26 ps in quadrature at ss and nothing
+visible elsewhere.
+
+.. list-table:: Replica's walk a reference period (model bench, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - White level (s\ :sup:`2` Hz)
+     - DAC gain (MHz per LSB)
+     - sigma_w (ps)
+     - Phase per LSB (ps a period)
+   * - tt
+     - 2.05e-16
+     - 1.383
+     - 2.85
+     - 0.691
+   * - ss
+     - 9.51e-16
+     - 1.318
+     - 6.13
+     - 0.659
+   * - ff
+     - 1.49e-16
+     - 1.447
+     - 2.43
+     - 0.724
+
+A decision on an error of rms sigma_e has the gain 0.8 / sigma_e, so a
+proportional step that moves the phase K\ :sub:`p` ps a period gives the
+loop gain g = 0.8 K\ :sub:`p` / sigma_e a period. A first-order loop of
+gain g holds the walk to sigma_e = sigma_w / sqrt(2 g), so
+g = 1.28 (K\ :sub:`p` / sigma_w)\ :sup:`2` and the bandwidth is
+g f\ :sub:`ref` / 2 pi. About 1 MHz (g = 0.0126) at ss would need
+K\ :sub:`p` = 0.61 ps, or 1 LSB. That step leaves 333 ps rms at three times
+the fitted walk, a third of the distance to a slip, and 2 LSB leaves 170 ps,
+with which one logic bench run in three slipped within 40,000 cycles (ring
+seeds 7919, 101 and 202). The tracking step is therefore 4 LSB, which leaves
+94 ps at three times the walk.
+
+At that step the loop gain nears the limit that the loop's latency sets. A
+decision reaches the replica's code 6 reference periods after bbpd A takes
+it (two synchroniser stages, the proportional and integral registers, the
+modulator and the output flop), and a first-order loop with that delay is
+stable only below g = 0.23. The linearised figures are therefore solved with
+the latency and the integral in the loop: the error's spectrum is taken from
+E / W = z\ :sup:`-1` / (1 - z\ :sup:`-1` + z\ :sup:`-7` G) with
+G = g (1 + (K\ :sub:`i` / K\ :sub:`p`) / (1 - z\ :sup:`-1`)), and g and
+sigma_e are solved together. ``tests/logic/loop_gains.py`` holds the
+computation. The integral step of 1/128 LSB a cycle gives the integral a time
+constant of K\ :sub:`p` / K\ :sub:`i` = 512 cycles, so a drift of several
+LSB settles well within the loop bench's 3000-cycle settling run, and a
+replica preset up to half a period from its phase pulls in before its
+integral has moved the 4 LSB that would make it ring back. The figures at
+the fitted walk and at three times it are listed in the next table.
+
+.. list-table:: Replica loop at K\ :sub:`p` = 4 LSB, K\ :sub:`i` = 1/128 LSB a cycle (linearised with latency)
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain
+     - Bandwidth (MHz)
+     - Error (ps rms)
+     - Bandwidth at 3 sigma_w (MHz)
+     - Error at 3 sigma_w (ps rms)
+   * - tt
+     - 0.191
+     - 29.1
+     - 11.6
+     - 14.1
+     - 28.4
+   * - ss
+     - 0.108
+     - 20.6
+     - 19.5
+     - 2.3
+     - 94.3
+   * - ff
+     - 0.205
+     - 29.9
+     - 11.3
+     - 19.1
+     - 23.3
+
+The bandwidth is far above the 1 MHz that the specification names, because
+the fitted walk (bias cell unfiltered) is larger than the walk that the plan
+assumed, and because the loop keeps a margin of three times it. It falls to
+about 2 MHz at ss at three times the walk. The main ring follows only the
+integral, so the proportional path's width reaches no output. The logic
+bench measures the loop under the walk of ss, the corner with the most LSB
+of walk a period (section 7).
 
 4. Main ring's base code
 ========================
@@ -186,7 +302,7 @@ The integral's change is taken every 8 cycles in sixteenths of an LSB and
 multiplied by the ratio one bit a cycle, so that no adder in the path is wider
 than the change itself. The scaled change is kept in quarters of an LSB, and
 the main code lags the integral by 13 to 20 cycles, which is short against
-the 1 MHz tracking bandwidth.
+the integral's time constant of 512 cycles in tracking.
 
 5. Flags
 ========
@@ -202,8 +318,11 @@ The flags are listed in the next table.
      - Cleared
    * - ``lock``
      - After 512 cycles of tracking with injection on, no count difference,
-       no slip, a ``ckword`` mark in time and at least one window comparison
-     - Any of those conditions failing, a missing reference edge, or a reset
+       no slip, a ``ckword`` mark in time, at least one window comparison,
+       the missing-edge check armed, and the replica's decision toggling
+       at least once every 64 cycles
+     - Any of those conditions failing except the toggling, a replica
+       window that is not exact, a missing reference edge, or a reset
    * - ``lor``
      - In reset, and when no reference mark arrives within the last window
        length plus two cycles (plus a quarter window during acquisition,
@@ -213,9 +332,14 @@ The flags are listed in the next table.
      - When ``lock`` is cleared with the reference present
      - By ``lost_lock_clear``, or a reset
    * - ``track``
-     - Replica in tracking gains with the last reference window within one
-       count
+     - Replica in tracking gains with the last reference window exact
      - Otherwise
+
+A replica preset in tracking gains far from its phase slews in on one
+decision while its windows stay exact, so ``lock`` qualifies only while the
+decision toggles at least once every 64 cycles. Once ``lock`` is asserted,
+runs of equal decisions are legal under the replica's walk and never clear
+it.
 
 The main ring is judged on three checks. Its ``ckword`` window must read
 within one count of the reference window, each compared whenever either ends,
@@ -251,32 +375,58 @@ is applied at once only at a preset load. The detune comes from
 
 The testbench ``tests/logic/hawq_logic_tb.sv`` closes both loops around
 behavioural rings in Icarus Verilog, with a DAC gain of 2.5e-4 of frequency
-per LSB, a 500 MHz reference and 1 ps rms of jitter at bbpd A. It prints
-``failures``, ``unknown_outputs`` and ``lor_cycles``. The results of its
-seed-17 run (RTL) are listed in the next table.
+per LSB, a 500 MHz reference and 1 ps rms of jitter at bbpd A. The main
+ring's frequency follows its base code and its detune (1.5e-4 of frequency
+per detune LSB, 1/64 of its lock range). The sequencing cases run on
+noiseless rings. The walk and bandwidth cases put both rings at the DAC gain
+of the worst corner of ``tests/cases/replica_walk.txt`` (ss, the most LSB of
+walk a period) and make them random-walk from a seeded generator: the
+replica at its fitted walk or at three times it, and the main ring at the
+fitted walk (``doc/notes/logic_main_ring_triple_walk.rst``).
+``tests/logic/run_logic_bench.py`` reads the walk file, solves the loop
+linearised with its latency for the RTL's gains, passes both to the bench,
+and prints every figure.
 
-.. list-table:: Logic bench results (RTL, seed 17)
+The results of its run in ``/work/runs/logic_final1`` (``signoff sim
+signoff/hawq.toml logic --corner tt``, detector seed 17, ring seed 7919,
+RTL) are listed in the next table. The bench took 1.42 CPU minutes.
+
+.. list-table:: Logic bench results (RTL, seeds 17 and 7919)
    :header-rows: 1
    :widths: 60 40
 
    * - Case
      - Result
    * - Checks, failures, unknown outputs
-     - 113, 0, 0
+     - 136, 0, 0
+   * - Outputs under ``preset`` during reset, to the load and after it
+     - at the preset inputs, none unknown
+   * - Walk of 6.13 ps a period (ss), 40,000 cycles
+     - 21.6 ps rms (linearised 19.5), worst 81 ps, no fall of ``lock``
+       or ``track``
+   * - Walk of 18.4 ps a period, 40,000 cycles
+     - 101.6 ps rms (linearised 94.3), worst 446 ps, no fall of ``lock``
+       or ``track``
+   * - Tracking bandwidth at the walk of ss, 5 ps modulation
+     - 16.6 MHz (linearised 20.6, tolerance 25%)
+   * - Edge missing every 12 cycles during acquisition
+     - ``lock`` low throughout, and never high without the arm in any case
    * - Missing edge to ``lock`` falling
      - 3 reference cycles
    * - ``lor`` after the reference arrives or returns
-     - 135 and 75 ``ckl`` cycles
+     - 135 and 131 ``ckl`` cycles
    * - Lock from both rings 4% and 10% off, either way
-     - 1797 to 2162 cycles, replica within 0.4 ps at the lock edge
+     - 1611 to 1784 cycles, replica within 14 ps at the lock edge
    * - Lock from nine starts across a band step (8.5% either way)
-     - at most 2128 cycles
-   * - Tracking bandwidth
-     - 1.07 MHz
+     - at most 5211 cycles
    * - Main code changes with the integral at 503.00 and 503.75
      - none in 20,000 and 10,000 cycles
    * - Main code across a reacquisition, 12 LSB of drift
      - 12 LSB at a ratio of 1, 9 LSB at 0.75
+   * - Step of 3 LSB of both rings
+     - followed without a lock drop, replica and main code moved by 3
+   * - Steps of 10 and 20 LSB of both rings
+     - ``lock`` cleared, ``lost_lock`` set, locked again
    * - ``ckword`` stopped, or 3.2% fast, to ``lock`` falling
      - 119 and 120 cycles
    * - 16-step jump, a step every 16 cycles for 4 turns, 32 single steps,

@@ -184,8 +184,11 @@ module hawq_bbloop #(
     // error, one burst a window, until two windows in a row read exactly
     // their edge count. The phase loop then acquires in its high gains. A
     // window one count off takes a quarter step, since a full step is half a
-    // count and would keep the error reading one count either way.
-    if (run && freq_update && (freq_mode_q || error_large)) begin
+    // count and would keep the error reading one count either way. During
+    // phase acquisition a window one count off also returns here, because a
+    // replica that far off beats through its phase faster than the
+    // acquisition's proportional step can hold it.
+    if (run && freq_update && (freq_mode_q || error_large || (!tracking && error_size != '0))) begin
       freq_mode_d   = 1'b1;
       zero_d        = 1'b0;
       burst_down_d  = !error_fast;

@@ -45,8 +45,11 @@ code (the worst case for the main ring's code steps):
 Status
 ------
 
-Open. The tracking proportional step must rise to at least 2^-2 LSB for the
-replica to hold its lock in the model, which depends on the noise estimate of
-the ring (``doc/notes/model_random_jitter.rst``). The code-step jitter stays
-near 1 ps at the boundary whatever the step, because the main ring takes a
-whole LSB each time the integral crosses it.
+Fixed. The logic's tracking gains are now 4 LSB proportional and 2^-7 LSB
+integral a period, and the model's ``Logic`` defaults carry them. Run
+outside the model bench on the fitted noise and DAC gain of each corner
+(``base_model_tt``, ``base_model_ss`` and ``base_model_ff``) with a sine
+correction curve, the model holds the replica within 41, 143 and 40 ps at
+tt, ss and ff over 2^17 periods, with code-step jitter of 0.72, 0.27 and
+0.89 ps rms at the integer boundary. The model bench itself has not been
+rerun with these gains (``doc/notes/logic_replica_walk_gains.rst``).

@@ -26,9 +26,11 @@ module hawq_logic_tb;
   localparam int unsigned WalkCycles = 40000;
 
   // The proportional step of 2 ps a cycle and the loop's latency of about
-  // six cycles leave a limit cycle of about 8 ps rms on noiseless rings.
+  // six cycles leave a limit cycle of about 8 ps rms on noiseless rings. An
+  // integral still settling, with its time constant of 512 cycles, shifts
+  // the cycle's mean by a few ps.
   localparam real LockedRms  = 12.0;
-  localparam real LockedMean = 2.0;
+  localparam real LockedMean = 4.0;
 
   // ---------------------------------------------------------------------------
   // Device under test
@@ -878,7 +880,7 @@ module hawq_logic_tb;
       phase_stats(500);
       $display("  start %0.0f ps, error %0.1f LSB, noise %0.1f ps: lock after %0d cycles,",
                rep_start, errors[i], det_sigma, lock_time);
-      $display("    phase error rms %0.3f ps", err_rms());
+      $display("    phase error mean %0.3f ps, rms %0.3f ps", err_mean(), err_rms());
       if (lock !== 1'b1 || !phase_locked()) all_locked = 1'b0;
       if (lock_time > worst) worst = lock_time;
     end
@@ -902,7 +904,7 @@ module hawq_logic_tb;
     main_start = code_main;
     stats_clear();
     stats_on = 1'b1;
-    // Both rings drift by 1.5 LSB over 40000 cycles, half the integral's slew
+    // Both rings drift by 1.5 LSB over 40000 cycles
     ramp = 1.5 / 40000.0;
     crossings = 0;
     main_prev = code_main;
