@@ -142,7 +142,9 @@ values, because the preset inputs are held steady.
 
 The replica's loop acquires frequency first and phase second. A reference
 window that reads two counts or more off the 64 edges starts a frequency
-acquisition. Each window then steps the replica's integral against its error,
+acquisition, and so does a window one count off during phase acquisition,
+because the acquisition's proportional step of 8 LSB cannot hold a replica
+that far off. Each window then steps the replica's integral against its error,
 by 32 LSB a count up to 15 counts, or by 8 LSB when it reads one count off.
 The acquisition ends when two windows in a row read exactly 64. At the
 nominal DAC gain of 1 MHz per LSB at 4 GHz, 32 LSB is about half a count.
@@ -387,9 +389,9 @@ fitted walk (``doc/notes/logic_main_ring_triple_walk.rst``).
 linearised with its latency for the RTL's gains, passes both to the bench,
 and prints every figure.
 
-The results of its run in ``/work/runs/logic_final1`` (``signoff sim
+The results of its run in ``/work/runs/logic_final2`` (``signoff sim
 signoff/hawq.toml logic --corner tt``, detector seed 17, ring seed 7919,
-RTL) are listed in the next table. The bench took 1.42 CPU minutes.
+RTL) are listed in the next table. The bench took 1.66 CPU minutes.
 
 .. list-table:: Logic bench results (RTL, seeds 17 and 7919)
    :header-rows: 1
@@ -402,23 +404,23 @@ RTL) are listed in the next table. The bench took 1.42 CPU minutes.
    * - Outputs under ``preset`` during reset, to the load and after it
      - at the preset inputs, none unknown
    * - Walk of 6.13 ps a period (ss), 40,000 cycles
-     - 21.6 ps rms (linearised 19.5), worst 81 ps, no fall of ``lock``
+     - 21.4 ps rms (linearised 19.5), worst 82 ps, no fall of ``lock``
        or ``track``
    * - Walk of 18.4 ps a period, 40,000 cycles
-     - 101.6 ps rms (linearised 94.3), worst 446 ps, no fall of ``lock``
-       or ``track``
+     - 103.0 ps rms (linearised 94.3), worst 543 ps, no fall of ``lock``
+       or ``track``, locked 3254 cycles after the preset
    * - Tracking bandwidth at the walk of ss, 5 ps modulation
-     - 16.6 MHz (linearised 20.6, tolerance 25%)
+     - 18.4 MHz (linearised 20.6, tolerance 25%)
    * - Edge missing every 12 cycles during acquisition
      - ``lock`` low throughout, and never high without the arm in any case
    * - Missing edge to ``lock`` falling
      - 3 reference cycles
    * - ``lor`` after the reference arrives or returns
-     - 135 and 131 ``ckl`` cycles
+     - 135 and 127 ``ckl`` cycles
    * - Lock from both rings 4% and 10% off, either way
-     - 1611 to 1784 cycles, replica within 14 ps at the lock edge
+     - 1567 to 1784 cycles, replica within 14 ps at the lock edge
    * - Lock from nine starts across a band step (8.5% either way)
-     - at most 5211 cycles
+     - at most 2231 cycles
    * - Main code changes with the integral at 503.00 and 503.75
      - none in 20,000 and 10,000 cycles
    * - Main code across a reacquisition, 12 LSB of drift

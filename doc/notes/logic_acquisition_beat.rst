@@ -6,8 +6,8 @@ Failure
 -------
 
 With the acquisition's proportional step lowered from 64 to 8 LSB, a
-replica started 2.13% slow locked only after 5211 cycles (logic bench, band
-sweep, RTL), against at most 2128 before. Its frequency acquisition ended on
+replica started 2.13% slow locked only after 5211 cycles (logic bench run
+``logic_final1``, band sweep, RTL), against at most 2128 before. Its frequency acquisition ended on
 two exact windows about 45 LSB from the needed code. The following windows
 read one count off, the gears stepped down whenever the last window
 happened to be exact during the beat, and each entry into tracking slipped
@@ -26,8 +26,8 @@ Fix
 
 During phase acquisition a window one count off returns the loop to its
 frequency acquisition, which steps the integral by 8 LSB a count. The same
-band sweep now locks within 2231 cycles at every start (noiseless rings,
-seed 17).
+band sweep now locks within 2231 cycles at every start (run
+``logic_final2``, noiseless rings, seed 17).
 
 Status
 ------

@@ -23,10 +23,11 @@ Fix
 
 The bench modulates by 5 ps and holds each point for at least 64,000
 cycles at 0.5, 1, 2 and 4 times the linearised bandwidth, and it compares
-the crossing with the linearised figure within 25%. It reads 16.6 MHz
-against 20.6 MHz. The measured points show less of the peak near 12 MHz
-that the linearised loop gives (0.98 against 1.26 at 10.4 MHz, 0.57
-against 0.69 at 20.8 MHz).
+the crossing with the linearised figure within 25%. It read 16.6 and
+18.4 MHz against 20.6 MHz in two runs of the same gains (``logic_final1``
+and ``logic_final2``, whose acquisitions before the case differ), with 0.98
+and 1.24 at 10.4 MHz where the linearised loop gives 1.26, and 0.57 and 0.59
+at 20.8 MHz against 0.69.
 
 Status
 ------

@@ -8,8 +8,8 @@ Failure
 After the slip rule moved to the window counts, a replica preset in
 tracking gains 800 ps from its phase, with a 5 LSB frequency error, asserted
 ``lock`` 637 cycles after the load while its phase error was still 189 ps
-rms over the next 500 cycles. The logic bench's ``acquire_sweep`` case
-failed on it.
+rms over the next 500 cycles (trial gains of 2 LSB and 2^-7 LSB, noiseless
+rings, seed 17). The logic bench's ``acquire_sweep`` case failed on it.
 
 Cause
 -----
@@ -25,8 +25,9 @@ Fix
 ``lock`` also qualifies only while the replica's decision toggles at least
 once every 64 cycles. A run of equal decisions restarts the qualification
 but never clears an asserted ``lock``, since such runs are legal under the
-replica's walk. The same start now locks after 2234 cycles with 3.9 ps rms
-of phase error (noiseless rings, seed 17).
+replica's walk. With the present gains the same start locks after 943
+cycles with 7.8 ps rms of phase error, the proportional step's limit cycle
+(run ``logic_final2``, noiseless rings, seed 17).
 
 Status
 ------

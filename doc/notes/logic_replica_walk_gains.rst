@@ -34,9 +34,10 @@ Fix
 The tracking step is 4 LSB and the integral step 2^-7 LSB a cycle, the
 acquisition gains 8 LSB and 1/4 LSB. The figures are linearised with the
 latency and the integral in ``tests/logic/loop_gains.py`` and listed in
-``doc/logic.rst``. The logic bench (ring seed 7919, RTL) gives 21.6 ps rms
-at the fitted walk of ss and 101.6 ps rms, worst 446 ps, at three times it,
-with no fall of ``lock`` or ``track`` in 40,000 cycles each. Trial runs with
+``doc/logic.rst``. The logic bench (run ``logic_final2``, ring seed 7919,
+RTL) gives 21.4 ps rms at the fitted walk of ss and 103.0 ps rms, worst
+543 ps, at three times it, with no fall of ``lock`` or ``track`` in 40,000
+cycles each. Trial runs with
 ring seeds 7919 and 202 gave 98 and 99 ps rms and worst 445 and 483 ps at
 three times the walk. The model, run outside its bench on the fitted noise
 and DAC gain of each corner with a sine correction curve, holds the replica
