@@ -3,8 +3,8 @@
 // -----------------------------------------------------------------------------
 
 module hawq_seq #(
-  parameter int unsigned LockCycles = 512,
-  parameter int unsigned ArmEdges   = 16,
+  parameter int unsigned LockCycles  = 512,
+  parameter int unsigned ArmEdges    = 16,
   parameter int unsigned QuietCycles = 64
 ) (
   // Clock and reset
@@ -46,12 +46,12 @@ module hawq_seq #(
   output logic track
 );
 
-  localparam int unsigned QualWidth = $clog2(LockCycles + 1);
-  localparam int unsigned GoodWidth = $clog2(ArmEdges + 1);
+  localparam int unsigned QualWidth  = $clog2(LockCycles + 1);
+  localparam int unsigned GoodWidth  = $clog2(ArmEdges + 1);
   localparam int unsigned QuietWidth = $clog2(QuietCycles + 1);
 
-  localparam logic [QualWidth-1:0] QualEnd = QualWidth'(LockCycles);
-  localparam logic [GoodWidth-1:0] ArmEnd  = GoodWidth'(ArmEdges);
+  localparam logic [QualWidth-1:0]  QualEnd  = QualWidth'(LockCycles);
+  localparam logic [GoodWidth-1:0]  ArmEnd   = GoodWidth'(ArmEdges);
   localparam logic [QuietWidth-1:0] QuietEnd = QuietWidth'(QuietCycles);
 
   typedef enum logic [2:0] {
@@ -108,11 +108,10 @@ module hawq_seq #(
     end
 
     // Cycles since the replica's decision last toggled in tracking. A
-    // replica that starts in tracking gains far from its phase slews in on
-    // one decision, and its window counts stay exact meanwhile, so lock
-    // qualifies only while the decision toggles. Once lock is asserted
-    // runs of equal decisions are legal walks under the ring's noise and
-    // never clear it.
+    // replica preset far from its phase slews in on one decision with exact
+    // window counts, so lock qualifies only while the decision toggles. Once
+    // lock is asserted, runs of equal decisions are legal under the ring's
+    // walk and never clear it.
     if (!loop_track) begin
       quiet_d = QuietEnd;
     end else if (toggle) begin
