@@ -379,12 +379,15 @@ The testbench ``tests/logic/hawq_logic_tb.sv`` closes both loops around
 behavioural rings in Icarus Verilog, with a DAC gain of 2.5e-4 of frequency
 per LSB, a 500 MHz reference and 1 ps rms of jitter at bbpd A. The main
 ring's frequency follows its base code and its detune (1.5e-4 of frequency
-per detune LSB, 1/64 of its lock range). The sequencing cases run on
-noiseless rings. The walk and bandwidth cases put both rings at the DAC gain
-of the worst corner of ``tests/cases/replica_walk.txt`` (ss, the most LSB of
-walk a period) and make them random-walk from a seeded generator: the
-replica at its fitted walk or at three times it, and the main ring at the
-fitted walk (``doc/notes/logic_main_ring_triple_walk.rst``).
+per detune LSB, 1/64 of its lock range). The acquisition and follow cases
+run on noiseless rings. The walk and bandwidth cases put both rings at the
+DAC gain of the worst corner of ``tests/cases/replica_walk.txt`` (ss, the
+most LSB of walk a period) and make them random-walk from a seeded
+generator: the replica at its fitted walk or at three times it, and the main
+ring at the fitted walk (``doc/notes/logic_main_ring_triple_walk.rst``).
+The lock-monitor and phase-walk cases then run a second time with both
+rings at the fitted walk of that corner, where a replica counts as locked
+within 1.5 times the linearised error rms and a mean of half of it.
 ``tests/logic/run_logic_bench.py`` reads the walk file, solves the loop
 linearised with its latency for the RTL's gains, passes both to the bench,
 and prints every figure.

@@ -427,9 +427,12 @@ module hawq_logic_tb;
     stats_on = 1'b0;
   endtask
 
+  real locked_rms  = LockedRms;
+  real locked_mean = LockedMean;
+
   function automatic bit phase_locked();
-    return err_count > 0 && err_rms() < LockedRms && err_mean() < LockedMean &&
-           err_mean() > -LockedMean;
+    return err_count > 0 && err_rms() < locked_rms && err_mean() < locked_mean &&
+           err_mean() > -locked_mean;
   endfunction
 
   // Code statistics over a number of ckl cycles
@@ -971,7 +974,22 @@ module hawq_logic_tb;
     locked = (lock === 1'b1);
   endtask
 
+  // Both rings at the fitted walk and DAC gain of the worst corner for the
+  // lock monitors' cases. A replica locked under the walk is judged against
+  // the linearised loop's error, since its own walk, not the limit cycle,
+  // then sets its phase error.
+  task automatic start_fitted_walk();
+    walk_ps      = fitted_walk;
+    main_walk_ps = fitted_walk;
+    rep_gain     = fitted_gain;
+    main_gain    = fitted_gain;
+    locked_rms   = (1.5 * table_error > LockedRms) ? 1.5 * table_error : LockedRms;
+    locked_mean  = (0.5 * table_error > LockedMean) ? 0.5 * table_error : LockedMean;
+  endtask
+
   task automatic stop_walk();
+    locked_rms   = LockedRms;
+    locked_mean  = LockedMean;
     walk_ps      = 0.0;
     main_walk_ps = 0.0;
     rep_gain  = DacGain;
@@ -1125,7 +1143,6 @@ module hawq_logic_tb;
     bit  rep_held, main_held, no_lor;
     $display("case missing_edge");
     check(lock === 1'b1 && lost_lock === 1'b0, "locked before the reference fails");
-    held_main = code_main;
     @(posedge ckl);
     ref_skip = 1;
     wait (skipping);
@@ -1133,6 +1150,7 @@ module hawq_logic_tb;
     check(lock === 1'b0 && lor_cycles <= 8, "lock cleared within 8 reference cycles");
     cycles(3);
     held_rep = code_rep;
+    held_main = code_main;
     rep_held = 1'b1;
     main_held = 1'b1;
     no_lor = 1'b1;
@@ -1171,7 +1189,6 @@ module hawq_logic_tb;
     real t_lor;
     $display("case reference_stop");
     check(lock === 1'b1 && lost_lock === 1'b0, "locked before the reference stops");
-    held_main = code_main;
     @(posedge ckl);
     ref_skip = 3000;
     wait (skipping);
@@ -1183,8 +1200,11 @@ module hawq_logic_tb;
     $display("  lor rose %0.1f reference cycles after the first missing edge", t_lor);
     check(lor === 1'b1 && t_lor <= 64.0 + 2.0 + 6.0,
           "lor set within a window and two cycles of the last reference mark");
+    // The replica's walk can step the main code in the cycles before the
+    // freeze, so both codes are taken once lor is high
     cycles(3);
     held_rep = code_rep;
+    held_main = code_main;
     rep_held = 1'b1;
     main_held = 1'b1;
     rises = ckl_rises;
@@ -1195,7 +1215,8 @@ module hawq_logic_tb;
       if (track !== 1'b0 || lor !== 1'b1) rep_held = 1'b0;
     end
     check(ckl_rises - rises >= 2900, "ckl keeps running without the reference");
-    check(rep_held && main_held, "integral frozen and codes held while lor is high");
+    check(rep_held && main_held, $sformatf("integral frozen and codes held while lor is high (%0d %0d)",
+                                           rep_held, main_held));
     wait_lor(1'b0, 400, taken);
     $display("  lor cleared %0d ckl cycles after the reference returned", taken);
     check(lor === 1'b0 && taken >= 64 && taken <= 200, "lor cleared once a whole window is counted");
@@ -1690,6 +1711,31 @@ module hawq_logic_tb;
     case_jump16();
     case_walk_fast();
     case_walk_jumps();
+
+    // Lock monitors and phase walks again under the walk of the worst corner
+    if (fitted_walk > 0.0) begin
+      $display("cases under the fitted walk of %s", fitted_corner);
+      start_fitted_walk();
+      lock_from_preset(locked);
+      check(locked, "locked from preset under the walk");
+      case_missing_edge();
+      case_reference_stop();
+      lock_from_preset(locked);
+      check(locked, "locked again from preset under the walk");
+      case_step(20.0, "step_half_percent");
+      case_count();
+      case_word_stop();
+      case_injection_off();
+      lock_from_preset(locked);
+      check(locked, "locked again from preset under the walk");
+      case_slip();
+      lock_from_preset(locked);
+      check(locked, "locked again from preset under the walk");
+      case_jump16();
+      case_walk_fast();
+      case_walk_jumps();
+      stop_walk();
+    end
 
     case_unlocked();
     case_saturate();
