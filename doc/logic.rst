@@ -392,9 +392,9 @@ within 1.5 times the linearised error rms and a mean of half of it.
 linearised with its latency for the RTL's gains, passes both to the bench,
 and prints every figure.
 
-The results of its run in ``/work/runs/logic_final2`` (``signoff sim
+The results of its run in ``/work/runs/logic_final3`` (``signoff sim
 signoff/hawq.toml logic --corner tt``, detector seed 17, ring seed 7919,
-RTL) are listed in the next table. The bench took 1.66 CPU minutes.
+RTL) are listed in the next table. The bench took 2.38 CPU minutes.
 
 .. list-table:: Logic bench results (RTL, seeds 17 and 7919)
    :header-rows: 1
@@ -403,7 +403,7 @@ RTL) are listed in the next table. The bench took 1.66 CPU minutes.
    * - Case
      - Result
    * - Checks, failures, unknown outputs
-     - 136, 0, 0
+     - 188, 0, 0
    * - Outputs under ``preset`` during reset, to the load and after it
      - at the preset inputs, none unknown
    * - Walk of 6.13 ps a period (ss), 40,000 cycles
@@ -437,6 +437,11 @@ RTL) are listed in the next table. The bench took 1.66 CPU minutes.
    * - 16-step jump, a step every 16 cycles for 4 turns, 32 single steps,
        7 jumps across quadrants and the wrap
      - no lock drop
+   * - Missing edge, reference stop, step of 20 LSB, count faults,
+       ``ckword`` stopped, injection off, slips and every phase walk,
+       again at the fitted walk of ss
+     - every check passed, ``lock`` cleared 3 reference cycles after a
+       missing edge
 
 8. Parts still to be built
 ==========================
