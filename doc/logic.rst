@@ -232,17 +232,17 @@ loop gain g = 0.8 K\ :sub:`p` / sigma_e a period. A first-order loop of
 gain g holds the walk to sigma_e = sigma_w / sqrt(2 g), so
 g = 1.28 (K\ :sub:`p` / sigma_w)\ :sup:`2` and the bandwidth is
 g f\ :sub:`ref` / 2 pi. About 1 MHz (g = 0.0126) at ss would need
-K\ :sub:`p` = 0.61 ps, or 1 LSB. That step leaves 333 ps rms at three times
-the fitted walk, a third of the distance to a slip, and 2 LSB leaves 170 ps,
-with which one logic bench run in three slipped within 40,000 cycles (ring
-seeds 7919, 101 and 202). The tracking step is therefore 4 LSB, which leaves
+K\ :sub:`p` = 0.61 ps, or 1 LSB. With an integral step of 2^-8 LSB that step
+leaves 333 ps rms at three times the fitted walk, a third of the distance to
+a slip, and 2 LSB leaves 170 ps, with which one logic bench run in three
+slipped within 40,000 cycles (ring seeds 7919, 101 and 202). The tracking step is therefore 4 LSB, which leaves
 94 ps at three times the walk.
 
 At that step the loop gain nears the limit that the loop's latency sets. A
 decision reaches the replica's code 6 reference periods after bbpd A takes
 it (two synchroniser stages, the proportional and integral registers, the
 modulator and the output flop), and a first-order loop with that delay is
-stable only below g = 0.23. The linearised figures are therefore solved with
+stable only below g = 0.24. The linearised figures are therefore solved with
 the latency and the integral in the loop: the error's spectrum is taken from
 E / W = z\ :sup:`-1` / (1 - z\ :sup:`-1` + z\ :sup:`-7` G) with
 G = g (1 + (K\ :sub:`i` / K\ :sub:`p`) / (1 - z\ :sup:`-1`)), and g and
@@ -286,7 +286,8 @@ The bandwidth is far above the 1 MHz that the specification names, because
 the fitted walk (bias cell unfiltered) is larger than the walk that the plan
 assumed, and because the loop keeps a margin of three times it. It falls to
 about 2 MHz at ss at three times the walk. The main ring follows only the
-integral, so the proportional path's width reaches no output. The logic
+integral, whose time constant is 512 cycles, so the proportional path's
+wide loop reaches no output. The logic
 bench measures the loop under the walk of ss, the corner with the most LSB
 of walk a period (section 7).
 
