@@ -3,14 +3,13 @@
 // -----------------------------------------------------------------------------
 
 module hawq_logic #(
-  parameter int unsigned KpShiftTrack = 11,
-  parameter int unsigned KiShiftTrack = 2,
-  parameter int unsigned KpShiftAcq   = 22,
-  parameter int unsigned KiShiftAcq   = 16,
+  parameter int unsigned KpShiftTrack = 18,
+  parameter int unsigned KiShiftTrack = 9,
+  parameter int unsigned KpShiftAcq   = 19,
+  parameter int unsigned KiShiftAcq   = 14,
   parameter int unsigned FreqShift    = 21,
   parameter int unsigned GearCycles   = 64,
   parameter int unsigned GearToggles  = 2,
-  parameter int unsigned RunLimit     = 256,
   parameter int unsigned LockCycles   = 512,
   parameter int unsigned WalkCycles   = 16,
   parameter int unsigned DivRstCycles = 8
@@ -197,6 +196,7 @@ module hawq_logic #(
   logic                          loop_track;
   logic                          gains_track;
   logic                          slipping;
+  logic                          toggle;
   logic signed [LengthWidth:0]   freq_error;
   logic                          freq_update;
   logic                          freq_ok;
@@ -218,7 +218,8 @@ module hawq_logic #(
   logic                          inj_en_q;
 
   hawq_seq #(
-    .LockCycles (LockCycles)
+    .LockCycles  (LockCycles),
+    .QuietCycles (GearCycles)
   ) u_seq (
     .clk         (ckl),
     .rst_n       (rst_ckl_n),
@@ -226,8 +227,8 @@ module hawq_logic #(
     .inj_en      (inj_en_q),
     .lost_clear  (lost_clear_s),
     .loop_track  (loop_track),
-    .gains_track (gains_track),
     .slipping    (slipping),
+    .toggle      (toggle),
     .edge_seen   (edge_seen),
     .ref_update  (ref_update),
     .ref_seen    (ref_seen),
@@ -326,7 +327,6 @@ module hawq_logic #(
     .FreqShift    (FreqShift),
     .GearCycles   (GearCycles),
     .GearToggles  (GearToggles),
-    .RunLimit     (RunLimit),
     .LengthWidth  (LengthWidth)
   ) u_loop (
     .clk           (ckl),
@@ -343,7 +343,8 @@ module hawq_logic #(
     .integral      (integral),
     .gains_track   (gains_track),
     .track         (loop_track),
-    .slipping      (slipping)
+    .slipping      (slipping),
+    .toggle        (toggle)
   );
 
   hawq_follow u_follow (
@@ -403,6 +404,18 @@ module hawq_logic #(
   logic                  lor_out_q;
   logic                  lost_lock_out_q;
   logic                  track_out_q;
+  logic                  loaded_q;
+  logic                  loaded_out_q;
+  logic                  preset_hold;
+
+  // Set once the load has reached the registers behind the outputs
+  always_ff @(posedge ckl or negedge rst_ckl_n) begin
+    if (!rst_ckl_n) begin
+      loaded_q <= 1'b0;
+    end else if (load) begin
+      loaded_q <= 1'b1;
+    end
+  end
 
   always_ff @(negedge ckl or negedge rst_ckl_n) begin
     if (!rst_ckl_n) begin
@@ -420,6 +433,7 @@ module hawq_logic #(
       lor_out_q        <= 1'b1;
       lost_lock_out_q  <= 1'b0;
       track_out_q      <= 1'b0;
+      loaded_out_q     <= 1'b0;
     end else begin
       div_rst_out_q    <= div_rst_q;
       range_rep_out_q  <= range_rep_q;
@@ -435,22 +449,31 @@ module hawq_logic #(
       lor_out_q        <= seq_lor;
       lost_lock_out_q  <= seq_lost_lock;
       track_out_q      <= seq_track;
+      loaded_out_q     <= loaded_q;
     end
   end
+
+  // Preset codes from reset
+  // Under preset the ring controls carry the preset inputs from reset until
+  // the loaded registers take over on the same falling edge, so a ring
+  // started under preset runs at its preset codes from power-up. The preset
+  // inputs are held steady, so the select changes once and the values on
+  // either side of it are equal.
+  assign preset_hold = preset && !loaded_out_q;
 
   // ring_en cannot wait for a ckl edge, because ckl only runs while it is high
   assign ring_en    = en;
   assign div_rst    = div_rst_out_q;
-  assign range_rep  = range_rep_out_q;
-  assign band_rep   = band_rep_out_q;
-  assign code_rep   = code_rep_out_q;
-  assign range_main = range_main_out_q;
-  assign band_main  = band_main_out_q;
-  assign code_main  = code_main_out_q;
-  assign det        = det_out_q;
-  assign det_sel    = quad_out_q[0];
-  assign quad       = quad_out_q;
-  assign inj_en     = inj_en_out_q;
+  assign range_rep  = preset_hold ? preset_range_rep  : range_rep_out_q;
+  assign band_rep   = preset_hold ? preset_band_rep   : band_rep_out_q;
+  assign code_rep   = preset_hold ? preset_code_rep   : code_rep_out_q;
+  assign range_main = preset_hold ? preset_range_main : range_main_out_q;
+  assign band_main  = preset_hold ? preset_band_main  : band_main_out_q;
+  assign code_main  = preset_hold ? preset_code_main  : code_main_out_q;
+  assign det        = preset_hold ? preset_det        : det_out_q;
+  assign quad       = preset_hold ? phase[PhaseWidth-1:PhaseWidth-2] : quad_out_q;
+  assign det_sel    = quad[0];
+  assign inj_en     = preset_hold ? inj_en_cfg        : inj_en_out_q;
   assign lock       = lock_out_q;
   assign lor        = lor_out_q;
   assign lost_lock  = lost_lock_out_q;
