@@ -45,27 +45,47 @@ SETTLED_DRIFT = 0.01       # between the halves of a span's window
 CODE_ROOM = (96, 927)      # a guess outside moves to the next band
 
 # Kicks for the impulse sensitivity
-KICKS = 12
-KICK_SPACING = 3 + 5 / 12  # periods; 5 and 12 share no factor, so the phases spread
-KICK_CHARGE = 0.2e-15      # shifts of a few ps, well inside the linear range
+# Kicks take turns on ip and qp, and each node's kicks take turns in sign.
+# Over four kicks the phase moves by 5/12 of a period, so each node and sign
+# meets 12 phases, and each node 24.
+KICKS = 48
+KICK_NODES = ("ip", "qp")
+KICK_SPACING = 3 + 17 / 48  # periods
+KICK_CAP = 0.2e-15          # from a bench source stepping by KICK_VOLTS
+KICK_VOLTS = 1.0
+KICK_CHARGE = KICK_CAP * KICK_VOLTS   # shifts of a few ps, well inside the linear range
 KICK_HALF_WIDTH = 2e-12
+KICK_MISMATCH = 0.25        # largest rms gap of the two signs' ISFs, against their mean
 FREE_WINDOW = 2.3e-9         # before the first kick
 KICK_START = 6.0e-9          # free window's start; at ss the ring still moved by 0.36% from 4.5 to 6.8 ns
 SETTLE_SHARE = 1.5         # periods after a kick before its shift is read
 KICK_STEP = 1e-12
 
-# Noise at the cycle's bias points
+# Noise of the ring's devices at the cycle's bias points
+NODES = ("ip", "in", "qp", "qn")
+SENSES = {"ip": ("ip",), "in": ("in",), "qp": ("qp",), "qn": ("qn",),
+          "i": ("ip", "in"), "q": ("qp", "qn"), "all": NODES}
 BIAS_POINTS = 16
-NOISE_POINTS = "dec 4 1e5 3.2e10"
+NOISE_POINTS = "dec 2 1e5 3.2e10"
 WHITE_BELOW = 3.2e8
-SPLIT_POINTS = "dec 1 1e7 1e8"   # per-device totals over the flat part
-SPLIT_EVERY = 4                  # bias points with per-device totals, which cost CPU time
-GROUPS = {                       # first match wins
-    "bias": r"xbias\.",
-    "stages": r"xring\.xstage_",
-    "tail_and_dacs": r"xring\.",
-    "other": r".",
+COHERENT = 0.5             # least correlation that resolves a relative sign
+CHECK = "rcheck"           # a known noise on nbias, read through the ISFs and through the measured gain
+CHECK_OHMS = 1e3
+CHECK_TOLERANCE = 0.3      # largest gap of the two readings, as a share of the gain's
+BOLTZMANN = 1.380649e-23
+GROUPS = {                 # first match wins
+    "tails": r"\.ntail_\d+$",
+    "stages": r"\.xstage_",
+    "reference_and_dacs": r".",
 }
+
+# Bias path: the ring's frequency against nbias and pbias, and their noise
+BIAS_STEPS = {"nbias": 2e-3, "pbias": 10e-3}   # volts either way
+BIAS_SPAN = 2.0e-9
+BIAS_SETTLE = 0.8e-9
+BIAS_DRIFT = 0.1           # of the step's frequency change, between the halves of a window
+BIAS_CURVATURE = 0.2       # of the step's frequency change, mean of both signs against the nominal
+BIAS_NOISE_POINTS = "dec 5 1e3 1e10"
 
 # Injection run, cheaper than the injection bench
 # The pulses come every 3 7/16 ring periods rather than every 8, which the
@@ -86,6 +106,7 @@ FIT_RESIDUAL = 0.15        # of the half span of the curve
 
 # Jitter
 DETUNES = np.round(np.linspace(-0.35, 0.65, 9), 3)
+SEEDS = (1, 2, 3, 4)          # replica noise of the wander runs
 
 
 # ---------------------------------------------------------------------------
@@ -315,14 +336,39 @@ def kick_times(period, start, count=KICKS, spacing=KICK_SPACING):
     return np.round(times / GRID) * GRID
 
 
+def kick_plan(times):
+    """Node and signed charge of each kick: nodes take turns, and each node's signs take turns."""
+    nodes = [KICK_NODES[index % len(KICK_NODES)] for index in range(len(times))]
+    charges = np.array([KICK_CHARGE if (index // len(KICK_NODES)) % 2 == 0 else -KICK_CHARGE
+                        for index in range(len(times))])
+    return nodes, charges
+
+
+def kick_sources(times, nodes, charges):
+    """A stepped source and a capacitor onto each kicked node, and the same capacitor on the others."""
+    lines = []
+    for node in NODES:
+        if node not in KICK_NODES:
+            lines.append(f"Ckick_{node} {node} 0 {KICK_CAP:.4e}")
+            continue
+        level, points = 0.0, ["0 0"]
+        for time, where, charge in zip(times, nodes, charges):
+            if where != node:
+                continue
+            after = level + charge / KICK_CAP
+            points += [f"{time - KICK_HALF_WIDTH:.6e} {level:.4f}", f"{time + KICK_HALF_WIDTH:.6e} {after:.4f}"]
+            level = after
+        lines += [f"Vkick_{node} kick_{node} 0 PWL({' '.join(points)})",
+                  f"Ckick_{node} {node} kick_{node} {KICK_CAP:.4e}"]
+    return lines
+
+
 def kick_run(folder, header, netlist, ports, band, code, period):
-    """The ring at its code, free-running, then kicked differentially at spread phases."""
+    """The ring at its code, free-running, then kicked at spread phases through capacitors."""
     first = KICK_START + FREE_WINDOW
     times = kick_times(period, first)
+    nodes, charges = kick_plan(times)
     stop = times[-1] + KICK_SPACING * period
-    amps = KICK_CHARGE / KICK_HALF_WIDTH
-    points = " ".join(f"{t - KICK_HALF_WIDTH:.6e} 0 {t:.6e} {amps:.6e} {t + KICK_HALF_WIDTH:.6e} 0"
-                      for t in times)
     data = folder / "kicks.txt"
     controls = [{"band": band, "code": code}]
     lines = [
@@ -340,9 +386,8 @@ def kick_run(folder, header, netlist, ports, band, code, period):
         *ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
         f"Ikick 0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.6e} 10p 10p 20p 1)",
         "",
-        "* differential kicks, charge into ip and out of in",
-        f"Ikick_p 0 ip PWL(0 0 {points})",
-        f"Ikick_n in 0 PWL(0 0 {points})",
+        "* kicks of charge through capacitors from stepped sources",
+        *kick_sources(times, nodes, charges),
     ]
     deck = folder / "kicks.cir"
     saved = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
@@ -403,57 +448,150 @@ def bias_points(time, values, first_rise, period, count=BIAS_POINTS):
     return {name: np.interp(at, time, values[name]) for name in ("ip", "in", "qp", "qn")}
 
 
+def node_isfs(phases, shifts, nodes, charges, points=BIAS_POINTS):
+    """ISF of each ring node at evenly spaced phases of the I stage's cycle, s/C, and each kicked node's sign mismatch.
+
+    The kicked nodes' ISFs come from their kicks of both signs. The other
+    node of a stage is the same node half a period later, since the ring
+    is symmetric under swapping the two sides of both stages.
+    """
+    nodes, charges = np.asarray(nodes), np.asarray(charges, dtype=float)
+    grid = np.arange(points) / points
+    isf, mismatch = {}, {}
+    for node, partner in (("ip", "in"), ("qp", "qn")):
+        keep = nodes == node
+        if np.count_nonzero(keep) < 10:
+            raise BenchError(f"{np.count_nonzero(keep)} kicks on {node}, ten or more are needed")
+        arguments = (phases[keep], shifts[keep], charges[keep])
+        mismatch[node] = model.kick_mismatch(*arguments)
+        isf[node] = model.isf_from_kicks(*arguments, points)
+        isf[partner] = model.isf_from_kicks(*arguments, points, phases=grid - 0.5)
+    return isf, mismatch
+
+
 # ---------------------------------------------------------------------------
-# Noise at the bias points
+# Bias levels and device list
 # ---------------------------------------------------------------------------
 
-def noise_run(folder, header, netlist, ports, band, code, points):
-    """Differential noise current of the I stage at each bias point, A^2/Hz.
+def bias_levels(folder, header, netlist, ports, band, code, vdd):
+    """Levels of nbias and pbias from the bias cell, and every device of the bias cell and the ring.
 
-    The four ring nodes are held by sources at the cycle's voltages, and the
-    I stage's noise is half the difference of the currents in the sources
-    on ip and in, read through two current-controlled sources.
+    The ring's nodes are held at one common level, which leaves the bias
+    cell's outputs where the running ring has them, since they only drive
+    gates. Devices come with the net of their first terminal, a
+    transistor's drain, from ngspice's expanded listing.
+    """
+    held = 0.65 * vdd
+    lines = [
+        f"bias levels and devices, band {band}, code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vdet_sel det_sel 0 0",
+        *bus_levels(ports, {"band": band, "code": code}),
+        *[f"Vf_{node} {node} 0 DC {held:.4f}" for node in NODES],
+        "Xbias nbias pbias en vdd 0 bias",
+        ring_instance("Xring", ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
+        ".option sparse",
+        ".control",
+        "op",
+        "print v(nbias) v(pbias)",
+        "listing e",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "bias_levels.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_plain(deck)
+    levels = {}
+    for node in ("nbias", "pbias"):
+        match = re.search(rf"^\s*v\({node}\)\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise BenchError(f"no level of {node} in {deck.with_suffix('.log')}")
+        levels[node] = float(match.group(1))
+    return levels, expanded_devices(text)
+
+
+def expanded_devices(text):
+    """Transistors and resistors of an expanded listing, each with the net of its first terminal."""
+    devices = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*\d+\s*:\s*([nr]\.x\S+)\s+(\S+)\s", line, re.I)
+        if match:
+            devices[match.group(1).lower()] = match.group(2).lower()
+    if not any(name.startswith(("n.xring.", "r.xring.")) for name in devices):
+        raise BenchError("the expanded listing holds no device of the ring")
+    if not any(name.startswith(("n.xbias.", "r.xbias.")) for name in devices):
+        raise BenchError("the expanded listing holds no device of the bias cell")
+    return devices
+
+
+# ---------------------------------------------------------------------------
+# Noise of the ring's devices
+# ---------------------------------------------------------------------------
+
+def sense_sources(senses=SENSES):
+    """A node of each sense that carries the sum of the currents from its held nodes, one ohm a node."""
+    lines = []
+    for name, nodes in senses.items():
+        below = "0"
+        for index, node in enumerate(nodes):
+            top = f"s_{name}" if index == len(nodes) - 1 else f"s_{name}_{index}"
+            lines.append(f"Hs_{name}_{index} {top} {below} Vf_{node} 1")
+            below = top
+    return lines
+
+
+def noise_run(folder, header, netlist, ports, band, code, points, levels, devices):
+    """Squared noise density of every ring device into each sense at each bias point.
+
+    The four ring nodes are held by sources at the cycle's voltages and the
+    bias inputs by noiseless sources at the bias cell's levels, so only the
+    ring's own devices are noisy. Each sense is the current from a node or
+    from a sum of nodes into their holding sources. Returns the frequency
+    and, for each sense, an array of bias points by frequencies by devices.
     """
     count = len(points["ip"])
-    controls = [{"band": band, "code": code}]
+    names = sorted(name for name in devices if name.startswith(("n.xring.", "r.xring."))) + [CHECK]
     lines = [
-        f"ring noise at {count} bias points of its cycle, band {band}, code {code}",
+        f"ring device noise at {count} bias points of its cycle, band {band}, code {code}",
         f".include {header}",
         f".include {netlist}",
         "",
         "Vdd vdd 0 {vdd}",
         "Ven en 0 {vdd}",
         "Vdet_sel det_sel 0 0",
-        *bus_levels(ports, controls[0]),
+        *bus_levels(ports, {"band": band, "code": code}),
+        "",
+        "* bias inputs held at the bias cell's levels, without its noise; the",
+        "* resistor's known noise on nbias checks the ISFs against the bias gain",
+        f"Vnbias nbias_held 0 DC {levels['nbias']:.6f}",
+        f"{CHECK} nbias_held nbias {CHECK_OHMS:g}",
+        f"Vpbias pbias 0 DC {levels['pbias']:.6f}",
         "",
         "* ring nodes held at the cycle's voltages",
-        f"Vf_ip ip 0 DC {points['ip'][0]:.6f} AC 1",
-        f"Vf_in in 0 DC {points['in'][0]:.6f}",
-        f"Vf_qp qp 0 DC {points['qp'][0]:.6f}",
-        f"Vf_qn qn 0 DC {points['qn'][0]:.6f}",
-        "Hsense_p sense_p 0 Vf_ip 0.5",
-        "Hsense_n sense sense_p Vf_in -0.5",
+        *[f"Vf_{node} {node} 0 DC {points[node][0]:.6f}" + (" AC 1" if node == "ip" else "") for node in NODES],
+        *sense_sources(),
         "",
         "* The held nodes' loads draw their current from the sources, not from",
-        "* the ring, so only the ring and its bias are simulated.",
-        "Xbias nbias pbias en vdd 0 bias",
+        "* the ring, so only the ring is simulated.",
         ring_instance("Xring", ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}),
         "* KLU breaks .noise in ngspice 45, so the sparse solver is used",
         ".option sparse",
         ".control",
+        "set wr_singlescale",
     ]
+    vectors = " ".join(["onoise_spectrum"] + [f"onoise_{name}" for name in names])
     for index in range(count):
-        for node in ("ip", "in", "qp", "qn"):
+        for node in NODES:
             lines.append(f"alter vf_{node} dc = {points[node][index]:.6f}")
-        lines += [
-            f"noise v(sense) vf_ip {NOISE_POINTS}",
-            "setplot previous",
-            f"wrdata {folder / f'noise_{index}.txt'} onoise_spectrum",
-        ]
-        if index % SPLIT_EVERY == 0:
+        for sense in SENSES:
             lines += [
-                f"noise v(sense) vf_ip {SPLIT_POINTS} 1",
-                f"print all > {folder / f'noise_devices_{index}.txt'}",
+                f"noise v(s_{sense}) vf_ip {NOISE_POINTS} 1",
+                "setplot previous",
+                f"wrdata {folder / f'noise_{index}_{sense}.txt'} {vectors}",
+                "destroy all",
             ]
     lines += ["let noise_done = 1", "print noise_done", ".endc", ".end"]
     deck = folder / "noise.cir"
@@ -461,22 +599,289 @@ def noise_run(folder, header, netlist, ports, band, code, points):
     text = run_plain(deck)
     if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
         raise BenchError(f"noise run did not finish, see {deck.with_suffix('.log')}")
-    white, flicker, spectra = [], [], []
-    shares = {index: device_shares(folder / f"noise_devices_{index}.txt")
-              for index in range(0, count, SPLIT_EVERY)}
-    for index in range(count):
-        frequency, spectrum = read_noise(folder / f"noise_{index}.txt")
-        low = frequency <= WHITE_BELOW
-        level, corner = model.fit_flicker(frequency[low], spectrum[low])
-        white.append(level)
-        flicker.append(corner)
-        spectra.append(spectrum)
-    white = np.array(white)
+    power, frequency = {}, None
+    for sense in SENSES:
+        rows = []
+        for index in range(count):
+            found, values = waves.read_wrdata(folder / f"noise_{index}_{sense}.txt", ["total"] + names)
+            if frequency is None:
+                frequency = found
+            elif len(found) != len(frequency) or not np.allclose(found, frequency):
+                raise BenchError(f"noise_{index}_{sense}.txt has other frequencies than the first")
+            rows.append(np.column_stack([values[name] for name in names]) ** 2)
+        power[sense] = np.array(rows)
+    return frequency, power, names
+
+
+def relative_sign(together, first, second):
+    """Sign of the product of two coherent transfers from the power of each and of their sum, and their coherence."""
+    cross = (together - first - second) / 2
+    scale = np.sqrt(first * second)
+    coherence = np.divide(np.abs(cross), scale, out=np.ones_like(scale), where=scale > 0)
+    return np.where(cross >= 0, 1.0, -1.0), coherence
+
+
+def signed_transfers(power, references, at=0):
+    """Signed transfer of every device into each held node, as root densities.
+
+    ``power`` maps each sense to squared densities (points, frequencies,
+    devices). The relative signs within each stage, and between the
+    stages, come from the power of their sums at frequency index ``at``,
+    low enough that every transfer is real. Each device's sign at each
+    point is then set so that its transfer into its reference node, the
+    node of its first terminal, is positive, or for a device on no held
+    node its sum over the nodes; where that part vanishes the sign follows
+    the point before. Returns the transfers by node and the share of the
+    devices' power whose relative signs could not be resolved.
+    """
+    low = {sense: value[:, at, :] for sense, value in power.items()}
+    root = {node: np.sqrt(low[node]) for node in NODES}
+    sign_in, coherence_i = relative_sign(low["i"], low["ip"], low["in"])
+    sign_qn, coherence_q = relative_sign(low["q"], low["qp"], low["qn"])
+    stage_i = root["ip"] + sign_in * root["in"]
+    stage_q = root["qp"] + sign_qn * root["qn"]
+    sign_stages, coherence_stages = relative_sign(low["all"], low["i"], low["q"])
+    sign_stages = sign_stages * np.where(stage_i * stage_q < 0, -1.0, 1.0)
+    signs = np.stack([np.ones_like(sign_in), sign_in, sign_stages, sign_stages * sign_qn], axis=-1)
+    vectors = signs * np.stack([root[node] for node in NODES], axis=-1)
+
+    # the sign at each point from the reference node
+    references = np.asarray(references)
+    index = np.broadcast_to(np.maximum(references, 0)[None, :, None], vectors.shape[:2] + (1,))
+    own = np.take_along_axis(vectors, index, axis=-1)[..., 0]
+    reference = np.where(references[None, :] >= 0, own, vectors.sum(axis=-1))
+    norm = np.abs(vectors).sum(axis=-1)
+    overall = np.where(reference < 0, -1.0, 1.0)
+    faint = np.abs(reference) < 1e-3 * norm
+    for point, device in zip(*np.nonzero(faint)):
+        before = vectors[point - 1, device] * overall[point - 1, device]
+        overall[point, device] = -1.0 if np.dot(vectors[point, device], before) < 0 else 1.0
+    signs = signs * overall[..., None]
+
+    # pairs of parts that both matter but do not add coherently
+    def unresolved(first, second, coherence):
+        larger = np.maximum(first, second)
+        both = np.divide(np.minimum(first, second), larger, out=np.zeros_like(larger), where=larger > 0) > 0.1
+        return both & (coherence < COHERENT)
+    weak = (unresolved(root["ip"], root["in"], coherence_i) | unresolved(root["qp"], root["qn"], coherence_q)
+            | unresolved(np.abs(stage_i), np.abs(stage_q), coherence_stages))
+    total = sum(low[node] for node in NODES)
+    share = float(total[weak].sum() / total.sum()) if total.sum() > 0 else 0.0
+    transfers = {node: signs[..., index][:, None, :] * np.sqrt(power[node])
+                 for index, node in enumerate(NODES)}
+    return transfers, share
+
+
+def device_references(names, devices):
+    """Index in NODES of each device's first-terminal net, or -1 where that net is not held."""
+    nodes = {node: index for index, node in enumerate(NODES)}
+    return np.array([nodes.get(devices[name], -1) for name in names])
+
+
+def fitted_sources(frequency, effective):
+    """Signed white and flicker roots of each device at each point, from its effective ISF over frequency.
+
+    ``effective`` is (points, frequencies, devices); below WHITE_BELOW its
+    square is fitted by white + flicker / f, and both roots take the sign
+    at the lowest frequency.
+    """
+    low = frequency <= WHITE_BELOW
+    white, flicker = np.zeros(effective[:, 0, :].shape), np.zeros(effective[:, 0, :].shape)
+    for point in range(effective.shape[0]):
+        for device in range(effective.shape[2]):
+            level = effective[point, low, device] ** 2
+            if not level.max() > 0:
+                continue
+            white[point, device], flicker[point, device] = model.fit_flicker(
+                frequency[low], np.maximum(level, level.max() * 1e-12))
+    sign = np.where(effective[:, 0, :] < 0, -1.0, 1.0)
+    return sign * np.sqrt(white), sign * np.sqrt(flicker)
+
+
+def device_group(name):
+    return next(group for group, pattern in GROUPS.items() if re.search(pattern, name))
+
+
+def ring_device_noise(frequency, power, names, devices, isf, f_out):
+    """Free-running noise of the ring's devices, in all and by group, with the shape and the unresolved share.
+
+    The resistor CHECK is left out of the ring's noise; the frequency noise
+    density that its DC term gives, Hz/sqrt(Hz), is returned for the check.
+    """
+    references = device_references(names, {**devices, CHECK: "nbias_held"})
+    transfers, unresolved = signed_transfers(power, references)
+    effective = sum(isf[node][:, None, None] * transfers[node] for node in NODES)
+    white, flicker = fitted_sources(frequency, effective)
+    check = np.array([name == CHECK for name in names])
+    checked = f_out * abs(float(np.mean(white[:, check])))
+    white, flicker, effective = white[:, ~check], flicker[:, ~check], effective[:, :, ~check]
     # The noise falls above some hundreds of megahertz at the ring's inner
-    # nodes; its shape over the cycle, against its white level, tells each
+    # nodes; its level over the cycle, against the white level, tells each
     # harmonic of the ISF how much noise it mixes down.
-    shape = np.sum(spectra, axis=0) / white.sum()
-    return white, np.array(flicker), frequency, shape, shares
+    shape = np.sum(effective ** 2, axis=(0, 2)) / np.sum(white ** 2)
+    level = shape_function(frequency, shape)
+    groups = np.array([device_group(name) for name in names if name != CHECK])
+    noise = {"all": model.ring_noise(white.T, flicker.T, shape=level, f_out=f_out)}
+    for group in GROUPS:
+        keep = groups == group
+        noise[group] = (model.ring_noise(white[:, keep].T, flicker[:, keep].T, shape=level, f_out=f_out)
+                        if np.any(keep) else model.RingNoise(0.0, 0.0))
+    return noise, shape, unresolved, checked
+
+
+def check_reading(header, gain):
+    """Frequency noise density, Hz/sqrt(Hz), that the check resistor gives through the measured nbias gain."""
+    match = re.search(r"^\s*\.temp\s+(\S+)", pathlib.Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise BenchError(f"{header} sets no temperature")
+    kelvin = float(match.group(1)) + 273.15
+    return abs(gain) * math.sqrt(4 * BOLTZMANN * kelvin * CHECK_OHMS)
+
+
+# ---------------------------------------------------------------------------
+# Bias path
+# ---------------------------------------------------------------------------
+
+def stepped_pwl(levels, starts):
+    """PWL points holding each level from its start time, with 10 grid steps between levels."""
+    points = [f"0 {levels[0]:.6f}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points += [f"{starts[index]:.6e} {levels[index - 1]:.6f}",
+                       f"{starts[index] + 10 * GRID:.6e} {levels[index]:.6f}"]
+    return " ".join(points)
+
+
+def bias_spans(levels):
+    """Levels of nbias and pbias in each span: the bias cell's, then each input stepped either way."""
+    spans = [dict(levels)]
+    for node, step in BIAS_STEPS.items():
+        for sign in (1, -1):
+            spans.append({**levels, node: levels[node] + sign * step})
+    return spans
+
+
+def bias_gains(folder, header, netlist, ports, band, code, levels):
+    """Ring frequency against nbias and against pbias, Hz/V, from steps on sources driving the ring's pins.
+
+    The bias cell is replaced by two sources, the bench's own input to the
+    ring. Each input is stepped either way about the bias cell's level. The
+    frequency of each span is read over its settled part, which must not
+    move by more than BIAS_DRIFT of the step's change, and the two signs'
+    changes must agree within BIAS_CURVATURE.
+    """
+    spans = bias_spans(levels)
+    lengths = np.full(len(spans), BIAS_SPAN)
+    lengths[0] += START
+    starts = np.concatenate([[0.0], np.cumsum(lengths)])
+    stop = float(starts[-1])
+    data = folder / "bias_steps.txt"
+    lines = [
+        f"ring frequency against its bias inputs, band {band}, code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supply, enable, bias inputs and controls",
+        f"Vdd vdd 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
+        f"Ven en 0 PWL(0 0 {ringrun.RAMP:.6e} {{vdd}})",
+        *[f"V{node} {node} 0 PWL({stepped_pwl([span[node] for span in spans], starts)})"
+          for node in ("nbias", "pbias")],
+        "Vdet_sel det_sel 0 0",
+        *bus_sources(ports, [{"band": band, "code": code}], [0.0]),
+        "",
+        "* ring with its loads, the bias cell left out",
+        *[line for line in ring_with_loads(ports, {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"})
+          if not line.startswith("Xbias")],
+        f"Ikick 0 ip PULSE(0 {ringrun.KICK_AMPS} {ringrun.KICK_AT:.6e} 10p 10p 20p 1)",
+    ]
+    deck = folder / "bias_steps.cir"
+    deck.write_text(finish(lines, ["v(ip)", "v(in)"], data, stop, 2e-12))
+    spice.run(deck, deck.with_suffix(".log"), stop)
+    time, values = waves.read_wrdata(data, ["ip", "in"])
+    windows = settled_windows(time, values["ip"] - values["in"], starts, lengths)
+    return gains_from_steps(windows, levels), windows[0][0]
+
+
+def settled_windows(time, differential, starts, lengths):
+    """Frequency of each span over its settled part, with its early and late halves."""
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    windows = []
+    for start, length in zip(starts, lengths):
+        window = edges[(edges >= start + length - BIAS_SPAN + BIAS_SETTLE) & (edges < start + length)]
+        if len(window) < 4:
+            raise BenchError(f"{len(window)} rising edges in the span from {start:.3g} s: the ring does not run")
+        half = len(window) // 2
+        windows.append((measure.frequency(window), measure.frequency(window[:half + 1]),
+                        measure.frequency(window[half:])))
+    return windows
+
+
+def gains_from_steps(windows, levels):
+    """Hz/V of nbias and pbias from the spans of ``bias_spans``, checked for settling and curvature."""
+    nominal = windows[0][0]
+    gains = {}
+    for index, (node, step) in enumerate(BIAS_STEPS.items()):
+        up, down = windows[1 + 2 * index], windows[2 + 2 * index]
+        change = (up[0] - down[0]) / 2
+        if change == 0:
+            raise BenchError(f"the ring's frequency did not move with {node}")
+        for span, (_, early, late) in ((f"{node} up", up), (f"{node} down", down)):
+            if abs(late - early) > BIAS_DRIFT * abs(change):
+                raise BenchError(f"the ring moved by {late - early:.4g} Hz within the span with {span}, "
+                                 f"over {BIAS_DRIFT:.0%} of the step's change {change:.4g} Hz: not settled")
+        if abs((up[0] + down[0]) / 2 - nominal) > BIAS_CURVATURE * abs(change):
+            raise BenchError(f"{node} moved the ring by {up[0] - nominal:.4g} and {down[0] - nominal:.4g} Hz "
+                             "either way: the steps are not small enough to be linear")
+        gains[node] = change / step
+    return gains
+
+
+def bias_noise_run(folder, header, netlist, ports, band, code, point, gains, devices):
+    """Frequency noise of the ring from the bias cell, Hz^2/Hz, through the measured gains.
+
+    The bias cell drives the main ring and a replica ring, both held at
+    one bias point of the cycle. A source adds nbias and pbias through
+    their gains (in GHz/V, to keep the numbers moderate), so each of the
+    bias cell's devices reaches it with both paths in amplitude. Only the
+    bias cell's devices are counted.
+    """
+    names = sorted(name for name in devices if name.startswith(("n.xbias.", "r.xbias.")))
+    nets = {"inj_ip": "0", "inj_in": "0", "inj_qp": "0", "inj_qn": "0"}
+    lines = [
+        f"bias cell noise through the ring's bias gains, band {band}, code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Vdet_sel det_sel 0 0",
+        *bus_levels(ports, {"band": band, "code": code}),
+        *[f"Vf_{node} {node} 0 DC {point[node]:.6f}" + (" AC 1" if node == "ip" else "") for node in NODES],
+        "Xbias nbias pbias en vdd 0 bias",
+        ring_instance("Xring", ports, nets),
+        ring_instance("Xreplica", ports, nets),
+        f"Efm_n fm_n 0 nbias 0 {gains['nbias'] / 1e9:.6e}",
+        f"Efm fm fm_n pbias 0 {gains['pbias'] / 1e9:.6e}",
+        ".option sparse",
+        ".control",
+        "set wr_singlescale",
+        f"noise v(fm) vf_ip {BIAS_NOISE_POINTS} 1",
+        "setplot previous",
+        f"wrdata {folder / 'bias_noise.txt'} onoise_spectrum {' '.join(f'onoise_{name}' for name in names)}",
+        "let noise_done = 1",
+        "print noise_done",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "bias_noise.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_plain(deck)
+    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
+        raise BenchError(f"bias noise run did not finish, see {deck.with_suffix('.log')}")
+    frequency, values = waves.read_wrdata(folder / "bias_noise.txt", ["total"] + names)
+    density = sum(values[name] ** 2 for name in names) * 1e18
+    if not np.all(density > 0):
+        raise BenchError("the bias cell's devices give no noise at the ring's frequency")
+    return frequency, density
 
 
 def run_plain(deck):
@@ -492,35 +897,6 @@ def run_plain(deck):
             if pattern.search(line):
                 raise BenchError(f"ngspice {what} in {deck.with_suffix('.log')}: {line.strip()}")
     return text
-
-
-def device_shares(path):
-    """Share of each group of devices in the noise at the sense output.
-
-    The file is ngspice's ``print all`` of an integrated noise plot, in which
-    each device's total is a line onoise_total_<device> = value (V rms).
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no per-device noise")
-    power = dict.fromkeys(GROUPS, 0.0)
-    found = 0
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$", line)
-        if not match or re.search(r"_(1overf|corl|id|ig\w*|rd|rg|rs)$", match.group(1)):
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{path}: '{line.strip()}' holds no number") from None
-        device = match.group(1).lower()
-        group = next(name for name, pattern in GROUPS.items() if re.search(pattern, device))
-        power[group] += value ** 2
-        found += 1
-    total = sum(power.values())
-    if found == 0 or not total > 0:
-        raise BenchError(f"{path}: no device noise found")
-    return {name: value / total for name, value in power.items()}
 
 
 def shape_function(frequency, shape):
@@ -699,29 +1075,51 @@ def characterise(folder, header, netlist, vdd, noise=True):
     tuning, code = find_tuning(folder, header, netlist, ports, vdd)
     period = 1 / tuning.at(code)
     details = {"code": code}
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    if noise:
+        levels, devices = bias_levels(folder, header, netlist, ports, tuning.band, code, vdd)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         injected = pool.submit(inject_run, folder, header, netlist, ports, tuning.band, code, period)
         if noise:
             kicked = pool.submit(kick_run, folder, header, netlist, ports, tuning.band, code, period)
+            stepped = pool.submit(bias_gains, folder, header, netlist, ports, tuning.band, code, levels)
             time, values, kicks = kicked.result()
+            gains, bias_frequency = stepped.result()
         data, details["inject_gear"] = injected.result()
     curve, details["inject_period"], slew = correction_curve(data, vdd)
     if not noise:
         return model.Parameters(tuning, curve, model.RingNoise(0.0, 0.0), 0.0, F_REF), details
 
+    # impulse sensitivity of each node, both signs alike
     phases, shifts, period, first_rise = kick_shifts(time, values, kicks, period)
-    isf = model.isf_from_kicks(phases, shifts, KICK_CHARGE, BIAS_POINTS)
+    nodes, charges = kick_plan(kicks)
+    isf, mismatch = node_isfs(phases, shifts, nodes, charges)
+    for node, gap in mismatch.items():
+        if not gap <= KICK_MISMATCH:
+            raise BenchError(f"kicks of either sign on {node} gave ISFs {gap:.0%} apart (rms), "
+                             f"over the {KICK_MISMATCH:.0%} allowed: the kicks are not linear")
+    if abs(bias_frequency * period - 1) > 0.02:
+        raise BenchError(f"on bias sources the ring ran at {bias_frequency / 1e9:.4f} GHz, "
+                         f"not near its {1 / period / 1e9:.4f} GHz on the bias cell")
+
+    # the ring's own devices, then the bias path
     points = bias_points(time, values, first_rise, period)
-    white, flicker, frequency, shape, shares = noise_run(folder, header, netlist, ports, tuning.band, code,
-                                                         points)
-    ring_noise = model.ring_noise(isf, white, flicker, shape=shape_function(frequency, shape), f_out=1 / period)
+    frequency, power, names = noise_run(folder, header, netlist, ports, tuning.band, code, points, levels, devices)
+    ring, shape, unresolved, checked = ring_device_noise(frequency, power, names, devices, isf, 1 / period)
+    expected = check_reading(header, gains["nbias"])
+    if abs(checked / expected - 1) > CHECK_TOLERANCE:
+        raise BenchError(f"a known noise on nbias moved the ring by {checked:.4g} Hz/sqrt(Hz) through the ISFs "
+                         f"and by {expected:.4g} through the measured gain, over {CHECK_TOLERANCE:.0%} apart")
+    point = {node: points[node][0] for node in NODES}
+    fm_frequency, fm_density = bias_noise_run(folder, header, netlist, ports, tuning.band, code, point, gains,
+                                              devices)
+    bias_noise = model.fm_noise(fm_frequency, fm_density, 1 / period)
     jitter = pulse_noise(folder, header, netlist, slew, vdd)
-    weights = {index: isf[index] ** 2 * white[index] for index in shares}
-    split = {name: float(sum(weights[index] * shares[index][name] for index in shares) / sum(weights.values()))
-             for name in GROUPS}
-    details.update(isf=isf, white=white, flicker=flicker, period=period, kick_phases=phases,
-                   kick_shifts=shifts, shape_frequency=frequency, shape=shape, ring_split=split)
-    return model.Parameters(tuning, curve, ring_noise, jitter, F_REF), details
+    details.update(isf=isf, kick_mismatch=mismatch, period=period, kick_phases=phases, kick_shifts=shifts,
+                   shape_frequency=frequency, shape=shape, ring_groups=ring, sign_unresolved=unresolved,
+                   check_ratio=checked / expected,
+                   bias_levels=levels, bias_gains=gains, fm_frequency=fm_frequency, fm_density=fm_density)
+    parameters = model.Parameters(tuning, curve, ring["all"], jitter, F_REF, bias_noise=bias_noise)
+    return parameters, details
 
 
 # ---------------------------------------------------------------------------
@@ -748,16 +1146,25 @@ def cpu_minutes(who):
 
 def write_phase_noise(path, spectra, f_out=F_OUT):
     """Phase noise L(f) in dBc/Hz by source, from timing spectra in s^2/Hz."""
-    names = ["ring_white", "ring_flicker", "pulse", "code_steps"]
+    names = ["ring_white", "ring_flicker", "bias", "pulse", "total", "wander"]
     frequency = spectra["frequency"]
-    total = sum(np.nan_to_num(spectra[name]) for name in names)
-    columns = [spectra[name] for name in names] + [total]
     with open(path, "w") as stream:
-        stream.write("frequency_hz," + ",".join(names) + ",total\n")
+        stream.write("frequency_hz," + ",".join(names) + "\n")
         for index, value in enumerate(frequency):
-            levels = [10 * math.log10(max((2 * math.pi * f_out) ** 2 * column[index] / 2, 1e-300))
-                      if np.isfinite(column[index]) else float("nan") for column in columns]
+            levels = [10 * math.log10(max((2 * math.pi * f_out) ** 2 * spectra[name][index] / 2, 1e-300))
+                      if np.isfinite(spectra[name][index]) else float("nan") for name in names]
             stream.write(f"{value:.6e}," + ",".join(f"{level:.3f}" for level in levels) + "\n")
+
+
+def flicker_corner(noise, low=1e4, high=1e8, points=40):
+    """1/f^3 corner of a free-running timing spectrum, from a fit of f^2 S(f) = white + flicker / f."""
+    frequency = np.geomspace(low, high, points)
+    white, flicker = model.fit_flicker(frequency, noise.psd(frequency) * frequency ** 2)
+    return flicker / white if white > 0 else math.inf
+
+
+def label(detune):
+    return f"{'m' if detune < 0 else 'p'}{abs(detune) * 100:03.0f}"
 
 
 def report(parameters, details, folder):
@@ -769,28 +1176,46 @@ def report(parameters, details, folder):
     print(f"supply_ghz_per_v = {tuning.supply_gain / 1e9:.4f}")
     print(f"a_rad = {curve.strength:.4f}")
     print(f"lock_range_pct = {curve.half_range / model.RATIO * 100:.4f}")
+    for node, gap in details["kick_mismatch"].items():
+        print(f"kick_mismatch_{node}_pct = {gap * 100:.2f}")
+    for node, level in details["bias_levels"].items():
+        print(f"{node}_v = {level:.5f}")
+    for node, gain in details["bias_gains"].items():
+        print(f"{node}_gain_ghz_per_v = {gain / 1e9:.4f}")
     print(f"ring_white_s2hz = {parameters.ring_noise.white:.4e}")
     print(f"ring_flicker_s2hz2 = {parameters.ring_noise.flicker:.4e}")
+    print(f"ring_sign_unresolved_share = {details['sign_unresolved']:.4f}")
+    print(f"bias_check_ratio = {details['check_ratio']:.4f}")
+    print(f"ring_corner_hz = {parameters.ring_noise.corner:.4g}")
+    print(f"bias_corner_hz = {flicker_corner(parameters.bias_noise):.4g}")
+    print(f"corner_hz = {flicker_corner(model.replica_noise(parameters)):.4g}")
     print(f"pulse_jitter_fs = {parameters.pulse_jitter * 1e15:.2f}")
-    worst = None
+    frequency = model.frequencies()
+    worst, wanders = None, {}
     for detune in DETUNES:
-        parts, spectra = model.jitter(parameters, float(detune))
-        label = f"{'m' if detune < 0 else 'p'}{abs(detune) * 100:03.0f}"
-        slope = float(curve.slope(np.array([curve.locked_phase(float(detune))]))[0])
-        print(f"slope_d{label} = {slope:.4f}")
+        detune = float(detune)
+        parts, spectra = model.jitter(parameters, detune)
+        wanders[detune] = model.wander(parameters, detune, seeds=SEEDS)
+        print(f"slope_d{label(detune)} = {model.lock_slope(parameters, detune):.4f}")
         for name, value in parts.items():
-            print(f"rj_{name}_ps_d{label} = {value * 1e12:.4f}")
+            print(f"rj_{name}_ps_d{label(detune)} = {value * 1e12:.4f}")
+        print(f"wander_ps_d{label(detune)} = {wanders[detune][0] * 1e12:.4f}")
         if worst is None or parts["total"] > worst[1]["total"]:
             worst = (detune, parts, spectra)
-    write_phase_noise(folder / "phase_noise.csv", worst[2])
-    print(f"rj_worst_detune = {worst[0]:.3f}")
-    for name, value in worst[1].items():
-        if name != "total":
-            print(f"rj_{name}_ps = {value * 1e12:.4f}")
-    # the ring's white part split by the devices' shares of its noise current
-    for name, share in details["ring_split"].items():
-        print(f"rj_ring_white_{name}_ps = {worst[1]['ring_white'] * math.sqrt(share) * 1e12:.4f}")
-    print(f"rj_ps = {worst[1]['total'] * 1e12:.4f}")
+    detune, parts, spectra = worst
+    write_phase_noise(folder / "phase_noise.csv", {**spectra, "wander": wanders[detune][1]})
+    print(f"rj_worst_detune = {detune:.3f}")
+    for name in ("ring", "ring_white", "ring_flicker"):
+        print(f"rj_{name}_ps = {parts[name] * 1e12:.4f}")
+    for group, noise in details["ring_groups"].items():
+        if group != "all":
+            value = model.rms(frequency, model.high_passed(parameters, noise, frequency, detune))
+            print(f"rj_ring_{group}_ps = {value * 1e12:.4f}")
+    print(f"rj_bias_ps = {parts['bias'] * 1e12:.4f}")
+    print(f"rj_pulse_ps = {parts['pulse'] * 1e12:.4f}")
+    print(f"wander_ps = {wanders[detune][0] * 1e12:.4f}")
+    print(f"wander_worst_ps = {max(value for value, _ in wanders.values()) * 1e12:.4f}")
+    print(f"rj_ps = {parts['total'] * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,8 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 SOURCES = {"ring_white": "ring devices, white", "ring_flicker": "ring devices, flicker",
-           "pulse": "pulse path", "code_steps": "replica code steps", "total": "total"}
+           "bias": "bias path", "pulse": "pulse path", "total": "random jitter, total",
+           "wander": "wander, replica code steps"}
 
 
 def read(path):
@@ -47,7 +48,7 @@ def main():
         total = name == "total"
         axes.semilogx([f for f, _ in values], [v for _, v in values], label=label,
                       linewidth=1.5 if total else 1, color="black" if total else None,
-                      linestyle="--" if total else "-")
+                      linestyle=":" if name == "wander" else "--" if total else "-")
     axes.set_xlabel("Offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Output phase noise by source at the worst detune, model estimate, tt", fontsize=10)

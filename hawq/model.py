@@ -134,6 +134,53 @@ class RingNoise:
         frequency = np.asarray(frequency, dtype=float)
         return self.white / frequency ** 2 + self.flicker / frequency ** 3
 
+    @property
+    def corner(self):
+        """Frequency where the 1/f^3 part meets the 1/f^2 part, Hz."""
+        return self.flicker / self.white if self.white > 0 else math.inf
+
+
+@dataclasses.dataclass
+class Spectrum:
+    """Free-running timing noise given as a table, s^2/Hz, log-log interpolated.
+
+    Beyond the table the spectrum goes on along the slope of its last two
+    points at either end.
+    """
+    frequency: np.ndarray
+    density: np.ndarray
+
+    def __post_init__(self):
+        self.frequency = np.asarray(self.frequency, dtype=float)
+        self.density = np.asarray(self.density, dtype=float)
+        if self.frequency.ndim != 1 or self.frequency.shape != self.density.shape or len(self.frequency) < 2:
+            raise ValueError("a spectrum needs two points or more, with a level at each frequency")
+        if not (np.all(np.isfinite(self.density)) and np.all(self.density > 0)):
+            raise ValueError("a spectrum's levels must be positive numbers")
+        if not (np.all(self.frequency > 0) and np.all(np.diff(self.frequency) > 0)):
+            raise ValueError("a spectrum's frequencies must be positive and rise")
+
+    def psd(self, frequency):
+        logs, levels = np.log(self.frequency), np.log(self.density)
+        at = np.log(np.asarray(frequency, dtype=float))
+        inside = np.interp(at, logs, levels)
+        low = levels[0] + (at - logs[0]) * (levels[1] - levels[0]) / (logs[1] - logs[0])
+        high = levels[-1] + (at - logs[-1]) * (levels[-1] - levels[-2]) / (logs[-1] - logs[-2])
+        return np.exp(np.where(at < logs[0], low, np.where(at > logs[-1], high, inside)))
+
+
+@dataclasses.dataclass
+class Combined:
+    """Independent noises of one ring added in power."""
+    parts: tuple
+
+    def psd(self, frequency):
+        return sum(part.psd(frequency) for part in self.parts)
+
+
+def silent():
+    return RingNoise(0.0, 0.0)
+
 
 @dataclasses.dataclass
 class Logic:
@@ -153,6 +200,7 @@ class Parameters:
     pulse_jitter: float    # rms timing error of one pulse, s
     f_ref: float = 500e6
     logic: Logic = dataclasses.field(default_factory=Logic)
+    bias_noise: object = dataclasses.field(default_factory=silent)   # the bias path, RingNoise or Spectrum
 
     @property
     def period(self):
@@ -387,36 +435,61 @@ def injection_transfer(slope, frequency, f_ref):
     return np.abs(1 - inverse) ** 2 / denominator, slope ** 2 / denominator
 
 
+def lock_slope(parameters, detune):
+    curve = parameters.curve
+    return float(curve.slope(np.array([curve.locked_phase(detune)]))[0])
+
+
+def high_passed(parameters, noise, frequency, detune):
+    """Timing spectrum of the main ring from one of its free-running noises, through the injection."""
+    high_pass, _ = injection_transfer(lock_slope(parameters, detune), frequency, parameters.f_ref)
+    return noise.psd(frequency) * high_pass
+
+
 def ring_psd(parameters, frequency, detune):
-    slope = float(parameters.curve.slope(np.array([parameters.curve.locked_phase(detune)]))[0])
-    high_pass, _ = injection_transfer(slope, frequency, parameters.f_ref)
-    white = parameters.ring_noise.white / np.asarray(frequency) ** 2 * high_pass
-    flicker = parameters.ring_noise.flicker / np.asarray(frequency) ** 3 * high_pass
+    """White and flicker parts of the ring's own devices, through the injection."""
+    noise = parameters.ring_noise
+    white = high_passed(parameters, RingNoise(noise.white, 0.0), frequency, detune)
+    flicker = high_passed(parameters, RingNoise(0.0, noise.flicker), frequency, detune)
     return white, flicker
 
 
 def pulse_psd(parameters, frequency, detune):
     """Pulse timing errors, white over the reference's Nyquist band, through the injection."""
-    slope = float(parameters.curve.slope(np.array([parameters.curve.locked_phase(detune)]))[0])
-    _, low_pass = injection_transfer(slope, frequency, parameters.f_ref)
+    _, low_pass = injection_transfer(lock_slope(parameters, detune), frequency, parameters.f_ref)
     return 2 * parameters.pulse_jitter ** 2 / parameters.f_ref * low_pass
 
 
-def code_step_jitter(parameters, detune, cycles=2 ** 17, seed=1):
-    """Jitter of the main ring from the replica's integral code steps, s rms.
+def replica_noise(parameters):
+    """Free-running noise of the replica, the same ring on the same bias as the main ring."""
+    return Combined((parameters.ring_noise, parameters.bias_noise))
 
-    The replica runs on its own ring noise under the bang-bang loop, with
-    the code that matches the reference on an integer boundary, the worst
-    case for the main ring, which then steps one LSB back and forth.
+
+def code_step_wander(parameters, detune, cycles=2 ** 17, seeds=(1, 2, 3, 4)):
+    """Wander of the main ring from the replica's integral code steps, s rms over the seeds.
+
+    The replica runs on its own free-running noise under the bang-bang loop
+    with the gains and the hysteresis that ``parameters.logic`` holds, and
+    with the code that matches the reference on an integer boundary, where
+    the main ring's base code steps most often. Each seed is one run; the
+    figure is the root of the mean square over the seeds. Returns it with
+    the run of the first seed.
     """
-    if not parameters.ring_noise.white > 0:
+    noise = replica_noise(parameters)
+    if not noise.psd(np.array([1e6]))[0] > 0:
         raise ValueError("the replica has no noise, so its code steps would be a noiseless limit cycle")
-    generator = np.random.default_rng(seed)
-    replica = timing_noise(parameters.ring_noise, cycles, parameters.f_ref, generator)
-    silent = np.zeros(cycles)
+    if len(seeds) == 0:
+        raise ValueError("at least one seed is needed")
     placed = with_matching_fraction(parameters, BOUNDARY)
-    run = simulate(placed, cycles, detune, noise=(silent, replica, silent))
-    return band_rms(run.mean[cycles // 8:], parameters.f_ref), run
+    quiet = np.zeros(cycles)
+    squares, first = [], None
+    for seed in seeds:
+        replica = timing_noise(noise, cycles, parameters.f_ref, np.random.default_rng(seed))
+        run = simulate(placed, cycles, detune, noise=(quiet, replica, quiet))
+        squares.append(band_rms(run.mean[cycles // 8:], parameters.f_ref) ** 2)
+        if first is None:
+            first = run
+    return math.sqrt(float(np.mean(squares))), first
 
 
 def timing_noise(noise, cycles, f_ref, generator):
@@ -428,7 +501,7 @@ def timing_noise(noise, cycles, f_ref, generator):
     """
     bins = np.fft.rfftfreq(cycles, 1 / f_ref)
     target = np.zeros_like(bins)
-    target[1:] = 4 * math.pi ** 2 * (noise.white + noise.flicker / bins[1:]) / f_ref ** 2
+    target[1:] = (2 * math.pi * bins[1:]) ** 2 * noise.psd(bins[1:]) / f_ref ** 2
     target[0] = target[1]
     gain = np.sqrt(target * f_ref / 2)
     return np.fft.irfft(np.fft.rfft(generator.normal(0.0, 1.0, cycles)) * gain, cycles)
@@ -470,22 +543,32 @@ def band_rms(signal, rate, low=BAND_LOW, high=BAND_HIGH):
 
 
 def jitter(parameters, detune, points=400):
-    """Integrated random jitter by source at one detune, s rms, with the spectra."""
+    """Random jitter by source at one detune, s rms, with the spectra.
+
+    The parts are independent and add in power into ``total``. The
+    replica's code steps are wander, which ``code_step_wander`` gives apart.
+    """
     frequency = frequencies(points=points)
     white, flicker = ring_psd(parameters, frequency, detune)
-    pulses = pulse_psd(parameters, frequency, detune)
-    code, run = code_step_jitter(parameters, detune)
-    bins, density = periodogram(run.mean[len(run.mean) // 8:], parameters.f_ref)
-    parts = {
-        "ring_white": rms(frequency, white),
-        "ring_flicker": rms(frequency, flicker),
-        "pulse": rms(frequency, pulses),
-        "code_steps": code,
+    spectra = {
+        "frequency": frequency,
+        "ring_white": white,
+        "ring_flicker": flicker,
+        "bias": high_passed(parameters, parameters.bias_noise, frequency, detune),
+        "pulse": pulse_psd(parameters, frequency, detune),
     }
-    parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
-    spectra = {"frequency": frequency, "ring_white": white, "ring_flicker": flicker, "pulse": pulses,
-               "code_steps": binned(bins, density, frequency)}
+    parts = {name: rms(frequency, spectra[name]) for name in ("ring_white", "ring_flicker", "bias", "pulse")}
+    parts["ring"] = math.hypot(parts["ring_white"], parts["ring_flicker"])
+    parts["total"] = math.sqrt(sum(parts[name] ** 2 for name in ("ring", "bias", "pulse")))
+    spectra["total"] = white + flicker + spectra["bias"] + spectra["pulse"]
     return parts, spectra
+
+
+def wander(parameters, detune, points=400, **options):
+    """Wander from the replica's code steps at one detune, s rms, with its spectrum on the jitter's grid."""
+    value, run = code_step_wander(parameters, detune, **options)
+    bins, density = periodogram(run.mean[len(run.mean) // 8:], parameters.f_ref)
+    return value, binned(bins, density, frequencies(points=points))
 
 
 # ---------------------------------------------------------------------------
@@ -535,53 +618,100 @@ def fit_flicker(frequency, psd):
     return max(float(white), 0.0), max(float(flicker), 0.0)
 
 
-def ring_noise(isf, white, flicker, stages=2, shape=None, f_out=None):
-    """Free-running timing spectrum of a ring from its ISF and its noise along a cycle.
+def effective_isf(isf, transfers):
+    """ISF of one noise source, its signed transfer into each node times that node's ISF.
 
-    ``isf`` holds the timing shift per unit differential charge (s/C) at
-    evenly spaced phases of one stage's cycle, ``white`` (A^2/Hz) and
-    ``flicker`` (A^2, the coefficient of 1/f) the differential noise current
-    of that stage at the same phases. The stages are alike and uncorrelated.
-
-    The noise current is taken as one stationary noise whose level follows
-    the bias along the cycle, so the ISF weighted by its root level, g, is
-    split into harmonics g_k. Harmonic k mixes the noise near k f_out down,
-    where ``shape`` (a function of frequency, 1 at low frequency) gives its
-    level; without it the noise is white at every frequency. Flicker moves
-    the frequency through the cycle's mean of isf * sqrt(flicker), which
-    treats the stage's flicker as one source.
+    ``isf`` maps a node to its ISF (s/C) and ``transfers`` the same nodes to
+    the source's signed root density of current into them (A/sqrt(Hz)),
+    both at the same phases of the cycle. The nodes' parts of one source add
+    in amplitude, so a source shared by two stages is coherent.
     """
-    isf, white, flicker = (np.asarray(value, dtype=float) for value in (isf, white, flicker))
-    if not (isf.shape == white.shape == flicker.shape and isf.ndim == 1 and len(isf) >= 4):
-        raise ValueError("ISF and noise must be lists of the same phases, four or more")
-    if np.any(white < 0) or np.any(flicker < 0) or not np.all(np.isfinite(isf)):
-        raise ValueError("noise must be positive and the ISF finite")
-    harmonics = np.fft.rfft(isf * np.sqrt(white)) / len(isf)
+    missing = sorted(set(transfers) - set(isf))
+    if missing:
+        raise ValueError(f"no ISF for the nodes {', '.join(missing)}")
+    parts = [np.asarray(isf[node], dtype=float) * np.asarray(value, dtype=float)
+             for node, value in transfers.items()]
+    if not parts or any(part.shape != parts[0].shape for part in parts):
+        raise ValueError("transfers and ISFs must be lists of the same phases")
+    return np.sum(parts, axis=0)
+
+
+def ring_noise(white, flicker, shape=None, f_out=None):
+    """Free-running timing spectrum of a ring from the effective ISFs of its noise sources.
+
+    ``white`` and ``flicker`` hold one row per independent source: its
+    effective ISF (``effective_isf``) at evenly spaced phases of the cycle,
+    with the root of the source's white level (A/sqrt(Hz)) and of its
+    flicker coefficient (the level times the frequency) as the densities.
+    Every sign is kept. Harmonic k of a white row mixes the noise near
+    k f_out down, where ``shape`` (a function of frequency, 1 at low
+    frequency) gives its level; without it the noise is white at every
+    frequency. Flicker moves the frequency through each row's mean, its DC
+    term, so a source whose parts cancel over the cycle upconverts none.
+    Rows add in power.
+    """
+    white, flicker = np.atleast_2d(np.asarray(white, dtype=float)), np.atleast_2d(np.asarray(flicker, dtype=float))
+    if white.shape != flicker.shape or white.ndim != 2 or white.shape[1] < 4:
+        raise ValueError("white and flicker must be rows of the same sources at four phases or more")
+    if not (np.all(np.isfinite(white)) and np.all(np.isfinite(flicker))):
+        raise ValueError("an effective ISF holds NaN or infinity")
+    points = white.shape[1]
+    harmonics = np.fft.rfft(white, axis=1) / points
     power = np.abs(harmonics) ** 2
-    power[1:] *= 2
-    if len(isf) % 2 == 0:
-        power[-1] /= 2
+    power[:, 1:] *= 2
+    if points % 2 == 0:
+        power[:, -1] /= 2
     if shape is not None:
-        power[1:] *= np.array([shape(number * f_out) for number in range(1, len(power))])
-    frequency_noise = stages * power.sum()
-    flicker_noise = stages * np.mean(isf * np.sqrt(flicker)) ** 2
+        power[:, 1:] *= np.array([shape(number * f_out) for number in range(1, power.shape[1])])
+    frequency_noise = float(power.sum())
+    flicker_noise = float(np.sum(np.mean(flicker, axis=1) ** 2))
     return RingNoise(frequency_noise / (4 * math.pi ** 2), flicker_noise / (4 * math.pi ** 2))
 
 
-def isf_from_kicks(kick_phases, shifts, charge, points):
-    """ISF at evenly spaced phases from kicks at scattered phases, s/C.
+def fm_noise(frequency, density, f_out):
+    """Timing spectrum (s^2/Hz) of a ring whose frequency moves with the given density (Hz^2/Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    return Spectrum(frequency, np.asarray(density, dtype=float) / (f_out * 2 * math.pi * frequency) ** 2)
 
-    Each kick's timing shift (s, positive later) is divided by its charge,
-    and the samples are fitted by a Fourier series of one harmonic for
-    every four kicks, 5 at most.
+
+def isf_from_kicks(kick_phases, shifts, charges, points, phases=None):
+    """ISF from kicks at scattered phases, s/C, at evenly spaced phases or at ``phases``.
+
+    Each kick's timing shift (s, positive later) is divided by its own
+    charge (C, signed), and the samples are fitted by a Fourier series of
+    one harmonic for every four kicks, 5 at most.
     """
     kick_phases = np.asarray(kick_phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
-    if kick_phases.shape != shifts.shape or len(shifts) < 10:
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), shifts.shape)
+    if kick_phases.shape != shifts.shape or kick_phases.ndim != 1 or len(shifts) < 10:
         raise ValueError("ten kicks or more with a shift each are needed")
-    if not (np.all(np.isfinite(shifts)) and charge != 0):
-        raise ValueError("shift is not finite or the charge is zero")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(kick_phases)) and np.all(charges != 0)):
+        raise ValueError("a shift or a phase is not finite, or a charge is zero")
     harmonics = min(5, len(shifts) // 4)
     matrix = basis(kick_phases, harmonics)
-    coefficients, *_ = np.linalg.lstsq(matrix, shifts / charge, rcond=None)
-    return basis(np.arange(points) / points, harmonics) @ coefficients
+    coefficients, *_ = np.linalg.lstsq(matrix, shifts / charges, rcond=None)
+    at = np.arange(points) / points if phases is None else np.asarray(phases, dtype=float)
+    return basis(at, harmonics) @ coefficients
+
+
+def kick_mismatch(kick_phases, shifts, charges, points=64):
+    """Rms gap between the ISFs of the positive and the negative kicks, over the rms of their mean.
+
+    Both signs are fitted alone with the same number of harmonics, so a
+    ring that kicks keep linear gives the same ISF from either.
+    """
+    kick_phases, shifts = np.asarray(kick_phases, dtype=float), np.asarray(shifts, dtype=float)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), shifts.shape)
+    positive, negative = charges > 0, charges < 0
+    count = min(np.count_nonzero(positive), np.count_nonzero(negative))
+    if count < 10:
+        raise ValueError(f"{count} kicks of the rarer sign, ten of each are needed")
+    harmonics = min(5, count // 4)
+    fits = []
+    for keep in (positive, negative):
+        matrix = basis(kick_phases[keep], harmonics)
+        coefficients, *_ = np.linalg.lstsq(matrix, shifts[keep] / charges[keep], rcond=None)
+        fits.append(basis(np.arange(points) / points, harmonics) @ coefficients)
+    mean = (fits[0] + fits[1]) / 2
+    return float(np.sqrt(np.mean((fits[0] - fits[1]) ** 2)) / np.sqrt(np.mean(mean ** 2)))

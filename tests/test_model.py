@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_model.py: phase map, jitter integrals, step error and fits
 # ---------------------------------------------------------------------------
+import dataclasses
 import math
 
 import numpy as np
@@ -207,15 +208,105 @@ def test_injection_high_pass_and_low_pass():
 
 def test_ring_noise_from_a_flat_isf_and_white_current():
     isf = np.full(16, 2e3)                              # s/C
-    white = np.full(16, 1e-22)                          # A^2/Hz
-    noise = model.ring_noise(isf, white, np.zeros(16), stages=2)
-    assert noise.white == pytest.approx(2 * 2e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-12)
+    root = math.sqrt(1e-22)                             # A/sqrt(Hz)
+    noise = model.ring_noise(isf * root, np.zeros(16))
+    assert noise.white == pytest.approx(2e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-12)
     assert noise.flicker == 0
-    # a sign-alternating ISF cancels the flicker but not the white noise
-    alternating = np.tile([2e3, -2e3], 8)
-    other = model.ring_noise(alternating, white, np.full(16, 1e-16))
-    assert other.white == pytest.approx(noise.white)
-    assert other.flicker == pytest.approx(0.0, abs=1e-40)
+    both = model.ring_noise(np.vstack([isf * root, isf * root]), np.zeros((2, 16)))
+    assert both.white == pytest.approx(2 * noise.white, rel=1e-12)
+
+
+def test_signed_single_device_isf_gives_the_known_flicker_level():
+    # a device on ip alone, whose ISF has a DC term of 500 s/C
+    phases = np.arange(64) / 64
+    isf_ip = 500.0 + 3e3 * np.sin(2 * math.pi * phases)
+    isf = {"ip": isf_ip, "in": 500.0 - 3e3 * np.sin(2 * math.pi * phases)}
+    level = 1e-16                                       # A^2, flicker coefficient
+    root = np.full(64, math.sqrt(level))
+    noise = model.ring_noise(np.zeros(64), model.effective_isf(isf, {"ip": root}))
+    assert noise.flicker == pytest.approx(500.0 ** 2 * level / (4 * math.pi ** 2), rel=1e-9)
+    # the same current out of the other side has the DC term of the other sign, same level
+    other = model.ring_noise(np.zeros(64), model.effective_isf(isf, {"in": -root}))
+    assert other.flicker == pytest.approx(noise.flicker, rel=1e-9)
+    assert np.mean(model.effective_isf(isf, {"in": -root})) < 0 < np.mean(model.effective_isf(isf, {"ip": root}))
+
+
+def test_a_device_noisy_on_half_the_cycle_upconverts_through_a_differential_isf():
+    phases = np.arange(256) / 256
+    sine = np.sin(2 * math.pi * phases)
+    isf = 3e3 * sine                                    # no DC term
+    level = 1e-16
+    on = np.where(sine > 0, math.sqrt(level), 0.0)      # conducting half the cycle
+    noise = model.ring_noise(np.zeros(256), isf * on)
+    assert noise.flicker == pytest.approx((3e3 / math.pi) ** 2 * level / (4 * math.pi ** 2), rel=2e-3)
+    # noisy all the cycle, the same device upconverts nothing
+    flat = model.ring_noise(np.zeros(256), isf * math.sqrt(level))
+    assert flat.flicker == pytest.approx(0.0, abs=1e-12 * noise.flicker)
+
+
+def test_relative_signs_into_two_nodes_add_or_cancel():
+    phases = np.arange(32) / 32
+    isf = {"ip": 2e3 * np.cos(2 * math.pi * phases), "in": -2e3 * np.cos(2 * math.pi * phases)}
+    root = np.full(32, 1e-11)
+    one = model.ring_noise(model.effective_isf(isf, {"ip": root}), np.zeros(32))
+    opposite = model.ring_noise(model.effective_isf(isf, {"ip": root, "in": -root}), np.zeros(32))
+    same = model.ring_noise(model.effective_isf(isf, {"ip": root, "in": root}), np.zeros(32))
+    assert opposite.white == pytest.approx(4 * one.white, rel=1e-12)
+    assert same.white == pytest.approx(0.0, abs=1e-12 * one.white)
+
+
+def test_a_shared_source_adds_in_amplitude_over_two_stages():
+    phases = np.arange(16) / 16
+    isf = {"ip": np.full(16, 1.5e3), "qp": np.full(16, 1.5e3)}
+    root = np.full(16, 1e-11)
+    stage = model.ring_noise(model.effective_isf(isf, {"ip": root}), model.effective_isf(isf, {"ip": root}))
+    shared = model.effective_isf(isf, {"ip": root, "qp": root})
+    coherent = model.ring_noise(shared, shared)
+    rows = np.vstack([model.effective_isf(isf, {"ip": root}), model.effective_isf(isf, {"qp": root})])
+    independent = model.ring_noise(rows, rows)
+    assert coherent.white == pytest.approx(4 * stage.white, rel=1e-12)
+    assert coherent.flicker == pytest.approx(4 * stage.flicker, rel=1e-12)
+    assert independent.white == pytest.approx(2 * stage.white, rel=1e-12)
+    assert independent.flicker == pytest.approx(2 * stage.flicker, rel=1e-12)
+    # with ISFs a quarter period apart, only the DC term keeps the factor 4
+    isf = {"ip": 1e3 + 2e3 * np.cos(2 * math.pi * phases), "qp": 1e3 + 2e3 * np.sin(2 * math.pi * phases)}
+    shared = model.effective_isf(isf, {"ip": root, "qp": root})
+    alone = model.effective_isf(isf, {"ip": root})
+    assert model.ring_noise(shared, shared).flicker == pytest.approx(
+        4 * model.ring_noise(alone, alone).flicker, rel=1e-12)
+
+
+def test_effective_isf_rejects_a_node_without_an_isf():
+    with pytest.raises(ValueError):
+        model.effective_isf({"ip": np.ones(16)}, {"qn": np.ones(16)})
+    with pytest.raises(ValueError):
+        model.effective_isf({"ip": np.ones(16)}, {"ip": np.ones(8)})
+    with pytest.raises(ValueError):
+        model.ring_noise(np.ones((2, 16)), np.ones((3, 16)))
+
+
+def test_fm_noise_of_white_frequency_noise_is_a_white_timing_noise():
+    frequency = np.geomspace(1e3, 1e10, 30)
+    level = 1e6                                         # Hz^2/Hz
+    spectrum = model.fm_noise(frequency, np.full(30, level), 4e9)
+    expected = model.RingNoise(level / (4 * math.pi ** 2 * 4e9 ** 2), 0.0)
+    check = np.array([2e4, 3e7, 2e8])
+    assert np.allclose(spectrum.psd(check), expected.psd(check), rtol=1e-9)
+    # beyond the table the slope goes on
+    assert spectrum.psd(np.array([1e2]))[0] == pytest.approx(expected.psd(np.array([1e2]))[0], rel=1e-9)
+
+
+@pytest.mark.parametrize("broken", ["negative", "order", "short"])
+def test_spectrum_rejects_a_garbled_table(broken):
+    frequency, density = np.array([1e3, 1e4, 1e5]), np.array([1e-20, 1e-22, 1e-24])
+    if broken == "negative":
+        density[1] = -1e-22
+    elif broken == "order":
+        frequency = frequency[::-1].copy()
+    else:
+        frequency, density = frequency[:1], density[:1]
+    with pytest.raises(ValueError):
+        model.Spectrum(frequency, density)
 
 
 def test_timing_noise_has_the_white_variance():
@@ -278,27 +369,45 @@ def test_fit_flicker_recovers_white_and_corner():
         model.fit_flicker(frequency, np.full_like(frequency, np.nan))
 
 
-def test_isf_from_kicks_recovers_a_sine():
+def test_isf_from_kicks_recovers_a_sine_from_kicks_of_both_signs():
     phases = (np.arange(24) * 7 / 24) % 1.0
-    charge = 0.5e-15
+    charges = np.where(np.arange(24) % 2 == 0, 0.5e-15, -0.5e-15)
     isf = 3e3 * np.sin(2 * math.pi * phases) + 500.0
-    recovered = model.isf_from_kicks(phases, isf * charge, charge, 16)
+    recovered = model.isf_from_kicks(phases, isf * charges, charges, 16)
     grid = np.arange(16) / 16
     assert np.allclose(recovered, 3e3 * np.sin(2 * math.pi * grid) + 500.0, rtol=0, atol=1e-6)
+    shifted = model.isf_from_kicks(phases, isf * charges, charges, 16, phases=grid - 0.5)
+    assert np.allclose(shifted, -3e3 * np.sin(2 * math.pi * grid) + 500.0, rtol=0, atol=1e-6)
     with pytest.raises(ValueError):
-        model.isf_from_kicks(phases[:8], isf[:8] * charge, charge, 16)
+        model.isf_from_kicks(phases[:8], isf[:8] * charges[:8], charges[:8], 16)
+    with pytest.raises(ValueError):
+        model.isf_from_kicks(phases, isf * charges, np.where(charges > 0, charges, 0.0), 16)
+
+
+@pytest.mark.parametrize("first", [1, -1])
+def test_kick_mismatch_finds_a_kick_that_is_not_linear(first):
+    phases = (np.arange(48) * 17 / 48) % 1.0
+    charges = first * np.where((np.arange(48) // 2) % 2 == 0, 0.2e-15, -0.2e-15)
+    isf = 3e3 * np.sin(2 * math.pi * phases) + 500.0
+    assert model.kick_mismatch(phases, isf * charges, charges) == pytest.approx(0.0, abs=1e-9)
+    # a shift with a square term of 20% of the linear one at this charge
+    square = 0.2 * 3e3 / 0.2e-15 * np.cos(2 * math.pi * phases)
+    gap = model.kick_mismatch(phases, isf * charges + square * charges ** 2, charges)
+    linear = np.sqrt(np.mean((3e3 * np.sin(2 * math.pi * np.arange(64) / 64) + 500.0) ** 2))
+    assert gap == pytest.approx(2 * 0.2 * 3e3 / math.sqrt(2) / linear, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.kick_mismatch(phases, isf * np.abs(charges), np.abs(charges))
 
 
 def test_ring_noise_harmonics_see_the_noise_at_their_frequency():
     phases = np.arange(16) / 16
     isf = 2e3 * np.cos(2 * math.pi * phases)           # first harmonic only
-    white = np.full(16, 1e-22)
-    flat = model.ring_noise(isf, white, np.zeros(16))
-    halved = model.ring_noise(isf, white, np.zeros(16), shape=lambda f: 0.5 if f > 3e9 else 1.0,
-                              f_out=4e9)
+    root = math.sqrt(1e-22)
+    flat = model.ring_noise(isf * root, np.zeros(16))
+    halved = model.ring_noise(isf * root, np.zeros(16), shape=lambda f: 0.5 if f > 3e9 else 1.0, f_out=4e9)
     assert halved.white == pytest.approx(flat.white / 2, rel=1e-9)
-    offset = model.ring_noise(isf + 1e3, white, np.zeros(16), shape=lambda f: 0.0, f_out=4e9)
-    assert offset.white == pytest.approx(2 * 1e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-9)
+    offset = model.ring_noise((isf + 1e3) * root, np.zeros(16), shape=lambda f: 0.0, f_out=4e9)
+    assert offset.white == pytest.approx(1e3 ** 2 * 1e-22 / (4 * math.pi ** 2), rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -317,9 +426,11 @@ def test_replica_loop_pulls_its_code_back_to_the_reference(offset):
     assert np.ptp(run.code_main) <= 1.0 + 1e-9
 
 
-def test_code_step_jitter_needs_a_noisy_replica():
+def test_code_step_wander_needs_a_noisy_replica():
     with pytest.raises(ValueError):
-        model.code_step_jitter(parameters(white=0.0), 0.0, cycles=2 ** 12)
+        model.code_step_wander(parameters(white=0.0), 0.0, cycles=2 ** 12)
+    with pytest.raises(ValueError):
+        model.code_step_wander(parameters(white=1e-18), 0.0, cycles=2 ** 14, seeds=())
 
 
 def test_matching_fraction_moves_the_code_not_the_frequency():
@@ -332,7 +443,41 @@ def test_matching_fraction_moves_the_code_not_the_frequency():
 
 def test_code_steps_on_a_boundary_come_from_a_locked_replica():
     setting = parameters(white=1e-18)
-    jitter, run = model.code_step_jitter(setting, 0.0)
+    wander, run = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
     assert np.max(np.abs(run.replica)) < 100e-12
     assert len(np.unique(run.code_main)) >= 2
-    assert jitter > 0
+    assert wander > 0
+
+
+def test_code_step_wander_follows_the_logic_hysteresis_and_averages_its_seeds():
+    setting = parameters(white=1e-18)
+    one, _ = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
+    two, _ = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(2,))
+    both, _ = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1, 2))
+    assert both == pytest.approx(math.sqrt((one ** 2 + two ** 2) / 2), rel=1e-12)
+    held = dataclasses.replace(setting, logic=dataclasses.replace(setting.logic, hysteresis=50.0))
+    still, run = model.code_step_wander(held, 0.0, cycles=2 ** 16, seeds=(1,))
+    assert np.ptp(run.code_main) == 0 and still == pytest.approx(0.0, abs=1e-18)
+
+
+def test_replica_noise_carries_the_bias_path():
+    setting = dataclasses.replace(parameters(white=1e-18), bias_noise=model.RingNoise(3e-18, 0.0))
+    assert model.replica_noise(setting).psd(np.array([1e6]))[0] == pytest.approx(4e-18 / 1e12, rel=1e-12)
+    wander, _ = model.code_step_wander(dataclasses.replace(setting, ring_noise=model.RingNoise(0.0, 0.0)),
+                                       0.0, cycles=2 ** 16, seeds=(1,))
+    assert wander > 0
+
+
+def test_jitter_adds_its_sources_in_power_and_leaves_wander_out():
+    setting = dataclasses.replace(parameters(white=1e-18, flicker=1e-14, pulse=300e-15),
+                                  bias_noise=model.RingNoise(2e-18, 0.0))
+    parts, spectra = model.jitter(setting, 0.2)
+    frequency = spectra["frequency"]
+    bias = model.rms(frequency, model.high_passed(setting, model.RingNoise(2e-18, 0.0), frequency, 0.2))
+    white = model.rms(frequency, model.high_passed(setting, model.RingNoise(1e-18, 0.0), frequency, 0.2))
+    assert parts["bias"] == pytest.approx(bias, rel=1e-12)
+    assert parts["bias"] == pytest.approx(math.sqrt(2) * white, rel=1e-9)
+    assert parts["ring"] == pytest.approx(math.hypot(parts["ring_white"], parts["ring_flicker"]), rel=1e-12)
+    assert parts["total"] == pytest.approx(math.sqrt(parts["ring"] ** 2 + parts["bias"] ** 2 + parts["pulse"] ** 2),
+                                           rel=1e-12)
+    assert "code_steps" not in parts and "wander" not in parts

@@ -115,6 +115,57 @@ def test_kick_shifts_fail_on_a_stopped_ring():
         bench_model.kick_shifts(time, flat, kicks, period)
 
 
+def test_kick_plan_takes_turns_in_node_and_sign():
+    times = bench_model.kick_times(250e-12, 4e-9)
+    nodes, charges = bench_model.kick_plan(times)
+    assert len(times) == bench_model.KICKS
+    assert nodes[:4] == ["ip", "qp", "ip", "qp"]
+    assert list(np.sign(charges[:4])) == [1, 1, -1, -1]
+    for node in ("ip", "qp"):
+        mine = np.array([n == node for n in nodes])
+        assert np.sum(charges[mine] > 0) == np.sum(charges[mine] < 0) == bench_model.KICKS // 4
+        # each node and sign meets distinct phases, and each node twice as many
+        spacing = bench_model.KICK_SPACING
+        for sign in (1, -1):
+            keep = mine & (np.sign(charges) == sign)
+            phases = np.round((np.nonzero(keep)[0] * spacing) % 1.0 * 48).astype(int) % 48
+            assert len(set(phases)) == bench_model.KICKS // 4
+        phases = np.round((np.nonzero(mine)[0] * spacing) % 1.0 * 48).astype(int) % 48
+        assert len(set(phases)) == bench_model.KICKS // 2
+
+
+def test_kick_sources_step_each_kicked_node_by_the_charge():
+    times = bench_model.kick_times(250e-12, 4e-9)[:8]
+    nodes, charges = bench_model.kick_plan(times)
+    lines = bench_model.kick_sources(times, nodes, charges)
+    sources = {line.split()[0]: line for line in lines}
+    assert set(sources) == {"Vkick_ip", "Ckick_ip", "Vkick_qp", "Ckick_qp", "Ckick_in", "Ckick_qn"}
+    assert sources["Ckick_ip"].split()[1:3] == ["ip", "kick_ip"]
+    assert sources["Ckick_in"].split()[1:3] == ["in", "0"]
+    values = sources["Vkick_ip"].split("PWL(")[1].rstrip(")").split()
+    levels = [float(level) for level in values[1::2]]
+    steps = np.diff(levels)
+    steps = steps[np.abs(steps) > 0]
+    assert np.allclose(steps * bench_model.KICK_CAP, charges[np.array(nodes) == "ip"], rtol=1e-3)
+
+
+def test_node_isfs_from_kicks_on_two_nodes():
+    period = 250e-12
+    phases = (np.arange(48) * bench_model.KICK_SPACING) % 1.0
+    nodes, charges = bench_model.kick_plan(np.arange(48) * bench_model.KICK_SPACING * period)
+    truth = {"ip": lambda u: 3e3 * np.sin(2 * math.pi * u) + 200.0,
+             "qp": lambda u: 3e3 * np.cos(2 * math.pi * u) - 100.0}
+    shifts = np.array([truth[node](phase) * charge for node, phase, charge in zip(nodes, phases, charges)])
+    isf, mismatch = bench_model.node_isfs(phases, shifts, nodes, charges)
+    grid = np.arange(bench_model.BIAS_POINTS) / bench_model.BIAS_POINTS
+    assert np.allclose(isf["ip"], truth["ip"](grid), atol=1e-6)
+    assert np.allclose(isf["in"], truth["ip"](grid - 0.5), atol=1e-6)
+    assert np.allclose(isf["qn"], truth["qp"](grid - 0.5), atol=1e-6)
+    assert max(mismatch.values()) < 1e-9
+    with pytest.raises(BenchError):
+        bench_model.node_isfs(phases[:12], shifts[:12], nodes[:12], charges[:12])
+
+
 def test_bias_points_sample_one_cycle():
     period = 250e-12
     time = np.arange(0, 2e-9, 1e-12)
@@ -162,17 +213,19 @@ def test_phase_noise_table_in_dbc(tmp_path):
     frequency = np.array([1e6, 1e7])
     level = 1e-27                                       # s^2/Hz of timing
     spectra = {"frequency": frequency, "ring_white": np.full(2, level), "ring_flicker": np.zeros(2),
-               "pulse": np.zeros(2), "code_steps": np.array([np.nan, 0.0])}
+               "bias": np.full(2, 3 * level), "pulse": np.zeros(2), "total": np.full(2, 4 * level),
+               "wander": np.array([np.nan, 0.0])}
     path = tmp_path / "phase_noise.csv"
     bench_model.write_phase_noise(path, spectra, 4e9)
     rows = path.read_text().splitlines()
-    assert rows[0] == "frequency_hz,ring_white,ring_flicker,pulse,code_steps,total"
+    assert rows[0] == "frequency_hz,ring_white,ring_flicker,bias,pulse,total,wander"
     expected = 10 * math.log10((2 * math.pi * 4e9) ** 2 * level / 2)
     assert float(rows[1].split(",")[1]) == pytest.approx(expected, abs=1e-3)
-    assert float(rows[1].split(",")[-1]) == pytest.approx(expected, abs=1e-3)
-    assert rows[1].split(",")[4] == "nan"
+    assert float(rows[1].split(",")[3]) == pytest.approx(expected + 10 * math.log10(3), abs=1e-3)
+    assert float(rows[1].split(",")[5]) == pytest.approx(expected + 10 * math.log10(4), abs=1e-3)
+    assert rows[1].split(",")[6] == "nan"
     import plot_phase_noise
-    assert plot_phase_noise.read(path)["total"][0] == pytest.approx(expected, abs=1e-3)
+    assert plot_phase_noise.read(path)["total"][0] == pytest.approx(expected + 10 * math.log10(4), abs=1e-3)
 
 
 def test_phase_noise_plot_rejects_a_garbled_table(tmp_path):
@@ -186,23 +239,114 @@ def test_phase_noise_plot_rejects_a_garbled_table(tmp_path):
         plot_phase_noise.read(path)
 
 
-def test_device_shares_group_the_noise_power():
-    shares = bench_model.device_shares(CASES / "noise_devices.txt")
-    total = 3e-7 ** 2 + 2e-7 ** 2 + 1e-7 ** 2
-    assert shares["bias"] == pytest.approx(9 / 14, rel=1e-9) and 9e-14 / total == pytest.approx(9 / 14)
-    assert shares["stages"] == pytest.approx(4 / 14, rel=1e-9)
-    assert shares["tail_and_dacs"] == pytest.approx(1 / 14, rel=1e-9)
-    assert shares["other"] == 0
+def known_transfers():
+    """Signed transfers into ip, in, qp, qn of four devices at 8 points, and each one's reference."""
+    points = 8
+    phase = 2 * math.pi * np.arange(points) / points
+    share = 0.5 + 0.45 * np.sin(phase)
+    t = np.zeros((points, 4, 4))
+    t[:, 0, :] = np.column_stack([-share, share, 0 * share, 0 * share]) * 1e-11   # pair device, drain on in
+    t[:, 1, :] = -np.column_stack([share, 1 - share, 0 * share, 0 * share]) * 2e-11  # tail, drain not held
+    t[:, 2, :] = np.column_stack([share, 1 - share, 1 - share, share]) * 1e-12  # reference, all four
+    t[:, 3, :] = np.column_stack([0 * share + 0.75, -0.25 + 0 * share, -0.25 + 0 * share, -0.25 + 0 * share]) * 3e-12
+    references = np.array([1, -1, -1, 0])
+    return t, references
 
 
-@pytest.mark.parametrize("text", ["", "onoise_total_n.xring.n1 = abc\n"])
-def test_device_shares_fail_on_garbled_output(tmp_path, text):
-    path = tmp_path / "devices.txt"
-    path.write_text(text)
+def powers(t):
+    """Squared density into each sense at two frequencies, the second one half the first."""
+    power = {}
+    for sense, nodes in bench_model.SENSES.items():
+        columns = [bench_model.NODES.index(node) for node in nodes]
+        total = t[:, :, columns].sum(axis=-1) ** 2
+        power[sense] = np.stack([total, total / 4], axis=1)
+    return power
+
+
+def test_signed_transfers_recover_known_signs():
+    t, references = known_transfers()
+    transfers, unresolved = bench_model.signed_transfers(powers(t), references)
+    assert unresolved == pytest.approx(0.0, abs=1e-12)
+    for index, node in enumerate(bench_model.NODES):
+        got = transfers[node][:, 0, :]
+        expected = t[:, :, index].copy()
+        expected[:, 1] *= -1                            # the tail's sum is made positive
+        assert np.allclose(got, expected, atol=1e-20), node
+        assert np.allclose(transfers[node][:, 1, :], expected / 2, atol=1e-20)
+    # the pair device's own drain stays positive, its partner negative
+    assert np.all(transfers["in"][:, 0, 0] > 0) and np.all(transfers["ip"][:, 0, 0] < 0)
+
+
+def test_signed_transfers_report_incoherent_parts():
+    t, references = known_transfers()
+    power = powers(t)
+    # the tail's two parts added in power, as two independent sources would
+    power["i"][:, :, 1] = power["ip"][:, :, 1] + power["in"][:, :, 1]
+    _, unresolved = bench_model.signed_transfers(power, references)
+    assert unresolved > 0.3
+
+
+def test_expanded_devices_keep_the_first_terminal():
+    text = """   240 : n.xring.xstage_i.npair_p in qn xring.xstage_i.tail 0 nmos_slvt l=20n nfin=96
+   402 : r.xring.rcm_ip ip xring.cm   5.000000000000000e+04
+   317 : c.xring.xunit6_0.cw_drain xring.xunit6_0.drain 0   1.5e-16
+    12 : n.xbias.ncore_d xbias.d xbias.g 0 0 nmos_lvt l=40n nfin=4
+"""
+    devices = bench_model.expanded_devices(text)
+    assert devices == {"n.xring.xstage_i.npair_p": "in", "r.xring.rcm_ip": "ip", "n.xbias.ncore_d": "xbias.d"}
+    names = sorted(devices)
+    assert list(bench_model.device_references(names, devices)) == [-1, 1, 0]
     with pytest.raises(BenchError):
-        bench_model.device_shares(path)
+        bench_model.expanded_devices(text.replace("xring", "xother"))
+
+
+def test_device_groups():
+    assert bench_model.device_group("n.xring.xstage_q.ntail_12") == "tails"
+    assert bench_model.device_group("n.xring.xstage_i.npair_p") == "stages"
+    assert bench_model.device_group("n.xring.xunit9_3.nsource") == "reference_and_dacs"
+
+
+def test_sense_sources_chain_the_held_nodes():
+    lines = bench_model.sense_sources({"ip": ("ip",), "i": ("ip", "in")})
+    assert lines == ["Hs_ip_0 s_ip 0 Vf_ip 1", "Hs_i_0 s_i_0 0 Vf_ip 1", "Hs_i_1 s_i s_i_0 Vf_in 1"]
+
+
+def step_windows(up, down, nominal=4.0e9, drift=0.0):
+    spans = [nominal]
+    for node in bench_model.BIAS_STEPS:
+        spans += [nominal + up[node], nominal + down[node]]
+    return [(value, value - drift / 2, value + drift / 2) for value in spans]
+
+
+def test_bias_gains_from_steps_of_either_sign():
+    levels = {"nbias": 0.37, "pbias": 0.30}
+    up, down = {"nbias": 2.0e7, "pbias": -1.0e6}, {"nbias": -2.0e7, "pbias": 1.0e6}
+    gains = bench_model.gains_from_steps(step_windows(up, down), levels)
+    assert gains["nbias"] == pytest.approx(2.0e7 / bench_model.BIAS_STEPS["nbias"], rel=1e-12)
+    assert gains["pbias"] == pytest.approx(-1.0e6 / bench_model.BIAS_STEPS["pbias"], rel=1e-12)
+    swapped = bench_model.gains_from_steps(step_windows(down, up), levels)
+    assert swapped["nbias"] == pytest.approx(-gains["nbias"]) and swapped["pbias"] == pytest.approx(-gains["pbias"])
+
+
+@pytest.mark.parametrize("fault", ["drift", "curved", "still"])
+def test_bias_gains_fail_on_unsettled_curved_or_dead_steps(fault):
+    up, down = {"nbias": 2.0e7, "pbias": -1.0e6}, {"nbias": -2.0e7, "pbias": 1.0e6}
+    drift = 0.0
+    if fault == "drift":
+        drift = 5e6
+    elif fault == "curved":
+        down["nbias"] = -1.0e7
+    else:
+        up["pbias"] = down["pbias"] = 0.0
     with pytest.raises(BenchError):
-        bench_model.device_shares(tmp_path / "missing.txt")
+        bench_model.gains_from_steps(step_windows(up, down, drift=drift), {"nbias": 0.37, "pbias": 0.30})
+
+
+def test_bias_spans_step_each_input_either_way():
+    spans = bench_model.bias_spans({"nbias": 0.37, "pbias": 0.30})
+    assert len(spans) == 5 and spans[0] == {"nbias": 0.37, "pbias": 0.30}
+    assert spans[1]["nbias"] == pytest.approx(0.37 + bench_model.BIAS_STEPS["nbias"]) and spans[1]["pbias"] == 0.30
+    assert spans[4]["pbias"] == pytest.approx(0.30 - bench_model.BIAS_STEPS["pbias"]) and spans[4]["nbias"] == 0.37
 
 
 # ---------------------------------------------------------------------------
