@@ -46,8 +46,10 @@ def main():
     for name, label in SOURCES.items():
         values = [(f, v) for f, v in zip(columns["frequency_hz"], columns[name]) if math.isfinite(v)]
         total = name == "total"
+        # a wider line keeps the bias path in sight under the total
         axes.semilogx([f for f, _ in values], [v for _, v in values], label=label,
-                      linewidth=1.5 if total else 1, color="black" if total else None,
+                      linewidth=1.2 if total else 3 if name == "bias" else 1,
+                      color="black" if total else None,
                       linestyle=":" if name == "wander" else "--" if total else "-")
     axes.set_xlabel("Offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

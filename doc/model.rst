@@ -66,29 +66,102 @@ corner, since the model has no mismatch.
 4. Noise
 ========
 
-The ring's timing noise is estimated from its impulse sensitivity function
-(ISF) and from the noise of its devices at the bias points of its cycle,
-because ngspice has no periodic noise analysis and its devices are silent in
-transient. The ISF h(t) (seconds of delay per coulomb) comes from 12
-differential charge kicks of 0.2 fC into the I stage's outputs, spread over the
-cycle in one transient. The noise current comes from ``.noise`` with the four
-ring nodes held at 16 points of the cycle, as half the difference of the
-currents in the sources on ``ip`` and ``in`` (the sparse solver, since KLU
-breaks ``.noise``). The current is taken as one stationary noise whose level
-follows the bias, so that the harmonic g_k of g(t) = h(t)·sqrt(S(t)) mixes
-down the noise near k·f_out. White and flicker levels come from a fit of
-S = W + F/f below 320 MHz. Both stages are taken as alike and uncorrelated.
-The result is a free-running spectrum S_τ(f) = W_τ/f² + F_τ/f³.
+The model carries three independent noise sources, which add in power: the
+ring's own devices, the bias path and the pulse path. The main ring's base
+code steps are wander, reported apart from them. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the ring's noise
+is estimated from impulse sensitivity functions (ISF) and from ``.noise`` at
+the bias points of its cycle.
 
-Injection high-passes the ring's noise and low-passes the pulse's timing
-error. With z = exp(j2πf/f_ref) the power gains are
-|1 − z⁻¹|² / |1 − (1 − k) z⁻¹|² for the ring and k² / |1 − (1 − k) z⁻¹|² for
-the pulse. The pulse's error is taken from the reference buffer's slow node,
-its noise integrated at its switching point over its slew in the injection
-run. The code steps of the main ring are simulated over 2^17 periods with the
-replica on its own ring noise, and with the code that matches the reference
-on an integer boundary, which is the worst case for the main ring. Each part is integrated from 10 kHz
-to 250 MHz, and the parts add in power. Reference noise is excluded.
+Impulse sensitivity
+-------------------
+
+One transient kicks the free-running ring 48 times, every 3 17/48 periods,
+with 0.2 fC each time. The charge comes through 0.2 fF capacitors from bench
+sources that step by 1 V, onto ``ip`` and ``qp`` in turn, and the kicks of
+each node alternate in sign, so that each node and sign meets 12 phases of
+the cycle and each node 24. Capacitors of the same value hang from ``in``
+and ``qn`` to keep the four nodes alike. Each node's ISF is a Fourier fit of
+5 harmonics to its 24 kicks; ``in`` and ``qn`` are ``ip`` and ``qp`` half a
+period later, since the ring is symmetric under swapping both stages'
+sides. Each sign fitted alone gives an ISF of its own, and the rms gap of
+the two, against their mean, must stay within 25%, or the kicks are not
+small enough to be linear and the bench stops.
+
+Ring devices
+------------
+
+Each device's noise current enters the nodes with its own sign, and its
+effective ISF keeps that sign, so its DC term, which sets the flicker that
+it upconverts, is counted. The four ring nodes are held by sources at 16
+points of the cycle, and ``nbias`` and ``pbias`` by noiseless sources at the
+bias cell's levels, so only the ring's own devices are noisy. At each point
+``.noise`` gives every device's noise current into each held node and into
+the sums of each stage's two nodes and of all four, seven outputs in all.
+The power of a sum against its parts gives the relative sign of two
+transfers. A device's sign at each point follows its transfer into the node
+of its own drain (a resistor's first terminal), or, for a device whose drain
+is no held node (tails, DAC sources, the reference), the sum of its
+transfers into the four nodes. Each device's effective ISF is then
+g(φ) = Σ Γ_n(φ)·t_n(φ), with Γ_n the ISF of node n and t_n the device's
+signed root density into it. Its white level and flicker coefficient come
+from a fit of g² = W + F/f below 320 MHz. The white part is the sum over
+devices and harmonics of |g_k|², where harmonic k mixes down the noise near
+k·f_out at the level the spectra give there. The flicker part is the sum
+over devices of the square of each one's cycle mean. A device that feeds
+both stages, such as the reference mirror or a DAC source, has both stages'
+parts in its one effective ISF, so it adds in amplitude there, while
+different devices add in power.
+
+This per-device reading by drain node is used rather than a measured Δf/ΔI
+per source, because one noise deck gives every device of the ring at once
+(about 0.6 CPU minutes at tt) with its white and flicker parts, where a
+Δf/ΔI would need a transient for each source. The bias path, a single
+source, is measured by its Δf/ΔV.
+
+A 1 kohm resistor in series with the source that holds ``nbias`` puts a
+known white noise on the ring's bias input. Its DC term through the ISFs
+gives a frequency noise that must agree within 30% with the same noise
+times the measured ∂f/∂V of ``nbias``, which checks the ISFs' DC terms and
+the signs together. The resistor is left out of the ring's noise.
+
+Bias path
+---------
+
+The bias cell feeds both stages of both rings through ``nbias`` and
+``pbias``, so it is one coherent frequency-modulation path. A transient of
+the bench's own replaces the bias cell by sources on the ring's two pins,
+at the bias cell's levels, and steps ``nbias`` by ±2 mV and ``pbias`` by
+±10 mV, each for 2 ns and read over its last 1.2 ns; the frequency must
+have settled within 10% of the step's change, and the two signs' changes
+must agree within 20%. ``.noise`` of the bias cell driving two rings held at
+one bias point then reads a node that adds ``v(nbias)`` and ``v(pbias)``
+through the measured gains, so each of the bias cell's devices reaches the
+ring's frequency through both pins in amplitude. Only the bias cell's
+devices are counted. The frequency noise S_δf(f), from 1 kHz to 10 GHz,
+gives the timing spectrum S_δf / (2π f f_out)², kept as a table.
+
+Pulse path and injection
+------------------------
+
+Injection high-passes the ring's noise and the bias path, and low-passes the
+pulse's timing error. With z = exp(j2πf/f_ref) the power gains are
+|1 − z⁻¹|² / |1 − (1 − k) z⁻¹|² for the ring and
+k² / |1 − (1 − k) z⁻¹|² for the pulse. The pulse's error is taken from the
+reference buffer's slow node, its noise integrated at its switching point
+over its slew in the injection run. Each part is integrated from 10 kHz to
+250 MHz. Reference noise is excluded.
+
+Wander
+------
+
+The main ring's base code follows the integer part of the replica's
+integral. The model runs the replica for 2^17 periods on its free-running
+noise (ring devices and bias path) under the gains and the hysteresis that
+``Logic`` holds, with the code that matches the reference on an integer
+boundary, where the main ring's code steps most often. The wander is the
+root of the mean square over the fixed seeds 1 to 4, integrated over the
+same band, and is printed as ``wander_ps``, not as part of ``rj_ps``.
 
 5. Fitted parameters
 ====================
@@ -211,7 +284,7 @@ below. It is drawn by ``benches/plot_phase_noise.py`` from the
 
 .. image:: plots/phase_noise_tt.png
 
-7. Step response
+6. Step response
 ================
 
 The loop bench compares the model with the transistors on the response to a
@@ -238,7 +311,7 @@ The loop bench compares the model with the transistors on the response to a
        period, each taken against the mean of its last 10 periods, as a
        percentage of the step
 
-8. Limits
+7. Limits
 =========
 
 The model has no mismatch between the rings, no supply noise and no

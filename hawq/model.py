@@ -674,12 +674,20 @@ def fm_noise(frequency, density, f_out):
     return Spectrum(frequency, np.asarray(density, dtype=float) / (f_out * 2 * math.pi * frequency) ** 2)
 
 
+def kick_drift(count):
+    """Columns of a shift common to every kick interval and of one growing along them."""
+    index = np.arange(count, dtype=float)
+    return np.column_stack([np.ones(count), index / max(count - 1, 1)])
+
+
 def isf_from_kicks(kick_phases, shifts, charges, points, phases=None):
     """ISF from kicks at scattered phases, s/C, at evenly spaced phases or at ``phases``.
 
-    Each kick's timing shift (s, positive later) is divided by its own
-    charge (C, signed), and the samples are fitted by a Fourier series of
-    one harmonic for every four kicks, 5 at most.
+    Each kick's timing shift (s, positive later) is its own charge (C,
+    signed) times the ISF, fitted as a Fourier series of one harmonic for
+    every four kicks, 5 at most, plus a drift of the ring's free-running
+    period over the kicks, which kicks of both signs in turn keep apart
+    from the ISF. The kicks must be in the order they came.
     """
     kick_phases = np.asarray(kick_phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
@@ -689,29 +697,36 @@ def isf_from_kicks(kick_phases, shifts, charges, points, phases=None):
     if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(kick_phases)) and np.all(charges != 0)):
         raise ValueError("a shift or a phase is not finite, or a charge is zero")
     harmonics = min(5, len(shifts) // 4)
-    matrix = basis(kick_phases, harmonics)
-    coefficients, *_ = np.linalg.lstsq(matrix, shifts / charges, rcond=None)
+    scale = np.max(np.abs(charges))
+    matrix = np.hstack([charges[:, None] / scale * basis(kick_phases, harmonics), kick_drift(len(shifts))])
+    coefficients, *_ = np.linalg.lstsq(matrix, shifts, rcond=None)
     at = np.arange(points) / points if phases is None else np.asarray(phases, dtype=float)
-    return basis(at, harmonics) @ coefficients
+    return basis(at, harmonics) @ coefficients[:2 * harmonics + 1] / scale
 
 
-def kick_mismatch(kick_phases, shifts, charges, points=64):
+def kick_mismatch(kick_phases, shifts, charges, points=64, harmonics=2):
     """Rms gap between the ISFs of the positive and the negative kicks, over the rms of their mean.
 
-    Both signs are fitted alone with the same number of harmonics, so a
-    ring that kicks keep linear gives the same ISF from either.
+    One fit gives the ISF of both signs, the drift of ``isf_from_kicks``,
+    and half the two signs' difference in ``harmonics`` harmonics, which a
+    ring that kicks keep linear leaves at zero. A difference at DC is not
+    told from the drift and is left out. Fitting the two signs together
+    keeps the ISF's higher harmonics, which each sign's kicks alone are too
+    few to resolve, out of the gap.
     """
     kick_phases, shifts = np.asarray(kick_phases, dtype=float), np.asarray(shifts, dtype=float)
     charges = np.broadcast_to(np.asarray(charges, dtype=float), shifts.shape)
-    positive, negative = charges > 0, charges < 0
-    count = min(np.count_nonzero(positive), np.count_nonzero(negative))
+    count = min(np.count_nonzero(charges > 0), np.count_nonzero(charges < 0))
     if count < 10:
         raise ValueError(f"{count} kicks of the rarer sign, ten of each are needed")
-    harmonics = min(5, count // 4)
-    fits = []
-    for keep in (positive, negative):
-        matrix = basis(kick_phases[keep], harmonics)
-        coefficients, *_ = np.linalg.lstsq(matrix, shifts[keep] / charges[keep], rcond=None)
-        fits.append(basis(np.arange(points) / points, harmonics) @ coefficients)
-    mean = (fits[0] + fits[1]) / 2
-    return float(np.sqrt(np.mean((fits[0] - fits[1]) ** 2)) / np.sqrt(np.mean(mean ** 2)))
+    mean_harmonics = min(5, len(shifts) // 4)
+    scale = np.max(np.abs(charges))
+    matrix = np.hstack([charges[:, None] / scale * basis(kick_phases, mean_harmonics),
+                        np.abs(charges)[:, None] / scale * basis(kick_phases, harmonics)[:, 1:],
+                        kick_drift(len(shifts))])
+    coefficients, *_ = np.linalg.lstsq(matrix, shifts, rcond=None)
+    grid = np.arange(points) / points
+    split = 2 * mean_harmonics + 1
+    mean = basis(grid, mean_harmonics) @ coefficients[:split]
+    half_gap = basis(grid, harmonics)[:, 1:] @ coefficients[split:split + 2 * harmonics]
+    return float(2 * np.sqrt(np.mean(half_gap ** 2)) / np.sqrt(np.mean(mean ** 2)))

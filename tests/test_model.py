@@ -385,6 +385,18 @@ def test_isf_from_kicks_recovers_a_sine_from_kicks_of_both_signs():
 
 
 @pytest.mark.parametrize("first", [1, -1])
+def test_a_drift_over_the_kicks_leaves_the_isf_and_its_mismatch(first):
+    phases = (np.arange(24) * 5 / 24) % 1.0
+    charges = first * np.where(np.arange(24) % 2 == 0, 0.2e-15, -0.2e-15)
+    isf = 3e3 * np.sin(2 * math.pi * phases) + 500.0
+    drift = 300e-15 + 100e-15 * np.arange(24) / 23     # the free-running period still moving
+    grid = np.arange(16) / 16
+    recovered = model.isf_from_kicks(phases, isf * charges + drift, charges, 16)
+    assert np.allclose(recovered, 3e3 * np.sin(2 * math.pi * grid) + 500.0, rtol=0, atol=1e-3)
+    assert model.kick_mismatch(phases, isf * charges + drift, charges) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [1, -1])
 def test_kick_mismatch_finds_a_kick_that_is_not_linear(first):
     phases = (np.arange(48) * 17 / 48) % 1.0
     charges = first * np.where((np.arange(48) // 2) % 2 == 0, 0.2e-15, -0.2e-15)

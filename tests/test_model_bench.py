@@ -382,3 +382,25 @@ def write(folder, text):
     path = folder / "cells.spice"
     path.write_text(text)
     return path
+
+
+# ---------------------------------------------------------------------------
+# Checks and corners
+# ---------------------------------------------------------------------------
+
+def test_check_reading_is_the_resistor_noise_through_the_gain(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    expected = 35e9 * math.sqrt(4 * 1.380649e-23 * 298.15 * bench_model.CHECK_OHMS)
+    assert bench_model.check_reading(header, -35e9) == pytest.approx(expected, rel=1e-12)
+    header.write_text("* tt\n.param vdd=0.7\n")
+    with pytest.raises(BenchError):
+        bench_model.check_reading(header, 35e9)
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    from hawq import model
+    assert bench_model.flicker_corner(model.RingNoise(2e-16, 2e-11)) == pytest.approx(1e5, rel=1e-6)
+    frequency = np.geomspace(1e3, 1e9, 50)
+    table = model.Spectrum(frequency, model.RingNoise(2e-16, 4e-12).psd(frequency))
+    assert bench_model.flicker_corner(table) == pytest.approx(2e4, rel=1e-2)
