@@ -82,11 +82,15 @@ sources that step by 1 V, onto ``ip`` and ``qp`` in turn, and the kicks of
 each node alternate in sign, so that each node and sign meets 12 phases of
 the cycle and each node 24. Capacitors of the same value hang from ``in``
 and ``qn`` to keep the four nodes alike. Each node's ISF is a Fourier fit of
-5 harmonics to its 24 kicks; ``in`` and ``qn`` are ``ip`` and ``qp`` half a
-period later, since the ring is symmetric under swapping both stages'
-sides. Each sign fitted alone gives an ISF of its own, and the rms gap of
-the two, against their mean, must stay within 25%, or the kicks are not
-small enough to be linear and the bench stops.
+5 harmonics to its 24 kicks, together with a drift of the free-running
+period over the kicks (a constant and a slope): at ss the ring still drifts
+by some 300 fs in each kick's interval, which kicks of alternating sign keep
+apart from the ISF. ``in`` and ``qn`` are ``ip`` and ``qp`` half a period
+later, since the ring is symmetric under swapping both stages' sides. The
+same fit with a term that differs between the signs, in the first two
+harmonics, gives the gap between the two signs' ISFs. Its rms against the
+rms of the ISF must stay within 15%, or the kicks are not small enough to
+be linear and the bench stops.
 
 Ring devices
 ------------
@@ -316,10 +320,27 @@ The loop bench compares the model with the transistors on the response to a
 
 The model has no mismatch between the rings, no supply noise and no
 reference noise. The lock time and the reference range need the
-calibration sequence, which is not built, so the bench prints neither. The
-ISF is measured on the I stage alone. Flicker noise is treated as one source
-per stage with the level that the bias gives it, which overstates its
-upconversion. The pulse's timing error includes the reference buffer's
-amplifier only, not the restoring inverters or the pulse generator's gates.
-The ring's noise above some hundreds of megahertz falls at its inner nodes,
-and only the harmonics of the ISF see that fall.
+calibration sequence, which is not built, so the bench prints neither.
+
+The ISFs of ``in`` and ``qn`` are those of ``ip`` and ``qp`` half a period
+later, which the divider's load on ``ip`` and ``in`` alike keeps true. A
+sign difference of the kicks at DC cannot be told from the ring's drift
+over the kicks, so the linearity check sees only the first two harmonics of
+it. A device's total noise includes its gate noise, whose transfer is not
+the channel's; the share of the ring's noise whose signs could not be
+resolved is printed and was zero at every corner. The ring's noise above
+some hundreds of megahertz falls at its inner nodes, and only the harmonics
+of the ISF see that fall.
+
+The bias gains are read from settled steps and used up to 250 MHz, while the
+poles between ``nbias`` and the tails lie near 1 GHz. The bias noise deck
+loads ``nbias`` with two rings but not with the pulse generator. The bias
+cell is shared by the main ring and the replica, but the wander run takes
+the replica's bias noise as its own, apart from the main ring's.
+
+The wander follows the hysteresis that ``Logic`` holds, which was 0 LSB in
+the runs of section 5, while ``rtl/hawq_follow.sv`` builds 0.75 LSB; the
+model's rule for it is not the logic's either (the logic moves once the
+target is 0.75 LSB away and rounds a quarter LSB short). The pulse's timing
+error includes the reference buffer's amplifier only, not the restoring
+inverters or the pulse generator's gates.

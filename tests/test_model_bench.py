@@ -404,3 +404,39 @@ def test_flicker_corner_of_a_known_spectrum():
     frequency = np.geomspace(1e3, 1e9, 50)
     table = model.Spectrum(frequency, model.RingNoise(2e-16, 4e-12).psd(frequency))
     assert bench_model.flicker_corner(table) == pytest.approx(2e4, rel=1e-2)
+
+
+def test_dc_terms_follow_the_measured_gain_along_the_check_pattern():
+    points, frequency = 8, np.array([1e5, 1e6, 1e7, 1e8])
+    phase = 2 * math.pi * np.arange(points) / points
+    steer = 0.5 + 0.45 * np.sin(phase)
+    check = np.column_stack([steer, 1 - steer, 1 - steer, steer]) * 1e-12          # into both stages
+    common = 2 * check                                                           # feeds the tails as nbias does
+    differential = np.column_stack([-np.ones(points), np.ones(points), np.zeros(points), np.zeros(points)]) * 1e-12
+    levels = {"check": (1.0, 0.0), "common": (1.0, 1e6), "differential": (1.0, 1e6)}  # white, flicker / white
+    patterns = {"check": check, "common": common, "differential": differential}
+    names = ["n.xring.xunit0.nsource", "n.xring.xstage_i.npair_p", bench_model.CHECK]
+    order = ["common", "differential", "check"]
+    devices = {names[0]: "xring.vt", names[1]: "in"}
+    t = np.zeros((points, len(frequency), 3, 4))
+    for index, name in enumerate(order):
+        white, corner = levels[name]
+        t[:, :, index, :] = patterns[name][:, None, :] * np.sqrt(white + white * corner / frequency)[None, :, None]
+    power = {}
+    for sense, nodes in bench_model.SENSES.items():
+        columns = [bench_model.NODES.index(node) for node in nodes]
+        power[sense] = t[..., columns].sum(axis=-1) ** 2
+    isf = {"ip": 3e3 * np.cos(phase) + 400, "in": -3e3 * np.cos(phase) + 100,
+           "qp": 3e3 * np.sin(phase) + 400, "qn": -3e3 * np.sin(phase) + 400}
+    f_out = 4e9
+    reading = np.mean(sum(isf[node] * check[:, i] for i, node in enumerate(bench_model.NODES)))
+    plain = bench_model.ring_device_noise(frequency, power, names, devices, isf, f_out, abs(reading) * f_out)
+    doubled = bench_model.ring_device_noise(frequency, power, names, devices, isf, f_out, 2 * abs(reading) * f_out)
+    assert plain[3] == pytest.approx(1.0, rel=1e-6) and doubled[3] == pytest.approx(0.5, rel=1e-6)
+    # the common device's DC term doubles, so its flicker is four times; the differential one's stays
+    assert doubled[0]["reference_and_dacs"].flicker == pytest.approx(4 * plain[0]["reference_and_dacs"].flicker,
+                                                                       rel=1e-6)
+    assert doubled[0]["stages"].flicker == pytest.approx(plain[0]["stages"].flicker, rel=1e-6)
+    assert plain[0]["reference_and_dacs"].flicker == pytest.approx(
+        (2 * reading) ** 2 * 1e6 / (4 * math.pi ** 2), rel=1e-6)
+    assert plain[0]["stages"].flicker == pytest.approx((300e-12) ** 2 * 1e6 / (4 * math.pi ** 2), rel=1e-6)
