@@ -83,9 +83,9 @@ each node alternate in sign, so that each node and sign meets 12 phases of
 the cycle and each node 24. Capacitors of the same value hang from ``in``
 and ``qn`` to keep the four nodes alike. Each node's ISF is a Fourier fit of
 5 harmonics to its 24 kicks, together with a drift of the free-running
-period over the kicks (a constant and a slope): at ss the ring still drifts
-by some 300 fs in each kick's interval, which kicks of alternating sign keep
-apart from the ISF. ``in`` and ``qn`` are ``ip`` and ``qp`` half a period
+period over the kicks, a constant and a slope. At ss the ring still drifts
+by some 300 fs in each kick's interval, and kicks of alternating sign keep
+that drift apart from the ISF. ``in`` and ``qn`` are ``ip`` and ``qp`` half a period
 later, since the ring is symmetric under swapping both stages' sides. The
 same fit with a term that differs between the signs, in the first two
 harmonics, gives the gap between the two signs' ISFs. Its rms against the
@@ -117,17 +117,29 @@ both stages, such as the reference mirror or a DAC source, has both stages'
 parts in its one effective ISF, so it adds in amplitude there, while
 different devices add in power.
 
-This per-device reading by drain node is used rather than a measured Δf/ΔI
-per source, because one noise deck gives every device of the ring at once
-(about 0.6 CPU minutes at tt) with its white and flicker parts, where a
-Δf/ΔI would need a transient for each source. The bias path, a single
-source, is measured by its Δf/ΔV.
-
 A 1 kohm resistor in series with the source that holds ``nbias`` puts a
-known white noise on the ring's bias input. Its DC term through the ISFs
-gives a frequency noise that must agree within 30% with the same noise
-times the measured ∂f/∂V of ``nbias``, which checks the ISFs' DC terms and
-the signs together. The resistor is left out of the ring's noise.
+known white noise on the ring's bias input. Read through the ISFs, its DC
+term gives a frequency noise that should equal the same noise times the
+measured ∂f/∂V of ``nbias``. The kicks fit each ISF within 1 to 3% of its
+rms, yet the two readings differ by a factor of 0.5 to 1.2 over the corners
+(``bias_check_ratio`` in the table below), because a common-mode current's
+DC term is a small remainder of the ISF's large products with the pair's
+steering. The DC terms are therefore taken from the measured gain. The ISF
+is corrected by the least change, along the resistor's own pattern of
+transfers into the held nodes, that makes the resistor's DC term match.
+This moves the DC terms of the devices that feed the tails as ``nbias``
+does (the reference mirror and the DAC sources, and each stage's tails in
+part) and leaves those of differential sources, such as a pair device,
+nearly as the ISF gives them. The bench stops if the two readings lie more
+than a factor 3 apart. The resistor is left out of the ring's noise.
+
+The ring's devices are read per device by drain node rather than by a
+measured Δf/ΔI per source, because one noise deck gives every device at
+once (about 0.6 CPU minutes at tt) with its white and flicker parts and the
+signs of its transfers, where a Δf/ΔI would need a transient for each
+source and says nothing of the harmonics that white noise mixes down. The
+one measured gain, that of ``nbias``, serves the DC terms of the
+common-mode sources as above, and the bias path itself.
 
 Bias path
 ---------
@@ -136,7 +148,7 @@ The bias cell feeds both stages of both rings through ``nbias`` and
 ``pbias``, so it is one coherent frequency-modulation path. A transient of
 the bench's own replaces the bias cell by sources on the ring's two pins,
 at the bias cell's levels, and steps ``nbias`` by ±2 mV and ``pbias`` by
-±10 mV, each for 2 ns and read over its last 1.2 ns; the frequency must
+±10 mV, each for 2 ns and read over its last 1.2 ns. The frequency must
 have settled within 10% of the step's change, and the two signs' changes
 must agree within 20%. ``.noise`` of the bias cell driving two rings held at
 one bias point then reads a node that adds ``v(nbias)`` and ``v(pbias)``
@@ -174,7 +186,7 @@ The parameters and the runs that give them are listed in the next table.
 Every run is a transistor schematic of the ring with the loads it has in the
 IP (four output buffers with 40 fF lane loads, the divider and a detector).
 
-.. list-table:: Fitted parameters
+.. list-table:: Fitted parameters and random jitter, model estimate
    :header-rows: 1
 
    * - Parameter
@@ -201,79 +213,106 @@ IP (four output buffers with 40 fF lane loads, the divider and a detector).
      - 0.731
      - 1.406
      - 0.626
-   * - Ring noise, white (s^2 Hz)
-     - 2.05e-16
-     - 9.51e-16
-     - 1.49e-16
-   * - Ring noise, flicker (s^2 Hz^2)
-     - 4.51e-15
-     - 7.77e-11
-     - 1.28e-15
+   * - Kick sign gap, ip and qp (%)
+     - 4.1, 3.9
+     - 6.1, 3.6
+     - 5.0, 4.5
+   * - nbias and pbias levels (V)
+     - 0.371, 0.296
+     - 0.366, 0.274
+     - 0.371, 0.325
+   * - Frequency against nbias, pbias (GHz/V)
+     - 35.5, -0.82
+     - 28.6, -0.60
+     - 41.2, -0.97
+   * - Resistor check, ISFs against the nbias gain
+     - 0.87
+     - 1.18
+     - 0.52
+   * - Ring devices, white (s^2 Hz)
+     - 1.73e-16
+     - 6.46e-16
+     - 1.35e-16
+   * - Ring devices, flicker (s^2 Hz^2)
+     - 2.09e-11
+     - 3.52e-11
+     - 1.41e-11
+   * - 1/f^3 corner: ring devices, bias path, both (kHz)
+     - 121, 52, 55
+     - 54, 50, 50
+     - 104, 50, 52
    * - Pulse timing error (fs rms)
      - 331
      - 346
      - 259
-   * - Worst detune (share of the lock range)
-     - -0.35
-     - -0.35
-     - -0.23
+   * - Worst detune (share of the lock range), slope k
+     - -0.350, 0.16
+     - -0.350, 0.48
+     - -0.225, 0.08
    * - rj_ps, random jitter (ps rms)
-     - 5.48
-     - 6.84
-     - 7.14
-   * - Ring devices, white (ps)
-     - 5.13
-     - 6.80
-     - 6.09
-   * - of which bias cell, tail and DACs, stages (ps)
-     - 4.89, 1.16, 1.04
-     - 6.24, 1.45, 2.28
-     - 5.81, 1.41, 1.13
-   * - Ring devices, flicker (ps)
-     - 0.01
-     - 0.67
-     - 0.01
+     - 24.89
+     - 17.66
+     - 29.76
+   * - Ring devices (ps)
+     - 4.81
+     - 5.62
+     - 5.97
+   * - of which white and flicker (ps)
+     - 4.72, 0.96
+     - 5.61, 0.45
+     - 5.78, 1.48
+   * - of which tails, stages, reference and DACs (ps)
+     - 1.99, 2.41, 3.66
+     - 2.40, 4.46, 2.45
+     - 2.63, 2.64, 4.66
+   * - Bias path (ps)
+     - 24.42
+     - 16.74
+     - 29.16
    * - Pulse path (ps)
      - 0.10
      - 0.19
      - 0.05
-   * - Replica code steps, worst case (ps)
-     - 1.91
-     - 0.33
-     - 3.74
-   * - rj at detune -0.35 (ps), slope k
-     - 5.48, 0.16
-     - 6.84, 0.48
-     - 6.02, 0.12
+   * - Wander from code steps, at the worst detune and worst of all (ps)
+     - 0.69, 0.69
+     - 0.09, 0.09
+     - 1.70, 1.70
    * - rj at detune -0.10 (ps), slope k
-     - 4.84, 0.20
-     - 5.83, 0.74
-     - 4.88, 0.15
+     - 22.35, 0.20
+     - 14.46, 0.74
+     - 21.89, 0.15
    * - rj at detune +0.15 (ps), slope k
-     - 3.76, 0.34
-     - 5.53, 0.90
-     - 3.39, 0.31
+     - 17.58, 0.34
+     - 13.39, 0.90
+     - 15.68, 0.31
    * - rj at detune +0.40 (ps), slope k
-     - 3.39, 0.42
-     - 5.49, 0.93
-     - 3.06, 0.38
+     - 15.85, 0.42
+     - 13.21, 0.93
+     - 14.23, 0.38
    * - rj at detune +0.65 (ps), slope k
-     - 3.40, 0.42
-     - 5.66, 0.82
-     - 3.10, 0.37
+     - 15.88, 0.42
+     - 13.88, 0.82
+     - 14.37, 0.37
    * - CPU time, characterisation and model (minutes)
-     - 8.17 and 0.91
-     - 7.54 and 0.89
-     - 9.12 and 0.94
+     - 8.12, 1.53
+     - 6.78, 1.28
+     - 10.52, 1.73
 
-
-The figures come from ``signoff sim signoff/hawq.toml model --corner C`` on
-the schematic of the cells of commit 148267a (ring with current ranges, a
-held tail reference and a switched-resistor injection). Every injection run
-kept the trapezoidal rule. The CPU time of the characterisation is that of
-the simulators and varies by some 20% with the load on the machine. The
+The figures come from ``signoff sim signoff/hawq.toml model --corner C``
+with the bench of commit 4aae026 on the schematic of the cells as committed
+(runs ``model_signed_tt``, ``model_signed_ss`` and ``model_signed_ff``,
+model estimates). Every injection run kept the trapezoidal rule. The
 jitter is over the specification's 4 ps at every corner, mostly from the
-bias cell's noise in the tails (``doc/notes/model_random_jitter.rst``).
+bias path, and the ring's own devices alone are above 4 ps at every corner
+at the worst detune (``doc/notes/model_random_jitter.rst``).
+
+The characterisation's CPU time is that of the simulators and varies by
+some 20% with the load on the machine. The loop bench repeats only its
+tuning and injection runs, which took 3.0 CPU minutes at tt in the loop
+bench of the main branch (run ``base_loop_tt``). The kicks, the bias steps
+and the noise decks are the model bench's alone, about 5 of its 8.1 CPU
+minutes at tt. At ff the model bench's characterisation took 10.5 CPU
+minutes, over the 8 a corner, and no loop run at ff was at hand to split it.
 
 The supply sensitivity here comes from supply steps of 5% read 0.8 ns after
 each step, and at ss it is 1.56 GHz/V against the 0.44 GHz/V that the

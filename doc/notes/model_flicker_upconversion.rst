@@ -15,12 +15,12 @@ Cause
 The noise of each stage was one lumped differential current, half the
 difference of the currents into ``ip`` and ``in``, weighted by the stage's
 differential ISF. Its cycle mean, which sets the flicker that moves the
-frequency, cancels by construction: the ISF changes sign every half period
-while the lumped level repeats. A current that enters both sides of a stage
-together, as a tail's or the bias cell's does, has no differential part at
-all, so its frequency modulation through the common-mode ISF was lost. The
-bias cell, one source for both stages, was added per stage in power. The
-ISF came from 12 kicks of one sign on ``ip`` and ``in``.
+frequency, cancels by construction, since the ISF changes sign every half
+period while the lumped level repeats. A current that enters both sides of
+a stage together, as a tail's or the bias cell's does, has no differential
+part at all, so its frequency modulation through the common-mode ISF was
+lost. The bias cell, one source for both stages, was added per stage in
+power. The ISF came from 12 kicks of one sign.
 
 Fix
 ---
@@ -28,15 +28,21 @@ Fix
 Each device's noise current now enters each ring node with its own sign,
 read from ``.noise`` into the held nodes and their sums, and its effective
 ISF keeps its DC term. The ISFs of ``ip`` and ``qp`` come from 48 kicks of
-both signs through capacitors, and both signs must agree. The bias cell is
-one frequency-modulation path: its noise at ``nbias`` and ``pbias`` through
-the ring's measured frequency gains of those pins. A known resistor noise on
-``nbias`` read both ways agrees within 14% at tt (``bias_check_ratio`` 0.86,
-run ``model_try2_tt``).
+both signs through capacitors, and the two signs agree within 3.6 to 6.1%
+over the corners. The bias cell is one frequency-modulation path, its noise
+at ``nbias`` and ``pbias`` through the ring's measured frequency gains of
+those pins.
 
-At tt the ring's 1/f³ corner is now 110 kHz and its flicker gives 0.87 ps
-at the worst detune. The bias path gives 24.4 ps, five times the former
-estimate: ``nbias`` carries about 48 nV/√Hz of white noise from the bias
-cell's mirrors, and 1 mV on ``nbias`` moves the ring by 35 MHz. The random
-jitter is therefore far over the limit until ``nbias`` is filtered at each
-ring (``doc/notes/model_random_jitter.rst``).
+A known resistor noise on ``nbias``, read through the ISFs, gave 0.87, 1.18
+and 0.52 of the same noise through the measured gain at tt, ss and ff
+(``bias_check_ratio``, runs ``model_signed_tt``, ``model_signed_ss`` and
+``model_signed_ff``), although the kicks fit the ISFs within 1 to 3%, because the DC
+term of a common-mode current is a small remainder of large products. The
+DC terms are therefore set by the measured gain along that resistor's
+pattern of transfers, and the bench stops if the two readings lie more than
+a factor 3 apart.
+
+The ring's 1/f³ corner is now 121, 54 and 105 kHz at tt, ss and ff, and its
+flicker gives 0.96, 0.45 and 1.48 ps at the worst detune. The bias path
+gives 24.4 ps at tt, five times the former estimate
+(``doc/notes/model_random_jitter.rst``).

@@ -1,49 +1,83 @@
-Random jitter over the limit at tt
-==================================
+Random jitter over the limit
+============================
 
 Failure
 -------
 
-The model bench estimates 6.68 ps rms of random jitter at tt, 10 kHz to
-250 MHz at 4 GHz, against the specification's 4 ps (``signoff sim
-signoff/hawq.toml model --corner tt``, model estimate from the ISF and
-``.noise``). Of the ring's white share of 6.48 ps, 5.93 ps come from the bias
-cell. The figures below are from an earlier run of the same bench on a ring
-variant with a current range, which gave 6.54 ps. The worst of the nine detunes is d = −0.1 of the lock range,
-where the fitted correction curve is flattest and one pulse removes only
-k = 0.17 of a phase error. At d = +0.4 to +0.65, where k is 0.42 to 0.46, the
-estimate is 4.18 to 4.31 ps.
+The model bench estimates 24.89 ps rms of random jitter at tt, 17.66 ps at
+ss and 29.76 ps at ff, 10 kHz to 250 MHz at 4 GHz, against the
+specification's 4 ps at tt (runs ``model_signed_tt``, ``model_signed_ss``
+and ``model_signed_ff`` of ``signoff sim signoff/hawq.toml model``, model
+estimates from the ISFs, ``.noise`` and the measured bias gains). The worst
+detune is −0.35 of the lock range at tt and ss, where one pulse removes
+k = 0.16 and 0.48 of a phase error, and −0.225 at ff, where k = 0.08.
 
 Cause
 -----
 
-The ring's own noise, high-passed by the injection, gives 6.40 ps of the
-6.54. Per-device noise at the cycle's bias points puts 82% of the ring's
-white noise in the bias cell's devices, mirrored into the stage tails
-through the ring's reference mirror. The parts of the 6.40 ps are 5.79 ps
-from the bias cell, 2.08 ps from the ring's tail and DAC sources and 1.77 ps
-from the stages. The injection strength is A = 0.443 rad at tt, below the
-0.55 rad of the jitter budget (DR-19). The replica's code steps add 1.11 ps
-at their worst case.
+The next table splits the jitter at the worst detune by source.
 
-An earlier run of the same bench, with the kicks 1.5 ns sooner after
-power-up, gave 5.61 ps: the estimate moves by some 15% with the 12 kicks
-that set the ISF.
+.. list-table:: Random jitter by source, model estimate (ps rms)
+   :header-rows: 1
 
-Offline runs of the model on the parameters of the same tt run, outside the
-bench, gave:
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Bias path
+     - 24.42
+     - 16.74
+     - 29.16
+   * - Ring devices
+     - 4.81
+     - 5.62
+     - 5.97
+   * - of which the reference mirror and DACs
+     - 3.66
+     - 2.45
+     - 4.66
+   * - of which the stages
+     - 2.41
+     - 4.46
+     - 2.64
+   * - of which the tails
+     - 1.99
+     - 2.40
+     - 2.63
+   * - Pulse path
+     - 0.10
+     - 0.19
+     - 0.05
+   * - Total, ``rj_ps``
+     - 24.89
+     - 17.66
+     - 29.76
 
-- the bias cell's share of the ring's white noise removed: 3.18 ps;
-- A scaled to 0.55 rad with the same curve shape: 5.88 ps;
-- 0.75 LSB of hysteresis on the main ring's base code: 6.44 ps, with no code
-  steps left;
-- all three together: 2.54 ps.
+The bias cell's noise reaches both stages' tails through the ring's
+reference mirror unfiltered. At tt it comes to 1700 Hz/√Hz of frequency
+noise at 16 MHz, 48 nV/√Hz referred to ``nbias``, and half of it in power
+comes from the bias cell's mirror devices ``nmir_a`` and ``nmir_b``. One
+millivolt on ``nbias`` moves the ring by 35 MHz at tt (29 and 41 MHz at ss
+and ff), and injection removes the resulting wander only below
+k·f_ref/2π, 13 MHz at tt. The former estimate of 5.48 ps at tt read only
+the differential part of each stage's noise current and so missed most of
+this path (``doc/notes/model_flicker_upconversion.rst``).
+
+The ring's own devices alone give 4.8 to 6.0 ps at the worst detune, above
+the 4 ps row at every corner, because the weak side of the correction
+curve (k of 0.16 at tt and 0.08 at ff) keeps the injection's corner at 13
+and 6 MHz, and their noise passes above it.
+
+The wander from the replica's code steps, with the gains and the 0 LSB of
+hysteresis that the model's ``Logic`` holds, is 0.69, 0.09 and 1.70 ps rms
+at tt, ss and ff, reported apart from the random jitter.
 
 Status
 ------
 
-Open. Filtering ``nbias`` (or the gate of the ring's reference mirror) with
-an RC whose corner lies well below the injection bandwidth, the planned
-increase of A and the hysteresis of the main ring's base code are the
-proposed changes of the ring, bias and logic. The row ``random_jitter``
-stands in ``signoff/pending`` with the figure above until then.
+Open. The RC filter at each ring's ``nbias`` pin, with its corner in the
+tens of kilohertz, is the fix of the bias path, and leaves the bias cell's
+flicker below the filter's corner. The ring's own share needs the larger
+injection strength of the plan (about 0.55 rad at tt, from 0.37 now), which
+raises k on the weak side. The row ``random_jitter`` stands in
+``signoff/pending`` with the figure above until then.
