@@ -1222,6 +1222,7 @@ def report(parameters, details, folder):
         for name, value in parts.items():
             print(f"rj_{name}_ps_d{label(detune)} = {value * 1e12:.4f}")
         print(f"wander_ps_d{label(detune)} = {wanders[detune][0] * 1e12:.4f}")
+        print(f"wander_replica_excursion_ps_d{label(detune)} = {wanders[detune][2] * 1e12:.1f}")
         if worst is None or parts["total"] > worst[1]["total"]:
             worst = (detune, parts, spectra)
     detune, parts, spectra = worst
@@ -1235,8 +1236,13 @@ def report(parameters, details, folder):
             print(f"rj_ring_{group}_ps = {value * 1e12:.4f}")
     print(f"rj_bias_ps = {parts['bias'] * 1e12:.4f}")
     print(f"rj_pulse_ps = {parts['pulse'] * 1e12:.4f}")
+    # The wander holds only while the replica stays locked, which its own
+    # noise can defeat under the logic's tracking gains.
     print(f"wander_ps = {wanders[detune][0] * 1e12:.4f}")
-    print(f"wander_worst_ps = {max(value for value, _ in wanders.values()) * 1e12:.4f}")
+    print(f"wander_worst_ps = {max(value for value, _, _ in wanders.values()) * 1e12:.4f}")
+    print(f"wander_replica_excursion_ps = {wanders[detune][2] * 1e12:.1f}")
+    locked = all(model.replica_locked(parameters, excursion) for _, _, excursion in wanders.values())
+    print(f"wander_replica_locked = {int(locked)}")
     print(f"rj_ps = {parts['total'] * 1e12:.4f}")
 
 

@@ -473,7 +473,10 @@ def code_step_wander(parameters, detune, cycles=2 ** 17, seeds=(1, 2, 3, 4)):
     with the code that matches the reference on an integer boundary, where
     the main ring's base code steps most often. Each seed is one run; the
     figure is the root of the mean square over the seeds. Returns it with
-    the run of the first seed.
+    the run of the first seed and the replica's largest offset from the
+    reference over all seeds, s, which must stay well inside a quarter of
+    the reference period for the replica to be locked and the figure to
+    hold.
     """
     noise = replica_noise(parameters)
     if not noise.psd(np.array([1e6]))[0] > 0:
@@ -482,14 +485,15 @@ def code_step_wander(parameters, detune, cycles=2 ** 17, seeds=(1, 2, 3, 4)):
         raise ValueError("at least one seed is needed")
     placed = with_matching_fraction(parameters, BOUNDARY)
     quiet = np.zeros(cycles)
-    squares, first = [], None
+    squares, first, excursion = [], None, 0.0
     for seed in seeds:
         replica = timing_noise(noise, cycles, parameters.f_ref, np.random.default_rng(seed))
         run = simulate(placed, cycles, detune, noise=(quiet, replica, quiet))
         squares.append(band_rms(run.mean[cycles // 8:], parameters.f_ref) ** 2)
+        excursion = max(excursion, float(np.max(np.abs(run.replica))))
         if first is None:
             first = run
-    return math.sqrt(float(np.mean(squares))), first
+    return math.sqrt(float(np.mean(squares))), first, excursion
 
 
 def timing_noise(noise, cycles, f_ref, generator):
@@ -565,10 +569,15 @@ def jitter(parameters, detune, points=400):
 
 
 def wander(parameters, detune, points=400, **options):
-    """Wander from the replica's code steps at one detune, s rms, with its spectrum on the jitter's grid."""
-    value, run = code_step_wander(parameters, detune, **options)
+    """Wander from the replica's code steps at one detune, s rms, its spectrum on the jitter's grid and the replica's excursion."""
+    value, run, excursion = code_step_wander(parameters, detune, **options)
     bins, density = periodogram(run.mean[len(run.mean) // 8:], parameters.f_ref)
-    return value, binned(bins, density, frequencies(points=points))
+    return value, binned(bins, density, frequencies(points=points)), excursion
+
+
+def replica_locked(parameters, excursion):
+    """Whether the replica stayed within a quarter of the reference period, where bbpd A's decisions hold."""
+    return excursion < 1 / (4 * parameters.f_ref)
 
 
 # ---------------------------------------------------------------------------

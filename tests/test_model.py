@@ -455,28 +455,31 @@ def test_matching_fraction_moves_the_code_not_the_frequency():
 
 def test_code_steps_on_a_boundary_come_from_a_locked_replica():
     setting = parameters(white=1e-18)
-    wander, run = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
+    wander, run, excursion = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
     assert np.max(np.abs(run.replica)) < 100e-12
+    assert excursion == pytest.approx(np.max(np.abs(run.replica)))
+    assert model.replica_locked(setting, excursion)
     assert len(np.unique(run.code_main)) >= 2
     assert wander > 0
 
 
 def test_code_step_wander_follows_the_logic_hysteresis_and_averages_its_seeds():
     setting = parameters(white=1e-18)
-    one, _ = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
-    two, _ = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(2,))
-    both, _ = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1, 2))
+    one, _, first = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
+    two, _, second = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(2,))
+    both, _, either = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1, 2))
+    assert either == pytest.approx(max(first, second))
     assert both == pytest.approx(math.sqrt((one ** 2 + two ** 2) / 2), rel=1e-12)
     held = dataclasses.replace(setting, logic=dataclasses.replace(setting.logic, hysteresis=50.0))
-    still, run = model.code_step_wander(held, 0.0, cycles=2 ** 16, seeds=(1,))
+    still, run, _ = model.code_step_wander(held, 0.0, cycles=2 ** 16, seeds=(1,))
     assert np.ptp(run.code_main) == 0 and still == pytest.approx(0.0, abs=1e-18)
 
 
 def test_replica_noise_carries_the_bias_path():
     setting = dataclasses.replace(parameters(white=1e-18), bias_noise=model.RingNoise(3e-18, 0.0))
     assert model.replica_noise(setting).psd(np.array([1e6]))[0] == pytest.approx(4e-18 / 1e12, rel=1e-12)
-    wander, _ = model.code_step_wander(dataclasses.replace(setting, ring_noise=model.RingNoise(0.0, 0.0)),
-                                       0.0, cycles=2 ** 16, seeds=(1,))
+    wander, _, _ = model.code_step_wander(dataclasses.replace(setting, ring_noise=model.RingNoise(0.0, 0.0)),
+                                          0.0, cycles=2 ** 16, seeds=(1,))
     assert wander > 0
 
 
@@ -493,3 +496,12 @@ def test_jitter_adds_its_sources_in_power_and_leaves_wander_out():
     assert parts["total"] == pytest.approx(math.sqrt(parts["ring"] ** 2 + parts["bias"] ** 2 + parts["pulse"] ** 2),
                                            rel=1e-12)
     assert "code_steps" not in parts and "wander" not in parts
+
+
+def test_a_replica_that_slips_is_not_locked():
+    # a free-running walk far beyond the proportional step's reach
+    setting = parameters(white=1e-14)
+    _, run, excursion = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
+    assert excursion > 1 / (4 * 500e6)
+    assert not model.replica_locked(setting, excursion)
+    assert model.replica_locked(setting, 0.2 / (4 * 500e6)) and not model.replica_locked(setting, 1 / (4 * 500e6))
