@@ -35,8 +35,8 @@ those pins.
 
 A known resistor noise on ``nbias``, read through the ISFs, gave 0.87, 1.18
 and 0.52 of the same noise through the measured gain at tt, ss and ff
-(``bias_check_ratio``, runs ``model_signed_tt``, ``model_signed_ss`` and
-``model_signed_ff``), although the kicks fit the ISFs within 1 to 3%, because the DC
+(``bias_check_ratio``, runs ``model_final_tt``, ``model_final_ss`` and
+``model_final_ff``), although the kicks fit the ISFs within 1 to 3%, because the DC
 term of a common-mode current is a small remainder of large products. The
 DC terms are therefore set by the measured gain along that resistor's
 pattern of transfers, and the bench stops if the two readings lie more than

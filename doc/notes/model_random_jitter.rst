@@ -6,8 +6,8 @@ Failure
 
 The model bench estimates 24.89 ps rms of random jitter at tt, 17.66 ps at
 ss and 29.76 ps at ff, 10 kHz to 250 MHz at 4 GHz, against the
-specification's 4 ps at tt (runs ``model_signed_tt``, ``model_signed_ss``
-and ``model_signed_ff`` of ``signoff sim signoff/hawq.toml model``, model
+specification's 4 ps at tt (runs ``model_final_tt``, ``model_final_ss``
+and ``model_final_ff`` of ``signoff sim signoff/hawq.toml model``, model
 estimates from the ISFs, ``.noise`` and the measured bias gains). The worst
 detune is −0.35 of the lock range at tt and ss, where one pulse removes
 k = 0.16 and 0.48 of a phase error, and −0.225 at ff, where k = 0.08.
@@ -69,8 +69,10 @@ curve (k of 0.16 at tt and 0.08 at ff) keeps the injection's corner at 13
 and 6 MHz, and their noise passes above it.
 
 The wander from the replica's code steps, with the gains and the 0 LSB of
-hysteresis that the model's ``Logic`` holds, is 0.69, 0.09 and 1.70 ps rms
-at tt, ss and ff, reported apart from the random jitter.
+hysteresis that the model's ``Logic`` holds, came to 0.69, 0.09 and 1.70 ps
+rms at tt, ss and ff, reported apart from the random jitter. These figures
+do not hold yet, because the replica slipped in every wander run
+(``doc/notes/model_replica_tracking.rst``).
 
 Status
 ------

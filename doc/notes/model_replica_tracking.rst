@@ -42,6 +42,18 @@ code (the worst case for the main ring's code steps):
      - 125
      - 1.03
 
+With the bias path counted
+--------------------------
+
+The model now gives the replica the bias cell's noise as well as its own
+devices', whose white timing noise is about 27 times the devices' at tt
+(``doc/notes/model_flicker_upconversion.rst``). In the model bench's wander
+runs, four seeds of 2^17 periods at each of nine detunes with the tracking
+gains that ``Logic`` holds, the replica's divided clock wandered up to 82,
+78 and 68 ns from the reference at tt, ss and ff (``wander_replica_locked``
+is 0 in runs ``model_final_tt``, ``model_final_ss`` and ``model_final_ff``),
+so the wander those runs print does not hold.
+
 Status
 ------
 
