@@ -187,8 +187,10 @@ reference period at every detune.
 ====================
 
 The parameters and the runs that give them are listed in the next table.
-Every run is a transistor schematic of the ring with the loads it has in the
-IP (four output buffers with 40 fF lane loads, the divider and a detector).
+Every transient is a transistor schematic of the ring with the loads it has
+in the IP (four output buffers with 40 fF lane loads, the divider and a
+detector). The noise decks hold the ring's four nodes by sources and so
+leave those loads out.
 
 .. list-table:: Fitted parameters and random jitter, model estimate
    :header-rows: 1
