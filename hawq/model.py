@@ -189,7 +189,7 @@ class Logic:
     integral_shift: int = 9
     fraction_bits: int = 16
     latency: int = 5       # reference cycles from bbpd A's decision to the code
-    hysteresis: float = 0.0
+    hysteresis: float = 0.75  # LSB the main code's target must move before the code does
 
 
 @dataclasses.dataclass
@@ -272,6 +272,21 @@ class Run:
     code_main: np.ndarray
 
 
+def follow(code, target, hysteresis):
+    """Main ring's base code after one move of the logic's follow.
+
+    The code moves once the target is ``hysteresis`` LSB or more away, and
+    then rounds to the target less a quarter LSB going up, or plus a quarter
+    going down, as rtl/hawq_follow.sv does in quarters of an LSB.
+    """
+    gap = target - code
+    if gap >= hysteresis:
+        return math.floor(target + 0.25)
+    if gap <= -hysteresis:
+        return math.floor(target + 0.5)
+    return code
+
+
 def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offset=0.0):
     """Closed loop over reference periods from lock.
 
@@ -327,9 +342,8 @@ def simulate(parameters, cycles, detune=0.0, steps=(), noise=None, replica_offse
         code = math.floor(target) + carry
         replica += RATIO / tuning.at(code) - 1 / f_ref + noise[1][k]
 
-        # Main ring's base code follows the integral's integer part
-        if abs(integral - (held + 0.5)) > 0.5 + logic.hysteresis:
-            held = math.floor(integral)
+        # Main ring's base code follows the integral
+        held = follow(held, integral, logic.hysteresis)
         code_main = held + offset + main_fraction
         delta = drift(tuning.at(code_main), f_ref)
 

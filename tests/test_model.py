@@ -453,8 +453,32 @@ def test_matching_fraction_moves_the_code_not_the_frequency():
     assert placed.tuning.at(matching) == pytest.approx(4.0e9, rel=1e-12)
 
 
+def test_follow_moves_past_the_hysteresis_and_rests_a_quarter_behind():
+    assert model.follow(10, 10.74, 0.75) == 10
+    assert model.follow(10, 10.75, 0.75) == 11
+    assert model.follow(11, 10.5, 0.75) == 11
+    assert model.follow(11, 10.25, 0.75) == 10
+    assert model.follow(10, 12.6, 0.75) == 12
+    assert model.follow(12, 9.4, 0.75) == 9
+    assert model.follow(10, 10.74, 0.0) == 10
+    assert model.follow(10, 9.99, 0.0) == 10
+
+
+def test_follow_of_a_slow_ramp_lags_by_the_hysteresis():
+    code, codes = 100, []
+    for target in np.linspace(100.0, 104.0, 401):
+        code = model.follow(code, target, 0.75)
+        codes.append(code)
+    lags = np.linspace(100.0, 104.0, 401) - np.array(codes)
+    assert codes[-1] == 104
+    assert lags.max() < 0.75 and lags.min() > -0.5
+
+
 def test_code_steps_on_a_boundary_come_from_a_locked_replica():
+    # An integral step of a quarter LSB a cycle dithers the integral across
+    # the follow's hysteresis, which the tracking step of 1/128 never does
     setting = parameters(white=1e-18)
+    setting = dataclasses.replace(setting, logic=dataclasses.replace(setting.logic, integral_shift=14))
     wander, run, excursion = model.code_step_wander(setting, 0.0, cycles=2 ** 16, seeds=(1,))
     assert np.max(np.abs(run.replica)) < 100e-12
     assert excursion == pytest.approx(np.max(np.abs(run.replica)))
