@@ -53,7 +53,7 @@ commit 87dc61a, a few at a time sharing the machine.
 | `model_agreement`, model against transistors after the step (%) | at most 20 | 26.8 (missed) | 16.4 | 20.8 (missed) | loop |
 | `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
 | `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
-| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 5.48 (missed) | 6.84 | 7.14 | model |
+| `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 24.89 (missed) | 17.66 | 29.76 | model |
 | `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | no figure | | | quad |
 
 The project's own rows are met as well. The table below gives them.
@@ -341,33 +341,50 @@ the IP one reference period at a time. Each period the phase advances by the
 fitted tuning at the code and band plus the supply sensitivity times the
 supply and the detune, each pulse applies the fitted correction curve at the
 phase where it hits, noise enters as a phase increment per cycle, and the
-dividers, detectors and the replica's bang-bang loop act as on transistors.
-The model bench fits it at each corner from block runs through the sign-off
-header and netlist: tuning and DAC gain, supply sensitivity, the correction
-curve of one pulse, the impulse sensitivity function from 12 small charge
-kicks in one transient, and `.noise` at 16 bias points of the cycle. Random
-jitter is a model estimate at 4 GHz, 10 kHz to 250 MHz, reference noise
-excluded, at the worst of nine detunes from -0.35 to +0.65 of the lock range.
-Run: `signoff sim signoff/hawq.toml model --corner C` (bench `model`, fitted
-to schematic runs).
+dividers, detectors and the replica's bang-bang loop act as the logic builds
+them, with its gains and the main code's 0.75 LSB hysteresis. The model bench
+fits it at each corner from block runs through the sign-off header and
+netlist. It measures the tuning and DAC gain, the supply sensitivity, the
+correction curve of one pulse, and the impulse sensitivity function from 48
+small charge kicks of both signs through 0.2 fF at `ip` and `qp`. It reads
+`.noise` of every ring device by drain node at 16 points of the cycle, so
+each device keeps its sign in the ISF's DC term and flicker upconversion is
+counted. The bias cell's noise at `nbias` enters as one frequency-modulation
+path into both stages, through the ring's measured gain against `nbias`.
+Random jitter is a model estimate at 4 GHz, 10 kHz to 250 MHz, reference
+noise excluded, at the worst of nine detunes from -0.35 to +0.65 of the lock
+range. The main code's steps under the replica's own noise are printed as
+wander, apart from it. Run: `signoff sim signoff/hawq.toml model --corner C`
+on commit a4059fc (bench `model`, fitted to schematic runs).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `rj_ps`, model estimate (ps rms; limit 4 at tt) | 5.48 | 6.84 | 7.14 |
-| Worst detune (share of the lock range) | -0.35 | -0.35 | -0.23 |
-| Ring devices, white (ps) | 5.13 | 6.80 | 6.09 |
-| of which the bias cell (ps) | 4.89 | 6.24 | 5.81 |
-| Main code steps, worst case (ps) | 1.91 | 0.33 | 3.74 |
+| `rj_ps`, model estimate (ps rms; limit 4 at tt) | 24.89 | 17.66 | 29.76 |
+| Worst detune (share of the lock range), slope k there | -0.35, 0.16 | -0.35, 0.48 | -0.23, 0.08 |
+| Bias path through `nbias` (ps) | 24.42 | 16.74 | 29.16 |
+| Ring devices (ps) | 4.81 | 5.62 | 5.97 |
+| of which reference mirror and DACs, stages, tails (ps) | 3.66, 2.41, 1.99 | 2.45, 4.46, 2.40 | 4.66, 2.64, 2.63 |
+| Pulse path (ps) | 0.10 | 0.19 | 0.05 |
+| Ring gain against `nbias` (GHz/V) | 35.5 | 28.6 | 41.2 |
+| 1/f³ corner, ring devices and bias path (kHz) | 121 and 52 | 54 and 50 | 105 and 50 |
+| `wander_ps`, main code's steps, worst detune (ps) | 3.15 | 1.04 | 5.12 |
+| Replica's largest offset in the wander runs (ps) | 457 | 664 | 368 |
 | Injection strength A (rad) | 0.367 | 0.707 | 0.315 |
-| CPU time, characterisation (minutes) | 8.17 | 7.54 | 9.12 |
+| CPU time, characterisation (minutes) | 6.22 | 5.78 | 6.69 |
 
-The jitter misses the row at tt. Most of it is the bias cell's noise,
-mirrored into the stage tails, and the weak side of the correction curve
-(k = 0.16 at d = -0.35) passes it below about 15 MHz
-(`doc/notes/model_random_jitter.rst`). On the first-cut cells the model put
-filtering `nbias` at each ring, a larger A and hysteresis on the main
-ring's base code near 2.5 ps together; they are not made yet. The full split by source and corner
-is in `doc/model.rst`.
+The jitter misses the row by a factor of six at tt. The bias cell puts about
+48 nV/√Hz on `nbias`, 1 mV there moves the ring by 35 MHz, and the
+injection corrects the phase only below about k·f_ref/2π (13 MHz at tt), so
+the bias path alone gives 24.4 ps. The earlier model, which added the bias
+per stage through the ISF and cancelled the DC terms, put it at 4.89 ps
+(`doc/notes/model_flicker_upconversion.rst`,
+`doc/notes/model_random_jitter.rst`). The same noise walks the replica, whose
+loop then holds it only within 368 to 664 ps, and at ss the wander run no
+longer counts it as locked. The `nbias` filter and an injection strength
+near 0.55 rad are the next circuit changes. The ring's own devices still
+give 4.8 to 6.0 ps, because the weak side of the correction curve (k = 0.08
+to 0.16 at tt and ff) passes their noise. The full split by source and
+corner is in `doc/model.rst`.
 
 ![Output phase noise by source at the worst detune, model estimate, tt](doc/plots/phase_noise_tt.png)
 
