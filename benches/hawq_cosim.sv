@@ -136,8 +136,21 @@ module hawq_cosim #(
     end
   end
 
+  // Frequency step: the main code one LSB higher from code_step_ps on
+  logic code_step;
+
+  initial begin
+    int step_ps;
+    code_step = 1'b0;
+    if ($value$plusargs("code_step_ps=%d", step_ps)) begin
+      #(step_ps);
+      code_step = 1'b1;
+    end
+  end
+
   // Logic
   logic [1:0] quad;
+  logic [9:0] code_main_logic;
 
   hawq_logic #(
     .GearCycles        (GearCycles),
@@ -170,8 +183,7 @@ module hawq_cosim #(
                          code_rep4, code_rep3, code_rep2, code_rep1, code_rep0}),
     .range_main        ({range_main1, range_main0}),
     .band_main         ({band_main3, band_main2, band_main1, band_main0}),
-    .code_main         ({code_main9, code_main8, code_main7, code_main6, code_main5,
-                         code_main4, code_main3, code_main2, code_main1, code_main0}),
+    .code_main         (code_main_logic),
     .det               ({det8, det7, det6, det5, det4, det3, det2, det1, det0}),
     .det_sel           (det_sel),
     .quad              (quad),
@@ -183,5 +195,7 @@ module hawq_cosim #(
   );
 
   assign {quad1, quad0} = quad;
+  assign {code_main9, code_main8, code_main7, code_main6, code_main5,
+          code_main4, code_main3, code_main2, code_main1, code_main0} = code_main_logic + {9'd0, code_step};
 
 endmodule

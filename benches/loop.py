@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import dataclasses
+import math
 import pathlib
 import re
 import resource
@@ -12,12 +13,12 @@ import sys
 
 import numpy as np
 
-from scipy import optimize
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import inject  # noqa: E402  (benches/inject.py)
 import model as characterisation  # noqa: E402  (benches/model.py)
 from hawq import bench, measure, model, ringrun, spice, waves  # noqa: E402
 
@@ -47,18 +48,28 @@ GATE_DRIVEN  = ("en", "rst_rep")
 # ---------------------------------------------------------------------------
 RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbalance survives it
 RESET_NS     = 0.5
-STEP_NS      = 40.0        # reference delayed by 45 degrees of the output
+FIRST_EDGE   = 2e-9        # reference's first rising edge at the pins, placed from there
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
-LEAD_CYCLES  = 2           # phase read before the step
-RUN_CYCLES   = 32          # reference cycles after the step
-COUNT_CYCLES = 5           # main divider counted from this many cycles after the step, once released
+LEAD_CYCLES  = 9           # reference periods before the step, from the first edge
+PRESTEP      = 3           # periods before the step whose drift is judged
+RUN_CYCLES   = 26          # reference periods from the phase step to the code step
+CODE_CYCLES  = 12          # reference periods after the code step
+CODE_STEP_AT = 0.1         # of a reference period after its rising edge, past the pulse
+FREQUENCY_HOLD = 4         # periods that give the code step's final phase
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
 MIN_CYCLES   = 10          # least reference cycles after the step
 LOCK_BAND    = 2e-12
-DRIFT_LIMIT  = 1e-12       # over the held cycles
+DRIFT_LIMIT  = 1e-12       # over the held cycles, and a cycle before the step
 MAX_STEP     = 2e-12
 TRAPEZOIDAL  = ".option method=trap xmu=0.45 chgtol=1e-16 itl4=100"
 GEAR         = ".option method=gear chgtol=1e-16 itl4=100"
+
+# Judged step response. The jump is read back to the first pulse after the
+# step and must be the step within 20%. The correction must undo the jump
+# seen in the first period after the step within 10%, since in lock the
+# ring returns to its pulse phase and the 2 ps band is 7 to 9% of that jump.
+JUMP_TOLERANCE       = 0.2
+CORRECTION_TOLERANCE = 0.1
 
 # ngspice lowers trtol from 7 to 1 for the whole circuit once it holds event
 # devices (the logic's bridges), which took 1.7 times the CPU of the top
@@ -67,24 +78,20 @@ GEAR         = ".option method=gear chgtol=1e-16 itl4=100"
 TRUNCATION_TOLERANCE = 7
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
-# Polarity check of the replica's loop, while the main ring pulls in before
-# the step. The logic loads the preset codes and starts the replica's loop
-# some 4 ckl cycles after its reset is released, 9.5 to 16.1 ns from ff to
-# ss, so the check counts from the rising edge at CHECK_START. The reference
-# is delayed by 1 ns, a further 0.5 ns and a further 1 ns after its rising
-# edges 2, 4 and 6 from there. Each delay is a whole number of output
-# periods, so the pulses return to the main ring's phase, and the replica's
-# offset at bbpd A is moved through four values a quarter and a half of a
-# ckl period apart, each held for two cycles. Whatever the replica's phase,
-# at least one early and one late offset lies clear of the margins. The main
-# ring drifts by its free-running error over each gap in the pulses, so the
-# check comes before the step and not in the held cycles.
-CHECK_START  = 13e-9
-CHECK_EDGES  = (2, 4, 6)
-CHECK_DELAYS = (1000e-12, 500e-12, 1000e-12)
-# bbpd A samples 15, 25 and 35 ps after the buffered reference crosses mid
-# supply at ff, tt and ss (a ckl edge swept across its clock), so an offset
-# within that of zero or of half a ckl period can be decided either way.
+# Polarity check of the replica's loop, in the periods before the step. The
+# reference is delayed by 0.5 ns at each of its rising edges 1, 2 and 3
+# from the first, and advanced by 0.75 ns at edges 4 and 5, so the delays
+# add up to nothing and leave the replica where they found it. Each is a
+# whole number of output periods, so the pulses keep the main ring's
+# phase, and the replica's offset at bbpd A takes five values an eighth to
+# three quarters of a ckl period apart: whatever its phase, at least one
+# early and one late offset lies clear of the margins. Half of each delay
+# moves the falling edge before its rising edge, which keeps the shortest
+# half period at 0.625 ns. The main ring drifts by its free-running error
+# over each longer or shorter gap in the pulses, some 0.1 ps at the detunes
+# the preset codes give.
+CHECK_EDGES  = (1, 2, 3, 4, 5)
+CHECK_DELAYS = (500e-12, 500e-12, 500e-12, -750e-12, -750e-12)
 CHECK_MARGIN = 40e-12      # least offset of the replica that is judged
 MIN_JUDGED   = 2           # decisions of each sign the check needs
 DECISION_AT  = 0.25        # of a reference period after the edge
@@ -92,13 +99,21 @@ DECISION_AT  = 0.25        # of a reference period after the edge
 # ---------------------------------------------------------------------------
 # Settling run
 # ---------------------------------------------------------------------------
-SETTLE_CYCLES   = 3000
-SETTLE_STEP     = 10e-12
-SETTLE_BAND     = 10e-12   # replica's offset at bbpd A once settled
-SETTLE_HOLD     = 200      # cycles held in the band
-SETTLE_AVERAGE  = 64       # cycles over which the end codes are read
-REPLICA_OFFSET  = -32e-12  # ckl against the reference at the start, 45 degrees of the output early
-WORD_DELAY      = 150e-12  # main divider's output after the reference
+SETTLE_CYCLES      = 2000
+SETTLE_STEP        = 2e-12
+SETTLE_GRID        = 50e-12   # stored waves, a whole fraction of the reference's half period
+SETTLE_BAND        = 10e-12   # replica's offset at bbpd A once settled
+SETTLE_HOLD        = 200      # cycles held in the band
+SETTLE_AVERAGE     = 64       # cycles over which the end codes are read
+SETTLE_DRIFT_LSB   = 4        # both rings slowed by this many LSB of the DAC
+SETTLE_DRIFT_START = 400      # reference cycles
+SETTLE_DRIFT_STOP  = 1600
+EXCURSION_LSB      = 3        # either code from its target once tracking
+INJECT_WINDOW      = 20e-12   # main ring's stand-in takes each correction within this
+INJECT_RAMP        = 2e-12
+HOLD_MARGIN        = 4e-12
+REPLICA_OFFSET     = -32e-12  # ckl against the reference at the start, 45 degrees of the output early
+WORD_DELAY         = 150e-12  # main divider's output after the reference
 
 # ---------------------------------------------------------------------------
 # Tuning in the top netlist
@@ -122,12 +137,14 @@ RING_BIAS      = ("vt", "pref", "refsum", "refcas", "xstage_i.tail", "xstage_q.t
 BIAS_NODES     = ("nbias", "pbias", "xbias.enb", "xbias.pg", "xbias.na", "xbias.x", "xbias.ncore",
                   "xbias.xk", "xbias.rs", "xbias.ot", "xbias.oa", "xbias.pc", "xbias.st")
 
-# Full transistor loop from preset codes, outside CI
-FULL_STEP_NS = 48.0
+# Full transistor loop from preset codes, outside CI, with the reference
+# not placed, so that the main ring pulls in before the step
+FULL_LEAD    = 24
 FULL_CYCLES  = 35
 
 # Lock in each quadrant in turn, outside CI
 QUADRANT_NS     = 40.0
+QUADRANT_START  = 40.0     # ns, first step of the quadrant
 QUADRANT_CYCLES = 8        # read at the end of each quadrant's slot
 
 
@@ -177,19 +194,40 @@ def reference_pwl(stop, shifts, start=1.0e-9):
     return plus, minus
 
 
-def check_shifts(start=CHECK_START):
-    """(time, delay) of the polarity check's delays.
+def check_shifts(start):
+    """(time, delay) of the polarity check's delays, from the first rising edge at ``start``.
 
-    Each falls half a period after its rising edge of the reference, as
-    already delayed by the delays before it, so that no rising edge lies near
-    it.
+    Each delay moves the falling edge before its rising edge by half of it
+    and the rising edge by the other half. Its first half is taken a
+    quarter of a period after the rising edge before, and its second half
+    midway between the moved falling edge and the rising edge, so that no
+    edge lies near either.
     """
     period = 1 / F_REF
     shifts, total = [], 0.0
     for edge, delay in zip(CHECK_EDGES, CHECK_DELAYS):
-        shifts.append((start + (edge + 0.5) * period + total, delay))
+        rise = start + edge * period + total
+        shifts.append((rise - 0.75 * period, delay / 2))
+        shifts.append((rise - 0.25 * period + delay / 2, delay / 2))
         total += delay
     return shifts
+
+
+def step_shifts(start, checked=True):
+    """Every delay of the transistor run's reference, with the phase step's.
+
+    The step moves the falling edge before rising edge LEAD_CYCLES and every
+    edge after it.
+    """
+    checks = check_shifts(start) if checked else []
+    return [*checks, (start + (LEAD_CYCLES - 0.75) / F_REF, PHASE_STEP)]
+
+
+def rising_delays(start, stop, shifts):
+    """Rising edges of the reference as the shifts place them, and the delay each carries."""
+    rises = np.array(edge_times(stop, shifts, start)[0::2])
+    nominal = start + np.arange(len(rises)) / F_REF
+    return rises, np.round((rises - nominal) * 1e12) * 1e-12
 
 
 # ---------------------------------------------------------------------------
@@ -314,13 +352,80 @@ def figure(text, name):
 # Settling run, behavioural rings and dividers
 # ---------------------------------------------------------------------------
 
-SETTLE_SAVED = ["ref", "ckl", "code_rep", "code_main", "band_rep", "track"]
+SETTLE_SAVED = ["code_rep", "code_main", "band_rep", "track", "inj_en", "xrep.xi", "xrep.xq", "xmain.e", "drift"]
 
 
-def settle_deck(folder, header, band, codes, tuning, vdd, stop):
+@dataclasses.dataclass
+class Drift:
+    """Common frequency drift of both rings, a ramp between two reference cycles."""
+    start: int
+    stop: int
+    hz: float
+
+    def at(self, time, first_edge):
+        cycle = (np.asarray(time, dtype=float) - first_edge) * F_REF
+        share = np.clip((cycle - self.start) / (self.stop - self.start), 0.0, 1.0)
+        return self.hz * share
+
+    def pwl(self, first_edge, end):
+        points = [(0.0, 0.0), (first_edge + self.start / F_REF, 0.0),
+                  (first_edge + self.stop / F_REF, self.hz * 1e-6), (end, self.hz * 1e-6)]
+        return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def settle_drift(gain):
+    """The settling run's drift: both rings slow by SETTLE_DRIFT_LSB of the DAC."""
+    return Drift(SETTLE_DRIFT_START, SETTLE_DRIFT_STOP, -SETTLE_DRIFT_LSB * gain)
+
+
+def pulse_windows(ref_rises, width=INJECT_WINDOW, ramp=INJECT_RAMP, margin=HOLD_MARGIN):
+    """PWL points of the injection windows and of the hold that spans each.
+
+    Each window rises at a reference edge and has unit area in 1/ns, so the
+    main ring's stand-in takes its whole correction within it. The hold
+    starts ``margin`` before the edge and ends ``margin`` after the window.
+    """
+    height = 1e-9 / (width - ramp)
+    windows, holds = [(0.0, 0.0)], [(0.0, 0.0)]
+    for t in ref_rises:
+        windows += [(t, 0.0), (t + ramp, height), (t + width - ramp, height), (t + width, 0.0)]
+        holds += [(t - margin - ramp, 0.0), (t - margin, 1.0), (t + width + margin, 1.0),
+                  (t + width + margin + ramp, 0.0)]
+    text = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return text(windows), text(holds)
+
+
+def curve_parameters(curve):
+    """c0 to c8 of the main ring's stand-in, from a curve of up to 4 harmonics."""
+    coefficients = np.asarray(curve.coefficients, dtype=float)
+    if coefficients.ndim != 1 or len(coefficients) % 2 != 1 or len(coefficients) > 9:
+        raise ValueError(f"the stand-in takes a curve of up to 4 harmonics, not {len(coefficients)} coefficients")
+    if not np.all(np.isfinite(coefficients)):
+        raise ValueError("the correction curve holds NaN or infinity")
+    padded = np.zeros(9)
+    padded[:len(coefficients)] = coefficients
+    return {f"c{index}": float(value) for index, value in enumerate(padded)}
+
+
+def main_start(parameters, code_main, first_edge):
+    """Phase lead and divider phase that start the main ring's stand-in in lock.
+
+    The lead is the locked pulse phase at the preset code, negated. The
+    divider phase puts ckword's rising edge WORD_DELAY after each reference
+    edge while the ring holds that lead.
+    """
+    share = model.detune_share(parameters, code_main)
+    lead = -parameters.curve.locked_phase(share)
+    word = -(F_REF * (first_edge + WORD_DELAY) + lead / 8)
+    return lead, float(word % 1.0)
+
+
+def settle_deck(folder, header, band, codes, replica, main, drift, vdd, stop):
     code_rep, code_main = codes
     inputs, outputs = folder_ports(folder)
     edges = edge_times(stop, [])
+    rises = edges[0::2]
+    windows, holds = pulse_windows(rises)
     args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code_rep}",
             f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code_main}", "+det=0",
             "+phase=0", "+inj_en=1"]
@@ -328,7 +433,13 @@ def settle_deck(folder, header, band, codes, tuning, vdd, stop):
     for name, width in (("code_rep", 10), ("code_main", 10), ("band_rep", 4)):
         terms = " + ".join(f"{1 << bit}*u(v({name}{bit})-{vdd / 2})" for bit in range(width))
         decoders.append(f"B{name} {name} 0 V = {terms}")
-    params = " ".join(f"{key}={value:.6g}" for key, value in tuning.items())
+    tuning = main.tuning
+    lead, word = main_start(main, code_main, rises[0])
+    replica_params = " ".join(f"{key}={value:.9g}" for key, value in replica.items())
+    main_params = " ".join(f"{key}={value:.9g}" for key, value in {
+        "fcode": tuning.frequency, "gain": tuning.dac_gain, "curve": tuning.curvature, "ccode": tuning.code,
+        "detgain": tuning.detune_gain, "fref": F_REF, "start": lead, "word": word,
+        **curve_parameters(main.curve)}.items())
     lines = [
         "hawq settling run, behavioural rings and dividers fitted at the corner",
         f".include {header}",
@@ -338,26 +449,36 @@ def settle_deck(folder, header, band, codes, tuning, vdd, stop):
         "Vdd      vdd   0 {vdd}",
         f"Vrst     rst_n 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.02}n {{vdd}})",
         "",
-        "* buffered reference, main divider locked to it, bbpd B at its expected decision",
+        "* buffered reference, injection windows and bbpd B at its expected decision",
         f"Vref     ref    0 PWL({square_points(edges, 0, vdd)})",
-        f"Vword    ckword 0 PWL({square_points([t + WORD_DELAY for t in edges], 0, vdd)})",
+        f"Vwin     win    0 PWL({windows})",
+        f"Vhold    hold   0 PWL({holds})",
         "Vdecm    dec_main 0 {vdd}",
         "",
+        "* common drift of both rings, MHz",
+        f"Vdrift   drift  0 PWL({drift.pwl(rises[0], stop + 1e-9)})",
+        "",
         "* replica ring with its divider, and bbpd A",
-        f"Xrep     {' '.join(bus('code_rep', 10))} ckl cklb vdd 0 ringdiv_behav {params} "
-        f"phase={replica_phase(tuning['fcode'], edges[0]):.6f}",
+        f"Xrep     {' '.join(bus('code_rep', 10))} drift ckl cklb vdd 0 ringdiv_behav {replica_params} "
+        f"phase={replica_phase(replica['fcode'], rises[0]):.6f}",
         "Xbbpd    ckl ref dec_rep vdd 0 bbpd_behav_flop",
+        "",
+        "* main ring with its divider, injected at each rising edge of the reference",
+        f"Xmain    {' '.join(bus('code_main', 10))} {' '.join(bus('det', 9))} inj_en win hold drift ckword vdd 0 "
+        f"mainring_behav {main_params}",
         "",
         *logic_block(folder, args, inputs, outputs, outputs, None),
         "",
         "* codes read back",
         *decoders,
         "",
-        ".option method=trap",
+        "* Waves are stored on a grid that holds every reference edge, since the",
+        "* rings' phases are read from their states rather than from edges.",
+        ".option method=trap interp",
         ".control",
         "set wr_singlescale",
         f"save {' '.join(f'v({name})' for name in SETTLE_SAVED)}",
-        f"tran 10p {stop * 1e9:.3f}n 0 {SETTLE_STEP} uic",
+        f"tran {SETTLE_GRID * 1e12:.0f}p {stop * 1e9:.3f}n 0 {SETTLE_STEP} uic",
         f"wrdata {folder / 'settle.txt'} {' '.join(f'v({name})' for name in SETTLE_SAVED)}",
         "let tran_end = time[length(time)-1]",
         "print tran_end",
@@ -379,6 +500,22 @@ def replica_phase(frequency, first_edge, offset=REPLICA_OFFSET):
     return float((1.5 * np.pi - omega * (first_edge + offset)) % (2 * np.pi))
 
 
+def replica_offsets(xi, xq, frequency):
+    """ckl's nearest rising edge less the reference edge, from the stand-in's state there.
+
+    ckl rises where the angle of (xi, xq) passes 3 pi / 2; an angle past it
+    by a means the edge came a / omega before.
+    """
+    xi, xq = np.asarray(xi, dtype=float), np.asarray(xq, dtype=float)
+    if xi.shape != xq.shape or not (np.all(np.isfinite(xi)) and np.all(np.isfinite(xq))):
+        raise ValueError("the replica's states do not match or are not numbers")
+    radius = np.hypot(xi, xq)
+    if np.any(radius < 0.5) or np.any(radius > 1.5):
+        raise ValueError(f"the replica's amplitude left 0.5 to 1.5 ({radius.min():.3f} to {radius.max():.3f})")
+    past = np.angle(np.exp(1j * (np.arctan2(xq, xi) - 1.5 * np.pi)))
+    return -past / (2 * np.pi * frequency / 8)
+
+
 def nearest_offsets(clock_edges, ref_edges):
     """Time of the nearest clock edge less each reference edge."""
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -398,46 +535,128 @@ def end_codes(time, codes, ref_edges, count=SETTLE_AVERAGE):
     return int(round(float(np.mean(read))))
 
 
-def run_settle(folder, header, band, codes, tuning, vdd):
+def ideal_codes(tuning, frequency_shift, target=F_OUT):
+    """Real base code that puts a ring on the target under each frequency shift."""
+    return np.array([tuning.code_for(target - shift) for shift in np.asarray(frequency_shift, dtype=float)])
+
+
+@dataclasses.dataclass
+class Tracking:
+    track_cycle: int       # first cycle with track high
+    falls: int             # falls of track after that
+    replica_excursion: float
+    main_excursion: float  # the main code's following error, worst
+    main_mean_error: float
+    main_span: float       # range of the main ring's pulse phase, output periods
+    main_moves: int        # steps of the main code
+
+
+def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_phase):
+    """Figures of the settling run once track has first risen.
+
+    Every argument holds one value per reference cycle. Excursions are the
+    largest distance of each code from the code that holds its ring on the
+    target under the drift at that cycle, in LSB; the main code's is its
+    following error.
+    """
+    arrays = [np.asarray(value, dtype=float) for value in (code_rep, ideal_rep, code_main, ideal_main, main_phase)]
+    track = np.asarray(track, dtype=bool)
+    if any(array.shape != track.shape for array in arrays) or track.ndim != 1:
+        raise ValueError("the settling run's per-cycle figures differ in length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("a per-cycle figure of the settling run is not a number")
+    code_rep, ideal_rep, code_main, ideal_main, main_phase = arrays
+    if not track.any():
+        raise RuntimeError("track never rose in the settling run")
+    first = int(np.argmax(track))
+    after = slice(first, None)
+    falls = int(np.count_nonzero(track[first:-1] & ~track[first + 1:]))
+    error = code_main[after] - ideal_main[after]
+    return Tracking(first, falls,
+                    float(np.max(np.abs(code_rep[after] - ideal_rep[after]))),
+                    float(np.max(np.abs(error))), float(np.mean(error)),
+                    float(np.ptp(main_phase[after])),
+                    int(np.count_nonzero(np.diff(code_main[after]))))
+
+
+def tracking_failures(figures, cycles, hold=SETTLE_HOLD, limit=EXCURSION_LSB):
+    """What the settling run misses, as sentences; none when it passes."""
+    failures = []
+    if figures.track_cycle > cycles - hold:
+        failures.append(f"track first rose at cycle {figures.track_cycle}, within the last {hold} of {cycles}")
+    if figures.falls:
+        failures.append(f"track fell {figures.falls} times after it first rose")
+    if figures.replica_excursion > limit:
+        failures.append(f"the replica's code strayed {figures.replica_excursion:.1f} LSB from its target")
+    if figures.main_excursion > limit:
+        failures.append(f"the main code strayed {figures.main_excursion:.1f} LSB from the code that follows "
+                        "the drift")
+    if figures.main_span > 0.5:
+        failures.append(f"the main ring's pulse phase spanned {figures.main_span:.2f} output periods, a slip")
+    return failures
+
+
+def run_settle(folder, header, band, codes, replica, main, vdd):
+    """Settling run under a common drift of both rings; its figures and end codes."""
     stop = (SETTLE_CYCLES + 0.5) / F_REF + 1e-9
-    deck = settle_deck(folder, header, band, codes, tuning, vdd, stop)
+    drift = settle_drift(main.tuning.dac_gain)
+    deck = settle_deck(folder, header, band, codes, replica, main, drift, vdd, stop)
     spice.run(deck, folder / "settle.log", stop)
     time, data = waves.read_wrdata(folder / "settle.txt", SETTLE_SAVED)
 
-    ref_edges = measure.crossings(time, data["ref"], vdd / 2, "rise")
-    ckl_edges = measure.crossings(time, data["ckl"], vdd / 2, "rise")
+    rises = np.array(edge_times(stop, [])[0::2])
+    rises = rises[rises + 0.5 / F_REF < time[-1]]
     start = RESET_NS * 1e-9
-    ref_edges = ref_edges[ref_edges > start]
-    offsets = nearest_offsets(ckl_edges, ref_edges)
-    np.savetxt(folder / "settle.csv", np.column_stack([ref_edges, offsets]), delimiter=",",
-               header="reference_edge_s,replica_offset_s", comments="")
-    settled = measure.lock_time(ref_edges, offsets, SETTLE_BAND, SETTLE_HOLD, start)
-    bands = np.unique(np.round(sample(time, data["band_rep"], ref_edges[ref_edges > start + 50 / F_REF])))
+    middle = rises + 0.5 / F_REF
+    at_edges = lambda name: np.interp(rises, time, data[name])
+    offsets = replica_offsets(at_edges("xrep.xi"), at_edges("xrep.xq"), replica["fcode"])
+    phase = -at_edges("xmain.e")
+    shift = drift.at(rises, rises[0])
+    replica_tuning = dataclasses.replace(main.tuning, frequency=replica["fcode"], dac_gain=replica["gain"],
+                                         curvature=replica["curve"], code=replica["ccode"])
+    code_rep = sample(time, data["code_rep"], middle)
+    code_main = sample(time, data["code_main"], middle)
+    track = sample(time, data["track"], middle) > vdd / 2
+    np.savetxt(folder / "settle.csv",
+               np.column_stack([rises, offsets, phase, code_rep, code_main, track, shift]), delimiter=",",
+               header="reference_edge_s,replica_offset_s,main_phase_ui,code_rep,code_main,track,drift_hz",
+               comments="")
+
+    bands = np.unique(np.round(sample(time, data["band_rep"], middle[middle > start + 50 / F_REF])))
     if list(bands) != [band]:
         raise RuntimeError(f"the replica left its preset band {band} during the settling run ({bands})")
-    # from the last rise of track on
-    below = time[(data["track"] <= vdd / 2)]
-    tracking = time[(time > max(start, below[-1] if len(below) else 0.0))]
-    if not len(tracking) or tracking[0] > ref_edges[-SETTLE_HOLD]:
-        raise RuntimeError(f"the replica's loop did not hold its tracking gains over the last {SETTLE_HOLD} "
-                           "cycles of the settling run")
-    result = {
-        "settle_us": settled.time * 1e6,
-        "track_us": (tracking[0] - start) * 1e6,
-        "offset_ps": settled.final * 1e12,
-        "code_rep": end_codes(time, data["code_rep"], ref_edges),
-        "code_main": end_codes(time, data["code_main"], ref_edges),
-        "code_rep_start": int(round(float(sample(time, data["code_rep"], ref_edges[8:9])[0]))),
-        "code_main_start": int(round(float(sample(time, data["code_main"], ref_edges[8:9])[0]))),
+    figures = tracking_figures(track, code_rep, ideal_codes(replica_tuning, shift), code_main,
+                               ideal_codes(main.tuning, shift), phase)
+    failures = tracking_failures(figures, len(rises))
+    try:
+        settled = measure.lock_time(rises, offsets, SETTLE_BAND, SETTLE_HOLD, start)
+    except ValueError:
+        settled = None
+        failures.append(f"the replica's offset at bbpd A never held within {SETTLE_BAND * 1e12:.0f} ps "
+                        f"for the last {SETTLE_HOLD} cycles")
+    end_shift = ideal_codes(main.tuning, shift[-1:])[0] - ideal_codes(main.tuning, shift[:1])[0]
+    end_shift_rep = ideal_codes(replica_tuning, shift[-1:])[0] - ideal_codes(replica_tuning, shift[:1])[0]
+    return {
+        "figures": figures,
+        "failures": failures,
+        "settled": settled,
+        "offset_ps": float(np.mean(offsets[-SETTLE_HOLD:])) * 1e12,
+        "track_us": (rises[figures.track_cycle] - start) * 1e6,
+        "drift_lsb": end_shift,
+        "code_rep": end_codes(time, data["code_rep"], middle),
+        "code_main": end_codes(time, data["code_main"], middle),
+        "code_rep_undrifted": int(round(end_codes(time, data["code_rep"], middle) - end_shift_rep)),
+        "code_main_undrifted": int(round(end_codes(time, data["code_main"], middle) - end_shift)),
+        "code_rep_start": int(round(float(code_rep[8]))),
+        "code_main_start": int(round(float(code_main[8]))),
     }
-    return result
 
 
 # ---------------------------------------------------------------------------
 # Transistor run
 # ---------------------------------------------------------------------------
 
-TRANSISTOR_SAVED = ["refp", "refn", "ref", "ck0", "ckl", "xhawq.cklb", "ckword", "dec_rep"]
+TRANSISTOR_SAVED = ["refp", "refn", "ref", "ck0", "ckl", "xhawq.cklb", "ckword", "dec_rep", "xhawq.ip", "xhawq.in"]
 
 DRIVER = """* logic output driver, two inverters of the kit
 .subckt logic_driver in out vdd vss
@@ -591,7 +810,7 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
     nodes, drivers = hawq_wiring(pins, outputs)
     plus, minus = reference_pwl(stop, [])
     saved = [*MAIN_NODES, *REPLICA_NODES, *bank_nodes(), *bias_nodes()]
-    vectors = " ".join(f"v(xhawq.{node})" for node in saved)
+    vectors = " ".join(f"v(xhawq.{node})" for node in saved) + " v(refp) v(refn)"
     lines = [
         "hawq top run, codes held by the bench, injection off",
         f".include {header}",
@@ -673,41 +892,91 @@ def end_levels(time, data, nodes, edges, count=TOP_AVERAGED):
     return levels
 
 
+def run_falling_back(build, log, stop, method):
+    """Run the deck that ``build(method)`` writes; the method that ran it.
+
+    At ff the trapezoidal rule can lose its step at a reference edge or as
+    pck rises (doc/notes/loop_time_step.rst, doc/notes/loop_ff_time_step.rst).
+    A trapezoidal run that ends so is run again with Gear's rule; any other
+    failure stands.
+    """
+    try:
+        spice.run(build(method), log, stop)
+    except (waves.IncompleteRun, RuntimeError):
+        if method != TRAPEZOIDAL or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+        method = GEAR
+        spice.run(build(method), log, stop)
+    return method
+
+
 def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOIDAL):
     """Both rings' frequencies in the top netlist, and the levels that start the loop run.
 
     A short first run gives the bias levels, and the second starts from
-    them and is measured.
+    them and is measured. The loop run starts from the second's own start,
+    so that the main ring's edges of the second run place its reference.
+    Gear's rule, once needed, serves both top runs and the loop run, so
+    that they share their numerics.
     """
-    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
-                           ramped=True, method=method)
-    try:
-        spice.run(deck, folder / "top.log", FIRST_STOP)
-    except (waves.IncompleteRun, RuntimeError):
-        log = folder / "top.log"
-        if method != TRAPEZOIDAL or not log.is_file() or "timestep too small" not in log.read_text().lower():
-            raise
-        # At ff the trapezoidal rule lost its step at the first reference
-        # edge (doc/notes/loop_time_step.rst). Gear's rule then serves both
-        # top runs and the loop run, so that they share their numerics.
-        method = GEAR
-        deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
-                               ramped=True, method=method)
-        spice.run(deck, folder / "top.log", FIRST_STOP)
-    time, data = waves.read_wrdata(folder / "top.txt", saved)
-    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
-    first = end_levels(time, data, saved, edges)
+    def first(chosen):
+        return top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
+                        ramped=True, method=chosen)[0]
 
-    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, second_levels(first, vdd), vdd,
-                           method=method)
+    method = run_falling_back(first, folder / "top.log", FIRST_STOP, method)
+    _, saved = top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
+                        ramped=True, method=method)
+    time, data = waves.read_wrdata(folder / "top.txt", [*saved, "refp", "refn"])
+    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    levels = second_levels(end_levels(time, data, saved, edges), vdd)
+
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, method=method)
     spice.run(deck, folder / "top.log", TOP_STOP)
-    time, data = waves.read_wrdata(folder / "top.txt", saved)
+    time, data = waves.read_wrdata(folder / "top.txt", [*saved, "refp", "refn"])
     start = TOP_STOP - TOP_MEASURED
     main, main_drift = ring_frequency(time, data["ip"], data["in"], start)
     replica, replica_drift = ring_frequency(time, data["rip"], data["rin"], start)
-    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    pins = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     return {"main": main, "replica": replica, "main_drift": main_drift, "replica_drift": replica_drift,
-            "levels": end_levels(time, data, saved, edges), "method": method}
+            "levels": levels, "method": method,
+            "main_edges": measure.crossings(time, data["ip"] - data["in"], 0.0, "rise"),
+            "pin_delay": pin_delay(pins, edge_times(TOP_STOP, [])[0::2])}
+
+
+def pin_delay(pin_edges, source_edges):
+    """Mean delay of the reference's crossing at the pins behind the source's edge."""
+    pins, sources = np.asarray(pin_edges, dtype=float), np.asarray(source_edges, dtype=float)
+    sources = sources[sources < pins.max()] if len(pins) else sources
+    if len(pins) < 2 or len(pins) != len(sources):
+        raise ValueError(f"{len(pins)} reference crossings at the pins against {len(sources)} edges of the source")
+    delays = pins - sources
+    if np.ptp(delays) > 2e-12 or not 0 <= delays.mean() < 100e-12:
+        raise ValueError(f"the pins' delays behind the source run from {delays.min() * 1e12:.1f} to "
+                         f"{delays.max() * 1e12:.1f} ps")
+    return float(delays.mean())
+
+
+def reference_start(ring_edges, lock_phase, target):
+    """Time at the pins of the reference's first rising edge that puts the main ring in lock at once.
+
+    ``ring_edges`` are the main ring's rising crossings (ip less in) in the
+    top run that shares the loop run's start, scaled to the loop run's
+    frequency; ``lock_phase`` is the delay of the ring's edges behind the
+    reference's crossing at the pins in lock, in s. The edge goes to the
+    first time at or after ``target`` where the line through the ring's
+    edges within a reference period of it lies that far behind.
+    """
+    edges = np.asarray(ring_edges, dtype=float)
+    near = edges[(edges > target - 1 / F_REF) & (edges < target + 1 / F_REF)]
+    if len(near) < 8:
+        raise ValueError(f"{len(near)} main ring edges near {target:.3g} s, too few to place the reference")
+    period_guess = np.median(np.diff(near))
+    numbers = np.round((near - near[0]) / period_guess)
+    if np.any(np.diff(numbers) != 1):
+        raise ValueError("the main ring's edges near the reference's start are not one period apart")
+    period, offset = np.polyfit(numbers, near, 1)
+    cycles = np.ceil((target + lock_phase - offset) / period)
+    return float(offset + cycles * period - lock_phase)
 
 
 def preset_codes(tuning, code, top, target=F_OUT):
@@ -727,12 +996,12 @@ def preset_codes(tuning, code, top, target=F_OUT):
 
 
 def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, vcd_start, max_step, vdd,
-                    levels, plusargs=(), method=TRAPEZOIDAL):
+                    levels, plusargs=(), method=TRAPEZOIDAL, start=1e-9):
     code_rep, code_main = codes
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
-    plus, minus = reference_pwl(stop, shifts)
+    plus, minus = reference_pwl(stop, shifts, start)
     args = ["+preset=1", f"+range_rep={ringrun.RANGE}", f"+band_rep={band}", f"+code_rep={code_rep}",
             f"+range_main={ringrun.RANGE}", f"+band_main={band}", f"+code_main={code_main}", "+det=0",
             "+phase=0", "+inj_en=1",
@@ -774,7 +1043,7 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
     lines += [
         "",
         "* Both rings start from an imbalance of their I half, as a power-up",
-        "* mismatch would start them, about the levels of the top run.",
+        "* mismatch would start them, about the start levels of the second top run.",
         *ring_conditions(levels, vdd),
         "* The default charge tolerance of 10 fC is far above the charge of a",
         "* femtofarad node, so it is set to 0.1 fC, and the trapezoidal rule is",
@@ -802,26 +1071,24 @@ def sample(time, values, at):
     return values[np.clip(np.searchsorted(time, at), 0, len(time) - 1)]
 
 
-def unshifted(ref_edges, checks):
-    """Reference edges less the delays of the polarity check applied to them.
+def unshifted(ref_edges, rises, delays, tolerance=100e-12):
+    """Reference crossings less the delays that their source edges carry, and each one's number.
 
-    A delay (time, delay) applies to every edge at or after its time. No edge
-    may lie within half the delay of its time, where a delay applied or not
-    could not be told apart; a misread further away shows as a slip of the
-    main ring's phase.
+    Each crossing is matched to the nearest planned rising edge of the
+    source, which it follows by the pins' delay. A crossing further than
+    ``tolerance`` from every planned edge, or two on one edge, fail.
     """
     ref = np.asarray(ref_edges, dtype=float)
-    applied = np.zeros_like(ref)
-    for at, delay in checks:
-        if np.any(np.abs(ref - at) < abs(delay) / 2):
-            raise ValueError(f"a reference edge lies within {abs(delay) / 2:.3g} s of the step at {at:.4g} s")
-        applied += np.where(ref >= at, delay, 0.0)
-    return ref - applied
-
-
-def unshifted_time(at, checks):
-    """A time of the run less the check's delays applied before it."""
-    return at - sum(delay for when, delay in checks if when < at)
+    rises, delays = np.asarray(rises, dtype=float), np.asarray(delays, dtype=float)
+    if len(rises) < 2 or rises.shape != delays.shape or not len(ref):
+        raise ValueError("no planned reference edges or crossings to match")
+    index = np.clip(np.searchsorted(rises, ref), 1, len(rises) - 1)
+    nearest = np.where(np.abs(rises[index] - ref) < np.abs(rises[index - 1] - ref), index, index - 1)
+    if np.any(np.abs(rises[nearest] - ref) > tolerance):
+        raise ValueError("a reference crossing lies far from every planned edge")
+    if np.any(np.diff(nearest) != 1):
+        raise ValueError("the reference crossings skip or repeat a planned edge")
+    return ref - delays[nearest], nearest
 
 
 def settled_lock(times, phases, step_at):
@@ -849,18 +1116,104 @@ def settled_lock(times, phases, step_at):
                      f"{DRIFT_LIMIT * 1e12:.0f} ps or more over every {HOLD_CYCLES} cycles after")
 
 
-def step_correction(times, phases, step_at, final):
-    """Jump of the phase at the step and the correction that follows it.
+@dataclasses.dataclass
+class Step:
+    prestep_drift: float   # s a cycle, line through the periods before the step
+    before: float          # mean phase before the step
+    first_jump: float      # first period after the step less the phase before
+    jump: float            # read back to the first pulse after the step; nan where no decay shows
+    correction: float      # final phase less the first period after the step
+    ratio: float           # correction over the first period's distance from the phase before
 
-    The jump is the first cycle after the step less the mean of the two
-    before it; the correction is the final phase less that first cycle.
+
+def step_figures(phases, lead, final, step=PHASE_STEP, prestep=PRESTEP):
+    """Jump and correction of a reference phase step, from per-period mean phases.
+
+    ``phases`` are read against the reference with the step, period 0
+    first, and the step's delayed edge opens period ``lead``; ``final`` is
+    the settled phase after it. The jump is read back from the first two
+    periods after the step along the decay they show, (p1 - f)^2 / (p2 - f),
+    which holds for a correction proportional to the phase error.
     """
-    times, phases = np.asarray(times, dtype=float), np.asarray(phases, dtype=float)
-    before = phases[times < step_at]
-    after = phases[times >= step_at]
-    if len(before) < 2 or len(after) < 1:
-        raise ValueError("the phase is not read on both sides of the step")
-    return after[0] - before[-2:].mean(), final - after[0]
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or lead < prestep or len(phases) < lead + 2:
+        raise ValueError(f"{len(phases)} periods cannot hold {prestep} before a step at {lead} and two after")
+    if not (np.all(np.isfinite(phases)) and math.isfinite(final)):
+        raise ValueError("a phase of the step response is not a number")
+    before = phases[lead - prestep:lead]
+    slope = float(np.polyfit(np.arange(prestep), before, 1)[0])
+    level = float(np.mean(before))
+    first, second = phases[lead] - final, phases[lead + 1] - final
+    decays = first != 0 and 0 < second / first < 1
+    jump = final + first * first / second - level if decays else math.nan
+    return Step(slope, level, float(phases[lead] - level), jump, float(final - phases[lead]),
+                float((final - phases[lead]) / (level - phases[lead])) if phases[lead] != level else math.nan)
+
+
+def step_failures(step, nominal=PHASE_STEP):
+    """What the transistor run's step response misses, as sentences."""
+    failures = []
+    if not abs(step.prestep_drift) < DRIFT_LIMIT:
+        failures.append(f"the phase moved {step.prestep_drift * 1e12:.2f} ps a cycle before the step")
+    if not abs(step.jump + nominal) <= JUMP_TOLERANCE * nominal:
+        failures.append(f"the jump read back to the first pulse is {step.jump * 1e12:.1f} ps, not "
+                        f"{-nominal * 1e12:.0f} ps within {JUMP_TOLERANCE:.0%}")
+    if not step.correction > 0:
+        failures.append(f"the correction after the step is {step.correction * 1e12:.1f} ps, the wrong sign")
+    if not abs(step.ratio - 1) <= CORRECTION_TOLERANCE:
+        failures.append(f"the correction undid {step.ratio:.2f} of the first period's jump, not 1 within "
+                        f"{CORRECTION_TOLERANCE:.0%}")
+    return failures
+
+
+def pulse_phase(ref_edges, ring_edges, period):
+    """Mean phase of the main ring at the pulses, as the characterisation reads it, in s.
+
+    ``ref_edges`` are the reference's crossings at the pins, the first and
+    the last only bounding the periods read. The phase is a circular mean.
+    """
+    phases, _ = inject.pulse_corrections(ref_edges, ring_edges, period, characterisation.INJECT_SETTLED)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases / period)))
+    return float(angle % (2 * np.pi) / (2 * np.pi) * period)
+
+
+def detune_from_phase(curve, phase):
+    """Detune (share of the lock range) at which the curve locks at this pulse phase, in UI.
+
+    The phase must lie on the curve's stable side, where the correction
+    rises with it.
+    """
+    if not curve.slope(np.array([phase]))[0] > 0:
+        raise ValueError(f"the pulse phase {phase:.3f} UI lies where the fitted correction falls, "
+                         "so the curve has no lock there")
+    return float((curve.at(phase) - curve.centre) / curve.half_range)
+
+
+def normalised(phases, lead, hold):
+    """A step response less its final value, over its final less its value before the step.
+
+    Period ``lead`` is the first after the step, and the value before is
+    the mean of the PRESTEP periods ahead of it; the final value is the mean
+    of the last ``hold``. Returns the periods from ``lead`` on.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or lead < PRESTEP or len(phases) < lead + hold or hold < 1:
+        raise ValueError(f"{len(phases)} periods cannot hold a step at {lead} and {hold} held")
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("a step response holds NaN or infinity")
+    before, final = phases[lead - PRESTEP:lead].mean(), phases[-hold:].mean()
+    if final == before:
+        raise ValueError("the step response ends where it began")
+    return (phases[lead:] - final) / (final - before)
+
+
+def response_error_pct(model_phases, measured, lead, hold):
+    """Largest gap between two normalised step responses, in percent of the step."""
+    model_phases, measured = np.asarray(model_phases, dtype=float), np.asarray(measured, dtype=float)
+    if model_phases.shape != measured.shape:
+        raise ValueError(f"responses of {model_phases.shape} and {measured.shape} periods differ")
+    gap = normalised(model_phases, lead, hold) - normalised(measured, lead, hold)
+    return float(np.max(np.abs(gap)) * 100)
 
 
 def decision_errors(offsets, decisions, margin=CHECK_MARGIN, least=MIN_JUDGED):
@@ -906,85 +1259,113 @@ def count_errors(ref_edges, word_edges):
     return int(np.count_nonzero(counts != 1))
 
 
-def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles, max_step, levels,
+@dataclasses.dataclass
+class Schedule:
+    """The transistor run's reference and code step, from the source's first rising edge."""
+    start: float
+    lead: int = LEAD_CYCLES
+    run: int = RUN_CYCLES
+    code: int = CODE_CYCLES
+    checked: bool = True
+
+    @property
+    def shifts(self):
+        return step_shifts(self.start, self.checked)
+
+    @property
+    def code_at(self):
+        """Period opened by the code step, counted from the first edge."""
+        return self.lead + self.run
+
+    @property
+    def code_time(self):
+        return self.start + (self.code_at + CODE_STEP_AT) / F_REF + PHASE_STEP
+
+    @property
+    def stop(self):
+        return self.start + (self.code_at + self.code + 0.5) / F_REF + PHASE_STEP
+
+    def period_start(self, number):
+        return self.start + number / F_REF + (PHASE_STEP if number >= self.lead else 0.0)
+
+
+def run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, schedule, max_step, levels,
                     method=TRAPEZOIDAL):
-    step_at = step_ns * 1e-9
-    checks = check_shifts()
-    if checks[-1][0] + sum(CHECK_DELAYS) > step_at - LEAD_CYCLES / F_REF:
-        raise ValueError("the polarity check runs into the cycles read for the step")
-    shifts = [*checks, (step_at, PHASE_STEP)]
-    stop = step_at + (cycles + 0.5) / F_REF
-    window = (stop - (HOLD_CYCLES + 0.5) / F_REF, stop - 0.5 / F_REF)
-    deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
-                           max_step, vdd, levels, method=method)
-    try:
-        spice.run(deck, folder / "loop.log", stop)
-    except (waves.IncompleteRun, RuntimeError):
-        log = folder / "loop.log"
-        if method != TRAPEZOIDAL or not log.is_file() or "timestep too small" not in log.read_text().lower():
-            raise
-        # At ff the trapezoidal rule can lose its step as pck rises, in the
-        # clock buffer and tail of the detectors (doc/notes/loop_ff_time_step.rst).
-        method = GEAR
-        deck = transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps, window[0],
-                               max_step, vdd, levels, method=method)
-        spice.run(deck, folder / "loop.log", stop)
-    result = analyse_transistors(folder, vdd, step_at, checks, window)
+    window = (schedule.period_start(schedule.code_at - HOLD_CYCLES), schedule.period_start(schedule.code_at))
+    plusargs = [f"+code_step_ps={int(round(schedule.code_time * 1e12))}"] if schedule.code else []
+
+    def build(chosen):
+        return transistor_deck(folder, header, netlist, band, codes, schedule.stop, schedule.shifts, pin_caps,
+                               window[0], max_step, vdd, levels, plusargs, chosen, schedule.start)
+
+    method = run_falling_back(build, folder / "loop.log", schedule.stop, method)
+    result = analyse_transistors(folder, vdd, schedule, window)
     result["method"] = method
     return result
 
 
-def analyse_transistors(folder, vdd, step_at, checks, window):
+def analyse_transistors(folder, vdd, schedule, window):
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
 
-    # Main ring's phase against the reference less the check's delays
-    ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
-    ref_edges = unshifted(ref_edges[ref_edges >= step_at - LEAD_CYCLES / F_REF], checks)
+    # Main ring's phase per period against the reference less every delay
+    rises, delays = rising_delays(schedule.start, schedule.stop, schedule.shifts)
+    pins = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
+    regular, numbers = unshifted(pins, rises, delays)
+    if numbers[0] != 0 or numbers[-1] < schedule.code_at + schedule.code:
+        raise ValueError(f"the run's reference crossings cover edges {numbers[0]} to {numbers[-1]}")
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
-    starts, phases = measure.mean_phases(ref_edges, out_edges, 8)
+    starts, phases = measure.mean_phases(regular, out_edges, 8)
+    count = len(phases)
+    if count < schedule.code_at + schedule.code:
+        raise ValueError(f"{count} complete reference periods, fewer than the schedule's")
     np.savetxt(folder / "lock.csv", np.column_stack([starts, phases]), delimiter=",",
                header="period_start_s,mean_phase_s", comments="")
-    # The read edges are taken back by the check's delays, and so is the step.
-    step_read = unshifted_time(step_at, checks)
-    lock, drift = settled_lock(starts, phases, step_read)
-    jump, correction = step_correction(starts, phases, step_read, lock.final)
-    # step_correction has already required two cycles before the step
-    before = np.asarray(phases)[np.asarray(starts) < step_read]
-    motion = before[-1] - before[-2]
+    delayed = phases - np.where(np.arange(count) >= schedule.lead, PHASE_STEP, 0.0)
 
-    # Count of the main divider against the buffered reference
+    # Phase step: lock, jump and correction, before the code step
+    read = slice(0, schedule.code_at)
+    lock, drift = settled_lock(starts[read], delayed[read], starts[schedule.lead])
+    step = step_figures(delayed[read], schedule.lead, lock.final)
+
+    # Pulse phase before the step, as the characterisation reads it
+    ring = measure.crossings(time, data["xhawq.ip"] - data["xhawq.in"], 0.0, "rise")
+    before = pins[schedule.lead - PRESTEP - 1:schedule.lead + 1]
+    period = float(np.median(np.diff(ring[(ring > before[0]) & (ring < before[-1])])))
+    phase = pulse_phase(before, ring, period)
+
+    # Count of the main divider against the buffered reference, after the check
     buffered, offsets = detector_offsets(time, data, vdd)
     word_edges = measure.crossings(time, data["ckword"], vdd / 2, "rise")
-    counted = buffered[buffered >= step_at + COUNT_CYCLES / F_REF]
+    counted = buffered[buffered >= schedule.period_start(CHECK_EDGES[-1] + 1)]
     miscounts = count_errors(counted, word_edges)
 
-    # bbpd A's decisions from the logic's reset on
+    # bbpd A's decisions from the first reference edge on
     decisions = sample(time, data["dec_rep"], buffered + DECISION_AT / F_REF) > vdd / 2
-    keep = (buffered >= RESET_NS * 1e-9 + 1 / F_REF) & (buffered + DECISION_AT / F_REF < time[-1])
+    keep = (buffered >= schedule.start + 0.5 / F_REF) & (buffered + DECISION_AT / F_REF < time[-1])
     polarity = decision_errors(offsets[keep], decisions[keep])
 
-    # Power over the last held cycles
+    # Power over the held cycles before the code step
     analog = measure.supply_power(time, data["idd"], np.full_like(time, vdd), *window)
     ckl = measure.crossings(time, data["ckl"], vdd / 2, "rise")
     ckl = ckl[(ckl >= window[0]) & (ckl < window[1])]
-    response = [(t - step_read, p - lock.final) for t, p in zip(starts, phases) if t >= step_read]
-    return {"lock": lock, "drift": drift, "jump": jump, "correction": correction, "motion": motion,
-            "miscounts": miscounts,
-            "polarity": polarity, "analog": analog, "ckl_period": 1 / measure.frequency(ckl),
-            "response": response, "window": window, "read": phases}
+    response = [(t - starts[schedule.lead], p - lock.final)
+                for t, p in zip(starts[schedule.lead:schedule.code_at], delayed[schedule.lead:schedule.code_at])]
+    return {"lock": lock, "drift": drift, "step": step, "miscounts": miscounts, "polarity": polarity,
+            "analog": analog, "ckl_period": 1 / measure.frequency(ckl), "response": response,
+            "window": window, "phases": phases, "pulse_phase": phase, "ring_period": period}
 
 
 def run_quadrants(folder, header, netlist, band, code, pin_caps, vdd, max_step, levels, method=TRAPEZOIDAL):
     """Lock in each quadrant in turn; the mean phase of each against the reference."""
-    stop = (STEP_NS + 4 * QUADRANT_NS) * 1e-9
-    plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(STEP_NS)}"]
+    stop = (QUADRANT_START + 4 * QUADRANT_NS) * 1e-9
+    plusargs = [f"+quadrant_ns={int(QUADRANT_NS)}", f"+quadrant_start_ns={int(QUADRANT_START)}"]
     deck = transistor_deck(folder, header, netlist, band, (code, code), stop, [], pin_caps, stop - 1e-9,
                            max_step, vdd, levels, plusargs, method)
     spice.run(deck, folder / "loop.log", stop)
     time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
     ref_edges = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     out_edges = measure.crossings(time, data["ck0"], vdd / 2, "rise")
-    return quadrant_phases(ref_edges, out_edges, STEP_NS * 1e-9, QUADRANT_NS * 1e-9)
+    return quadrant_phases(ref_edges, out_edges, QUADRANT_START * 1e-9, QUADRANT_NS * 1e-9)
 
 
 def quadrant_phases(ref_edges, out_edges, start, slot, cycles=QUADRANT_CYCLES):
@@ -1052,8 +1433,7 @@ def main():
                         help="the whole loop on transistors from the characterised codes, no settling run")
     parser.add_argument("--quadrants", action="store_true", help="lock in each quadrant in turn")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in s")
-    parser.add_argument("--preset", help="band,code_rep,code_main of an earlier run, in place of the "
-                        "characterisation and the settling run")
+    parser.add_argument("--preset", help="code_rep,code_main of an earlier run, in place of the settling run")
     options = parser.parse_args()
 
     env = bench.environment(CELLS)
@@ -1063,6 +1443,7 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
     clock = Clock()
+    failures = []
 
     # Logic build and its pin loads at the corner
     compile_logic(folder)
@@ -1070,16 +1451,6 @@ def main():
     pin_caps = pin_loads(logic_script(corner, folder / "logic_synth"), inputs)
     for name in inputs:
         print(f"logic_pin_{name}_ff = {pin_caps[name]:.3f}")
-
-    if options.preset:
-        band, code_rep, code_main = (int(value) for value in options.preset.split(","))
-        top = run_top(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd)
-        print_top(top)
-        result = run_transistors(folder, header, netlist, band, (code_rep, code_main), pin_caps, vdd, STEP_NS,
-                                 RUN_CYCLES, options.max_step, top["levels"], top["method"])
-        report(result, STEP_NS, clock, folder)
-        verdict(result)
-        return
 
     # Rings at the corner, from the model's characterisation
     parameters, details = characterisation.characterise(folder / "model", header, netlist, vdd, noise=False)
@@ -1115,45 +1486,127 @@ def main():
             print(f"quadrant_step_{index}_quarters = {step:.3f}")
         return
 
-    if options.full:
+    replica, main = stand_ins(parameters, code, top)
+    if options.preset:
+        codes = tuple(int(value) for value in options.preset.split(","))
+        if len(codes) != 2:
+            raise ValueError(f"--preset takes code_rep,code_main, not {options.preset}")
+    elif options.full:
         codes = (code_rep, code_main)
-        step_ns, cycles = FULL_STEP_NS, FULL_CYCLES
     else:
-        stand_in = {"fcode": top["replica"], "gain": tuning.dac_gain + 2 * tuning.curvature * (code - tuning.code),
-                    "curve": tuning.curvature, "ccode": code}
-        settle = run_settle(folder, header, band, (code_rep, code_main), stand_in, vdd)
-        print(f"replica_settle_us = {settle['settle_us']:.3f}")
-        print(f"replica_settled_offset_ps = {settle['offset_ps']:.2f}")
-        print(f"replica_track_us = {settle['track_us']:.3f}")
-        print(f"settle_code_rep_start = {settle['code_rep_start']}")
-        print(f"settle_code_rep_end = {settle['code_rep']}")
-        print(f"settle_code_main_start = {settle['code_main_start']}")
-        print(f"settle_code_main_end = {settle['code_main']}")
+        settle = run_settle(folder, header, band, (code_rep, code_main), replica, main, vdd)
+        print_settle(settle)
         print(f"settle_run_cpu_minutes = {clock.lap():.2f}")
-        codes = (settle["code_rep"], settle["code_main"])
-        step_ns, cycles = STEP_NS, RUN_CYCLES
+        failures += [f"settling run: {failure}" for failure in settle["failures"]]
 
-    result = run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, step_ns, cycles,
-                             options.max_step, top["levels"], top["method"])
-    report(result, step_ns, clock, folder)
+        # The transistor run has no drift, so it starts from the end codes
+        # less the drift's share, or from the top run's codes where the
+        # settling run failed.
+        codes = (code_rep, code_main) if settle["failures"] else \
+            (settle["code_rep_undrifted"], settle["code_main_undrifted"])
+    print(f"transistor_code_rep = {codes[0]}")
+    print(f"transistor_code_main = {codes[1]}")
+
+    # Reference placed so that the first pulse finds the main ring at its
+    # lock phase at the loaded codes
+    loaded = main.tuning.at(codes[1])
+    share = model.detune_share(main, codes[1])
+    lock_phase = main.curve.locked_phase(share) / loaded
+    pins = reference_start(top["main_edges"] * main.tuning.at(code) / loaded, lock_phase, FIRST_EDGE)
+    start = round((pins - top["pin_delay"]) * 1e12) * 1e-12
+    print(f"loaded_detune_share = {share:.4f}")
+    print(f"placed_lock_phase_ps = {lock_phase * 1e12:.2f}")
+    print(f"reference_start_ns = {start * 1e9:.3f}")
+    if options.full:
+        schedule = Schedule(FIRST_EDGE, lead=FULL_LEAD, run=FULL_CYCLES, code=0)
+    else:
+        schedule = Schedule(start)
+
+    result = run_transistors(folder, header, netlist, band, codes, pin_caps, vdd, schedule, options.max_step,
+                             top["levels"], top["method"])
+    report(result, schedule, clock, folder)
+    failures += step_failures(result["step"])
     logic, annotated = logic_power(corner, folder, result["ckl_period"])
     print(f"analog_power_mw = {result['analog'] * 1e3:.3f}")
     print(f"logic_power_mw = {logic * 1e3:.4f}")
     print(f"logic_annotated_pct = {annotated:.1f}")
     print(f"power_mw = {(result['analog'] + logic) * 1e3:.3f}")
 
-    # Model on the same step from the same start
-    if not options.full:
-        main_tuning = dataclasses.replace(tuning, frequency=tuning.frequency + top["main"] - tuning.at(code))
-        main = dataclasses.replace(parameters, tuning=main_tuning)
-        detune = model.detune_share(main, codes[1])
-        measured = result["read"][LEAD_CYCLES - 1:]
-        predicted = model_response(main, detune, measured, 1)
-        print(f"model_detune_share = {detune:.4f}")
-        print_model(predicted, measured, 1)
-        print(f"step_error_pct = {model.step_error_pct(predicted, measured, PHASE_STEP):.2f}")
+    # Model against the run, on the phase step and on the code step
+    if schedule.code:
+        failures += compare_model(main, codes[1], result, schedule)
     print(f"model_cpu_minutes = {Clock.own():.2f}")
-    verdict(result)
+    verdict(result, failures)
+
+
+def compare_model(main, code_main, result, schedule):
+    """Both step responses of the model against the run's, printed; what misses, as sentences.
+
+    The model runs at the detune at which its curve locks at the run's own
+    pulse phase before the step.
+    """
+    phase = result["pulse_phase"] / result["ring_period"]
+    share = detune_from_phase(main.curve, phase)
+    print(f"prestep_pulse_phase_ps = {result['pulse_phase'] * 1e12:.2f}")
+    print(f"model_detune_share = {share:.4f}")
+    phases = result["phases"]
+
+    # Phase step, against the reference without the step
+    measured = phases[schedule.lead - PRESTEP:schedule.code_at]
+    placed = model.with_matching_fraction(main, 0.5)
+    run = model.simulate(placed, len(measured), share, steps=[(PRESTEP, PHASE_STEP)]).mean
+    predicted = run + np.where(np.arange(len(run)) >= PRESTEP, PHASE_STEP, 0.0)
+    phase_error = response_error_pct(predicted, measured, PRESTEP, HOLD_CYCLES)
+    print_model("phase", predicted, measured, PRESTEP, HOLD_CYCLES)
+
+    # Code step, one LSB of the main ring's base code
+    measured = phases[schedule.code_at - PRESTEP:schedule.code_at + schedule.code]
+    shift = main.tuning.at(code_main + 1) - main.tuning.at(code_main)
+    predicted = model.frequency_step_response(main, shift, len(measured), PRESTEP, share)
+    code_error = response_error_pct(predicted, measured, PRESTEP, FREQUENCY_HOLD)
+    print_model("code", predicted, measured, PRESTEP, FREQUENCY_HOLD)
+    moved = [values[-FREQUENCY_HOLD:].mean() - values[:PRESTEP].mean() for values in (measured, predicted)]
+    print(f"code_step_move_ps = {moved[0] * 1e12:.3f}")
+    print(f"model_code_step_move_ps = {moved[1] * 1e12:.3f}")
+
+    print(f"phase_step_error_pct = {phase_error:.2f}")
+    print(f"code_step_error_pct = {code_error:.2f}")
+    print(f"step_error_pct = {max(phase_error, code_error):.2f}")
+    if not 0.5 <= moved[0] / moved[1] <= 2:
+        return [f"the code step moved the phase by {moved[0] * 1e12:.2f} ps where the model moves it by "
+                f"{moved[1] * 1e12:.2f} ps"]
+    return []
+
+
+def stand_ins(parameters, code, top):
+    """Replica and main ring stand-ins of the settling run, each on its top-run frequency."""
+    tuning = parameters.tuning
+    replica = {"fcode": top["replica"], "gain": tuning.dac_gain + 2 * tuning.curvature * (code - tuning.code),
+               "curve": tuning.curvature, "ccode": code}
+    main_tuning = dataclasses.replace(tuning, frequency=tuning.frequency + top["main"] - tuning.at(code))
+    return replica, dataclasses.replace(parameters, tuning=main_tuning)
+
+
+def print_settle(settle):
+    figures = settle["figures"]
+    if settle["settled"] is not None:
+        print(f"replica_settle_us = {settle['settled'].time * 1e6:.3f}")
+    print(f"replica_end_offset_ps = {settle['offset_ps']:.2f}")
+    print(f"settle_track_us = {settle['track_us']:.3f}")
+    print(f"settle_track_falls = {figures.falls}")
+    print(f"settle_drift_lsb = {settle['drift_lsb']:.2f}")
+    print(f"settle_replica_excursion_lsb = {figures.replica_excursion:.2f}")
+    print(f"settle_main_following_error_lsb = {figures.main_excursion:.2f}")
+    print(f"settle_main_mean_error_lsb = {figures.main_mean_error:.2f}")
+    print(f"settle_main_code_moves = {figures.main_moves}")
+    print(f"settle_main_phase_span_ps = {figures.main_span / F_OUT * 1e12:.2f}")
+    print(f"settle_code_rep_start = {settle['code_rep_start']}")
+    print(f"settle_code_rep_end = {settle['code_rep']}")
+    print(f"settle_code_main_start = {settle['code_main_start']}")
+    print(f"settle_code_main_end = {settle['code_main']}")
+    print(f"settle_failures = {len(settle['failures'])}")
+    for failure in settle["failures"]:
+        print(f"# settling run: {failure}")
 
 
 def print_top(top, tuning_deck=None):
@@ -1167,56 +1620,28 @@ def print_top(top, tuning_deck=None):
         print(f"top_main_offset_pct = {(top['main'] / tuning_deck - 1) * 100:.4f}")
 
 
-def print_model(predicted, measured, lead):
-    print("# model against transistors: cycle from the step, each phase less its final (ps)")
-    predicted = np.asarray(predicted) - np.mean(predicted[-HOLD_CYCLES:])
-    measured = np.asarray(measured) - np.mean(measured[-HOLD_CYCLES:])
-    for index, (left, right) in enumerate(zip(predicted, measured)):
-        print(f"# model_response {index - lead:3d} {left * 1e12:8.3f} {right * 1e12:8.3f}")
+def print_model(name, predicted, measured, lead, hold):
+    print(f"# model against transistors, {name} step: period from the step, each normalised to the step")
+    for index, (left, right) in enumerate(zip(normalised(predicted, lead, hold), normalised(measured, lead, hold))):
+        print(f"# model_{name}_response {index:3d} {left:8.4f} {right:8.4f}")
 
 
-def model_response(parameters, detune, measured, lead, step=PHASE_STEP, hold=HOLD_CYCLES):
-    """The model's mean phase per period over the transistor run's read periods.
-
-    The model starts in lock and is moved, in its first period, by the
-    reference offset that puts its first phase as far from its final value
-    as the transistor run's first phase is from its own. The step comes at
-    period ``lead`` in both. The bench starts both at the last period before
-    the step, because the periods ahead of it still carry the main ring's
-    pull-in from power-up, which no locked start of the model follows.
-    """
-    measured = np.asarray(measured, dtype=float)
-    if measured.ndim != 1 or len(measured) <= max(lead, hold) or lead < 1:
-        raise ValueError(f"{len(measured)} read periods cannot hold a lead of {lead} and a hold of {hold}")
-    if not np.all(np.isfinite(measured)):
-        raise ValueError("the transistor run's phases hold NaN or infinity")
-    target = measured[0] - measured[-hold:].mean()
-    placed = model.with_matching_fraction(parameters, 0.5)
-
-    def response(offset):
-        return model.simulate(placed, len(measured), detune, steps=[(0, offset), (lead, step)]).mean
-
-    def gap(offset):
-        run = response(offset)
-        return run[0] - run[-hold:].mean() - target
-
-    span = 0.4 * parameters.period
-    try:
-        offset = optimize.brentq(gap, -span, span, xtol=1e-16)
-    except ValueError:
-        raise ValueError(f"no start of the model lies {target * 1e12:.1f} ps from its final phase") from None
-    return response(offset)
-
-
-def report(result, step_ns, clock, folder):
+def report(result, schedule, clock, folder):
+    step = result["step"]
     print(f"transistor_run_cpu_minutes = {clock.lap():.2f}")
     print(f"loop_gear = {int(result['method'] == GEAR)}")
-    print(f"step_ns = {step_ns:.1f}")
+    print(f"step_ns = {schedule.period_start(schedule.lead) * 1e9:.3f}")
+    print(f"code_step_ns = {schedule.code_time * 1e9:.3f}")
     print(f"lock_ns = {result['lock'].time * 1e9:.2f}")
     print(f"hold_drift_ps = {result['drift'] * 1e12:.3f}")
-    print(f"step_jump_ps = {result['jump'] * 1e12:.2f}")
-    print(f"step_correction_ps = {result['correction'] * 1e12:.2f}")
-    print(f"prestep_motion_ps = {result['motion'] * 1e12:.2f}")
+    print(f"prestep_drift_ps = {step.prestep_drift * 1e12:.3f}")
+    print(f"prestep_drift_magnitude_ps = {abs(step.prestep_drift) * 1e12:.3f}")
+    print(f"step_first_period_ps = {step.first_jump * 1e12:.2f}")
+    if math.isfinite(step.jump):
+        print(f"step_jump_ps = {step.jump * 1e12:.2f}")
+    print(f"step_correction_ps = {step.correction * 1e12:.2f}")
+    if math.isfinite(step.ratio):
+        print(f"step_correction_ratio = {step.ratio:.4f}")
     print(f"word_count_errors = {result['miscounts']}")
     errors, early, late = result["polarity"]
     print(f"replica_polarity_errors = {errors}")
@@ -1227,14 +1652,8 @@ def report(result, step_ns, clock, folder):
                delimiter=",", header="time_from_step_s,phase_less_final_s", comments="")
 
 
-def verdict(result):
-    # The main ring may still be pulling in from the logic's load when the
-    # step comes; at tt it started near its unstable phase and was still
-    # moving by some 20 ps a cycle just before the step. The correction
-    # after the step is then not the step's own, so it is printed with the
-    # motion before the step and not judged
-    # (doc/notes/loop_polarity_start.rst).
-    failures = []
+def verdict(result, failures):
+    failures = list(failures)
     if result["miscounts"]:
         failures.append(f"the main divider miscounted in {result['miscounts']} reference periods")
     if result["polarity"][0]:

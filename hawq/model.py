@@ -313,6 +313,29 @@ def step_response(parameters, step=32e-12, cycles=40, lead=4, detune=0.0, replic
     return simulate(placed, cycles, detune, steps=[(lead, step)]).mean
 
 
+def frequency_step_response(parameters, shift, cycles=24, lead=4, detune=0.0):
+    """Mean phase of the 8 edges per reference period, in s, around a step of the main ring's frequency.
+
+    The main ring starts in lock at ``detune`` (share of the lock range) with
+    its base code held, and runs ``shift`` Hz faster from period ``lead``
+    on, as one step of its code moves it. The replica's loop is left out,
+    since it moves no code within such a run.
+    """
+    if not (cycles > lead >= 0):
+        raise ValueError(f"{cycles} cycles cannot hold a lead of {lead}")
+    if not math.isfinite(shift):
+        raise ValueError(f"frequency step {shift} is not a number")
+    curve = parameters.curve
+    delta = curve.centre + detune * curve.half_range
+    phase = curve.locked_phase(detune)
+    mean = np.zeros(cycles)
+    for k in range(cycles):
+        moved = delta - shift / parameters.f_ref if k >= lead else delta
+        phase, edges = pulse(curve, phase, moved)
+        mean[k] = float(np.mean(edges)) * parameters.period
+    return mean
+
+
 def with_matching_fraction(parameters, fraction):
     """The parameters with the tuning shifted so that the code matching the reference has this fraction.
 

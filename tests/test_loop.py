@@ -21,6 +21,9 @@ OUTPUT = 1 / loop.F_OUT
 # Reference edges and the check's delays
 # ---------------------------------------------------------------------------
 
+START = 2.003e-9
+
+
 def test_reference_edges_follow_the_delays():
     plus, minus = loop.reference_pwl(12e-9, [(4e-9, 31e-12), (8.5e-9, 1e-9)])
     values = np.array(plus.split(), dtype=float).reshape(-1, 2)
@@ -37,28 +40,36 @@ def test_reference_delays_that_overlap_edges_fail():
         loop.reference_pwl(6e-9, [(2e-9, -1.2e-9)])
 
 
-def test_check_delays_keep_the_main_ring_phase():
+def test_check_delays_keep_the_main_ring_phase_and_the_replica():
     for delay in loop.CHECK_DELAYS:
         assert delay / OUTPUT == pytest.approx(round(delay / OUTPUT), abs=1e-9)
-        assert delay > 0
+    assert sum(loop.CHECK_DELAYS) == pytest.approx(0.0, abs=1e-18)
 
 
-def test_check_delays_keep_every_edge_clear():
-    step_at = loop.STEP_NS * 1e-9
-    checks = loop.check_shifts()
-    edges = loop.edge_times(step_at + 30 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
-    rising = np.array(edges[0::2])
-    restored = loop.unshifted(rising, checks)
-    expected = 1e-9 + np.arange(len(rising)) * PERIOD
-    expected += np.where(rising >= step_at, loop.PHASE_STEP, 0.0)
-    assert np.allclose(restored, expected, rtol=0, atol=1e-13)
-    # the last delay is in place two cycles before the step
-    assert checks[-1][0] + sum(loop.CHECK_DELAYS) <= step_at - loop.LEAD_CYCLES * PERIOD
+def test_check_delays_land_on_their_rising_edges():
+    rises, delays = loop.rising_delays(START, START + 30 * PERIOD, loop.step_shifts(START))
+    expected = np.zeros(len(rises))
+    total = 0.0
+    for edge, delay in zip(loop.CHECK_EDGES, loop.CHECK_DELAYS):
+        total += delay
+        expected[edge:] = total
+    expected[loop.LEAD_CYCLES:] += loop.PHASE_STEP
+    assert np.allclose(delays, expected, rtol=0, atol=1e-15)
+    assert np.allclose(rises, START + np.arange(len(rises)) * PERIOD + expected, rtol=0, atol=1e-15)
+
+
+def test_check_leaves_every_half_period_long_enough():
+    edges = np.array(loop.edge_times(START + 30 * PERIOD, loop.step_shifts(START), START))
+    assert np.diff(edges).min() >= 0.6e-9
+
+
+def test_the_check_ends_before_the_periods_read_for_the_step():
+    rises, delays = loop.rising_delays(START, START + 30 * PERIOD, loop.step_shifts(START))
+    assert np.all(delays[loop.LEAD_CYCLES - loop.PRESTEP - 1:loop.LEAD_CYCLES] == 0.0)
 
 
 @pytest.mark.parametrize("offset", np.linspace(-1000e-12, 1000e-12, 81))
 def test_check_judges_both_signs_from_any_replica_phase(offset):
-    # offsets of the replica after the step and after each cumulative delay
     half = PERIOD / 2
     seen = [offset]
     total = 0.0
@@ -66,30 +77,82 @@ def test_check_judges_both_signs_from_any_replica_phase(offset):
         total += delay
         seen.append((offset - total + half) % PERIOD - half)
     decisions = [value < 0 for value in seen]
-    errors, early, late = loop.decision_errors(np.repeat(seen, 2), np.repeat(decisions, 2))
-    assert errors == 0 and early >= loop.MIN_JUDGED and late >= loop.MIN_JUDGED
+    errors, early, late = loop.decision_errors(np.array(seen), np.array(decisions), least=1)
+    assert errors == 0 and early >= 1 and late >= 1
 
 
-def test_the_step_is_read_where_its_edge_is_read():
-    checks = loop.check_shifts()
-    step_at = loop.STEP_NS * 1e-9
-    edges = loop.edge_times(step_at + 4 * PERIOD, [*checks, (step_at, loop.PHASE_STEP)])
-    read = loop.unshifted(np.asarray(edges[::2]), checks)
-    first_after = read[np.searchsorted(read, loop.unshifted_time(step_at, checks))]
-    assert first_after == pytest.approx(loop.unshifted_time(step_at, checks), abs=PERIOD)
-    assert loop.unshifted_time(step_at, checks) == pytest.approx(step_at - sum(loop.CHECK_DELAYS))
-    assert loop.unshifted_time(1e-9, checks) == 1e-9
+def test_crossings_are_taken_back_by_their_edges_delays():
+    rises, delays = loop.rising_delays(START, START + 20 * PERIOD, loop.step_shifts(START))
+    regular, numbers = loop.unshifted(rises + 7e-12, rises, delays)
+    assert np.allclose(regular, START + 7e-12 + np.arange(len(rises)) * PERIOD, rtol=0, atol=1e-15)
+    assert list(numbers) == list(range(len(rises)))
 
 
-def test_steps_are_taken_out_of_the_edges_after_them():
-    actual = np.array([1.0, 3.0, 5.5, 7.5, 9.0]) * 1e-9
-    checks = [(4e-9, 0.5e-9), (8e-9, -0.5e-9)]
-    assert np.allclose(loop.unshifted(actual, checks), [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], rtol=0, atol=1e-15)
+def test_a_crossing_far_from_every_edge_fails():
+    rises, delays = loop.rising_delays(START, START + 10 * PERIOD, loop.step_shifts(START))
+    crossings = rises.copy()
+    crossings[4] += 0.4e-9
+    with pytest.raises(ValueError):
+        loop.unshifted(crossings, rises, delays)
 
 
-def test_an_edge_next_to_a_step_fails():
-    with pytest.raises(ValueError, match="within"):
-        loop.unshifted(np.array([1.0, 3.9, 5.5]) * 1e-9, [(4e-9, 0.5e-9)])
+def test_a_missing_crossing_fails():
+    rises, delays = loop.rising_delays(START, START + 10 * PERIOD, loop.step_shifts(START))
+    with pytest.raises(ValueError):
+        loop.unshifted(np.delete(rises, 3), rises, delays)
+
+
+def test_schedule_times():
+    schedule = loop.Schedule(START)
+    assert schedule.code_at == loop.LEAD_CYCLES + loop.RUN_CYCLES
+    assert schedule.period_start(loop.LEAD_CYCLES - 1) == pytest.approx(START + (loop.LEAD_CYCLES - 1) * PERIOD)
+    assert schedule.period_start(loop.LEAD_CYCLES) == pytest.approx(
+        START + loop.LEAD_CYCLES * PERIOD + loop.PHASE_STEP)
+    assert schedule.code_time == pytest.approx(
+        START + (schedule.code_at + loop.CODE_STEP_AT) * PERIOD + loop.PHASE_STEP)
+    rises, _ = loop.rising_delays(schedule.start, schedule.stop, schedule.shifts)
+    assert len(rises) == schedule.code_at + schedule.code + 1
+
+
+# ---------------------------------------------------------------------------
+# Reference placed from the main ring's lock phase
+# ---------------------------------------------------------------------------
+
+def test_reference_start_puts_the_ring_at_its_lock_phase():
+    ring = 0.1234e-9 + np.arange(40) * 249.7e-12
+    start = loop.reference_start(ring, 61e-12, 2e-9)
+    assert start >= 2e-9 and start < 2e-9 + 249.7e-12
+    after = ring[ring > start][0]
+    assert after - start == pytest.approx(61e-12, abs=1e-15)
+
+
+def test_reference_start_with_a_phase_beyond_a_period():
+    ring = 0.1234e-9 + np.arange(40) * 250e-12
+    start = loop.reference_start(ring, 311e-12, 2e-9)
+    after = ring[ring > start][0]
+    assert (after - start) % 250e-12 == pytest.approx(61e-12, abs=1e-15)
+
+
+def test_reference_start_needs_ring_edges():
+    with pytest.raises(ValueError):
+        loop.reference_start(np.array([1e-9, 1.25e-9]), 61e-12, 2e-9)
+
+
+def test_pin_delay_of_a_known_source():
+    sources = 1e-9 + np.arange(5) * PERIOD
+    assert loop.pin_delay(sources + 6e-12, sources) == pytest.approx(6e-12)
+
+
+@pytest.mark.parametrize("pins", ["missing", "spread"])
+def test_pin_delay_of_garbled_crossings_fails(pins):
+    sources = 1e-9 + np.arange(5) * PERIOD
+    crossings = sources + 6e-12
+    if pins == "missing":
+        crossings = crossings[[0, 1, 3, 4]]
+    else:
+        crossings[2] += 5e-12
+    with pytest.raises(ValueError):
+        loop.pin_delay(crossings, sources)
 
 
 # ---------------------------------------------------------------------------
@@ -153,25 +216,70 @@ def test_too_few_cycles_after_the_step_fail():
         loop.settled_lock(times, phases, 20e-9)
 
 
-def test_correction_has_the_sign_of_the_step_undone():
-    times, phases = settling()
-    jump, correction = loop.step_correction(times, phases, 20e-9, 98e-12)
-    assert jump == pytest.approx(-32e-12, abs=1e-15)
-    assert correction == pytest.approx(32e-12, abs=1e-15)
+def step_trace(k=0.25, lead=6, after=24, level=98e-12, step=-32e-12, ramp=0.0):
+    """Mean phases against the delayed reference of a loop that corrects k of its error a cycle."""
+    numbers = np.arange(lead + after)
+    error = np.where(numbers < lead, 0.0, step * (1 - k) ** (numbers - lead + 1))
+    return level + error + ramp * numbers
 
 
-def test_a_correction_of_the_wrong_sign_shows():
-    times, phases = settling()
-    after = times >= 20e-9
-    phases[after] = 98e-12 - 32e-12 - (phases[after] - 66e-12)
-    _, correction = loop.step_correction(times, phases, 20e-9, phases[-1])
-    assert correction < 0
+def test_step_figures_of_a_known_decay():
+    phases = step_trace()
+    step = loop.step_figures(phases, 6, 98e-12)
+    assert step.jump == pytest.approx(-32e-12, abs=1e-16)
+    assert step.first_jump == pytest.approx(-24e-12, abs=1e-16)
+    assert step.correction == pytest.approx(24e-12, abs=1e-16)
+    assert step.ratio == pytest.approx(1.0, abs=1e-9)
+    assert step.prestep_drift == pytest.approx(0.0, abs=1e-18)
+    assert loop.step_failures(step) == []
 
 
-def test_correction_needs_both_sides_of_the_step():
-    times, phases = settling(before=0)
+def test_step_figures_read_the_drift_before_the_step():
+    step = loop.step_figures(step_trace(ramp=1.5e-12), 6, 98e-12 + 40e-12)
+    assert step.prestep_drift == pytest.approx(1.5e-12, abs=1e-16)
+    assert any("before the step" in failure for failure in loop.step_failures(step))
+
+
+def test_a_correction_of_the_wrong_sign_fails():
+    phases = step_trace()
+    phases[7:] = phases[6] - (phases[7:] - phases[6])
+    step = loop.step_figures(phases, 6, float(np.mean(phases[-10:])))
+    assert step.correction < 0
+    assert any("wrong sign" in failure for failure in loop.step_failures(step))
+
+
+def test_half_a_step_fails_the_jump():
+    step = loop.step_figures(step_trace(step=-16e-12), 6, 98e-12)
+    assert step.jump == pytest.approx(-16e-12, abs=1e-16)
+    assert any("jump" in failure for failure in loop.step_failures(step))
+
+
+def test_a_correction_that_stops_short_fails():
+    phases = step_trace()
+    step = loop.step_figures(phases, 6, 98e-12 - 6e-12)
+    assert step.ratio < 0.9
+    assert any("undid" in failure for failure in loop.step_failures(step))
+
+
+def test_a_response_that_shows_no_decay_has_no_jump():
+    phases = step_trace()
+    phases[7] = phases[6] - 3e-12
+    step = loop.step_figures(phases, 6, 98e-12)
+    assert np.isnan(step.jump)
+    assert any("jump" in failure for failure in loop.step_failures(step))
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "early"])
+def test_step_figures_of_a_garbled_trace_fail(case):
+    phases, lead = step_trace(), 6
+    if case == "nan":
+        phases[9] = np.nan
+    elif case == "short":
+        phases = phases[:7]
+    else:
+        lead = 2
     with pytest.raises(ValueError):
-        loop.step_correction(times, phases, 20e-9, 98e-12)
+        loop.step_figures(phases, lead, 98e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -356,43 +464,89 @@ def sine_parameters(strength=0.5):
     return model.Parameters(tuning(), curve, model.RingNoise(0.0, 0.0), 0.0, 500e6)
 
 
-def model_trace(parameters, offset, cycles=24, lead=2, step=loop.PHASE_STEP):
+def phase_step(parameters, cycles=24, lead=3, step=loop.PHASE_STEP, detune=0.0):
+    """The model's phase step response against the reference without the step."""
     placed = model.with_matching_fraction(parameters, 0.5)
-    return model.simulate(placed, cycles, 0.0, steps=[(0, offset), (lead, step)]).mean
+    run = model.simulate(placed, cycles, detune, steps=[(lead, step)]).mean
+    return run + np.where(np.arange(cycles) >= lead, step, 0.0)
 
 
-def test_model_response_recovers_its_own_start():
-    parameters = sine_parameters()
-    measured = model_trace(parameters, 20e-12) + 37e-12
-    predicted = loop.model_response(parameters, 0.0, measured, 2)
-    assert model.step_error_pct(predicted, measured, loop.PHASE_STEP) < 0.5
+def test_normalised_response_of_a_known_decay():
+    phases = np.concatenate([np.full(3, 10e-12), 42e-12 - 24e-12 * 0.75 ** np.arange(40)])
+    values = loop.normalised(phases, 3, 10)
+    assert values[0] == pytest.approx(-0.75, abs=1e-4)
+    assert values[1] == pytest.approx(-0.5625, abs=1e-4)
 
 
-def test_model_response_tells_a_step_of_the_wrong_sign():
-    parameters = sine_parameters()
-    measured = model_trace(parameters, 5e-12, step=-loop.PHASE_STEP)
-    predicted = loop.model_response(parameters, 0.0, measured, 2)
-    assert model.step_error_pct(predicted, measured, loop.PHASE_STEP) > 50
-
-
-def test_model_response_tells_half_the_strength():
-    measured = model_trace(sine_parameters(0.25), 0.0)
-    predicted = loop.model_response(sine_parameters(0.5), 0.0, measured, 2)
-    assert model.step_error_pct(predicted, measured, loop.PHASE_STEP) > 20
-
-
-@pytest.mark.parametrize("case", ["nan", "short", "far"])
-def test_model_response_of_a_garbled_run_fails(case):
-    parameters = sine_parameters()
-    measured = model_trace(parameters, 0.0)
-    if case == "nan":
-        measured[3] = np.nan
-    elif case == "short":
-        measured = measured[:8]
-    else:
-        measured[0] += 200e-12
+def test_normalised_response_of_a_flat_run_fails():
     with pytest.raises(ValueError):
-        loop.model_response(parameters, 0.0, measured, 2)
+        loop.normalised(np.full(20, 5e-12), 3, 4)
+
+
+def test_a_model_agrees_with_itself():
+    parameters = sine_parameters()
+    measured = phase_step(parameters) + 37e-12
+    assert loop.response_error_pct(phase_step(parameters), measured, 3, 10) < 1e-6
+
+
+def test_a_correction_of_the_wrong_sign_disagrees():
+    predicted = phase_step(sine_parameters())
+    measured = predicted.copy()
+    measured[4:] = predicted[3] - (predicted[4:] - predicted[3])
+    assert loop.response_error_pct(predicted, measured, 3, 10) > 50
+
+
+def test_half_the_strength_disagrees():
+    measured = phase_step(sine_parameters(0.25))
+    assert loop.response_error_pct(phase_step(sine_parameters(0.5)), measured, 3, 10) > 20
+
+
+def test_responses_of_different_lengths_fail():
+    parameters = sine_parameters()
+    with pytest.raises(ValueError):
+        loop.response_error_pct(phase_step(parameters), phase_step(parameters)[:-1], 3, 10)
+
+
+def test_detune_from_the_lock_phase_is_the_detune():
+    curve = sine_parameters().curve
+    for share in (-0.6, 0.0, 0.35):
+        assert loop.detune_from_phase(curve, curve.locked_phase(share)) == pytest.approx(share, abs=1e-9)
+
+
+def test_a_phase_on_the_falling_side_has_no_detune():
+    curve = sine_parameters().curve
+    with pytest.raises(ValueError):
+        loop.detune_from_phase(curve, 0.5)
+
+
+def test_pulse_phase_of_a_ring_on_a_known_line():
+    period = 250e-12
+    refs = 1e-9 + np.arange(6) * PERIOD
+    for phase in (1e-12, 61e-12, 249e-12):
+        ring = refs[0] + phase + np.arange(-4, 8 * 6) * period
+        read = loop.pulse_phase(refs, ring, period)
+        assert min(abs(read - phase), abs(abs(read - phase) - period)) < 1e-15
+
+
+def test_frequency_step_moves_the_phase_by_the_drift_over_the_slope():
+    parameters = sine_parameters()
+    shift = 2e6
+    run = model.frequency_step_response(parameters, shift, cycles=200, lead=4)
+    slope = float(parameters.curve.slope(np.array([parameters.curve.locked_phase(0.0)]))[0])
+    expected = -shift / parameters.f_ref / slope * parameters.period
+    assert run[-1] - run[0] == pytest.approx(expected, rel=0.02)
+    assert run[3] == pytest.approx(run[0], abs=1e-18)
+
+
+def test_a_slower_ring_falls_behind():
+    parameters = sine_parameters()
+    run = model.frequency_step_response(parameters, -2e6, cycles=60, lead=4)
+    assert run[-1] > run[0]
+
+
+def test_a_frequency_step_needs_a_lead_inside_the_run():
+    with pytest.raises(ValueError):
+        model.frequency_step_response(sine_parameters(), 1e6, cycles=4, lead=4)
 
 
 # ---------------------------------------------------------------------------
@@ -494,3 +648,152 @@ def test_the_swapped_detector_patch_applies_to_a_copy(tmp_path):
     lines = (tmp_path / "netlist" / "hawq.sp").read_text().splitlines()
     replica = [line.split() for line in lines if line.startswith("Xbbpd_rep ")]
     assert replica == [["Xbbpd_rep", "ckl", "cklb", "ref", "dec_repb", "dec_rep", "vdd", "vss", "bbpd"]]
+
+
+# ---------------------------------------------------------------------------
+# Settling run
+# ---------------------------------------------------------------------------
+
+def test_drift_ramps_between_its_cycles():
+    drift = loop.Drift(100, 300, -4e6)
+    first = 1e-9
+    times = first + np.array([0, 100, 200, 300, 500]) * PERIOD
+    assert np.allclose(drift.at(times, first), [0, 0, -2e6, -4e6, -4e6])
+    points = np.array(drift.pwl(first, 1e-6).split(), dtype=float).reshape(-1, 2)
+    assert points[-1, 1] == pytest.approx(-4.0)
+    assert np.interp(first + 200 * PERIOD, points[:, 0], points[:, 1]) == pytest.approx(-2.0)
+
+
+def test_settle_drift_is_a_slowing_of_whole_lsb():
+    drift = loop.settle_drift(1.4e6)
+    assert drift.hz == pytest.approx(-loop.SETTLE_DRIFT_LSB * 1.4e6)
+    assert loop.SETTLE_DRIFT_STOP < loop.SETTLE_CYCLES - loop.SETTLE_HOLD
+
+
+def test_injection_windows_carry_unit_area_inside_their_holds():
+    rises = [2e-9, 4e-9]
+    windows, holds = loop.pulse_windows(rises)
+    window = np.array(windows.split(), dtype=float).reshape(-1, 2)
+    hold = np.array(holds.split(), dtype=float).reshape(-1, 2)
+    first = window[:, 0] < 3e-9
+    assert np.trapezoid(window[first, 1], window[first, 0]) == pytest.approx(1e-9, rel=1e-9)
+    assert np.all(np.diff(window[:, 0]) >= 0) and np.all(np.diff(hold[:, 0]) >= 0)
+    live = window[window[:, 1] > 0, 0]
+    assert np.all(np.interp(live, hold[:, 0], hold[:, 1]) == 1.0)
+    assert np.interp(rises[0], hold[:, 0], hold[:, 1]) == 1.0
+    assert np.interp(rises[0] - 0.5e-9, hold[:, 0], hold[:, 1]) == 0.0
+
+
+def test_curve_parameters_pad_a_short_curve():
+    values = loop.curve_parameters(model.Curve(np.array([0.01, 0.02, 0.03])))
+    assert [values[f"c{index}"] for index in range(9)] == [0.01, 0.02, 0.03, 0, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("coefficients", [np.zeros(11), np.array([0.0, np.nan, 0.0]), np.zeros(4)])
+def test_curve_parameters_of_a_curve_the_stand_in_cannot_take_fail(coefficients):
+    with pytest.raises(ValueError):
+        loop.curve_parameters(model.Curve(coefficients))
+
+
+def test_main_start_is_in_lock_with_ckword_after_the_reference():
+    parameters = sine_parameters()
+    code = 600.3
+    lead, word = loop.main_start(parameters, code, 1e-9)
+    share = model.detune_share(parameters, code)
+    assert lead == pytest.approx(-parameters.curve.locked_phase(share))
+    # ckword rises where its divided phase passes a whole cycle
+    cycle = loop.F_REF * (1e-9 + 7 * PERIOD + loop.WORD_DELAY) + lead / 8 + word
+    assert cycle == pytest.approx(round(cycle), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-300e-12, -5e-12, 0.0, 120e-12, 900e-12])
+def test_replica_offsets_from_its_state(offset):
+    omega = 2 * np.pi * 4e9 / 8
+    angle = 1.5 * np.pi - omega * offset
+    read = loop.replica_offsets(np.array([np.cos(angle)]), np.array([np.sin(angle)]), 4e9)
+    assert read[0] == pytest.approx(offset, abs=1e-16)
+
+
+def test_replica_offsets_of_a_stopped_oscillator_fail():
+    with pytest.raises(ValueError):
+        loop.replica_offsets(np.array([0.01]), np.array([0.02]), 4e9)
+
+
+def test_ideal_codes_follow_a_slowing():
+    ring = tuning()
+    codes = loop.ideal_codes(ring, [0.0, -2 * ring.dac_gain])
+    assert codes[1] - codes[0] == pytest.approx(2.0, abs=0.01)
+
+
+def tracking_case(cycles=400, first=50):
+    track = np.arange(cycles) >= first
+    ideal = 600 + np.linspace(0, 4, cycles)
+    return track, ideal.copy(), ideal.copy(), np.floor(ideal), ideal.copy(), np.full(cycles, 0.2)
+
+
+def test_tracking_figures_of_a_clean_run():
+    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    assert figures.track_cycle == 50 and figures.falls == 0
+    assert figures.replica_excursion == pytest.approx(0.0)
+    assert 0.9 < figures.main_excursion <= 1.0
+    assert figures.main_moves == 4
+    assert loop.tracking_failures(figures, 400) == []
+
+
+def test_a_fall_of_track_fails():
+    track, *rest = tracking_case()
+    track[200] = False
+    figures = loop.tracking_figures(track, *rest)
+    assert figures.falls == 1
+    assert any("fell" in failure for failure in loop.tracking_failures(figures, 400))
+
+
+@pytest.mark.parametrize("order", [(4.0, -6.0), (-6.0, 4.0)])
+def test_the_worst_excursion_is_taken_whichever_comes_first(order):
+    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    rep[100], rep[300] = rep[100] + order[0], rep[300] + order[1]
+    main[120], main[280] = main[120] + order[0], main[280] + order[1]
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    assert figures.replica_excursion == pytest.approx(6.0, abs=1e-9)
+    assert figures.main_excursion > 6.0
+    failures = loop.tracking_failures(figures, 400)
+    assert any("replica" in failure for failure in failures)
+    assert any("main code" in failure for failure in failures)
+
+
+def test_excursions_before_track_do_not_count():
+    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    rep[10] += 80
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    assert figures.replica_excursion == pytest.approx(0.0)
+
+
+def test_a_slip_of_the_main_ring_fails():
+    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    phase[300:] += 1.0
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    assert any("slip" in failure for failure in loop.tracking_failures(figures, 400))
+
+
+def test_a_run_that_never_tracks_fails():
+    track, *rest = tracking_case()
+    with pytest.raises(RuntimeError):
+        loop.tracking_figures(np.zeros_like(track), *rest)
+
+
+def test_track_that_rises_late_fails():
+    track, *rest = tracking_case(first=350)
+    figures = loop.tracking_figures(track, *rest)
+    assert any("first rose" in failure for failure in loop.tracking_failures(figures, 400))
+
+
+@pytest.mark.parametrize("case", ["length", "nan"])
+def test_garbled_settling_figures_fail(case):
+    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    if case == "length":
+        rep = rep[:-1]
+    else:
+        main[5] = np.nan
+    with pytest.raises(ValueError):
+        loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
