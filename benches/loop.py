@@ -50,10 +50,11 @@ RAMP_NS      = 0.05        # supply ramp, short so that the rings' initial imbal
 RESET_NS     = 0.5
 FIRST_EDGE   = 2e-9        # reference's first rising edge at the pins, placed from there
 PHASE_STEP   = 32e-12      # 45 degrees at 4 GHz, rounded up to the 1 ps grid
-LEAD_CYCLES  = 9           # reference periods before the step, from the first edge
+LEAD_CYCLES  = 15          # reference periods before the step, from the first edge
 PRESTEP      = 3           # periods before the step whose drift is judged
 RUN_CYCLES   = 26          # reference periods from the phase step to the code step
 CODE_CYCLES  = 12          # reference periods after the code step
+COUNT_CYCLES = 5           # main divider counted from this many periods after the step, once released
 CODE_STEP_AT = 0.1         # of a reference period after its rising edge, past the pulse
 FREQUENCY_HOLD = 4         # periods that give the code step's final phase
 HOLD_CYCLES  = 10          # settled cycles that lock_ns needs after the 2 ps band is entered
@@ -79,18 +80,20 @@ TRUNCATION_TOLERANCE = 7
 RING_START   = 0.2         # V, initial imbalance of each ring's I half
 
 # Polarity check of the replica's loop, in the periods before the step. The
-# reference is delayed by 0.5 ns at each of its rising edges 1, 2 and 3
-# from the first, and advanced by 0.75 ns at edges 4 and 5, so the delays
+# reference is delayed by 0.5 ns at each of its rising edges 4, 6 and 8
+# from the first, and advanced by 0.75 ns at edges 10 and 11, so the delays
 # add up to nothing and leave the replica where they found it. Each is a
 # whole number of output periods, so the pulses keep the main ring's
-# phase, and the replica's offset at bbpd A takes five values an eighth to
-# three quarters of a ckl period apart: whatever its phase, at least one
-# early and one late offset lies clear of the margins. Half of each delay
-# moves the falling edge before its rising edge, which keeps the shortest
-# half period at 0.625 ns. The main ring drifts by its free-running error
-# over each longer or shorter gap in the pulses, some 0.1 ps at the detunes
-# the preset codes give.
-CHECK_EDGES  = (1, 2, 3, 4, 5)
+# phase, and the replica's offset at bbpd A takes four values a quarter of
+# a ckl period apart, each held for at least two cycles: whatever its
+# phase, at least two early and two late decisions lie clear of the
+# margins. Half of each delay moves the falling edge before its rising
+# edge, which keeps the shortest half period at 0.625 ns. The check starts
+# at edge 4 because ckl first runs its 2 ns cycle some 5 ns into the run,
+# and only decisions on a regular ckl are judged. The main ring drifts by
+# its free-running error over each longer or shorter gap in the pulses,
+# some 0.1 ps at the detunes the preset codes give.
+CHECK_EDGES  = (4, 6, 8, 10, 11)
 CHECK_DELAYS = (500e-12, 500e-12, 500e-12, -750e-12, -750e-12)
 CHECK_MARGIN = 40e-12      # least offset of the replica that is judged
 MIN_JUDGED   = 2           # decisions of each sign the check needs
@@ -123,6 +126,7 @@ WORD_DELAY         = 150e-12  # main divider's output after the reference
 # over the last part of the run.
 FIRST_STOP     = 6e-9      # first top run, which gives the bias levels
 TOP_STOP       = 7e-9
+PLACE_STOP     = 3.5e-9    # third top run, which places the loop run's reference
 TOP_MEASURED   = 3e-9      # last part of the run
 TOP_AVERAGED   = 8         # main ring periods over which the start levels are read
 COMMON_MODE    = 0.647     # of the supply, ring outputs before the first top run
@@ -911,13 +915,14 @@ def run_falling_back(build, log, stop, method):
 
 
 def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOIDAL):
-    """Both rings' frequencies in the top netlist, and the levels that start the loop run.
+    """Both rings' frequencies in the top netlist, and the levels and edges that start the loop run.
 
     A short first run gives the bias levels, and the second starts from
-    them and is measured. The loop run starts from the second's own start,
-    so that the main ring's edges of the second run place its reference.
-    Gear's rule, once needed, serves both top runs and the loop run, so
-    that they share their numerics.
+    them and is measured. A third, as short as the reference's placement
+    allows, starts from the second's end levels, as the loop run does, and
+    gives the main ring's edges that place the loop run's reference. Gear's
+    rule, once needed, serves every top run and the loop run, so that they
+    share their numerics.
     """
     def first(chosen):
         return top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
@@ -936,11 +941,17 @@ def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOI
     start = TOP_STOP - TOP_MEASURED
     main, main_drift = ring_frequency(time, data["ip"], data["in"], start)
     replica, replica_drift = ring_frequency(time, data["rip"], data["rin"], start)
+    edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    levels = end_levels(time, data, saved, edges)
+
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, PLACE_STOP, method=method)
+    spice.run(deck, folder / "top.log", PLACE_STOP)
+    time, data = waves.read_wrdata(folder / "top.txt", [*saved, "refp", "refn"])
     pins = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     return {"main": main, "replica": replica, "main_drift": main_drift, "replica_drift": replica_drift,
             "levels": levels, "method": method,
             "main_edges": measure.crossings(time, data["ip"] - data["in"], 0.0, "rise"),
-            "pin_delay": pin_delay(pins, edge_times(TOP_STOP, [])[0::2])}
+            "pin_delay": pin_delay(pins, edge_times(PLACE_STOP, [])[0::2])}
 
 
 def pin_delay(pin_edges, source_edges):
@@ -964,11 +975,12 @@ def reference_start(ring_edges, lock_phase, target):
     frequency; ``lock_phase`` is the delay of the ring's edges behind the
     reference's crossing at the pins in lock, in s. The edge goes to the
     first time at or after ``target`` where the line through the ring's
-    edges within a reference period of it lies that far behind.
+    edges from half a nanosecond before it to a nanosecond after lies that
+    far behind. Edges further back still carry the rings' start.
     """
     edges = np.asarray(ring_edges, dtype=float)
-    near = edges[(edges > target - 1 / F_REF) & (edges < target + 1 / F_REF)]
-    if len(near) < 8:
+    near = edges[(edges > target - 0.5e-9) & (edges < target + 1e-9)]
+    if len(near) < 5:
         raise ValueError(f"{len(near)} main ring edges near {target:.3g} s, too few to place the reference")
     period_guess = np.median(np.diff(near))
     numbers = np.round((near - near[0]) / period_guess)
@@ -1043,7 +1055,7 @@ def transistor_deck(folder, header, netlist, band, codes, stop, shifts, pin_caps
     lines += [
         "",
         "* Both rings start from an imbalance of their I half, as a power-up",
-        "* mismatch would start them, about the start levels of the second top run.",
+        "* mismatch would start them, about the levels of the top run.",
         *ring_conditions(levels, vdd),
         "* The default charge tolerance of 10 fC is far above the charge of a",
         "* femtofarad node, so it is set to 0.1 fC, and the trapezoidal rule is",
@@ -1242,7 +1254,7 @@ def decision_errors(offsets, decisions, margin=CHECK_MARGIN, least=MIN_JUDGED):
 
 
 def detector_offsets(time, data, vdd):
-    """Edges of the buffered reference at bbpd A and ckl's offset from each.
+    """Edges of the buffered reference at bbpd A, ckl's offset from each, and ckl's edges.
 
     ckl's edge is where ckl crosses cklb rising, the input that bbpd A
     compares, and the reference's is where the buffered ref crosses half
@@ -1250,7 +1262,22 @@ def detector_offsets(time, data, vdd):
     """
     ref_edges = measure.crossings(time, data["ref"], vdd / 2, "rise")
     ckl_edges = measure.crossings(time, data["ckl"] - data["xhawq.cklb"], 0.0, "rise")
-    return ref_edges, nearest_offsets(ckl_edges, ref_edges)
+    return ref_edges, nearest_offsets(ckl_edges, ref_edges), ckl_edges
+
+
+def regular_clock(clock_edges, ref_edges, tolerance=0.05):
+    """Reference edges whose nearest clock edge lies between two others a reference period from it."""
+    clock = np.asarray(clock_edges, dtype=float)
+    ref = np.asarray(ref_edges, dtype=float)
+    if len(clock) < 3:
+        return np.zeros(len(ref), dtype=bool)
+    index = np.clip(np.searchsorted(clock, ref), 1, len(clock) - 1)
+    nearest = np.where(clock[index] - ref < ref - clock[index - 1], index, index - 1)
+    inside = (nearest >= 1) & (nearest <= len(clock) - 2)
+    nearest = np.clip(nearest, 1, len(clock) - 2)
+    before, after = clock[nearest] - clock[nearest - 1], clock[nearest + 1] - clock[nearest]
+    period = 1 / F_REF
+    return inside & (np.abs(before - period) < tolerance * period) & (np.abs(after - period) < tolerance * period)
 
 
 def count_errors(ref_edges, word_edges):
@@ -1333,15 +1360,16 @@ def analyse_transistors(folder, vdd, schedule, window):
     period = float(np.median(np.diff(ring[(ring > before[0]) & (ring < before[-1])])))
     phase = pulse_phase(before, ring, period)
 
-    # Count of the main divider against the buffered reference, after the check
-    buffered, offsets = detector_offsets(time, data, vdd)
+    # Count of the main divider against the buffered reference. The logic
+    # releases the divider some 10 ckl cycles after ckl starts.
+    buffered, offsets, ckl_edges = detector_offsets(time, data, vdd)
     word_edges = measure.crossings(time, data["ckword"], vdd / 2, "rise")
-    counted = buffered[buffered >= schedule.period_start(CHECK_EDGES[-1] + 1)]
+    counted = buffered[buffered >= schedule.period_start(schedule.lead + COUNT_CYCLES)]
     miscounts = count_errors(counted, word_edges)
 
-    # bbpd A's decisions from the first reference edge on
+    # bbpd A's decisions wherever ckl runs its cycle
     decisions = sample(time, data["dec_rep"], buffered + DECISION_AT / F_REF) > vdd / 2
-    keep = (buffered >= schedule.start + 0.5 / F_REF) & (buffered + DECISION_AT / F_REF < time[-1])
+    keep = regular_clock(ckl_edges, buffered) & (buffered + DECISION_AT / F_REF < time[-1])
     polarity = decision_errors(offsets[keep], decisions[keep])
 
     # Power over the held cycles before the code step

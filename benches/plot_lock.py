@@ -29,9 +29,12 @@ def main(run_folder, target):
         if "lock_ns" in facts:
             axis.axvline(step + float(facts["lock_ns"]), color="green", linestyle="--",
                          label=f"settled within 2 ps ({float(facts['lock_ns']):.1f} ns)")
+    if "code_step_ns" in facts:
+        axis.axvline(float(facts["code_step_ns"]), color="purple", linestyle="-.", label="main code one LSB up")
+    if "step_ns" in facts or "code_step_ns" in facts:
         axis.legend(loc="lower right", fontsize=8)
     axis.set_xlabel("time (ns)")
-    axis.set_ylabel("mean phase of 8 edges (ps)")
+    axis.set_ylabel("mean phase of 8 edges against\nthe reference without its delays (ps)")
     axis.set_title(f"Closed loop on transistors, corner {folder.name}", fontsize=10)
     axis.grid(alpha=0.3)
     figure.tight_layout()

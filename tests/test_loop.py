@@ -70,15 +70,19 @@ def test_the_check_ends_before_the_periods_read_for_the_step():
 
 @pytest.mark.parametrize("offset", np.linspace(-1000e-12, 1000e-12, 81))
 def test_check_judges_both_signs_from_any_replica_phase(offset):
+    _, delays = loop.rising_delays(START, START + 30 * PERIOD, loop.step_shifts(START))
     half = PERIOD / 2
-    seen = [offset]
-    total = 0.0
-    for delay in loop.CHECK_DELAYS:
-        total += delay
-        seen.append((offset - total + half) % PERIOD - half)
-    decisions = [value < 0 for value in seen]
-    errors, early, late = loop.decision_errors(np.array(seen), np.array(decisions), least=1)
-    assert errors == 0 and early >= 1 and late >= 1
+    seen = (offset - delays[:loop.LEAD_CYCLES] + half) % PERIOD - half
+    errors, early, late = loop.decision_errors(seen, seen < 0)
+    assert errors == 0 and early >= loop.MIN_JUDGED and late >= loop.MIN_JUDGED
+
+
+def test_decisions_are_judged_only_on_a_regular_clock():
+    clock = np.concatenate([[0.57e-9], 5.2e-9 + np.arange(10) * PERIOD])
+    refs = 2.4e-9 + np.arange(8) * PERIOD
+    regular = loop.regular_clock(clock, refs)
+    assert list(regular) == [False, False, True, True, True, True, True, True]
+    assert not loop.regular_clock(clock[:2], refs).any()
 
 
 def test_crossings_are_taken_back_by_their_edges_delays():
@@ -797,3 +801,54 @@ def test_garbled_settling_figures_fail(case):
         main[5] = np.nan
     with pytest.raises(ValueError):
         loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+
+
+def test_the_main_ring_stand_in_takes_the_model_s_pulse_map(tmp_path):
+    parameters = sine_parameters()
+    ring = parameters.tuning
+    code = 603
+    share = model.detune_share(parameters, code)
+    start = -(parameters.curve.locked_phase(share) + 0.12)
+    rises = 1e-9 + np.arange(16) * PERIOD
+    windows, holds = loop.pulse_windows(rises)
+    bits = [f"Vc{bit} code{bit} 0 {0.7 if (code >> bit) & 1 else 0}" for bit in range(10)]
+    bits += [f"Vd{bit} det{bit} 0 0" for bit in range(9)]
+    values = {"fcode": ring.frequency, "gain": ring.dac_gain, "curve": ring.curvature, "ccode": ring.code,
+              "detgain": 0.0, "fref": loop.F_REF, "start": start, "word": 0.0,
+              **loop.curve_parameters(parameters.curve)}
+    deck = tmp_path / "stand_in.cir"
+    deck.write_text("\n".join([
+        "main ring stand-in against the pulse map",
+        f".include {Path(loop.ROOT) / 'behav' / 'settle.sp'}",
+        "Vdd vdd 0 0.7",
+        "Vinj inj_en 0 0.7",
+        "Vdrift drift 0 0",
+        f"Vwin win 0 PWL({windows})",
+        f"Vhold hold 0 PWL({holds})",
+        *bits,
+        "Xmain " + " ".join(f"code{bit}" for bit in range(9, -1, -1)) + " "
+        + " ".join(f"det{bit}" for bit in range(8, -1, -1))
+        + " inj_en win hold drift ckword vdd 0 mainring_behav "
+        + " ".join(f"{key}={value:.12g}" for key, value in values.items()),
+        ".option method=trap",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {rises[-1] * 1e9 + 0.5:.3f}n 0 2p uic",
+        f"wrdata {tmp_path / 'stand_in.txt'} v(xmain.e)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-400:] + done.stderr[-400:]
+    data = np.loadtxt(tmp_path / "stand_in.txt")
+    read = -np.interp(rises - 1e-12, data[:, 0], data[:, 1])
+
+    # the pulse map from the same start, with the drift up to each edge
+    delta = model.drift(ring.at(code), loop.F_REF)
+    phase = -start + delta * (rises[0] * loop.F_REF)
+    expected = []
+    for _ in rises:
+        expected.append(phase)
+        phase, _ = model.pulse(parameters.curve, phase, delta)
+    assert np.max(np.abs(read - np.array(expected))) < 2e-4
+    assert abs(read[-1] - read[-2]) < abs(read[1] - read[0]) / 4
