@@ -112,6 +112,7 @@ SETTLE_DRIFT_LSB   = 4        # both rings slowed by this many LSB of the DAC
 SETTLE_DRIFT_START = 400      # reference cycles
 SETTLE_DRIFT_STOP  = 1600
 EXCURSION_LSB      = 3        # either code from its target once tracking
+REPLICA_MEAN       = 16       # cycles over which the replica's code is averaged for its excursion
 INJECT_WINDOW      = 20e-12   # main ring's stand-in takes each correction within this
 INJECT_RAMP        = 2e-12
 HOLD_MARGIN        = 4e-12
@@ -555,7 +556,7 @@ class Tracking:
     main_moves: int        # steps of the main code
 
 
-def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_phase):
+def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_phase, average=REPLICA_MEAN):
     """Figures of the settling run once track has first risen.
 
     Every argument holds one value per reference cycle. Excursions are the
@@ -574,10 +575,14 @@ def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_pha
         raise RuntimeError("track never rose in the settling run")
     first = int(np.argmax(track))
     after = slice(first, None)
+    if len(track) - first < average:
+        raise RuntimeError(f"track rose {len(track) - first} cycles before the end, fewer than {average}")
     falls = int(np.count_nonzero(track[first:-1] & ~track[first + 1:]))
     error = code_main[after] - ideal_main[after]
-    return Tracking(first, falls,
-                    float(np.max(np.abs(code_rep[after] - ideal_rep[after]))),
+    # The replica's code carries the proportional step every cycle, so its
+    # excursion is read on its mean over ``average`` cycles.
+    replica = np.convolve(code_rep[after] - ideal_rep[after], np.ones(average) / average, mode="valid")
+    return Tracking(first, falls, float(np.max(np.abs(replica))),
                     float(np.max(np.abs(error))), float(np.mean(error)),
                     float(np.ptp(main_phase[after])),
                     int(np.count_nonzero(np.diff(code_main[after]))))

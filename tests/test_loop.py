@@ -756,7 +756,8 @@ def test_a_fall_of_track_fails():
 @pytest.mark.parametrize("order", [(4.0, -6.0), (-6.0, 4.0)])
 def test_the_worst_excursion_is_taken_whichever_comes_first(order):
     track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
-    rep[100], rep[300] = rep[100] + order[0], rep[300] + order[1]
+    rep[100:120] += order[0]
+    rep[300:320] += order[1]
     main[120], main[280] = main[120] + order[0], main[280] + order[1]
     figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
     assert figures.replica_excursion == pytest.approx(6.0, abs=1e-9)
@@ -764,6 +765,13 @@ def test_the_worst_excursion_is_taken_whichever_comes_first(order):
     failures = loop.tracking_failures(figures, 400)
     assert any("replica" in failure for failure in failures)
     assert any("main code" in failure for failure in failures)
+
+
+def test_the_replica_s_proportional_steps_are_averaged_out():
+    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    rep += np.where(np.arange(len(rep)) % 2, 4.0, -4.0)
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    assert figures.replica_excursion < 0.3
 
 
 def test_excursions_before_track_do_not_count():
