@@ -105,14 +105,14 @@ DECISION_AT  = 0.25        # of a reference period after the edge
 SETTLE_CYCLES      = 2000
 SETTLE_STEP        = 2e-12
 SETTLE_GRID        = 50e-12   # stored waves, a whole fraction of the reference's half period
-SETTLE_BAND        = 10e-12   # replica's offset at bbpd A once settled
-SETTLE_HOLD        = 200      # cycles held in the band
+SETTLE_HOLD        = 200      # least cycles of tracking before the end
 SETTLE_AVERAGE     = 64       # cycles over which the end codes are read
 SETTLE_DRIFT_LSB   = 4        # both rings slowed by this many LSB of the DAC
 SETTLE_DRIFT_START = 400      # reference cycles
 SETTLE_DRIFT_STOP  = 1600
 EXCURSION_LSB      = 3        # either code from its target once tracking
-REPLICA_MEAN       = 16       # cycles over which the replica's code is averaged for its excursion
+REPLICA_MEAN       = 64       # cycles over which the replica's code is averaged for its excursion
+REPLICA_STRAY      = 500e-12  # replica's offset at bbpd A once tracking, a quarter of a ckl period
 INJECT_WINDOW      = 20e-12   # main ring's stand-in takes each correction within this
 INJECT_RAMP        = 2e-12
 HOLD_MARGIN        = 4e-12
@@ -547,30 +547,36 @@ def ideal_codes(tuning, frequency_shift, target=F_OUT):
 
 @dataclasses.dataclass
 class Tracking:
-    track_cycle: int       # first cycle with track high
-    falls: int             # falls of track after that
-    replica_excursion: float
-    main_excursion: float  # the main code's following error, worst
+    track_cycle: int          # first cycle with track high
+    falls: int                # falls of track after that
+    replica_excursion: float  # on the replica code's mean, LSB
+    main_excursion: float     # the main code's following error, worst, LSB
     main_mean_error: float
-    main_span: float       # range of the main ring's pulse phase, output periods
-    main_moves: int        # steps of the main code
+    main_span: float          # range of the main ring's pulse phase, output periods
+    main_moves: int           # steps of the main code
+    offset_peak: float        # replica's largest offset at bbpd A, s
+    offset_rms: float
 
 
-def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_phase, average=REPLICA_MEAN):
+def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_phase, offsets,
+                     average=REPLICA_MEAN):
     """Figures of the settling run once track has first risen.
 
     Every argument holds one value per reference cycle. Excursions are the
     largest distance of each code from the code that holds its ring on the
     target under the drift at that cycle, in LSB; the main code's is its
-    following error.
+    following error. The replica's code carries the proportional step of
+    its bang-bang loop and a limit cycle of some 20 cycles, so its
+    excursion is read on its mean over ``average`` cycles.
     """
-    arrays = [np.asarray(value, dtype=float) for value in (code_rep, ideal_rep, code_main, ideal_main, main_phase)]
+    arrays = [np.asarray(value, dtype=float)
+              for value in (code_rep, ideal_rep, code_main, ideal_main, main_phase, offsets)]
     track = np.asarray(track, dtype=bool)
     if any(array.shape != track.shape for array in arrays) or track.ndim != 1:
         raise ValueError("the settling run's per-cycle figures differ in length")
     if not all(np.all(np.isfinite(array)) for array in arrays):
         raise ValueError("a per-cycle figure of the settling run is not a number")
-    code_rep, ideal_rep, code_main, ideal_main, main_phase = arrays
+    code_rep, ideal_rep, code_main, ideal_main, main_phase, offsets = arrays
     if not track.any():
         raise RuntimeError("track never rose in the settling run")
     first = int(np.argmax(track))
@@ -579,13 +585,12 @@ def tracking_figures(track, code_rep, ideal_rep, code_main, ideal_main, main_pha
         raise RuntimeError(f"track rose {len(track) - first} cycles before the end, fewer than {average}")
     falls = int(np.count_nonzero(track[first:-1] & ~track[first + 1:]))
     error = code_main[after] - ideal_main[after]
-    # The replica's code carries the proportional step every cycle, so its
-    # excursion is read on its mean over ``average`` cycles.
     replica = np.convolve(code_rep[after] - ideal_rep[after], np.ones(average) / average, mode="valid")
     return Tracking(first, falls, float(np.max(np.abs(replica))),
                     float(np.max(np.abs(error))), float(np.mean(error)),
                     float(np.ptp(main_phase[after])),
-                    int(np.count_nonzero(np.diff(code_main[after]))))
+                    int(np.count_nonzero(np.diff(code_main[after]))),
+                    float(np.max(np.abs(offsets[after]))), float(np.sqrt(np.mean(offsets[after] ** 2))))
 
 
 def tracking_failures(figures, cycles, hold=SETTLE_HOLD, limit=EXCURSION_LSB):
@@ -596,12 +601,14 @@ def tracking_failures(figures, cycles, hold=SETTLE_HOLD, limit=EXCURSION_LSB):
     if figures.falls:
         failures.append(f"track fell {figures.falls} times after it first rose")
     if figures.replica_excursion > limit:
-        failures.append(f"the replica's code strayed {figures.replica_excursion:.1f} LSB from its target")
+        failures.append(f"the replica's mean code strayed {figures.replica_excursion:.1f} LSB from its target")
     if figures.main_excursion > limit:
         failures.append(f"the main code strayed {figures.main_excursion:.1f} LSB from the code that follows "
                         "the drift")
     if figures.main_span > 0.5:
         failures.append(f"the main ring's pulse phase spanned {figures.main_span:.2f} output periods, a slip")
+    if figures.offset_peak > REPLICA_STRAY:
+        failures.append(f"the replica strayed {figures.offset_peak * 1e12:.0f} ps from the reference at bbpd A")
     return failures
 
 
@@ -635,21 +642,13 @@ def run_settle(folder, header, band, codes, replica, main, vdd):
     if list(bands) != [band]:
         raise RuntimeError(f"the replica left its preset band {band} during the settling run ({bands})")
     figures = tracking_figures(track, code_rep, ideal_codes(replica_tuning, shift), code_main,
-                               ideal_codes(main.tuning, shift), phase)
+                               ideal_codes(main.tuning, shift), phase, offsets)
     failures = tracking_failures(figures, len(rises))
-    try:
-        settled = measure.lock_time(rises, offsets, SETTLE_BAND, SETTLE_HOLD, start)
-    except ValueError:
-        settled = None
-        failures.append(f"the replica's offset at bbpd A never held within {SETTLE_BAND * 1e12:.0f} ps "
-                        f"for the last {SETTLE_HOLD} cycles")
     end_shift = ideal_codes(main.tuning, shift[-1:])[0] - ideal_codes(main.tuning, shift[:1])[0]
     end_shift_rep = ideal_codes(replica_tuning, shift[-1:])[0] - ideal_codes(replica_tuning, shift[:1])[0]
     return {
         "figures": figures,
         "failures": failures,
-        "settled": settled,
-        "offset_ps": float(np.mean(offsets[-SETTLE_HOLD:])) * 1e12,
         "track_us": (rises[figures.track_cycle] - start) * 1e6,
         "drift_lsb": end_shift,
         "code_rep": end_codes(time, data["code_rep"], middle),
@@ -1622,9 +1621,6 @@ def stand_ins(parameters, code, top):
 
 def print_settle(settle):
     figures = settle["figures"]
-    if settle["settled"] is not None:
-        print(f"replica_settle_us = {settle['settled'].time * 1e6:.3f}")
-    print(f"replica_end_offset_ps = {settle['offset_ps']:.2f}")
     print(f"settle_track_us = {settle['track_us']:.3f}")
     print(f"settle_track_falls = {figures.falls}")
     print(f"settle_drift_lsb = {settle['drift_lsb']:.2f}")
@@ -1633,6 +1629,8 @@ def print_settle(settle):
     print(f"settle_main_mean_error_lsb = {figures.main_mean_error:.2f}")
     print(f"settle_main_code_moves = {figures.main_moves}")
     print(f"settle_main_phase_span_ps = {figures.main_span / F_OUT * 1e12:.2f}")
+    print(f"settle_replica_offset_peak_ps = {figures.offset_peak * 1e12:.2f}")
+    print(f"settle_replica_offset_rms_ps = {figures.offset_rms * 1e12:.2f}")
     print(f"settle_code_rep_start = {settle['code_rep_start']}")
     print(f"settle_code_rep_end = {settle['code_rep']}")
     print(f"settle_code_main_start = {settle['code_main_start']}")

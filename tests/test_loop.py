@@ -732,12 +732,13 @@ def test_ideal_codes_follow_a_slowing():
 def tracking_case(cycles=400, first=50):
     track = np.arange(cycles) >= first
     ideal = 600 + np.linspace(0, 4, cycles)
-    return track, ideal.copy(), ideal.copy(), np.floor(ideal), ideal.copy(), np.full(cycles, 0.2)
+    return (track, ideal.copy(), ideal.copy(), np.floor(ideal), ideal.copy(), np.full(cycles, 0.2),
+            np.full(cycles, 12e-12))
 
 
 def test_tracking_figures_of_a_clean_run():
-    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
-    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
     assert figures.track_cycle == 50 and figures.falls == 0
     assert figures.replica_excursion == pytest.approx(0.0)
     assert 0.9 < figures.main_excursion <= 1.0
@@ -755,11 +756,11 @@ def test_a_fall_of_track_fails():
 
 @pytest.mark.parametrize("order", [(4.0, -6.0), (-6.0, 4.0)])
 def test_the_worst_excursion_is_taken_whichever_comes_first(order):
-    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
-    rep[100:120] += order[0]
-    rep[300:320] += order[1]
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
+    rep[100:180] += order[0]
+    rep[300:380] += order[1]
     main[120], main[280] = main[120] + order[0], main[280] + order[1]
-    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
     assert figures.replica_excursion == pytest.approx(6.0, abs=1e-9)
     assert figures.main_excursion > 6.0
     failures = loop.tracking_failures(figures, 400)
@@ -768,24 +769,32 @@ def test_the_worst_excursion_is_taken_whichever_comes_first(order):
 
 
 def test_the_replica_s_proportional_steps_are_averaged_out():
-    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
     rep += np.where(np.arange(len(rep)) % 2, 4.0, -4.0)
-    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
     assert figures.replica_excursion < 0.3
 
 
 def test_excursions_before_track_do_not_count():
-    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
     rep[10] += 80
-    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
     assert figures.replica_excursion == pytest.approx(0.0)
 
 
 def test_a_slip_of_the_main_ring_fails():
-    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
     phase[300:] += 1.0
-    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
     assert any("slip" in failure for failure in loop.tracking_failures(figures, 400))
+
+
+def test_a_replica_that_strays_fails():
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
+    offsets[250] = -700e-12
+    figures = loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
+    assert figures.offset_peak == pytest.approx(700e-12)
+    assert any("strayed 700 ps" in failure for failure in loop.tracking_failures(figures, 400))
 
 
 def test_a_run_that_never_tracks_fails():
@@ -795,20 +804,20 @@ def test_a_run_that_never_tracks_fails():
 
 
 def test_track_that_rises_late_fails():
-    track, *rest = tracking_case(first=350)
+    track, *rest = tracking_case(first=330)
     figures = loop.tracking_figures(track, *rest)
     assert any("first rose" in failure for failure in loop.tracking_failures(figures, 400))
 
 
 @pytest.mark.parametrize("case", ["length", "nan"])
 def test_garbled_settling_figures_fail(case):
-    track, rep, ideal_rep, main, ideal_main, phase = tracking_case()
+    track, rep, ideal_rep, main, ideal_main, phase, offsets = tracking_case()
     if case == "length":
         rep = rep[:-1]
     else:
         main[5] = np.nan
     with pytest.raises(ValueError):
-        loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase)
+        loop.tracking_figures(track, rep, ideal_rep, main, ideal_main, phase, offsets)
 
 
 def test_the_main_ring_stand_in_takes_the_model_s_pulse_map(tmp_path):
