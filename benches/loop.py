@@ -127,7 +127,7 @@ WORD_DELAY         = 150e-12  # main divider's output after the reference
 # over the last part of the run.
 FIRST_STOP     = 6e-9      # first top run, which gives the bias levels
 TOP_STOP       = 7e-9
-PLACE_STOP     = 3.5e-9    # third top run, which places the loop run's reference
+PLACE_STOP     = 3.5e-9    # placement run, which places the loop run's reference
 TOP_MEASURED   = 3e-9      # last part of the run
 TOP_AVERAGED   = 8         # main ring periods over which the start levels are read
 COMMON_MODE    = 0.647     # of the supply, ring outputs before the first top run
@@ -774,15 +774,19 @@ def ring_conditions(levels, vdd, supplied=True):
 # Top run, codes from the bench
 # ---------------------------------------------------------------------------
 
-def pin_level(pin, band, codes):
-    """Level (0 or 1) that the top run holds on a logic-driven pin of the IP."""
+def pin_level(pin, band, codes, from_reset=False):
+    """Level (0 or 1) that a top run holds on a logic-driven pin of the IP.
+
+    ``from_reset`` holds the levels that the logic drives from reset under
+    preset: the main divider in reset and injection on.
+    """
     code_rep, code_main = codes
     fields = {"range_rep": ringrun.RANGE, "range_main": ringrun.RANGE, "band_rep": band, "band_main": band,
               "code_rep": code_rep, "code_main": code_main, "det": 0, "quad": 0}
     match = re.fullmatch(r"([a-z_]+?)(\d+)", pin)
     if match and match.group(1) in fields:
         return (fields[match.group(1)] >> int(match.group(2))) & 1
-    held = {"en": 1, "div_rst": 0, "det_sel": 0, "inj_en": 0}
+    held = {"en": 1, "div_rst": int(from_reset), "det_sel": 0, "inj_en": int(from_reset)}
     if pin not in held:
         raise ValueError(f"the top run has no level for IP pin {pin}")
     return held[pin]
@@ -812,11 +816,20 @@ def reference_lines(plus, minus):
 
 
 def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP, ramped=False,
-             method=TRAPEZOIDAL):
+             method=TRAPEZOIDAL, placing=False):
+    """A top run's deck and the nodes it saves.
+
+    A ``placing`` run holds the logic's pin levels from reset and a
+    reference without edges, so that it runs as the loop run does up to
+    the loop run's first reference edge.
+    """
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
-    plus, minus = reference_pwl(stop, [])
+    if placing:
+        plus, minus = f"0 {REF_CM - REF_SWING:.4f}", f"0 {REF_CM + REF_SWING:.4f}"
+    else:
+        plus, minus = reference_pwl(stop, [])
     saved = [*MAIN_NODES, *REPLICA_NODES, *bank_nodes(), *bias_nodes()]
     vectors = " ".join(f"v(xhawq.{node})" for node in saved) + " v(refp) v(refn)"
     lines = [
@@ -839,7 +852,7 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
         "* codes held through the logic's output resistance or its drivers",
     ]
     for name, pin in drivers:
-        level = "{vdd}" if pin_level(pin, band, codes) else "0"
+        level = "{vdd}" if pin_level(pin, band, codes, placing) else "0"
         if pin in GATE_DRIVEN:
             lines.append(f"Vset_{name} {name}_set 0 {level}")
             lines.append(f"Rbridge_{name} {name}_set {name}_gate {BRIDGE_OHMS}")
@@ -919,14 +932,11 @@ def run_falling_back(build, log, stop, method):
 
 
 def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOIDAL):
-    """Both rings' frequencies in the top netlist, and the levels and edges that start the loop run.
+    """Both rings' frequencies in the top netlist, the levels that start the loop run and the pins' delay.
 
     A short first run gives the bias levels, and the second starts from
-    them and is measured. A third, as short as the reference's placement
-    allows, starts from the second's end levels, as the loop run does, and
-    gives the main ring's edges that place the loop run's reference. Gear's
-    rule, once needed, serves every top run and the loop run, so that they
-    share their numerics.
+    them and is measured. Gear's rule, once needed, serves every top run
+    and the loop run, so that they share their numerics.
     """
     def first(chosen):
         return top_deck(folder, header, netlist, band, codes, pin_caps, first_levels(vdd), vdd, FIRST_STOP,
@@ -946,16 +956,24 @@ def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOI
     main, main_drift = ring_frequency(time, data["ip"], data["in"], start)
     replica, replica_drift = ring_frequency(time, data["rip"], data["rin"], start)
     edges = measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
-    levels = end_levels(time, data, saved, edges)
-
-    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, PLACE_STOP, method=method)
-    spice.run(deck, folder / "top.log", PLACE_STOP)
-    time, data = waves.read_wrdata(folder / "top.txt", [*saved, "refp", "refn"])
     pins = measure.crossings(time, data["refp"] - data["refn"], 0.0, "rise")
     return {"main": main, "replica": replica, "main_drift": main_drift, "replica_drift": replica_drift,
-            "levels": levels, "method": method,
-            "main_edges": measure.crossings(time, data["ip"] - data["in"], 0.0, "rise"),
-            "pin_delay": pin_delay(pins, edge_times(PLACE_STOP, [])[0::2])}
+            "levels": end_levels(time, data, saved, edges), "method": method,
+            "pin_delay": pin_delay(pins, edge_times(TOP_STOP, [])[0::2])}
+
+
+def run_placement(folder, header, netlist, band, codes, pin_caps, vdd, levels, method):
+    """Main ring's rising crossings (ip less in) up to where the loop run's reference starts.
+
+    The run starts from the loop run's levels at the loop run's codes, with
+    the logic's pin levels from reset and no reference edge, so it follows
+    the loop run until its first pulse.
+    """
+    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, PLACE_STOP,
+                           method=method, placing=True)
+    spice.run(deck, folder / "place.log", PLACE_STOP)
+    time, data = waves.read_wrdata(folder / "top.txt", [*saved, "refp", "refn"])
+    return measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
 
 
 def pin_delay(pin_edges, source_edges):
@@ -975,8 +993,7 @@ def reference_start(ring_edges, lock_phase, target):
     """Time at the pins of the reference's first rising edge that puts the main ring in lock at once.
 
     ``ring_edges`` are the main ring's rising crossings (ip less in) in the
-    top run that shares the loop run's start, scaled to the loop run's
-    frequency; ``lock_phase`` is the delay of the ring's edges behind the
+    placement run, which shares the loop run's start; ``lock_phase`` is the delay of the ring's edges behind the
     reference's crossing at the pins in lock, in s. The edge goes to the
     first time at or after ``target`` where the line through the ring's
     edges from half a nanosecond before it to a nanosecond after lies that
@@ -1465,7 +1482,7 @@ def main():
                         help="the whole loop on transistors from the characterised codes, no settling run")
     parser.add_argument("--quadrants", action="store_true", help="lock in each quadrant in turn")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in s")
-    parser.add_argument("--preset", help="code_rep,code_main of an earlier run, in place of the settling run")
+    parser.add_argument("--preset", help="band,code_rep,code_main of an earlier run, in place of the settling run")
     options = parser.parse_args()
 
     env = bench.environment(CELLS)
@@ -1520,9 +1537,11 @@ def main():
 
     replica, main = stand_ins(parameters, code, top)
     if options.preset:
-        codes = tuple(int(value) for value in options.preset.split(","))
-        if len(codes) != 2:
-            raise ValueError(f"--preset takes code_rep,code_main, not {options.preset}")
+        values = tuple(int(value) for value in options.preset.split(","))
+        if len(values) != 3 or values[0] != band:
+            raise ValueError(f"--preset takes band,code_rep,code_main in the characterised band {band}, "
+                             f"not {options.preset}")
+        codes = values[1:]
     elif options.full:
         codes = (code_rep, code_main)
     else:
@@ -1541,10 +1560,11 @@ def main():
 
     # Reference placed so that the first pulse finds the main ring at its
     # lock phase at the loaded codes
-    loaded = main.tuning.at(codes[1])
+    ring_edges = run_placement(folder, header, netlist, band, codes, pin_caps, vdd, top["levels"], top["method"])
+    print(f"placement_run_cpu_minutes = {clock.lap():.2f}")
     share = model.detune_share(main, codes[1])
-    lock_phase = main.curve.locked_phase(share) / loaded
-    pins = reference_start(top["main_edges"] * main.tuning.at(code) / loaded, lock_phase, FIRST_EDGE)
+    lock_phase = main.curve.locked_phase(share) / main.tuning.at(codes[1])
+    pins = reference_start(ring_edges, lock_phase, FIRST_EDGE)
     start = round((pins - top["pin_delay"]) * 1e12) * 1e-12
     print(f"loaded_detune_share = {share:.4f}")
     print(f"placed_lock_phase_ps = {lock_phase * 1e12:.2f}")

@@ -438,6 +438,13 @@ def test_pin_levels_of_the_top_run():
         loop.pin_level("lane_sel", 12, (0, 0))
 
 
+def test_pin_levels_of_the_placement_run_are_the_logic_s_from_reset():
+    assert loop.pin_level("inj_en", 12, (0, 0), from_reset=True) == 1
+    assert loop.pin_level("div_rst", 12, (0, 0), from_reset=True) == 1
+    assert loop.pin_level("div_rst", 12, (0, 0)) == 0
+    assert loop.pin_level("code_main1", 12, (0, 0b10), from_reset=True) == 1
+
+
 def tuning():
     return model.Tuning(band=12, code=600.0, frequency=4.0e9, dac_gain=1.25e6, curvature=-200.0,
                         detune_gain=0.3e6, supply_gain=1.3e9)
