@@ -127,7 +127,7 @@ WORD_DELAY         = 150e-12  # main divider's output after the reference
 # over the last part of the run.
 FIRST_STOP     = 6e-9      # first top run, which gives the bias levels
 TOP_STOP       = 7e-9
-PLACE_STOP     = 3.5e-9    # placement run, which places the loop run's reference
+PLACE_STOP     = 3.5e-9    # placement run, the loop run's deck up to its reference
 TOP_MEASURED   = 3e-9      # last part of the run
 TOP_AVERAGED   = 8         # main ring periods over which the start levels are read
 COMMON_MODE    = 0.647     # of the supply, ring outputs before the first top run
@@ -192,7 +192,12 @@ def square_points(edges, low, high):
 
 
 def reference_pwl(stop, shifts, start=1.0e-9):
-    """PWL points of the two reference legs; shifts holds (time, delay) pairs."""
+    """PWL points of the two reference legs; shifts holds (time, delay) pairs.
+
+    A start at or after the stop gives legs without an edge.
+    """
+    if start >= stop:
+        return f"0 {REF_CM - REF_SWING:.4f}", f"0 {REF_CM + REF_SWING:.4f}"
     edges = edge_times(stop, shifts, start)
     plus = square_points(edges, REF_CM - REF_SWING, REF_CM + REF_SWING)
     minus = square_points(edges, REF_CM + REF_SWING, REF_CM - REF_SWING)
@@ -774,19 +779,15 @@ def ring_conditions(levels, vdd, supplied=True):
 # Top run, codes from the bench
 # ---------------------------------------------------------------------------
 
-def pin_level(pin, band, codes, from_reset=False):
-    """Level (0 or 1) that a top run holds on a logic-driven pin of the IP.
-
-    ``from_reset`` holds the levels that the logic drives from reset under
-    preset: the main divider in reset and injection on.
-    """
+def pin_level(pin, band, codes):
+    """Level (0 or 1) that a top run holds on a logic-driven pin of the IP."""
     code_rep, code_main = codes
     fields = {"range_rep": ringrun.RANGE, "range_main": ringrun.RANGE, "band_rep": band, "band_main": band,
               "code_rep": code_rep, "code_main": code_main, "det": 0, "quad": 0}
     match = re.fullmatch(r"([a-z_]+?)(\d+)", pin)
     if match and match.group(1) in fields:
         return (fields[match.group(1)] >> int(match.group(2))) & 1
-    held = {"en": 1, "div_rst": int(from_reset), "det_sel": 0, "inj_en": int(from_reset)}
+    held = {"en": 1, "div_rst": 0, "det_sel": 0, "inj_en": 0}
     if pin not in held:
         raise ValueError(f"the top run has no level for IP pin {pin}")
     return held[pin]
@@ -816,20 +817,11 @@ def reference_lines(plus, minus):
 
 
 def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=TOP_STOP, ramped=False,
-             method=TRAPEZOIDAL, placing=False):
-    """A top run's deck and the nodes it saves.
-
-    A ``placing`` run holds the logic's pin levels from reset and a
-    reference without edges, so that it runs as the loop run does up to
-    the loop run's first reference edge.
-    """
+             method=TRAPEZOIDAL):
     inputs, outputs = folder_ports(folder)
     pins = subckt_pins(ROOT / "netlist" / "hawq.sp", "hawq")
     nodes, drivers = hawq_wiring(pins, outputs)
-    if placing:
-        plus, minus = f"0 {REF_CM - REF_SWING:.4f}", f"0 {REF_CM + REF_SWING:.4f}"
-    else:
-        plus, minus = reference_pwl(stop, [])
+    plus, minus = reference_pwl(stop, [])
     saved = [*MAIN_NODES, *REPLICA_NODES, *bank_nodes(), *bias_nodes()]
     vectors = " ".join(f"v(xhawq.{node})" for node in saved) + " v(refp) v(refn)"
     lines = [
@@ -852,7 +844,7 @@ def top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, stop=T
         "* codes held through the logic's output resistance or its drivers",
     ]
     for name, pin in drivers:
-        level = "{vdd}" if pin_level(pin, band, codes, placing) else "0"
+        level = "{vdd}" if pin_level(pin, band, codes) else "0"
         if pin in GATE_DRIVEN:
             lines.append(f"Vset_{name} {name}_set 0 {level}")
             lines.append(f"Rbridge_{name} {name}_set {name}_gate {BRIDGE_OHMS}")
@@ -965,15 +957,17 @@ def run_top(folder, header, netlist, band, codes, pin_caps, vdd, method=TRAPEZOI
 def run_placement(folder, header, netlist, band, codes, pin_caps, vdd, levels, method):
     """Main ring's rising crossings (ip less in) up to where the loop run's reference starts.
 
-    The run starts from the loop run's levels at the loop run's codes, with
-    the logic's pin levels from reset and no reference edge, so it follows
-    the loop run until its first pulse.
+    The run is the loop run's own deck without reference edges, so it
+    follows the loop run up to its first pulse. A top run's bench-driven
+    pins started the main ring 15 to 50 ps away from the loop run within
+    its first nanosecond at ss, where the ring's first periods run 160 to
+    260 ps.
     """
-    deck, saved = top_deck(folder, header, netlist, band, codes, pin_caps, levels, vdd, PLACE_STOP,
-                           method=method, placing=True)
+    deck = transistor_deck(folder, header, netlist, band, codes, PLACE_STOP, [], pin_caps, 2 * PLACE_STOP,
+                           MAX_STEP, vdd, levels, (), method, start=PLACE_STOP)
     spice.run(deck, folder / "place.log", PLACE_STOP)
-    time, data = waves.read_wrdata(folder / "top.txt", [*saved, "refp", "refn"])
-    return measure.crossings(time, data["ip"] - data["in"], 0.0, "rise")
+    time, data = waves.read_wrdata(folder / "loop.txt", [*TRANSISTOR_SAVED, "idd"])
+    return measure.crossings(time, data["xhawq.ip"] - data["xhawq.in"], 0.0, "rise")
 
 
 def pin_delay(pin_edges, source_edges):

@@ -438,11 +438,10 @@ def test_pin_levels_of_the_top_run():
         loop.pin_level("lane_sel", 12, (0, 0))
 
 
-def test_pin_levels_of_the_placement_run_are_the_logic_s_from_reset():
-    assert loop.pin_level("inj_en", 12, (0, 0), from_reset=True) == 1
-    assert loop.pin_level("div_rst", 12, (0, 0), from_reset=True) == 1
-    assert loop.pin_level("div_rst", 12, (0, 0)) == 0
-    assert loop.pin_level("code_main1", 12, (0, 0b10), from_reset=True) == 1
+def test_a_reference_that_starts_after_the_stop_has_no_edge():
+    plus, minus = loop.reference_pwl(3.5e-9, [], start=3.5e-9)
+    assert plus.split()[0] == "0" and len(plus.split()) == 2
+    assert float(plus.split()[1]) + float(minus.split()[1]) == pytest.approx(2 * loop.REF_CM)
 
 
 def tuning():
