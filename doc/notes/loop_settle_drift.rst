@@ -32,10 +32,48 @@ with that swing.
 Fix
 ---
 
-Open. The tracking gains sized for the ring's noise and a drift of several
-LSB (Kp near 2^-3 to 2^-1 LSB, an integral that can slew 4 LSB within 1200
-cycles, at least 2^-8 LSB a cycle) and slips judged on window counts come
-with the logic. The run's verdict then judges the same figures.
+The logic's tracking gains sized for the ring's noise (Kp 4 LSB, Ki 2^-7
+LSB a cycle) and its slips judged on window counts, merged from the logic,
+pass the run at every corner (``/work/runs/loop_try7_C``, behavioural rings
+fitted at the corner, RTL). The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``track`` from reset (us), falls after
+     - 0.271, 0
+     - 0.271, 0
+     - 0.271, 0
+   * - Replica's mean code from its target, worst (LSB)
+     - 0.94
+     - 0.84
+     - 0.93
+   * - Main code's following error, worst and mean (LSB)
+     - 2.86, -1.67
+     - 2.46, -1.35
+     - 1.56, -0.51
+   * - Replica's offset at bbpd A, peak and rms (ps)
+     - 27.4, 12.4
+     - 26.8, 12.1
+     - 29.0, 13.2
+   * - Main ring's pulse phase, span (ps)
+     - 7.1
+     - 2.3
+     - 7.9
+   * - CPU time (minutes)
+     - 3.87
+     - 3.81
+     - 3.75
+
+The main code lags the drift by 1.4 to 1.7 LSB on average at tt and ss.
+While the drift runs, the replica's decisions lean to one side, so part of
+its code's motion is the proportional step of 4 LSB rather than the
+integral, which the main code follows. The worst following error, 2.86 LSB
+at tt, leaves little of the 3 LSB margin.
 
 How the run judges
 ------------------

@@ -34,11 +34,24 @@ The preset codes now reach the rings from reset, injection is on from the
 start, and the reference's first rising edge is placed where the main
 ring's pulse lands on its lock phase at the loaded codes. The lock phase
 comes from the characterisation's correction curve at the detune of the
-loaded main code, and the ring's edges from a third top run that starts
-from the levels the loop run starts from. At ss the second top run's own
-start is not settled (its main ring still sped up by 3,300 ppm across its
-last 3 ns), so an earlier placement from that start found no regular
-edges near 2 ns.
+loaded main code. The ring's edges up to the first pulse took three tries.
+
+1. The second top run's own start (``loop_try1``): at ss that start is not
+   settled, and its main ring still sped up by 3,300 ppm across the run's
+   last 3 ns, so no regular edges lay near 2 ns.
+2. A third top run from the second's end levels, which the loop run also
+   starts from (``loop_try5``): the loop run's first pulse found the main
+   ring 95 ps from its lock phase at tt and about 60 ps at ss. The two
+   runs parted within the first nanosecond, before any reference edge
+   (first periods of 205 against 257 ps at tt). The top run drove the
+   ring's pins from bench sources with injection off and the main divider
+   running; with the logic's levels from reset (injection on, divider in
+   reset, ``loop_try6``) the ss run still started 60 ps off, its ring's
+   first periods 173 against 188 ps, where they run from 160 to 260 ps
+   over the first 1.5 ns.
+3. The loop run's own deck without reference edges for 3.5 ns
+   (``place.log``), which follows the loop run up to its first pulse at the
+   cost of some 0.4 CPU minutes.
 
 The polarity check's delays now add up to nothing: 0.5 ns at the
 reference's rising edges 4, 6 and 8, and -0.75 ns at edges 10 and 11, so
@@ -52,3 +65,64 @@ before the step, against the 49.9 ps that the curve gives at the loaded
 detune (-0.098 of the lock range), so the first periods still closed on
 their lock phase by about 1.5 ps a cycle. The model therefore runs at the
 detune read from the run's own pulse phase (-0.004 there).
+
+Results
+-------
+
+The runs of the loop bench with the placement from the loop run's own
+deck (``signoff sim signoff/hawq.toml loop --corner C --out
+/work/runs/loop_try7_C``, schematic, logic in Icarus, model for the last
+row) give the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - First period's distance from the phase before the step (ps)
+     - -1.4
+     - 30.1
+     - -3.7
+   * - Drift before the step (ps a cycle; limit 1)
+     - 0.13
+     - -0.21
+     - 0.25
+   * - Jump read back to the first pulse (ps; -32 within 20%)
+     - -32.98
+     - -36.87
+     - -32.24
+   * - First period after the step (ps)
+     - -26.84
+     - -23.03
+     - -27.99
+   * - Correction and its share of the first period's jump (ps)
+     - 26.93, 1.003
+     - 22.76, 0.988
+     - 27.65, 0.988
+   * - ``lock_ns`` and drift over the held cycles (ns, ps)
+     - 20.0, 0.57
+     - 10.0, 0.65
+     - 22.0, 0.31
+   * - bbpd A's decisions judged early and late, errors
+     - 2, 38, 0
+     - 36, 2, 0
+     - 46, 4, 0
+   * - ``step_error_pct``, phase step and code step (%)
+     - 3.8, 15.9
+     - 5.5, 15.2
+     - 4.2, 56.3
+   * - CPU time of the transistor run, of the bench (minutes)
+     - 15.1, 23.4
+     - 12.1, 19.9
+     - 19.4, 28.2
+
+At ss the first pulse still finds the main ring some 30 ps from its lock
+phase. Its frequency is still settling from the start: in the placement
+run its periods run 255 to 263 ps between 2 and 3 ns, against 249 ps
+settled, so no placement puts it in lock at 2 ns, and it closes on its
+lock phase over the first five periods. At tt only two early decisions of
+bbpd A cleared the margins, and at ss only two late ones, the least the
+check accepts. The ff code
+step is in ``loop_code_step_ff.rst``.
