@@ -91,8 +91,9 @@ RING_START   = 0.2         # V, initial imbalance of each ring's I half
 # edge, which keeps the shortest half period at 0.625 ns. The check starts
 # at edge 4 because ckl first runs its 2 ns cycle some 5 ns into the run,
 # and only decisions on a regular ckl are judged. The main ring drifts by
-# its free-running error over each longer or shorter gap in the pulses,
-# some 0.1 ps at the detunes the preset codes give.
+# its free-running error over each longer or shorter gap in the pulses; in
+# the runs its phase moved by up to 0.7 ps a period at tt and ff over the
+# check, and 1.4 ps at ss, where it was still pulling in.
 CHECK_EDGES  = (4, 6, 8, 10, 11)
 CHECK_DELAYS = (500e-12, 500e-12, 500e-12, -750e-12, -750e-12)
 CHECK_MARGIN = 40e-12      # least offset of the replica that is judged
