@@ -125,8 +125,10 @@ def main():
     print(f"{checks - failures} passed, {failures} failed")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    if failures or figures["unknown_outputs"]:
-        return 1
+
+    # A finished bench exits 0 whatever it found, because its failures and
+    # unknown outputs are figures that the logic rows judge. Exiting 1 here
+    # turns a planted fault's failures into a run that gave no value.
     return 0
 
 
