@@ -50,18 +50,18 @@ STEP_PS = 5                # maximum time step
 IMBALANCE = {"ip": "{vdd*0.9}", "in": "{vdd*0.4}", "qp": "{vdd*0.66}", "qn": "{vdd*0.66}"}
 
 # Integration options and maximum steps, in the order tried
-# Under some seeds the time step collapsed at the bias cell's enable inverter
-# output, a static node a microvolt above ground, under one set of options or
-# another, never under all. A 1 Gohm shunt on every node draws under a
-# nanoampere.
+# Under some seeds, and at ff for the zero-mismatch tuning deck, the time step
+# collapsed at the bias cell's enable inverter output, a static node a
+# microvolt above ground. A 2 ps maximum step ran where 5 ps failed, so a
+# collapsed run goes to 2 ps first. A 1 Gohm shunt on every node draws under
+# a nanoampere.
 OPTIONS = (
     (".option method=trap rshunt=1e9", STEP_PS),
-    (".option method=trap", STEP_PS),
-    (".option method=trap rshunt=1e9", STEP_PS - 1),
-    (".option method=trap rshunt=1e9 xmu=0.45", STEP_PS),
-    (".option method=gear rshunt=1e9", STEP_PS),
+    (".option method=trap rshunt=1e9", 2),
+    (".option method=trap rshunt=1e9 xmu=0.45 chgtol=1e-16", 2),
+    (".option method=gear rshunt=1e9", 2),
 )
-RETRIED = []               # decks rerun with other options
+RETRIED = {}               # deck name and the maximum step it finished at
 
 # Spacing measurement
 PERIOD_TOLERANCE = 0.01    # of the period, between the four outputs
@@ -161,6 +161,10 @@ class OutOfRange(BenchError):
     """A seed whose ring the bands and codes of its range cannot bring near the target."""
 
 
+class SpacingError(BenchError):
+    """A run whose outputs give no settled spacing."""
+
+
 def ports_of(netlist, cell):
     """Port names of a subcircuit in a netlist's text."""
     subcircuits, _ = mismatch.parse(netlist)
@@ -251,7 +255,7 @@ def deck(env, folder, name, flat, control_lines, stop_ps, saved):
 
 
 def simulate(path, data, stop_ps, saved):
-    """Run a deck, retrying with the next integration options if its time step collapses."""
+    """Run a deck, retrying with the next options and step if its time step collapses."""
     text = path.read_text()
     for attempt, (options, step) in enumerate(OPTIONS):
         tran = f"tran {step}p {stop_ps}p 0 {step}p"
@@ -262,8 +266,9 @@ def simulate(path, data, stop_ps, saved):
         except (waves.IncompleteRun, RuntimeError):
             if "timestep too small" not in log.read_text().lower() or attempt == len(OPTIONS) - 1:
                 raise
-            RETRIED.append(path.name)
             continue
+        if attempt:
+            RETRIED[path.stem] = step
         return waves.read_wrdata(data, saved)
 
 
@@ -376,7 +381,7 @@ def free_run(env, folder, name, flat, ring_ports, band, code):
     try:
         return spacing_error(edges)
     except ValueError as error:
-        raise BenchError(f"{name}: {error}") from None
+        raise SpacingError(f"{name}: {error}") from None
 
 
 def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
@@ -410,35 +415,119 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
     return (*result, band, code)
 
 
+# ---------------------------------------------------------------------------
+# Seeds measured and missed
+# ---------------------------------------------------------------------------
+
+class Miss:
+    """A run that gave no spacing, with the kind of failure and its message."""
+
+    def __init__(self, kind, reason):
+        self.kind = kind
+        self.reason = reason
+
+    def __repr__(self):
+        return f"Miss({self.kind!r}, {self.reason!r})"
+
+
+def attempt(function, *arguments):
+    """The result of a seed's or the nominal's run, or a Miss saying why there is none.
+
+    Errors of the netlist, the files or the code are not misses and pass on.
+    """
+    try:
+        return function(*arguments)
+    except OutOfRange as error:
+        return Miss("out of range", str(error))
+    except SpacingError as error:
+        return Miss("not settled", str(error))
+    except (waves.IncompleteRun, RuntimeError) as error:
+        return Miss("simulator failure", str(error))
+    except mismatch.MismatchError:
+        raise
+    except (BenchError, ValueError) as error:
+        return Miss("unreadable run", str(error))
+
+
+def checked(name, result):
+    """A run's spacing error, spacings and period in seconds, checked; raises ValueError."""
+    try:
+        error, means, period = result[:3]
+        error, period = float(error), float(period)
+        means = np.asarray(means, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: garbled result {result!r}") from None
+    if means.shape != (4,) or not np.all(np.isfinite(means)) or not math.isfinite(error) or error < 0:
+        raise ValueError(f"{name}: garbled result {result!r}")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"{name}: period {period} is not positive")
+    return error, means, period
+
+
 def figures(results, names):
     """Figures of the zero-mismatch run and the seeds, in ps and GHz.
 
     ``results`` maps "nominal" and each seed name to the spacing error,
-    spacings and period of its run. A seed's error is taken as a share of
-    its own period and given at the target's period, because a seed that the
-    bands cannot bring to the target runs a few percent off it.
+    spacings and period of its run, or to a Miss. A seed's error is taken as
+    a share of its own period and given at the target's period, because a
+    seed that the bands cannot bring to the target runs a few percent off
+    it. ``error_ps`` is the worst over the seeds measured. Raises KeyError
+    for a seed with no entry and ValueError for a garbled one.
     """
-    error, means, period = results["nominal"][:3]
-    out = {"frequency_ghz": 1e-9 / period, "nominal_error_ps": error * 1e12}
-    for label, value in zip(("0_90", "90_180", "180_270", "270_0"), means):
-        out[f"nominal_spacing_{label}_ps"] = value * 1e12
-    raw = [results[name][0] for name in names]
-    periods = [results[name][2] for name in names]
-    errors = [value / seed_period / TARGET for value, seed_period in zip(raw, periods)]
-    frequencies = [1 / seed_period for seed_period in periods]
-    for name, value, frequency in zip(names, errors, frequencies):
-        out[f"seed_{name}_error_ps"] = value * 1e12
-        out[f"seed_{name}_ghz"] = frequency * 1e-9
-    off = [frequency for frequency in frequencies if abs(frequency / TARGET - 1) > FREQUENCY_TOLERANCE]
-    out["seeds_off_target"] = len(off)
-    out["seed_frequency_min_ghz"] = min(frequencies) * 1e-9
-    out["seed_frequency_max_ghz"] = max(frequencies) * 1e-9
+    out = {}
+    nominal = results["nominal"]
+    if not isinstance(nominal, Miss):
+        error, means, period = checked("nominal", nominal)
+        out["frequency_ghz"] = 1e-9 / period
+        out["nominal_error_ps"] = error * 1e12
+        for label, value in zip(("0_90", "90_180", "180_270", "270_0"), means):
+            out[f"nominal_spacing_{label}_ps"] = value * 1e12
+
+    seeds = {name: results[name] for name in names}
+    measured = [name for name in names if not isinstance(seeds[name], Miss)]
+    out["seeds_measured"] = len(measured)
+    out["seeds_missed"] = len(names) - len(measured)
+    if not measured:
+        return out
+    checks = [checked(f"seed {name}", seeds[name]) for name in measured]
+    raw = [error for error, _, _ in checks]
+    periods = [period for _, _, period in checks]
+    errors = [error / period / TARGET for error, period in zip(raw, periods)]
+    frequencies = [1 / period for period in periods]
     worst = measure.worst_index(errors)
-    out["seed_worst"] = worst
+    out["error_ps"] = errors[worst] * 1e12
+    out["seed_worst"] = names.index(measured[worst])
     out["error_mean_ps"] = float(np.mean(errors)) * 1e12
     out["error_raw_ps"] = max(raw) * 1e12
-    out["error_ps"] = errors[worst] * 1e12
+    out["seeds_off_target"] = sum(abs(frequency / TARGET - 1) > FREQUENCY_TOLERANCE for frequency in frequencies)
+    out["seed_frequency_min_ghz"] = min(frequencies) * 1e-9
+    out["seed_frequency_max_ghz"] = max(frequencies) * 1e-9
     return out
+
+
+def seed_lines(results, names):
+    """One comment line for each run: its setting, spacings and error, or its miss and reason."""
+    width = max(len(name) for name in ["nominal", *names])
+    lines = []
+    for name in ["nominal", *names]:
+        result = results[name]
+        label = f"# {name:<{width}}"
+        if isinstance(result, Miss):
+            lines.append(f"{label}  missed, {result.kind}: {result.reason}")
+            continue
+        error, means, period = checked(name, result)
+        setting = f"band {result[3]:2d} code {result[4]:4d}  " if len(result) == 5 else ""
+        spacings = " ".join(f"{value * 1e12:6.2f}" for value in means)
+        scale = 1.0 if name == "nominal" else 1 / period / TARGET
+        steps = sorted({step for deck, step in RETRIED.items()
+                        if deck == f"seed_{name}" or deck.startswith(f"seed_{name}_") or deck == name})
+        retried = f"  retried at {', '.join(f'{step} ps' for step in steps)}" if steps else ""
+        lines.append(f"{label}  {setting}{1e-9 / period:6.3f} GHz  spacings {spacings} ps"
+                     f"  error {error * scale * 1e12:6.2f} ps{retried}")
+    for deck, step in sorted(RETRIED.items()):
+        if deck.startswith("tune_"):
+            lines.append(f"# {deck} retried at {step} ps")
+    return lines
 
 
 def main():
@@ -457,43 +546,42 @@ def main():
 
         names = mismatch.seed_names()
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futures = {"nominal": pool.submit(free_run, env, folder, "nominal", nominal, ring_ports, band, code)}
+            futures = {"nominal": pool.submit(attempt, free_run, env, folder, "nominal", nominal, ring_ports,
+                                              band, code)}
             for name in names:
                 flat = mismatch.offsets(top, name)[0]
-                futures[name] = pool.submit(seed_run, env, folder, f"seed_{name}", flat, ring_ports,
+                futures[name] = pool.submit(attempt, seed_run, env, folder, f"seed_{name}", flat, ring_ports,
                                             tuning, band, code)
-            results, missing = {}, {}
             try:
-                for name, future in futures.items():
-                    try:
-                        results[name] = future.result()
-                    except (OutOfRange, waves.IncompleteRun, RuntimeError) as error:
-                        if name == "nominal":
-                            raise
-                        missing[name] = str(error)
+                results = {name: future.result() for name, future in futures.items()}
             except Exception:
                 for future in futures.values():
                     future.cancel()
                 raise
+        out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, names)}
+        lines = seed_lines(results, names)
     except (BenchError, mismatch.MismatchError, waves.IncompleteRun, RuntimeError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
+    return report(out, lines, results, names)
 
-    measured = [name for name in names if name in results]
-    if not measured:
-        print(f"Error: no seed was measured, first {next(iter(missing.values()))}", file=sys.stderr)
-        return 1
-    out = {"band": band, "code": code, "retried_runs": len(RETRIED), **figures(results, measured)}
-    out["seeds_not_measured"] = len(missing)
-    if missing:
-        out["error_within_range_ps"] = out.pop("error_ps")
+
+def report(out, lines, results, names):
+    """Print the runs and figures; the status fails when any run was missed.
+
+    A missed seed fails the row even though error_ps is printed, since the
+    worst over the seeds measured can lie below the worst over them all.
+    """
+    for line in lines:
+        print(line)
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
-    if missing:
-        for name, message in missing.items():
-            print(f"Error: seed {name} not measured: {message}", file=sys.stderr)
-        print(f"Error: {len(missing)} of {len(names)} seeds were not measured, so error_ps "
-              "is not given", file=sys.stderr)
+    missed = [name for name in ["nominal", *names] if isinstance(results[name], Miss)]
+    for name in missed:
+        print(f"Error: {name} missed, {results[name].kind}: {results[name].reason}", file=sys.stderr)
+    if missed:
+        print(f"Error: {out['seeds_missed']} of {len(names)} seeds missed, so error_ps is the worst of "
+              f"{out['seeds_measured']} only", file=sys.stderr)
         return 1
     return 0
 

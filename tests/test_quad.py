@@ -131,11 +131,117 @@ def test_seed_error_is_given_at_the_target_period():
     names = ["agate", "basalt"]
     results = {"nominal": result(0.3), "agate": result(4.0, 200 * PS), "basalt": result(3.0, 300 * PS)}
     out = quad.figures(results, names)
-    assert out["seed_agate_error_ps"] == pytest.approx(5.0)
-    assert out["seed_basalt_error_ps"] == pytest.approx(2.5)
     assert out["error_ps"] == pytest.approx(5.0)
     assert out["error_raw_ps"] == pytest.approx(4.0)
     assert out["seeds_off_target"] == 2
+    lines = quad.seed_lines(results, names)
+    assert "error   5.00 ps" in next(line for line in lines if "agate" in line)
+    assert "error   2.50 ps" in next(line for line in lines if "basalt" in line)
+
+
+def missed(kind="not settled"):
+    return quad.Miss(kind, "seed_x: the period of ck0 is not settled")
+
+
+@pytest.mark.parametrize("outcomes, worst", [
+    ([missed(), 6.5, 1.0, 2.0], 1),
+    ([2.0, 1.0, 6.5, missed()], 2),
+    ([6.5, missed("out of range"), 1.0, missed()], 0),
+])
+def test_worst_over_the_seeds_measured_in_either_order(outcomes, worst):
+    names = ["agate", "basalt", "cobalt", "dolomite"]
+    results = {"nominal": result(0.3)}
+    for name, outcome in zip(names, outcomes):
+        results[name] = outcome if isinstance(outcome, quad.Miss) else result(outcome)
+    out = quad.figures(results, names)
+    assert out["error_ps"] == pytest.approx(6.5)
+    assert out["seed_worst"] == worst
+    misses = sum(isinstance(outcome, quad.Miss) for outcome in outcomes)
+    assert out["seeds_missed"] == misses
+    assert out["seeds_measured"] == len(names) - misses
+
+
+def test_missed_seed_is_printed_with_its_reason_and_fails(capsys):
+    names = ["agate", "basalt"]
+    results = {"nominal": result(0.3), "agate": result(8.5), "basalt": missed()}
+    status = quad.report(quad.figures(results, names), quad.seed_lines(results, names), results, names)
+    printed = capsys.readouterr()
+    assert status == 1
+    assert "error_ps = 8.5\n" in printed.out
+    assert "seeds_measured = 1\n" in printed.out and "seeds_missed = 1\n" in printed.out
+    line = next(line for line in printed.out.splitlines() if "basalt" in line)
+    assert line.startswith("# ") and "missed, not settled: seed_x: the period of ck0 is not settled" in line
+    assert "basalt missed, not settled" in printed.err
+
+
+def test_every_seed_measured_passes(capsys):
+    names = ["agate", "basalt"]
+    results = {"nominal": result(0.3), "agate": result(1.0), "basalt": result(2.0)}
+    status = quad.report(quad.figures(results, names), quad.seed_lines(results, names), results, names)
+    assert status == 0
+    assert "seeds_missed = 0\n" in capsys.readouterr().out
+
+
+def test_missed_nominal_fails_and_keeps_the_seeds(capsys):
+    names = ["agate"]
+    results = {"nominal": missed("simulator failure"), "agate": result(3.0)}
+    out = quad.figures(results, names)
+    assert "nominal_error_ps" not in out and out["error_ps"] == pytest.approx(3.0)
+    assert quad.report(out, quad.seed_lines(results, names), results, names) == 1
+
+
+def test_no_seed_measured_gives_no_error_figure():
+    names = ["agate", "basalt"]
+    out = quad.figures({"nominal": result(0.3), "agate": missed(), "basalt": missed()}, names)
+    assert "error_ps" not in out
+    assert out["seeds_missed"] == 2 and out["seeds_measured"] == 0
+
+
+@pytest.mark.parametrize("garbled", [
+    (float("nan"), np.array([62.5] * 4) * PS, PERIOD),
+    (1 * PS, np.array([62.5] * 3) * PS, PERIOD),
+    (1 * PS, np.array([62.5, 62.5, np.inf, 62.5]) * PS, PERIOD),
+    (1 * PS, np.array([62.5] * 4) * PS, 0.0),
+    (-1 * PS, np.array([62.5] * 4) * PS, PERIOD),
+    ("a", "b", "c"),
+    (1 * PS,),
+    None,
+])
+def test_garbled_seed_result_fails(garbled):
+    names = ["agate", "basalt"]
+    results = {"nominal": result(0.3), "agate": result(1.0), "basalt": garbled}
+    with pytest.raises(ValueError, match="basalt"):
+        quad.figures(results, names)
+
+
+@pytest.mark.parametrize("error, kind", [
+    (quad.OutOfRange("seed_x: 3.102 GHz at band 15 code 1023"), "out of range"),
+    (quad.SpacingError("seed_x: the period of ck0 is not settled"), "not settled"),
+    (quad.waves.IncompleteRun("ngspice log line 9, time step too small"), "simulator failure"),
+    (RuntimeError("ngspice exited with 1"), "simulator failure"),
+    (ValueError("seed_x.txt: empty wrdata file"), "unreadable run"),
+])
+def test_failed_run_becomes_a_miss_with_its_reason(error, kind):
+    def run():
+        raise error
+
+    outcome = quad.attempt(run)
+    assert isinstance(outcome, quad.Miss)
+    assert outcome.kind == kind and outcome.reason == str(error)
+
+
+@pytest.mark.parametrize("error", [OSError("disk full"), quad.mismatch.MismatchError("no transistor"),
+                                   KeyError("ck0"), TypeError("bad call")])
+def test_failures_of_the_bench_itself_are_not_misses(error):
+    def run():
+        raise error
+
+    with pytest.raises(type(error)):
+        quad.attempt(run)
+
+
+def test_measured_run_passes_through():
+    assert quad.attempt(lambda value: value, (1.0, 2.0, 3.0)) == (1.0, 2.0, 3.0)
 
 
 def test_missing_seed_fails():
@@ -306,3 +412,34 @@ def test_retry_changes_the_step(tmp_path, monkeypatch):
     quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"])
     step = quad.OPTIONS[2][1]
     assert f"tran {step}p 4500p 0 {step}p" in calls[2]
+
+
+def test_lost_step_is_retried_at_2_ps(tmp_path, monkeypatch):
+    monkeypatch.setattr(quad, "RETRIED", {})
+    calls = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; trouble with node xbias.enb", "fine"])
+    quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"])
+    assert f"tran {quad.STEP_PS}p 4500p" in calls[0]
+    assert "tran 2p 4500p 0 2p" in calls[1]
+    assert quad.RETRIED == {"run": 2}
+
+
+def test_run_finished_at_first_is_not_listed_as_retried(tmp_path, monkeypatch):
+    monkeypatch.setattr(quad, "RETRIED", {})
+    fake_runs(monkeypatch, ["fine"])
+    quad.simulate(deck_file(tmp_path), tmp_path / "run.txt", 4500, ["ck0"])
+    assert quad.RETRIED == {}
+
+
+def test_every_retry_is_at_2_ps():
+    assert quad.OPTIONS[0][1] == quad.STEP_PS == 5
+    assert [step for _, step in quad.OPTIONS[1:]] == [2] * (len(quad.OPTIONS) - 1)
+
+
+def test_retried_runs_are_named_in_the_seed_lines(monkeypatch):
+    monkeypatch.setattr(quad, "RETRIED", {"seed_agate_frequency": 2, "tune_bands": 2})
+    names = ["agate", "agates"]
+    results = {"nominal": result(0.3), "agate": result(1.0), "agates": result(1.0)}
+    lines = quad.seed_lines(results, names)
+    assert lines[1].startswith("# agate ") and lines[1].endswith("retried at 2 ps")
+    assert "retried" not in lines[2]
+    assert lines[-1] == "# tune_bands retried at 2 ps"
