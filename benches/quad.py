@@ -572,11 +572,15 @@ def report(out, lines, results, names):
     A missed seed fails the row even though error_ps is printed, since the
     worst over the seeds measured can lie below the worst over them all.
     """
+    missed = [name for name in ["nominal", *names] if isinstance(results[name], Miss)]
+
+    if missed:
+        print(f"# {len(missed)} of {len(names) + 1} runs missed ({', '.join(missed)}), so the row fails "
+              f"and error_ps is the worst of the {out['seeds_measured']} seeds measured")
     for line in lines:
         print(line)
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
-    missed = [name for name in ["nominal", *names] if isinstance(results[name], Miss)]
     for name in missed:
         print(f"Error: {name} missed, {results[name].kind}: {results[name].reason}", file=sys.stderr)
     if missed:

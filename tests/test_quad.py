@@ -169,9 +169,10 @@ def test_missed_seed_is_printed_with_its_reason_and_fails(capsys):
     assert status == 1
     assert "error_ps = 8.5\n" in printed.out
     assert "seeds_measured = 1\n" in printed.out and "seeds_missed = 1\n" in printed.out
-    line = next(line for line in printed.out.splitlines() if "basalt" in line)
+    line = next(line for line in printed.out.splitlines() if line.startswith("# basalt"))
     assert line.startswith("# ") and "missed, not settled: seed_x: the period of ck0 is not settled" in line
     assert "basalt missed, not settled" in printed.err
+    assert printed.out.startswith("# 1 of 3 runs missed (basalt), so the row fails")
 
 
 def test_every_seed_measured_passes(capsys):
@@ -179,7 +180,8 @@ def test_every_seed_measured_passes(capsys):
     results = {"nominal": result(0.3), "agate": result(1.0), "basalt": result(2.0)}
     status = quad.report(quad.figures(results, names), quad.seed_lines(results, names), results, names)
     assert status == 0
-    assert "seeds_missed = 0\n" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "seeds_missed = 0\n" in printed and "missed" not in printed.splitlines()[0]
 
 
 def test_missed_nominal_fails_and_keeps_the_seeds(capsys):
