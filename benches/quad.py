@@ -162,7 +162,11 @@ class OutOfRange(BenchError):
 
 
 class SpacingError(BenchError):
-    """A run whose outputs give no settled spacing."""
+    """A run whose outputs give no settled spacing, with the mean frequency of ck0 if it ran."""
+
+    def __init__(self, message, frequency=None):
+        super().__init__(message)
+        self.frequency = frequency
 
 
 def ports_of(netlist, cell):
@@ -381,7 +385,11 @@ def free_run(env, folder, name, flat, ring_ports, band, code):
     try:
         return spacing_error(edges)
     except ValueError as error:
-        raise SpacingError(f"{name}: {error}") from None
+        try:
+            frequency = measure.frequency(edges[0])
+        except ValueError:
+            frequency = None
+        raise SpacingError(f"{name}: {error}", frequency) from None
 
 
 def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
@@ -390,7 +398,9 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
     The offsets move the frequency at the zero-mismatch setting, as
     calibration would then find, so a short run measures it and the setting
     is moved along the tuning curve. A spacing run that still misses the
-    target by more than FREQUENCY_TOLERANCE is moved once more and repeated.
+    target by more than FREQUENCY_TOLERANCE is moved once more and repeated,
+    and so is a first spacing run that does not settle, from the mean
+    frequency of its ck0.
     Returns the spacing error, spacings, period, band and code.
     """
     stop = FREQUENCY_START_PS + FREQUENCY_PS
@@ -400,16 +410,26 @@ def seed_run(env, folder, name, flat, ring_ports, tuning, band, code):
     if len(edges) < 2:
         raise OutOfRange(f"{name}: {len(edges)} edges of ck0 in {FREQUENCY_PS} ps at band {band} code {code}")
     frequency = measure.frequency(edges)
+    failure = None
     for attempt in range(2):
         ratio = frequency / tuning.frequency(band, code)
         moved = tuning.setting(TARGET / ratio)
         if attempt and moved == (band, code):
             break
         band, code = moved
-        result = free_run(env, folder, name if attempt == 0 else f"{name}_again", flat, ring_ports, band, code)
+        try:
+            result = free_run(env, folder, name if attempt == 0 else f"{name}_again", flat, ring_ports, band, code)
+        except SpacingError as error:
+            if attempt or error.frequency is None:
+                raise
+            failure, frequency = error, error.frequency
+            continue
+        failure = None
         frequency = 1 / result[2]
         if abs(frequency / TARGET - 1) <= FREQUENCY_TOLERANCE:
             break
+    if failure is not None:
+        raise failure
     if abs(frequency / TARGET - 1) > RANGE_TOLERANCE:
         raise OutOfRange(f"{name}: {frequency / 1e9:.3f} GHz at band {band} code {code}, the nearest to the target")
     return (*result, band, code)

@@ -445,3 +445,61 @@ def test_retried_runs_are_named_in_the_seed_lines(monkeypatch):
     assert lines[1].startswith("# agate ") and lines[1].endswith("retried at 2 ps")
     assert "retried" not in lines[2]
     assert lines[-1] == "# tune_bands retried at 2 ps"
+
+
+# ---------------------------------------------------------------------------
+# Seed setting
+# ---------------------------------------------------------------------------
+
+def fake_seed(monkeypatch, outcomes, frequency=4.0e9):
+    """seed_run with its frequency run at ``frequency`` and free runs taken from ``outcomes``."""
+    settings = []
+
+    def free_run(env, folder, name, flat, ring_ports, band, code):
+        settings.append((name, band, code))
+        outcome = outcomes[len(settings) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return result(0.5, 1 / outcome)
+
+    monkeypatch.setattr(quad, "deck", lambda *arguments: (None, None))
+    monkeypatch.setattr(quad, "simulate", lambda *arguments: (None, None))
+    monkeypatch.setattr(quad, "rising_edges", lambda *arguments: 2e-9 + np.arange(6) / frequency)
+    monkeypatch.setattr(quad, "free_run", free_run)
+    return settings
+
+
+def run_seed():
+    ring = tuning()
+    band, code = ring.setting(quad.TARGET)
+    return quad.seed_run({}, None, "seed_x", "", RING_PORTS, ring, band, code)
+
+
+def test_unsettled_seed_off_target_is_moved_and_measured(monkeypatch):
+    settings = fake_seed(monkeypatch, [quad.SpacingError("seed_x: the period of ck0 is not settled", 4.35e9),
+                                       4.01e9])
+    outcome = run_seed()
+    assert [name for name, _, _ in settings] == ["seed_x", "seed_x_again"]
+    assert settings[1][1:] != settings[0][1:]
+    assert 1 / outcome[2] == pytest.approx(4.01e9)
+    assert outcome[3:] == settings[1][1:]
+
+
+def test_unsettled_seed_at_its_setting_stays_a_miss(monkeypatch):
+    settings = fake_seed(monkeypatch, [quad.SpacingError("seed_x: the period of ck0 is not settled", 4.0e9)])
+    with pytest.raises(quad.SpacingError, match="not settled"):
+        run_seed()
+    assert len(settings) == 1
+
+
+def test_seed_unsettled_twice_stays_a_miss(monkeypatch):
+    fake_seed(monkeypatch, [quad.SpacingError("seed_x: first", 4.35e9), quad.SpacingError("seed_x: second", 4.0e9)])
+    with pytest.raises(quad.SpacingError, match="second"):
+        run_seed()
+
+
+def test_unsettled_seed_without_a_frequency_is_not_moved(monkeypatch):
+    settings = fake_seed(monkeypatch, [quad.SpacingError("seed_x: 1 edges of ck0")])
+    with pytest.raises(quad.SpacingError):
+        run_seed()
+    assert len(settings) == 1

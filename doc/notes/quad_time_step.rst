@@ -30,7 +30,9 @@ damped trapezoidal integration (``xmu=0.45``) and ``chgtol=1e-16``, then at
 failure, and for a seed that is a miss (``doc/notes/quad_missed_seeds.rst``).
 The bench names each retried run and its step in the seed's comment line.
 
-In run ``/work/runs/quad_ff`` every one of the 46 decks at ff lost its step
-at 5 ps and finished at 2 ps, the tuning decks included. The enable
+In the schematic runs ``/work/runs/quad_ff`` and ``/work/runs/quad_ff_moved``
+every deck at ff (46 and 51) lost its step at 5 ps and finished at 2 ps, the
+tuning decks included. At tt 7 of 53 decks in ``/work/runs/quad_tt`` needed
+2 ps, and at ss none in ``/work/runs/quad_ss``. The enable
 inverter's output node in the bias cell is still the place to look for the
 cause.
