@@ -31,7 +31,7 @@ Present figures
 ---------------
 
 The bench runs of the schematic at each corner (``signoff sim`` of bench
-``quad``, runs ``/work/runs/quad_tt_moved``, ``/work/runs/quad_ss`` and
+``quad``, runs ``/work/runs/quad_tt_moved``, ``/work/runs/quad_ss_moved`` and
 ``/work/runs/quad_ff_moved``) still leave seeds that no band and code of range 1 bring within 10% of 4 GHz. The
 table below lists them, with the frequency at the end of the tuning range
 nearest the target.

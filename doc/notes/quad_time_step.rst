@@ -33,6 +33,6 @@ The bench names each retried run and its step in the seed's comment line.
 In the schematic runs ``/work/runs/quad_ff`` and ``/work/runs/quad_ff_moved``
 every deck at ff (46 and 51) lost its step at 5 ps and finished at 2 ps, the
 tuning decks included. At tt 7 of 53 decks in ``/work/runs/quad_tt`` needed
-2 ps, and at ss none in ``/work/runs/quad_ss``. The enable
+2 ps, and at ss none in ``/work/runs/quad_ss_moved``. The enable
 inverter's output node in the bias cell is still the place to look for the
 cause.

@@ -10,7 +10,7 @@ bench's window from 2 to 4.5 ns. In the schematic runs
 ``/work/runs/quad_tt_moved`` and ``/work/runs/quad_ff_moved`` these were
 seed ``lazurite`` at tt and seeds ``emerald``, ``hematite``, ``iolite``,
 ``jasper``, ``lazurite`` and ``topaz`` at ff. None failed so at ss
-(``/work/runs/quad_ss``).
+(``/work/runs/quad_ss_moved``).
 
 Two patterns were read from the rising edges of the four outputs. At tt the
 outputs of ``lazurite`` at band 7 code 89 ran at a steady 245 ps, at full
