@@ -54,7 +54,7 @@ commit 87dc61a, a few at a time sharing the machine.
 | `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
 | `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
 | `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 24.89 (missed) | 17.66 | 29.76 | model |
-| `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | no figure | | | quad |
+| `quadrature`, spacing error before trim over 20 seeds (ps) | at most 8 | 13.59 (missed, 6 seeds missed) | 10.78 (5 missed) | 9.20 (14 missed) | quad |
 
 The project's own rows are met as well. The table below gives them.
 
@@ -311,28 +311,31 @@ threshold offset (`delvtrand`) to every transistor of a flattened copy of
 the netlist (`hawq/mismatch.py`), and each seed's band and code are moved to
 4 GHz before its spacing is measured. The error is the largest deviation of
 the four spacings ck0 to ck90 to ck180 to ck270 to ck0 from a quarter
-period, read at the end of each spacing's approach and given at 250 ps.
-Run: the sign-off run of `make test` on a clean clone of commit b75ee11
-(bench `quad`, schematic).
+period, read at the end of each spacing's approach and given at 250 ps. A
+seed that cannot reach 4 GHz, does not settle or fails to simulate is a
+miss with its reason, a run that loses its time step is retried at 2 ps,
+and any miss fails the row, since the worst over the seeds measured is then
+only a lower bound (`doc/notes/quad_missed_seeds.rst`). Run:
+`signoff sim signoff/hawq.toml quad --corner C` on the bench of commit
+db6b120 (bench `quad`, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Spacing error at zero mismatch (ps) | no figure | 0.34 | no figure |
-| Spacings at zero mismatch (ps) | | 62.23, 62.76, 62.20, 62.76 | |
-| Worst error over the seeds measured (ps) | | 10.78 (15 seeds) | |
-| Seeds not measured | | 5 | |
-| CPU time (minutes) | 9.8 | 7.8 | 0.4 |
+| Spacing error at zero mismatch (ps) | 0.81 | 0.34 | 0.47 |
+| Worst error over the seeds measured (ps), and its seed | 13.59, topaz | 10.78, cobalt | 9.20, garnet |
+| Seeds measured and missed | 14 and 6 | 15 and 5 | 6 and 14 |
+| Misses out of the bands | 5 | 5 | 8 |
+| Misses not settled | 1 | 0 | 6 |
+| CPU time (minutes) | 8.2 | 4.5 | 15.0 |
 
-The row is not met. At tt the bench stops on a seed whose output period
-moves by more than 2% from cycle to cycle in its window (`seed_lazurite` in
-this run, `seed_hematite` in a run of its own). At ss four seeds cannot
-reach 4 GHz at band 15 and code 1023 and one does not run at the zero
-mismatch code, because the ring's current still comes through single
-devices in its reference (the bias cell, the reference mirror and the tail
-reference). At ff the zero-mismatch tuning deck loses its time step at the
-bias cell's enable node (`doc/notes/quad_time_step.rst`). The I to Q
-spacings at zero mismatch are still 0.55 ps shorter than the Q to I
-spacings with the dummy divider on Q.
+The row is missed at every corner, by the measured seeds alone. The single
+pair and latch devices of each stage spread the spacing by several ps
+(DR-25), and the ring's current reference, still single devices in weak
+inversion, moves a seed's frequency beyond the bands (DR-22). Both are
+repaired with the redesign of the ring's bias and stages. At ff seven seeds
+still run above 4 GHz at band 0 and code 0, and six seeds at ff and one at
+tt alternate their period from cycle to cycle, a cause not yet found
+(`doc/notes/quad_unsettled_seeds.rst`).
 
 ### Model
 
