@@ -37,20 +37,22 @@ Every figure below comes from a transistor schematic simulated in ngspice 45
 at the corner named, unless it says otherwise. The corners are tt (0.70 V,
 25 C), ss (0.665 V, 125 C) and ff (0.735 V, -40 C), with ideal resistors and
 capacitors spread by 20% along with the process. The logic's power comes from
-OpenSTA on its Yosys netlist with the kit's Liberty and the loop run's
-activity. The random jitter is a model estimate from the impulse sensitivity
-function and `.noise`, as the specification asks, and no block is drawn. The
-runs are `signoff sim signoff/hawq.toml BENCH --corner C` on the cells of
-commit 87dc61a, a few at a time sharing the machine.
+OpenSTA on its Yosys netlist with the kit's Liberty and the activity of a
+gate-level replay of the loop run's logic ports. The random jitter is a model
+estimate from the impulse sensitivity function and `.noise`, as the
+specification asks, and no block is drawn. The loop, osc and crossings
+figures come from the sign-off run of `make test` on a clean clone of commit
+9e50569, and the model and quad figures from runs of their own, named in
+their sections.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | `range_low`, lowest frequency (GHz) | at most 3.2 | 2.24 | 2.12 | 2.43 | osc |
 | `range_high`, highest frequency (GHz) | at least 4.8 | 7.24 | 7.06 | 7.26 | osc |
 | `band_overlap` (%) | at least 15 | 77.5 | 74.9 | 79.7 | osc |
-| `lock_typical`, `lock_corners` (ns) | at most 100 | 17.5 | 15.5 | 35.5 | loop |
-| `power` (mW) | at most 12 at tt | 2.84 | | | loop |
-| `model_agreement`, model against transistors after the step (%) | at most 20 | 26.8 (missed) | 16.4 | 20.8 (missed) | loop |
+| `lock_typical`, `lock_corners` (ns) | at most 100 | 20.0 | 10.0 | 22.0 | loop |
+| `power` (mW) | at most 12 at tt | 2.50 | | | loop |
+| `model_agreement`, worse of the phase and code steps (%) | at most 20 | 15.9 | 15.2 | 56.3 (missed) | loop |
 | `logic_bench` failed checks, `logic_reset` unknown outputs | 0 | 0 and 0 | | | logic (RTL) |
 | `missing_edge`, reference cycles from a missing edge to `lock` falling | at most 8 | 3 | | | logic (RTL) |
 | `random_jitter`, 10 kHz to 250 MHz at 4 GHz, model estimate (ps rms) | at most 4 at tt | 24.89 (missed) | 17.66 | 29.76 | model |
@@ -61,68 +63,102 @@ The project's own rows are met as well. The table below gives them.
 | Project row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | `replica_polarity`, bbpd A decisions against `ckl`'s offset | 0 | 0 | 0 | 0 | loop |
+| `loop_settle_track`, falls of `track` in the settling run | 0 | 0 | 0 | 0 | loop (behavioural rings, RTL) |
+| `loop_settle_excursion`, replica's mean code from its target (LSB) | at most 3 | 0.94 | 0.84 | 0.93 | loop (behavioural rings, RTL) |
+| `loop_settle_following`, main code from its target (LSB) | at most 3 | 2.86 | 2.46 | 1.56 | loop (behavioural rings, RTL) |
+| `loop_prestep_drift`, mean phase a cycle before the step (ps) | at most 1 | 0.13 | 0.21 | 0.25 | loop |
+| `loop_step_jump`, step read back to the first pulse (ps) | -38.4 to -25.6 | -32.98 | -36.87 | -32.24 | loop |
+| `loop_correction`, share of the first period's jump undone | 0.9 to 1.1 | 1.003 | 0.988 | 0.988 | loop |
+| `logic_annotated`, logic pins annotated from the replay (%) | at least 90 | 100.0 | 100.0 | 100.0 | loop (gate level) |
 | `ring_supply_sensitivity` at 4 GHz (GHz/V) | at most 0.5 | 0.005 | 0.441 | 0.105 | osc |
 | `crossing_range_low`, `crossing_range_high` (GHz), worst crossing | at most 3.1, at least 5.0 | | 2.65, 5.09 | 2.83, 6.16 | crossings |
 | `crossing_band_overlap` (%), worst crossing | at least 15 | | 50.8 | 77.6 | crossings |
 | `crossing_pulse_min`, `crossing_pulse_max` (ps) | 25 to 40 | | 29.9 to 35.9 | 29.2 to 36.1 | crossings |
 
-The random jitter and the model's step agreement miss their rows, and the
-quadrature bench stops on a seed whose spacing does not settle; each stands
-in `signoff/pending` with its best figure. Every other row of the
-specification is not built yet and stands there with its reason, as do the
-parts not built (the calibration sequence, the cocotb bench of the logic
-against the model, the deskew, supply and spur benches, the logic's OpenROAD
-flow, layout and the datasheet).
+The random jitter, the quadrature and the model's agreement on the code step
+at ff miss their rows, and each stands in `signoff/pending` with its best
+figure. The planted logic fault, the main ring's follow with its sign
+flipped (`tests/faults/logic_follow_sign_flipped.patch`), fails the logic
+bench with 48 failed checks, and the sign-off run's `faults` check passed. Every other row of the specification is not built yet and stands
+there with its reason, as do the parts not built (the calibration sequence,
+the cocotb bench of the logic against the model, the deskew, supply and spur
+benches, the logic's OpenROAD flow, layout and the datasheet).
 
 ### Closed loop
 
-The loop bench runs in two parts. A settling run on behavioural rings and
-dividers, fitted at the corner by the model's characterisation and by two
-runs of both rings in the top netlist, takes the logic from preset codes
-through the replica's acquisition into tracking, with the main ring
-following. The transistor run then starts the whole IP (every analog block
-as transistors, the logic in `d_cosim` under Icarus) from those end codes
-and from the ring levels of the top runs, at a 500 MHz reference fed
-through 50 ohm with 30 ps edges and four 40 fF lane loads. The logic loads
-the codes some 4 `ckl` cycles after its reset, and the main ring pulls in
-from there. At 40 ns the reference is delayed by 32 ps (45 degrees of the
-output). `lock_ns` is the time from then until the mean phase of the 8
-output edges of each reference period stays within 2 ps of its final value
-and has drifted by less than 1 ps over the 10 cycles that follow. Run:
-`signoff sim signoff/hawq.toml loop --corner C` (bench `loop`, schematic;
-`make run` at tt also draws the plot below).
+The loop bench runs in two parts, as the specification allows when the
+whole loop on transistors would take over 30 minutes a corner. Both runs
+are fitted at the corner by the model's characterisation and by runs of
+both rings in the top netlist.
+
+The settling run has behavioural rings and dividers and the logic in
+`d_cosim` under Icarus. The main ring is injection locked by the fitted
+correction curve, and its frequency follows its code and detune on the
+fitted tuning. Between reference cycles 400 and 1600 of 2000 both rings slow
+by 4 LSB together, as a temperature drift would, so the replica's integral
+must move and the main code must follow it. The maximum step is 2 ps. The
+run fails on any fall of `track` after it first rises, on the replica's
+mean code more than 3 LSB from the code that holds it on 4 GHz, and on the
+main code more than 3 LSB from its own.
+
+The transistor run is the whole IP, every analog block as transistors and
+the logic in `d_cosim`, at a 500 MHz reference fed through 50 ohm with
+30 ps edges and four 40 fF lane loads. It starts in lock. The settling
+run's end codes are preset and reach the rings from reset, injection is on
+from the start, and the first reference edge is placed where the main
+ring's pulse lands on its lock phase at those codes. After 15 reference
+periods the reference is delayed by 32 ps (45 degrees of the output), and
+26 periods later the main code is stepped by one LSB. The drift before the
+step, the jump and the correction are judged. `lock_ns` is the time from
+the step until the mean phase of the 8 output edges of each reference
+period stays within 2 ps of its final value and has drifted by less than
+1 ps over the 10 cycles that follow. The model runs the same phase step
+and code step at the detune of the run's own pulse phase before the step,
+and `step_error_pct` is the worse of the two, each normalised to its step
+and compared from the first period after it. Run: the sign-off run of
+`make test` on a clean clone of commit 9e50569 (bench `loop`; `make run`
+at tt also draws the plot below).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band and end codes of the settling run, replica and main | 12; 570 and 568 | 12; 561 and 557 | 7; 527 and 527 |
-| Injection strength A of the characterisation (rad) | 0.367 | 0.707 | 0.315 |
-| `lock_ns`, from the 45 degree step to settled within 2 ps (ns; limit 100) | 17.5 | 15.5 | 35.5 |
-| Drift over the 10 held cycles (ps) | -0.73 | +0.52 | +0.96 |
-| `replica_polarity_errors` (early and late decisions judged) | 0 (42, 6) | 0 (4, 42) | 0 (4, 46) |
-| Supply power of the analog blocks over the held cycles (mW) | 2.080 | 1.814 | 2.471 |
-| Logic power, OpenSTA with the corner's Liberty and the run's activity (mW) | 0.756 | 0.288 | 0.469 |
-| `power_mw` (mW; limit 12 at tt) | 2.84 | 2.10 | 2.94 |
-| `step_error_pct`, the model's step response against the run's (%) | 26.8 | 16.4 | 20.8 |
-| CPU time of the bench: characterisation, top runs, settling, transistor run, whole (minutes) | 3.8, 2.6, 1.5, 25.8; 33.7 | 3.4, 2.1, 1.5, 20.3; 27.3 | 4.2, 3.2, 1.5, 32.6; 41.6 |
+| Band, and replica and main codes at the start and end of the settling run | 12; 566 to 574, 568 to 571 | 12; 557 to 565, 557 to 560 | 7; 523 to 531, 527 to 530 |
+| `track` first rises (µs), falls after it | 0.271, 0 | 0.271, 0 | 0.271, 0 |
+| Replica's mean-code excursion, main code's worst and mean following error (LSB) | 0.94; 2.86, -1.67 | 0.84; 2.46, -1.35 | 0.93; 1.56, -0.51 |
+| Replica's offset at bbpd A once tracking, rms (ps) | 12.4 | 12.1 | 13.2 |
+| Drift of the mean phase before the step (ps a cycle) | +0.134 | -0.213 | +0.250 |
+| Jump read back to the first pulse, and the first period after the step (ps) | -32.98, -26.84 | -36.87, -23.03 | -32.24, -27.99 |
+| Correction, and its share of the first period's jump (ps) | 26.93, 1.003 | 22.76, 0.988 | 27.65, 0.988 |
+| `lock_ns` (limit 100), and drift over the 10 held cycles (ps) | 20.0, +0.57 | 10.0, +0.65 | 22.0, +0.31 |
+| `replica_polarity_errors` (early and late decisions judged) | 0 (2, 38) | 0 (36, 2) | 0 (46, 4) |
+| `step_error_pct` for the phase step and the code step (%) | 3.8, 15.9 | 5.5, 15.2 | 4.2, 56.3 |
+| Analog and logic power (mW) | 2.081, 0.417 | 1.812, 0.345 | 2.469, 0.554 |
+| `power_mw` (limit 12 at tt), logic pins annotated (%) | 2.50, 100.0 | 2.16, 100.0 | 3.02, 100.0 |
+| CPU time: characterisation, top runs, settling, placement, transistor run; whole bench (minutes) | 2.8, 1.7, 4.5, 0.4, 14.6; 24.0 | 2.4, 1.5, 3.8, 0.3, 12.7; 20.8 | 3.1, 1.8, 3.9, 0.5, 19.5; 28.9 |
 
-The polarity check runs while the main ring pulls in. The reference is
-delayed by 1 ns, 0.5 ns and 1 ns at 18, 23 and 27.5 ns, each a whole number
-of output periods, so the replica's offset at bbpd A takes four values a
-quarter and a half of a `ckl` period apart. Every decision of bbpd A is
-judged against `ckl`'s offset from the buffered reference at the detector's
-pins, except within 40 ps of zero or of half a period, where the detector's
-own sampling delay (15 to 35 ps from ff to ss) leaves it undecided
-(`doc/notes/loop_polarity_start.rst`). The main ring pulls in from the
-phase at which the load finds it, and where that is near its unstable phase
-it is still moving when the step comes. `lock_ns` then includes the end of
-the pull-in, and the correction after the step is printed with the motion
-before it but not judged (`loop_start_in_lock` in `signoff/pending`).
+The main code follows the drift about 1.7 LSB behind at tt, the lag of the
+integral's time constant of 512 cycles on a ramp of 1 LSB in 300 cycles, so
+the 3 LSB row has its thinnest margin there (`doc/notes/loop_settle_drift.rst`).
+The polarity check delays the reference by 0.5, 0.5, 0.5, -0.75 and
+-0.75 ns before the step, which add up to whole `ckl` periods, and judges
+every decision of bbpd A against `ckl`'s offset at the detector's pins. At
+tt and ss only two decisions of one sign clear the margins, the least the
+check accepts. At ss the ring's frequency still settles from its initial
+conditions at the first pulse, so the phase closes over five periods; it
+has settled long before the step (`loop_start_in_lock` in
+`signoff/pending`). At ff the transistor run's main ring moves a further
+0.13 ps a period three to five periods after the code step, which the
+model's immediate frequency step does not, and the code step misses its
+agreement there (`doc/notes/loop_code_step_ff.rst`). The logic's power
+comes from a gate-level replay with 100% of its pins annotated, 0.42 mW at
+tt against 0.76 mW from OpenSTA's default activity before
+(`doc/notes/loop_logic_power.rst`).
 
 ![Closed-loop lock transient at tt](doc/plots/lock_tt.png)
 
-In the tt run the main ring was still closing on its lock phase from above
-when the step came, 23 ps a cycle, so the plot shows the step only as the
-kink at 40 ns. The plot is drawn by `benches/plot_lock.py` from the same run.
+The plot is drawn by `benches/plot_lock.py` from the tt loop run of the same
+sign-off run. The phase is read against the reference with its delays taken
+out, so the 32 ps step shows as the ring's phase climbing by the step
+within about 20 ns, and the code step at 84 ns as a drop of about 1 ps.
 
 ### Quadrants
 
@@ -399,30 +435,32 @@ from the runs of the last `make test`).
 
 CI prints the CPU time of each bench and corner after `signoff run`. The
 figures below are from the sign-off run of `make test` on a clean clone of
-commit b75ee11 with an empty HOME, which ended in SIGNOFF OPEN in 56 minutes
+commit 9e50569 with an empty HOME, which ended in SIGNOFF OPEN in 46 minutes
 from start to end, with up to eight simulations at a time on eight cores.
+The quad bench was changed after that run, and its figures come from its
+own runs (see Quadrature).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 14.2 | 13.5 | 14.5 |
-| `crossings` | | 11.0 | 11.5 |
-| `loop` | 37.1 | 32.0 | 47.2 |
-| `model` | 6.8 | 6.2 | 7.6 |
-| `quad` | 9.8 | 7.8 | 0.4 (stopped) |
-| `logic` (RTL, once) | 1.1 | | |
+| `osc` | 9.1 | 8.8 | 9.2 |
+| `crossings` | | 7.1 | 6.7 |
+| `loop` | 24.0 | 20.8 | 28.9 |
+| `model` | 7.3 | 6.9 | 7.9 |
+| `quad` (runs of its own, present bench) | 8.2 | 4.5 | 15.0 |
+| `logic` (RTL, once) | 1.6 | | |
 | `refpulse` (not in the sign-off run, run of its own) | 6.4 | 6.4 | 7.1 |
 | `inject` (not in the sign-off run, run of its own) | 16.2 | | |
 
-The sign-off run comes to 220.5 CPU minutes, below the 400 that the plan
-allows and the 240 it aims at. The loop bench at ff takes 47.2 CPU minutes,
-over the 45 a corner that the plan allows (41.6 in a run of its own with
-the same figures), and stands in `signoff/pending` as `loop_cpu_time`. Its
-loop figures in this run were those of the closed-loop table.
+The sign-off run came to 150.0 CPU minutes with the quad bench of that
+commit (11.8 minutes), so about 166 with the present one, below the 400 that
+the plan allows and the 240 it aims at. No bench takes more than 45 CPU
+minutes at a corner, and the loop bench at ff comes closest, with 28.9. The
+planted logic fault adds one logic bench run (about 2.3 CPU minutes), and
+pytest about 3 minutes.
 
-The transistor run of the loop bench simulates 105 ns of the whole IP at
-0.25, 0.19 and 0.31 CPU minutes a nanosecond at tt, ss and ff. The next
-table gives the devices of each cell, flattened, and their count in the
-IP.
+The transistor run of the loop bench now simulates about 110 ns of the
+whole IP. The next table gives the devices of each cell, flattened, and
+their count in the IP.
 
 | Cell | Transistors | Ideal resistors | Instances in the IP |
 |---|---|---|---|
@@ -434,9 +472,7 @@ IP.
 | `bbpd` | 21 | 0 | 3 |
 | `outbuf` | 8 | 1 | 8 |
 
-The IP holds 803 transistors. The sign-off run comes to about 216 CPU
-minutes, below the 400 that the plan allows and the 240 it aims at. No bench takes more than 45 CPU minutes
-at a corner; the loop bench at ff comes closest, with 41.6.
+The IP holds 803 transistors.
 
 ## Tools and commands
 
