@@ -593,12 +593,7 @@ def noise_run(folder, header, netlist, ports, band, code, points, levels, device
                 f"wrdata {folder / f'noise_{index}_{sense}.txt'} {vectors}",
                 "destroy all",
             ]
-    lines += ["let noise_done = 1", "print noise_done", ".endc", ".end"]
-    deck = folder / "noise.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    text = run_plain(deck)
-    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
-        raise BenchError(f"noise run did not finish, see {deck.with_suffix('.log')}")
+    run_noise(folder / "noise.cir", lines, "noise run")
     power, frequency = {}, None
     for sense in SENSES:
         rows = []
@@ -889,21 +884,23 @@ def bias_noise_run(folder, header, netlist, ports, band, code, point, gains, dev
         f"noise v(fm) vf_ip {BIAS_NOISE_POINTS} 1",
         "setplot previous",
         f"wrdata {folder / 'bias_noise.txt'} onoise_spectrum {' '.join(f'onoise_{name}' for name in names)}",
-        "let noise_done = 1",
-        "print noise_done",
-        ".endc",
-        ".end",
     ]
-    deck = folder / "bias_noise.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    text = run_plain(deck)
-    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
-        raise BenchError(f"bias noise run did not finish, see {deck.with_suffix('.log')}")
+    run_noise(folder / "bias_noise.cir", lines, "bias noise run")
     frequency, values = waves.read_wrdata(folder / "bias_noise.txt", ["total"] + names)
     density = sum(values[name] ** 2 for name in names) * 1e18
     if not np.all(density > 0):
         raise BenchError("the bias cell's devices give no noise at the ring's frequency")
     return frequency, density
+
+
+def run_noise(deck, lines, what):
+    """Write a .noise deck, closing its control block with a marker, and run it."""
+    lines = [*lines, "let noise_done = 1", "print noise_done", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_plain(deck)
+    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
+        raise BenchError(f"{what} did not finish, see {deck.with_suffix('.log')}")
+    return text
 
 
 def run_plain(deck):
@@ -1062,16 +1059,8 @@ def pulse_noise(folder, header, netlist, slew, vdd):
         f"noise v({AMPLIFIER}) vrefp dec 10 1e5 1e12",
         "setplot previous",
         f"wrdata {folder / 'refbuf_noise.txt'} onoise_spectrum",
-        "let noise_done = 1",
-        "print noise_done",
-        ".endc",
-        ".end",
     ]
-    deck = folder / "refbuf_noise.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    text = run_plain(deck)
-    if not re.search(r"^\s*noise_done\s*=\s*1", text, re.M):
-        raise BenchError(f"reference buffer noise run did not finish, see {deck.with_suffix('.log')}")
+    run_noise(folder / "refbuf_noise.cir", lines, "reference buffer noise run")
     frequency, spectrum = read_noise(folder / "refbuf_noise.txt")
     voltage = model.rms(frequency, spectrum, frequency[0], frequency[-1])
     return voltage / slew
