@@ -528,8 +528,8 @@ module hawq_logic_tb;
     return start + RefPeriod;
   endfunction
 
-  // Inputs change while reset holds every domain
-  task automatic start_preset(input real rep_error_lsb, input real main_error_lsb);
+  // Preset inputs, held in reset
+  task automatic hold_preset();
     rst_n             = 1'b0;
     preset            = 1'b1;
     preset_range_rep  = 2'd2;
@@ -541,6 +541,11 @@ module hawq_logic_tb;
     preset_det        = 9'h105;
     phase             = 5'd13;
     inj_en_cfg        = 1'b1;
+  endtask
+
+  // Inputs change while reset holds every domain
+  task automatic start_preset(input real rep_error_lsb, input real main_error_lsb);
+    hold_preset();
     rep_needed        = 500.0 + rep_error_lsb;
     main_needed       = 520.0 + main_error_lsb;
     apply_reset();
@@ -613,17 +618,7 @@ module hawq_logic_tb;
     int edges;
     $display("case preset_reset");
     watch_unknown = 1'b0;
-    rst_n             = 1'b0;
-    preset            = 1'b1;
-    preset_range_rep  = 2'd2;
-    preset_range_main = 2'd3;
-    preset_band_rep   = 4'd5;
-    preset_code_rep   = 10'd500;
-    preset_band_main  = 4'd6;
-    preset_code_main  = 10'd520;
-    preset_det        = 9'h105;
-    phase             = 5'd13;
-    inj_en_cfg        = 1'b1;
+    hold_preset();
     rep_needed        = 500.0;
     main_needed       = 520.0;
     rep_start         = lead_start(-32.0);
